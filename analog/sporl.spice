@@ -1,0 +1,34 @@
+.subckt sporl ref msel1 msel0 band2 band1 band0 trim4 trim3 trim2 trim1 trim0
++ pd sel1 sel0 div_rst bypass cnt_en cnt_clr
++ q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
++ lkd fb clk_p clk_n vbg vdd12 vdd25 vss
+
+* BIAS
+Xbgr vbg icp_ref ib_ring ib_div2a ib_div2b ib_outbuf ib_ugbp ib_ugbn ib_cmfb
++ vcm vcmp vcmn vdd25 vss bgr
+
+* PHASE DETECTOR
+Xpfd ref fb up upb dn dnb lkd div_rst vdd12 vss pfd
+Xshift_up up upb up_h upb_h vdd12 vdd25 vss lvshift
+Xshift_dn dn dnb dn_h dnb_h vdd12 vdd25 vss lvshift
+
+* PUMP AND FILTER
+Xcp up_h upb_h dn_h dnb_h vcp vcn dmp dmn trim4 trim3 trim2 trim1 trim0 pd icp_ref cmc
++ vdd12 vdd25 vss cp
+Xugbp vcp dmp ib_ugbp pd vdd25 vss ugb
+Xugbn vcn dmn ib_ugbn pd vdd25 vss ugb
+Xcmfb vcp vcn vcm cmc ib_cmfb pd vdd25 vss cmfb
+Xlpf vcp vcn c1p c1n vss lpf
+Xpreset vcp vcn c1p c1n vcm vcmp vcmn sel1 sel0 vdd12 vdd25 vss preset
+
+* OSCILLATOR AND OUTPUT
+Xring vcp vcn op0 op1 op2 on0 on1 on2 band2 band1 band0 bypass ib_ring pd vdd12 vdd25 vss ring
+Xoutbuf op1 on1 clk_p clk_n ib_outbuf pd vdd25 vss outbuf
+
+* FEEDBACK DIVIDER
+Xdiv2a op0 on0 d2p d2n ib_div2a pd vdd25 vss div2
+Xdiv2b d2p d2n d4p d4n ib_div2b pd vdd25 vss div2
+Xc2c d4p d4n ck4 ck4b pd vdd12 vdd25 vss cml2cmos
+Xdivm ck4 msel1 msel0 div_rst fb vdd12 vss divm
+Xfcount ck4b cnt_en cnt_clr q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd12 vss fcount
+.ends sporl

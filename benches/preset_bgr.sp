@@ -1,0 +1,92 @@
+preset: vd = 0, +dV and -dV presets with the levels from bgr
+.option method=trap
+
+Vdd12 vdd12 0 {vdd}
+Vdd25 vdd25 0 {vdd25}
+Vss vss 0 0
+
+* SELECT INPUTS
+* sel = 0 while bgr starts, then 1 at 3 us, 2 at 3.3 us, 3 at 4.3 us
+Vsel1 sel1_src 0 pwl(0 0 3.3u 0 3.30004u {vdd})
+Vsel0 sel0_src 0 pwl(0 0 3u 0 3.00004u {vdd} 3.3u {vdd} 3.30004u 0 4.3u 0 4.30004u {vdd})
+Xbuf1 sel1 sel1_src vdd12 vss sg13g2_buf_1
+Xbuf0 sel0 sel0_src vdd12 vss sg13g2_buf_1
+
+Xlpf vcp vcn c1p c1n vss lpf
+Xpre vcp vcn c1p c1n vcm vcmp vcmn sel1 sel0 vdd12 vdd25 vss preset
+* stand-in for the other blocks on the lines (pump, buffers, cmfb, ring)
+Cload_vcp vcp vss 0.35p
+Cload_vcn vcn vss 0.35p
+
+Xbgr vbg icp_ref ib0 ib1 ib2 ib3 ib4 ib5 ib6 vcm vcmp vcmn vdd25 vss bgr
+* stand-ins for the bias inputs of the other blocks, each a diode device
+Xdio_cp icp_ref icp_ref vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xdio_0 ib0 ib0 vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xdio_1 ib1 ib1 vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xdio_2 ib2 ib2 vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xdio_3 ib3 ib3 vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xdio_4 ib4 ib4 vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xdio_5 ib5 ib5 vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xdio_6 ib6 ib6 vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* C1 at +2 V, lines 1 V either side of the nominal VCM
+.ic v(vcp)=2.2 v(c1p)=2.2 v(vcn)=0.2 v(c1n)=0.2
+
+.control
+tran 0.05n 5.3u 0 0.1n
+
+* ERRORS
+* targets are bgr's own levels at the end of each window
+let vd = v(vcp)-v(vcn)
+let c1d = v(c1p)-v(c1n)
+let dv = v(vcmp)-v(vcmn)
+meas tran dv_up find dv at=4.29u
+meas tran dv_swap find dv at=5.29u
+meas tran vcm_start find v(vcm) at=2.99u
+let e_zero = max(abs(vd), abs(c1d))
+let e_up = max(abs(vd-dv_up), abs(c1d-dv_up))
+let e_swap = max(abs(vd+dv_swap), abs(c1d+dv_swap))
+let cm_err = 0.5*(v(vcp)+v(vcn))-v(vcm)
+
+* SELECT EDGES
+meas tran t_zero when v(sel0)=0.6 rise=1
+meas tran t_up when v(sel1)=0.6 rise=1
+meas tran t_swap when v(sel0)=0.6 rise=2
+
+* SETTLING
+meas tran t_zero1 when e_zero=1m fall=last from=3u to=3.3u
+meas tran t_up1 when e_up=1m fall=last from=3.3u to=4.3u
+meas tran t_up3 when e_up=3m fall=last from=3.3u to=4.3u
+meas tran t_swap1 when e_swap=1m fall=last from=4.3u to=5.3u
+meas tran t_swap3 when e_swap=3m fall=last from=4.3u to=5.3u
+meas tran vcm_min min v(vcm) from=3u to=3.3u
+meas tran vcm_max max v(vcm) from=3u to=3.3u
+meas tran vcmp_min min v(vcmp) from=3.3u to=4.3u
+meas tran vcmp_start find v(vcmp) at=3.29u
+meas tran cm_zero find cm_err at=3.29u
+
+let preset_bgr_settle_ns = (t_zero1-t_zero)*1e9
+let preset_bgr_up_ns = (t_up1-t_up)*1e9
+let preset_bgr_up_3mv_ns = (t_up3-t_up)*1e9
+let preset_bgr_swap_ns = (t_swap1-t_swap)*1e9
+let preset_bgr_swap_3mv_ns = (t_swap3-t_swap)*1e9
+let preset_bgr_dv_mv = dv_up*1e3
+let preset_bgr_vcm_v = vcm_start
+let preset_bgr_vcm_dip_mv = (vcm_start-vcm_min)*1e3
+let preset_bgr_vcm_bump_mv = (vcm_max-vcm_start)*1e3
+let preset_bgr_vcmp_dip_mv = (vcmp_start-vcmp_min)*1e3
+let preset_bgr_cm_err_mv = cm_zero*1e3
+echo "preset_bgr_settle_ns = $&preset_bgr_settle_ns"
+echo "preset_bgr_up_ns = $&preset_bgr_up_ns"
+echo "preset_bgr_up_3mv_ns = $&preset_bgr_up_3mv_ns"
+echo "preset_bgr_swap_ns = $&preset_bgr_swap_ns"
+echo "preset_bgr_swap_3mv_ns = $&preset_bgr_swap_3mv_ns"
+echo "preset_bgr_dv_mv = $&preset_bgr_dv_mv"
+echo "preset_bgr_vcm_v = $&preset_bgr_vcm_v"
+echo "preset_bgr_vcm_dip_mv = $&preset_bgr_vcm_dip_mv"
+echo "preset_bgr_vcm_bump_mv = $&preset_bgr_vcm_bump_mv"
+echo "preset_bgr_vcmp_dip_mv = $&preset_bgr_vcmp_dip_mv"
+echo "preset_bgr_cm_err_mv = $&preset_bgr_cm_err_mv"
+wrdata preset_bgr_wave.txt vd c1d v(vcm) v(vcmp) v(vcmn)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Simulation and measurement helpers for the SPORL benches."""

@@ -1,0 +1,100 @@
+"""Edge and frequency measurements on sampled waveforms."""
+
+import numpy
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _arrays(time, value):
+    time = numpy.asarray(time, dtype=float)
+    value = numpy.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise MeasureError("time and value must be vectors of one length")
+    if time.size < 2:
+        raise MeasureError("a waveform needs at least two samples")
+    if not numpy.all(numpy.isfinite(value)) or not numpy.all(numpy.isfinite(time)):
+        raise MeasureError("waveform holds a value that is not a number")
+    if numpy.any(numpy.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    return time, value
+
+
+def crossings(time, value, level, edge="rise"):
+    """Times at which value crosses level, linearly interpolated; edge is rise, fall or both."""
+    if edge not in ("rise", "fall", "both"):
+        raise MeasureError(f"unknown edge '{edge}'")
+    time, value = _arrays(time, value)
+    above = value > level
+    change = numpy.nonzero(above[1:] != above[:-1])[0]
+    if edge == "rise":
+        change = change[above[change + 1]]
+    elif edge == "fall":
+        change = change[~above[change + 1]]
+    v0, v1 = value[change], value[change + 1]
+    t0, t1 = time[change], time[change + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(time, value, level, start=0.0, edge="rise"):
+    """Mean frequency from the first to the last crossing after start; needs two whole periods."""
+    edges = crossings(time, value, level, edge)
+    edges = edges[edges >= start]
+    if edges.size < 3:
+        raise MeasureError(f"only {edges.size} {edge} crossings of {level} after {start}")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def differential(time, plus, minus, start=0.0):
+    """Frequency of plus - minus, from its rising zero crossings."""
+    time, plus = _arrays(time, plus)
+    _, minus = _arrays(time, minus)
+    return frequency(time, plus - minus, 0.0, start)
+
+
+def edge_offsets(reference, feedback):
+    """Offset t(fb) - t(ref) for each reference edge, against the nearest feedback edge.
+
+    Positive means the feedback edge comes after the reference edge (fb lags)."""
+    reference = numpy.asarray(reference, dtype=float)
+    feedback = numpy.asarray(feedback, dtype=float)
+    if reference.size == 0 or feedback.size == 0:
+        raise MeasureError("no edges to pair")
+    index = numpy.searchsorted(feedback, reference)
+    before = feedback[numpy.clip(index - 1, 0, feedback.size - 1)]
+    after = feedback[numpy.clip(index, 0, feedback.size - 1)]
+    nearest = numpy.where(numpy.abs(after - reference) < numpy.abs(before - reference), after, before)
+    return nearest - reference
+
+
+def settled(offsets, count, band):
+    """True when the last count offsets lie within band of their own mean."""
+    offsets = numpy.asarray(offsets, dtype=float)
+    if offsets.size < count:
+        raise MeasureError(f"{offsets.size} cycles, {count} needed")
+    tail = offsets[-count:]
+    return bool(numpy.all(numpy.abs(tail - tail.mean()) <= band))
+
+
+def worst(values, key=abs):
+    """The value of largest key, first of equals; fails on an empty set."""
+    values = list(values)
+    if not values:
+        raise MeasureError("nothing to pick a worst from")
+    best = values[0]
+    for value in values[1:]:
+        if key(value) > key(best):
+            best = value
+    return best
+
+
+def mean_power(time, current, volts, start, stop):
+    """Mean power of a supply drawing current (positive out of the source) at volts over [start, stop]."""
+    time, current = _arrays(time, current)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start}..{stop} is outside the run {time[0]}..{time[-1]}")
+    inside = (time >= start) & (time <= stop)
+    t = numpy.concatenate(([start], time[inside], [stop]))
+    i = numpy.interp(t, time, current)
+    return volts * numpy.trapezoid(i, t) / (stop - start)

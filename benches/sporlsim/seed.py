@@ -1,0 +1,68 @@
+"""Operating-point seed for decks that hold bgr.
+
+Gmin and source stepping follow bgr's off state in a large deck, so its operating point is taken
+from a run of bgr alone at the same corner and held by .ic while the whole deck's point is found.
+The hold ends at t = 0, and the nodes start within a few microvolts of where they settle."""
+
+import re
+
+from . import ngspice
+
+NODES = ["vref", "base", "pbias", "pcasc", "nbias", "ntail", "x", "ltop", "c1", "c2", "k1", "k2",
+         "ncasc"]
+LEVELS = ["vcm", "vcmp", "vcmn"]
+VALUE = re.compile(r"^\s*([A-Za-z0-9_.#()]+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
+
+
+def deck(ctx, vdd25):
+    loads = "\n".join(f"XD{index} ibias{index} ibias{index} 0 0 sg13_hv_nmos w=6u l=1u"
+                      for index in range(7))
+    return f"""* bgr alone, for the seed
+.include {ctx.header}
+.include {ctx.netlist}
+Vdd25 vdd25 0 {vdd25}
+Xbgr vbg icp_ref ibias0 ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 vcm vcmp vcmn vdd25 0 bgr
+XDcp icp_ref icp_ref 0 0 sg13_hv_nmos w=5u l=1u
+{loads}
+.control
+op
+print {' '.join(f'v(xbgr.{node})' for node in NODES)} {' '.join(f'v({node})' for node in LEVELS)}
+.endc
+.end
+"""
+
+
+def parse(text):
+    found = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match:
+            name = match.group(1).lower()
+            if name.startswith("v(") or "." in name or name in LEVELS:
+                found[name.removeprefix("v(").removesuffix(")")] = float(match.group(2))
+    return found
+
+
+def bgr(ctx, vdd25=None):
+    """bgr's node voltages at this corner and vdd25 (the corner's by default), by name in the cell."""
+    vdd25 = ctx.params()["vdd25"] if vdd25 is None else vdd25
+    _, text = ngspice.run(deck(ctx, vdd25), ctx.folder, name=f"seed_{vdd25:.4f}")
+    values = parse(text)
+    found = {}
+    for node in NODES:
+        key = f"xbgr.{node}"
+        if key not in values:
+            raise ngspice.SimulationError(f"the bgr seed run printed no {key}")
+        found[node] = values[key]
+    for node in LEVELS:
+        if node not in values:
+            raise ngspice.SimulationError(f"the bgr seed run printed no {node}")
+        found[node] = values[node]
+    return found
+
+
+def ic_line(values, instance, levels_at):
+    """.ic holding bgr's nodes in instance, and its levels on the nets levels_at names."""
+    held = [f"v({instance}.{node})={values[node]:.6f}" for node in NODES]
+    held += [f"v({levels_at[node]})={values[node]:.6f}" for node in LEVELS]
+    return ".ic " + " ".join(held)

@@ -1,0 +1,219 @@
+Design review
+=============
+
+The plan was reviewed three times before and during the first transistor work, each time by
+reviewers who had no part in it and who worked from the specification and the plan alone. They
+worked concrete cases by arithmetic on the plan's equations and the kit's model cards, ran no
+circuit simulation, and reported only faults they could show. The plan in architecture.md carries
+every fix below. A finding whose test is listed as pending stays open on signoff/pending until that
+part is built.
+
+Severity names the specification row that the fault would break, or what it costs.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A capacitor across the lines counts twice in the half circuit, so C2 reached about 4.5 pF and
+       C1/C2 about 10. Phase margin fell to 52° at typical and about 48° with parasitics.
+     - phase_margin
+     - No capacitor across the lines. C2 is 2.25 pF per line in all, 1.8 pF of cap_cmim and at most
+       0.45 pF of line parasitics. Icp re-centred at 47 µA for PM 58.8°.
+     - benches/lpf.sp fits the filter alone (R, C1, C2). The AC fit of the loaded lines (pump,
+       buffers, CM amplifier, preset and ring input) is pending with the pump bench.
+   * - 2
+     - The preset reached only the lines, and C1 sat behind 13 kΩ (τ = 306 ns), so settling to 1 mV
+       took 2 µs. A wake from a drifted C1 slipped 11 cycles and relocked in 2.3 µs.
+     - relock
+     - R split into 6.5 kΩ per line with the C1 plates as ports. The preset drives lines and plates
+       together and holds vd = 0 through standby.
+     - benches/preset.sp, settling from ±2 V on C1. The model's relock case with a stale C1 is
+       pending with the model.
+   * - 3
+     - With up or dn sampled 1.25 ns after ref, a leading fb up to 8.75 ns read as lock. A wake with
+       the ring fast declared lock with fb 2.1 ns early.
+     - logic_bench, relock, cold_start
+     - lkd samples up 0.5 ns after ref or dn 0.5 ns after fb, through matched delays.
+     - benches/pfd.sp, fb leading and lagging by 0.2, 0.5, 2 and 8 ns. The logic's relock case is
+       pending with the logic.
+   * - 4
+     - The sizing put 3.2 GHz at the top of band 7 at slow and 2.4 GHz near the bottom of band 0 at
+       fast, where Kvco collapses. The bandwidth fell to 2.6 MHz.
+     - bandwidth_low, lock after extraction
+     - Every target is met with |vd| ≤ 0.3 V in the picked band. Kvco at least 600 MHz/V at 2.4 GHz
+       and 800 MHz/V at 3.2 GHz.
+     - benches/osc.py prints vd_lock_max (a goal of at most 0.3 V) and Kvco by band at every corner.
+       The model's slope at the settled vd is pending with the model.
+   * - 5
+     - The trim budget summed to 21 % against a +20 % window, and the count error was ±4.2 % at
+       48 counts. Bandwidth reached 5.4 MHz.
+     - bandwidth_high
+     - 128-cycle Kvco windows, trim steps of at most 6 %, preset levels from VBG. Worst sum ±17 %.
+     - Pending with the model and the logic's testbench.
+   * - 6
+     - A wake reused codes from another ratio and stayed 23 % fast with nothing to recover.
+     - no lock, logic_bench
+     - A valid bit for the current msel, an msel write starts calibration, a failed relock falls back
+       to calibration.
+     - Pending with the logic's testbench.
+   * - 7
+     - The band switches carried the 1.2 V rail into the frequency, 27 to 54 ps pp.
+     - supply_jitter
+     - Band-switch gates driven from a level filtered below 30 kHz, at most 2×10⁻⁴ per volt of vdd12.
+     - benches/osc.py prints ring_vdd12_ppm_v_max over every band. Its use in the model is pending.
+   * - 8
+     - The supply budget was taken at 3.2 GHz and nominal gain. At 2.4 GHz and the low gain edge the
+       ring alone gave 11.3 ps, 15.5 ps in sum.
+     - supply_jitter
+     - Ring sensitivity given as a fraction, at most 3.5×10⁻³ per volt of vdd25, and the budget
+       taken at every ratio and both gain edges.
+     - benches/osc.py prints ring_vdd25_ppm_v_max. The model's supply part is pending.
+   * - 9
+     - The retiming flop and cml2cmos moved the feedback path 80 to 120 ps/V, not 30.
+     - supply_jitter
+     - The whole feedback path moves at most 35 ps/V of vdd12 at slow.
+     - benches/cml2cmos.sp, benches/divm.sp and benches/pfd.sp print each share. The sum over the
+       path at slow is listed in doc/benches.md.
+   * - 10
+     - The buffers' offset was left out of the static phase budget, 36 to 41 ps in sum.
+     - static_phase
+     - Buffer offset at most 3 mV and counted, reset pulse at most 400 ps at slow.
+     - benches/cp_lock.sp prints dmp − vcp and dmn − vcn. The mismatch bench with samples is
+       pending with the pump bench.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The band-switch filter (τ ≥ 5.3 µs) was still charging during the search, so the search
+       picked too slow a band and settling took 24 µs.
+     - cold_start
+     - A bypass input shorts the filter resistor from reset until calibration ends and during every
+       band change.
+     - benches/ring_band.sp, power-up and a band step with and without bypass. The event model's
+       settling is pending with the model.
+   * - 2
+     - Supply noise reaching the ring through the control pair's common mode was in no bench. At
+       100 MHz/V of common mode the true total neared 17.5 ps pp.
+     - supply_jitter
+     - The ring's response to common mode is measured, and the lines' response to each rail is
+       measured with the pump pulsing.
+     - benches/osc.py prints ring_vcm_mhz_v_max. The lines' rail response is pending with the pump
+       bench and the model.
+   * - 3
+     - A band picked at −40 °C has about 2.5 % of range left, which a 150 ppm/K drift to 125 °C uses
+       up while locked.
+     - lock over temperature
+     - The ring's drift at a fixed code is budgeted and the band span sized for it.
+     - Open. The drift sweep is pending, listed on signoff/pending.
+   * - 4
+     - A wake that never locks waited forever, and a calibration started by a failed relock kept
+       the valid bit.
+     - relock, logic_bench
+     - Loss of lock armed only after lock, a 4 µs relock timeout, and the valid bit cleared whenever
+       calibration starts.
+     - Pending with the logic's testbench.
+   * - 5
+     - The relock budget assumed the blocks' wake-up time. At 0.7 µs of wake at slow, relock took
+       2.05 µs while the model printed 1.65.
+     - relock
+     - Every pd-switched block wakes within 0.3 µs at slow with bgr's bias.
+     - Pending. No bench releases pd yet.
+   * - 6
+     - The pump ran during the Kvco counts and pulled the preset levels by 19 mV, reading Kvco 6 %
+       low and setting Icp 7 % high.
+     - bandwidth_high
+     - A PFD reset (rst) tied to div_rst holds up and dn low while the preset is on.
+     - benches/pfd.sp checks that rst holds up and dn low. benches/preset_bgr.sp checks the preset's
+       levels with bgr driving them. The model's calibration is pending.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A typical range of 1.9 to 4.2 GHz puts 2.4 GHz at vd = −0.36 V in band 0 at fast, and leaves
+       3.9 % at slow for extraction.
+     - range_low, range_high
+     - Typical range 1.8 to 4.4 GHz.
+     - benches/osc.py at every corner (f_min_ghz, f_max_ghz, vd_lock_max).
+   * - 2
+     - Binary search can leave the lock point a band step away, up to vd = 0.35 V, outside the span
+       Kvco is measured over.
+     - vd rule, bandwidth
+     - The neighbour of the last trial is counted too, and the nearer count wins. cal_err is set when
+       the target lies outside the counts at ±ΔV.
+     - Pending with the logic's testbench.
+   * - 3
+     - A vd = 0 preset on wake throws away the lock point. At the worst loop corner relock took 1.91
+       to 1.99 µs of the 2 µs allowed.
+     - relock
+     - Calibration stores the nearest of −ΔV, 0 and +ΔV, and wake presets it.
+     - Pending with the model.
+   * - 4
+     - The PFD's reset also silences lkd, so a lock count running under div_rst declares a false
+       lock and the relock timeout never fires.
+     - logic_bench
+     - The lock counter is held clear while div_rst is high.
+     - Pending with the logic's testbench.
+   * - 5
+     - An msel write or a lasting loss of lock led nowhere, and a ratio change needs up to 0.67 V of
+       vd in one band.
+     - lock, bandwidth
+     - Both rerun the search and the Kvco count without the bias wait.
+     - Pending with the logic's testbench.
+   * - 6
+     - Releasing from the −ΔV preset makes the loop move up to 0.6 V, 2.26 µs at the worst corner.
+     - cold_start
+     - Calibration ends on the nearest preset.
+     - Pending with the model.
+   * - 7
+     - A wake that found the band-switch level discharged would have reached only 31 % of it in 2 µs.
+     - relock
+     - The band-switch level and its drivers stay powered in standby (ring on vdd12, not pd).
+     - benches/ring_band.sp shows the level's settling. Standby is pending with the logic.
+   * - 8
+     - The open loop's crossover is 1.9 to 2.8 MHz, below 3 MHz, if bandwidth were read as crossover.
+     - bandwidth_low
+     - Bandwidth is the closed loop's −3 dB frequency, as architecture.md states.
+     - Pending with the model.
+   * - 9
+     - The longest transistor run had no CPU estimate, and three corners at 30 minutes take 90.
+     - CI time
+     - The loop bench prints its CPU time, and the two-run scheme stands in above 30 minutes.
+     - benches/loop.py prints loop_cpu_s.
+   * - 10
+     - Kvco of 1300 MHz/V at N = 24 needs Icp = 21.7 µA, below the 25 µA trim floor.
+     - bandwidth
+     - Trim range 21 to 90 µA.
+     - benches/cp.sp prints Icp at codes 0, 16 and 31.
+
+Changes the third review found sound: two level shifters in place of four (the 5 ps match still
+covers the static phase budget), the bias share of the power budget, and the loop's bandwidth and
+phase margin over ±19 % of gain after trim (3.12 to 4.86 MHz, at least 56.8°).

@@ -1,0 +1,143 @@
+# SPORL architecture
+
+SPORL multiplies a 100 MHz reference by N = 4M (M = 6, 7 or 8) to 2.4, 2.8 or 3.2 GHz in IHP
+SG13G2. We keep the loop differential from the pump to the oscillator. The pump holds its idle
+branches at the output voltages with unity-gain buffers, a common-mode amplifier pins the control
+pair (vcp, vcn) to a reference, and a three-stage CML ring is tuned by their difference
+vd = vcp − vcn. Supply and substrate noise reach the control pair mostly as common mode, where the
+ring does not respond to it.
+
+```
+ ref ──┬──► pfd ──► lvshift x2 ──► cp ══╦══ lpf ══╦══► ring ══════╦══► outbuf ══► clk_p, clk_n
+       │     ▲ rst                 ugb x2 ║ cmfb    ║ preset        ║
+       │     └── fb ◄── divm ◄── cml2cmos ◄── div2 ◄── div2 ◄══════╝
+       │               (÷M, retimed)  ▲ ÷4 clock
+       │                              └── fcount
+       └──► sporl_ctrl (SystemVerilog) ──► band, trim, msel, pd, sel, div_rst, bypass, cnt_en
+ bgr ──► Icp reference, CML and amplifier bias, VCM and VCM ± ΔV/2
+```
+
+## Loop design point
+
+The loop is designed at typical, N = 32 and 3.2 GHz, on the half circuit of each control line
+to its virtual ground. The open-loop gain is G(s) = 2·Icp·Z(s)·Kvco/(s·N)·exp(−sT/2) with
+T = 10 ns, Kvco in Hz per volt of vd, and the exponential standing for the pump's sampling.
+
+| quantity | value |
+|---|---|
+| Icp per side | 47 µA at mid trim, trim range 21 to 90 µA, steps at most 6 % |
+| Kvco | at least 800 MHz/V at 3.2 GHz and 600 MHz/V at 2.4 GHz, at most 1300 MHz/V |
+| band | spans at least 20 % of its frequency over vd = ±0.4 V, slope within ±12 % of its secant over ±0.3 V |
+| R, C1, C2 (half circuit) | 6.5 kΩ, 47 pF, 2.25 pF, so fc = 2.3 MHz and C1/C2 = 21 |
+| realised filter | 6.5 kΩ from each line to its C1 plate (c1p, c1n), 23.5 pF between the plates, 1.8 pF from each line to vss, no capacitor across the lines |
+| line parasitics | everything on a line but the filter's own capacitor counts in C2, so the filter's capacitor to vss is trimmed to what the loaded-line fit leaves of 2.25 pF; the ring's steering gates alone are 0.39 pF |
+| closed loop | −3 dB at 4.0 MHz, PM 58.8° with the sampling delay and a pole at 47 MHz |
+| VCM | 1.5 V, set by the ring's steering-pair headroom; lines swing ±0.2 V around it |
+
+The trim holds Icp·Kvco/N at its design value from a Kvco measured by counting. Icp follows
+VBG/R in rppd, so the filter's spread moves only the zero and the pole. After trim the loop gain
+is allowed ±3 % for quantisation, ±2 % for the count and ±12 % for the slope at the lock point,
+±17 % in all, which keeps the bandwidth within 3.2 to 4.8 MHz and PM above 56°.
+
+Every target (2.4, 2.8 and 3.2 GHz) must be met with |vd| ≤ 0.3 V in the band that the search
+picks. The typical ring spans about 1.8 to 4.4 GHz so that the range holds at the slow and fast
+corners, where an RC ring moves by about −19 % and +25 %. At fast, band 0 must reach 2.4 GHz within
+vd ≥ −0.3 V, and at slow band 7 must reach 3.2 GHz within vd ≤ +0.3 V, with room left for
+extraction.
+
+Bandwidth means the closed loop's −3 dB frequency from reference phase to output phase, not the
+open loop's unity-gain crossover, which lies lower (about 1.9 to 2.8 MHz).
+
+## Conventions
+
+- Supplies are vdd25 (2.5 V, bipolar, pump and every block with hv devices), vdd12 (1.2 V, lv
+  CMOS) and vss. Both rails are 5 % either way, over −40 to 125 °C.
+- Logic inputs (band, trim, msel, sel, pd, div_rst, bypass, cnt_en, cnt_clr) are 1.2 V CMOS levels,
+  high active. A 2.5 V block takes them on lv gates, or level shifts them inside.
+- Buses are single pins with the bit number appended, least significant bit 0 (band[2:0] is
+  band2 band1 band0).
+- Every bias pin (ibias, and icp_ref at the pump) carries a current that bgr sources from vdd25
+  into the block, which sinks it to vss through its own diode device. Each is VBG/R in rppd, so
+  CML swings and the pump current do not move with the resistor's spread.
+- pd high powers a block down. bgr never powers down.
+- CML nets swing from vdd25 down by about 0.3 to 0.4 V per side.
+
+## Blocks
+
+Each block is one hand-written SPICE subcircuit in analog/, a leaf cell for sign-off, with the
+reasons for its sizes in short comments. The top level analog/sporl.spice instantiates them.
+Estimated wire loads stay inside each cell as marked capacitors until the cell is drawn.
+
+| cell | ports | function and budget at typical unless noted |
+|---|---|---|
+| pfd | ref fb up upb dn dnb lkd rst vdd12 vss | tri-state PFD of kit flip-flops, reset pulse ≥ 150 ps at fast and ≤ 400 ps at slow, equal delays from ref and fb, lkd is up sampled 0.5 ns after the ref edge or dn sampled 0.5 ns after the fb edge through matched delays, rst high holds up and dn low |
+| lvshift | in inb out outb vdd12 vdd25 vss | 1.2 V to 2.5 V with complementary outputs, up and dn paths matched within 5 ps, out and outb crossing within 30 ps of each other (a longer skew opens both sink switches and pulls the lines' common mode), edges ≤ 80 ps |
+| cp | up upb dn dnb vcp vcn dmp dmn trim4..trim0 pd ibias cmc vdd12 vdd25 vss | UP sources into vcp and sinks from vcn, DN the reverse, idle current steered to dmp and dmn, cmc sets the sinks, mismatch ≤ 3 %, output resistance ≥ 1 MΩ from 0.6 to 1.9 V, leakage ≤ 100 pA, Icp = 47 µA at trim 16 |
+| ugb (two) | in out ibias pd vdd25 vss | offset ≤ 3 mV, holds dmp at vcp (dmn at vcn) within 1 ns of a switch |
+| cmfb | vcp vcn vcm cmc ibias pd vdd25 vss | senses at gates with no DC load, CM error ≤ 20 mV, PM ≥ 60° with the filter |
+| lpf | vcp vcn c1p c1n vss | rppd and cap_cmim, values within 1 % |
+| preset | vcp vcn c1p c1n vcm vcmp vcmn sel1 sel0 vdd12 vdd25 vss | sel = 0 off, 1 vd = 0, 2 vd = +ΔV, 3 vd = −ΔV, on the lines and the C1 plates together, settles the filter from ±2 V to 1 mV in ≤ 150 ns, leakage ≤ 100 pA at 125 °C, held at vd = 0 through standby |
+| ring | vcp vcn op0 op1 op2 on0 on1 on2 band2 band1 band0 bypass ibias pd vdd12 vdd25 vss | three CML stages of npn13G2 interpolating between a fast and a slow path under vd, hv steering pair, band 0 slowest and 7 fastest, ≤ 10 mW, ≤ 3.5×10⁻³ per volt of vdd25 and ≤ 2×10⁻⁴ per volt of vdd12 in every band, band-switch gates driven from a level filtered below 30 kHz whose resistor bypass closes while bypass is high |
+| div2 (two) | ip in op on ibias pd vdd25 vss | CML master-slave ÷2, 1.5 to 5 GHz at every corner from the ring's swing, 4 mW and 3 mW |
+| cml2cmos | ip in out outb pd vdd12 vdd25 vss | CML to 1.2 V CMOS, 0.5 to 1.3 GHz, duty 45 to 55 % |
+| divm | ck msel1 msel0 rst fb vdd12 vss | TSPC ÷(6 + msel), to 1.3 GHz at slow, fb retimed on ck, synchronous restart from rst, feedback path ≤ 35 ps/V of vdd12 at slow |
+| fcount | ck en clr q11..q0 vdd12 vss | kit flip-flops, gated ripple count of ck within ±1, static while en is low, clr high clears |
+| bgr | vbg icp_ref ibias0..ibias6 vcm vcmp vcmn vdd25 vss | VBG within ±2 % over corners untrimmed, icp_ref 20 µA, each ibias 25 µA, buffered levels vcm, vcmp and vcmn with ΔV = vcmp − vcmn = 0.3 V derived from VBG, starts within 1 µs, PSRR ≥ 30 dB from 1 to 20 MHz, ≤ 2 mW |
+| outbuf | ip in op on ibias pd vdd25 vss | CML, ≥ 250 mV per side at 3.2 GHz into a copy of its own input and 100 fF per side, ≤ 7 mW |
+
+bgr's bias outputs go to: ibias0 ring, ibias1 first div2, ibias2 second div2, ibias3 outbuf,
+ibias4 and ibias5 the two ugb, ibias6 cmfb; icp_ref goes to the pump's ibias.
+
+Every block that pd switches (ring, div2, cml2cmos, cp, ugb, cmfb, outbuf) must be working again
+within 0.3 µs of pd falling at the slow corner, with its bias from bgr. That is the bias share of
+the relock budget.
+
+At 3.2 GHz the power budget is 10 mW for the ring, 7 for the dividers, 1.5 for cml2cmos, divm and
+fcount, 0.5 for the PFD and level shifters, 3 for the pump with its buffers and CM amplifier, 2 for
+the bandgap, 7 for the output buffer and 0.5 for the logic: 31.5 mW of the 40 allowed.
+
+## Sequencing
+
+The logic runs on ref. After reset it waits 1 µs for bias with bypass high, then searches the
+bands in binary order, each trial presetting vd = 0 and counting the ÷4 clock over 32 reference
+cycles against 32·N/4. The neighbour of the last trial is counted too, and the band whose count
+is nearer the target is kept, so the lock point stays within about 0.2 V of vd = 0. In the chosen
+band it presets +ΔV and −ΔV (ΔV = 0.3 V) and counts 128 cycles each, giving
+Kvco = 4·fref·(c₊ − c₋)/(128·2ΔV). It sets the trim from N/Kvco, drops bypass, moves the preset to
+whichever of −ΔV, 0 and +ΔV is nearest the lock point found from the three counts, releases it,
+and releases div_rst on a ref edge, which restarts the divider and lets the PFD go at once.
+
+- div_rst is high whenever sel is not 0, so the pump never pulls on the preset levels while Kvco
+  is counted.
+- A Kvco count starts 0.5 µs after its ±ΔV preset is applied, because the 7 to 14 pC that a ±ΔV
+  step moves through bgr's level buffers takes about 0.4 µs to settle to 1 mV. The move from +ΔV
+  to −ΔV passes through vd = 0, which halves that charge.
+- bypass is high from reset until calibration ends and during every band change, so the
+  band-switch filter has settled before a count starts.
+- The valid bit is cleared whenever a calibration starts and set only when one succeeds. It is also
+  cleared by reset, restart, an msel write, a change of override and cal_err.
+- Loss-of-lock detection is armed only after lock has been declared.
+- A relock from standby that has no lock within 4 µs of wake runs the full calibration.
+- The lock counter is held clear while div_rst is high, because the PFD's reset also silences lkd.
+- On wake the preset holds the level that calibration ended on (stored with the codes), not vd = 0.
+- An msel write, and a loss of lock that lasts 8 reference cycles, rerun the search and the Kvco
+  count without the 1 µs bias wait.
+- A target outside the counts at −ΔV and +ΔV of the best band sets cal_err and leaves that band
+  selected.
+- The band-switch level and its drivers stay powered in standby, so no bypass is needed on wake.
+
+## Changes from the first plan
+
+- pfd has a reset input (rst), tied to div_rst, which holds UP and DN low. Without it the pump ran
+  during the Kvco counts and moved the preset levels by about 19 mV at 47 µA, which read Kvco 6 %
+  low.
+- ring has a bypass input that shorts the band-switch filter's resistor. Without it the filter,
+  with a time constant of at least 5.3 µs, was still charging during the search.
+- Two level shifters, each with complementary outputs, drive the pump's up, upb, dn and dnb, where
+  the first plan drew four.
+- Each pd-switched block has a wake-time limit, and the relock and loss-of-lock rules above close
+  the wake that never locks.
+- The typical range widened from 1.9 to 4.2 GHz to 1.8 to 4.4 GHz, the trim floor moved from 25 to
+  21 µA, and the sequencing gained the neighbour trial, the nearest preset on release and on wake,
+  the cleared lock counter under div_rst, and the recalibration after an msel write or a lasting
+  loss of lock.

@@ -1,0 +1,67 @@
+# lpf
+
+The loop filter is the plan's series-RC-plus-shunt filter, built differentially. Each control
+line reaches its C1 plate through 6.5 kΩ, the two plates face each other across 23.5 pF, and
+each line has its own C2 to vss. In differential mode the middle of C1 is a virtual ground, so
+each half circuit sees R = 6.5 kΩ, C1 = 47 pF and C2 = 1.8 pF from this cell. The other blocks
+on the line add about 0.45 pF to make the 2.25 pF of the loop design.
+
+## Design
+
+- The zero resistor is rppd in four 1.625 kΩ segments per side (w = 2 µm, l = 12.32 µm). Short
+  segments fold easily and let the two sides interleave in the drawn cell.
+- C1 is sixteen cap_cmim units, 31.2 µm square (1.465 pF each). Eight face each way, so each plate
+  carries eight bottom plates and the bottom-plate parasitic stays common mode. The plate-to-plate
+  value is 23.44 pF, 0.26 % under 23.5 pF, so that the half circuit with the bottom-plate
+  estimate comes out at 47.0 pF.
+- C2 is two 24.3 µm units per line (0.89 pF each) with the bottom plate on vss. Together with the
+  line wiring and the resistor's own capacitance this gives 1.80 pF per line.
+- The kit's cap_cmim model has no bottom-plate parasitic. We estimate it from the substrate term
+  of the kit's cap_rfcmim (6.1 aF/µm² and 48 aF/µm of edge), which gives 12 fF a unit and 100 fF
+  a plate. It is placed with the wire loads as Cbot_c1p and Cbot_c1n.
+
+## Ports
+
+| port | function |
+|---|---|
+| vcp, vcn | control lines, from the pump to the ring |
+| c1p, c1n | C1 plates, also driven by the preset |
+| vss | ground, resistor bodies and C2 bottom plates |
+
+## Results
+
+The figures come from the schematic with the estimated wire loads. benches/lpf.sp drives the
+lines with opposite 1 A AC currents and takes the half-circuit admittance Y = 2/(vcp − vcn). At
+200 MHz C1 is a short, so C2 = Im(Y)/ω and R = 1/Re(Y). At 10 kHz, with C2 removed, C1 follows
+from the remaining series RC. benches/lpf_preset.sp repeats this with the preset attached and
+off (sel = 0).
+
+| figure (typical) | value | target | deck |
+|---|---|---|---|
+| R (200 MHz) | 6.501 kΩ | 6.5 kΩ ± 1 % | lpf.sp |
+| R (10 kHz) | 6.508 kΩ | 6.5 kΩ ± 1 % | lpf.sp |
+| C1, half circuit | 47.01 pF | 47 pF ± 1 % | lpf.sp |
+| C2, half circuit | 1.799 pF | 1.8 pF ± 1 % | lpf.sp |
+| zero, pole | 0.521 MHz, 14.1 MHz | | lpf.sp |
+| R with preset off | 6.493 kΩ | | lpf_preset.sp |
+| C1 with preset off | 47.11 pF | | lpf_preset.sp |
+| C2 with preset off | 1.825 pF | | lpf_preset.sp |
+
+The preset adds 27 fF to each line, which leaves 0.42 pF of the 0.45 pF line allowance to the
+other blocks, and 0.2 % to C1.
+
+At the corners the resistor and the MIM move together, so the zero moves and the ratio C1/C2
+stays at 26. The loop plan expects this because Icp follows VBG/R.
+
+| corner | R | C1 | C2 | zero | pole | deck |
+|---|---|---|---|---|---|---|
+| slow | 7.264 kΩ | 51.70 pF | 1.977 pF | 0.424 MHz | 11.5 MHz | lpf.sp |
+| fast | 5.820 kΩ | 42.33 pF | 1.621 pF | 0.646 MHz | 17.5 MHz | lpf.sp |
+
+Every figure meets its target at typical. Note that the wire loads and the bottom-plate estimate
+are fixed capacitors and do not follow the corners.
+
+## Failures
+
+- The first cut read R = 6.475 kΩ (−0.4 %). The segment length had come from a hand fit of two
+  single-resistor runs. We lengthened each segment from 12.27 to 12.32 µm.

@@ -1,0 +1,84 @@
+# Design failures
+
+Each entry is a failure met while building the first loop, with its cause and the fix. The
+block notes in doc/blocks carry the figures of each.
+
+## Loop and benches
+
+- **Stand-in loop stopped at 478 ns.** The loop of behavioural stand-ins (tests/behavioural) ended
+  with "timestep too small" at 478 ns at typical, and at 239 ns with gear integration or a 5 ps step
+  limit. Moving the reference phase, the bridge delays, the DAC edges or the divider model did not
+  move it, and swapping the PFD stand-in for the transistor PFD moved it only to 533 ns. The cause is
+  in the XSPICE bridges of the divider stand-ins and was not isolated further. The settling run of
+  benches/loop.py uses an analog fitted oscillator and divider instead, with no XSPICE at all, and
+  it settles.
+- **Whole-loop operating point in NaN.** With bgr in a large deck, gmin and source stepping follow
+  bgr's off state and the operating point fails, and the kit's transient fallback leaves bgr
+  unstarted after 100 ns. The benches now run bgr alone at the corner first and hold its core and
+  levels by .ic while the deck's point is found (benches/sporlsim/seed.py).
+- **Ring kick by .ic.** An .ic on the ring's output held it off its balanced point and the whole
+  operating point failed. The loop decks kick the ring with a 100 ps current pulse instead.
+- **vdd25 sensitivity read 731000 ppm/V.** The bgr seed was taken at the nominal vdd25 and also
+  held in the decks stepped by ±50 mV, so bgr was still settling during the measurement. Each vdd25
+  of benches/osc.py now has its own deck and its own seed, which gives 309 ppm/V in band 5.
+- **Transistor loop far over 30 minutes.** The whole transistor loop costs about 10 s of CPU per
+  simulated ns at a 10 ps step limit (26 s at 2 ps), so 1.5 µs takes about 4 hours. CI uses the
+  two-run scheme, and the full run is the make target loop-full.
+
+## Oscillator and dividers
+
+- **Ring latched.** The fast pair's collectors made each stage non-inverting. Swapping them fixed it.
+- **Steered tail saturated.** Steering the whole tail through the hv pair needs 1.0 V of gate-source
+  drop at 0.4 mA. The tail is now fixed tails plus a small resistor-degenerated steered part.
+- **Band 0 moved −9090 ppm/V of vdd25.** Junction capacitance of a 10-emitter fast tail on a node
+  that follows vdd25. A 4-emitter tail gives −1585 ppm/V.
+- **vdd12 reached the band switches.** The first band-switch filter (1 MΩ) passed about four times
+  the allowed 160 ppm/V at 1 MHz. R and C were doubled, for a corner of 5.86 kHz.
+- **div2 swing moved with temperature.** Mirror emitters ran at four times the reference's density.
+  Every emitter now runs at the reference density.
+- **div2 transients stopped.** The npn self-heating node returned NaN in a follower at step limits of
+  10 to 40 ps. The divider benches hold the step to 5 ps.
+- **outbuf swing 284 mV at slow.** The tails' base current took a fifth of the reference. A follower
+  now drives the tail bases.
+- **cml2cmos 390 ps and 37.8 % duty at 1.3 GHz.** Its first stage was too weak for divm's 60 fF
+  clock input. The first stage is five times wider, with a third stage added.
+- **divm's output moved twice as much with vdd12.** Two 3 µm pMOS in series pulled fb up. One wide
+  pull-up with a local reservoir now times the edge.
+
+## Phase detector and pump
+
+- **Reset pulse 552 ps.** The kit flip-flop's reset to Q_N takes several internal stages. The
+  outputs are now gated off by the delayed clear.
+- **lkd read 0, then 1, at every offset.** The samplers first caught Q inside its setup time, then
+  long after the masked pulse. They now sample the masked pulse through the delay gate.
+- **upb ran 60 ps ahead of up.** up drove the shifter's 84 fF input and upb its 3 fF. Each input now
+  has its own inverter, and the PFD drivers are sized per load.
+- **Level shifter passed no pulse.** A cross-coupled latch on 16 µm pull-downs did not flip within
+  the pulse from 1.2 V gates. It is now a stage whose pull-up is gated by the input.
+- **Sinks 19 % low.** The cmc diode had a different finger width from the sinks. It now matches.
+- **Pump output resistance 0.49 MΩ at slow, 0.42 MΩ at trim 31.** Cascodes in triode at a 1.9 V
+  line. Wider sources and cascodes and a higher cascode bias.
+- **Pump wake read 219 ns.** A trapezoidal-rule artefact at the default tolerances. The pump's
+  transient benches run at reltol = 1e-5.
+- **ugb phase margin 19°.** Long devices put the first-stage poles low and the output stage ran at
+  40 µA. Short devices, 240 µA in the output stage and a smaller Miller capacitor.
+- **CM amplifier 55.6° with the pump on.** 20/1 µm output mirrors. 10/0.5 µm mirrors give 62°.
+
+## Filter, preset and bias
+
+- **lpf R 0.4 % low.** The segment length came from a hand fit. Each segment is 0.05 µm longer.
+- **690 µA through vcm during a preset.** Bare transmission gates conduct unevenly at 0.2 and 2.2 V.
+  5 kΩ ties in series, with the switch on the vcm side, bring the peak to 125 µA.
+- **Plates read 80 and 84 fF off.** One four-finger short put its drain diffusion on one plate. Two
+  mirrored halves now.
+- **Step to +ΔV 292 ns at slow.** The nmos switch to vcmp had 1.0 V of gate drive. It is twice as
+  wide, 248 ns at slow.
+- **V-to-I latched off at −40 °C.** Its cascode bias came from its own output. It now comes from
+  the core.
+- **VBG rejection 15 to 18 dB above 5 MHz.** Three couplings in turn (the V-to-I input overlap,
+  Q2's collector-base capacitance, M5's drain). Cascoded input pair, npn cascodes, M5 at 2/2 µm.
+- **Levels took 3.5 µs to start, and a 10 pC dump took 190 ns to recover.** Large capacitors on
+  slow bias nodes and a shared ladder. Smaller capacitors, a 40 µA V-to-I tail, and a ladder of
+  the levels' own.
+- **bgr operating point failed at −40 °C.** The HBT thermal node returned NaN. Self-heating is off
+  in the core devices, the start-up gate is clamped, and the cell carries a .nodeset.
