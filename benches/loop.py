@@ -2,6 +2,7 @@
 import argparse
 import datetime
 import math
+import re
 import pathlib
 import resource
 import sys
@@ -49,6 +50,20 @@ FULL_PROBES = ["v(ref)", "v(fb)", "v(xdut.vcp)", "v(xdut.vcn)", "v(xdut.c1p)", "
 
 class LoopError(RuntimeError):
     pass
+
+
+# A 1 TOhm shunt on every node gives the floating bias and latch nodes a level, without which the
+# whole loop's operating point fails at slow and fast. It leaks 1.5 pA from a control line.
+OPTIONS = ".option method=trap rshunt=1e12"
+
+# Trapezoidal integration keeps the ring within 0.25 % of its 4 ps bench at a 10 ps step, but at
+# fast its history of the npn13G2 thermal nodes turns to NaN within 0.1 ns of the start
+# (doc/failures.md). A transistor run that stops on "Timestep too small" is repeated with gear at
+# 5 ps, which is as close (+0.08 % and -0.23 % at fast, at vd = -0.3 and +0.3 V) for twice the
+# CPU; later runs of the same bench go straight to gear, and the figures say which ran.
+GEAR_OPTIONS = ".option method=gear rshunt=1e12"
+GEAR_STEP = 5e-12
+TRAN = re.compile(r"^(tran \S+ \S+ 0 )\S+$", re.M)
 
 
 # CALIBRATION
@@ -155,7 +170,7 @@ def preamble(ctx, title, reference_delay, extra=""):
 def finish(stop, max_step, output, probes, initial=""):
     return [
         initial,
-        ".option method=trap",
+        OPTIONS,
         ".control",
         "save " + " ".join(probes),
         f"tran 1p {stop:.6e} 0 {max_step:.3e}",
@@ -190,6 +205,10 @@ def full_deck(ctx, choice, reference_delay, stop, output, preset_on=True, lines_
     ]
     levels = {node: f"xdut.{node}" for node in ("vcm", "vcmp", "vcmn")}
     initial = [seed.ic_line(choice["held"], "xdut.xbgr", levels)]
+    if lines_at is None:
+        # Start the lines and plates where the preset puts them, which the operating point needs.
+        vcm, half = choice["held"]["vcm"], choice["preset"] / 2
+        lines_at = {"vcp": vcm + half, "vcn": vcm - half, "c1p": vcm + half, "c1n": vcm - half}
     if lines_at:
         initial += [f".ic v(xdut.{node})={value:.6f}" for node, value in lines_at.items()]
     return "\n".join(lines + finish(stop, max_step, output, FULL_PROBES, "\n".join(initial))) + "\n"
@@ -239,14 +258,36 @@ RING_LINE_LOAD = 0.385e-12
 
 
 # MEASUREMENTS
+def seeded(deck, nodeset):
+    return deck.replace(OPTIONS, nodeset + "\n" + OPTIONS, 1)
+
+
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
 
-def run(ctx, deck, name, full=True):
+def as_gear(deck):
+    if OPTIONS not in deck or not TRAN.search(deck):
+        raise LoopError("the deck has no trapezoidal options or tran line to change to gear")
+    return TRAN.sub(rf"\g<1>{GEAR_STEP:.3e}", deck.replace(OPTIONS, GEAR_OPTIONS, 1), count=1)
+
+
+def run(ctx, deck, name, full=True, integration=None):
+    """Runs a deck and reads its waves; with integration, a trapezoidal run that fails on its
+    time step is repeated with gear, and integration["gear"] records it."""
     before = children_cpu()
-    ngspice.run(deck, ctx.folder, name=name)
+    if integration is not None and integration["gear"]:
+        ngspice.run(as_gear(deck), ctx.folder, name=f"{name}_gear")
+    else:
+        try:
+            ngspice.run(deck, ctx.folder, name=name)
+        except ngspice.SimulationError as error:
+            if integration is None or "timestep too small" not in str(error).lower():
+                raise
+            integration["gear"] = True
+            integration["trap_error"] = str(error)
+            ngspice.run(as_gear(deck), ctx.folder, name=f"{name}_gear")
     cpu = children_cpu() - before
     names = WAVES + ["ck4"] if full else WAVES
     time, vectors = ngspice.read_wrdata(ctx.folder / f"{name}.txt", len(names))
@@ -337,7 +378,7 @@ def check_figures(time, waves, vdd, first_fb):
 # RUNS
 def two_run(ctx, choice, params, args):
     vdd = params["vdd"]
-    results = {}
+    results = {"integration": {"gear": False}}
 
     first_edge = RELEASE + PERIOD / 2 + PHASE_STEP
     delay = reference_delay(first_edge, PHASE_STEP)
@@ -352,16 +393,19 @@ def two_run(ctx, choice, params, args):
     prerun_stop = RELEASE + PRERUN
     deck = full_deck(ctx, choice, prerun_stop + PERIOD, prerun_stop, "restart.txt", preset_on=False,
                      lines_at=settle["lines"])
-    time, waves, cpu_restart = run(ctx, deck, "restart")
+    before = children_cpu()
+    nodeset = seed.whole(ctx, deck, ctx.netlist, "whole_seed")
+    cpu_seed = children_cpu() - before
+    time, waves, cpu_restart = run(ctx, seeded(deck, nodeset), "restart", integration=results["integration"])
     latency = restart_latency(time, waves, vdd)
     offset = settle["settled"] + CHECK_STEP
     delay = reference_delay(RELEASE + latency, offset)
     stop = RELEASE + latency + (CHECK_CYCLES + 0.5) * PERIOD
     deck = full_deck(ctx, choice, delay, stop, "check.txt", preset_on=False, lines_at=settle["lines"])
-    time, waves, cpu = run(ctx, deck, "check")
+    time, waves, cpu = run(ctx, seeded(deck, nodeset), "check", integration=results["integration"])
     results["check"] = check_figures(time, waves, vdd, RELEASE + latency)
     results["latency"] = latency
-    results["check_cpu"] = cpu + cpu_restart
+    results["check_cpu"] = cpu + cpu_restart + cpu_seed
     results["power"] = power(time, waves, params)
     return results
 
@@ -370,12 +414,18 @@ def full_run(ctx, choice, params, args):
     vdd = params["vdd"]
     prerun_stop = RELEASE + PRERUN
     deck = full_deck(ctx, choice, prerun_stop + PERIOD, prerun_stop, "restart.txt")
-    time, waves, cpu_restart = run(ctx, deck, "restart")
+    before = children_cpu()
+    nodeset = seed.whole(ctx, deck, ctx.netlist, "whole_seed")
+    cpu_restart = children_cpu() - before
+    integration = {"gear": False}
+    time, waves, cpu = run(ctx, seeded(deck, nodeset), "restart", integration=integration)
+    cpu_restart += cpu
     latency = restart_latency(time, waves, vdd)
     delay = reference_delay(RELEASE + latency, PHASE_STEP)
     stop = args.stop_us * 1e-6
-    time, waves, cpu = run(ctx, full_deck(ctx, choice, delay, stop, "full.txt"), "full")
-    return {"settle": settling_figures(time, waves, vdd), "latency": latency,
+    time, waves, cpu = run(ctx, seeded(full_deck(ctx, choice, delay, stop, "full.txt"), nodeset), "full",
+                           integration=integration)
+    return {"settle": settling_figures(time, waves, vdd), "latency": latency, "integration": integration,
             "full_cpu": cpu + cpu_restart, "power": power(time, waves, params)}
 
 
@@ -402,6 +452,7 @@ def report(choice, results, args):
         lines.append(f"locked = {int(settle['locked'])}")
         lines.append(f"full_sim_us = {args.stop_us:g}")
         lines.append(f"full_cpu_s = {results['full_cpu']:.1f}")
+        lines.append(f"full_gear = {int(results['integration']['gear'])}")
         return lines
     check = results["check"]
     lines.append(f"check_count_ok = {int(check['count_ok'])}")
@@ -412,6 +463,7 @@ def report(choice, results, args):
     lines.append(f"settle_sim_us = {args.stop_us:g}")
     lines.append(f"settle_cpu_s = {results['settle_cpu']:.1f}")
     lines.append(f"check_cpu_s = {results['check_cpu']:.1f}")
+    lines.append(f"check_gear = {int(results['integration']['gear'])}")
     return lines
 
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times before and during the first transistor work, each time by
+The plan was reviewed four times before and during the first transistor work, each time by
 reviewers who had no part in it and who worked from the specification and the plan alone. They
 worked concrete cases by arithmetic on the plan's equations and the kit's model cards, ran no
 circuit simulation, and reported only faults they could show. The plan in architecture.md carries
@@ -43,8 +43,9 @@ First review of the plan
        the ring fast declared lock with fb 2.1 ns early.
      - logic_bench, relock, cold_start
      - lkd samples up 0.5 ns after ref or dn 0.5 ns after fb, through matched delays.
-     - benches/pfd.sp, fb leading and lagging by 0.2, 0.5, 2 and 8 ns. The logic's relock case is
-       pending with the logic.
+     - benches/pfd.sp, fb leading and lagging by 0.2, 0.5, 2 and 8 ns at tt, slow and fast: lkd reads
+       0 at ±0.2 ns and 1 from ±0.5 ns, alike for both signs. Goals in signoff/sporl.toml hold lkd at
+       ±2 ns at every corner. The logic's relock case is pending with the logic.
    * - 4
      - The sizing put 3.2 GHz at the top of band 7 at slow and 2.4 GHz near the bottom of band 0 at
        fast, where Kvco collapses. The bandwidth fell to 2.6 MHz.
@@ -81,8 +82,9 @@ First review of the plan
      - The retiming flop and cml2cmos moved the feedback path 80 to 120 ps/V, not 30.
      - supply_jitter
      - The whole feedback path moves at most 35 ps/V of vdd12 at slow.
-     - benches/cml2cmos.sp, benches/divm.sp and benches/pfd.sp print each share. The sum over the
-       path at slow is listed in doc/benches.md.
+     - benches/cml2cmos.sp, benches/divm.sp and benches/pfd.sp print each share. At slow cml2cmos
+       alone moves 396 ps/V and divm 53 ps/V, so the budget is missed, and supply_jitter stays on
+       signoff/pending with that reason.
    * - 10
      - The buffers' offset was left out of the static phase budget, 36 to 41 ps in sum.
      - static_phase
@@ -108,8 +110,9 @@ Second review of the plan
      - cold_start
      - A bypass input shorts the filter resistor from reset until calibration ends and during every
        band change.
-     - benches/ring_band.sp, power-up and a band step with and without bypass. The event model's
-       settling is pending with the model.
+     - benches/ring_band.sp, power-up and a band step with and without bypass (0.05 µs against
+       105 µs to 1 %), held by a goal in signoff/sporl.toml. The event model's settling is pending
+       with the model.
    * - 2
      - Supply noise reaching the ring through the control pair's common mode was in no bench. At
        100 MHz/V of common mode the true total neared 17.5 ps pp.
@@ -136,14 +139,17 @@ Second review of the plan
        2.05 µs while the model printed 1.65.
      - relock
      - Every pd-switched block wakes within 0.3 µs at slow with bgr's bias.
-     - Pending. No bench releases pd yet.
+     - The cells' own wake benches (benches/cp_wake.sp, div2.sp, outbuf.sp, cml2cmos.sp) give 93 ns
+       at slow for the pump and a few ns for the rest. The release of pd on the whole loop with
+       bgr's bias is pending (wake-time on signoff/pending).
    * - 6
      - The pump ran during the Kvco counts and pulled the preset levels by 19 mV, reading Kvco 6 %
        low and setting Icp 7 % high.
      - bandwidth_high
      - A PFD reset (rst) tied to div_rst holds up and dn low while the preset is on.
-     - benches/pfd.sp checks that rst holds up and dn low. benches/preset_bgr.sp checks the preset's
-       levels with bgr driving them. The model's calibration is pending.
+     - benches/pfd.sp checks that rst holds up, dn and lkd low (a goal in signoff/sporl.toml).
+       benches/preset_bgr.sp checks the preset's levels with bgr driving them. The model's
+       calibration is pending.
 
 Review of the changed plan
 --------------------------
@@ -211,9 +217,56 @@ Review of the changed plan
    * - 10
      - Kvco of 1300 MHz/V at N = 24 needs Icp = 21.7 µA, below the 25 µA trim floor.
      - bandwidth
-     - Trim range 21 to 90 µA.
-     - benches/cp.sp prints Icp at codes 0, 16 and 31.
+     - No change. This ring's Kvco at 2.4 GHz is at most 1090 MHz/V (band 0 at fast, benches/osc.py),
+       which needs 25.9 µA, and the pump reaches 23.9 µA at code 0.
+     - benches/cp.sp prints Icp at codes 0, 16 and 31, benches/osc.py Kvco by band.
 
 Changes the third review found sound: two level shifters in place of four (the 5 ps match still
 covers the static phase budget), the bias share of the power budget, and the loop's bandwidth and
 phase margin over ±19 % of gain after trim (3.12 to 4.86 MHz, at least 56.8°).
+
+Review of the plan after the first cells
+----------------------------------------
+
+The fourth review took the plan as it stood once the cells existed (VCM at 1.5 V, the lock
+detector's sampling, the level shifters' crossing, the waits after a ±ΔV preset, the pump's trim
+range and the ring's load on the lines).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Sampling up 0.44 ns after it rises leaves no window at slow once a 0.40 ns reset pulse and the
+       flip-flop's 0.19 ns setup are subtracted, so lkd would read high at zero error.
+     - relock, lock
+     - None needed. The cell samples the masked pulse, whose width does not count against the
+       delay. The case does not hold for the circuit as built.
+     - benches/pfd.sp at slow: lkd reads 0 at 0 and ±0.2 ns, and the threshold lies between 0.40 and
+       0.45 ns.
+   * - 2
+     - A Kvco of 1300 MHz/V at N = 24 needs 21.4 µA, below the 24 µA floor, and the bandwidth then
+       exceeds 5 MHz.
+     - bandwidth_high
+     - The trim serves Kvco up to 1160 MHz/V at 2.4 GHz, and the plan says so. This ring stays below
+       it: 1090 MHz/V at most in band 0 at fast.
+     - benches/osc.py (Kvco by band at every corner), benches/cp.sp.
+   * - 3
+     - A wake that presets the stored ±ΔV level moves 7.4 pC through bgr first, so relock closes at
+       1.99 µs of 2 in the worst case.
+     - relock
+     - The preset holds the stored level through standby (1.79 µs in the same case).
+     - Pending with the model and the logic.
+   * - 4
+     - While div_rst is high the sinks never reach the lines, so the CM amplifier's output runs to a
+       rail, and at release the common mode moves at up to 2.9 V/µs until it recovers.
+     - lock, static_phase
+     - Still open. The loop bench prints vcm_settled_v, and the settling runs show the dip at
+       release (17 mV at tt). Parking cmc on a replica while div_rst is high is listed as
+       cm-release on signoff/pending.
+     - benches/loop.py, settling run at every corner.

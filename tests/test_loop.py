@@ -133,3 +133,19 @@ def test_too_few_cycles_fail():
     time, waves = waves_for([0.0] * 10)
     with pytest.raises(loop.LoopError):
         loop.settling_figures(time, waves, 1.2)
+
+
+# INTEGRATION FALLBACK
+def test_gear_deck_changes_method_and_step_only():
+    deck = "* loop\n" + loop.OPTIONS + "\n.control\ntran 1p 2.600000e-08 0 1.000e-11\n.endc\n"
+    gear = loop.as_gear(deck)
+    assert loop.GEAR_OPTIONS in gear and loop.OPTIONS not in gear
+    assert "tran 1p 2.600000e-08 0 5.000e-12" in gear
+    assert gear.replace(loop.GEAR_OPTIONS, loop.OPTIONS).replace("5.000e-12", "1.000e-11") == deck
+
+
+def test_gear_deck_without_options_fails():
+    with pytest.raises(loop.LoopError):
+        loop.as_gear("* loop\n.control\ntran 1p 1e-8 0 1e-11\n.endc\n")
+    with pytest.raises(loop.LoopError):
+        loop.as_gear("* loop\n" + loop.OPTIONS + "\n.control\nop\n.endc\n")

@@ -58,7 +58,7 @@ Rload_d4n d4n vdd25 100k
 Ikick 0 op0 PULSE(0 200u 10p 10p 10p 100p 1)
 Bdiff diff 0 V = V(op0) - V(on0)
 {seed.ic_line(held, "xbgr", dict(vcm="vcm", vcmp="vcmp", vcmn="vcmn"))}
-.option method=trap
+.option method=trap rshunt=1e12
 """
 
 

@@ -4,6 +4,7 @@ Gmin and source stepping follow bgr's off state in a large deck, so its operatin
 from a run of bgr alone at the same corner and held by .ic while the whole deck's point is found.
 The hold ends at t = 0, and the nodes start within a few microvolts of where they settle."""
 
+import pathlib
 import re
 
 from . import ngspice
@@ -66,3 +67,51 @@ def ic_line(values, instance, levels_at):
     held = [f"v({instance}.{node})={values[node]:.6f}" for node in NODES]
     held += [f"v({levels_at[node]})={values[node]:.6f}" for node in LEVELS]
     return ".ic " + " ".join(held)
+
+
+# WHOLE DECK
+# The npn13G2 self-heating node sends gmin and source stepping to NaN in the whole loop, while the
+# same deck without self-heating converges. Its operating point, taken without self-heating, is
+# given to the real deck as a .nodeset, from which Newton converges at once.
+NPN = re.compile(r"^(X\S*\s.*\bnpn13G2\b.*)$", re.I | re.M)
+
+
+def without_self_heating(text):
+    return NPN.sub(lambda match: match.group(1) if "selft" in match.group(1).lower()
+                   else match.group(1) + " selft=0", text)
+
+
+def initial_solution(text):
+    """Node voltages of the 'Initial Transient Solution' table of an ngspice log."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if "Initial Transient Solution" in line]
+    if not starts:
+        raise ngspice.SimulationError("the seed run printed no initial transient solution")
+    found = {}
+    for line in lines[starts[0] + 1:]:
+        words = line.split()
+        if len(words) != 2 or words[0] in ("Node", "----"):
+            if found and not words:
+                break
+            continue
+        try:
+            found[words[0].lower()] = float(words[1])
+        except ValueError:
+            continue
+    return found
+
+
+def whole(ctx, deck, netlist, name):
+    """.nodeset for deck, from the same deck run without self-heating for one picosecond."""
+    cool = ctx.folder / f"{name}_cells.spice"
+    cool.write_text(without_self_heating(pathlib.Path(netlist).read_text()))
+    text = deck.replace(f".include {netlist}", f".include {cool}")
+    text = re.sub(r"^tran .*$", "tran 1p 2p", text, count=1, flags=re.M)
+    text = re.sub(r"^wrdata .*$", "", text, flags=re.M)
+    _, log = ngspice.run(text, ctx.folder, name=name)
+    values = initial_solution(log)
+    held = [f"v({node})={value:.6g}" for node, value in values.items()
+            if "#" not in node and not node.endswith(".t")]
+    if not held:
+        raise ngspice.SimulationError(f"the seed run {name} gave no node voltage")
+    return ".nodeset " + " ".join(held)

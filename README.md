@@ -27,7 +27,56 @@ doc/failures.md the design failures met on the way.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (kit devices with estimated wire loads); nothing is
+extracted from a layout yet, and no figure comes from the model, which is not built. Each names
+the bench that made it. The loop figures come from the two-run scheme of benches/loop.py, because
+the whole loop on transistors costs about 10 s of CPU per simulated nanosecond (doc/failures.md):
+a settling run with the pump, filter, preset, PFD, level shifters and bgr on transistors and the
+ring and dividers behavioural, fitted to the ring's own bench at the corner, and a check run of ten
+reference cycles with every block on transistors, started in lock.
+
+| row | limit | tt | slow | fast | bench, run |
+|---|---|---|---|---|---|
+| range_low, f_min_ghz | ≤ 2.4 GHz | 1.665 | 1.280 | 2.132 | osc |
+| range_high, f_max_ghz | ≥ 3.2 GHz | 4.417 | 3.287 | 5.772 | osc |
+| band_overlap, overlap_min_pct | ≥ 30 % | 48.7 | 50.2 | 48.9 | osc |
+| vd_lock_max (goal) | ≤ 0.3 V | 0.117 | 0.297 | 0.123 | osc |
+| lock_typical, locked | 1 | 1 | | | loop, both runs |
+| lock, locked | 1 at every corner | 1 | LOOP_SLOW_LOCK | LOOP_FAST_LOCK | loop, both runs |
+| static_phase_loop | ≤ 40 ps | 0.56 | LOOP_SLOW_SP | LOOP_FAST_SP | loop, settling run |
+| power | ≤ 40 mW at tt | 22.4 | | | loop, check run |
+| bandwidth, phase margin, jitter, supply jitter, relock, cold start | | pending | | | model (not built) |
+| ref_spur, static_phase_mismatch | | pending | | | pump (not built) |
+| logic and flow rows | | pending | | | logic, flow (not built) |
+
+At tt the settling run starts 1.0 ns from lock at vd = 0 in band 5 (Kvco 1050 MHz/V, trim code
+10), is within 50 ps of its settled offset after 0.78 µs, and settles at vd = 71 mV with the lines'
+common mode 15 mV below VCM. The check run counts eight ÷4 clocks in each of ten fb periods
+(9.989 ns) and, started 200 ps late, moves the C1 plates 1.49 mV the right way. Both runs took
+626 s and 975 s of CPU. The plots are doc/plots/tuning_tt.png and doc/plots/lock_tt.png.
+
+Block figures at tt, each from its own bench in benches/ (doc/blocks has the corners):
+
+| block | figure | tt |
+|---|---|---|
+| ring | Kvco by band, power | 748 to 1161 MHz/V, 8.19 mW (osc) |
+| ring | response to control common mode, to vdd12 | 19.3 MHz/V, 12 ppm/V (osc) |
+| ring | band-switch level settling, bypass high and low | 0.05 µs, 105 µs (ring_band.sp) |
+| div2, outbuf | power, output swing | 2.20 mW each, 394 mV per side into its load (div2.sp, outbuf.sp) |
+| cml2cmos | duty at 0.8 GHz, delay against vdd12 | 49.5 %, 344 ps/V (cml2cmos.sp) |
+| divm | ÷6, ÷7, ÷8 at 0.8 GHz, restart | correct, first fb M − 0.5 ck cycles after the first ck (divm.sp) |
+| fcount | count of 32 reference periods at 0.8 GHz | 256 (fcount.sp) |
+| pfd | reset pulse, lkd at ±0.2 ns and ±2 ns | 235 ps, 0 and 1 (pfd.sp) |
+| lvshift | edges, up against dn | 45 to 65 ps, 0.01 ps (lvshift.sp, pfd.sp) |
+| cp | Icp at codes 0, 16, 31, mismatch | 23.9, 47.0, 88.0 µA, 0.12 % (cp.sp) |
+| ugb, cmfb | offset, CM error in lock | −0.035 mV, −26.7 mV (ugb.sp, cp_lock.sp) |
+| lpf | R, C1, C2 per half circuit | 6.501 kΩ, 47.01 pF, 1.80 pF (lpf.sp) |
+| preset | settling from ±2 V on C1 to 1 mV | 30 ns (preset.sp) |
+| bgr | VBG, PSRR 1 to 20 MHz, power | 1.1999 V, 33.8 dB, 1.74 mW (bgr.sp, bgr_psrr.sp) |
+
+Figures that miss a budget of the plan are listed on signoff/pending or in doc/blocks with their
+reason, among them the feedback path's vdd12 sensitivity (cml2cmos alone 396 ps/V at slow against
+35 ps/V for the path) and the CM error through the level shifters (−26.7 mV against 20 mV).
 
 ## Using it
 

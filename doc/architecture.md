@@ -25,7 +25,7 @@ T = 10 ns, Kvco in Hz per volt of vd, and the exponential standing for the pump'
 
 | quantity | value |
 |---|---|
-| Icp per side | 47 µA at mid trim, trim range 21 to 90 µA, steps at most 6 % |
+| Icp per side | 47 µA at mid trim, trim range about 24 to 88 µA in exponent and mantissa steps of at most 6 %, which serves Kvco up to 1160 MHz/V at 2.4 GHz |
 | Kvco | at least 800 MHz/V at 3.2 GHz and 600 MHz/V at 2.4 GHz, at most 1300 MHz/V |
 | band | spans at least 20 % of its frequency over vd = ±0.4 V, slope within ±12 % of its secant over ±0.3 V |
 | R, C1, C2 (half circuit) | 6.5 kΩ, 47 pF, 2.25 pF, so fc = 2.3 MHz and C1/C2 = 21 |
@@ -70,13 +70,13 @@ Estimated wire loads stay inside each cell as marked capacitors until the cell i
 
 | cell | ports | function and budget at typical unless noted |
 |---|---|---|
-| pfd | ref fb up upb dn dnb lkd rst vdd12 vss | tri-state PFD of kit flip-flops, reset pulse ≥ 150 ps at fast and ≤ 400 ps at slow, equal delays from ref and fb, lkd is up sampled 0.5 ns after the ref edge or dn sampled 0.5 ns after the fb edge through matched delays, rst high holds up and dn low |
+| pfd | ref fb up upb dn dnb lkd rst vdd12 vss | tri-state PFD of kit flip-flops, reset pulse ≥ 150 ps at fast and ≤ 400 ps at slow, equal delays from ref and fb, lkd is up sampled about 0.44 ns after up rises or dn as long after dn rises, through matched delays, rst high holds up, dn and lkd low |
 | lvshift | in inb out outb vdd12 vdd25 vss | 1.2 V to 2.5 V with complementary outputs, up and dn paths matched within 5 ps, out and outb crossing within 30 ps of each other (a longer skew opens both sink switches and pulls the lines' common mode), edges ≤ 80 ps |
 | cp | up upb dn dnb vcp vcn dmp dmn trim4..trim0 pd ibias cmc vdd12 vdd25 vss | UP sources into vcp and sinks from vcn, DN the reverse, idle current steered to dmp and dmn, cmc sets the sinks, mismatch ≤ 3 %, output resistance ≥ 1 MΩ from 0.6 to 1.9 V, leakage ≤ 100 pA, Icp = 47 µA at trim 16 |
 | ugb (two) | in out ibias pd vdd25 vss | offset ≤ 3 mV, holds dmp at vcp (dmn at vcn) within 1 ns of a switch |
 | cmfb | vcp vcn vcm cmc ibias pd vdd25 vss | senses at gates with no DC load, CM error ≤ 20 mV, PM ≥ 60° with the filter |
 | lpf | vcp vcn c1p c1n vss | rppd and cap_cmim, values within 1 % |
-| preset | vcp vcn c1p c1n vcm vcmp vcmn sel1 sel0 vdd12 vdd25 vss | sel = 0 off, 1 vd = 0, 2 vd = +ΔV, 3 vd = −ΔV, on the lines and the C1 plates together, settles the filter from ±2 V to 1 mV in ≤ 150 ns, leakage ≤ 100 pA at 125 °C, held at vd = 0 through standby |
+| preset | vcp vcn c1p c1n vcm vcmp vcmn sel1 sel0 vdd12 vdd25 vss | sel = 0 off, 1 vd = 0, 2 vd = +ΔV, 3 vd = −ΔV, on the lines and the C1 plates together, settles the filter from ±2 V to 1 mV in ≤ 150 ns, leakage ≤ 100 pA at 125 °C, held at its stored level through standby |
 | ring | vcp vcn op0 op1 op2 on0 on1 on2 band2 band1 band0 bypass ibias pd vdd12 vdd25 vss | three CML stages of npn13G2 interpolating between a fast and a slow path under vd, hv steering pair, band 0 slowest and 7 fastest, ≤ 10 mW, ≤ 3.5×10⁻³ per volt of vdd25 and ≤ 2×10⁻⁴ per volt of vdd12 in every band, band-switch gates driven from a level filtered below 30 kHz whose resistor bypass closes while bypass is high |
 | div2 (two) | ip in op on ibias pd vdd25 vss | CML master-slave ÷2, 1.5 to 5 GHz at every corner from the ring's swing, 4 mW and 3 mW |
 | cml2cmos | ip in out outb pd vdd12 vdd25 vss | CML to 1.2 V CMOS, 0.5 to 1.3 GHz, duty 45 to 55 % |
@@ -111,7 +111,9 @@ and releases div_rst on a ref edge, which restarts the divider and lets the PFD 
   is counted.
 - A Kvco count starts 0.5 µs after its ±ΔV preset is applied, because the 7 to 14 pC that a ±ΔV
   step moves through bgr's level buffers takes about 0.4 µs to settle to 1 mV. The move from +ΔV
-  to −ΔV passes through vd = 0, which halves that charge.
+  to −ΔV passes through vd = 0 for at least 0.15 µs, which halves that charge.
+- In standby the preset holds the level that calibration ended on, so that a wake does not move
+  the filter's charge through bgr before the loop is released.
 - bypass is high from reset until calibration ends and during every band change, so the
   band-switch filter has settled before a count starts.
 - The valid bit is cleared whenever a calibration starts and set only when one succeeds. It is also
@@ -137,7 +139,6 @@ and releases div_rst on a ref edge, which restarts the divider and lets the PFD 
   the first plan drew four.
 - Each pd-switched block has a wake-time limit, and the relock and loss-of-lock rules above close
   the wake that never locks.
-- The typical range widened from 1.9 to 4.2 GHz to 1.8 to 4.4 GHz, the trim floor moved from 25 to
-  21 µA, and the sequencing gained the neighbour trial, the nearest preset on release and on wake,
+- The typical range widened from 1.9 to 4.2 GHz to 1.8 to 4.4 GHz, and the sequencing gained the neighbour trial, the nearest preset on release and on wake,
   the cleared lock counter under div_rst, and the recalibration after an msel write or a lasting
   loss of lock.

@@ -21,6 +21,16 @@ block notes in doc/blocks carry the figures of each.
 - **vdd25 sensitivity read 731000 ppm/V.** The bgr seed was taken at the nominal vdd25 and also
   held in the decks stepped by ±50 mV, so bgr was still settling during the measurement. Each vdd25
   of benches/osc.py now has its own deck and its own seed, which gives 309 ppm/V in band 5.
+- **Whole-loop operating point failed at slow and fast.** Even with bgr held, Newton stalled on
+  the floating bias and latch nodes, and with self-heating on the npn13G2 thermal nodes sent gmin
+  stepping to NaN. Every loop deck now carries rshunt = 1 TΩ, and the operating point of the same
+  deck without self-heating is given to the real deck as a .nodeset (seed.whole).
+- **Transistor check run stopped at 82 ps at fast.** With trapezoidal integration at a 10 ps step,
+  "timestep too small" came at 82 ps in one HBT or another (the output load's tail, div2's tail or
+  bgr's core, as the deck changed), after a NaN in the thermal-node limiter. The same ring bench
+  with gear ran through. Gear at 10 ps reads the ring 1.3 % slow at vd = +0.3 V, and at 5 ps within
+  0.23 % of the 4 ps trapezoidal bench, so a transistor run that fails this way is repeated with
+  gear at 5 ps, and the loop prints check_gear or full_gear.
 - **Transistor loop far over 30 minutes.** The whole transistor loop costs about 10 s of CPU per
   simulated ns at a 10 ps step limit (26 s at 2 ps), so 1.5 µs takes about 4 hours. CI uses the
   two-run scheme, and the full run is the make target loop-full.
