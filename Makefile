@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CORNER ?= tt
 DECKS := $(wildcard benches/*.sp)
 
-.PHONY: all venv test unit signoff loop loop-full loop-behavioural osc benches plots clean
+.PHONY: all venv test unit signoff loop loop-full loop-behavioural osc drift benches plots clean
 
 all: venv
 
@@ -35,6 +35,9 @@ loop-behavioural: venv
 
 osc: venv
 	$(PYTHON) benches/osc.py --corner $(CORNER)
+
+drift: venv
+	$(PYTHON) benches/ring_drift.py --corner $(CORNER) --record doc/ring_drift_$(CORNER).md
 
 # BLOCK BENCHES
 bench-%: venv

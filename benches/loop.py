@@ -282,11 +282,12 @@ def run(ctx, deck, name, full=True, integration=None):
     else:
         try:
             ngspice.run(deck, ctx.folder, name=name)
-        except ngspice.SimulationError as error:
-            if integration is None or "timestep too small" not in str(error).lower():
+        except ngspice.SimulationError:
+            log = ctx.folder / f"{name}.log"
+            if (integration is None or not log.is_file()
+                    or "timestep too small" not in log.read_text().lower()):
                 raise
             integration["gear"] = True
-            integration["trap_error"] = str(error)
             ngspice.run(as_gear(deck), ctx.folder, name=f"{name}_gear")
     cpu = children_cpu() - before
     names = WAVES + ["ck4"] if full else WAVES

@@ -125,8 +125,11 @@ Second review of the plan
      - A band picked at −40 °C has about 2.5 % of range left, which a 150 ppm/K drift to 125 °C uses
        up while locked.
      - lock over temperature
-     - The ring's drift at a fixed code is budgeted and the band span sized for it.
-     - Open. The drift sweep is pending, listed on signoff/pending.
+     - The ring's drift at a fixed code is budgeted at 150 ppm/K and the bands are to be sized for
+       it.
+     - benches/ring_drift.py (make drift, doc/ring_drift_tt.md) confirms the case on the schematic:
+       the first-cut ring drifts −804 to −1168 ppm/K at typical, and a band picked at −40 °C needs
+       vd = 0.63 V at 125 °C for 2.8 GHz. Open, listed on signoff/pending (ring-drift).
    * - 4
      - A wake that never locks waited forever, and a calibration started by a failed relock kept
        the valid bit.

@@ -42,26 +42,33 @@ reference cycles with every block on transistors, started in lock.
 | band_overlap, overlap_min_pct | ≥ 30 % | 48.7 | 50.2 | 48.9 | osc |
 | vd_lock_max (goal) | ≤ 0.3 V | 0.117 | 0.297 | 0.123 | osc |
 | lock_typical, locked | 1 | 1 | | | loop, both runs |
-| lock, locked | 1 at every corner | 1 | LOOP_SLOW_LOCK | LOOP_FAST_LOCK | loop, both runs |
-| static_phase_loop | ≤ 40 ps | 0.56 | LOOP_SLOW_SP | LOOP_FAST_SP | loop, settling run |
-| power | ≤ 40 mW at tt | 22.4 | | | loop, check run |
+| lock, locked | 1 at every corner | 1 | 1 | 1 | loop, both runs |
+| static_phase_loop | ≤ 40 ps | 0.57 | 17.6 | 2.1 | loop, settling run |
+| power | ≤ 40 mW at tt | 22.4 | 17.8 | 27.5 | loop, check run |
 | bandwidth, phase margin, jitter, supply jitter, relock, cold start | | pending | | | model (not built) |
 | ref_spur, static_phase_mismatch | | pending | | | pump (not built) |
 | logic and flow rows | | pending | | | logic, flow (not built) |
 
-At tt the settling run starts 1.0 ns from lock at vd = 0 in band 5 (Kvco 1050 MHz/V, trim code
-10), is within 50 ps of its settled offset after 0.78 µs, and settles at vd = 71 mV with the lines'
-common mode 15 mV below VCM. The check run counts eight ÷4 clocks in each of ten fb periods
-(9.989 ns) and, started 200 ps late, moves the C1 plates 1.49 mV the right way. Both runs took
-626 s and 975 s of CPU. The plots are doc/plots/tuning_tt.png and doc/plots/lock_tt.png.
+At tt the settling run starts 1.0 ns from lock at vd = 0 in band 5 (Kvco 1050 MHz/V, trim code 10),
+is within 50 ps of its settled offset after 0.78 µs, and settles at vd = 71 mV with the lines'
+common mode 16 mV below bgr's VCM (1.4975 V). The check run counts eight ÷4 clocks in each of ten fb
+periods (9.989 ns) and, started 200 ps late, moves the C1 plates 1.49 mV the right way. The two runs
+took 658 s and 1049 s of CPU. At slow the loop picks band 7 (Kvco 872 MHz/V, trim 14, preset +ΔV),
+locks in 0.53 µs and settles at vd = 0.297 V, the edge of the design point. At fast it picks band 3
+(Kvco 1231 MHz/V, trim 6) and locks in 0.70 µs. The check run at fast runs gear integration at a 5
+ps step, because the trapezoidal run stopped at 82 ps (doc/failures.md), and took 2369 s of CPU.
+These figures come from `make loop CORNER=tt`, `slow` and `fast` on 2026-12-20 (doc/loop_tt.md holds
+the tt run). The plots are doc/plots/tuning_tt.png and doc/plots/lock_tt.png.
 
-Block figures at tt, each from its own bench in benches/ (doc/blocks has the corners):
+Block figures at tt, each from its own bench in benches/ (doc/blocks has the corners, and
+doc/benches/tt.md every figure of every deck at tt from `make benches`):
 
 | block | figure | tt |
 |---|---|---|
 | ring | Kvco by band, power | 748 to 1161 MHz/V, 8.19 mW (osc) |
 | ring | response to control common mode, to vdd12 | 19.3 MHz/V, 12 ppm/V (osc) |
 | ring | band-switch level settling, bypass high and low | 0.05 µs, 105 µs (ring_band.sp) |
+| ring | drift at a fixed code, −40 to 125 °C | −804 to −1168 ppm/K by band, budget 150 (ring_drift.py) |
 | div2, outbuf | power, output swing | 2.20 mW each, 394 mV per side into its load (div2.sp, outbuf.sp) |
 | cml2cmos | duty at 0.8 GHz, delay against vdd12 | 49.5 %, 344 ps/V (cml2cmos.sp) |
 | divm | ÷6, ÷7, ÷8 at 0.8 GHz, restart | correct, first fb M − 0.5 ck cycles after the first ck (divm.sp) |
@@ -75,8 +82,9 @@ Block figures at tt, each from its own bench in benches/ (doc/blocks has the cor
 | bgr | VBG, PSRR 1 to 20 MHz, power | 1.1999 V, 33.8 dB, 1.74 mW (bgr.sp, bgr_psrr.sp) |
 
 Figures that miss a budget of the plan are listed on signoff/pending or in doc/blocks with their
-reason, among them the feedback path's vdd12 sensitivity (cml2cmos alone 396 ps/V at slow against
-35 ps/V for the path) and the CM error through the level shifters (−26.7 mV against 20 mV).
+reason, among them the ring's drift over temperature (doc/ring_drift_tt.md), the feedback path's
+vdd12 sensitivity (cml2cmos alone 396 ps/V at slow against 35 ps/V for the path) and the CM error
+through the level shifters (−26.7 mV against 20 mV).
 
 ## Using it
 
@@ -94,6 +102,7 @@ signoff/sporl.toml`, whole, followed by signoff/pending):
     make test
 
 Other targets: `make bench-NAME CORNER=tt` runs one block bench (benches/NAME.sp), `make
-loop-full` runs the whole loop on transistors alone for 1.5 µs, `make loop-behavioural` runs the
+loop-full` runs the whole loop on transistors alone for 1.5 µs, `make drift` reads the ring's drift
+over temperature at a fixed code, `make loop-behavioural` runs the
 loop on the behavioural stand-ins of tests/behavioural, and `make plots` draws the tuning curves
 and the lock transient into doc/plots.

@@ -45,6 +45,12 @@ corners, where an RC ring moves by about −19 % and +25 %. At fast, band 0 must
 vd ≥ −0.3 V, and at slow band 7 must reach 3.2 GHz within vd ≤ +0.3 V, with room left for
 extraction.
 
+A band picked at one end of −40 to 125 °C must still hold the loop at the other end, because the
+chip warms or cools while locked. With the lock point at |vd| ≤ 0.3 V and a band tuning over
+±0.4 V, that leaves about 2.5 % of frequency, so the ring's drift at a fixed code is budgeted at
+150 ppm/K in every band. benches/ring_drift.py (make drift) picks the band at each extreme and
+reads the lock point at the other.
+
 Bandwidth means the closed loop's −3 dB frequency from reference phase to output phase, not the
 open loop's unity-gain crossover, which lies lower (about 1.9 to 2.8 MHz).
 
@@ -137,6 +143,8 @@ and releases div_rst on a ref edge, which restarts the divider and lets the PFD 
   with a time constant of at least 5.3 µs, was still charging during the search.
 - Two level shifters, each with complementary outputs, drive the pump's up, upb, dn and dnb, where
   the first plan drew four.
+- The ring's drift at a fixed code has a budget of 150 ppm/K. Without one, a band picked at
+  −40 °C ran out of range at 125 °C while locked.
 - Each pd-switched block has a wake-time limit, and the relock and loss-of-lock rules above close
   the wake that never locks.
 - The typical range widened from 1.9 to 4.2 GHz to 1.8 to 4.4 GHz, and the sequencing gained the neighbour trial, the nearest preset on release and on wake,

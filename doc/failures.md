@@ -55,6 +55,17 @@ block notes in doc/blocks carry the figures of each.
 - **divm's output moved twice as much with vdd12.** Two 3 µm pMOS in series pulled fb up. One wide
   pull-up with a local reservoir now times the edge.
 
+- **Ring drifts −804 to −1168 ppm/K at a fixed code (open).** benches/ring_drift.py at typical, −40
+  to 125 °C. Holding device groups at 27 °C one at a time (each device's own temperature offset)
+  split it in band 5 into the ring's tail mirror (−407 ppm/K), the switching HBTs themselves (−493),
+  bgr's bias (−69) and the loads (−58). The tails run at 2 to 6 times the reference emitter's
+  density, and the difference in Vbe grows with temperature against only 0.13 V of degeneration, so
+  the fast tail falls 1130 ppm/K. A better mirror removes only its own share, so the fix is a ring
+  bias that rises about 3400 ppm/K (5.5 PTAT units less 0.5 fixed). In a scratch copy of bgr that
+  gave +80, +40 and −31 ppm/K in bands 0, 5 and 7 at vd = 0, but Kvco then fell from 1374 to 751
+  MHz/V over temperature, and with Rdeg in rhigh vd = ±0.3 V still read −124 to +236 ppm/K. The fix
+  is not in analog/ yet; ring-drift stays on signoff/pending.
+
 ## Phase detector and pump
 
 - **Reset pulse 552 ps.** The kit flip-flop's reset to Q_N takes several internal stages. The
