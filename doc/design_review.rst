@@ -28,8 +28,10 @@ First review of the plan
      - phase_margin
      - No capacitor across the lines. C2 is 2.25 pF per line in all, 1.8 pF of cap_cmim and at most
        0.45 pF of line parasitics. Icp re-centred at 47 µA for PM 58.8°.
-     - benches/lpf.sp fits the filter alone (R, C1, C2). The AC fit of the loaded lines (pump,
-       buffers, CM amplifier, preset and ring input) is pending with the pump bench.
+     - benches/lpf.sp fits the filter alone (R, C1, C2). benches/lines_ac.sp fits the loaded
+       lines (pump, buffers, CM amplifier, preset and ring input) at tt: R 6.511 kΩ, C1 47.12 pF,
+       C2 2.388 pF, of which the loads are 0.590 pF against 0.45 pF. The trim of the filter's C2 to
+       1.66 pF waits for the model's phase margin (phase_margin on signoff/pending).
    * - 2
      - The preset reached only the lines, and C1 sat behind 13 kΩ (τ = 306 ns), so settling to 1 mV
        took 2 µs. A wake from a drifted C1 slipped 11 cycles and relocked in 2.3 µs.

@@ -1,0 +1,116 @@
+lines_ac: small-signal impedance of the loaded control lines against the filter alone, half circuit
+.option method=trap
+
+* SUPPLIES AND BIAS
+Vdd25 vdd25 0 {vdd25}
+Vdd12 vdd12 0 {vdd}
+* stand-ins for bgr's currents and levels
+Vbgr vbgr 0 {vdd25}
+Iref vbgr icp_ref 20u
+Iugp vbgr ib_ugbp 25u
+Iugn vbgr ib_ugbn 25u
+Icm vbgr ib_cmfb 25u
+Iring vbgr ib_ring 25u
+Vcm vcm 0 1.5
+Vcmp vcmp 0 1.65
+Vcmn vcmn 0 1.35
+
+* CODES
+* trim 16, band 5, preset and pd off, pump switches idle as between reference edges
+Vt4 trim4 0 {vdd}
+Vt3 trim3 0 0
+Vt2 trim2 0 0
+Vt1 trim1 0 0
+Vt0 trim0 0 0
+Vb2 band2 0 {vdd}
+Vb1 band1 0 0
+Vb0 band0 0 {vdd}
+Vbypass bypass 0 0
+Vpd pd 0 0
+Vsel1 sel1 0 0
+Vsel0 sel0 0 0
+Vup up_h 0 0
+Vupb upb_h 0 {vdd25}
+Vdn dn_h 0 0
+Vdnb dnb_h 0 {vdd25}
+
+* LOADED LINES
+* every cell on vcp and vcn as the top level wires them; the ring sits at its balanced point
+Xcp up_h upb_h dn_h dnb_h vcp vcn dmp dmn trim4 trim3 trim2 trim1 trim0 pd icp_ref cmc vdd12 vdd25 0 cp
+Xugbp vcp dmp ib_ugbp pd vdd25 0 ugb
+Xugbn vcn dmn ib_ugbn pd vdd25 0 ugb
+Xcmfb vcp vcn vcm cmc ib_cmfb pd vdd25 0 cmfb
+Xlpf vcp vcn c1p c1n 0 lpf
+Xpreset vcp vcn c1p c1n vcm vcmp vcmn sel1 sel0 vdd12 vdd25 0 preset
+Xring vcp vcn op0 op1 op2 on0 on1 on2 band2 band1 band0 bypass ib_ring pd vdd12 vdd25 0 ring
+Ip 0 vcp dc 0 ac 1
+In vcn 0 dc 0 ac 1
+
+* FILTER ALONE
+* The 1 TOhm resistors only set the operating point at VCM.
+Xlpf_alone fp fn f1p f1n 0 lpf
+Rbias_p fp vcm 1T
+Rbias_n fn vcm 1T
+Ifp 0 fp dc 0 ac 1
+Ifn fn 0 dc 0 ac 1
+
+* The ring's operating point, from the whole loop at tt, keeps gmin stepping off the HBTs'
+* thermal nodes, which otherwise turn to NaN.
+.nodeset v(xring.vbt)=0.878 v(xring.eref)=0.130 v(op0)=2.306 v(on0)=2.306 v(op1)=2.304
++ v(on1)=2.304 v(op2)=2.303 v(on2)=2.304
++ v(xring.ef0)=1.470 v(xring.es0)=1.503 v(xring.ef1)=1.473 v(xring.es1)=1.502
++ v(xring.ef2)=1.471 v(xring.es2)=1.502 v(xring.sf0)=0.597 v(xring.ss0)=0.551
++ v(xring.sf1)=0.596 v(xring.ss1)=0.551 v(xring.sf2)=0.596 v(xring.ss2)=0.551
++ v(xring.vfilt)=1.197 v(vcp)=1.5 v(vcn)=1.5 v(c1p)=1.5 v(c1n)=1.5 v(dmp)=1.5 v(dmn)=1.5
+.option rshunt=1e12
+
+.control
+* OUTPUT RESISTANCE
+ac lin 1 100 100
+let lines_rout_mohm = 1e-6/real(2/(v(vcp)-v(vcn)))
+set gout = "$&lines_rout_mohm"
+echo "lines_rout_mohm = $&lines_rout_mohm"
+
+* C2 FROM 200 MHZ
+* C1 is a short there, and the filter alone gives the loads' share
+ac lin 1 200meg 200meg
+let w = 2*pi*frequency
+let c2 = imag(2/(v(vcp)-v(vcn)))/w
+let c2f = imag(2/(v(fp)-v(fn)))/w
+set c2val = "$&c2"
+let lines_c2_pf = c2*1e12
+let filter_c2_pf = c2f*1e12
+let lines_load_pf = (c2-c2f)*1e12
+echo "lines_c2_pf = $&lines_c2_pf"
+echo "filter_c2_pf = $&filter_c2_pf"
+echo "lines_load_pf = $&lines_load_pf"
+
+* R AT 3 MHZ
+* the series branch left once C2 and the output conductance are taken out
+ac lin 1 3meg 3meg
+let w = 2*pi*frequency
+let zb = 1/(2/(v(vcp)-v(vcn)) - 1e-6/$gout - j(w)*$c2val)
+let r = real(zb)
+set rval = "$&r"
+let lines_r_kohm = r/1e3
+echo "lines_r_kohm = $&lines_r_kohm"
+
+* C1 AT 10 KHZ
+ac lin 1 10k 10k
+let w = 2*pi*frequency
+let zb = 1/(2/(v(vcp)-v(vcn)) - 1e-6/$gout - j(w)*$c2val)
+let lines_c1_pf = -1e12/(w*imag(zb))
+set c1val = "$&lines_c1_pf"
+echo "lines_c1_pf = $&lines_c1_pf"
+
+* FIT ACROSS THE LOOP'S BAND
+* the three-element model with the output conductance against the simulated lines
+ac dec 20 100k 30meg
+let w = 2*pi*frequency
+let y = 2/(v(vcp)-v(vcn))
+let ym = 1e-6/$gout + j(w)*$c2val + 1/($rval + 1/(j(w)*$c1val*1e-12))
+let err = 100*mag((ym-y)/y)
+let lines_fit_error_pct = vecmax(err)
+echo "lines_fit_error_pct = $&lines_fit_error_pct"
+.endc
+.end

@@ -78,13 +78,15 @@ doc/benches/tt.md every figure of every deck at tt from `make benches`):
 | cp | Icp at codes 0, 16, 31, mismatch | 23.9, 47.0, 88.0 µA, 0.12 % (cp.sp) |
 | ugb, cmfb | offset, CM error in lock | −0.035 mV, −26.7 mV (ugb.sp, cp_lock.sp) |
 | lpf | R, C1, C2 per half circuit | 6.501 kΩ, 47.01 pF, 1.80 pF (lpf.sp) |
+| lpf with its loads | R, C1, C2 per loaded line | 6.511 kΩ, 47.12 pF, 2.39 pF against 2.25 (lines_ac.sp) |
 | preset | settling from ±2 V on C1 to 1 mV | 30 ns (preset.sp) |
 | bgr | VBG, PSRR 1 to 20 MHz, power | 1.1999 V, 33.8 dB, 1.74 mW (bgr.sp, bgr_psrr.sp) |
 
 Figures that miss a budget of the plan are listed on signoff/pending or in doc/blocks with their
 reason, among them the ring's drift over temperature (doc/ring_drift_tt.md), the feedback path's
-vdd12 sensitivity (cml2cmos alone 396 ps/V at slow against 35 ps/V for the path) and the CM error
-through the level shifters (−26.7 mV against 20 mV).
+vdd12 sensitivity (cml2cmos alone 396 ps/V at slow against 35 ps/V for the path), the CM error
+through the level shifters (−26.7 mV against 20 mV) and the loaded lines' C2 (2.39 pF against
+2.25 pF).
 
 ## Using it
 

@@ -267,6 +267,13 @@ Run on 2026-12-20. A deck that failed is listed with its error.
 | fcount.sp | fcount_count_power_uw | 109.168 |
 | fcount.sp | fcount_count_phase2 | 256 |
 | fcount.sp | fcount_count_after_clr_phase2 | 0 |
+| lines_ac.sp | lines_rout_mohm | 10712.6 |
+| lines_ac.sp | lines_c2_pf | 2.38837 |
+| lines_ac.sp | filter_c2_pf | 1.79886 |
+| lines_ac.sp | lines_load_pf | 0.589508 |
+| lines_ac.sp | lines_r_kohm | 6.51088 |
+| lines_ac.sp | lines_c1_pf | 47.1173 |
+| lines_ac.sp | lines_fit_error_pct | 0.0859347 |
 | lpf.sp | lpf_r_kohm | 6.5005 |
 | lpf.sp | lpf_c2_pf | 1.79886 |
 | lpf.sp | lpf_c1_pf | 47.0128 |

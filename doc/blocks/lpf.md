@@ -58,7 +58,25 @@ stays at 26. The loop plan expects this because Icp follows VBG/R.
 | slow | 7.264 kΩ | 51.70 pF | 1.977 pF | 0.424 MHz | 11.5 MHz | lpf.sp |
 | fast | 5.820 kΩ | 42.33 pF | 1.621 pF | 0.646 MHz | 17.5 MHz | lpf.sp |
 
-Every figure meets its target at typical. Note that the wire loads and the bottom-plate estimate
+benches/lines_ac.sp fits the loaded lines the same way, with the pump idle between reference
+edges, both buffers, the CM amplifier, the preset off and the ring at its balanced point in band 5
+on each line. C2 comes from 200 MHz, R from the series branch at 3 MHz and C1 from 10 kHz, and the
+fitted model meets the simulated admittance within 0.09 % from 0.1 to 30 MHz.
+
+| figure (typical) | value | budget | deck |
+|---|---|---|---|
+| R, loaded line | 6.511 kΩ | 6.5 kΩ | lines_ac.sp |
+| C1, loaded line | 47.12 pF | 47 pF | lines_ac.sp |
+| C2, loaded line | 2.388 pF | 2.25 pF | lines_ac.sp |
+| the loads' share of C2 | 0.590 pF | 0.45 pF | lines_ac.sp |
+| line output resistance | 10.7 GΩ | | lines_ac.sp |
+
+The loads take 0.59 pF, of which the ring's steering gates are 0.39 pF (ring_cin.sp), so C2 is 6 %
+over the loop design. The plan trims this cell's C2 to what the loaded fit leaves, which is
+1.66 pF per line. That trim is not made yet, because it moves the phase margin, which waits for
+the model.
+
+Every figure of the filter alone meets its target at typical. Note that the wire loads and the bottom-plate estimate
 are fixed capacitors and do not follow the corners.
 
 ## Failures
