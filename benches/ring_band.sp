@@ -90,15 +90,16 @@ let vfilt_settle_nobypass_us = vecmax(late_b * time) / 1u
 echo "vfilt_settle_nobypass_us = $&vfilt_settle_nobypass_us"
 
 * STATIC VDD12 SENSITIVITY, BAND 0, FILTER SETTLED
+* 14 ns holds thirteen periods of band 0 at slow (1.28 GHz)
 alter vpdf = 0
 alter vddf = $vdd_plus
-tran 4p 10n
+tran 4p 14n
 meas tran edge_first when v(diffF)=0 rise=1 from=2.5n
 meas tran edge_last when v(diffF)=0 rise=13 from=2.5n
 let f_plus = 12 / (edge_last - edge_first)
 set f_plus = "$&f_plus"
 alter vddf = $vdd_minus
-tran 4p 10n
+tran 4p 14n
 meas tran edge_first when v(diffF)=0 rise=1 from=2.5n
 meas tran edge_last when v(diffF)=0 rise=13 from=2.5n
 let f_minus = 12 / (edge_last - edge_first)

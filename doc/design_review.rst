@@ -46,15 +46,16 @@ First review of the plan
      - logic_bench, relock, cold_start
      - lkd samples up 0.5 ns after ref or dn 0.5 ns after fb, through matched delays.
      - benches/pfd.sp, fb leading and lagging by 0.2, 0.5, 2 and 8 ns at tt, slow and fast: lkd reads
-       0 at ±0.2 ns and 1 from ±0.5 ns, alike for both signs. Goals in signoff/sporl.toml hold lkd at
-       ±2 ns at every corner. The logic's relock case is pending with the logic.
+       0 at ±0.2 ns and 1 from ±0.5 ns, alike for both signs. Rows of the project's own in
+       signoff/sporl.toml hold lkd at ±2 ns at every corner. The logic's relock case is pending
+       with the logic.
    * - 4
      - The sizing put 3.2 GHz at the top of band 7 at slow and 2.4 GHz near the bottom of band 0 at
        fast, where Kvco collapses. The bandwidth fell to 2.6 MHz.
      - bandwidth_low, lock after extraction
      - Every target is met with |vd| ≤ 0.3 V in the picked band. Kvco at least 600 MHz/V at 2.4 GHz
        and 800 MHz/V at 3.2 GHz.
-     - benches/osc.py prints vd_lock_max (a goal of at most 0.3 V) and Kvco by band at every corner.
+     - benches/osc.py prints vd_lock_max (the row vd_lock and a goal, at most 0.3 V) and Kvco by band at every corner.
        The model's slope at the settled vd is pending with the model.
    * - 5
      - The trim budget summed to 21 % against a +20 % window, and the count error was ±4.2 % at
@@ -113,8 +114,8 @@ Second review of the plan
      - A bypass input shorts the filter resistor from reset until calibration ends and during every
        band change.
      - benches/ring_band.sp, power-up and a band step with and without bypass (0.05 µs against
-       105 µs to 1 %), held by a goal in signoff/sporl.toml. The event model's settling is pending
-       with the model.
+       105 µs to 1 %), held by the row band_switch_bypass in signoff/sporl.toml. The event
+       model's settling is pending with the model.
    * - 2
      - Supply noise reaching the ring through the control pair's common mode was in no bench. At
        100 MHz/V of common mode the true total neared 17.5 ps pp.
@@ -152,7 +153,7 @@ Second review of the plan
        low and setting Icp 7 % high.
      - bandwidth_high
      - A PFD reset (rst) tied to div_rst holds up and dn low while the preset is on.
-     - benches/pfd.sp checks that rst holds up, dn and lkd low (a goal in signoff/sporl.toml).
+     - benches/pfd.sp checks that rst holds up, dn and lkd low (the row pfd_rst_held in signoff/sporl.toml).
        benches/preset_bgr.sp checks the preset's levels with bgr driving them. The model's
        calibration is pending.
 

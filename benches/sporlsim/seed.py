@@ -101,6 +101,12 @@ def initial_solution(text):
     return found
 
 
+# The seed's own operating point is marginal at tt with signoff's netlist order, where Newton and
+# every stepping fail. A larger gmin finds it, and since the seed is only a starting guess for the
+# real deck, that deck keeps its own gmin.
+SEED_RETRY = ".option gmin=1e-10"
+
+
 def whole(ctx, deck, netlist, name):
     """.nodeset for deck, from the same deck run without self-heating for one picosecond."""
     cool = ctx.folder / f"{name}_cells.spice"
@@ -108,7 +114,13 @@ def whole(ctx, deck, netlist, name):
     text = deck.replace(f".include {netlist}", f".include {cool}")
     text = re.sub(r"^tran .*$", "tran 1p 2p", text, count=1, flags=re.M)
     text = re.sub(r"^wrdata .*$", "", text, flags=re.M)
-    _, log = ngspice.run(text, ctx.folder, name=name)
+    if "\n.control" not in text:
+        raise ngspice.SimulationError(f"the seed deck {name} has no .control block")
+    try:
+        _, log = ngspice.run(text, ctx.folder, name=name)
+    except ngspice.SimulationError:
+        retry = text.replace("\n.control", f"\n{SEED_RETRY}\n.control", 1)
+        _, log = ngspice.run(retry, ctx.folder, name=f"{name}_gmin")
     values = initial_solution(log)
     held = [f"v({node})={value:.6g}" for node, value in values.items()
             if "#" not in node and not node.endswith(".t")]

@@ -30,7 +30,7 @@ doc/failures.md the design failures met on the way.
 Every figure below comes from the schematic (kit devices with estimated wire loads); nothing is
 extracted from a layout yet, and no figure comes from the model, which is not built. Each names
 the bench that made it. The loop figures come from the two-run scheme of benches/loop.py, because
-the whole loop on transistors costs about 10 s of CPU per simulated nanosecond (doc/failures.md):
+the whole loop on transistors costs 6 to 10 s of CPU per simulated nanosecond (doc/failures.md):
 a settling run with the pump, filter, preset, PFD, level shifters and bgr on transistors and the
 ring and dividers behavioural, fitted to the ring's own bench at the corner, and a check run of ten
 reference cycles with every block on transistors, started in lock.
@@ -40,7 +40,7 @@ reference cycles with every block on transistors, started in lock.
 | range_low, f_min_ghz | ≤ 2.4 GHz | 1.665 | 1.280 | 2.132 | osc |
 | range_high, f_max_ghz | ≥ 3.2 GHz | 4.417 | 3.287 | 5.772 | osc |
 | band_overlap, overlap_min_pct | ≥ 30 % | 48.7 | 50.2 | 48.9 | osc |
-| vd_lock_max (goal) | ≤ 0.3 V | 0.117 | 0.297 | 0.123 | osc |
+| vd_lock (own row and goal), vd_lock_max | ≤ 0.3 V | 0.117 | 0.297 | 0.123 | osc |
 | lock_typical, locked | 1 | 1 | | | loop, both runs |
 | lock, locked | 1 at every corner | 1 | 1 | 1 | loop, both runs |
 | static_phase_loop | ≤ 40 ps | 0.57 | 17.6 | 2.1 | loop, settling run |
@@ -59,6 +59,11 @@ locks in 0.53 µs and settles at vd = 0.297 V, the edge of the design point. At 
 ps step, because the trapezoidal run stopped at 82 ps (doc/failures.md), and took 2369 s of CPU.
 These figures come from `make loop CORNER=tt`, `slow` and `fast` on 2026-12-20 (doc/loop_tt.md holds
 the tt run). The plots are doc/plots/tuning_tt.png and doc/plots/lock_tt.png.
+
+The whole loop on transistors alone at tt (`make loop-full`, doc/loop_full_tt.md, 1.5 µs simulated
+in 9553 s of CPU) locks as well: within 50 ps of its settled offset after 0.77 µs, a static phase of
+2.9 ps, vd = 72 mV and 22.4 mW. Its lock time and vd agree with the settling run's within 5 ns and 1
+mV, which supports the fitted ring and dividers of the two-run scheme.
 
 Block figures at tt, each from its own bench in benches/ (doc/blocks has the corners, and
 doc/benches/tt.md every figure of every deck at tt from `make benches`):

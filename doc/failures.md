@@ -31,9 +31,20 @@ block notes in doc/blocks carry the figures of each.
   with gear ran through. Gear at 10 ps reads the ring 1.3 % slow at vd = +0.3 V, and at 5 ps within
   0.23 % of the 4 ps trapezoidal bench, so a transistor run that fails this way is repeated with
   gear at 5 ps, and the loop prints check_gear or full_gear.
+- **Loop seed failed at tt under signoff.** With signoff's netlist, whose cells come in another
+  order, the seed deck's operating point failed in Newton and in every stepping, while the same
+  deck with the project's netlist converged. The seed now retries with gmin = 1e-10, and its point
+  still seeds the real deck, which converges from it with the default gmin.
+- **Goals on deck benches measured nothing.** signoff runs a bench only for a row, so the goals on
+  ring_band and pfd had no figure. They are rows of the project's own in signoff/sporl.toml now.
+- **ring_band found no edge at slow.** Thirteen periods of band 0 at 1.28 GHz did not fit in the
+  7.5 ns after the start. The vdd12 runs are 14 ns long.
+- **osc timed out at fast.** With every bench of the sign-off sharing the cores, osc at fast took
+  over 30 minutes. Its time-out is 60 minutes.
 - **Transistor loop far over 30 minutes.** The whole transistor loop costs about 10 s of CPU per
-  simulated ns at a 10 ps step limit (26 s at 2 ps), so 1.5 µs takes about 4 hours. CI uses the
-  two-run scheme, and the full run is the make target loop-full.
+  simulated ns at a 10 ps step limit in its first nanoseconds (26 s at 2 ps), and 6.4 s over the
+  whole 1.5 µs at tt (9553 s, doc/loop_full_tt.md). CI uses the two-run scheme, and the full run is
+  the make target loop-full.
 
 ## Oscillator and dividers
 
