@@ -90,8 +90,9 @@ doc/benches/tt.md every figure of every deck at tt from `make benches`):
 Figures that miss a budget of the plan are listed on signoff/pending or in doc/blocks with their
 reason, among them the ring's drift over temperature (doc/ring_drift_tt.md), the feedback path's
 vdd12 sensitivity (cml2cmos alone 396 ps/V at slow against 35 ps/V for the path), the CM error
-through the level shifters (−26.7 mV against 20 mV) and the loaded lines' C2 (2.39 pF against
-2.25 pF).
+through the level shifters (−26.7 mV against 20 mV), the loaded lines' C2 (2.39 pF against
+2.25 pF) and the ring's static vdd12 sensitivity in band 0 at slow (−39400 ppm/V against 200 ppm/V,
+ring_band.sp).
 
 ## Using it
 
@@ -108,8 +109,7 @@ signoff/sporl.toml`, whole, followed by signoff/pending):
 
     make test
 
-Other targets: `make bench-NAME CORNER=tt` runs one block bench (benches/NAME.sp), `make
-loop-full` runs the whole loop on transistors alone for 1.5 µs, `make drift` reads the ring's drift
-over temperature at a fixed code, `make loop-behavioural` runs the
-loop on the behavioural stand-ins of tests/behavioural, and `make plots` draws the tuning curves
-and the lock transient into doc/plots.
+Other targets: `make bench-NAME CORNER=tt` runs one block bench (benches/NAME.sp), `make loop-full`
+runs the whole loop on transistors alone for 1.5 µs, `make drift` reads the ring's drift over
+temperature at a fixed code, `make loop-behavioural` runs the loop on the behavioural stand-ins of
+tests/behavioural, and `make plots` draws the tuning curves and the lock transient into doc/plots.
