@@ -85,10 +85,14 @@ def pick_band(found, target):
     return min(found, key=lambda band: (abs(found[band] - target), band))
 
 
+def quadratic(low, mid, high):
+    """a and b of f(vd) = a vd^2 + b vd + mid through f(-dV), f(0), f(+dV)."""
+    return (high + low - 2 * mid) / (2 * DELTA_V ** 2), (high - low) / (2 * DELTA_V)
+
+
 def lock_vd(low, mid, high, target):
     """vd at which the quadratic through f(-dV), f(0), f(+dV) meets the target, or None."""
-    a = (high + low - 2 * mid) / (2 * DELTA_V ** 2)
-    b = (high - low) / (2 * DELTA_V)
+    a, b = quadratic(low, mid, high)
     c = mid - target
     if abs(a) < 1e-30:
         return -c / b if b else None

@@ -47,9 +47,7 @@ def curves(ctx):
 # FIGURES
 def slope(curve, vd):
     """df/dvd of the quadratic through the three points, at vd."""
-    low, mid, high = curve
-    a = (high + low - 2 * mid) / (2 * loop.DELTA_V ** 2)
-    b = (high - low) / (2 * loop.DELTA_V)
+    a, b = loop.quadratic(*curve)
     return b + 2 * a * vd
 
 
