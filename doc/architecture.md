@@ -150,3 +150,61 @@ and releases div_rst on a ref edge, which restarts the divider and lets the PFD 
 - The typical range widened from 1.9 to 4.2 GHz to 1.8 to 4.4 GHz, and the sequencing gained the neighbour trial, the nearest preset on release and on wake,
   the cleared lock counter under div_rst, and the recalibration after an msel write or a lasting
   loss of lock.
+
+## Changes after the first loop
+
+The first transistor loop locked at every corner, but its review showed faults that would break
+rows once they are measured (doc/design_review.rst, review after the first loop). We change the
+plan as follows before the model is fitted.
+
+Ring bias and temperature:
+
+- Every tail npn of the ring runs at the reference npn's emitter current density (tail Nx in
+  proportion to its current), or carries at least 0.4 V of emitter degeneration, so that the split
+  between the fast, slow and steered tails no longer moves with temperature.
+- The ring's reference current (ibias0) is PTAT, taken from bgr's core, so that the swing over VT
+  holds from −40 to 125 °C. The pump's reference (icp_ref) comes from the same core, with its PTAT
+  share chosen so that Icp·Kvco at a fixed trim code holds over temperature. Both stay proportional
+  to 1/R in rppd, so Icp·R_filter still does not move with process.
+- benches/ring_drift.py becomes a row of the project's own at tt: the band that the search picks at
+  each end of −40 to 125 °C meets 2.4, 2.8 and 3.2 GHz at the other end with |vd| ≤ 0.35 V and
+  Kvco ≥ 600 MHz/V there.
+- bgr's ring-bias output stays out of triode at −40 °C and 2.375 V.
+- The ring moves at most 3500 ppm/V of vdd25 in every band at every corner, a row of the
+  project's own on osc.
+
+Band switches:
+
+- The band-switch drivers run from vsw, a port of the ring tied to bgr's vbg at the top level,
+  in place of vdd12 through an RC filter. The filter, its bypass switch and the ring's vdd12 and
+  bypass pins are removed, and a band change settles in nanoseconds.
+- Ring ports: vcp vcn op0 op1 op2 on0 on1 on2 band2 band1 band0 vsw ibias pd vdd25 vss.
+- The ring moves at most 200 ppm/V of vdd12, static and at 1 MHz, in every band at every corner,
+  printed by the ring's bench.
+
+Feedback path:
+
+- A new cell, fbreg, regulates vq12 (1.2 V) from vdd25 against vbg, and cml2cmos's CMOS side and
+  divm run from vq12 in place of vdd12. fbreg stays on in standby, like bgr. Ports: vbg vq12 vdd25
+  vss.
+- The PFD stays on vdd12, where its ref and fb sides move together. The path (cml2cmos, divm and
+  the PFD's fb side less its ref side) moves at most 35 ps/V of vdd12 at slow and fast, printed by
+  a path bench, and its vdd25 sensitivity through fbreg goes into the supply budget.
+
+Pump side:
+
+- cmfb gains an input, hold, tied to div_rst. While it is high cmc is parked on a replica of the
+  sink bias, so the lines' common mode does not dip when the pump restarts. Ports: vcp vcn vcm cmc
+  hold ibias pd vdd25 vss.
+- The level shifters' out and outb cross within 30 ps of each other at slow and pass the PFD's
+  reset pulse there.
+
+Logic:
+
+- sporl_ctrl has no bypass output. A band change needs no wait beyond the switch settling.
+- BAND holds the band code and, beside it, the preset level used on release (vd = 0, +ΔV or −ΔV).
+  With both band_ovr and trim_ovr set, a calibration makes no count, so it neither waits for bias
+  nor searches. It presets the override codes and the level in BAND, releases the preset and the
+  divider, and waits for lock. The loop bench uses this path through d_cosim: it writes the codes
+  while the logic is in standby and then wakes it.
+- The valid bit is cleared when a calibration starts and set only when one succeeds.
