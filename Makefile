@@ -1,10 +1,13 @@
 PYTHON := build/venv/bin/python
 CORNER ?= tt
 DECKS := $(wildcard benches/*.sp)
+RTL := rtl/sporl_pkg.sv rtl/sporl_trim.sv rtl/sporl_ctrl.sv
+VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 
 .PHONY: all venv test unit signoff loop loop-full loop-behavioural osc drift benches plots clean
+.PHONY: rtl logic cosim timing
 
-all: venv
+all: venv cosim
 
 venv: build/venv/ready
 
@@ -16,7 +19,7 @@ build/venv/ready: requirements.txt
 # TESTS AS CI RUNS THEM
 test: unit signoff
 
-unit: venv
+unit: venv cosim
 	$(PYTHON) -m pytest -q tests
 
 signoff: venv
@@ -38,6 +41,29 @@ osc: venv
 
 drift: venv
 	$(PYTHON) benches/ring_drift.py --corner $(CORNER) --record doc/ring_drift_$(CORNER).md
+
+# LOGIC
+rtl: build/logic/sporl_ctrl.vvp
+
+build/logic/sporl_ctrl.vvp: $(RTL)
+	mkdir -p build/logic
+	verilator --lint-only -Wall -Wno-UNUSEDSIGNAL --top-module sporl_ctrl $(RTL)
+	iverilog -g2012 -o $@ $(RTL)
+
+logic: venv rtl cosim
+	$(PYTHON) benches/logic.py
+
+timing: venv
+	$(PYTHON) model/timing.py --params tests/cases/params_design.json
+
+cosim: build/cosim/sporl_logic.so
+
+# vlnggen names the library after the .v file and builds it in the current folder
+build/cosim/sporl_logic.so: $(RTL) rtl/sporl_cosim.sv rtl/sporl_logic.v
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice -b -- $(VLNGGEN) --top-module sporl_logic \
+		$(addprefix ../../,$^) > vlnggen.log 2>&1
+	test -f $@ || { tail -20 build/cosim/vlnggen.log; exit 1; }
 
 # BLOCK BENCHES
 bench-%: venv

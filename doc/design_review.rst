@@ -47,8 +47,10 @@ First review of the plan
      - lkd samples up 0.5 ns after ref or dn 0.5 ns after fb, through matched delays.
      - benches/pfd.sp, fb leading and lagging by 0.2, 0.5, 2 and 8 ns at tt, slow and fast: lkd reads
        0 at ±0.2 ns and 1 from ±0.5 ns, alike for both signs. Rows of the project's own in
-       signoff/sporl.toml hold lkd at ±2 ns at every corner. The logic's relock case is pending
-       with the logic.
+       signoff/sporl.toml hold lkd at ±2 ns at every corner. The logic's testbench (tests/logic)
+       checks at every lock that the last phase error lies inside the lkd window when the flag
+       rises, and its relock_from_standby case wakes with the ring 1.5 % fast. ref_phase_jump raises
+       lol for a 3 ns jump of either sign. The cases have run on the design-point parameter set.
    * - 4
      - The sizing put 3.2 GHz at the top of band 7 at slow and 2.4 GHz near the bottom of band 0 at
        fast, where Kvco collapses. The bandwidth fell to 2.6 MHz.
@@ -62,13 +64,17 @@ First review of the plan
        48 counts. Bandwidth reached 5.4 MHz.
      - bandwidth_high
      - 128-cycle Kvco windows, trim steps of at most 6 %, preset levels from VBG. Worst sum ±17 %.
-     - Pending with the model and the logic's testbench.
+     - The logic's count_error_lowest_kvco case sets the band to 600 MHz/V at 2.4 GHz and moves
+       each ±ΔV count one count the wrong way, both signs. The loop gain after trim reads −0.1 %
+       on the design-point set. Bandwidth and PM with the fitted poles are pending with the model.
    * - 6
      - A wake reused codes from another ratio and stayed 23 % fast with nothing to recover.
      - no lock, logic_bench
      - A valid bit for the current msel, an msel write starts calibration, a failed relock falls back
        to calibration.
-     - Pending with the logic's testbench.
+     - The logic's testbench cases msel_change_in_standby, msel_change_while_locked,
+       standby_during_search (each of the four trials), restart_during_search and wake_band_lost.
+       Each ends locked at the new target, within 10 µs of the change or 14 µs of a lost wake.
    * - 7
      - The band switches carried the 1.2 V rail into the frequency, 27 to 54 ps pp.
      - supply_jitter

@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import os
+import pathlib
+import resource
+import sys
+import time
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+for folder in (HERE, ROOT / "tests" / "logic"):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
+
+import events  # noqa: E402
+import icarus  # noqa: E402
+import run as logic_run  # noqa: E402
+
+RATIOS = (6, 7, 8)
+
+
+class TimingError(RuntimeError):
+    pass
+
+
+def timing(params_path):
+    """Cold start and relock from standby of the RTL against the event model, each the worst of
+    the three ratios, in us: reset release (or wake) to the lock flag with the phase in 50 ps."""
+    params_path = pathlib.Path(params_path).resolve()
+    events.load(params_path)
+    out = logic_run.BUILD / f"timing_{params_path.stem}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.unlink(missing_ok=True)
+    results = logic_run.run("timing_cases", params_path, tag=f"timing_{params_path.stem}",
+                            extra_env={"SPORL_TIMING": str(out)})
+    failed = [name for name, passed in results if not passed]
+    if failed:
+        raise TimingError(f"failed: {', '.join(failed)}")
+    if not out.is_file():
+        raise TimingError(f"no timing results in {out}")
+    found = json.loads(out.read_text())
+    figures = {}
+    for kind in ("coldstart", "relock"):
+        values = [found.get(f"{kind}_m{ratio}_us") for ratio in RATIOS]
+        if any(value is None for value in values):
+            raise TimingError(f"{kind} is missing for a ratio in {out}")
+        figures.update({f"{kind}_m{ratio}_us": value for ratio, value in zip(RATIOS, values)})
+        figures[f"{kind}_us"] = max(values)
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Cold start and relock of the RTL with the model")
+    parser.add_argument("--params", required=True, type=pathlib.Path)
+    args = parser.parse_args()
+    started = time.time()
+    figures = timing(args.params)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# wall {time.time() - started:.1f} s, simulator CPU {used.ru_utime + used.ru_stime:.1f} s",
+          file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (TimingError, logic_run.RunError, events.ParameterError, icarus.IcarusError) as error:
+        print(f"timing: {error}", file=sys.stderr)
+        sys.exit(1)

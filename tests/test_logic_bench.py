@@ -1,0 +1,74 @@
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+for folder in ("model", "tests/logic", "benches"):
+    sys.path.insert(0, str(ROOT / folder))
+
+import closed_loop  # noqa: E402
+import icarus  # noqa: E402
+import logic  # noqa: E402
+import run as logic_run  # noqa: E402
+
+
+# RESET TEST
+def test_reset_test_counts_an_output_left_out_of_reset(tmp_path, monkeypatch):
+    source = (ROOT / "rtl" / "sporl_ctrl.sv").read_text()
+    line = "      trim          <= 5'd16;\n"
+    assert source.count(line) == 1
+    copy = tmp_path / "sporl_ctrl.sv"
+    copy.write_text(source.replace(line, ""))
+    monkeypatch.setattr(icarus, "RTL", [*icarus.RTL[:2], copy])
+    monkeypatch.setattr(icarus, "BUILD", tmp_path)
+    assert logic.reset_unknown() == 5
+
+
+def test_reset_test_of_the_product_runs(tmp_path, monkeypatch):
+    monkeypatch.setattr(icarus, "BUILD", tmp_path)
+    assert logic.reset_unknown() >= 0
+
+
+# RESULTS OF THE COCOTB CASES
+def test_results_list_each_case_with_its_outcome(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text("<testsuites><testsuite>"
+                    "<testcase name=\"cold_start/msel=0\"/>"
+                    "<testcase name=\"wake_band_lost\"><failure message=\"no lock\"/></testcase>"
+                    "<testcase name=\"ref_phase_jump\"><error message=\"crash\"/></testcase>"
+                    "</testsuite></testsuites>")
+    assert logic_run.read_results(path) == [("cold_start/msel=0", True), ("wake_band_lost", False),
+                                            ("ref_phase_jump", False)]
+
+
+def test_missing_empty_or_garbled_results_fail(tmp_path):
+    with pytest.raises(logic_run.RunError):
+        logic_run.read_results(tmp_path / "none.xml")
+    empty = tmp_path / "empty.xml"
+    empty.write_text("<testsuites><testsuite/></testsuites>")
+    with pytest.raises(logic_run.RunError):
+        logic_run.read_results(empty)
+    garbled = tmp_path / "garbled.xml"
+    garbled.write_text("<testsuites><testcase name=")
+    with pytest.raises(logic_run.RunError):
+        logic_run.read_results(garbled)
+
+
+# PHASE SETTLING
+def test_settled_at_finds_the_last_run_in_the_band():
+    errors = [(k * 10e-9, 1e-9 / (k + 1)) for k in range(40)]
+    errors += [(400e-9 + k * 10e-9, 20e-12) for k in range(40)]
+    # 1 ns / (k + 1) first drops under 50 ps at k = 20
+    assert closed_loop.settled_at(errors) == pytest.approx(errors[20][0])
+    kicked = errors + [(800e-9, -60e-12)] + [(810e-9 + k * 10e-9, 1e-12) for k in range(31)]
+    assert closed_loop.settled_at(kicked) is None
+    kicked.append((1200e-9, 0.0))
+    assert closed_loop.settled_at(kicked) == pytest.approx(810e-9)
+
+
+def test_settled_at_needs_both_signs_inside():
+    leading = [(k * 10e-9, -40e-12) for k in range(32)]
+    assert closed_loop.settled_at(leading) == 0.0
+    lagging = [(k * 10e-9, 60e-12) for k in range(32)]
+    assert closed_loop.settled_at(lagging) is None

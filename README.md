@@ -17,7 +17,7 @@ Kvco), instead of riding on a single-ended control voltage.
        │     └── fb ◄── divm ◄── cml2cmos ◄── div2 ◄── div2 ◄══════╝
        │               (÷M, retimed)  ▲ ÷4 clock
        │                              └── fcount
-       └──► logic (not built yet) ──► band, trim, msel, pd, sel, div_rst, bypass, cnt_en
+       └──► sporl_ctrl (SystemVerilog) ──► band, trim, msel, pd, sel, div_rst, cnt_en, cnt_clr
  bgr ──► Icp reference, CML and amplifier bias, VCM and VCM ± ΔV/2
 ```
 
@@ -28,8 +28,9 @@ doc/failures.md the design failures met on the way.
 ## Results
 
 Every figure below comes from the schematic (kit devices with estimated wire loads); nothing is
-extracted from a layout yet, and no figure comes from the model, which is not built. Each names
-the bench that made it. The loop figures come from the two-run scheme of benches/loop.py, because
+extracted from a layout yet, and no figure comes from the fitted model, which is not built. The
+logic's rows come from its testbench, the RTL against the event model with a hand-typed
+design-point parameter set (doc/logic.md). Each figure names the bench that made it. The loop figures come from the two-run scheme of benches/loop.py, because
 the whole loop on transistors costs 6 to 10 s of CPU per simulated nanosecond (doc/failures.md):
 a settling run with the pump, filter, preset, PFD, level shifters and bgr on transistors and the
 ring and dividers behavioural, fitted to the ring's own bench at the corner, and a check run of ten
@@ -47,7 +48,9 @@ reference cycles with every block on transistors, started in lock.
 | power | ≤ 40 mW at tt | 22.4 | 17.8 | 27.5 | loop, check run |
 | bandwidth, phase margin, jitter, supply jitter, relock, cold start | | pending | | | model (not built) |
 | ref_spur, static_phase_mismatch | | pending | | | pump (not built) |
-| logic and flow rows | | pending | | | logic, flow (not built) |
+| logic_bench, failures | ≤ 0 | 0 | | | logic, at tt only (no_corners) |
+| logic_reset, reset_unknown | ≤ 0 | 0 | | | logic, at tt only (no_corners) |
+| flow rows | | pending | | | flow (not built) |
 
 At tt the settling run starts 1.0 ns from lock at vd = 0 in band 5 (Kvco 1050 MHz/V, trim code 10),
 is within 50 ps of its settled offset after 0.78 µs, and settles at vd = 71 mV with the lines'
@@ -108,6 +111,11 @@ The tests as CI runs them (the unit tests of the measurement code, then `signoff
 signoff/sporl.toml`, whole, followed by signoff/pending):
 
     make test
+
+The logic: `make rtl` lints and compiles it, `make cosim` builds its d_cosim library, `make logic`
+runs its sign-off bench (testbench, reset test and the count on the transistor fcount), and
+`make timing` prints cold start and relock of the RTL against the event model on the design-point
+set. `python3 tests/logic/run.py` runs the testbench alone.
 
 Other targets: `make bench-NAME CORNER=tt` runs one block bench (benches/NAME.sp), `make loop-full`
 runs the whole loop on transistors alone for 1.5 µs, `make drift` reads the ring's drift over

@@ -118,3 +118,16 @@ block notes in doc/blocks carry the figures of each.
   the levels' own.
 - **bgr operating point failed at −40 °C.** The HBT thermal node returned NaN. Self-heating is off
   in the core devices, the start-up gate is clamped, and the cell carries a .nodeset.
+
+## Logic
+
+- **Count errors at their worst sign were too small.** The event model first read each ±ΔV count as
+  the floor or the ceiling of the exact count, which is off by no more than the fractional part, so
+  the high case read only 0.82 count high. Each count is now moved one count from its nearest
+  integer on the side that hurts, 1.8 to 2.2 counts on the difference.
+- **The logic bench's fcount run took 458 s.** The deck clocked the transistor fcount at 0.8 GHz
+  from 0 to 1.5 µs. The clock now runs only around the first count, at 0.6 GHz (the ÷4 clock of a
+  2.4 GHz ring), and the run takes about 240 s.
+- **A fast ring read as a slow one for the first cycles after release.** The first fb edge lags
+  ref by the fb path delay (1.2 ns), so the pump first drives up even when the ring is fast. The
+  event model's sign test now looks 40 cycles after the release.

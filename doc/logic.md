@@ -1,0 +1,235 @@
+# Logic
+
+sporl_ctrl (rtl/sporl_ctrl.sv) runs on the 100 MHz reference with an asynchronous active-low
+reset. It picks the band and the pump trim by counting the ÷4 clock in fcount, presets the
+control pair, releases the loop, declares lock and watches for its loss. In standby it keeps the
+codes and the preset level, and a wake with valid codes relocks without a search. The trim
+arithmetic sits in rtl/sporl_trim.sv and the shared constants in rtl/sporl_pkg.sv. Every output
+is a flip-flop except busy, which is decoded from the state.
+
+## Calibration
+
+After reset the logic holds the preset at vd = 0 and div_rst high for 100 cycles (1 µs) while bgr
+starts. Every count uses the same window: fcount is held clear, cleared for one idle cycle, enabled
+for the window, and read two cycles after cnt_en falls, when the ripple has settled.
+
+- The search counts 32 cycles at vd = 0 against 32·M (192, 224 or 256). It starts at band 4 and
+  keeps each trial's bit when the count is low, so three trials settle the bracket. The neighbour of
+  the last trial, on the side the count points to, is counted too, and the band whose count is
+  nearer the target is kept (a tie keeps the last trial). Band 7 with a low count has no neighbour.
+- A trial waits 2 cycles after a band change. The first trial after the preset was at another level
+  waits 50 cycles, which also covers the wake of the pd-switched blocks.
+- In the kept band the preset moves to +ΔV, waits 50 cycles and counts 128 (c₊), rests 15 cycles at
+  vd = 0, moves to −ΔV, waits 50 cycles and counts 128 (c₋).
+- A target 128·M outside c₋ to c₊, or c₊ ≤ c₋, sets cal_err. The band stays selected, the preset
+  parks at the end level nearer the target, div_rst stays high, and the logic waits for a write.
+- The trim code is the one whose (20 + code[2:0]) / width is nearest 192·M / (7·(c₊ − c₋)) on a log
+  scale. That ratio holds Icp·Kvco/N at the design point (47 µA at code 16, 800 MHz/V at N = 32,
+  a count difference of 153.6). The unit scans the 32 codes upward to the first that reaches the
+  target and compares the squared target with the product of the two neighbours, all in integers.
+- The release level is the one of vd = 0, +ΔV and −ΔV nearest the lock point, interpolated on the
+  straight lines through c₋, 4·c₀ and c₊ (c₀ is the kept band's 32-cycle count). A tie goes to
+  vd = 0.
+- The preset moves to the release level for 15 cycles. Then sel goes to 0 and div_rst falls on the
+  same ref edge, and valid is set.
+
+On the design-point parameter set the loop is released 6.7 µs after reset: 1.0 µs of bias, 1.48 µs
+of search, 3.77 µs of Kvco counts, up to 0.35 µs of trim and 0.15 µs of preset.
+
+## Lock and loss of lock
+
+lkd passes a two-flop synchroniser. The lock counter runs only after the release, where div_rst is
+low, and lock is declared after 32 consecutive cycles of lkd low. Without lock 400 cycles (4 µs)
+after a wake, or after a short loss, the logic runs the full calibration without the bias wait. Without
+lock 4 µs after a calibration's release it sets cal_err and parks as above.
+
+Once locked, 32-cycle window counts repeat. Loss of lock is a count 2 or more away from 32·M, or
+lkd high in 2 of the last 8 cycles. It sets lol (sticky) and clears locked. If the loss came from a
+count, or lkd is high in 2 of the next 8 cycles, the logic recalibrates without the bias wait.
+Otherwise it waits for lock again under the 4 µs timeout.
+
+## Standby and overrides
+
+- Standby raises pd, holds div_rst high and keeps the preset at the level calibration ended on (vd
+  = 0 when a calibration was cut short). Written during a calibration count, it takes effect when
+  that count has been read, so a search is left between trials.
+- A wake with valid set releases pd, presets the stored codes and level for 45 cycles (0.3 µs for
+  the blocks and 0.15 µs for the preset) and releases the loop. The 4 µs relock timer starts at the
+  wake. A wake without valid runs the calibration.
+- trim_ovr alone replaces the computed trim code; the counts are still made. band_ovr alone
+  replaces the search by one trial in the override band. With both set a calibration makes no count.
+  It presets the override codes and the level in BAND for 15 cycles (45 after a wake), releases the
+  loop and waits for lock. The loop bench uses this path: it writes the codes in standby and wakes.
+- valid is cleared by reset, restart, an msel change, a change of override (either enable, or an
+  enabled override value), cal_err and the start of every calibration. It is set only at a release
+  that follows a successful calibration or the override path.
+- An msel change or a change of override starts a calibration without the bias wait, or, in standby,
+  only clears valid. restart starts one with the bias wait.
+
+## Ports
+
+| port | dir | function |
+|---|---|---|
+| ref_clk | in | 100 MHz reference (ref is a SystemVerilog keyword) |
+| rst_n | in | asynchronous reset, low active |
+| lkd | in | PFD lock window, high when the last phase error exceeded it |
+| q[11:0] | in | fcount |
+| addr[2:0], wdata[7:0], we | in | register write, taken on the ref edge |
+| rdata[7:0] | out | register at addr, one cycle after addr is set |
+| msel[1:0], band[2:0], trim[4:0] | out | ratio, band and pump trim codes |
+| pd | out | high powers down ring, dividers, pump and output buffer |
+| sel[1:0] | out | preset: 0 off, 1 vd = 0, 2 +ΔV, 3 −ΔV |
+| div_rst | out | high holds divm and the PFD in reset |
+| cnt_en, cnt_clr | out | fcount enable and clear |
+| locked, lol, cal_err, busy, valid | out | status, as in STATUS |
+
+## Registers
+
+| addr | name | bits | reset | access | function |
+|---|---|---|---|---|---|
+| 0 | CTRL | [1:0] msel | 2 | rw | M = 6 + msel. A write with msel = 3 is dropped whole and sets msel_err |
+| | | [2] standby | 0 | rw | standby while set |
+| | | [3] restart | 0 | w | full calibration with the bias wait, reads 0 |
+| | | [4] band_ovr | 0 | rw | band from BAND |
+| | | [5] trim_ovr | 0 | rw | trim from TRIM |
+| 1 | BAND | [2:0] band | write 0, read 4 | rw | written: override band. Read: active band |
+| | | [5:4] level | 1 | rw | written: override release level (1 vd = 0, 2 +ΔV, 3 −ΔV, 0 taken as 1). Read: level used on release and held in standby |
+| 2 | TRIM | [4:0] trim | 16 | rw | written: override code. Read: active code |
+| 3 | STATUS | [0] locked | 0 | r | lock declared |
+| | | [1] lol | 0 | r, w1c | loss of lock since the last clear |
+| | | [2] cal_err | 0 | r | last calibration failed, cleared when one starts |
+| | | [3] busy | 1 | r | calibrating, waking or acquiring |
+| | | [4] valid | 0 | r | band and trim belong to the current msel |
+| | | [5] msel_err | 0 | r, w1c | an msel = 3 write was refused |
+| 4 | STATE | [3:0] | 0 | r | sequencer state, below |
+| 5 | KVCO | [7:0] | 0 | r | (c₊ − c₋) / 2 of the last Kvco counts |
+| 6 | COUNT_LO | [7:0] | 0 | r | last count read from fcount, low byte |
+| 7 | COUNT_HI | [3:0] | 0 | r | last count, high bits |
+
+State codes: 0 bias wait, 1 start, 2 search trial, 3 count at +ΔV, 4 rest at vd = 0, 5 count at
+−ΔV, 6 check, 7 trim, 8 preset, 9 acquire, 10 locked, 11 loss watch, 12 standby, 13 wake,
+14 parked after cal_err.
+
+## d_cosim vectors
+
+rtl/sporl_cosim.sv puts sporl_ctrl behind one input and one output vector, and rtl/sporl_logic.v is
+the top that vlnggen needs to name the library. `make cosim` builds build/cosim/sporl_logic.so.
+In the d_cosim instance each vector is listed most significant bit first:
+
+    alogic [we wdata7 ... wdata0 addr2 addr1 addr0 q11 ... q0 lkd rst_n ref_clk]
+    + [rdata7 ... rdata0 valid busy cal_err lol locked cnt_clr cnt_en div_rst sel1 sel0 pd
+    +  trim4 ... trim0 band2 band1 band0 msel1 msel0] null sporl_logic
+    .model sporl_logic d_cosim simulation="build/cosim/sporl_logic.so"
+
+| din bits | signal | dout bits | signal |
+|---|---|---|---|
+| 0 | ref_clk | 1:0 | msel |
+| 1 | rst_n | 4:2 | band |
+| 2 | lkd | 9:5 | trim |
+| 14:3 | q | 10 | pd |
+| 17:15 | addr | 12:11 | sel |
+| 25:18 | wdata | 13 | div_rst |
+| 26 | we | 14, 15 | cnt_en, cnt_clr |
+| | | 16 to 20 | locked, lol, cal_err, busy, valid |
+| | | 28:21 | rdata |
+
+tests/test_cosim.py proves the order. It runs the library in an ngspice deck with d_source stimuli,
+writes the override codes in standby, wakes, lets lock, loss of lock and an acquisition timeout
+happen, and reads every output and five register values back through dac_bridge.
+
+## Event model
+
+model/events.py closes the loop between reference edges. It reads the parameter set that the model
+bench fits at each corner (tests/cases/params_design.json is a hand-typed design point at tt for
+now).
+
+- The PFD is tri-state. The first edge sets UP or DN, the second sets the other, and both clear
+  reset_s later. Edges arriving during the reset are lost, and div_rst holds both low.
+- Each pump switch turns on dead_zone_s after its PFD output, so pulses shorter than that give no
+  charge. UP drives icp_a[trim] into vcp and out of vcn, DN the reverse.
+- Each line is the half circuit: C2 to ground and R to its C1 plate. A constant current I moves the
+  charge C2·v + C1·v1 by I·dt, and v − v1 relaxes with τ = R·C1·C2/(C1 + C2) towards
+  I·R·C1/(C1 + C2). Lines are clipped to 0 and vdd25.
+- The preset pulls both lines and plates to VCM ± vd/2 exponentially, settle_s being the time from
+  2 V off to 1 mV.
+- The ring's phase is the integral of f(band, vcp − vcn) plus ring_vcm_hz_v times the common-mode
+  error, by three-point Gauss-Legendre on each segment between events. f interpolates the measured
+  points and extends the end slopes.
+- divm restarts at the first ÷4 rise after div_rst falls, and its first fb edge follows the ÷4 fall
+  M − 0.5 cycles later. fb reaches the PFD fb_path_delay_s plus fb_delay_s after the ring's edge.
+- fcount counts ÷4 rises while cnt_en is high. lkd is the OR of two samplers, each set lkd_window_s
+  after its own edge when the other edge is still missing.
+- pd stops the ring and the pump, which restart wake_s after pd falls. A band change reaches the
+  ring band_settle_s after the control moves, and every control moves 0.2 ns after the ref edge.
+
+## Testbench
+
+tests/logic/cases.py runs sporl_ctrl in Icarus through cocotb 2.1.0 and closes it around the event
+model one reference period at a time (model/closed_loop.py). tests/logic/run.py runs every case on
+params_design.json and on params_tt, params_slow and params_fast once the model bench writes them,
+lists each miss by name and prints failures. Timing is taken from the logic's own lock flag: a time
+is the later of the flag and the start of 32 cycles within 50 ps at the PFD. Every lock also checks
+that the last phase error was inside the lkd window when the flag rose.
+
+| case | checks |
+|---|---|
+| cold_start (M = 6, 7, 8) | lock within 10 µs, codes equal to the mirror's for the counts made, \|vd\| ≤ 0.3 V, status, loop gain within ±17 % |
+| no_band_reaches (ring ×0.7 at M = 8, ×1.45 at M = 6) | cal_err, band 7 or 0 kept, parked preset, not busy, and a reachable msel locks afterwards |
+| msel_change_in_standby | valid cleared by the write, the wake searches, lock at the new ratio within 10 µs |
+| msel_change_while_locked | valid and locked cleared, lock at the new ratio within 10 µs |
+| msel_3_refused | msel kept, lock kept, msel_err set and cleared by a write of 1 |
+| standby_during_search (trials 0 to 3) | the trial's count finishes, pd follows, no new count, valid clear, lock within 10 µs of the wake |
+| relock_from_standby | ring 1.5 % fast after standby, no calibration count, relock within 2 µs |
+| wake_band_lost | ring 10 % slow and saturated, the relock times out after 4 µs, the search finds a new band and locks |
+| ref_phase_jump (±3 ns) | lol within 20 cycles, locked cleared, lock again within 10 µs, lol sticky and cleared by a write of 1 |
+| trim_override | trim code 20 used, other codes equal to the mirror's |
+| both_overrides_from_standby | no calibration count, override codes used, valid set, relock within 2 µs |
+| restart_during_search | the count stops at once, lock within 10 µs of the restart |
+| count_error_lowest_kvco (low, high) | band at 600 MHz/V, each ±ΔV count one count off its nearest integer on the side that hurts, loop gain within ±17 % |
+
+model/ctrl_math.py mirrors the band search, the release level and the trim arithmetic in Python for
+the model's linear part. tests/test_ctrl_math.py runs the trim unit over every count difference
+(1 to 4095) and ratio, and 120 whole calibrations on random count tables, in Icarus, and finds them
+equal to the mirror.
+
+The reset test (tests/logic/reset_tb.sv) asserts reset with every input unknown and runs 300 cycles
+after it, and prints the number of output bits that were ever unknown as reset_unknown.
+
+benches/logic.py is the sign-off bench. It prints failures (the cases, plus the fcount run) and
+reset_unknown. In its fcount run the logic, through d_cosim, counts its first search trial on the
+transistor fcount from $SIGNOFF_NETLIST at the corner's header, clocked at 0.6 GHz (the ÷4 clock of a
+2.4 GHz ring) through a kit buffer, and reads the count back over its register port. 192 ± 1 is
+expected.
+
+The logic fault (tests/faults/logic_valid_msel.patch, the [[fault]] logic_valid_msel) leaves valid
+set on an msel write, so a wake after a ratio change would reuse the old band. On a patched copy
+the testbench misses msel_change_in_standby and msel_change_while_locked, and the sign-off bench
+prints failures = 2.
+
+## Results
+
+All figures below come from the RTL in Icarus against the event model with the hand-typed
+design-point set, not from a fitted model, except the fcount run, which is the schematic. They were
+run on 2026-12-20.
+
+| figure | value | run |
+|---|---|---|
+| cold start, M = 6, 7, 8 | 7.56, 7.34, 7.39 µs | `python3 model/timing.py --params tests/cases/params_design.json` |
+| relock from standby, M = 6, 7, 8 | 1.46, 1.22, 1.30 µs | same |
+| bands and trim codes, M = 6, 7, 8 | 2, 4, 5 and 8, 9, 10 | `python3 tests/logic/run.py` |
+| settled vd, M = 6, 7, 8 | 0.121, −0.011, 0.071 V | same |
+| relock with the ring 1.5 % fast | 0.97 µs | same, relock_from_standby |
+| lock after the old band was lost | 10.73 µs after the wake | same, wake_band_lost |
+| loop gain at 600 MHz/V, counts low and high | −0.1 % (trim 16 both, differences 113 and 117 against 115.18) | same, count_error_lowest_kvco |
+| failures, reset_unknown | 0, 0 | `signoff sim signoff/sporl.toml logic`, tt |
+| count read from the transistor fcount | 192 | same |
+
+The 21 cases take 8 s of CPU on one parameter set. The sign-off bench took 285 s of wall and CPU
+time, of which the fcount run is about 240 s.
+
+## Not covered
+
+- The cases have run on the design-point set only, because the corner sets are not written yet.
+- The event model holds the pump matched and the lines leak-free, so it reads no static phase.
+- The fcount run is at tt only, and no case drives a metastable q or lkd.
+- The logic has not been through the OpenROAD flow.
