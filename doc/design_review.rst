@@ -65,7 +65,7 @@ First review of the plan
      - bandwidth_high
      - 128-cycle Kvco windows, trim steps of at most 6 %, preset levels from VBG. Worst sum ±17 %.
      - The logic's count_error_lowest_kvco case sets the band to 600 MHz/V at 2.4 GHz and moves
-       each ±ΔV count one count the wrong way, both signs. The loop gain after trim reads −0.1 %
+       each ±ΔV count one count the wrong way, both signs. The loop gain after trim reads 0.0 %
        on the design-point set. Bandwidth and PM with the fitted poles are pending with the model.
    * - 6
      - A wake reused codes from another ratio and stayed 23 % fast with nothing to recover.
@@ -73,7 +73,8 @@ First review of the plan
      - A valid bit for the current msel, an msel write starts calibration, a failed relock falls back
        to calibration.
      - The logic's testbench cases msel_change_in_standby, msel_change_while_locked,
-       standby_during_search (each of the four trials), restart_during_search and wake_band_lost.
+       standby_during_search (each of the first four counts), restart_during_search and
+       wake_band_lost.
        Each ends locked at the new target, within 10 µs of the change or 14 µs of a lost wake.
    * - 7
      - The band switches carried the 1.2 V rail into the frequency, 27 to 54 ps pp.

@@ -59,8 +59,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# wall {time.time() - started:.1f} s, simulator CPU {used.ru_utime + used.ru_stime:.1f} s",
-          file=sys.stderr)
+    print(f"# wall {time.time() - started:.1f} s, simulator CPU {used.ru_utime + used.ru_stime:.1f} s")
 
 
 if __name__ == "__main__":

@@ -18,6 +18,7 @@ US = 1_000_000
 
 LOCKED, LOL, CAL_ERR, BUSY, VALID, MSEL_ERR = 1, 2, 4, 8, 16, 32
 CALIBRATION_STATES = (ST_TRIAL, ST_KVCO_UP, ST_KVCO_DN)
+KVCO_WINDOW_CYCLES = 140
 
 
 def ctrl(msel=2, standby=0, restart=0, band_ovr=0, trim_ovr=0):
@@ -74,10 +75,20 @@ async def cold_start(dut, msel):
 
 
 # CALIBRATION THAT CANNOT SUCCEED
+def ring_at(band, vd, params=PARAMS):
+    return events.Ring(params).frequency(band, vd)
+
+
 @cocotb.test()
-@cocotb.parametrize(case=[("slow", 0.7, 2, 7, 0), ("fast", 1.45, 0, 0, 1)])
+@cocotb.parametrize(case=[("slow", 2, 7, 0), ("fast", 0, 0, 1)])
 async def no_band_reaches(dut, case):
-    _, scale, msel, kept, reachable = case
+    # the ring is scaled so that the end band misses the target by 10 % at the preset's reach
+    side, msel, kept, reachable = case
+    target = 4 * (6 + msel) * PARAMS["fref_hz"]
+    if side == "slow":
+        scale = 0.9 * target / ring_at(7, 0.3)
+    else:
+        scale = 1.1 * target / ring_at(0, -0.3)
     params = variant(PARAMS, scale=scale)
     bench = ClosedLoop(dut, params)
     await bench.start()
@@ -149,28 +160,29 @@ async def msel_3_refused(dut):
 
 # STANDBY
 @cocotb.test()
-@cocotb.parametrize(trial=[0, 1, 2, 3])
-async def standby_during_search(dut, trial):
+@cocotb.parametrize(count=[0, 1, 2, 3])
+async def standby_during_search(dut, count):
+    # the search makes three or four trials, so a fourth count can be the first Kvco count
     bench = ClosedLoop(dut, PARAMS)
     await bench.start()
-    started = await bench.run_until(
-        lambda now: len([1 for _, state in bench.count_starts if state == ST_TRIAL]) > trial,
-        COLD_START_PS // PERIOD_PS)
-    expect(started is not None, f"search trial {trial} never counted")
+    started = await bench.run_until(lambda now: len(calibration_counts(bench, 0)) > count,
+                                    COLD_START_PS // PERIOD_PS)
+    expect(started is not None, f"calibration count {count} never started")
+    level = bench.now.sel
     await bench.run(5)
     await bench.write(ADDR_CTRL, ctrl(2, standby=1))
-    expect(not bench.now.pd, "standby cut the trial's count short")
+    expect(not bench.now.pd, "standby cut the count short")
     counts = len(bench.count_starts)
-    ended = await bench.run_until(lambda now: now.pd, 60)
-    expect(ended is not None, "standby was not taken after the trial")
+    ended = await bench.run_until(lambda now: now.pd, KVCO_WINDOW_CYCLES)
+    expect(ended is not None, "standby was not taken after the count")
     expect(len(bench.count_starts) == counts, "a new count started after standby was written")
-    expect(bench.windows and bench.windows[-1][0] == 1, "the trial's count was not finished")
+    expect(bench.windows and bench.windows[-1][0] == level, "the count was not finished")
     expect(not bench.now.valid and bench.now.state == ST_STANDBY, "valid set after a cut search")
     await bench.run(100)
     await bench.write(ADDR_CTRL, ctrl(2))
     took = await bench.lock_time(bench.time_ps, COLD_START_PS)
     await check_calibration(bench, 2)
-    dut._log.info("standby at trial %d: locked %.3f us after the wake", trial, took / US)
+    dut._log.info("standby at count %d: locked %.3f us after the wake", count, took / US)
 
 
 @cocotb.test()
@@ -191,16 +203,18 @@ async def relock_from_standby(dut):
 
 @cocotb.test()
 async def wake_band_lost(dut):
-    bench, _ = await cold_lock(dut)
+    bench, _ = await cold_lock(dut, msel=1)
     old_band = bench.now.band
-    await bench.write(ADDR_CTRL, ctrl(2, standby=1))
+    expect(old_band < 7, "the case needs a band above the one picked at M = 7")
+    await bench.write(ADDR_CTRL, ctrl(1, standby=1))
     await bench.run(200)
 
-    # the ring slows by 10 % while asleep, so the old band no longer reaches 3.2 GHz
-    slowed = variant(PARAMS, scale=0.9, saturate=True)
+    # the ring slows while asleep until the old band tops out 3 % short of 2.8 GHz
+    top = PARAMS["ring"]["vd_v"][-1]
+    slowed = variant(PARAMS, scale=0.97 * 2.8e9 / ring_at(old_band, top), saturate=True)
     bench.loop.ring = events.Ring(slowed)
     bench.params = slowed
-    await bench.write(ADDR_CTRL, ctrl(2))
+    await bench.write(ADDR_CTRL, ctrl(1))
     woke = bench.time_ps
     took = await bench.lock_time(woke, RELOCK_TIMEOUT_PS + COLD_START_PS)
     expect(bench.now.band != old_band, "locked again in the lost band")
@@ -208,7 +222,7 @@ async def wake_band_lost(dut):
     searched = calibration_counts(bench, woke)
     expect(searched and searched[0] >= woke + RELOCK_TIMEOUT_PS,
            "the search began before the relock timed out")
-    await check_calibration(bench, 2)
+    await check_calibration(bench, 1)
     dut._log.info("old band %d lost; band %d locked %.3f us after the wake", old_band,
                   bench.now.band, took / US)
 
@@ -282,8 +296,10 @@ async def restart_during_search(dut):
 @cocotb.test()
 @cocotb.parametrize(sign=["low", "high"])
 async def count_error_lowest_kvco(dut, sign):
-    # band 2 carries 2.4 GHz at 836 MHz/V, so 0.717 brings it to 600 MHz/V
-    params = variant(PARAMS, kvco_scale=0.717)
+    # the band nearest 2.4 GHz is brought to 600 MHz/V over +-0.3 V, and every band with it
+    nearest = min(range(8), key=lambda band: abs(ring_at(band, 0.0) - 2.4e9))
+    secant = (ring_at(nearest, 0.3) - ring_at(nearest, -0.3)) / 0.6
+    params = variant(PARAMS, kvco_scale=600e6 / secant)
     bench, took = await cold_lock(dut, params, msel=0, count_error=sign)
     band = bench.now.band
     ring = bench.loop.ring

@@ -9,8 +9,8 @@ is a flip-flop except busy, which is decoded from the state.
 
 ## Calibration
 
-After reset the logic holds the preset at vd = 0 and div_rst high for 100 cycles (1 µs) while bgr
-starts. Every count uses the same window: fcount is held clear, cleared for one idle cycle, enabled
+After reset we hold the preset at vd = 0 and div_rst high for 100 cycles (1 µs) while bgr starts.
+Every count uses the same window: fcount is held clear, cleared for one idle cycle, enabled
 for the window, and read two cycles after cnt_en falls, when the ripple has settled.
 
 - The search counts 32 cycles at vd = 0 against 32·M (192, 224 or 256). It starts at band 4 and
@@ -38,10 +38,11 @@ of search, 3.77 µs of Kvco counts, up to 0.35 µs of trim and 0.15 µs of prese
 
 ## Lock and loss of lock
 
-lkd passes a two-flop synchroniser. The lock counter runs only after the release, where div_rst is
-low, and lock is declared after 32 consecutive cycles of lkd low. Without lock 400 cycles (4 µs)
-after a wake, or after a short loss, the logic runs the full calibration without the bias wait. Without
-lock 4 µs after a calibration's release it sets cal_err and parks as above.
+lkd passes a two-flop synchroniser, because the PFD samples it on a delayed ref or on fb. The lock
+counter runs only after the release, where div_rst is low, and lock is declared after 32
+consecutive cycles of lkd low. Without lock 400 cycles (4 µs) after a wake, or after a short loss,
+the logic runs the full calibration without the bias wait. Without lock 4 µs after a
+calibration's release it sets cal_err and parks as above.
 
 Once locked, 32-cycle window counts repeat. Loss of lock is a count 2 or more away from 32·M, or
 lkd high in 2 of the last 8 cycles. It sets lol (sticky) and clears locked. If the loss came from a
@@ -56,7 +57,7 @@ Otherwise it waits for lock again under the 4 µs timeout.
 - A wake with valid set releases pd, presets the stored codes and level for 45 cycles (0.3 µs for
   the blocks and 0.15 µs for the preset) and releases the loop. The 4 µs relock timer starts at the
   wake. A wake without valid runs the calibration.
-- trim_ovr alone replaces the computed trim code; the counts are still made. band_ovr alone
+- trim_ovr alone replaces the computed trim code, and the counts are still made. band_ovr alone
   replaces the search by one trial in the override band. With both set a calibration makes no count.
   It presets the override codes and the level in BAND for 15 cycles (45 after a wake), releases the
   loop and waits for lock. The loop bench uses this path: it writes the codes in standby and wakes.
@@ -174,18 +175,18 @@ that the last phase error was inside the lkd window when the flag rose.
 | case | checks |
 |---|---|
 | cold_start (M = 6, 7, 8) | lock within 10 µs, codes equal to the mirror's for the counts made, \|vd\| ≤ 0.3 V, status, loop gain within ±17 % |
-| no_band_reaches (ring ×0.7 at M = 8, ×1.45 at M = 6) | cal_err, band 7 or 0 kept, parked preset, not busy, and a reachable msel locks afterwards |
+| no_band_reaches (slow and fast) | the ring scaled until band 7 at +ΔV is 10 % under 3.2 GHz, or band 0 at −ΔV 10 % over 2.4 GHz: cal_err, band 7 or 0 kept, parked preset, not busy, and a reachable msel locks afterwards |
 | msel_change_in_standby | valid cleared by the write, the wake searches, lock at the new ratio within 10 µs |
 | msel_change_while_locked | valid and locked cleared, lock at the new ratio within 10 µs |
 | msel_3_refused | msel kept, lock kept, msel_err set and cleared by a write of 1 |
-| standby_during_search (trials 0 to 3) | the trial's count finishes, pd follows, no new count, valid clear, lock within 10 µs of the wake |
+| standby_during_search (counts 0 to 3) | standby written in each of the first four calibration counts (the fourth is the +ΔV count where the search ends after three trials): the count finishes, pd follows, no new count, valid clear, lock within 10 µs of the wake |
 | relock_from_standby | ring 1.5 % fast after standby, no calibration count, relock within 2 µs |
-| wake_band_lost | ring 10 % slow and saturated, the relock times out after 4 µs, the search finds a new band and locks |
+| wake_band_lost | at M = 7 the ring slows in standby until the old band tops out 3 % short, with flat ends past ±0.4 V: the relock times out after 4 µs, the search finds a new band and locks within 14 µs of the wake |
 | ref_phase_jump (±3 ns) | lol within 20 cycles, locked cleared, lock again within 10 µs, lol sticky and cleared by a write of 1 |
 | trim_override | trim code 20 used, other codes equal to the mirror's |
 | both_overrides_from_standby | no calibration count, override codes used, valid set, relock within 2 µs |
 | restart_during_search | the count stops at once, lock within 10 µs of the restart |
-| count_error_lowest_kvco (low, high) | band at 600 MHz/V, each ±ΔV count one count off its nearest integer on the side that hurts, loop gain within ±17 % |
+| count_error_lowest_kvco (low, high) | the band nearest 2.4 GHz brought to 600 MHz/V, each ±ΔV count one count off its nearest integer on the side that hurts, loop gain within ±17 % |
 
 model/ctrl_math.py mirrors the band search, the release level and the trim arithmetic in Python for
 the model's linear part. tests/test_ctrl_math.py runs the trim unit over every count difference
@@ -219,17 +220,19 @@ run on 2026-12-20.
 | bands and trim codes, M = 6, 7, 8 | 2, 4, 5 and 8, 9, 10 | `python3 tests/logic/run.py` |
 | settled vd, M = 6, 7, 8 | 0.121, −0.011, 0.071 V | same |
 | relock with the ring 1.5 % fast | 0.97 µs | same, relock_from_standby |
-| lock after the old band was lost | 10.73 µs after the wake | same, wake_band_lost |
-| loop gain at 600 MHz/V, counts low and high | −0.1 % (trim 16 both, differences 113 and 117 against 115.18) | same, count_error_lowest_kvco |
+| lock after the old band was lost (band 4 to 5 at M = 7) | 11.16 µs after the wake | same, wake_band_lost |
+| loop gain at 600 MHz/V, counts low and high | 0.0 % (trim 16 both, differences 113 and 117 against 115.20) | same, count_error_lowest_kvco |
 | failures, reset_unknown | 0, 0 | `signoff sim signoff/sporl.toml logic`, tt |
 | count read from the transistor fcount | 192 | same |
 
-The 21 cases take 8 s of CPU on one parameter set. The sign-off bench took 285 s of wall and CPU
+The 21 cases take 6 to 8 s of CPU on one parameter set. The sign-off bench took 285 s of wall and CPU
 time, of which the fcount run is about 240 s.
 
 ## Not covered
 
 - The cases have run on the design-point set only, because the corner sets are not written yet.
+  We also ran them once on two scratch sets with the design ring scaled by 0.8 and 1.25, not kept,
+  and every case passed.
 - The event model holds the pump matched and the lines leak-free, so it reads no static phase.
 - The fcount run is at tt only, and no case drives a metastable q or lkd.
 - The logic has not been through the OpenROAD flow.
