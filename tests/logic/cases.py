@@ -18,7 +18,7 @@ US = 1_000_000
 
 LOCKED, LOL, CAL_ERR, BUSY, VALID, MSEL_ERR = 1, 2, 4, 8, 16, 32
 CALIBRATION_STATES = (ST_TRIAL, ST_KVCO_UP, ST_KVCO_DN)
-KVCO_WINDOW_CYCLES = 140
+LONGEST_COUNT_CYCLES = 140
 
 
 def ctrl(msel=2, standby=0, restart=0, band_ovr=0, trim_ovr=0):
@@ -173,7 +173,7 @@ async def standby_during_search(dut, count):
     await bench.write(ADDR_CTRL, ctrl(2, standby=1))
     expect(not bench.now.pd, "standby cut the count short")
     counts = len(bench.count_starts)
-    ended = await bench.run_until(lambda now: now.pd, KVCO_WINDOW_CYCLES)
+    ended = await bench.run_until(lambda now: now.pd, LONGEST_COUNT_CYCLES)
     expect(ended is not None, "standby was not taken after the count")
     expect(len(bench.count_starts) == counts, "a new count started after standby was written")
     expect(bench.windows and bench.windows[-1][0] == level, "the count was not finished")

@@ -225,8 +225,8 @@ run on 2026-12-20.
 | failures, reset_unknown | 0, 0 | `signoff sim signoff/sporl.toml logic`, tt |
 | count read from the transistor fcount | 192 | same |
 
-The 21 cases take 6 to 8 s of CPU on one parameter set. The sign-off bench took 285 s of wall and CPU
-time, of which the fcount run is about 240 s.
+The 21 cases take 6 to 8 s of CPU on one parameter set. The sign-off bench took 4 min 32 s of
+wall time and 273 s of CPU, of which the fcount run is about 240 s.
 
 ## Not covered
 
