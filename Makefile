@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CORNER ?= tt
 DECKS := $(wildcard benches/*.sp)
 
-.PHONY: all venv test unit signoff loop loop-full loop-behavioural osc drift benches plots clean
+.PHONY: all venv test unit signoff loop loop-full loop-behavioural osc drift model params noise-plot benches plots clean
 
 all: venv
 
@@ -38,6 +38,16 @@ osc: venv
 
 drift: venv
 	$(PYTHON) benches/ring_drift.py --corner $(CORNER) --record doc/ring_drift_$(CORNER).md
+
+# MODEL
+model: venv
+	$(PYTHON) benches/model.py --corner $(CORNER)
+
+params: venv
+	$(PYTHON) benches/model.py --corner $(CORNER) --write-params
+
+noise-plot: venv
+	$(PYTHON) benches/model.py --corner $(CORNER) --plot
 
 # BLOCK BENCHES
 bench-%: venv

@@ -31,12 +31,13 @@ Xc1o c1n c1p cap_cmim w=31.2u l=31.2u
 Xc1p c1n c1p cap_cmim w=31.2u l=31.2u
 
 * C2 TO GROUND
-* two 0.89 pF units per line, bottom plate on vss; with the wire and the resistor
-* this makes 1.80 pF per line
-Xc2p1 vcp vss cap_cmim w=24.3u l=24.3u
-Xc2p2 vcp vss cap_cmim w=24.3u l=24.3u
-Xc2n1 vcn vss cap_cmim w=24.3u l=24.3u
-Xc2n2 vcn vss cap_cmim w=24.3u l=24.3u
+* two 0.85 pF units per line, bottom plate on vss; with the wire and the resistor
+* this makes 1.71 pF per line. The other cells on a line add 0.54 pF at typical (the model's
+* fit of the loaded lines), so C2 comes to the loop's 2.25 pF.
+Xc2p1 vcp vss cap_cmim w=23.72u l=23.72u
+Xc2p2 vcp vss cap_cmim w=23.72u l=23.72u
+Xc2n1 vcn vss cap_cmim w=23.72u l=23.72u
+Xc2n2 vcn vss cap_cmim w=23.72u l=23.72u
 
 * WIRE LOADS
 * The kit's cap_cmim has no bottom-plate parasitic. Cbot is an estimate from the rfcmim

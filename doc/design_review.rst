@@ -30,8 +30,10 @@ First review of the plan
        0.45 pF of line parasitics. Icp re-centred at 47 µA for PM 58.8°.
      - benches/lpf.sp fits the filter alone (R, C1, C2). benches/lines_ac.sp fits the loaded
        lines (pump, buffers, CM amplifier, preset and ring input) at tt: R 6.511 kΩ, C1 47.12 pF,
-       C2 2.388 pF, of which the loads are 0.590 pF against 0.45 pF. The trim of the filter's C2 to
-       1.66 pF waits for the model's phase margin (phase_margin on signoff/pending).
+       C2 2.388 pF, of which the loads are 0.590 pF against 0.45 pF. The model bench fits the
+       loaded lines at every corner; with lpf's C2 trimmed to 1.71 pF they read 2.251 pF at tt and
+       pm_min_deg is 54.4°, 49.2° and 54.6° at tt, slow and fast (doc/model.md), below 55° because
+       of the pump's charge gain near lock.
    * - 2
      - The preset reached only the lines, and C1 sat behind 13 kΩ (τ = 306 ns), so settling to 1 mV
        took 2 µs. A wake from a drifted C1 slipped 11 cycles and relocked in 2.3 µs.
@@ -56,13 +58,15 @@ First review of the plan
      - Every target is met with |vd| ≤ 0.3 V in the picked band. Kvco at least 600 MHz/V at 2.4 GHz
        and 800 MHz/V at 3.2 GHz.
      - benches/osc.py prints vd_lock_max (the row vd_lock and a goal, at most 0.3 V) and Kvco by band at every corner.
-       The model's slope at the settled vd is pending with the model.
+       The model takes Kvco as the slope at the settled vd for each ratio (benches/model.py).
    * - 5
      - The trim budget summed to 21 % against a +20 % window, and the count error was ±4.2 % at
        48 counts. Bandwidth reached 5.4 MHz.
      - bandwidth_high
      - 128-cycle Kvco windows, trim steps of at most 6 %, preset levels from VBG. Worst sum ±17 %.
-     - Pending with the model and the logic's testbench.
+     - The model's bandwidth spread takes the trim that the logic's arithmetic picks with the
+       counts ±1 in both orders: 7.0 to 8.2 MHz over the corners, because the pump delivers 1.7 to
+       2.0 times Icp near lock (3.7 to 4.0 MHz with Icp alone). The logic's testbench is pending.
    * - 6
      - A wake reused codes from another ratio and stayed 23 % fast with nothing to recover.
      - no lock, logic_bench
@@ -73,21 +77,25 @@ First review of the plan
      - The band switches carried the 1.2 V rail into the frequency, 27 to 54 ps pp.
      - supply_jitter
      - Band-switch gates driven from a level filtered below 30 kHz, at most 2×10⁻⁴ per volt of vdd12.
-     - benches/osc.py prints ring_vdd12_ppm_v_max over every band. Its use in the model is pending.
+     - benches/osc.py prints ring_vdd12_ppm_v_max over every band. The model's supply part takes
+       the ring's static vdd12 response through the band-switch filter: under 0.3 ps pp.
    * - 8
      - The supply budget was taken at 3.2 GHz and nominal gain. At 2.4 GHz and the low gain edge the
        ring alone gave 11.3 ps, 15.5 ps in sum.
      - supply_jitter
      - Ring sensitivity given as a fraction, at most 3.5×10⁻³ per volt of vdd25, and the budget
        taken at every ratio and both gain edges.
-     - benches/osc.py prints ring_vdd25_ppm_v_max. The model's supply part is pending.
+     - benches/osc.py prints ring_vdd25_ppm_v_max. The model's supply part sweeps every ratio and
+       both gain edges: 29.7, 62.4 and 30.1 ps pp at tt, slow and fast, with the ring's vdd25 share
+       5.3, 19.0 and 11.9 ps pp.
    * - 9
      - The retiming flop and cml2cmos moved the feedback path 80 to 120 ps/V, not 30.
      - supply_jitter
      - The whole feedback path moves at most 35 ps/V of vdd12 at slow.
      - benches/cml2cmos.sp, benches/divm.sp and benches/pfd.sp print each share. At slow cml2cmos
        alone moves 396 ps/V and divm 53 ps/V, so the budget is missed, and supply_jitter stays on
-       signoff/pending with that reason.
+       signoff/pending with that reason. The model's path deck reads 347, 557 and 256 ps/V at tt,
+       slow and fast, 23.6, 42.6 and 17.8 ps pp of supply jitter.
    * - 10
      - The buffers' offset was left out of the static phase budget, 36 to 41 ps in sum.
      - static_phase

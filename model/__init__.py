@@ -1,0 +1,1 @@
+"""SPORL's phase-domain model, fitted at each corner to the block benches."""

@@ -1,0 +1,289 @@
+import copy
+import json
+import math
+import pathlib
+import sys
+
+import numpy
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import fit, linear, noise, params as parameters, supply  # noqa: E402
+
+
+def second_order(zeta, icp=50e-6, kvco=1e9, ratio=32, c1=47e-12):
+    """A textbook charge-pump loop: R and C1 alone, no delay, so wn² = K/C1 and zeta = R·C1·wn/2."""
+    gain = 2 * icp * kvco / ratio
+    wn = math.sqrt(gain / c1)
+    loop = {"ratio": ratio, "icp_a": icp, "kvco_hz_v": kvco, "r_ohm": 2 * zeta / (c1 * wn), "c1_f": c1,
+            "c2_f": 1e-21, "period_s": 0.0, "pump_delay_s": 0.0, "fb_delay_s": 0.0, "f0_hz": 3.2e9}
+    return loop, wn / (2 * math.pi)
+
+
+# LOOP DYNAMICS
+@pytest.mark.parametrize("zeta", [0.5, 0.7071, 1.0])
+def test_bandwidth_and_margin_of_a_textbook_loop(zeta):
+    loop, fn = second_order(zeta)
+    a = 1 + 2 * zeta ** 2
+    assert linear.bandwidth(loop) == pytest.approx(fn * math.sqrt(a + math.sqrt(a * a + 1)), rel=1e-4)
+    margin, crossing = linear.phase_margin(loop)
+    b = math.sqrt(4 * zeta ** 4 + 1)
+    assert crossing == pytest.approx(fn * math.sqrt(2 * zeta ** 2 + b), rel=1e-4)
+    assert margin == pytest.approx(math.degrees(math.atan(2 * zeta * math.sqrt(2 * zeta ** 2 + b))), abs=0.01)
+
+
+def test_twice_the_pump_current_moves_the_bandwidth():
+    loop, _ = second_order(0.7071)
+    doubled = dict(loop, icp_a=2 * loop["icp_a"])
+    assert linear.bandwidth(doubled) > 1.3 * linear.bandwidth(loop)
+
+
+def test_delay_and_pole_take_phase_margin():
+    loop, _ = second_order(0.7071)
+    margin, crossing = linear.phase_margin(loop)
+    late = dict(loop, period_s=10e-9, pump_delay_s=1e-9)
+    expected = margin - math.degrees(2 * math.pi * crossing * 5e-9 + math.atan(2 * math.pi * crossing * 1e-9))
+    assert linear.phase_margin(late)[0] == pytest.approx(expected, abs=1.0)
+    assert linear.phase_margin(late)[0] < margin
+
+
+def test_lock_point_and_slope_of_a_curved_band():
+    vd = numpy.array([-0.3, 0.0, 0.3])
+    f_hz = 3.2e9 + 1e9 * vd - 0.5e9 * vd ** 2
+    point = linear.lock_vd(vd, f_hz, 3.3e9)
+    assert 3.2e9 + 1e9 * point - 0.5e9 * point ** 2 == pytest.approx(3.3e9)
+    assert linear.quadratic_at(vd, f_hz, point)[1] == pytest.approx(1e9 - 1e9 * point)
+    assert linear.lock_vd(vd, 3.2e9 + 0.1e9 * vd, 4.0e9) is None
+
+
+def test_search_band_takes_the_nearest_at_zero_and_the_lower_on_a_tie():
+    params = {"ring": {"vd_v": [-0.3, 0.0, 0.3], "f_hz": [[2.0e9, 2.2e9, 2.4e9], [2.9e9, 3.1e9, 3.3e9],
+                                                         [3.1e9, 3.3e9, 3.5e9]]}}
+    assert linear.search_band(params, 3.2e9) == 1
+    params["ring"]["f_hz"].reverse()
+    assert linear.search_band(params, 3.2e9) == 0
+    assert linear.search_band(params, 2.2e9) == 2
+
+
+def test_counts_read_the_band_at_plus_and_minus_delta():
+    params = {"ring": {"vd_v": [-0.3, 0.0, 0.3], "f_hz": [[2.8e9, 3.2e9, 3.6e9]]}, "fref_hz": 100e6,
+              "preset": {"delta_v": 0.3}}
+    assert linear.counts(params, 0, 2) == (1152, 896)
+    assert linear.counts(params, 0, 2, (1, -1)) == (1153, 895)
+
+
+def test_trajectory_of_the_sampled_loop_decays_the_right_way():
+    loop, _ = second_order(0.9)
+    loop.update(period_s=10e-9)
+    found = linear.trajectory(loop, 1e-9, 400)
+    assert found[0] == 1e-9
+    assert found[1] < found[0]
+    assert abs(found[-1]) < 0.01e-9
+    assert numpy.allclose(linear.trajectory(loop, -1e-9, 400), -found)
+
+
+# NOISE
+def test_integrated_flat_density():
+    f_hz = numpy.geomspace(1e3, 1e8, 51)
+    assert noise.integrate(f_hz, numpy.full(f_hz.size, 4e-30)) == pytest.approx(math.sqrt(4e-30 * (5e7 - 1e4)),
+                                                                                  rel=1e-6)
+
+
+def test_integrated_density_that_falls_as_one_over_f_squared():
+    f_hz = numpy.geomspace(1e3, 1e8, 51)
+    found = noise.integrate(f_hz, 1e-18 / f_hz ** 2)
+    assert found == pytest.approx(math.sqrt(1e-18 * (1 / 1e4 - 1 / 5e7)), rel=1e-3)
+
+
+def test_a_spectrum_short_of_the_band_or_negative_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.integrate(numpy.geomspace(1e5, 1e8, 10), numpy.ones(10))
+    with pytest.raises(noise.NoiseError):
+        noise.integrate(numpy.geomspace(1e3, 1e8, 10), -numpy.ones(10))
+
+
+def test_reference_phase_noise_as_timing():
+    # -150 dBc/Hz at 100 MHz: 2e-15 rad²/Hz over (2π·1e8)²
+    assert noise.timing_psd_from_phase(-150, 100e6) == pytest.approx(2e-15 / (2 * math.pi * 1e8) ** 2)
+
+
+# IMPULSE SENSITIVITY
+def oscillator_edges(period, kicks, shifts, stop):
+    """Rising and falling edges of an ideal oscillator whose phase jumps by shifts at kicks."""
+    rising, falling = [], []
+    t = 0.0
+    while t < stop:
+        jump = sum(shift for kick, shift in zip(kicks, shifts) if kick < t)
+        rising.append(t + jump)
+        falling.append(t + period * 0.45 + jump)
+        t += period
+    return numpy.array(rising), numpy.array(falling)
+
+
+def test_kick_shifts_recover_known_shifts_with_an_unequal_duty():
+    period = 300e-12
+    kicks, signs = noise.kick_schedule(6 * period, period, 4, 3)
+    truth = 1e-12 * numpy.array([1.0, -0.5, 2.0, -1.5, 0.25, 0.75, -2.0, 1.25])
+    rising, falling = oscillator_edges(period, kicks, truth, kicks[-1] + 5 * period)
+    phases, shifts = noise.kick_shifts(rising, falling, kicks, period, 1.5 * period)
+    assert numpy.allclose(shifts, truth, atol=1e-15)
+    assert numpy.allclose(phases[::2], [0.0, 0.25, 0.5, 0.75], atol=0.02)
+
+
+def test_pairs_cancel_a_wrong_period_and_give_the_sensitivity():
+    phases = numpy.array([0.1, 0.1, 0.6, 0.6])
+    bias = 0.3e-12
+    shifts = numpy.array([2e-12, -2e-12, -1e-12, 1e-12]) + bias
+    centre, isf, mean = noise.pair_isf(phases, shifts, [1, -1, 1, -1], 5e-15)
+    assert numpy.allclose(centre, [0.1, 0.6])
+    assert numpy.allclose(isf, [0.4e3, -0.2e3])
+    assert numpy.allclose(mean, bias)
+    with pytest.raises(noise.NoiseError):
+        noise.pair_isf(phases, shifts, [-1, 1, -1, 1], 5e-15)
+
+
+def test_fourier_series_round_trip_and_delay():
+    phases = numpy.linspace(0, 1, 24, endpoint=False)
+    values = 0.1 + numpy.sin(2 * math.pi * phases) - 0.4 * numpy.cos(4 * math.pi * phases)
+    coefficients = noise.fourier(phases, values, 3)
+    assert numpy.allclose(noise.evaluate(coefficients, [0.125, 0.8]),
+                          [0.1 + math.sin(math.pi / 4) - 0.4 * math.cos(math.pi / 2),
+                           0.1 + math.sin(1.6 * math.pi) - 0.4 * math.cos(3.2 * math.pi)])
+    time = numpy.linspace(0, 3e-9, 3001)
+    reference = numpy.sin(2 * math.pi * time / 300e-12)
+    assert noise.delay(reference, numpy.sin(2 * math.pi * (time - 50e-12) / 300e-12), 300e-12, time) == \
+        pytest.approx(50e-12, abs=1e-12)
+
+
+# PUMP AND FILTER
+def test_charge_curve_of_a_linear_pump_with_an_offset():
+    charges = {offset: 40e-6 * (offset + 5e-12) for offset in (-100e-12, -10e-12, 0.0, 10e-12, 100e-12)}
+    found = fit.charge_curve(charges)
+    assert found["offset_s"] == pytest.approx(-5e-12, abs=1e-15)
+    assert found["gain_a"] == pytest.approx(40e-6, rel=1e-6)
+    assert found["dead_zone_s"] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_charge_curve_finds_a_dead_zone_and_refuses_a_swapped_sign():
+    charges = {-100e-12: -40e-6 * 100e-12, -10e-12: -40e-6 * 2e-12, 0.0: 0.0, 10e-12: 40e-6 * 2e-12,
+               100e-12: 40e-6 * 100e-12}
+    assert fit.charge_curve(charges)["dead_zone_s"] == pytest.approx(8e-12, rel=1e-6)
+    with pytest.raises(fit.FitError):
+        fit.charge_curve({offset: -value for offset, value in charges.items()})
+
+
+def test_filter_fit_of_a_known_half_circuit():
+    f_hz = numpy.geomspace(1e4, 3e8, 56)
+    s = 2j * math.pi * f_hz
+    admittance = 1 / linear.half_circuit(s, 6.5e3, 47e-12, 2.25e-12)
+    found = fit.fit_filter(f_hz, admittance)
+    assert found["r_ohm"] == pytest.approx(6.5e3, rel=0.01)
+    assert found["c1_f"] == pytest.approx(47e-12, rel=0.01)
+    assert found["c2_f"] == pytest.approx(2.25e-12, rel=0.01)
+    assert found["error_pct"] < 2
+
+
+def test_settle_time_of_a_step_and_a_wave_that_never_settles():
+    time = numpy.linspace(0, 100e-9, 1001)
+    value = numpy.where(time < 10e-9, 0.0, 1 - numpy.exp(-(time - 10e-9) / 5e-9))
+    assert fit.settle_time(time, value, 10e-9, 0.01, 1.0) == pytest.approx(5e-9 * math.log(100), abs=0.2e-9)
+    with pytest.raises(fit.FitError):
+        fit.settle_time(time, numpy.sin(time * 1e9), 0.0, 0.01, 0.0)
+
+
+# SUPPLY
+def flat_supply(f_hz, path_s_v=0.0, ring=0.0):
+    entry = {"ring_hz_v": [ring] * f_hz.size, "lines_vd_v_v": [0.0] * f_hz.size,
+             "lines_vcm_v_v": [0.0] * f_hz.size, "path_s_v": path_s_v}
+    return {"vcm_hz_v": 0.0, "vdd25": dict(entry), "vdd12": dict(entry)}
+
+
+def test_feedback_path_passes_through_the_closed_loop():
+    loop, _ = second_order(0.7071)
+    f_hz = numpy.array([1e4, 1e5])
+    pp, at, share = supply.peak_to_peak(f_hz, loop, flat_supply(f_hz, path_s_v=100e-12))
+    # in band |H| is near 1, so 10 mV and 30 mV on a 100 ps/V path give about 2·4 ps pp
+    assert pp == pytest.approx(2 * (0.010 + 0.030) * 100e-12, rel=0.01)
+    assert share["feedback path from vdd12"] == pytest.approx(2 * 0.030 * 100e-12, rel=0.01)
+
+
+def test_ring_deviation_is_frequency_modulation_held_down_in_band():
+    loop, fn = second_order(0.7071)
+    f_hz = numpy.array([100 * fn])
+    found = supply.paths(f_hz, loop, flat_supply(f_hz, ring=1e6))
+    expected = 0.010 * 1e6 / (2 * math.pi * f_hz[0] * loop["f0_hz"])
+    assert found["ring from vdd25"][0] == pytest.approx(expected, rel=0.01)
+
+
+# PARAMETER SET
+def design_set():
+    return {
+        "corner": "tt", "temp_c": 27.0, "vdd": 1.2, "vdd25": 2.5, "fref_hz": 1e8,
+        "ring": {"vd_v": [-0.3, 0.0, 0.3], "f_hz": [[(2.0 + 0.25 * band + 0.3 * vd) * 1e9 for vd in (-0.3, 0, 0.3)]
+                                                   for band in range(8)]},
+        "ring_vcm_hz_v": 1.9e7, "icp_a": [24e-6 + 2e-6 * code for code in range(32)],
+        "filter": {"r_ohm": 6511.0, "c1_f": 4.712e-11, "c2_f": 2.388e-12},
+        "pfd": {"reset_s": 2.35e-10, "dead_zone_s": 0.0, "ref_delay_s": 0.0, "fb_delay_s": 0.0,
+                "lkd_window_s": 4.4e-10},
+        "preset": {"vcm_v": 1.4975, "delta_v": 0.3, "settle_s": 1.5e-7},
+        "wake_s": 9.3e-8, "band_settle_s": 5e-9, "fb_path_delay_s": 1.2e-9, "source": "schematic",
+        "run": "by hand",
+    }
+
+
+def test_a_complete_set_passes_and_extra_keys_are_allowed():
+    params = dict(design_set(), extra={"anything": 1})
+    assert parameters.validate(params) is params
+
+
+@pytest.mark.parametrize("damage", [
+    lambda p: p.pop("icp_a"),
+    lambda p: p["filter"].pop("c2_f"),
+    lambda p: p["pfd"].update(reset_s="fast"),
+    lambda p: p["ring"]["f_hz"].pop(),
+    lambda p: p["ring"]["f_hz"][3].reverse(),
+    lambda p: p["ring"].update(vd_v=[-0.2, 0.0, 0.2]),
+    lambda p: p["icp_a"].__setitem__(5, float("nan")),
+    lambda p: p.update(wake_s=-1.0),
+    lambda p: p.update(source=""),
+])
+def test_a_garbled_set_fails(damage):
+    params = copy.deepcopy(design_set())
+    damage(params)
+    with pytest.raises(parameters.ParamsError):
+        parameters.validate(params)
+
+
+def test_a_missing_or_unreadable_file_fails(tmp_path):
+    with pytest.raises(parameters.ParamsError):
+        parameters.load(tmp_path / "params_tt.json")
+    (tmp_path / "params_tt.json").write_text('{"corner": "tt",')
+    with pytest.raises(parameters.ParamsError):
+        parameters.load(tmp_path / "params_tt.json")
+
+
+def test_written_set_reads_back_and_names_its_generator(tmp_path):
+    path = parameters.write(design_set(), tmp_path / "params_tt.json", "benches/model.py --corner tt")
+    assert "benches/model.py --corner tt" in json.loads(path.read_text())["generated"]
+    assert parameters.load(path)["filter"]["r_ohm"] == 6511.0
+
+
+# WAKE
+def test_wake_is_the_edge_from_which_period_and_swing_hold():
+    time = numpy.linspace(0, 20e-9, 40001)
+    amplitude = numpy.clip((time - 5e-9) / 3e-9, 0, 1)
+    wave = amplitude * numpy.sin(2 * math.pi * 1e9 * time)
+    edges, periods, swings = fit.cycles(time, wave, 0.0, 0.0, 20e-9)
+    woken = fit.settled_from(edges, periods, swings)
+    assert 7.5e-9 < woken < 8.5e-9
+    assert numpy.allclose(periods[-5:], 1e-9, rtol=1e-3)
+
+
+def test_wake_that_never_settles_fails():
+    time = numpy.linspace(0, 20e-9, 40001)
+    wave = numpy.sin(2 * math.pi * (1e9 + 5e16 * time) * time)
+    edges, periods, swings = fit.cycles(time, wave, 0.0, 0.0, 20e-9)
+    with pytest.raises(fit.FitError):
+        fit.settled_from(edges, periods, swings, tolerance=1e-4)

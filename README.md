@@ -27,9 +27,8 @@ doc/failures.md the design failures met on the way.
 
 ## Results
 
-Every figure below comes from the schematic (kit devices with estimated wire loads); nothing is
-extracted from a layout yet, and no figure comes from the model, which is not built. Each names
-the bench that made it. The loop figures come from the two-run scheme of benches/loop.py, because
+Every figure below comes from the schematic (kit devices with estimated wire loads) or from the
+model fitted to it; nothing is extracted from a layout yet. Each names the bench that made it. The loop figures come from the two-run scheme of benches/loop.py, because
 the whole loop on transistors costs 6 to 10 s of CPU per simulated nanosecond (doc/failures.md):
 a settling run with the pump, filter, preset, PFD, level shifters and bgr on transistors and the
 ring and dividers behavioural, fitted to the ring's own bench at the corner, and a check run of ten
@@ -45,7 +44,12 @@ reference cycles with every block on transistors, started in lock.
 | lock, locked | 1 at every corner | 1 | 1 | 1 | loop, both runs |
 | static_phase_loop | ≤ 40 ps | 0.57 | 17.6 | 2.1 | loop, settling run |
 | power | ≤ 40 mW at tt | 22.4 | 17.8 | 27.5 | loop, check run |
-| bandwidth, phase margin, jitter, supply jitter, relock, cold start | | pending | | | model (not built) |
+| bandwidth_low, bw_min_mhz | ≥ 3 MHz | 7.03 | 7.81 | 8.00 | model |
+| bandwidth_high, bw_max_mhz | ≤ 5 MHz | 7.38 | 8.22 | 8.12 | model, missed (doc/model.md) |
+| phase_margin, pm_min_deg | ≥ 55° | 54.4 | 49.2 | 54.6 | model, missed (doc/model.md) |
+| jitter, jitter_rms_ps | ≤ 8 ps (stretch 6) | 5.06 | 6.07 | 4.10 | model, an estimate |
+| supply_jitter, supply_jitter_pp_ps | ≤ 15 ps (stretch 8) | 29.7 | 62.4 | 30.1 | model, missed |
+| relock, cold start | | pending | | | event model not in the tree |
 | ref_spur, static_phase_mismatch | | pending | | | pump (not built) |
 | logic and flow rows | | pending | | | logic, flow (not built) |
 
@@ -109,7 +113,14 @@ signoff/sporl.toml`, whole, followed by signoff/pending):
 
     make test
 
+The model figures come from `benches/model.py --corner CORNER` (`make model`) on 2026-12-20, and
+doc/model.md explains them. Its bandwidth and phase margin miss because the PFD, level shifters and
+pump deliver 1.7 to 2.0 times Icp per unit of phase error near lock; with Icp alone the model reads
+3.7 to 4.0 MHz and 60°.
+
 Other targets: `make bench-NAME CORNER=tt` runs one block bench (benches/NAME.sp), `make loop-full`
 runs the whole loop on transistors alone for 1.5 µs, `make drift` reads the ring's drift over
 temperature at a fixed code, `make loop-behavioural` runs the loop on the behavioural stand-ins of
-tests/behavioural, and `make plots` draws the tuning curves and the lock transient into doc/plots.
+tests/behavioural, `make plots` draws the tuning curves and the lock transient into doc/plots, `make params` writes
+tests/cases/params_CORNER.json for the logic's testbench, and `make noise-plot` draws the model's
+phase noise by source.

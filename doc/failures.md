@@ -46,6 +46,28 @@ block notes in doc/blocks carry the figures of each.
   whole 1.5 µs at tt (9553 s, doc/loop_full_tt.md). CI uses the two-run scheme, and the full run is
   the make target loop-full.
 
+## Model and its benches
+
+- **bgr's operating point needs the transient fallback at slow and fast.** Newton fails there even
+  from a full .nodeset of the converged point. In a scratch copy without the three level amplifiers
+  it converged at once, so the cause lies in them. Each AC or noise run then paid about 5 s for its
+  operating point, and a DC sweep of the pump's 32 trim codes took 182 s. The model's AC and noise
+  decks now take bgr's measured outputs as marked stand-ins and add bgr's own share from a deck of
+  bgr alone, and the trim codes are stepped in a transient with bgr held (5 s).
+- **The lines' AC deck never finished with the ring in it.** The operating point fell back to a
+  transient, in which the ring oscillates, so it never settled (11 minutes at slow without an
+  answer). The ring's load on the lines is now measured in an AC deck of its own and placed as a
+  marked capacitor.
+- **A 1 GH feed holding vd hung the same fallback.** With C1 it made a 0.2 Hz resonance. A
+  noiseless 10 nS conductance holds vd now, and the fit takes it out.
+- **Kicks read ±40 ps of shift.** Falling edges were read on the rising edges' grid and wrapped at
+  half a period. Each edge series now has its own anchor, and each phase is kicked with +q and then
+  −q, a whole number of periods apart, so that an error in the period cancels.
+- **The pump's charge gain read 30 % low at a 50 ps step.** The charge at ±10 ps of offset moved
+  with the step. At 20 ps the trapezoidal run agrees with gear within 2 %.
+- **The ring's wake window was too short at slow.** div2 first toggled 9 ns after pd fell. The
+  wake run is 20 ns long, at half the step of the frequency runs.
+
 ## Oscillator and dividers
 
 - **Ring latched.** The fast pair's collectors made each stage non-inverting. Swapping them fixed it.
@@ -96,13 +118,24 @@ block notes in doc/blocks carry the figures of each.
   40 µA. Short devices, 240 µA in the output stage and a smaller Miller capacitor.
 - **CM amplifier 55.6° with the pump on.** 20/1 µm output mirrors. 10/0.5 µm mirrors give 62°.
 
+- **Near lock the PFD and pump deliver 1.7 to 2.2 times Icp per unit of offset (open).** The
+  model bench's PFD and pump deck reads the net charge per cycle at fb offsets of 0, ±10, ±100 and
+  ±250 to ±450 ps. Around the zero of that curve the slope is 1.74 Icp at tt, 2.02 at slow and 1.89
+  at fast, while beyond 250 ps it is Icp. The level shifters pass a pulse difference about 1.4
+  times wider (at slow, ±10 ps at the PFD gives +9 and −22 ps at the switches) and the current
+  overshoots in pulses this short. With it the model's bandwidth is 7.0 to 8.2 MHz and its phase
+  margin 49 to 55°, against 3.7 to 4.0 MHz and 60° with Icp alone. A fix lies in the level shifters
+  (out and outb matched, the reset pulse passed whole) or in a trim that aims at g·Icp.
+
 ## Filter, preset and bias
 
 - **lpf R 0.4 % low.** The segment length came from a hand fit. Each segment is 0.05 µm longer.
-- **Loaded lines' C2 2.39 pF against 2.25 pF (open).** The ring's steering gates (0.39 pF) and the
-  pump, buffers, CM amplifier and preset (0.20 pF) load each line with 0.59 pF, past the 0.45 pF
-  allowance. lpf's own C2 is to come down from 1.80 to 1.66 pF once the model can confirm the phase
-  margin.
+- **Loaded lines' C2 2.39 pF against 2.25 pF.** The ring's steering gates (0.39 pF) and the
+  pump, buffers, CM amplifier and preset load each line, past the 0.45 pF allowance. The model's
+  fit of the loaded lines gave C2 = 2.335 pF at tt with lpf at 1.80 pF, so the other cells add
+  0.54 pF (lines_ac.sp, with the ring balanced at vd = 0, read 0.59 pF). lpf's C2 units are now
+  23.72 µm, 1.715 pF per line (lpf.sp), and the loaded C2 is 2.251 pF. The model's phase margin at
+  tt rose from 53.9 to 54.4° (60.2 to 60.6° with Icp alone).
 - **690 µA through vcm during a preset.** Bare transmission gates conduct unevenly at 0.2 and 2.2 V.
   5 kΩ ties in series, with the switch on the vcm side, bring the peak to 125 µA.
 - **Plates read 80 and 84 fF off.** One four-finger short put its drain diffusion on one plate. Two
@@ -118,3 +151,8 @@ block notes in doc/blocks carry the figures of each.
   the levels' own.
 - **bgr operating point failed at −40 °C.** The HBT thermal node returned NaN. Self-heating is off
   in the core devices, the start-up gate is clamped, and the cell carries a .nodeset.
+- **The preset settles in 0.35 to 0.68 µs with bgr's level buffers (open).** The model bench's
+  preset deck, with bgr and every cell on the lines, takes 336 ns at slow to bring C1 from 2 V off
+  to 1 mV, and 680 ns for the step from vd = 0 to +ΔV, as vcmp − vcmn sags 57 mV and recovers.
+  benches/preset.sp, with ideal levels behind 500 Ω, reads 30 ns. The plan allows 150 ns, and the
+  logic starts a Kvco count 0.5 µs after a ±ΔV preset.

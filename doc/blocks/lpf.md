@@ -3,8 +3,8 @@
 The loop filter is the plan's series-RC-plus-shunt filter, built differentially. Each control
 line reaches its C1 plate through 6.5 kΩ, the two plates face each other across 23.5 pF, and
 each line has its own C2 to vss. In differential mode the middle of C1 is a virtual ground, so
-each half circuit sees R = 6.5 kΩ, C1 = 47 pF and C2 = 1.8 pF from this cell. The other blocks
-on the line add about 0.45 pF to make the 2.25 pF of the loop design.
+each half circuit sees R = 6.5 kΩ, C1 = 47 pF and C2 = 1.71 pF from this cell. The other blocks
+on the line add about 0.54 pF to make the 2.25 pF of the loop design.
 
 ## Design
 
@@ -14,8 +14,9 @@ on the line add about 0.45 pF to make the 2.25 pF of the loop design.
   carries eight bottom plates and the bottom-plate parasitic stays common mode. The plate-to-plate
   value is 23.44 pF, 0.26 % under 23.5 pF, so that the half circuit with the bottom-plate
   estimate comes out at 47.0 pF.
-- C2 is two 24.3 µm units per line (0.89 pF each) with the bottom plate on vss. Together with the
-  line wiring and the resistor's own capacitance this gives 1.80 pF per line.
+- C2 is two 23.72 µm units per line (0.85 pF each) with the bottom plate on vss. Together with the
+  line wiring and the resistor's own capacitance this gives 1.71 pF per line, which is what the
+  model's fit of the loaded lines leaves of 2.25 pF.
 - The kit's cap_cmim model has no bottom-plate parasitic. We estimate it from the substrate term
   of the kit's cap_rfcmim (6.1 aF/µm² and 48 aF/µm of edge), which gives 12 fF a unit and 100 fF
   a plate. It is placed with the wire loads as Cbot_c1p and Cbot_c1n.
@@ -41,22 +42,22 @@ off (sel = 0).
 | R (200 MHz) | 6.501 kΩ | 6.5 kΩ ± 1 % | lpf.sp |
 | R (10 kHz) | 6.508 kΩ | 6.5 kΩ ± 1 % | lpf.sp |
 | C1, half circuit | 47.01 pF | 47 pF ± 1 % | lpf.sp |
-| C2, half circuit | 1.799 pF | 1.8 pF ± 1 % | lpf.sp |
-| zero, pole | 0.521 MHz, 14.1 MHz | | lpf.sp |
+| C2, half circuit | 1.715 pF | 1.71 pF ± 1 % | lpf.sp |
+| zero, pole | 0.521 MHz, 14.8 MHz | | lpf.sp |
 | R with preset off | 6.493 kΩ | | lpf_preset.sp |
 | C1 with preset off | 47.11 pF | | lpf_preset.sp |
-| C2 with preset off | 1.825 pF | | lpf_preset.sp |
+| C2 with preset off | 1.742 pF | | lpf_preset.sp |
 
 The preset adds 27 fF to each line, which leaves 0.42 pF of the 0.45 pF line allowance to the
 other blocks, and 0.2 % to C1.
 
 At the corners the resistor and the MIM move together, so the zero moves and the ratio C1/C2
-stays at 26. The loop plan expects this because Icp follows VBG/R.
+stays at 27. The loop plan expects this because Icp follows VBG/R.
 
 | corner | R | C1 | C2 | zero | pole | deck |
 |---|---|---|---|---|---|---|
-| slow | 7.264 kΩ | 51.70 pF | 1.977 pF | 0.424 MHz | 11.5 MHz | lpf.sp |
-| fast | 5.820 kΩ | 42.33 pF | 1.621 pF | 0.646 MHz | 17.5 MHz | lpf.sp |
+| slow | 7.265 kΩ | 51.70 pF | 1.885 pF | 0.424 MHz | 12.0 MHz | lpf.sp |
+| fast | 5.820 kΩ | 42.33 pF | 1.546 pF | 0.646 MHz | 18.3 MHz | lpf.sp |
 
 benches/lines_ac.sp fits the loaded lines the same way, with the pump idle between reference
 edges, both buffers, the CM amplifier, the preset off and the ring at its balanced point in band 5
@@ -71,10 +72,11 @@ fitted model meets the simulated admittance within 0.09 % from 0.1 to 30 MHz.
 | the loads' share of C2 | 0.590 pF | 0.45 pF | lines_ac.sp |
 | line output resistance | 10.7 GΩ | | lines_ac.sp |
 
-The loads take 0.59 pF, of which the ring's steering gates are 0.39 pF (ring_cin.sp), so C2 is 6 %
-over the loop design. The plan trims this cell's C2 to what the loaded fit leaves, which is
-1.66 pF per line. That trim is not made yet, because it moves the phase margin, which waits for
-the model.
+The table above was taken with C2 at 1.80 pF. The loads took 0.59 pF, of which the ring's
+steering gates are 0.39 pF (ring_cin.sp), so C2 was 6 % over the loop design. The model bench fits
+the same lines with the ring's load measured at its lock point and reads 0.54 pF of loads, so this
+cell's C2 is now 1.71 pF. The loaded C2 is then 2.251 pF at tt, 2.403 pF at slow and 2.101 pF at
+fast, and the model's phase margin at tt rose from 53.9 to 54.4° (doc/model.md).
 
 Every figure of the filter alone meets its target at typical. Note that the wire loads and the bottom-plate estimate
 are fixed capacitors and do not follow the corners.
