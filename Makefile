@@ -4,7 +4,7 @@ DECKS := $(wildcard benches/*.sp)
 RTL := rtl/sporl_pkg.sv rtl/sporl_trim.sv rtl/sporl_ctrl.sv
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: all venv test unit signoff loop loop-full loop-behavioural osc drift benches plots clean
+.PHONY: all venv test unit signoff loop loop-full loop-behavioural osc drift model params noise-plot benches plots clean
 .PHONY: rtl logic cosim timing
 
 all: venv cosim
@@ -64,6 +64,16 @@ build/cosim/sporl_logic.so: $(RTL) rtl/sporl_cosim.sv rtl/sporl_logic.v
 	cd build/cosim && ngspice -b -- $(VLNGGEN) --top-module sporl_logic \
 		$(addprefix ../../,$^) > vlnggen.log 2>&1
 	test -f $@ || { tail -20 build/cosim/vlnggen.log; exit 1; }
+
+# MODEL
+model: venv
+	$(PYTHON) benches/model.py --corner $(CORNER)
+
+params: venv
+	$(PYTHON) benches/model.py --corner $(CORNER) --write-params
+
+noise-plot: venv
+	$(PYTHON) benches/model.py --corner $(CORNER) --plot
 
 # BLOCK BENCHES
 bench-%: venv
