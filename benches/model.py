@@ -94,11 +94,9 @@ def supply_figures(params, trim_code):
 
 
 def event_figures(params_path):
-    """relock_us and coldstart_us from the event model run with the RTL, when it is in the tree."""
+    """relock_us and coldstart_us from the event model run with the RTL."""
     if not TIMING.is_file():
-        print("model: model/timing.py (the event model) is not in this tree, so relock_us and "
-              "coldstart_us are not printed", file=sys.stderr)
-        return {}
+        raise ModelError(f"no {TIMING}, so relock_us and coldstart_us cannot be measured")
     done = subprocess.run([sys.executable, str(TIMING), "--params", str(params_path)], capture_output=True,
                           text=True, cwd=ROOT)
     if done.returncode != 0:
