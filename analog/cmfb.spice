@@ -1,4 +1,4 @@
-.subckt cmfb vcp vcn vcm cmc ibias pd vdd25 vss
+.subckt cmfb vcp vcn vcm cmc hold ibias pd vdd25 vss
 
 * BIAS
 XMb0 ibias ibias vss vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
@@ -28,8 +28,12 @@ XPm_r nref ref vdd25 vdd25 sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.
 XNd_r nref nref vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XNm_r cmc nref vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* POWER DOWN
+* POWER DOWN AND HOLD
+* hold stops every branch as pd does. cmc then sits on the pump's own diode, the replica of the
+* sink bias, instead of being pulled by an error that the sinks cannot correct while the pump is
+* held.
 XSpd ibias pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XShold ibias hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * WIRE LOADS
 Cwire_vcp vcp vss 5f
@@ -40,5 +44,6 @@ Cwire_sense sense vss 2f
 Cwire_ref ref vss 2f
 Cwire_nref nref vss 2f
 Cwire_ibias ibias vss 20f
+Cwire_hold hold vss 2f
 
 .ends cmfb

@@ -2,19 +2,20 @@
 
 * OUT PATH
 * The pull-up of gate_out has its gate on in, so it is strong while in is low and only weakly on
-* (1.3 V of gate drive) while in is high. No latch has to flip, so a 150 ps pulse gets through.
+* (1.3 V of gate drive) while in is high. No latch has to flip.
 * The weak pull-ups here and in the outb stage draw about 0.35 mA from vdd25 while in is high.
-XMn_gate_out gate_out in vss vss sg13_hv_nmos w=24u l=0.45u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u  $ only 1.2 V of gate drive, so wide
+XMn_gate_out gate_out in vss vss sg13_hv_nmos w=28u l=0.45u ng=7 as=6.72p ad=5.52p ps=40.4u pd=31.8u  $ only 1.2 V of gate drive, so wide
 XMp_gate_out gate_out in vdd25 vdd25 sg13_hv_pmos w=9u l=0.45u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u  $ restores gate_out at the pulse end
-XMp_out out gate_out vdd25 vdd25 sg13_hv_pmos w=10.5u l=0.45u ng=3 as=2.52p ad=2.52p ps=15.44u pd=15.44u  $ edges under 50 ps into the pump
-XMn_out out gate_out vss vss sg13_hv_nmos w=3.75u l=0.45u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
+XMp_out out gate_out vdd25 vdd25 sg13_hv_pmos w=12u l=0.45u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u  $ rising edge under 80 ps at slow
+XMn_out out gate_out vss vss sg13_hv_nmos w=4.5u l=0.45u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
 
 * OUTB PATH
-* The low-voltage inverter takes the place of the hv stage in the out path, so outb moves with out.
-XMp_gate_outb gate_outb inb vdd12 vdd12 sg13_lv_pmos w=7.5u l=0.13u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u  $ drives the wide hv pair below
-XMn_gate_outb gate_outb inb vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
-XMn_outb outb gate_outb vss vss sg13_hv_nmos w=36u l=0.45u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u  $ 1.2 V gate against the weak pull-up
-XMp_outb outb gate_outb vdd25 vdd25 sg13_hv_pmos w=10.5u l=0.45u ng=3 as=2.52p ad=2.52p ps=15.44u pd=15.44u  $ rising edge matched to out
+* The low-voltage inverter takes the place of the hv stage in the out path. It is kept small so
+* that outb does not run ahead of out.
+XMp_gate_outb gate_outb inb vdd12 vdd12 sg13_lv_pmos w=9u l=0.13u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u
+XMn_gate_outb gate_outb inb vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+XMn_outb outb gate_outb vss vss sg13_hv_nmos w=48u l=0.45u ng=12 as=9.6p ad=9.6p ps=58.4u pd=58.4u  $ 1.2 V gate against the weak pull-up
+XMp_outb outb gate_outb vdd25 vdd25 sg13_hv_pmos w=9u l=0.45u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u  $ light, so the pulse keeps its width at slow
 
 * WIRE LOADS
 Cwire_gate_out gate_out vss 3f

@@ -17,7 +17,7 @@ Xcp up_h upb_h dn_h dnb_h vcp vcn dmp dmn trim4 trim3 trim2 trim1 trim0 pd icp_r
 + vdd12 vdd25 vss cp
 Xugbp vcp dmp ib_ugbp pd vdd25 vss ugb
 Xugbn vcn dmn ib_ugbn pd vdd25 vss ugb
-Xcmfb vcp vcn vcm cmc ib_cmfb pd vdd25 vss cmfb
+Xcmfb vcp vcn vcm cmc div_rst ib_cmfb pd vdd25 vss cmfb
 Xlpf vcp vcn c1p c1n vss lpf
 Xpreset vcp vcn c1p c1n vcm vcmp vcmn sel1 sel0 vdd12 vdd25 vss preset
 

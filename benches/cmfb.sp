@@ -44,7 +44,7 @@ Vdiff vdiff vcn dc 0
 * a second cmfb alone, inputs driven at VCM, output into a stand-in for the pump's cmc diode
 Icm2 vdd25 ib_cmfb2 25u
 Vin2 in2 0 dc 1.2 ac 1
-Xcmfb2 in2 vcm_quiet vcm_quiet cmc2 ib_cmfb2 pd vdd25 0 cmfb
+Xcmfb2 in2 vcm_quiet vcm_quiet cmc2 0 ib_cmfb2 pd vdd25 0 cmfb
 Vcm_quiet vcm_quiet 0 1.2
 Xcmc2 cmc2 cmc2 0 0 sg13_hv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
@@ -54,7 +54,7 @@ Vbrk_p sense_p vcp dc 0 ac 1
 Vbrk_n sense_n vcn dc 0 ac 1
 * own 2.5 V source, so its supply current is measured alone
 Vdd25_cmfb vdd25_cmfb 0 {vdd25}
-Xcmfb sense_p sense_n vcm cmc ib_cmfb pd vdd25_cmfb 0 cmfb
+Xcmfb sense_p sense_n vcm cmc 0 ib_cmfb pd vdd25_cmfb 0 cmfb
 
 .control
 setplot new

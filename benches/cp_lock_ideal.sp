@@ -44,7 +44,7 @@ Vqp cp_p vcp 0
 Vqn cp_n vcn 0
 Xugbp vcp dmp ib_ugbp pd vdd25 0 ugb
 Xugbn vcn dmn ib_ugbn pd vdd25 0 ugb
-Xcmfb vcp vcn vcm cmc ib_cmfb pd vdd25 0 cmfb
+Xcmfb vcp vcn vcm cmc 0 ib_cmfb pd vdd25 0 cmfb
 
 * FILTER
 Xlpf vcp vcn c1p c1n 0 lpf

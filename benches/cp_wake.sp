@@ -42,7 +42,7 @@ Vt0 trim0 0 0
 Xcp up upb dn dnb vcp vcn dmp dmn trim4 trim3 trim2 trim1 trim0 pd ibias cmc vdd12 vdd25 0 cp
 Xugbp vcp dmp ib_ugbp pd vdd25 0 ugb
 Xugbn vcn dmn ib_ugbn pd vdd25 0 ugb
-Xcmfb vcp vcn vcm cmc ib_cmfb pd vdd25 0 cmfb
+Xcmfb vcp vcn vcm cmc 0 ib_cmfb pd vdd25 0 cmfb
 
 .tran 10p 550n 0 200p
 

@@ -39,7 +39,7 @@ Vdnb dnb_h 0 {vdd25}
 Xcp up_h upb_h dn_h dnb_h vcp vcn dmp dmn trim4 trim3 trim2 trim1 trim0 pd icp_ref cmc vdd12 vdd25 0 cp
 Xugbp vcp dmp ib_ugbp pd vdd25 0 ugb
 Xugbn vcn dmn ib_ugbn pd vdd25 0 ugb
-Xcmfb vcp vcn vcm cmc ib_cmfb pd vdd25 0 cmfb
+Xcmfb vcp vcn vcm cmc 0 ib_cmfb pd vdd25 0 cmfb
 Xlpf vcp vcn c1p c1n 0 lpf
 Xpreset vcp vcn c1p c1n vcm vcmp vcmn sel1 sel0 vdd12 vdd25 0 preset
 Xring vcp vcn op0 op1 op2 on0 on1 on2 band2 band1 band0 bypass ib_ring pd vdd12 vdd25 0 ring

@@ -242,7 +242,7 @@ def settle_deck(ctx, choice, reference_delay, stop, output, first_edge, max_step
         " vdd12 vdd25 0 cp",
         "Xugbp vcp dmp ib_ugbp pd vdd25 0 ugb",
         "Xugbn vcn dmn ib_ugbn pd vdd25 0 ugb",
-        "Xcmfb vcp vcn vcm cmc ib_cmfb pd vdd25 0 cmfb",
+        "Xcmfb vcp vcn vcm cmc div_rst ib_cmfb pd vdd25 0 cmfb",
         "Xlpf vcp vcn c1p c1n 0 lpf",
         "Xpreset vcp vcn c1p c1n vcm vcmp vcmn sel1 sel0 vdd12 vdd25 0 preset",
         "* the ring's own load on each line, and its bias in place of the unused cells",

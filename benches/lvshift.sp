@@ -98,6 +98,12 @@ echo "skew_fall_ps = $&skew_fall_ps"
 echo "skew_b_fall_ps = $&skew_b_fall_ps"
 echo "skew_b_rise_ps = $&skew_b_rise_ps"
 
+* out against outb at mid-rail, positive when outb moves first
+let pair_on_ps = (t_up_r - t_upb_f)*1e12
+let pair_off_ps = (t_up_f - t_upb_r)*1e12
+echo "pair_on_ps = $&pair_on_ps"
+echo "pair_off_ps = $&pair_off_ps"
+
 * input capacitance from the charge of one rising edge
 meas tran q_in integ i(Vsense_in) from=11.9n to=12.6n
 meas tran q_inb integ i(Vsense_inb) from=16.9n to=17.6n
@@ -146,6 +152,8 @@ foreach w $widths
   end
   echo "pulse_out_ps_$name = $&out_width"
   echo "pulse_outb_ps_$name = $&outb_width"
+  let width_diff = abs(out_width - outb_width)
+  echo "pulse_mismatch_ps_$name = $&width_diff"
   if $k eq 2
     meas tran i25_lock avg i(Vdd25) from=12n to=22n
     meas tran i12_lock avg i(Vdd12) from=12n to=22n

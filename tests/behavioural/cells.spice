@@ -59,7 +59,7 @@ Ebuf out vss in vss 1
 Rbias ibias vss 40k
 .ends ugb
 
-.subckt cmfb vcp vcn vcm cmc ibias pd vdd25 vss
+.subckt cmfb vcp vcn vcm cmc hold ibias pd vdd25 vss
 Bcm cmc vss V = (V(vcp) + V(vcn))/2 - V(vcm)
 Rbias ibias vss 40k
 .ends cmfb

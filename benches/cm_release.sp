@@ -1,0 +1,73 @@
+cm_release: the lines' common mode when the pump is released from hold with the preset
+* tight tolerances, as in cp_lock.sp
+.option method=trap reltol=1e-5 abstol=1e-15
+
+* SUPPLIES
+Vdd25 vdd25 0 {vdd25}
+Vdd12 vdd12 0 {vdd}
+
+* STAND-INS FOR BGR
+* bias currents and the three levels behind 500 ohm, as in preset.sp
+Iref vdd25 icp_ref 20u
+Iugp vdd25 ib_ugbp 25u
+Iugn vdd25 ib_ugbn 25u
+Icm vdd25 ib_cmfb 25u
+Vcm_src cm_src 0 1.5
+Vcmp_src cmp_src 0 1.65
+Vcmn_src cmn_src 0 1.35
+Rcm cm_src vcm 500
+Rcmp cmp_src vcmp 500
+Rcmn cmn_src vcmn 500
+
+* CLOCKS AND CODES
+* ref and fb together at 100 MHz from kit buffers; div_rst and sel = 1 fall together at 60 ns
+Vref_src ref_src 0 pulse(0 {vdd} 5n 40p 40p 4.96n 10n)
+Vfb_src fb_src 0 pulse(0 {vdd} 5n 40p 40p 4.96n 10n)
+Vhold_src hold_src 0 pwl(0 {vdd} 60n {vdd} 60.05n 0)
+Xbuf_ref ref ref_src vdd12 0 sg13g2_buf_1
+Xbuf_fb fb fb_src vdd12 0 sg13g2_buf_1
+Xbuf_rst div_rst hold_src vdd12 0 sg13g2_buf_1
+Xbuf_sel sel0 hold_src vdd12 0 sg13g2_buf_1
+Vsel1 sel1 0 0
+Vt4 trim4 0 {vdd}
+Vt3 trim3 0 0
+Vt2 trim2 0 0
+Vt1 trim1 0 0
+Vt0 trim0 0 0
+Vpd pd 0 0
+
+* PHASE DETECTOR AND SHIFTERS
+Xpfd ref fb up upb dn dnb lkd div_rst vdd12 0 pfd
+Clkd lkd 0 5f
+Xshift_up up upb up_h upb_h vdd12 vdd25 0 lvshift
+Xshift_dn dn dnb dn_h dnb_h vdd12 vdd25 0 lvshift
+
+* PUMP, BUFFERS, CM AMPLIFIER, FILTER AND PRESET
+Xcp up_h upb_h dn_h dnb_h vcp vcn dmp dmn trim4 trim3 trim2 trim1 trim0 pd icp_ref cmc vdd12 vdd25 0 cp
+Xugbp vcp dmp ib_ugbp pd vdd25 0 ugb
+Xugbn vcn dmn ib_ugbn pd vdd25 0 ugb
+Xcmfb vcp vcn vcm cmc div_rst ib_cmfb pd vdd25 0 cmfb
+Xlpf vcp vcn c1p c1n 0 lpf
+Xpreset vcp vcn c1p c1n vcm vcmp vcmn sel1 sel0 vdd12 vdd25 0 preset
+* the ring's steering gates, 385 fF a line at tt (ring_cin.sp)
+Cring_p vcp 0 385f
+Cring_n vcn 0 385f
+
+.ic v(vcp)=1.5 v(vcn)=1.5 v(c1p)=1.5 v(c1n)=1.5 v(dmp)=1.5 v(dmn)=1.5
+.tran 5p 360n 0 50p
+
+.control
+run
+let cm = ((v(vcp) + v(vcn)) / 2 - v(vcm)) * 1000
+meas tran cm_hold_mv avg cm from=40n to=60n
+meas tran cm_min_mv min cm from=60n to=360n
+meas tran cm_end_mv avg cm from=300n to=360n
+meas tran cmc_hold_v avg v(cmc) from=40n to=60n
+meas tran cmc_end_v avg v(cmc) from=300n to=360n
+let cm_dip_mv = cm_hold_mv - cm_min_mv
+let cm_undershoot_mv = cm_end_mv - cm_min_mv
+echo "cm_dip_mv = $&cm_dip_mv"
+echo "cm_undershoot_mv = $&cm_undershoot_mv"
+wrdata cm_release.txt cm v(cmc)
+.endc
+.end
