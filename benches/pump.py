@@ -21,21 +21,23 @@ DELTA_V = 0.3
 # The band that the loop picks for 3.2 GHz at each corner (make loop), where the search starts
 BAND_GUESS = {"tt": 5, "slow": 7, "fast": 3}
 BAND_TRIES = 4
-RING_STOP = 8e-9
+RING_STOP = 6.5e-9
 
-WARMUP = 3
+# Cycles of one run: two to settle, two at zero offset for the ripple, then one each at -STEP and
+# +STEP. The charge of the last three gives the zero-charge offset.
+WARMUP = 2
+RIPPLE_CYCLES = 2
 STEP = 25e-12
 OFFSETS = (0.0, -STEP, STEP)
-RIPPLE_CYCLES = 2
 BEFORE = 2e-9
 
 # The ring's steering gates on each line, 385 fF at tt (benches/ring_cin.sp), stand in for the
 # ring itself, whose 3.2 GHz transient would cost a hundred times the rest of this bench.
 RING_LINE_LOAD = 385e-15
 
-OPTIONS = ".option method=trap reltol=1e-4 rshunt=1e12"
-MAX_STEP = 50e-12
-PROBES = ["i(vqp)", "i(vqn)", "v(vcp)", "v(vcn)", "v(dmp)", "v(dmn)", "v(vcm)"]
+OPTIONS = ".option method=trap rshunt=1e12"
+MAX_STEP = 500e-12
+PROBES = ["i(vqp)", "i(vqn)", "v(vcp)", "v(vcn)", "v(dmp)", "v(dmn)"]
 
 
 class PumpError(RuntimeError):
@@ -111,36 +113,61 @@ def code_sources(trim, vdd):
     return lines
 
 
-def icp_deck(ctx, held):
-    """Icp at every trim code, up closed, lines and dummies held at VCM by bench sources."""
-    vdd = ctx.params()["vdd"]
-    lines = common(ctx, "* pump current at every trim code")
-    lines += code_sources(0, vdd)
-    lines += [
+def pump_dc(ctx, lines_at):
+    return [
         "",
         "* PUMP",
         "Vup up 0 {vdd25}",
         "Vupb upb 0 0",
         "Vdn dn 0 0",
         "Vdnb dnb 0 {vdd25}",
-        f"Vline_p vcp 0 {held['vcm']:.6f}",
-        f"Vline_n vcn 0 {held['vcm']:.6f}",
-        f"Vdummy_p dmp 0 {held['vcm']:.6f}",
-        f"Vdummy_n dmn 0 {held['vcm']:.6f}",
-        "Xcp up upb dn dnb vcp vcn dmp dmn trim4 trim3 trim2 trim1 trim0 pd icp_ref cmc vdd12 vdd25 0 cp",
+        f"Vline_p vcp 0 {lines_at:.6f}",
+        f"Vline_n vcn 0 {lines_at:.6f}",
+        f"Vdummy_p dmp 0 {lines_at:.6f}",
+        f"Vdummy_n dmn 0 {lines_at:.6f}",
+        "Xcp up upb dn dnb vcp vcn dmp dmn trim4 trim3 trim2 trim1 trim0 pd ibias cmc vdd12 vdd25 0 cp",
+    ]
+
+
+def reference_deck(ctx, held):
+    """bgr's icp_ref into the pump at trim 16."""
+    vdd = ctx.params()["vdd"]
+    lines = common(ctx, "* bgr's pump reference")
+    lines += code_sources(16, vdd)
+    lines += pump_dc(ctx, held["vcm"])
+    lines += [
+        "Vsense icp_ref ibias 0",
         "Rload_ugbp ib_ugbp 0 36k",
         "Rload_ugbn ib_ugbn 0 36k",
         "Rload_cmfb ib_cmfb 0 36k",
         seed.ic_line(held, "xbgr", {"vcm": "vcm", "vcmp": "vcmp", "vcmn": "vcmn"}).replace(".ic", ".nodeset", 1),
         ".option rshunt=1e12",
         ".control",
+        "op",
+        "let icp_ref_ua = i(vsense) * 1e6",
+        'echo "icp_ref_ua = $&icp_ref_ua"',
+        ".endc",
+        ".end",
     ]
+    return "\n".join(lines) + "\n"
+
+
+def icp_deck(ctx, reference, lines_at):
+    """Icp at every trim code from bgr's reference current, up closed, lines and dummies held by
+    bench sources. bgr itself is left out because its operating point needs the transient
+    fallback at every code, 4 s each."""
+    params = ctx.params()
+    vdd = params["vdd"]
+    lines = ["* pump current at every trim code", f".include {ctx.header}", f".include {ctx.netlist}",
+             f".param vdd25={params['vdd25']}", "V25 vdd25 0 {vdd25}", "V12 vdd12 0 {vdd}",
+             f"Iref vdd25 ibias {reference:.6e}"]
+    lines += code_sources(0, vdd)
+    lines += pump_dc(ctx, lines_at)
+    lines.append(".control")
     for code in range(32):
         for bit in range(5):
             lines.append(f"alter vtrim{bit} = {vdd if (code >> bit) & 1 else 0.0}")
-        lines.append("op")
-        lines.append(f"let icp = i(vline_p) * 1e6")
-        lines.append(f'echo "icp_code{code}_ua = $&icp"')
+        lines += ["op", "let icp = i(vline_p) * 1e6", f'echo "icp_code{code}_ua = $&icp"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -212,37 +239,35 @@ def lock_deck(ctx, held, trim, offsets, vd, output):
 def run_lock(ctx, held, trim, offsets, vd, name):
     ngspice.run(lock_deck(ctx, held, trim, offsets, vd, f"{name}.txt"), ctx.folder, name=name)
     time, waves = ngspice.read_wrdata(ctx.folder / f"{name}.txt", len(PROBES))
-    return time, dict(zip(("iqp", "iqn", "vcp", "vcn", "dmp", "dmn", "vcm"), waves))
+    return time, dict(zip(("iqp", "iqn", "vcp", "vcn", "dmp", "dmn"), waves))
 
 
 def cycle_start(cycle):
     return FIRST_EDGE + cycle * PERIOD - BEFORE
 
 
-def static_phase(ctx, held, trim, vd):
-    offsets = [0.0] * WARMUP + list(OFFSETS)
-    time, waves = run_lock(ctx, held, trim, offsets, vd, "offsets")
+def lock_figures(ctx, held, trim, vd, kvco):
+    """Zero-charge offset, ripple and spur from one run in lock."""
+    offsets = [0.0] * (WARMUP + RIPPLE_CYCLES) + list(OFFSETS[1:])
+    time, waves = run_lock(ctx, held, trim, offsets, vd, "lock")
     current = (waves["iqp"] - waves["iqn"]) / 2
+    measured = range(len(offsets) - len(OFFSETS), len(offsets))
     charges = [ripple.window_charge(time, current, cycle_start(cycle), cycle_start(cycle) + PERIOD)
-               for cycle in range(WARMUP, len(offsets))]
+               for cycle in measured]
     zero, slope = ripple.zero_offset(OFFSETS, charges)
-    last = (time >= cycle_start(len(offsets) - 1)) & (time <= time[-1])
+    start = cycle_start(WARMUP)
+    amplitude = ripple.fundamental(time, waves["vcp"] - waves["vcn"], start, PERIOD, RIPPLE_CYCLES)
+    last = time >= start + (RIPPLE_CYCLES - 1) * PERIOD
+    last &= time <= start + RIPPLE_CYCLES * PERIOD
     return {
         "offset": zero,
         "slope": slope,
-        "charges": charges,
+        "charge_zero": charges[0],
+        "ripple": amplitude,
+        "spur": ripple.spur_dbc(kvco, amplitude, REFERENCE_HZ),
         "dmp": float((waves["dmp"] - waves["vcp"])[last].mean()),
         "dmn": float((waves["dmn"] - waves["vcn"])[last].mean()),
-        "cm": float(((waves["vcp"] + waves["vcn"]) / 2 - waves["vcm"])[last].mean()),
     }
-
-
-def spur(ctx, held, trim, vd, offset, kvco):
-    offsets = [offset] * (WARMUP + RIPPLE_CYCLES)
-    time, waves = run_lock(ctx, held, trim, offsets, vd, "ripple")
-    start = cycle_start(WARMUP)
-    amplitude = ripple.fundamental(time, waves["vcp"] - waves["vcn"], start, PERIOD, RIPPLE_CYCLES)
-    return amplitude, ripple.spur_dbc(kvco, amplitude, REFERENCE_HZ)
 
 
 def main():
@@ -256,13 +281,16 @@ def main():
         held = seed.bgr(ctx)
         band, kvco, vd = ring_gain(ctx, held, ctx.corner)
         trim = loop.trim_code(loop.ICP_DESIGN * loop.KVCO_DESIGN / kvco * loop.RATIO / 32)
-        figures, _ = ngspice.run(icp_deck(ctx, held), ctx.folder, name="icp")
+        reference, _ = ngspice.run(reference_deck(ctx, held), ctx.folder, name="reference")
+        if "icp_ref_ua" not in reference:
+            raise PumpError("the reference deck printed no icp_ref_ua")
+        figures, _ = ngspice.run(icp_deck(ctx, reference["icp_ref_ua"] * 1e-6, held["vcm"]),
+                                 ctx.folder, name="icp")
         codes = [f"icp_code{code}_ua" for code in range(32)]
         missing = [name for name in codes if name not in figures]
         if missing:
             raise PumpError(f"the Icp deck printed no {', '.join(missing[:3])}")
-        phase = static_phase(ctx, held, trim, vd)
-        amplitude, dbc = spur(ctx, held, trim, vd, phase["offset"], kvco)
+        phase = lock_figures(ctx, held, trim, vd, kvco)
     except (kit.KitError, ngspice.SimulationError, measure.MeasureError, PumpError, ValueError) as error:
         sys.exit(f"pump: {error}")
 
@@ -272,14 +300,15 @@ def main():
         f"vd_lock_v = {vd:.4f}",
         f"trim = {trim}",
         f"ring_line_load_ff = {RING_LINE_LOAD * 1e15:.0f}",
+        f"icp_ref_ua = {reference['icp_ref_ua']:.3f}",
         f"static_phase_ps = {abs(phase['offset']) * 1e12:.3f}",
         f"static_offset_ps = {phase['offset'] * 1e12:.3f}",
         f"dmp_vcp_mv = {phase['dmp'] * 1e3:.4f}",
         f"dmn_vcn_mv = {phase['dmn'] * 1e3:.4f}",
         f"icp_slope_ua = {phase['slope'] * 1e6:.2f}",
-        f"cm_error_mv = {phase['cm'] * 1e3:.2f}",
-        f"ripple_v1_uv = {amplitude * 1e6:.3f}",
-        f"spur_dbc = {dbc:.2f}",
+        f"charge_at_zero_fc = {phase['charge_zero'] * 1e15:.4f}",
+        f"ripple_v1_uv = {phase['ripple'] * 1e6:.3f}",
+        f"spur_dbc = {phase['spur']:.2f}",
     ]
     lines += [f"{name} = {figures[name]:.4f}" for name in codes]
     lines.append(f"cpu_s = {children_cpu() - before:.1f}")

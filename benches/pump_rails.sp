@@ -78,7 +78,7 @@ foreach rail $rails
     alter @v12_f4[sin] = [ 0 10m 4meg ]
     alter @v12_f20[sin] = [ 0 10m 20meg ]
   end
-  tran 50p 1.1u 0 50p
+  tran 50p 1.1u 0 1n
   linearize v(vcp) v(vcn) v(vcm)
   let first = 2000
   let last = length(time) - 2
