@@ -5,16 +5,16 @@ XMb0 ibias ibias vss vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u 
 
 * SENSE PAIRS
 * one pair per line against vcm. Each side has its own 10 uA tail and the sources are joined
-* by 13 kOhm, so a pair stays nearly linear over the 0.2 V a line swings and the two line terms
-* cancel at any vd.
+* by 18.7 kOhm, so a pair stays nearly linear over the 0.2 V a line swings and the two line terms
+* cancel at any vd. The degeneration also sets the CM loop's margin against the cmc pole.
 XMa_s sense vcp src_as vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMa_r ref vcm src_ar vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XRa src_as src_ar vss rppd w=0.5u l=25u
+XRa src_as src_ar vss rppd w=0.5u l=36u
 XTa_s src_as ibias vss vss sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XTa_r src_ar ibias vss vss sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMb_s sense vcn src_bs vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMb_r ref vcm src_br vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XRb src_bs src_br vss rppd w=0.5u l=25u
+XRb src_bs src_br vss rppd w=0.5u l=36u
 XTb_s src_bs ibias vss vss sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XTb_r src_br ibias vss vss sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 

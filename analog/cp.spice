@@ -49,7 +49,7 @@ XMbn ncasc ncasc vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XMcf cf_mid pgate vdd25 vdd25 sg13_hv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XMcfc cmc pcasc cf_mid vdd25 sg13_hv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XMnrc cmc ncasc nr_mid vss sg13_hv_nmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-XMnr nr_mid cmc vss vss sg13_hv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMnr nr_mid cmc vss vss sg13_hv_nmos w=12u l=0.9u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 
 * SOURCES
 * 8 um fingers like the reference; wide for the 0.48 V of headroom at the slow corner
@@ -59,11 +59,12 @@ XMsn sn_mid pgate vdd25 vdd25 sg13_hv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p
 XMsnc src_n pcasc sn_mid vdd25 sg13_hv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
 
 * SINKS
-* 6 um fingers as in the cmc diode, wide for 0.6 V of headroom at 88 uA; the
-* cascodes are long for output resistance, the sinks short to keep cmc fast
-XMkp kp_mid cmc vss vss sg13_hv_nmos w=48u l=0.5u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+* 6 um fingers as in the cmc diode, wide for 0.6 V of headroom at 88 uA. The sinks are twice the
+* hv minimum length against flicker; the larger gate on cmc cost the CM loop about 13 degrees,
+* which the cmfb's degeneration buys back. The cascodes are long for output resistance.
+XMkp kp_mid cmc vss vss sg13_hv_nmos w=48u l=0.9u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
 XMkpc snk_p ncasc kp_mid vss sg13_hv_nmos w=48u l=1u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
-XMkn kn_mid cmc vss vss sg13_hv_nmos w=48u l=0.5u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+XMkn kn_mid cmc vss vss sg13_hv_nmos w=48u l=0.9u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
 XMknc snk_n ncasc kn_mid vss sg13_hv_nmos w=48u l=1u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
 
 * SWITCHES

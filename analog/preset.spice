@@ -106,6 +106,25 @@ Xrtie_c1n c1n tie_c1n vss rppd w=1u l=19.1u
 Xrtie_vcp vcp tie_vcp vss rppd w=1u l=19.1u
 Xrtie_vcn vcn tie_vcn vss rppd w=1u l=19.1u
 
+* RELEASE COMPENSATION
+* Every nmos switch that opens at release leaves its channel charge on the lines and plates, a
+* common-mode step of -18 mV (sel = 1) to -22 mV (sel = 2, 3) at tt, which the CM loop only
+* removes at the pump's pulse duty. Each node therefore carries an nmos dummy, drain and source
+* on the node, whose gate rises on the same edge. The sizes null the step at tt. Because the
+* dummies conduct while their group is off, they add their gate capacitance to the nodes.
+Xdz_vcp vcp zero_onb vcp vss sg13_hv_nmos w=4.6u l=0.45u ng=1 as=1.564p ad=1.564p ps=9.88u pd=9.88u
+Xdz_vcn vcn zero_onb vcn vss sg13_hv_nmos w=4.6u l=0.45u ng=1 as=1.564p ad=1.564p ps=9.88u pd=9.88u
+Xdz_c1p c1p zero_onb c1p vss sg13_hv_nmos w=28u l=0.45u ng=4 as=7.14p ad=5.32p ps=44.04u pd=29.52u
+Xdz_c1n c1n zero_onb c1n vss sg13_hv_nmos w=28u l=0.45u ng=4 as=7.14p ad=5.32p ps=44.04u pd=29.52u
+Xdp_vcp vcp plus_onb vcp vss sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+Xdp_vcn vcn plus_onb vcn vss sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+Xdp_c1p c1p plus_onb c1p vss sg13_hv_nmos w=56u l=0.45u ng=8 as=11.9p ad=10.64p ps=73.4u pd=59.04u
+Xdp_c1n c1n plus_onb c1n vss sg13_hv_nmos w=56u l=0.45u ng=8 as=11.9p ad=10.64p ps=73.4u pd=59.04u
+Xdm_vcp vcp minus_onb vcp vss sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+Xdm_vcn vcn minus_onb vcn vss sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+Xdm_c1p c1p minus_onb c1p vss sg13_hv_nmos w=56u l=0.45u ng=8 as=11.9p ad=10.64p ps=73.4u pd=59.04u
+Xdm_c1n c1n minus_onb c1n vss sg13_hv_nmos w=56u l=0.45u ng=8 as=11.9p ad=10.64p ps=73.4u pd=59.04u
+
 * WIRE LOADS
 Cwire_vcp vcp vss 10f
 Cwire_vcn vcn vss 10f

@@ -1,6 +1,7 @@
 cm_release: the lines' common mode when the pump is released from hold with the preset
-* tight tolerances, as in cp_lock.sp
-.option method=trap reltol=1e-5 abstol=1e-15
+* tight tolerances, as in cp_lock.sp, and 1 TOhm shunts, without which the operating point fails at
+* fast
+.option method=trap reltol=1e-5 abstol=1e-15 rshunt=1e12
 
 * SUPPLIES
 Vdd25 vdd25 0 {vdd25}
@@ -20,10 +21,10 @@ Rcmp cmp_src vcmp 500
 Rcmn cmn_src vcmn 500
 
 * CLOCKS AND CODES
-* ref and fb together at 100 MHz from kit buffers; div_rst and sel = 1 fall together at 60 ns
+* ref and fb together at 100 MHz from kit buffers; div_rst and sel = 1 fall together at 55 ns
 Vref_src ref_src 0 pulse(0 {vdd} 5n 40p 40p 4.96n 10n)
 Vfb_src fb_src 0 pulse(0 {vdd} 5n 40p 40p 4.96n 10n)
-Vhold_src hold_src 0 pwl(0 {vdd} 60n {vdd} 60.05n 0)
+Vhold_src hold_src 0 pwl(0 {vdd} 55n {vdd} 55.05n 0)
 Xbuf_ref ref ref_src vdd12 0 sg13g2_buf_1
 Xbuf_fb fb fb_src vdd12 0 sg13g2_buf_1
 Xbuf_rst div_rst hold_src vdd12 0 sg13g2_buf_1
@@ -59,15 +60,33 @@ Cring_n vcn 0 385f
 .control
 run
 let cm = ((v(vcp) + v(vcn)) / 2 - v(vcm)) * 1000
-meas tran cm_hold_mv avg cm from=40n to=60n
-meas tran cm_min_mv min cm from=60n to=360n
-meas tran cm_end_mv avg cm from=300n to=360n
-meas tran cmc_hold_v avg v(cmc) from=40n to=60n
-meas tran cmc_end_v avg v(cmc) from=300n to=360n
-let cm_dip_mv = cm_hold_mv - cm_min_mv
-let cm_undershoot_mv = cm_end_mv - cm_min_mv
-echo "cm_dip_mv = $&cm_dip_mv"
-echo "cm_undershoot_mv = $&cm_undershoot_mv"
+
+* HOLD AND RELEASE
+* The switches' own edges give a spike of about 1 ns, and the gates take up to 4.4 ns to open at
+* slow. The step is read after that and before the first pump pulse at 65 ns, and the lock
+* figures as means over whole reference cycles.
+meas tran cm_hold_mv avg cm from=35n to=55n
+meas tran cm_spike_mv min cm from=55n to=62n
+meas tran cm_free_mv avg cm from=62n to=64.5n
+let cm_step_mv = cm_free_mv - cm_hold_mv
+echo "cm_step_mv = $&cm_step_mv"
+
+* CYCLES IN LOCK
+let worst = 0
+let start = 65n
+while start < 355n
+  let stop = start + 10n
+  meas tran cycle avg cm from=$&start to=$&stop
+  if abs(cycle) > abs(worst)
+    let worst = cycle
+  end
+  let start = stop
+end
+let cm_cycle_worst_mv = worst
+echo "cm_cycle_worst_mv = $&cm_cycle_worst_mv"
+meas tran cm_end_mv avg cm from=345n to=355n
+meas tran cmc_hold_v avg v(cmc) from=35n to=55n
+meas tran cmc_end_v avg v(cmc) from=345n to=355n
 wrdata cm_release.txt cm v(cmc)
 .endc
 .end

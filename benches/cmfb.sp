@@ -31,11 +31,17 @@ Xcp up upb dn dnb vcp vcn dmp dmn trim4 trim3 trim2 trim1 trim0 pd ibias cmc vdd
 Xugbp vcp dmp ib_ugbp pd vdd25 0 ugb
 Xugbn vcn dmn ib_ugbn pd vdd25 0 ugb
 
-* FILTER
+* FILTER AND PRESET
+* the preset is off, its levels held by bench sources; its release dummies load the plates
 Xlpf vcp vcn c1p c1n 0 lpf
-* stand-in for the ring's steering gates, the preset switches and their wiring, 0.3p per line
-Cloadp vcp 0 0.3p
-Cloadn vcn 0 0.3p
+Vsel1 sel1 0 0
+Vsel0 sel0 0 0
+Vcmp vcmp 0 1.35
+Vcmn vcmn 0 1.05
+Xpreset vcp vcn c1p c1n vcm vcmp vcmn sel1 sel0 vdd12 vdd25 0 preset
+* the ring's steering gates, 385 fF a line at tt (ring_cin.sp)
+Cloadp vcp 0 385f
+Cloadn vcn 0 385f
 * sets vd for the operating point and carries no common mode
 Rdiff vcp vdiff 10meg
 Vdiff vdiff vcn dc 0

@@ -77,12 +77,12 @@ Estimated wire loads stay inside each cell as marked capacitors until the cell i
 | cell | ports | function and budget at typical unless noted |
 |---|---|---|
 | pfd | ref fb up upb dn dnb lkd rst vdd12 vss | tri-state PFD of kit flip-flops, reset pulse ≥ 150 ps at fast and ≤ 400 ps at slow, equal delays from ref and fb, lkd is up sampled about 0.44 ns after up rises or dn as long after dn rises, through matched delays, rst high holds up, dn and lkd low |
-| lvshift | in inb out outb vdd12 vdd25 vss | 1.2 V to 2.5 V with complementary outputs, up and dn paths matched within 5 ps, out and outb crossing within 30 ps of each other (a longer skew opens both sink switches and pulls the lines' common mode), edges ≤ 80 ps |
+| lvshift | in inb out outb vdd12 vdd25 vss | 1.2 V to 2.5 V with complementary outputs, up and dn paths matched within 5 ps, out and outb crossing within 30 ps of each other and their pulse widths within 30 ps (a longer skew opens both sink switches and pulls the lines' common mode), passes the PFD's reset pulse at every corner, edges ≤ 80 ps |
 | cp | up upb dn dnb vcp vcn dmp dmn trim4..trim0 pd ibias cmc vdd12 vdd25 vss | UP sources into vcp and sinks from vcn, DN the reverse, idle current steered to dmp and dmn, cmc sets the sinks, mismatch ≤ 3 %, output resistance ≥ 1 MΩ from 0.6 to 1.9 V, leakage ≤ 100 pA, Icp = 47 µA at trim 16 |
 | ugb (two) | in out ibias pd vdd25 vss | offset ≤ 3 mV, holds dmp at vcp (dmn at vcn) within 1 ns of a switch |
-| cmfb | vcp vcn vcm cmc ibias pd vdd25 vss | senses at gates with no DC load, CM error ≤ 20 mV, PM ≥ 60° with the filter |
+| cmfb | vcp vcn vcm cmc hold ibias pd vdd25 vss | senses at gates with no DC load, CM error ≤ 20 mV, PM ≥ 60° with the filter, hold high (1.2 V logic, tied to div_rst) stops it so that cmc sits on the pump's own replica of the sink bias |
 | lpf | vcp vcn c1p c1n vss | rppd and cap_cmim, values within 1 % |
-| preset | vcp vcn c1p c1n vcm vcmp vcmn sel1 sel0 vdd12 vdd25 vss | sel = 0 off, 1 vd = 0, 2 vd = +ΔV, 3 vd = −ΔV, on the lines and the C1 plates together, settles the filter from ±2 V to 1 mV in ≤ 150 ns, leakage ≤ 100 pA at 125 °C, held at its stored level through standby |
+| preset | vcp vcn c1p c1n vcm vcmp vcmn sel1 sel0 vdd12 vdd25 vss | sel = 0 off, 1 vd = 0, 2 vd = +ΔV, 3 vd = −ΔV, on the lines and the C1 plates together, settles the filter from ±2 V to 1 mV in ≤ 150 ns, leakage ≤ 100 pA at 125 °C, release step in the lines' common mode ≤ 3 mV, held at its stored level through standby |
 | ring | vcp vcn op0 op1 op2 on0 on1 on2 band2 band1 band0 bypass ibias pd vdd12 vdd25 vss | three CML stages of npn13G2 interpolating between a fast and a slow path under vd, hv steering pair, band 0 slowest and 7 fastest, ≤ 10 mW, ≤ 3.5×10⁻³ per volt of vdd25 and ≤ 2×10⁻⁴ per volt of vdd12 in every band, band-switch gates driven from a level filtered below 30 kHz whose resistor bypass closes while bypass is high |
 | div2 (two) | ip in op on ibias pd vdd25 vss | CML master-slave ÷2, 1.5 to 5 GHz at every corner from the ring's swing, 4 mW and 3 mW |
 | cml2cmos | ip in out outb pd vdd12 vdd25 vss | CML to 1.2 V CMOS, 0.5 to 1.3 GHz, duty 45 to 55 % |
@@ -193,9 +193,15 @@ Feedback path:
 
 Pump side:
 
-- cmfb gains an input, hold, tied to div_rst. While it is high cmc is parked on a replica of the
-  sink bias, so the lines' common mode does not dip when the pump restarts. Ports: vcp vcn vcm cmc
-  hold ibias pd vdd25 vss.
+- cmfb gains an input, hold, tied to div_rst. While it is high the amplifier is stopped as in
+  power-down, so cmc sits on the pump's own Icp/4 diode, the replica of the sink bias, instead of
+  carrying a correction that the sinks cannot apply while the pump is held. Ports: vcp vcn vcm
+  cmc hold ibias pd vdd25 vss.
+- The dip in the lines' common mode at release (about 20 mV) came from the preset, not from cmc.
+  Every nmos switch that opens at release leaves its channel charge on the lines and plates, and
+  the CM loop removes it only at the pump's pulse duty, over microseconds. Each line and plate now
+  carries an nmos dummy per switch group whose gate rises on the release edge, which brings the
+  step to within 3 mV at every corner.
 - The level shifters' out and outb cross within 30 ps of each other at slow and pass the PFD's
   reset pulse there.
 

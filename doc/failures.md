@@ -96,6 +96,27 @@ block notes in doc/blocks carry the figures of each.
   40 µA. Short devices, 240 µA in the output stage and a smaller Miller capacitor.
 - **CM amplifier 55.6° with the pump on.** 20/1 µm output mirrors. 10/0.5 µm mirrors give 62°.
 
+- **Level shifter widths apart at slow.** A 250 ps pulse came out as 197 ps on out and 166 ps on
+  outb, and a 150 ps pulse was lost, because both 1.2 V-gated stages fell slowly against their weak
+  pull-ups. Resized stages match the widths within 4 ps, and an lv pass gate holds out and outb
+  within 9 ps of each other at every corner. A 150 ps pulse still does not pass at slow, where the
+  PFD's own pulse is 328 ps (doc/blocks/lvshift.md, with three other topologies tried).
+- **Common mode dipped about 20 mV at release (cm-release).** The CM amplifier's hold, which
+  stops it while div_rst is high so that cmc sits on the pump's replica diode, did not change the
+  dip (−19.3 mV after 300 ns in lock at tt against −18.6 mV without it, cm_release.sp). The
+  waveform showed the step within 2 ns of the release edge, before any pump pulse. It is the
+  channel charge of the preset's nmos switches, −18 mV from sel = 1 and −22 mV from sel = 2 or 3,
+  which the CM loop removes only at the pump's pulse duty. Each line and plate now carries an nmos
+  dummy per switch group that turns on at release.
+- **Pump bench's Icp deck took 4 s a code.** With bgr in the deck, each operating point failed
+  Newton, gmin and source stepping and ended in the transient fallback, and a DC sweep of the code
+  did the same at each step. The bench takes bgr's icp_ref into the pump once, at trim 16, and
+  sweeps the codes from a source of that current.
+- **Pump bench over its CPU budget.** The transient in lock cost 1 s of CPU per simulated ns at a
+  50 to 100 ps step limit, most of it between pulses where nothing moves. A 500 ps limit halved
+  it, and moved the zero-charge offset by 0.3 ps at tt. The offsets and the ripple come from one
+  run.
+
 ## Filter, preset and bias
 
 - **lpf R 0.4 % low.** The segment length came from a hand fit. Each segment is 0.05 µm longer.

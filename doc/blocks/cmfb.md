@@ -20,6 +20,10 @@ sources and sinks already balance, and it only corrects what is left.
   series branch carries no common mode. The sinks only reach the lines while up or dn is closed, so
   in lock the loop gain is about 3 % of its value with the pump held on.
 - pd shorts the bias diode and every branch stops. The pump pulls cmc low at the same time.
+- hold (tied to div_rst) shorts the bias diode in the same way while the pump is held. The sinks
+  then reach only the dummies, so the lines' common mode is not in the loop, and cmc sits on the
+  pump's own Icp/4 diode, the replica of the sink bias. The amplifier restarts within a few ns of
+  release, before the first reference edge.
 
 ## Ports
 
@@ -28,6 +32,7 @@ sources and sinks already balance, and it only corrects what is left.
 | vcp, vcn | control lines, gates only |
 | vcm | CM reference from bgr, gates only |
 | cmc | correction current into the pump's sink gate node |
+| hold | 1.2 V logic, high stops the amplifier while the pump is held |
 | ibias | 25 µA sourced by bgr |
 | pd | 1.2 V power-down, high stops every current |
 | vdd25 | supply |
@@ -36,34 +41,32 @@ sources and sinks already balance, and it only corrects what is left.
 ## Results
 
 The figures come from the schematic with the estimated wire loads. benches/cmfb.sp connects the
-real pump at trim 16 with both switch pairs held closed, both ugb, the real lpf and 0.3 pF per line
-standing in for the ring and preset. This is the highest gain the CM loop can have. The loop is
-broken with equal series sources at the two cmfb inputs, which inject pure common mode. A 10 MΩ
-resistor in series with a bench source sets vd for the operating point
-without carrying common mode. The lock figures come from the pulsed runs described in cp.md.
+real pump at trim 16 with both switch pairs held closed, both ugb, the real lpf, the real preset
+(off) and 385 fF per line for the ring's steering gates (ring_cin.sp at tt). This is the highest
+gain the CM loop can have. The loop is broken with equal series sources at the two cmfb inputs,
+which inject pure common mode. A 10 MΩ resistor in series with a bench source sets vd for the
+operating point without carrying common mode. The table comes from `make bench-cmfb CORNER=tt`
+(slow, fast) on 2026-12-20.
 
-| figure (typical) | value | target | deck |
-|---|---|---|---|
-| static CM error, VCM 1.0 to 1.5 V and vd −0.4 to +0.4 V | 4.3 mV at most | ≤ 20 mV | cmfb.sp |
-| CM loop crossover, pump held on | 36.6 MHz | | cmfb.sp |
-| CM phase margin, pump held on | 62.0° | ≥ 60° | cmfb.sp |
-| CM loop gain at 1 kHz | 66.8 dB | | cmfb.sp |
-| input capacitance per line at 10 MHz | 16 fF | | cmfb.sp |
-| power | 198 µW | | cmfb.sp |
-| CM error in lock, ideal drives | −6.6 mV | ≤ 20 mV | cp_lock_ideal.sp |
-| CM settling from +50 mV to within 20 mV, ideal drives | 105 ns | | cp_lock_ideal.sp |
-| CM error in lock, lvshift drives | −26.7 mV | ≤ 20 mV | cp_lock.sp |
+| figure | tt | slow | fast | target |
+|---|---|---|---|---|
+| static CM error, VCM 1.0 to 1.5 V and vd −0.4 to +0.4 V | 4.3 mV | 5.6 mV | 3.5 mV | ≤ 20 mV |
+| CM loop crossover, pump held on | 31.4 MHz | 24.4 MHz | 39.1 MHz | |
+| CM phase margin, pump held on | 71.9° | 72.3° | 70.1° | ≥ 60° |
+| CM loop gain at 1 kHz | 66.8 dB | 69.0 dB | 66.4 dB | |
+| input capacitance per line at 10 MHz | 16 fF | 16 fF | 16 fF | |
+| power | 198 µW | 187 µW | 209 µW | |
 
-### Corners
+The margin rose from 62.0° (tt) when the preset joined the deck in place of part of its 0.3 pF
+stand-in, because the preset's release dummies put about 0.45 pF on each C1 plate. In common mode
+the filter's resistor and that capacitance form a branch that adds phase near the crossover.
 
-| figure | slow | fast | deck |
-|---|---|---|---|
-| static CM error, most | 5.6 mV | 3.5 mV | cmfb.sp |
-| CM phase margin, pump held on | 63.6° | 59.1° | cmfb.sp |
-| power | 187 µW | 209 µW | cmfb.sp |
-| CM error in lock, ideal drives | −8.3 mV | −5.4 mV | cp_lock_ideal.sp |
-| CM settling to within 20 mV, ideal drives | 135 ns | 85 ns | cp_lock_ideal.sp |
-| CM error in lock, lvshift drives | −32.1 mV | −14.0 mV | cp_lock.sp |
+benches/cm_release.sp holds the pump with div_rst and the preset at sel = 1 for 60 ns, then
+releases both, with ref and fb together at 100 MHz through the real PFD and shifters, bgr's
+levels from stand-ins behind 500 Ω and 385 fF per line for the ring. It reads the lines' common
+mode against vcm.
+
+CM_RELEASE_TABLE
 
 ## Misses
 

@@ -38,6 +38,17 @@ plates use 80 µm to vcmp, where the nmos has only 1.0 V of drive at slow, and 4
 line switches are 4 µm so that the preset's share of C2 stays small. The lines follow their
 plates through the filter's 6.5 kΩ.
 
+Every nmos switch that opens at release leaves part of its channel and overlap charge on its
+nodes, and the pmos helpers return only a little of it. Without correction the lines' common mode
+stepped by −18 mV at release from sel = 1 and −22 mV from sel = 2 or 3 at tt, which the CM loop
+removes only while the pump's switches are closed, over microseconds in lock. Each line and plate
+therefore carries one nmos dummy per switch group, drain and source on the node, whose gate is that
+group's onb and so rises on the release edge. The sizes (4.6 µm on a line and 28 µm on a plate for
+the zero group, 5 µm and 56 µm for each of the others) null the step at tt. The plus and minus
+dummies are alike on both sides, because their switches' asymmetry gave only 0.2 mV of vd. A
+dummy conducts while its group is off, so it adds its gate capacitance to its node (about 45 fF
+to each line and 350 fF to each plate, the plates' share being common mode only).
+
 No static current flows at any sel.
 
 ## Ports
@@ -54,7 +65,10 @@ No static current flows at any sel.
 
 ## Results
 
-The figures come from the schematic with the estimated wire loads. benches/preset.sp starts two
+The figures come from the schematic with the estimated wire loads. Those of preset.sp and
+preset_leak.sp come from `make bench-preset CORNER=tt` (slow, fast) and `make bench-preset_leak` on
+2026-12-20, after the release dummies were added. The preset_bgr.sp figures are from the cell
+before the dummies and were not rerun. benches/preset.sp starts two
 copies of filter and preset, one with c1p − c1n = +2 V and one with −2 V, with the lines at
 1.2 ± 1 V. It steps sel through 1, 2, 3, 1 and 0 and reports the last time at which the larger
 of |vcp − vcn| and |c1p − c1n| is more than 1 mV from its target. The levels come from ideal
@@ -65,16 +79,16 @@ sel = 0 for leakage, then drives each node alone at VCM for its off capacitance.
 
 | figure (typical) | value | budget | deck |
 |---|---|---|---|
-| sel edge to zero group's nmos gates at 1.2 V, on and off | 1.1 ns, 2.6 ns | | preset.sp |
-| settle, +2 V on C1 to vd = 0 within 1 mV | 30.3 ns | ≤ 150 ns | preset.sp |
-| settle, −2 V on C1 to vd = 0 within 1 mV | 30.3 ns | ≤ 150 ns | preset.sp |
-| peak current from vcm during that settle | 125 µA | about 150 µA | preset.sp |
-| vd = 0 to +ΔV, within 1 mV (3 mV) | 174 ns (141 ns) | | preset.sp |
-| +ΔV to −ΔV, within 1 mV (3 mV) | 193 ns (159 ns) | | preset.sp |
-| peak vcmp current, to +ΔV and to −ΔV | 296 µA, 536 µA | about 150 µA | preset.sp |
-| step on release to sel = 0, common mode of the lines | −26 mV | | preset.sp |
-| off capacitance, each line | 26.6 fF | ≤ 100 fF | preset_leak.sp |
-| off capacitance, each plate | 98 fF | | preset_leak.sp |
+| sel edge to zero group's nmos gates at 1.2 V, on and off | 1.1 ns, 2.5 ns | | preset.sp |
+| settle, +2 V on C1 to vd = 0 within 1 mV | 29.0 ns | ≤ 150 ns | preset.sp |
+| settle, −2 V on C1 to vd = 0 within 1 mV | 29.0 ns | ≤ 150 ns | preset.sp |
+| peak current from vcm during that settle | 143 µA | about 150 µA | preset.sp |
+| vd = 0 to +ΔV, within 1 mV (3 mV) | 175 ns (141 ns) | | preset.sp |
+| +ΔV to −ΔV, within 1 mV (3 mV) | 194 ns (161 ns) | | preset.sp |
+| peak vcmp current, to +ΔV and to −ΔV | 369 µA, 617 µA | about 150 µA | preset.sp |
+| step on release to sel = 0, common mode of the lines | −1.6 mV | | preset.sp |
+| off capacitance, each line | 72.4 fF | ≤ 100 fF | preset_leak.sp |
+| off capacitance, each plate | 478 fF | | preset_leak.sp |
 | settle from +2 V with bgr | 30.5 ns | ≤ 150 ns | preset_bgr.sp |
 | vcm dip and bump during that settle, with bgr | 1.0 mV, 3.4 mV | | preset_bgr.sp |
 | vd = 0 to +ΔV with bgr, within 1 mV (3 mV) | 388 ns (311 ns) | | preset_bgr.sp |
@@ -83,8 +97,8 @@ sel = 0 for leakage, then drives each node alone at VCM for its off capacitance.
 
 | figure (slow, 125 °C) | value | budget | deck |
 |---|---|---|---|
-| leakage, worst line or plate | 55 pA | ≤ 100 pA | preset_leak.sp |
-| leakage, worst line | 19 pA | | preset_leak.sp |
+| leakage, worst line or plate | 51 pA | ≤ 100 pA | preset_leak.sp |
+| leakage, worst line | 18 pA | | preset_leak.sp |
 
 The ±ΔV presets are set by the level sources, not by the switches. With the 500 Ω stand-ins the
 loop through C1 is about 1.3 kΩ (from the 1 mV and 3 mV times), of which 1 kΩ is the sources.
@@ -99,14 +113,14 @@ Passing through sel = 1 on the way halves that, because the local shorts remove 
 | figure | slow | fast | deck |
 |---|---|---|---|
 | sel edge to gates, on and off | 2.1 ns, 4.4 ns | 0.6 ns, 1.7 ns | preset.sp |
-| settle from ±2 V | 73.5 ns | 14.8 ns | preset.sp |
-| vd = 0 to +ΔV | 248 ns | 142 ns | preset.sp |
-| +ΔV to −ΔV | 277 ns | 155 ns | preset.sp |
-| peak current from vcm | 127 µA | 127 µA | preset.sp |
-| release step, line common mode | −20 mV | −34 mV | preset.sp |
-| leakage at 125 °C with the corner's process | 55 pA | 78 pA | preset_leak.sp |
+| settle from ±2 V | 71.3 ns | 14.0 ns | preset.sp |
+| vd = 0 to +ΔV | 249 ns | 143 ns | preset.sp |
+| +ΔV to −ΔV | 279 ns | 157 ns | preset.sp |
+| peak current from vcm | 139 µA | 98 µA | preset.sp |
+| release step, line common mode | −2.3 mV | −0.6 mV | preset.sp |
+| leakage at 125 °C with the corner's process | 51 pA | 74 pA | preset_leak.sp |
 
-At 125 °C with the typical process the leakage is 64 pA (preset_leak.sp at tt). Leakage at the
+At 125 °C with the typical process the leakage is 59 pA (preset_leak.sp at tt). Leakage at the
 fast process and 125 °C is the largest we saw, and it is still within 100 pA.
 
 The settle time depends on VCM because the nmos does the work. With vcmval changed in
