@@ -1,5 +1,6 @@
 preset: vd = 0, +dV and -dV presets with the levels from bgr
-.option method=trap
+* 1 TOhm shunts: with the release dummies the operating point fails without them
+.option method=trap rshunt=1e12
 
 Vdd12 vdd12 0 {vdd}
 Vdd25 vdd25 0 {vdd25}

@@ -46,7 +46,9 @@ reference cycles with every block on transistors, started in lock.
 | static_phase_loop | ≤ 40 ps | 0.57 | 17.6 | 2.1 | loop, settling run |
 | power | ≤ 40 mW at tt | 22.4 | 17.8 | 27.5 | loop, check run |
 | bandwidth, phase margin, jitter, supply jitter, relock, cold start | | pending | | | model (not built) |
-| ref_spur, static_phase_mismatch | | pending | | | pump (not built) |
+| ref_spur, spur_dbc | ≤ −35 dBc | −69.3 | −60.5 | −83.4 | pump |
+| static_phase_mismatch, static_phase_ps | ≤ 40 ps, 10 samples at tt | 19.8 (worst) | | | pump |
+| pump_static_phase (own row), static_phase_ps | ≤ 40 ps | 3.3 | 8.8 | 1.1 | pump |
 | logic and flow rows | | pending | | | logic, flow (not built) |
 
 At tt the settling run starts 1.0 ns from lock at vd = 0 in band 5 (Kvco 1050 MHz/V, trim code 10),
@@ -58,7 +60,14 @@ locks in 0.53 µs and settles at vd = 0.297 V, the edge of the design point. At 
 (Kvco 1231 MHz/V, trim 6) and locks in 0.70 µs. The check run at fast runs gear integration at a 5
 ps step, because the trapezoidal run stopped at 82 ps (doc/failures.md), and took 2369 s of CPU.
 These figures come from `make loop CORNER=tt`, `slow` and `fast` on 2026-12-20 (doc/loop_tt.md holds
-the tt run). The plots are doc/plots/tuning_tt.png and doc/plots/lock_tt.png.
+the tt run). The plots are doc/plots/tuning_tt.png and doc/plots/lock_tt.png. The loop runs predate
+the level shifter's pass gate, the preset's release dummies, the sinks at 0.9 µm and the CM
+amplifier's hold, and were not rerun after them.
+
+The pump rows come from `signoff sim signoff/sporl.toml pump` at each corner on 2026-12-20
+(doc/blocks/cp.md). benches/pump.py runs the PFD, level shifters, pump, buffers, CM amplifier,
+filter and preset with bgr in lock, with the ring's gain from two of its own vd points in the same
+run, and takes 51 to 85 s of CPU a run.
 
 The whole loop on transistors alone at tt (`make loop-full`, doc/loop_full_tt.md, 1.5 µs simulated
 in 9553 s of CPU) locks as well: within 50 ps of its settled offset after 0.77 µs, a static phase of
@@ -79,20 +88,20 @@ doc/benches/tt.md every figure of every deck at tt from `make benches`):
 | divm | ÷6, ÷7, ÷8 at 0.8 GHz, restart | correct, first fb M − 0.5 ck cycles after the first ck (divm.sp) |
 | fcount | count of 32 reference periods at 0.8 GHz | 256 (fcount.sp) |
 | pfd | reset pulse, lkd at ±0.2 ns and ±2 ns | 235 ps, 0 and 1 (pfd.sp) |
-| lvshift | edges, up against dn | 45 to 65 ps, 0.01 ps (lvshift.sp, pfd.sp) |
-| cp | Icp at codes 0, 16, 31, mismatch | 23.9, 47.0, 88.0 µA, 0.12 % (cp.sp) |
-| ugb, cmfb | offset, CM error in lock | −0.035 mV, −26.7 mV (ugb.sp, cp_lock.sp) |
+| lvshift | edges, out against outb, up against dn | 42 to 80 ps, 9 ps, 0.00 ps (lvshift.sp) |
+| cp | Icp at codes 0, 16, 31, up/dn mismatch | 23.9, 47.0, 88.0 µA, 0.13 % (cp.sp) |
+| ugb, cmfb | offset, CM phase margin, lines' CM in the first 300 ns of lock | −0.035 mV, 64.4°, −2.0 mV (ugb.sp, cmfb.sp, cm_release.sp) |
 | lpf | R, C1, C2 per half circuit | 6.501 kΩ, 47.01 pF, 1.80 pF (lpf.sp) |
-| lpf with its loads | R, C1, C2 per loaded line | 6.511 kΩ, 47.12 pF, 2.39 pF against 2.25 (lines_ac.sp) |
-| preset | settling from ±2 V on C1 to 1 mV | 30 ns (preset.sp) |
+| lpf with its loads | R, C1, C2 per loaded line | 6.511 kΩ, 47.55 pF, 2.44 pF against 2.25 (lines_ac.sp) |
+| preset | settling from ±2 V on C1 to 1 mV, common-mode step at release | 29 ns, −1.6 mV (preset.sp) |
 | bgr | VBG, PSRR 1 to 20 MHz, power | 1.1999 V, 33.8 dB, 1.74 mW (bgr.sp, bgr_psrr.sp) |
 
 Figures that miss a budget of the plan are listed on signoff/pending or in doc/blocks with their
 reason, among them the ring's drift over temperature (doc/ring_drift_tt.md), the feedback path's
-vdd12 sensitivity (cml2cmos alone 396 ps/V at slow against 35 ps/V for the path), the CM error
-through the level shifters (−26.7 mV against 20 mV), the loaded lines' C2 (2.39 pF against
-2.25 pF) and the ring's static vdd12 sensitivity in band 0 at slow (−39400 ppm/V against 200 ppm/V,
-ring_band.sp).
+vdd12 sensitivity (cml2cmos alone 396 ps/V at slow against 35 ps/V for the path), the loaded
+lines' C2 (2.44 pF against 2.25 pF), the level shifter at slow (a 150 ps pulse is dropped and outb's
+edges are 118 ps and 93 ps), the buffers' offsets with mismatch (16 mV against 3 mV) and the ring's
+static vdd12 sensitivity in band 0 at slow (−39400 ppm/V against 200 ppm/V, ring_band.sp).
 
 ## Using it
 

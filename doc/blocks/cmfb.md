@@ -8,8 +8,8 @@ sources and sinks already balance, and it only corrects what is left.
 ## Design
 
 - Sensing. There is one NMOS pair per line against vcm. Each side of a pair has its own 10 µA
-  tail, and the two sources are joined by 13 kΩ of rppd. The degeneration keeps each pair close to
-  linear over the ±0.2 V that a line moves in lock, and because the two pairs see equal and
+  tail, and the two sources are joined by 18.7 kΩ of rppd. The degeneration keeps each pair close
+  to linear over the ±0.2 V that a line moves in lock, and because the two pairs see equal and
   opposite differential inputs, their differential terms cancel at any vd.
 - NMOS inputs work with lines down to 0.8 V (VCM = 1.0 V with the lines 0.2 V below) and up to
   the top of the VCM range.
@@ -50,31 +50,51 @@ operating point without carrying common mode. The table comes from `make bench-c
 
 | figure | tt | slow | fast | target |
 |---|---|---|---|---|
-| static CM error, VCM 1.0 to 1.5 V and vd −0.4 to +0.4 V | 4.3 mV | 5.6 mV | 3.5 mV | ≤ 20 mV |
-| CM loop crossover, pump held on | 31.4 MHz | 24.4 MHz | 39.1 MHz | |
-| CM phase margin, pump held on | 71.9° | 72.3° | 70.1° | ≥ 60° |
-| CM loop gain at 1 kHz | 66.8 dB | 69.0 dB | 66.4 dB | |
-| input capacitance per line at 10 MHz | 16 fF | 16 fF | 16 fF | |
+| static CM error, VCM 1.0 to 1.5 V and vd −0.4 to +0.4 V | 3.2 mV | 5.5 mV | 1.5 mV | ≤ 20 mV |
+| CM loop crossover, pump held on | 23.4 MHz | 18.6 MHz | 28.6 MHz | |
+| CM phase margin, pump held on | 64.4° | 65.2° | 62.1° | ≥ 60° |
+| CM loop gain at 1 kHz | 64.2 dB | 66.6 dB | 63.7 dB | |
+| input capacitance per line at 10 MHz | 15.4 fF | 15.3 fF | 15.5 fF | |
 | power | 198 µW | 187 µW | 209 µW | |
 
-The margin rose from 62.0° (tt) when the preset joined the deck in place of part of its 0.3 pF
-stand-in, because the preset's release dummies put about 0.45 pF on each C1 plate. In common mode
-the filter's resistor and that capacitance form a branch that adds phase near the crossover.
+The preset joined the deck in place of part of its 0.3 pF stand-in. Its release dummies put about
+0.45 pF on each C1 plate, and in common mode the filter's resistor and that capacitance form a
+branch that adds phase near the crossover, which took the margin from 62.0° to 71.9° at tt. The
+pump's sinks at twice the hv minimum length then took it to 58.3°, and the degeneration of
+18.7 kΩ (from 13 kΩ) brought it to the figures above.
 
 benches/cm_release.sp holds the pump with div_rst and the preset at sel = 1 for 60 ns, then
 releases both, with ref and fb together at 100 MHz through the real PFD and shifters, bgr's
 levels from stand-ins behind 500 Ω and 385 fF per line for the ring. It reads the lines' common
 mode against vcm.
 
-CM_RELEASE_TABLE
+The figures below come from `make bench-cm_release CORNER=tt` (slow, fast) on 2026-12-20, with
+the preset's release dummies, the sinks at 0.9 µm and this cell at 18.7 kΩ. The step is read after
+the gates have opened and before the first pump pulse, the lock figures as means over whole
+reference cycles up to 300 ns after the release.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| lines' common mode held, against vcm | 0.0 mV | 0.0 mV | 0.0 mV |
+| step at release, before the first pulse | +1.8 mV | +4.4 mV | +1.3 mV |
+| worst cycle in lock | −2.0 mV | +3.0 mV | −1.1 mV |
+| last cycle | −1.8 mV | +3.0 mV | −1.1 mV |
+| spike within 1 ns of the release edge | −11.1 mV | −4.0 mV | −20.8 mV |
+| cmc held, in lock | 0.745, 0.746 V | 0.726, 0.732 V | 0.732, 0.732 V |
+
+Before the dummies (the same deck with the release at 60 ns, at tt) the common mode fell by 21 mV
+within 5 ns of the release and was still −19.3 mV after 300 ns, with hold or without it
+(−18.6 mV). cmc moved by only 15 mV between hold and lock in either case, so it never ran to a
+rail. The spike comes from the switches' own gate edges and lasts under 1 ns, which the ring's
+steering pair does not follow.
 
 ## Misses
 
-- In lock through the present lvshift the CM error is −26.7 mV at typical and −32.1 mV at slow.
-  The cause is the skew between the shifter's complementary outputs, not the amplifier (cp.md).
-  More loop gain would trade directly against the margin with the pump held on.
-- The phase margin with the pump held on is 59.1° at fast. In lock the loop gain is about 3 % of
-  this case, and the pulsed runs settle within 135 ns at every corner (cp_lock_ideal.sp).
+- The CM error in lock through the shifters was −26.7 mV at typical and −32.1 mV at slow
+  (cp_lock.sp) with the earlier shifter, sinks and degeneration. cp_lock.sp was not rerun. In
+  cm_release.sp the lines' common mode stays within 3 mV over the first 300 ns in lock at every
+  corner, but it still drifts by about 0.1 mV per 10 cycles there, so its settled value is not
+  known.
 
 ## Failures
 
@@ -82,3 +102,6 @@ CM_RELEASE_TABLE
   held on. 10/0.5 µm mirrors gave 74°. The wider sinks that the pump needed later brought it to
   68°, and cutting the degeneration from 20 kΩ to 13 kΩ for a quarter more gain brought it to
   62°.
+- With the pump's sinks at 0.9 µm the margin with the pump held on fell to 58.3° at tt and 59.3°
+  at fast even with 16 kΩ of degeneration. 18.7 kΩ gives 62.1° at fast, and the static CM error
+  stays within 5.5 mV.

@@ -67,8 +67,8 @@ No static current flows at any sel.
 
 The figures come from the schematic with the estimated wire loads. Those of preset.sp and
 preset_leak.sp come from `make bench-preset CORNER=tt` (slow, fast) and `make bench-preset_leak` on
-2026-12-20, after the release dummies were added. The preset_bgr.sp figures are from the cell
-before the dummies and were not rerun. benches/preset.sp starts two
+2026-12-20, after the release dummies were added, and preset_bgr.sp at tt alone. benches/preset.sp
+starts two
 copies of filter and preset, one with c1p − c1n = +2 V and one with −2 V, with the lines at
 1.2 ± 1 V. It steps sel through 1, 2, 3, 1 and 0 and reports the last time at which the larger
 of |vcp − vcn| and |c1p − c1n| is more than 1 mV from its target. The levels come from ideal
@@ -89,11 +89,11 @@ sel = 0 for leakage, then drives each node alone at VCM for its off capacitance.
 | step on release to sel = 0, common mode of the lines | −1.6 mV | | preset.sp |
 | off capacitance, each line | 72.4 fF | ≤ 100 fF | preset_leak.sp |
 | off capacitance, each plate | 478 fF | | preset_leak.sp |
-| settle from +2 V with bgr | 30.5 ns | ≤ 150 ns | preset_bgr.sp |
-| vcm dip and bump during that settle, with bgr | 1.0 mV, 3.4 mV | | preset_bgr.sp |
-| vd = 0 to +ΔV with bgr, within 1 mV (3 mV) | 388 ns (311 ns) | | preset_bgr.sp |
-| +ΔV to −ΔV with bgr, within 1 mV (3 mV) | 439 ns (362 ns) | | preset_bgr.sp |
-| vcmp dip at the step to +ΔV, with bgr | 94 mV | | preset_bgr.sp |
+| settle from +2 V with bgr | 49.4 ns | ≤ 150 ns | preset_bgr.sp |
+| vcm dip and bump during that settle, with bgr | 63.1 mV, 0.5 mV | | preset_bgr.sp |
+| vd = 0 to +ΔV with bgr, within 1 mV (3 mV) | 349 ns (278 ns) | | preset_bgr.sp |
+| +ΔV to −ΔV with bgr, within 1 mV (3 mV) | 394 ns (323 ns) | | preset_bgr.sp |
+| vcmp dip at the step to +ΔV, with bgr | 59 mV | | preset_bgr.sp |
 
 | figure (slow, 125 °C) | value | budget | deck |
 |---|---|---|---|
@@ -103,9 +103,12 @@ sel = 0 for leakage, then drives each node alone at VCM for its off capacitance.
 The ±ΔV presets are set by the level sources, not by the switches. With the 500 Ω stand-ins the
 loop through C1 is about 1.3 kΩ (from the 1 mV and 3 mV times), of which 1 kΩ is the sources.
 The present bgr holds each level on a large capacitor, which takes the first charge share (the
-94 mV dip) and then recovers with a time constant of about 70 ns, so the steps take more than
-twice as long as with the stand-ins. Note that the peak currents with the stand-ins are above
-the 150 µA that bgr's buffers are meant to give. A +ΔV to −ΔV step moves 14 pC through bgr.
+59 mV vcmp dip) and then recovers with a time constant of about 70 ns, so the steps take about
+twice as long as with the stand-ins. The vcm dip of 63 mV during the settle from ±2 V is new with
+the release dummies (it was 1.0 mV). That deck starts the lines and plates with their mean at
+1.2 V against bgr's 1.4975 V, and the plates now carry about 0.45 pF each in common mode, so vcm
+has to supply that step too. In the loop the preset always starts from lines near VCM. Note that
+the peak currents with the stand-ins are above the 150 µA that bgr's buffers are meant to give. A +ΔV to −ΔV step moves 14 pC through bgr.
 Passing through sel = 1 on the way halves that, because the local shorts remove the first 7 pC.
 
 ## Corners
