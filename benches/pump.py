@@ -4,8 +4,6 @@ import pathlib
 import resource
 import sys
 
-import numpy
-
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import loop  # noqa: E402
@@ -32,9 +30,11 @@ OFFSETS = (0.0, -STEP, STEP)
 BEFORE = 2e-9
 
 # The ring's steering gates on each line, 385 fF at tt (benches/ring_cin.sp), stand in for the
-# ring itself, whose 3.2 GHz transient would cost a hundred times the rest of this bench.
+# ring itself, whose 3.2 GHz transient would cost about ten times the rest of this bench.
 RING_LINE_LOAD = 385e-15
 
+# Nothing moves between the pulses, and the edges get their own steps; a 100 ps limit cost twice
+# the CPU and moved the zero-charge offset by 0.3 ps.
 OPTIONS = ".option method=trap rshunt=1e12"
 MAX_STEP = 500e-12
 PROBES = ["i(vqp)", "i(vqn)", "v(vcp)", "v(vcn)", "v(dmp)", "v(dmn)"]
@@ -113,7 +113,7 @@ def code_sources(trim, vdd):
     return lines
 
 
-def pump_dc(ctx, lines_at):
+def pump_dc(lines_at):
     return [
         "",
         "* PUMP",
@@ -134,7 +134,7 @@ def reference_deck(ctx, held):
     vdd = ctx.params()["vdd"]
     lines = common(ctx, "* bgr's pump reference")
     lines += code_sources(16, vdd)
-    lines += pump_dc(ctx, held["vcm"])
+    lines += pump_dc(held["vcm"])
     lines += [
         "Vsense icp_ref ibias 0",
         "Rload_ugbp ib_ugbp 0 36k",
@@ -162,7 +162,7 @@ def icp_deck(ctx, reference, lines_at):
              f".param vdd25={params['vdd25']}", "V25 vdd25 0 {vdd25}", "V12 vdd12 0 {vdd}",
              f"Iref vdd25 ibias {reference:.6e}"]
     lines += code_sources(0, vdd)
-    lines += pump_dc(ctx, lines_at)
+    lines += pump_dc(lines_at)
     lines.append(".control")
     for code in range(32):
         for bit in range(5):
@@ -186,7 +186,7 @@ def fb_source(offsets, vdd):
 def lock_deck(ctx, held, trim, offsets, vd, output):
     """PFD, shifters, pump, buffers, CM amplifier, filter and preset with bgr, pulsing as in lock."""
     vdd = ctx.params()["vdd"]
-    stop = FIRST_EDGE + len(offsets) * PERIOD - BEFORE
+    stop = FIRST_EDGE + len(offsets) * PERIOD - BEFORE + 0.1e-9
     lines = common(ctx, "* pump pulsing in lock")
     lines += code_sources(trim, vdd)
     lines += [
