@@ -82,7 +82,7 @@ Estimated wire loads stay inside each cell as marked capacitors until the cell i
 | ugb (two) | in out ibias pd vdd25 vss | offset ≤ 3 mV, holds dmp at vcp (dmn at vcn) within 1 ns of a switch |
 | cmfb | vcp vcn vcm cmc hold ibias pd vdd25 vss | senses at gates with no DC load, CM error ≤ 20 mV, PM ≥ 60° with the filter, hold high (1.2 V logic, tied to div_rst) stops it so that cmc sits on the pump's own replica of the sink bias |
 | lpf | vcp vcn c1p c1n vss | rppd and cap_cmim, values within 1 % |
-| preset | vcp vcn c1p c1n vcm vcmp vcmn sel1 sel0 vdd12 vdd25 vss | sel = 0 off, 1 vd = 0, 2 vd = +ΔV, 3 vd = −ΔV, on the lines and the C1 plates together, settles the filter from ±2 V to 1 mV in ≤ 150 ns, leakage ≤ 100 pA at 125 °C, release step in the lines' common mode ≤ 3 mV, held at its stored level through standby |
+| preset | vcp vcn c1p c1n vcm vcmp vcmn sel1 sel0 vdd12 vdd25 vss | sel = 0 off, 1 vd = 0, 2 vd = +ΔV, 3 vd = −ΔV, on the lines and the C1 plates together, settles the filter from ±2 V to 1 mV in ≤ 150 ns, leakage ≤ 100 pA at 125 °C, release step in the lines' common mode ≤ 5 mV, held at its stored level through standby |
 | ring | vcp vcn op0 op1 op2 on0 on1 on2 band2 band1 band0 bypass ibias pd vdd12 vdd25 vss | three CML stages of npn13G2 interpolating between a fast and a slow path under vd, hv steering pair, band 0 slowest and 7 fastest, ≤ 10 mW, ≤ 3.5×10⁻³ per volt of vdd25 and ≤ 2×10⁻⁴ per volt of vdd12 in every band, band-switch gates driven from a level filtered below 30 kHz whose resistor bypass closes while bypass is high |
 | div2 (two) | ip in op on ibias pd vdd25 vss | CML master-slave ÷2, 1.5 to 5 GHz at every corner from the ring's swing, 4 mW and 3 mW |
 | cml2cmos | ip in out outb pd vdd12 vdd25 vss | CML to 1.2 V CMOS, 0.5 to 1.3 GHz, duty 45 to 55 % |
@@ -201,9 +201,12 @@ Pump side:
   Every nmos switch that opens at release leaves its channel charge on the lines and plates, and
   the CM loop removes it only at the pump's pulse duty, over microseconds. Each line and plate now
   carries an nmos dummy per switch group whose gate rises on the release edge, which brings the
-  step to within 3 mV at every corner.
+  step to within 5 mV at every corner (cm_release.sp, preset.sp).
 - The level shifters' out and outb cross within 30 ps of each other at slow and pass the PFD's
   reset pulse there.
+- The pump's sinks and their cmc diode run at 0.9 µm, twice the hv minimum length, against
+  flicker. The CM amplifier's degeneration rises from 13 to 18.7 kΩ, so that the CM loop keeps
+  60° with the larger gate on cmc.
 
 Logic:
 

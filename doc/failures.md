@@ -108,6 +108,12 @@ block notes in doc/blocks carry the figures of each.
   channel charge of the preset's nmos switches, −18 mV from sel = 1 and −22 mV from sel = 2 or 3,
   which the CM loop removes only at the pump's pulse duty. Each line and plate now carries an nmos
   dummy per switch group that turns on at release.
+- **CM margin fell to 58.3° with the sinks at 0.9 µm.** Twice the hv minimum length nearly
+  doubles the gate capacitance on cmc, whose pole moved toward the CM crossover (51.8° with the
+  sinks also twice as wide). The cmfb's degeneration went from 13 to 18.7 kΩ, which gives 62.1°
+  at fast.
+- **preset_bgr.sp operating point failed with the release dummies.** "Transient op failed,
+  timestep too small" at tt. The deck now carries 1 TΩ shunts on every node, as the loop decks do.
 - **Pump bench's Icp deck took 4 s a code.** With bgr in the deck, each operating point failed
   Newton, gmin and source stepping and ended in the transient fallback, and a DC sweep of the code
   did the same at each step. The bench takes bgr's icp_ref into the pump once, at trim 16, and

@@ -63,7 +63,7 @@ branch that adds phase near the crossover, which took the margin from 62.0° to 
 pump's sinks at twice the hv minimum length then took it to 58.3°, and the degeneration of
 18.7 kΩ (from 13 kΩ) brought it to the figures above.
 
-benches/cm_release.sp holds the pump with div_rst and the preset at sel = 1 for 60 ns, then
+benches/cm_release.sp holds the pump with div_rst and the preset at sel = 1 for 55 ns, then
 releases both, with ref and fb together at 100 MHz through the real PFD and shifters, bgr's
 levels from stand-ins behind 500 Ω and 385 fF per line for the ring. It reads the lines' common
 mode against vcm.
@@ -85,16 +85,14 @@ reference cycles up to 300 ns after the release.
 Before the dummies (the same deck with the release at 60 ns, at tt) the common mode fell by 21 mV
 within 5 ns of the release and was still −19.3 mV after 300 ns, with hold or without it
 (−18.6 mV). cmc moved by only 15 mV between hold and lock in either case, so it never ran to a
-rail. The spike comes from the switches' own gate edges and lasts under 1 ns, which the ring's
-steering pair does not follow.
+rail. The spike comes from the switches' own gate edges and lasts under 1 ns.
 
 ## Misses
 
 - The CM error in lock through the shifters was −26.7 mV at typical and −32.1 mV at slow
   (cp_lock.sp) with the earlier shifter, sinks and degeneration. cp_lock.sp was not rerun. In
   cm_release.sp the lines' common mode stays within 3 mV over the first 300 ns in lock at every
-  corner, but it still drifts by about 0.1 mV per 10 cycles there, so its settled value is not
-  known.
+  corner, but that run is too short to show where it settles.
 
 ## Failures
 
@@ -102,6 +100,6 @@ steering pair does not follow.
   held on. 10/0.5 µm mirrors gave 74°. The wider sinks that the pump needed later brought it to
   68°, and cutting the degeneration from 20 kΩ to 13 kΩ for a quarter more gain brought it to
   62°.
-- With the pump's sinks at 0.9 µm the margin with the pump held on fell to 58.3° at tt and 59.3°
-  at fast even with 16 kΩ of degeneration. 18.7 kΩ gives 62.1° at fast, and the static CM error
-  stays within 5.5 mV.
+- With the pump's sinks at 0.9 µm the margin with the pump held on fell to 58.3° at tt with
+  13 kΩ of degeneration, and 16 kΩ left 59.3° at fast. 18.7 kΩ gives 62.1° at fast, and the
+  static CM error stays within 5.5 mV.
