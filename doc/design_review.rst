@@ -29,9 +29,9 @@ First review of the plan
      - No capacitor across the lines. C2 is 2.25 pF per line in all, 1.8 pF of cap_cmim and at most
        0.45 pF of line parasitics. Icp re-centred at 47 µA for PM 58.8°.
      - benches/lpf.sp fits the filter alone (R, C1, C2). benches/lines_ac.sp fits the loaded
-       lines (pump, buffers, CM amplifier, preset and ring input) at tt: R 6.511 kΩ, C1 47.12 pF,
-       C2 2.388 pF, of which the loads are 0.590 pF against 0.45 pF. The trim of the filter's C2 to
-       1.66 pF waits for the model's phase margin (phase_margin on signoff/pending).
+       lines (pump, buffers, CM amplifier, preset and ring input) at tt: R 6.511 kΩ, C1 47.55 pF,
+       C2 2.440 pF, of which the loads are 0.641 pF against 0.45 pF. The trim of the filter's C2 to
+       1.61 pF waits for the model's phase margin (phase_margin on signoff/pending).
    * - 2
      - The preset reached only the lines, and C1 sat behind 13 kΩ (τ = 306 ns), so settling to 1 mV
        took 2 µs. A wake from a drifted C1 slipped 11 cycles and relocked in 2.3 µs.
@@ -272,7 +272,9 @@ range and the ring's load on the lines).
      - While div_rst is high the sinks never reach the lines, so the CM amplifier's output runs to a
        rail, and at release the common mode moves at up to 2.9 V/µs until it recovers.
      - lock, static_phase
-     - Still open. The loop bench prints vcm_settled_v, and the settling runs show the dip at
-       release (17 mV at tt). Parking cmc on a replica while div_rst is high is listed as
-       cm-release on signoff/pending.
-     - benches/loop.py, settling run at every corner.
+     - cmfb's hold input (tied to div_rst) stops the amplifier while the pump is held, so cmc sits
+       on the pump's own replica diode. cmc moved only 15 mV between hold and lock, before and
+       after. The dip was the preset's channel charge at release (−18 to −22 mV), which nmos
+       dummies on the lines and plates now cancel: the common mode stays within 5 mV at release
+       and within 3 mV over the first 300 ns in lock at every corner.
+     - benches/cm_release.sp at tt, slow and fast; benches/preset.sp (release step).

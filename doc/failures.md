@@ -126,10 +126,10 @@ block notes in doc/blocks carry the figures of each.
 ## Filter, preset and bias
 
 - **lpf R 0.4 % low.** The segment length came from a hand fit. Each segment is 0.05 µm longer.
-- **Loaded lines' C2 2.39 pF against 2.25 pF (open).** The ring's steering gates (0.39 pF) and the
-  pump, buffers, CM amplifier and preset (0.20 pF) load each line with 0.59 pF, past the 0.45 pF
-  allowance. lpf's own C2 is to come down from 1.80 to 1.66 pF once the model can confirm the phase
-  margin.
+- **Loaded lines' C2 2.44 pF against 2.25 pF (open).** The ring's steering gates (0.39 pF) and the
+  pump, buffers, CM amplifier and preset (0.25 pF, the preset's release dummies included) load each
+  line with 0.64 pF, past the 0.45 pF allowance. lpf's own C2 is to come down from 1.80 to
+  1.61 pF once the model can confirm the phase margin.
 - **690 µA through vcm during a preset.** Bare transmission gates conduct unevenly at 0.2 and 2.2 V.
   5 kΩ ties in series, with the switch on the vcm side, bring the peak to 125 µA.
 - **Plates read 80 and 84 fF off.** One four-finger short put its drain diffusion on one plate. Two

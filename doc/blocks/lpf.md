@@ -43,12 +43,14 @@ off (sel = 0).
 | C1, half circuit | 47.01 pF | 47 pF ± 1 % | lpf.sp |
 | C2, half circuit | 1.799 pF | 1.8 pF ± 1 % | lpf.sp |
 | zero, pole | 0.521 MHz, 14.1 MHz | | lpf.sp |
-| R with preset off | 6.493 kΩ | | lpf_preset.sp |
-| C1 with preset off | 47.11 pF | | lpf_preset.sp |
-| C2 with preset off | 1.825 pF | | lpf_preset.sp |
+| R with preset off | 6.490 kΩ | | lpf_preset.sp |
+| C1 with preset off | 47.49 pF | | lpf_preset.sp |
+| C2 with preset off | 1.872 pF | | lpf_preset.sp |
 
-The preset adds 27 fF to each line, which leaves 0.42 pF of the 0.45 pF line allowance to the
-other blocks, and 0.2 % to C1.
+The preset adds 73 fF to each line, which leaves 0.38 pF of the 0.45 pF line allowance to the
+other blocks, and 1.0 % to C1. Most of it comes from its release dummies, which conduct while
+their group is off (preset.md). The lpf_preset.sp and lines_ac.sp figures are from `make
+bench-lpf_preset CORNER=tt` and `make bench-lines_ac CORNER=tt` on 2026-12-20, with the dummies.
 
 At the corners the resistor and the MIM move together, so the zero moves and the ratio C1/C2
 stays at 26. The loop plan expects this because Icp follows VBG/R.
@@ -66,14 +68,14 @@ fitted model meets the simulated admittance within 0.09 % from 0.1 to 30 MHz.
 | figure (typical) | value | budget | deck |
 |---|---|---|---|
 | R, loaded line | 6.511 kΩ | 6.5 kΩ | lines_ac.sp |
-| C1, loaded line | 47.12 pF | 47 pF | lines_ac.sp |
-| C2, loaded line | 2.388 pF | 2.25 pF | lines_ac.sp |
-| the loads' share of C2 | 0.590 pF | 0.45 pF | lines_ac.sp |
+| C1, loaded line | 47.55 pF | 47 pF | lines_ac.sp |
+| C2, loaded line | 2.440 pF | 2.25 pF | lines_ac.sp |
+| the loads' share of C2 | 0.641 pF | 0.45 pF | lines_ac.sp |
 | line output resistance | 10.7 GΩ | | lines_ac.sp |
 
-The loads take 0.59 pF, of which the ring's steering gates are 0.39 pF (ring_cin.sp), so C2 is 6 %
+The loads take 0.64 pF, of which the ring's steering gates are 0.39 pF (ring_cin.sp), so C2 is 8 %
 over the loop design. The plan trims this cell's C2 to what the loaded fit leaves, which is
-1.66 pF per line. That trim is not made yet, because it moves the phase margin, which waits for
+1.61 pF per line. That trim is not made yet, because it moves the phase margin, which waits for
 the model.
 
 Every figure of the filter alone meets its target at typical. Note that the wire loads and the bottom-plate estimate
