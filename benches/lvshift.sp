@@ -152,7 +152,11 @@ foreach w $widths
   end
   echo "pulse_out_ps_$name = $&out_width"
   echo "pulse_outb_ps_$name = $&outb_width"
+  * a pulse lost on either output counts as a mismatch of the whole input pulse
   let width_diff = abs(out_width - outb_width)
+  if out_width eq 0 or outb_width eq 0
+    let width_diff = in_width
+  end
   echo "pulse_mismatch_ps_$name = $&width_diff"
   if $k eq 2
     meas tran i25_lock avg i(Vdd25) from=12n to=22n

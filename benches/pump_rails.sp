@@ -58,47 +58,87 @@ Cring_n vcn 0 385f
 .ic v(vcp)=1.5 v(vcn)=1.5 v(c1p)=1.5 v(c1n)=1.5 v(dmp)=1.5 v(dmn)=1.5
 
 .control
-* Each run settles for 100 ns and is then read over exactly one period of 1 MHz, in which 4 and
-* 20 MHz are whole periods too. The line through the window's ends is taken out first, so the
-* lines' slow drift from the pump's small offset adds nothing.
-set rails = ( 25 12 )
-foreach rail $rails
+* Three runs: no tone, then the tones on vdd25, then on vdd12. Each is read over exactly one
+* period of 1 MHz after 20 ns, in which 4 and 20 MHz are whole periods too. The components of the
+* run without tones are taken from the others, which removes the lines' own settling and drift
+* after the start.
+set names = ( 0 25 12 )
+foreach rail $names
+  set on25 = 0
+  set on12 = 0
   if $rail eq 25
-    alter @v25_f1[sin] = [ 0 10m 1meg ]
-    alter @v25_f4[sin] = [ 0 10m 4meg ]
-    alter @v25_f20[sin] = [ 0 10m 20meg ]
-    alter @v12_f1[sin] = [ 0 0 1meg ]
-    alter @v12_f4[sin] = [ 0 0 4meg ]
-    alter @v12_f20[sin] = [ 0 0 20meg ]
-  else
-    alter @v25_f1[sin] = [ 0 0 1meg ]
-    alter @v25_f4[sin] = [ 0 0 4meg ]
-    alter @v25_f20[sin] = [ 0 0 20meg ]
-    alter @v12_f1[sin] = [ 0 10m 1meg ]
-    alter @v12_f4[sin] = [ 0 10m 4meg ]
-    alter @v12_f20[sin] = [ 0 10m 20meg ]
+    set on25 = 10m
+    set vdn = ( vd_per_v25_f1 vd_per_v25_f4 vd_per_v25_f20 )
+    set cmn = ( vcm_per_v25_f1 vcm_per_v25_f4 vcm_per_v25_f20 )
   end
-  tran 50p 1.1u 0 1n
-  linearize v(vcp) v(vcn) v(vcm)
-  let first = 2000
+  if $rail eq 12
+    set on12 = 10m
+    set vdn = ( vd_per_v12_f1 vd_per_v12_f4 vd_per_v12_f20 )
+    set cmn = ( vcm_per_v12_f1 vcm_per_v12_f4 vcm_per_v12_f20 )
+  end
+  alter @v25_f1[sin] = [ 0 $on25 1meg ]
+  alter @v25_f4[sin] = [ 0 $on25 4meg ]
+  alter @v25_f20[sin] = [ 0 $on25 20meg ]
+  alter @v12_f1[sin] = [ 0 $on12 1meg ]
+  alter @v12_f4[sin] = [ 0 $on12 4meg ]
+  alter @v12_f20[sin] = [ 0 $on12 20meg ]
+  tran 50p 1.02u 0 1n
+  linearize v(vcp) v(vcn)
+  let first = 400
   let last = length(time) - 2
   let tw = time[first,last]
   let vd = v(vcp)[first,last] - v(vcn)[first,last]
   let vc = (v(vcp)[first,last] + v(vcn)[first,last]) / 2
-  let count = length(tw)
-  let span = tw[count - 1] - tw[0]
-  let vd = vd - (vd[0] + (vd[count - 1] - vd[0]) * (tw - tw[0]) / span)
-  let vc = vc - (vc[0] + (vc[count - 1] - vc[0]) * (tw - tw[0]) / span)
-  foreach f 1 4 20
-    let w = 2 * pi * $f * 1e6 * (tw - tw[0])
-    let re = 2 * mean(vd * cos(w))
-    let im = 2 * mean(vd * sin(w))
-    let vd_per_v = sqrt(re * re + im * im) / 10m
-    let re = 2 * mean(vc * cos(w))
-    let im = 2 * mean(vc * sin(w))
-    let vcm_per_v = sqrt(re * re + im * im) / 10m
-    echo "vd_per_v$rail""_f$f = $&vd_per_v"
-    echo "vcm_per_v$rail""_f$f = $&vcm_per_v"
+
+  let w = 2 * pi * 1e6 * (tw - tw[0])
+  let vd_re = 2 * mean(vd * cos(w))
+  let vd_im = 2 * mean(vd * sin(w))
+  let vc_re = 2 * mean(vc * cos(w))
+  let vc_im = 2 * mean(vc * sin(w))
+  if $rail eq 0
+    set vdre1 = "$&vd_re"
+    set vdim1 = "$&vd_im"
+    set vcre1 = "$&vc_re"
+    set vcim1 = "$&vc_im"
+  else
+    let vd_per_v = sqrt((vd_re - $vdre1) ^ 2 + (vd_im - $vdim1) ^ 2) / 10m
+    let vcm_per_v = sqrt((vc_re - $vcre1) ^ 2 + (vc_im - $vcim1) ^ 2) / 10m
+    echo "$vdn[1] = $&vd_per_v"
+    echo "$cmn[1] = $&vcm_per_v"
+  end
+
+  let w = 2 * pi * 4e6 * (tw - tw[0])
+  let vd_re = 2 * mean(vd * cos(w))
+  let vd_im = 2 * mean(vd * sin(w))
+  let vc_re = 2 * mean(vc * cos(w))
+  let vc_im = 2 * mean(vc * sin(w))
+  if $rail eq 0
+    set vdre2 = "$&vd_re"
+    set vdim2 = "$&vd_im"
+    set vcre2 = "$&vc_re"
+    set vcim2 = "$&vc_im"
+  else
+    let vd_per_v = sqrt((vd_re - $vdre2) ^ 2 + (vd_im - $vdim2) ^ 2) / 10m
+    let vcm_per_v = sqrt((vc_re - $vcre2) ^ 2 + (vc_im - $vcim2) ^ 2) / 10m
+    echo "$vdn[2] = $&vd_per_v"
+    echo "$cmn[2] = $&vcm_per_v"
+  end
+
+  let w = 2 * pi * 20e6 * (tw - tw[0])
+  let vd_re = 2 * mean(vd * cos(w))
+  let vd_im = 2 * mean(vd * sin(w))
+  let vc_re = 2 * mean(vc * cos(w))
+  let vc_im = 2 * mean(vc * sin(w))
+  if $rail eq 0
+    set vdre3 = "$&vd_re"
+    set vdim3 = "$&vd_im"
+    set vcre3 = "$&vc_re"
+    set vcim3 = "$&vc_im"
+  else
+    let vd_per_v = sqrt((vd_re - $vdre3) ^ 2 + (vd_im - $vdim3) ^ 2) / 10m
+    let vcm_per_v = sqrt((vc_re - $vcre3) ^ 2 + (vc_im - $vcim3) ^ 2) / 10m
+    echo "$vdn[3] = $&vd_per_v"
+    echo "$cmn[3] = $&vcm_per_v"
   end
 end
 .endc

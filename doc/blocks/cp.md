@@ -136,11 +136,13 @@ offsets dmp − vcp and dmn − vcn reach −16.0 and −9.5 mV there, against t
 | dmn − vcn (mV) | 2.2 | −1.5 | −8.2 | −1.5 | −9.5 | 6.1 | 1.2 | 4.0 | −8.8 | −2.8 |
 
 benches/pump_rails.sp is the deck for the model's supply part. It runs the same cells at trim 16
-with ref and fb together and puts three tones (1, 4 and 20 MHz, 10 mV each) on vdd25 in one run and
-on vdd12 in the other, with the ref and fb buffers on a quiet bench supply. Each run settles for
-100 ns and is read over exactly 1 µs, and it prints the amplitude of vd and of the lines' common
-mode at each tone per volt of rail (vd_per_v25_f1 and so on). The pump bench does not run it,
-because each of its two runs costs about ten minutes of CPU.
+with ref and fb together and the lines started at VCM, with the ref and fb buffers on a quiet bench
+supply. A run without tones is followed by one with three tones (1, 4 and 20 MHz, 10 mV each) on
+vdd25 and one with them on vdd12. Each run is read over exactly 1 µs from 20 ns, and the
+components of the run without tones are taken from the others, so that the lines' own settling
+after the start adds nothing. The deck prints the amplitude of vd and of the lines' common mode
+(their mean, not its difference from vcm) at each tone per volt of rail (vd_per_v25_f1 and so
+on). The pump bench does not run it, because the three runs cost about 13 minutes of CPU.
 
 RAILS_TABLE
 

@@ -45,7 +45,8 @@ CORNER=tt` (slow, fast) on 2026-12-20. benches/lvshift.sp drives two shifters fr
 lines held at 1.2 V). The first run is a 100 MHz square wave, and the later runs use 150, 250 and
 400 ps pulses at 100 MHz, as the PFD gives. Edges are 20 to 80 %, as in the kit's Liberty files.
 The out and outb skew is the time from outb crossing mid-rail to out crossing it, on the edge that
-starts the pulse and on the one that ends it.
+starts the pulse and on the one that ends it. The deck prints each pulse's width mismatch too, and a pulse lost on
+either output counts as a mismatch of the whole input pulse.
 
 | figure | tt | slow | fast | target |
 |---|---|---|---|---|
