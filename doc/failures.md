@@ -46,6 +46,11 @@ block notes in doc/blocks carry the figures of each.
   whole 1.5 µs at tt (9553 s, doc/loop_full_tt.md). CI uses the two-run scheme, and the full run is
   the make target loop-full.
 
+- **Rails deck read 0.42 V/V of common mode per volt of vdd25 at 1 MHz.** The lines' common mode
+  was still settling from the start over the 1 µs window, and taking out a straight line left
+  part of that in the 1 MHz component. benches/pump_rails.sp now runs once without tones and takes
+  that run's components from the others, which gives 0.145 V/V.
+
 ## Oscillator and dividers
 
 - **Ring latched.** The fast pair's collectors made each stage non-inverting. Swapping them fixed it.

@@ -144,7 +144,22 @@ after the start adds nothing. The deck prints the amplitude of vd and of the lin
 (their mean, not its difference from vcm) at each tone per volt of rail (vd_per_v25_f1 and so
 on). The pump bench does not run it, because the three runs cost about 13 minutes of CPU.
 
-RAILS_TABLE
+From `make bench-pump_rails CORNER=tt` on 2026-12-20 (730 s of CPU), on the schematic, per volt of
+rail amplitude:
+
+| rail, tone | vd | lines' common mode |
+|---|---|---|
+| vdd25, 1 MHz | 0.77 µV/V | 0.145 V/V |
+| vdd25, 4 MHz | 0.84 µV/V | 0.129 V/V |
+| vdd25, 20 MHz | 0.61 µV/V | 0.117 V/V |
+| vdd12, 1 MHz | 18.0 µV/V | 0.105 V/V |
+| vdd12, 4 MHz | 13.8 µV/V | 0.020 V/V |
+| vdd12, 20 MHz | 7.3 µV/V | 0.005 V/V |
+
+The differential response is five orders below the common mode, as the symmetric pump intends.
+The deck was not run at slow or fast. A first version that took out only a straight line, with
+no run without tones, read 0.42 and 0.32 V/V at 1 MHz, because the lines' common mode was still
+settling from the start over the window.
 
 benches/cp_lock_ideal.sp and benches/cp_lock.sp run the pump with both ugb, the cmfb, the real lpf
 and 0.3 pF per line standing in for the ring and preset, for 2 µs at trim 16, from ideal 2.5 V
