@@ -78,13 +78,17 @@ Pulse widths and lkd against the offset at typical (fb leading is lead):
 | figure | slow | fast | deck |
 |---|---|---|---|
 | reset pulse in lock | 328 ps | 173 ps | pfd.sp |
-| pulse at the pump switches | 235 ps | 170 ps | pfd.sp |
+| pulse at the pump switches | 253 ps | 177 ps | pfd.sp |
 | ref to up rising | 644 ps | 334 ps | pfd.sp |
 | fb side less ref side against vdd12 | −0.09 ps/V | −0.08 ps/V | pfd.sp |
 | each path against vdd12 | −1114 ps/V | −474 ps/V | pfd.sp |
 | lkd at 0, ±0.2, ±0.5, ±2, ±8 ns | 0, 0, 1, 1, 1 | 0, 0, 1, 1, 1 | pfd.sp |
 | rst holds, PFD runs after release | yes | yes | pfd.sp |
-| power, vdd12 and vdd25 | 138 µW, 170 µW | 184 µW, 236 µW | pfd.sp |
+| power, vdd12 and vdd25 | 150 µW, 186 µW | 199 µW, 255 µW | pfd.sp |
+
+The slow and fast columns come from `make bench-pfd CORNER=slow` (fast) on 2026-12-20, with the
+level shifter's pass gate and resized stages (lvshift.md); the reset pulse, lkd and rst figures did
+not move. The typical figures above were not rerun after that change.
 
 The lkd window edge lies between 0.25 and 0.30 ns at fast and between 0.40 and 0.45 ns at slow
 (pfd_lkd.sp), where the sample comes 345 ps and 577 ps after up rises.
