@@ -43,7 +43,7 @@ reference cycles with every block on transistors, started in lock.
 | vd_lock (own row and goal), vd_lock_max | ≤ 0.3 V | 0.117 | 0.297 | 0.123 | osc |
 | lock_typical, locked | 1 | 1 | | | loop, both runs |
 | lock, locked | 1 at every corner | 1 | 1 | 1 | loop, both runs |
-| static_phase_loop | ≤ 40 ps | 0.57 | 17.6 | 2.1 | loop, settling run |
+| static_phase_loop | ≤ 40 ps | 0.36 | 17.6 | 2.1 | loop, settling run |
 | power | ≤ 40 mW at tt | 22.4 | 17.8 | 27.5 | loop, check run |
 | bandwidth, phase margin, jitter, supply jitter, relock, cold start | | pending | | | model (not built) |
 | ref_spur, spur_dbc | ≤ −35 dBc | −69.3 | −60.5 | −83.4 | pump |
@@ -52,17 +52,19 @@ reference cycles with every block on transistors, started in lock.
 | logic and flow rows | | pending | | | logic, flow (not built) |
 
 At tt the settling run starts 1.0 ns from lock at vd = 0 in band 5 (Kvco 1050 MHz/V, trim code 10),
-is within 50 ps of its settled offset after 0.78 µs, and settles at vd = 71 mV with the lines'
-common mode 16 mV below bgr's VCM (1.4975 V). The check run counts eight ÷4 clocks in each of ten fb
-periods (9.989 ns) and, started 200 ps late, moves the C1 plates 1.49 mV the right way. The two runs
-took 658 s and 1049 s of CPU. At slow the loop picks band 7 (Kvco 872 MHz/V, trim 14, preset +ΔV),
-locks in 0.53 µs and settles at vd = 0.297 V, the edge of the design point. At fast it picks band 3
-(Kvco 1231 MHz/V, trim 6) and locks in 0.70 µs. The check run at fast runs gear integration at a 5
-ps step, because the trapezoidal run stopped at 82 ps (doc/failures.md), and took 2369 s of CPU.
-These figures come from `make loop CORNER=tt`, `slow` and `fast` on 2026-12-20 (doc/loop_tt.md holds
-the tt run). The plots are doc/plots/tuning_tt.png and doc/plots/lock_tt.png. The loop runs predate
-the level shifter's pass gate, the preset's release dummies, the sinks at 0.9 µm and the CM
-amplifier's hold, and were not rerun after them.
+is within 50 ps of its settled offset after 0.76 µs, and settles at vd = 71 mV with the lines'
+common mode 1.9 mV below bgr's VCM (1.4975 V). The check run counts eight ÷4 clocks in each of ten
+fb periods (9.988 ns) and, started 200 ps late, moves the C1 plates 1.51 mV the right way. The two
+runs took 665 s and 1104 s of CPU. These tt figures come from `make loop CORNER=tt` on 2026-12-20
+with the present cells (the level shifter's pass gate, the preset's release dummies, the sinks at
+0.9 µm and the CM amplifier's hold). Before those changes the common mode settled 16 mV below VCM,
+the lock took 0.78 µs and vd was the same 71 mV (doc/loop_tt.md holds that earlier run). At slow the loop
+picks band 7 (Kvco 872 MHz/V, trim 14, preset +ΔV), locks in 0.53 µs and settles at vd = 0.297 V,
+the edge of the design point. At fast it picks band 3 (Kvco 1231 MHz/V, trim 6) and locks in
+0.70 µs. The check run at fast runs gear integration at a 5 ps step, because the trapezoidal run
+stopped at 82 ps (doc/failures.md), and took 2369 s of CPU. The slow and fast figures come from
+`make loop CORNER=slow` and `fast` on 2026-12-20, before the changes above, and were not rerun.
+The plots are doc/plots/tuning_tt.png and doc/plots/lock_tt.png.
 
 The pump rows come from `signoff sim signoff/sporl.toml pump` at each corner on 2026-12-20
 (doc/blocks/cp.md). benches/pump.py runs the PFD, level shifters, pump, buffers, CM amplifier,
@@ -70,7 +72,7 @@ filter and preset with bgr in lock, with the ring's gain from two of its own vd 
 run, and takes 51 to 85 s of CPU a run.
 
 The whole loop on transistors alone at tt (`make loop-full`, doc/loop_full_tt.md, 1.5 µs simulated
-in 9553 s of CPU) locks as well: within 50 ps of its settled offset after 0.77 µs, a static phase of
+in 9553 s of CPU, with the cells before the changes above) locks as well: within 50 ps of its settled offset after 0.77 µs, a static phase of
 2.9 ps, vd = 72 mV and 22.4 mW. Its lock time and vd agree with the settling run's within 5 ns and 1
 mV, which supports the fitted ring and dividers of the two-run scheme.
 
