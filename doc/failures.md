@@ -117,6 +117,9 @@ block notes in doc/blocks carry the figures of each.
   doubles the gate capacitance on cmc, whose pole moved toward the CM crossover (51.8° with the
   sinks also twice as wide). The cmfb's degeneration went from 13 to 18.7 kΩ, which gives 62.1°
   at fast.
+- **Preset from ±2 V took 234 ns at slow with bgr (open).** benches/preset_bgr.sp at slow, against
+  150 ns, at bgr's VCM of 1.50 V where the nmos switches have little drive. It was 253 ns before
+  the release dummies. Wider pmos helpers would cost about 3 pA of leakage per µm at 125 °C.
 - **preset_bgr.sp operating point failed with the release dummies.** "Transient op failed,
   timestep too small" at tt. The deck now carries 1 TΩ shunts on every node, as the loop decks do.
 - **Pump bench's Icp deck took 4 s a code.** With bgr in the deck, each operating point failed

@@ -52,8 +52,8 @@ correction to the pump's own nominal sink reference.
 ## Results
 
 The figures come from the schematic with the estimated wire loads, from `make bench-cp
-CORNER=tt` (slow, fast) and `make bench-cp_wake CORNER=slow` on 2026-12-20 with the sinks at
-0.9 µm. benches/cp.sp holds both lines
+CORNER=tt` (slow, fast) and `make bench-cp_wake` at the same corners on 2026-12-20 with the sinks
+at 0.9 µm. benches/cp.sp holds both lines
 and both dummies at 1.2 V with ideal sources and leaves cmc to the pump's own reference, so the
 sinks carry their nominal current. Output resistance is the least value of dV/dI on vcp from 0.6 to
 1.9 V, with one path closed at a time. Leakage is the line current with both switch pairs idle and
@@ -74,7 +74,7 @@ belongs to bgr.
 | load on vcp, switches idle and up closed | 15.5 fF, 37.9 fF | | cp.sp |
 | power at trim 16 and trim 31 | 383 µW, 704 µW | | cp.sp |
 | supply current in power-down | 6 pA | | cp.sp |
-| wake from pd to 1 % of Icp, source and sink, slow | 74 ns, 102 ns | ≤ 0.3 µs at slow | cp_wake.sp |
+| wake from pd to 1 % of Icp, source and sink | 63 ns, 93 ns | ≤ 0.3 µs at slow | cp_wake.sp |
 
 The up/dn figure is systematic only, because the benches run no mismatch samples. Up and dn each
 use one source and one sink of the same sizes, so their differential currents are equal by
@@ -186,7 +186,7 @@ and 15 fF from the cmfb.
 | output resistance, source and sink, trim 31 | 0.15 MΩ, 0.42 MΩ | 26.7 MΩ, 1.04 MΩ | cp.sp |
 | line leakage | 38.6 pA | 0.16 pA | cp.sp |
 | power at trim 16 | 360 µW | 409 µW | cp.sp |
-| wake, slowest branch | 102 ns | not rerun (84 ns with 0.5 µm sinks) | cp_wake.sp |
+| wake, slowest branch | 102 ns | 84 ns | cp_wake.sp |
 
 ## Misses
 

@@ -67,7 +67,8 @@ No static current flows at any sel.
 
 The figures come from the schematic with the estimated wire loads. Those of preset.sp and
 preset_leak.sp come from `make bench-preset CORNER=tt` (slow, fast) and `make bench-preset_leak` on
-2026-12-20, after the release dummies were added, and preset_bgr.sp at tt alone. benches/preset.sp
+2026-12-20, after the release dummies were added, and those of preset_bgr.sp from `make
+bench-preset_bgr` at the same corners. benches/preset.sp
 starts two
 copies of filter and preset, one with c1p − c1n = +2 V and one with −2 V, with the lines at
 1.2 ± 1 V. It steps sel through 1, 2, 3, 1 and 0 and reports the last time at which the larger
@@ -104,12 +105,21 @@ The ±ΔV presets are set by the level sources, not by the switches. With the 50
 loop through C1 is about 1.3 kΩ (from the 1 mV and 3 mV times), of which 1 kΩ is the sources.
 The present bgr holds each level on a large capacitor, which takes the first charge share (the
 59 mV vcmp dip) and then recovers with a time constant of about 70 ns, so the steps take about
-twice as long as with the stand-ins. The vcm dip of 63 mV during the settle from ±2 V is new with
-the release dummies (it was 1.0 mV). That deck starts the lines and plates with their mean at
-1.2 V against bgr's 1.4975 V, and the plates now carry about 0.45 pF each in common mode, so vcm
-has to supply that step too. In the loop the preset always starts from lines near VCM. Note that
-the peak currents with the stand-ins are above the 150 µA that bgr's buffers are meant to give. A +ΔV to −ΔV step moves 14 pC through bgr.
-Passing through sel = 1 on the way halves that, because the local shorts remove the first 7 pC.
+twice as long as with the stand-ins. That deck starts the lines and plates with their mean at
+1.2 V against bgr's 1.4975 V, so vcm supplies a common-mode step as well, and it dips by 63 mV.
+The same deck with the preset before the dummies gives 58 mV and a 56.8 ns settle at tt, and
+253 ns at slow, so the dummies did not cause either. In the loop the preset always starts from
+lines near VCM.
+
+| figure, preset_bgr.sp | slow | fast |
+|---|---|---|
+| settle from +2 V with bgr | 234 ns | 22.6 ns |
+| vd = 0 to +ΔV, +ΔV to −ΔV, within 1 mV | 680 ns, 821 ns | 150 ns, 176 ns |
+| vcm dip during the settle, vcmp dip at the step to +ΔV | 61 mV, 30 mV | 37 mV, 86 mV |
+
+Note that the peak currents with the stand-ins are above the 150 µA that bgr's buffers are meant
+to give. A +ΔV to −ΔV step moves 14 pC through bgr. Passing through sel = 1 on the way halves
+that, because the local shorts remove the first 7 pC.
 
 ## Corners
 
@@ -131,6 +141,12 @@ preset.sp, the ±2 V settle takes 20.6 ns at VCM = 1.0 V, 47.8 ns at 1.35 V and 
 at typical, and 145 ns at 1.35 V at slow. The cell therefore meets 150 ns at every corner only
 up to VCM of about 1.35 V. A higher VCM needs wider pmos, which costs about 3 pA per µm of
 leakage on each node.
+
+## Misses
+
+- With bgr's levels at slow the settle from ±2 V takes 234 ns (preset_bgr.sp), against 150 ns.
+  At VCM = 1.5 V the nmos switches have too little drive at slow, as the VCM sweep above shows
+  with the stand-ins. It was 253 ns before the release dummies.
 
 ## Not checked
 
