@@ -33,7 +33,8 @@ First review of the plan
        C2 2.388 pF, of which the loads are 0.590 pF against 0.45 pF. The model bench fits the
        loaded lines at every corner; with lpf's C2 trimmed to 1.71 pF they read 2.251 pF at tt and
        pm_min_deg is 54.4°, 49.2° and 54.6° at tt, slow and fast (doc/model.md), below 55° because
-       of the pump's charge gain near lock.
+       of the pump's charge gain near lock. With the preset's release dummies and C2 at 1.80 pF
+       lines_ac.sp reads C2 2.440 pF, so the trim is to be taken again from the model's fit.
    * - 2
      - The preset reached only the lines, and C1 sat behind 13 kΩ (τ = 306 ns), so settling to 1 mV
        took 2 µs. A wake from a drifted C1 slipped 11 cycles and relocked in 2.3 µs.
@@ -288,7 +289,9 @@ range and the ring's load on the lines).
      - While div_rst is high the sinks never reach the lines, so the CM amplifier's output runs to a
        rail, and at release the common mode moves at up to 2.9 V/µs until it recovers.
      - lock, static_phase
-     - Still open. The loop bench prints vcm_settled_v, and the settling runs show the dip at
-       release (17 mV at tt). Parking cmc on a replica while div_rst is high is listed as
-       cm-release on signoff/pending.
-     - benches/loop.py, settling run at every corner.
+     - cmfb's hold input (tied to div_rst) stops the amplifier while the pump is held, so cmc sits
+       on the pump's own replica diode. cmc moved only 15 mV between hold and lock, before and
+       after. The dip was the preset's channel charge at release (−18 to −22 mV), which nmos
+       dummies on the lines and plates now cancel: the common mode stays within 5 mV at release
+       and within 3 mV over the first 300 ns in lock at every corner.
+     - benches/cm_release.sp at tt, slow and fast; benches/preset.sp (release step).

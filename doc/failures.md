@@ -67,6 +67,10 @@ block notes in doc/blocks carry the figures of each.
   with the step. At 20 ps the trapezoidal run agrees with gear within 2 %.
 - **The ring's wake window was too short at slow.** div2 first toggled 9 ns after pd fell. The
   wake run is 20 ns long, at half the step of the frequency runs.
+- **Rails deck read 0.42 V/V of common mode per volt of vdd25 at 1 MHz.** The lines' common mode
+  was still settling from the start over the 1 µs window, and taking out a straight line left
+  part of that in the 1 MHz component. benches/pump_rails.sp now runs once without tones and takes
+  that run's components from the others, which gives 0.145 V/V.
 
 ## Oscillator and dividers
 
@@ -126,6 +130,35 @@ block notes in doc/blocks carry the figures of each.
   overshoots in pulses this short. With it the model's bandwidth is 7.0 to 8.2 MHz and its phase
   margin 49 to 55°, against 3.7 to 4.0 MHz and 60° with Icp alone. A fix lies in the level shifters
   (out and outb matched, the reset pulse passed whole) or in a trim that aims at g·Icp.
+- **Level shifter widths apart at slow.** A 250 ps pulse came out as 197 ps on out and 166 ps on
+  outb, and a 150 ps pulse was lost, because both 1.2 V-gated stages fell slowly against their weak
+  pull-ups. Resized stages match the widths within 4 ps, and an lv pass gate holds out and outb
+  within 9 ps of each other at every corner. A 150 ps pulse still does not pass at slow, where the
+  PFD's own pulse is 328 ps (doc/blocks/lvshift.md, with three other topologies tried).
+- **Common mode dipped about 20 mV at release (cm-release).** The CM amplifier's hold, which
+  stops it while div_rst is high so that cmc sits on the pump's replica diode, did not change the
+  dip (−19.3 mV after 300 ns in lock at tt against −18.6 mV without it, cm_release.sp). The
+  waveform showed the step within 2 ns of the release edge, before any pump pulse. It is the
+  channel charge of the preset's nmos switches, −18 mV from sel = 1 and −22 mV from sel = 2 or 3,
+  which the CM loop removes only at the pump's pulse duty. Each line and plate now carries an nmos
+  dummy per switch group that turns on at release.
+- **CM margin fell to 58.3° with the sinks at 0.9 µm.** Twice the hv minimum length nearly
+  doubles the gate capacitance on cmc, whose pole moved toward the CM crossover (51.8° with the
+  sinks also twice as wide). The cmfb's degeneration went from 13 to 18.7 kΩ, which gives 62.1°
+  at fast.
+- **Preset from ±2 V took 234 ns at slow with bgr (open).** benches/preset_bgr.sp at slow, against
+  150 ns, at bgr's VCM of 1.50 V where the nmos switches have little drive. It was 253 ns before
+  the release dummies. Wider pmos helpers would cost about 3 pA of leakage per µm at 125 °C.
+- **preset_bgr.sp operating point failed with the release dummies.** "Transient op failed,
+  timestep too small" at tt. The deck now carries 1 TΩ shunts on every node, as the loop decks do.
+- **Pump bench's Icp deck took 4 s a code.** With bgr in the deck, each operating point failed
+  Newton, gmin and source stepping and ended in the transient fallback, and a DC sweep of the code
+  did the same at each step. The bench takes bgr's icp_ref into the pump once, at trim 16, and
+  sweeps the codes from a source of that current.
+- **Pump bench over its CPU budget.** The transient in lock cost 1 s of CPU per simulated ns at a
+  50 to 100 ps step limit, most of it between pulses where nothing moves. A 500 ps limit halved
+  it, and moved the zero-charge offset by 0.3 ps at tt. The offsets and the ripple come from one
+  run.
 
 ## Filter, preset and bias
 
@@ -136,6 +169,10 @@ block notes in doc/blocks carry the figures of each.
   0.54 pF (lines_ac.sp, with the ring balanced at vd = 0, read 0.59 pF). lpf's C2 units are now
   23.72 µm, 1.715 pF per line (lpf.sp), and the loaded C2 is 2.251 pF. The model's phase margin at
   tt rose from 53.9 to 54.4° (60.2 to 60.6° with Icp alone).
+- **Loaded lines' C2 2.44 pF against 2.25 pF (open).** The ring's steering gates (0.39 pF) and the
+  pump, buffers, CM amplifier and preset (0.25 pF, the preset's release dummies included) load each
+  line with 0.64 pF, past the 0.45 pF allowance. lpf's own C2 is to come down from 1.80 to
+  1.61 pF once the model can confirm the phase margin.
 - **690 µA through vcm during a preset.** Bare transmission gates conduct unevenly at 0.2 and 2.2 V.
   5 kΩ ties in series, with the switch on the vcm side, bring the peak to 125 µA.
 - **Plates read 80 and 84 fF off.** One four-finger short put its drain diffusion on one plate. Two

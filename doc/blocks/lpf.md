@@ -48,8 +48,13 @@ off (sel = 0).
 | C1 with preset off | 47.11 pF | | lpf_preset.sp |
 | C2 with preset off | 1.742 pF | | lpf_preset.sp |
 
-The preset adds 27 fF to each line, which leaves 0.42 pF of the 0.45 pF line allowance to the
-other blocks, and 0.2 % to C1.
+The figures with the preset off were taken before the preset gained its release dummies. With
+them, and C2 still at 1.80 pF, lpf_preset.sp read R 6.490 kΩ, C1 47.49 pF and C2 1.872 pF.
+
+The preset adds 73 fF to each line, which leaves 0.38 pF of the 0.45 pF line allowance to the
+other blocks, and 1.0 % to C1. Most of it comes from its release dummies, which conduct while
+their group is off (preset.md). The lpf_preset.sp and lines_ac.sp figures are from `make
+bench-lpf_preset CORNER=tt` and `make bench-lines_ac CORNER=tt` on 2026-12-20, with the dummies.
 
 At the corners the resistor and the MIM move together, so the zero moves and the ratio C1/C2
 stays at 27. The loop plan expects this because Icp follows VBG/R.
@@ -67,9 +72,9 @@ fitted model meets the simulated admittance within 0.09 % from 0.1 to 30 MHz.
 | figure (typical) | value | budget | deck |
 |---|---|---|---|
 | R, loaded line | 6.511 kΩ | 6.5 kΩ | lines_ac.sp |
-| C1, loaded line | 47.12 pF | 47 pF | lines_ac.sp |
-| C2, loaded line | 2.388 pF | 2.25 pF | lines_ac.sp |
-| the loads' share of C2 | 0.590 pF | 0.45 pF | lines_ac.sp |
+| C1, loaded line | 47.55 pF | 47 pF | lines_ac.sp |
+| C2, loaded line | 2.440 pF | 2.25 pF | lines_ac.sp |
+| the loads' share of C2 | 0.641 pF | 0.45 pF | lines_ac.sp |
 | line output resistance | 10.7 GΩ | | lines_ac.sp |
 
 The table above was taken with C2 at 1.80 pF. The loads took 0.59 pF, of which the ring's
@@ -77,6 +82,10 @@ steering gates are 0.39 pF (ring_cin.sp), so C2 was 6 % over the loop design. Th
 the same lines with the ring's load measured at its lock point and reads 0.54 pF of loads, so this
 cell's C2 is now 1.71 pF. The loaded C2 is then 2.251 pF at tt, 2.403 pF at slow and 2.101 pF at
 fast, and the model's phase margin at tt rose from 53.9 to 54.4° (doc/model.md).
+
+The table itself was taken afterwards with C2 at 1.80 pF and the preset's release dummies, which
+add about 46 fF a line, so the loads now take 0.64 pF. The trim of this cell's C2 is to be taken
+again from the model's fit with the dummies in place.
 
 Every figure of the filter alone meets its target at typical. Note that the wire loads and the bottom-plate estimate
 are fixed capacitors and do not follow the corners.
