@@ -14,7 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path = [str(ROOT)] + [entry for entry in sys.path if pathlib.Path(entry or ".").resolve() != ROOT / "benches"]
 sys.path.append(str(ROOT / "benches"))
 
-from model import fit, linear, noise, params as parameters, supply  # noqa: E402
+from model import ctrl_math, fit, linear, noise, params as parameters, supply  # noqa: E402
 from sporlsim import bench, kit, measure, ngspice  # noqa: E402
 
 TIMING = ROOT / "model" / "timing.py"
@@ -28,14 +28,11 @@ class ModelError(RuntimeError):
 
 # THE LOGIC'S ARITHMETIC
 def trim_function():
-    """trim_code(count_plus, count_minus, msel) of model/ctrl_math.py, the RTL's own arithmetic."""
-    try:
-        module = importlib.import_module("model.ctrl_math")
-    except ModuleNotFoundError as error:
-        raise ModelError("model/ctrl_math.py (the logic's trim arithmetic) is not in this tree") from error
-    if not hasattr(module, "trim_code"):
-        raise ModelError("model/ctrl_math.py has no trim_code")
-    return module.trim_code
+    """trim_code(count_plus, count_minus, msel): the code that the RTL's own arithmetic
+    (model/ctrl_math.py, held equal to the RTL by tests/test_ctrl_math.py) picks from the counts."""
+    def trim_code(count_plus, count_minus, msel):
+        return ctrl_math.trim_code(int(count_plus) - int(count_minus), msel)
+    return trim_code
 
 
 # FIGURES
