@@ -19,13 +19,17 @@ import events  # noqa: E402
 import icarus  # noqa: E402
 import run as logic_run  # noqa: E402
 
-# The first search trial counts the /4 clock of a 2.4 GHz ring over 32 reference periods.
+# FCOUNT RUN
+# The first search trial holds cnt_en from the ref edge at 1040 ns to the one at 1360 ns, and en
+# follows 1.07 ns later (d_cosim's 1 ns output delay, then the bridge and buffer). The /4 clock of
+# a 2.4 GHz ring runs in two bursts, one across each edge of that window, so the gate opens and
+# closes on a running clock while the idle middle costs little. Every ck rise is kept 0.7 ns or
+# more from the edges of the window, so the count is exact.
 CK_PERIOD_NS = 5 / 3
 CK_HIGH_NS = 0.79
-FCOUNT_EXPECTED = 192
-FCOUNT_SLACK = 1
-CK_START_NS = 1030
-CK_PULSES = 216  # on to 1.39 us, past the end of the count
+CK_BURSTS = ((1031.8, 20), (1341.8, 20))  # start (ns) and pulses of each burst
+WINDOW_NS = (1041.0, 1361.0)
+EN_SLACK_NS = 0.3  # how far a measured en edge may lie after its nominal time
 COUNT_LO, COUNT_HI = 6, 7
 READ_LO_CYCLE, READ_HI_CYCLE = 141, 145
 FCOUNT_CYCLES = 150
@@ -69,6 +73,7 @@ def fcount_deck(ctx, stimulus_file):
     outputs = [f"d_{name}" if name in used else f"d_unused{index}"
                for index, name in enumerate(cosim.OUTPUTS)]
     rdata = [f"rdata{bit}" for bit in range(8)]
+    half = ctx.params()["vdd"] / 2
     lines = [
         "sporl_ctrl through d_cosim counting on the transistor fcount",
         f".include {ctx.header}",
@@ -81,9 +86,11 @@ def fcount_deck(ctx, stimulus_file):
         "Vdrv vdrv 0 {vdd}",
         "",
         "* /4 CLOCK",
-        "* kit buffer standing in for cml2cmos, running only around the first count",
-        f"Vckin ckin 0 pulse(0 {{vdd}} {CK_START_NS}n 40p 40p {CK_HIGH_NS}n {CK_PERIOD_NS:.5f}n "
-        f"{CK_PULSES})",
+        "* two bursts in series, never high together, through a kit buffer standing in for cml2cmos",
+        *[f"Vck{index} {top} {bottom} pulse(0 {{vdd}} {start}n 40p 40p {CK_HIGH_NS}n "
+          f"{CK_PERIOD_NS:.5f}n {pulses})"
+          for index, ((start, pulses), top, bottom) in enumerate(zip(CK_BURSTS, ("ckin", "ckmid"),
+                                                                     ("ckmid", "0")))],
         "Xckbuf ck ckin vdrv 0 sg13g2_buf_4",
         "",
         "* LOGIC",
@@ -104,6 +111,8 @@ def fcount_deck(ctx, stimulus_file):
         "",
         ".control",
         f"tran 1n {FCOUNT_CYCLES * cosim.PERIOD_NS}n",
+        f"meas tran en_rise when v(en)={half:.4f} rise=1",
+        f"meas tran en_fall when v(en)={half:.4f} fall=1",
     ]
     for cycle, part in ((READ_LO_CYCLE + 2, "lo"), (READ_HI_CYCLE + 2, "hi")):
         for bit in range(8):
@@ -121,6 +130,33 @@ def fcount_stimulus():
     return stim
 
 
+def ck_rises():
+    """Times in ns of the ck source's rises, at the middle of each 40 ps edge."""
+    return [start + 0.02 + pulse * CK_PERIOD_NS for start, pulses in CK_BURSTS
+            for pulse in range(pulses)]
+
+
+def fcount_expected():
+    """ck rises inside the window, after checking that none lies within 0.7 ns of its edges."""
+    rises = ck_rises()
+    for edge in WINDOW_NS:
+        nearest = min(rises, key=lambda rise: abs(rise - edge))
+        if abs(nearest - edge) < 0.7:
+            raise LogicBenchError(f"a ck rise at {nearest:.2f} ns is too near the window edge at "
+                                  f"{edge:.0f} ns")
+    return sum(WINDOW_NS[0] < rise < WINDOW_NS[1] for rise in rises)
+
+
+def check_enable(figures):
+    """Stops the bench unless en rose and fell where fcount_expected assumes."""
+    for key, edge in zip(("en_rise", "en_fall"), WINDOW_NS):
+        if key not in figures:
+            raise LogicBenchError(f"the fcount run did not measure {key}")
+        if not 0 <= figures[key] * 1e9 - edge <= EN_SLACK_NS:
+            raise LogicBenchError(f"{key} at {figures[key] * 1e9:.3f} ns, not within "
+                                  f"{EN_SLACK_NS} ns after {edge:.0f} ns")
+
+
 def fcount_count(ctx):
     """The count that the logic reads back from fcount after its first search trial."""
     folder = ctx.folder / "fcount"
@@ -129,6 +165,7 @@ def fcount_count(ctx):
     stimulus_file.write_text(fcount_stimulus().text(FCOUNT_CYCLES))
     (folder / ".spiceinit").write_text(kit.spiceinit())
     figures = cosim.run_deck(fcount_deck(ctx, stimulus_file), folder, name="fcount")
+    check_enable(figures)
     count = 0
     for part, shift in (("lo", 0), ("hi", 8)):
         for bit in range(8):
@@ -152,10 +189,11 @@ def main():
         logic_run.BUILD = ctx.folder / "cocotb"
     unknown = reset_unknown()
     missed = testbench()
+    expected = fcount_expected()
     count = fcount_count(ctx)
-    if abs(count - FCOUNT_EXPECTED) > FCOUNT_SLACK:
+    if count != expected:
         missed.append(f"fcount_count: the logic read {count} from the transistor fcount, "
-                      f"not {FCOUNT_EXPECTED} +- {FCOUNT_SLACK}")
+                      f"not {expected}")
 
     for name in missed:
         print(f"# missed: {name}")

@@ -28,14 +28,15 @@ class ModelError(RuntimeError):
 
 # THE LOGIC'S ARITHMETIC
 def trim_function():
-    """trim_code(count_plus, count_minus, msel) of model/ctrl_math.py, the RTL's own arithmetic."""
+    """trim_code(count_plus, count_minus, msel) from model/ctrl_math.py, the RTL's own arithmetic,
+    which takes the count difference."""
     try:
         module = importlib.import_module("model.ctrl_math")
     except ModuleNotFoundError as error:
         raise ModelError("model/ctrl_math.py (the logic's trim arithmetic) is not in this tree") from error
     if not hasattr(module, "trim_code"):
         raise ModelError("model/ctrl_math.py has no trim_code")
-    return module.trim_code
+    return lambda plus, minus, msel: module.trim_code(plus - minus, msel)
 
 
 # FIGURES
@@ -99,8 +100,10 @@ def event_figures(params_path):
         print("model: model/timing.py (the event model) is not in this tree, so relock_us and "
               "coldstart_us are not printed", file=sys.stderr)
         return {}
-    done = subprocess.run([sys.executable, str(TIMING), "--params", str(params_path)], capture_output=True,
-                          text=True, cwd=ROOT)
+    # Each corner builds in its own run folder, because signoff may run the corners side by side.
+    build = pathlib.Path(params_path).parent / "timing"
+    done = subprocess.run([sys.executable, str(TIMING), "--params", str(params_path), "--build", str(build)],
+                          capture_output=True, text=True, cwd=ROOT)
     if done.returncode != 0:
         raise ModelError(f"model/timing.py failed: {done.stderr.strip() or done.stdout.strip()}")
     found = ngspice.parse_figures(done.stdout)
@@ -191,6 +194,7 @@ def main():
         figures["filter_c2_pf"] = params["filter"]["c2_f"] * 1e12
         figures["wake_ns"] = params["wake_s"] * 1e9
         figures["preset_settle_ns"] = params["preset"]["settle_s"] * 1e9
+        figures["preset_step_ns"] = params["preset"]["step_s"] * 1e9
         figures["fit_cpu_s"] = sum(params["model"]["cpu_s"].values())
         figures.update(event_figures(params_path))
         if args.write_params:

@@ -52,7 +52,8 @@ First review of the plan
        signoff/sporl.toml hold lkd at ±2 ns at every corner. The logic's testbench (tests/logic)
        checks at every lock that the last phase error lies inside the lkd window when the flag
        rises, and its relock_from_standby case wakes with the ring 1.5 % fast. ref_phase_jump raises
-       lol for a 3 ns jump of either sign. The cases have run on the design-point parameter set.
+       lol for a 3 ns jump of either sign. The cases have run on the design-point set and on the
+       sets fitted at tt, slow and fast.
    * - 4
      - The sizing put 3.2 GHz at the top of band 7 at slow and 2.4 GHz near the bottom of band 0 at
        fast, where Kvco collapses. The bandwidth fell to 2.6 MHz.
@@ -67,11 +68,12 @@ First review of the plan
      - bandwidth_high
      - 128-cycle Kvco windows, trim steps of at most 6 %, preset levels from VBG. Worst sum ±17 %.
      - The logic's count_error_lowest_kvco case sets the band to 600 MHz/V at 2.4 GHz and moves
-       each ±ΔV count one count the wrong way, both signs. The loop gain after trim reads 0.0 %
-       on the design-point set. Bandwidth and PM with the fitted poles are pending with the model.
+       each ±ΔV count one count the wrong way, both signs. The loop gain after trim
+       (Icp·R·Kvco/N) reads −0.4 to +1.7 % on the design point and on the sets fitted at tt, slow
+       and fast. Bandwidth and PM with the fitted poles are pending with the model.
      - The model's bandwidth spread takes the trim that the logic's arithmetic picks with the
        counts ±1 in both orders: 7.0 to 8.2 MHz over the corners, because the pump delivers 1.7 to
-       2.0 times Icp near lock (3.7 to 4.0 MHz with Icp alone). The logic's testbench is pending.
+       2.0 times Icp near lock (3.7 to 4.0 MHz with Icp alone).
    * - 6
      - A wake reused codes from another ratio and stayed 23 % fast with nothing to recover.
      - no lock, logic_bench

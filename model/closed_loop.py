@@ -1,5 +1,7 @@
 import copy
 import dataclasses
+import itertools
+import os
 
 from cocotb.triggers import Timer
 
@@ -15,9 +17,13 @@ SETTLED_CYCLES = 32
 ADDR_CTRL, ADDR_BAND, ADDR_TRIM, ADDR_STATUS, ADDR_STATE = 0, 1, 2, 3, 4
 ST_TRIAL, ST_KVCO_UP, ST_KVCO_DN, ST_ACQUIRE, ST_LOCKED, ST_STANDBY, ST_ERROR = 2, 3, 5, 9, 10, 12, 14
 
-# loop gain after trim against the design point, 47 uA at 800 MHz/V and N = 32
-DESIGN_GAIN = 47e-6 * 800e6 / 32
+# Loop gain after trim is Icp R Kvco / N against the design point (47 uA, 6.5 kOhm, 800 MHz/V,
+# N = 32). R must be in it because Icp follows 1/R of the rppd across corners.
+DESIGN_GAIN = 47e-6 * 6.5e3 * 800e6 / 32
 GAIN_WINDOW = 0.17
+
+TRACE_HEADER = "time_us,state,msel,band,trim,sel,pd,div_rst,cnt_en,q,vd_v,f_ghz,error_ps,locked,lol"
+_trace_runs = itertools.count()
 
 
 class BenchError(AssertionError):
@@ -92,6 +98,12 @@ class ClosedLoop:
         self.lock_edges = []  # times at which locked rose
         self.count_starts = []
         self._window_sel = None
+        self.trace = None
+        if os.environ.get("SPORL_TRACE"):
+            self.trace = open(os.environ["SPORL_TRACE"], "a", buffering=1)
+            self.trace.write(f"# run {next(_trace_runs)} on {params['corner']}, {params['source']}\n"
+                             f"{TRACE_HEADER}\n")
+            dut._log.info("trace appended to %s", os.environ["SPORL_TRACE"])
 
     # CLOCK
     async def start(self):
@@ -133,11 +145,20 @@ class ClosedLoop:
             self.windows.append((*self._window_sel, self.loop.count))
         dut.lkd.value = lkd
         dut.q.value = count
+        if self.trace:
+            self._trace_line(now, count)
         dut.we.value = 0
         dut.ref_clk.value = 0
         await Timer(HALF_PS + (period - PERIOD_PS), unit="ps")
         self.time_ps += period
         self.cycle += 1
+
+    def _trace_line(self, now, count):
+        error = self.loop.errors[-1][1] / PS if self.loop.errors else 0.0
+        self.trace.write(f"{self.time_ps / 1e6:.3f},{now.state},{now.msel},{now.band},{now.trim},"
+                         f"{now.sel},{now.pd},{now.div_rst},{now.cnt_en},{count},"
+                         f"{self.loop.vd():.5f},{self.loop.frequency() / 1e9:.5f},{error:.1f},"
+                         f"{now.locked},{now.lol}\n")
 
     def observe(self):
         dut = self.dut
@@ -222,9 +243,10 @@ class ClosedLoop:
                                    msel, band_override, trim_override)
 
     def loop_gain_error(self):
-        """Icp Kvco / N at the settled vd against the design point, as a fraction."""
+        """Icp R Kvco / N at the settled vd against the design point, as a fraction."""
         now = self.now
         icp = self.params["icp_a"][now.trim]
+        resistance = self.params["filter"]["r_ohm"]
         slope = self.loop.ring.slope(now.band, self.loop.vd())
         ratio = 4 * (6 + now.msel)
-        return icp * slope / ratio / DESIGN_GAIN - 1
+        return icp * resistance * slope / ratio / DESIGN_GAIN - 1

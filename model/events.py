@@ -17,14 +17,15 @@ NESTED = {
     "ring": ("vd_v", "f_hz"),
     "filter": ("r_ohm", "c1_f", "c2_f"),
     "pfd": ("reset_s", "dead_zone_s", "ref_delay_s", "fb_delay_s", "lkd_window_s"),
-    "preset": ("vcm_v", "delta_v", "settle_s"),
+    "preset": ("vcm_v", "delta_v", "settle_s", "step_s"),
 }
 BANDS = 8
 TRIM_CODES = 32
 
 OUTPUT_DELAY = 0.2e-9  # the logic's clock to output and wire, on every control
 COUNT_MODULO = 4096
-PRESET_SPAN = math.log(2.0 / 1e-3)  # settle_s is the time from 2 V off to 1 mV
+PRESET_BAND = 1e-3
+PRESET_SPAN = math.log(2.0 / PRESET_BAND)  # settle_s is the time from 2 V off to 1 mV
 FREQUENCY_FLOOR = 1e6
 
 
@@ -61,8 +62,11 @@ def check(params, where="parameter set"):
     for key in ("r_ohm", "c1_f", "c2_f"):
         if not params["filter"][key] > 0:
             raise ParameterError(f"{where}: filter.{key} is not positive")
-    if not params["fref_hz"] > 0 or not params["preset"]["settle_s"] > 0:
-        raise ParameterError(f"{where}: fref_hz and preset.settle_s must be positive")
+    preset = params["preset"]
+    if not params["fref_hz"] > 0 or not preset["settle_s"] > 0 or not preset["step_s"] > 0:
+        raise ParameterError(f"{where}: fref_hz, preset.settle_s and preset.step_s must be positive")
+    if not preset["delta_v"] > PRESET_BAND:
+        raise ParameterError(f"{where}: preset.delta_v must exceed 1 mV")
     return params
 
 
@@ -158,7 +162,10 @@ class Loop:
         self.window = pfd["lkd_window_s"]
         self.vcm = params["preset"]["vcm_v"]
         self.delta_v = params["preset"]["delta_v"]
-        self.preset_tau = params["preset"]["settle_s"] / PRESET_SPAN
+        # vd = 0 is set by the preset's own shorts and ties to vcm, while +-dV comes through bgr's
+        # level buffers, so the two are fitted apart: settle_s from 2 V off, step_s from vd = 0
+        self.zero_tau = params["preset"]["settle_s"] / PRESET_SPAN
+        self.step_tau = params["preset"]["step_s"] / math.log(self.delta_v / PRESET_BAND)
         if count_error not in (None, "low", "high"):
             raise ValueError(f"count_error {count_error!r} is not low or high")
         self.count_error = count_error
@@ -244,12 +251,13 @@ class Loop:
         return self.vcm + vd / 2, self.vcm - vd / 2
 
     def _state_after(self, dt, current, levels):
+        tau = self.zero_tau if self.controls.sel == 1 else self.step_tau
         found = []
         for index, line in enumerate(self.lines):
             if levels is None:
                 volts, plate = line.driven(dt, current if index == 0 else -current)
             else:
-                volts, plate = line.preset(dt, levels[index], self.preset_tau)
+                volts, plate = line.preset(dt, levels[index], tau)
             found.append((min(max(volts, 0.0), self.rail), min(max(plate, 0.0), self.rail)))
         return found
 

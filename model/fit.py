@@ -991,7 +991,8 @@ def fit(ctx, trim_code, log=print, loop_only=False):
     pump_wakes = stage("pump wake", pump_wake, ctx, held, top["vd"], trim)
     wakes.update(pump_wakes)
     preset = stage("preset", preset_settle, ctx, held, trim, ring_in["line_f"])
-    params["preset"]["settle_s"] = max(preset["zero_s"], preset["step_s"])
+    params["preset"]["settle_s"] = preset["zero_s"]
+    params["preset"]["step_s"] = preset["step_s"]
     path = stage("feedback path", feedback_path, ctx)
 
     params["wake_s"] = max(wakes.values())

@@ -11,7 +11,7 @@ TOP = ("corner", "temp_c", "vdd", "vdd25", "fref_hz", "ring", "ring_vcm_hz_v", "
        "preset", "wake_s", "band_settle_s", "fb_path_delay_s", "source", "run")
 FILTER = ("r_ohm", "c1_f", "c2_f")
 PFD = ("reset_s", "dead_zone_s", "ref_delay_s", "fb_delay_s", "lkd_window_s")
-PRESET = ("vcm_v", "delta_v", "settle_s")
+PRESET = ("vcm_v", "delta_v", "settle_s", "step_s")  # settle_s from 2 V off, step_s from 0 to +dV
 POSITIVE = ("fref_hz", "vdd", "vdd25", "wake_s", "band_settle_s", "fb_path_delay_s")
 
 
@@ -78,6 +78,8 @@ def validate(params):
         _table(params, key, fields)
     if any(params["filter"][field] <= 0 for field in FILTER):
         raise ParamsError("the filter's R, C1 and C2 must be positive")
+    if params["preset"]["settle_s"] <= 0 or params["preset"]["step_s"] <= 0:
+        raise ParamsError("the preset's settle_s and step_s must be positive")
     return params
 
 

@@ -24,11 +24,13 @@ class TimingError(RuntimeError):
     pass
 
 
-def timing(params_path):
+def timing(params_path, build=None):
     """Cold start and relock from standby of the RTL against the event model, each the worst of
     the three ratios, in us: reset release (or wake) to the lock flag with the phase in 50 ps."""
     params_path = pathlib.Path(params_path).resolve()
     events.load(params_path)
+    if build:
+        logic_run.BUILD = pathlib.Path(build).resolve()
     out = logic_run.BUILD / f"timing_{params_path.stem}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.unlink(missing_ok=True)
@@ -53,9 +55,11 @@ def timing(params_path):
 def main():
     parser = argparse.ArgumentParser(description="Cold start and relock of the RTL with the model")
     parser.add_argument("--params", required=True, type=pathlib.Path)
+    parser.add_argument("--build", type=pathlib.Path,
+                        help="folder for the simulator build and results (default build/logic/cocotb)")
     args = parser.parse_args()
     started = time.time()
-    figures = timing(args.params)
+    figures = timing(args.params, args.build)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -5,7 +5,7 @@ package sporl_pkg;
   localparam int BIAS_CYCLES    = 100;  // 1 us for bgr after reset
   localparam int BAND_SETTLE    = 2;    // band switches settle in nanoseconds
   localparam int PRESET_SETTLE  = 50;   // first trial after the preset moved from another level
-  localparam int KVCO_SETTLE    = 50;   // charge of a +-dV step through bgr's level buffers
+  localparam int KVCO_SETTLE    = 70;   // +-dV through bgr's level buffers, 0.68 us to 1 mV at slow
   localparam int MID_CYCLES     = 15;   // vd = 0 between the +dV and -dV counts
   localparam int RELEASE_SETTLE = 15;
   localparam int WAKE_CYCLES    = 45;   // pd-switched blocks, then the preset

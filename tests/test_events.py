@@ -101,6 +101,38 @@ def test_preset_settles_2_v_to_1_mv_in_settle_s(params):
     assert plate - 1.5 == pytest.approx(1e-3)
 
 
+def preset_vd(params, settle, step, sel, start_vd, after):
+    """vd after the preset at sel has pulled for after, from start_vd, with both lines loaded."""
+    changed = copy.deepcopy(params)
+    changed["preset"].update(settle_s=settle, step_s=step)
+    loop = events.Loop(changed, volts=1.4975)
+    vcm = changed["preset"]["vcm_v"]
+    for line, sign in zip(loop.lines, (1, -1)):
+        line.volts = line.plate = vcm + sign * start_vd / 2
+    loop.controls = events.Controls(sel=sel, pd=1)
+    loop.live_from = math.inf
+    loop.run_until(after)
+    return loop.vd()
+
+
+def test_preset_takes_settle_s_into_vd_0_and_step_s_to_plus_and_minus_dv(params):
+    delta = params["preset"]["delta_v"]
+    # 100 ns from 2 V and 350 ns for the step, so that swapping the two shows at once
+    assert preset_vd(params, 100e-9, 350e-9, 1, 2.0, 100e-9) == pytest.approx(1e-3, rel=1e-3)
+    assert preset_vd(params, 100e-9, 350e-9, 2, 0.0, 350e-9) == pytest.approx(delta - 1e-3, rel=1e-5)
+    assert preset_vd(params, 100e-9, 350e-9, 3, 0.0, 350e-9) == pytest.approx(1e-3 - delta, rel=1e-5)
+    assert delta - preset_vd(params, 100e-9, 350e-9, 2, 0.0, 175e-9) > 10e-3
+
+
+def test_preset_step_needs_a_positive_time(params):
+    params["preset"]["step_s"] = 0.0
+    with pytest.raises(events.ParameterError, match="step_s"):
+        events.check(params)
+    del params["preset"]["step_s"]
+    with pytest.raises(events.ParameterError, match="preset.step_s"):
+        events.check(params)
+
+
 # COUNTS
 def test_count_of_the_quarter_rate_clock_over_32_periods(params):
     loop = events.Loop(flat_ring(params, 3.2e9, 0.0), volts=1.4975)

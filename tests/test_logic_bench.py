@@ -72,3 +72,34 @@ def test_settled_at_needs_both_signs_inside():
     assert closed_loop.settled_at(leading) == 0.0
     lagging = [(k * 10e-9, 60e-12) for k in range(32)]
     assert closed_loop.settled_at(lagging) is None
+
+
+# FCOUNT RUN
+def test_expected_count_takes_the_rises_inside_the_window_only():
+    # 6 of the first burst's 20 rises come before en rises, 8 of the second's after en falls
+    assert logic.fcount_expected() == 26
+
+
+def test_expected_count_follows_the_bursts(monkeypatch):
+    monkeypatch.setattr(logic, "CK_BURSTS", ((1041.8, 5), (1100.0, 3)))
+    assert logic.fcount_expected() == 8
+    monkeypatch.setattr(logic, "CK_BURSTS", ((1350.13, 10),))
+    assert logic.fcount_expected() == 7
+
+
+def test_a_rise_near_either_window_edge_is_refused(monkeypatch):
+    for start in (1040.7, 1360.9):
+        monkeypatch.setattr(logic, "CK_BURSTS", ((start, 3),))
+        with pytest.raises(logic.LogicBenchError, match="too near"):
+            logic.fcount_expected()
+
+
+def test_enable_edges_must_be_measured_and_on_time():
+    good = {"en_rise": 1041.07e-9, "en_fall": 1361.08e-9}
+    logic.check_enable(good)
+    for key in good:
+        with pytest.raises(logic.LogicBenchError, match=key):
+            logic.check_enable({name: value for name, value in good.items() if name != key})
+    for late in ({"en_rise": 1042.1e-9}, {"en_fall": 1360.9e-9}, {"en_rise": 1361.07e-9}):
+        with pytest.raises(logic.LogicBenchError):
+            logic.check_enable({**good, **late})

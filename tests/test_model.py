@@ -1,4 +1,5 @@
 import copy
+import importlib.util
 import json
 import math
 import pathlib
@@ -227,7 +228,7 @@ def design_set():
         "filter": {"r_ohm": 6511.0, "c1_f": 4.712e-11, "c2_f": 2.388e-12},
         "pfd": {"reset_s": 2.35e-10, "dead_zone_s": 0.0, "ref_delay_s": 0.0, "fb_delay_s": 0.0,
                 "lkd_window_s": 4.4e-10},
-        "preset": {"vcm_v": 1.4975, "delta_v": 0.3, "settle_s": 1.5e-7},
+        "preset": {"vcm_v": 1.4975, "delta_v": 0.3, "settle_s": 1.5e-7, "step_s": 3.5e-7},
         "wake_s": 9.3e-8, "band_settle_s": 5e-9, "fb_path_delay_s": 1.2e-9, "source": "schematic",
         "run": "by hand",
     }
@@ -287,3 +288,16 @@ def test_wake_that_never_settles_fails():
     edges, periods, swings = fit.cycles(time, wave, 0.0, 0.0, 20e-9)
     with pytest.raises(fit.FitError):
         fit.settled_from(edges, periods, swings, tolerance=1e-4)
+
+
+# THE LOGIC'S ARITHMETIC
+def test_trim_function_takes_both_counts_in_order():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    model_bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(model_bench)
+    trim_code = model_bench.trim_function()
+    # a difference of 153.6 counts is the design point, code 16 at M = 8
+    assert trim_code(1100, 946, 2) == 16
+    assert trim_code(1100, 900, 2) < trim_code(1100, 960, 2)
+    with pytest.raises(ValueError):
+        trim_code(900, 1100, 2)

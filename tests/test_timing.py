@@ -12,14 +12,16 @@ import timing  # noqa: E402
 
 DESIGN = ROOT / "tests" / "cases" / "params_design.json"
 
-# release after 1 us of bias, four 37-cycle trials, 377 cycles of Kvco counts, the trim scan and
+# release after 1 us of bias, four 37-cycle trials, 417 cycles of Kvco counts, the trim scan and
 # 15 cycles of preset, then at least 32 cycles to the lock flag
-RELEASE_US = (100 + 4 * 37 + 377 + 1 + 15) * 0.01
+RELEASE_US = (100 + 4 * 37 + 417 + 1 + 15) * 0.01
 WAKE_US = 0.45
 
 
-def test_design_point_timing_has_its_fixed_parts():
-    figures = timing.timing(DESIGN)
+def test_design_point_timing_has_its_fixed_parts(tmp_path, monkeypatch):
+    monkeypatch.setattr(timing.logic_run, "BUILD", timing.logic_run.BUILD)
+    figures = timing.timing(DESIGN, tmp_path / "timing")
+    assert (tmp_path / "timing" / "timing_params_design.json").is_file()
     for ratio in timing.RATIOS:
         assert RELEASE_US + 0.32 < figures[f"coldstart_m{ratio}_us"] < 10
         assert WAKE_US + 0.32 < figures[f"relock_m{ratio}_us"] < 2

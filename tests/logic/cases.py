@@ -71,6 +71,7 @@ async def cold_start(dut, msel):
     expect(took <= COLD_START_PS, f"cold start took {took / US:.2f} us")
     await check_calibration(bench, msel)
     error = bench.loop_gain_error()
+    dut._log.info("loop gain %+.1f %% after trim", 100 * error)
     expect(abs(error) <= closed_loop.GAIN_WINDOW, f"loop gain {100 * error:+.1f} % after trim")
 
 
@@ -205,19 +206,25 @@ async def relock_from_standby(dut):
 async def wake_band_lost(dut):
     bench, _ = await cold_lock(dut, msel=1)
     old_band = bench.now.band
-    expect(old_band < 7, "the case needs a band above the one picked at M = 7")
     await bench.write(ADDR_CTRL, ctrl(1, standby=1))
     await bench.run(200)
 
-    # the ring slows while asleep until the old band tops out 3 % short of 2.8 GHz
-    top = PARAMS["ring"]["vd_v"][-1]
-    slowed = variant(PARAMS, scale=0.97 * 2.8e9 / ring_at(old_band, top), saturate=True)
-    bench.loop.ring = events.Ring(slowed)
-    bench.params = slowed
+    # The ring drifts while asleep until the old band misses 2.8 GHz by 3 % at its outer point.
+    # It slows, so that the band above must be found, unless the old band is 7, where it speeds
+    # up and the band below must be found.
+    faster = old_band == 7
+    if faster:
+        scale = 1.03 * 2.8e9 / ring_at(old_band, PARAMS["ring"]["vd_v"][0])
+    else:
+        scale = 0.97 * 2.8e9 / ring_at(old_band, PARAMS["ring"]["vd_v"][-1])
+    drifted = variant(PARAMS, scale=scale, saturate=True)
+    bench.loop.ring = events.Ring(drifted)
+    bench.params = drifted
     await bench.write(ADDR_CTRL, ctrl(1))
     woke = bench.time_ps
     took = await bench.lock_time(woke, RELOCK_TIMEOUT_PS + COLD_START_PS)
-    expect(bench.now.band != old_band, "locked again in the lost band")
+    expect(bench.now.band < old_band if faster else bench.now.band > old_band,
+           f"band {bench.now.band} after the wake, {old_band} before")
     expect(not bench.now.lol and not bench.now.cal_err, "lol or cal_err set by a failed wake")
     searched = calibration_counts(bench, woke)
     expect(searched and searched[0] >= woke + RELOCK_TIMEOUT_PS,

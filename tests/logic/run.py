@@ -83,12 +83,20 @@ def main():
     parser.add_argument("--params", nargs="*", type=pathlib.Path,
                         help="parameter sets (default: the design point and every corner set)")
     parser.add_argument("--case", help="a regular expression on the case names")
+    parser.add_argument("--trace", type=pathlib.Path,
+                        help="write every reference cycle of the chosen cases to this CSV file")
     args = parser.parse_args()
 
+    extra = {}
+    if args.trace:
+        if not args.case:
+            raise RunError("--trace needs --case")
+        args.trace.unlink(missing_ok=True)
+        extra["SPORL_TRACE"] = str(args.trace.resolve())
     runner = build()
     missed = []
     for path in args.params or parameter_sets():
-        for name, passed in run("cases", path, runner, args.case):
+        for name, passed in run("cases", path, runner, args.case, extra_env=extra):
             print(f"{path.stem} {name}: {'pass' if passed else 'MISS'}")
             if not passed:
                 missed.append(f"{path.stem} {name}")

@@ -51,7 +51,8 @@ reference cycles with every block on transistors, started in lock.
 | phase_margin, pm_min_deg | ≥ 55° | 54.4 | 49.2 | 54.6 | model, missed (doc/model.md) |
 | jitter, jitter_rms_ps | ≤ 8 ps (stretch 6) | 5.06 | 6.07 | 4.10 | model, an estimate |
 | supply_jitter, supply_jitter_pp_ps | ≤ 15 ps (stretch 8) | 29.7 | 62.4 | 30.1 | model, missed |
-| relock, cold start | | pending | | | event model not in the tree |
+| relock, relock_us | ≤ 2 µs | 1.52 | 1.78 | 1.36 | model, the RTL against the event model |
+| cold_start, coldstart_us | ≤ 10 µs | 8.00 | 8.31 | 7.92 | model, the RTL against the event model |
 | ref_spur, static_phase_mismatch | | pending | | | pump (not built) |
 | logic_bench, failures | ≤ 0 | 0 | | | logic, at tt only (no_corners) |
 | logic_reset, reset_unknown | ≤ 0 | 0 | | | logic, at tt only (no_corners) |

@@ -67,6 +67,14 @@ block notes in doc/blocks carry the figures of each.
   with the step. At 20 ps the trapezoidal run agrees with gear within 2 %.
 - **The ring's wake window was too short at slow.** div2 first toggled 9 ns after pd fell. The
   wake run is 20 ns long, at half the step of the frequency runs.
+- **The model bench stopped at the trim code after the logic was merged.** model/linear.py and
+  model/fit.py call trim_code(count_plus, count_minus, msel), while the logic's model/ctrl_math.py
+  takes the count difference, trim_code(delta, msel). The bench raised a TypeError after its bgr
+  seed at every corner. benches/model.py now passes the difference.
+- **Every corner's timing run would have built in one folder.** benches/model.py runs
+  model/timing.py, which built the RTL and wrote its results as timing_params.json in
+  build/logic/cocotb for every corner, so corners run side by side could overwrite each other.
+  model/timing.py takes --build, and the bench points it at the corner's own run folder.
 
 ## Oscillator and dividers
 
@@ -164,8 +172,33 @@ block notes in doc/blocks carry the figures of each.
 - **A fast ring read as a slow one for the first cycles after release.** The first fb edge lags
   ref by the fb path delay (1.2 ns), so the pump first drives up even when the ring is fast. The
   event model's sign test now looks 40 cycles after the release.
-- **The preset settles in 0.35 to 0.68 µs with bgr's level buffers (open).** The model bench's
-  preset deck, with bgr and every cell on the lines, takes 336 ns at slow to bring C1 from 2 V off
-  to 1 mV, and 680 ns for the step from vd = 0 to +ΔV, as vcmp − vcmn sags 57 mV and recovers.
-  benches/preset.sp, with ideal levels behind 500 Ω, reads 30 ns. The plan allows 150 ns, and the
-  logic starts a Kvco count 0.5 µs after a ±ΔV preset.
+- **The preset settles in 0.35 to 0.68 µs with bgr's level buffers (open for the preset).** The
+  model bench's preset deck, with bgr and every cell on the lines, takes 336 ns at slow to bring C1
+  from 2 V off to 1 mV, and 680 ns for the step from vd = 0 to +ΔV, as vcmp − vcmn sags 57 mV and
+  recovers. benches/preset.sp, with ideal levels behind 500 Ω, reads 30 ns. The plan allows
+  150 ns. The logic started a Kvco count 0.51 µs after a ±ΔV preset, which left the count
+  difference 0.13 % low at slow. It now waits 70 cycles (0.71 µs), which leaves 0.02 % and adds
+  0.4 µs to every calibration.
+- **The event model took one preset time for every move.** The fitted set's settle_s held the
+  larger of the two preset figures, the step to +ΔV (349 to 680 ns), and the event model read it as
+  the time from 2 V off to 1 mV. A ±ΔV step therefore settled with a time constant 25 % short,
+  and a move to vd = 0 two to five times too slowly. The set now holds both figures (settle_s
+  from 2 V off into vd = 0, step_s from vd = 0 to +ΔV), written by model/fit.py, and the event
+  model takes step_s for ±ΔV and settle_s for vd = 0.
+- **wake_band_lost found no band to move to at slow.** At slow the cold start at M = 7 picks band 7
+  and locks at vd = −0.16 V, and the case let the ring slow down, so it needed a band above 7 and
+  stopped at its own guard before the wake. The set-up was at fault, not the logic. When the old
+  band is 7 the ring now speeds up until band 7 misses 2.8 GHz by 3 % at −0.3 V, and the case
+  requires a band below it. At slow the relock times out, the search finds band 6, and the loop
+  locks 11.07 µs after the wake.
+- **The loop gain after trim read +17.6 % at fast, M = 7.** The check compared Icp·Kvco/N with
+  47 µA·800 MHz/V/32. Icp follows VBG over an rppd resistor, so at fast it is 13 % above typical at
+  every code while the filter's R is 10.5 % below, and the product Icp·R, which sets the bandwidth
+  with Kvco/N, stays within 2 % of the design point. The trim cannot see Icp and is not meant to.
+  The check now takes Icp·R·Kvco/N against 47 µA·6.5 kΩ·800 MHz/V/32 and reads +5.5 % for that
+  case. Neither the RTL nor the event model was wrong.
+- **The fcount run still took 240 to 310 s.** Nearly all of it went into the 216 cycles of ck,
+  about 73 time points each, at about 18 ms of CPU per point in the kit's MOS models. The clock
+  now runs in two bursts of 20 cycles, one across each edge of the count window, and the run
+  takes 63 s. A measured en edge 1.07 ns after its ref edge showed d_cosim's 1 ns output delay,
+  which the placement of the bursts now allows for.

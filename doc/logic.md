@@ -19,8 +19,9 @@ for the window, and read two cycles after cnt_en falls, when the ripple has sett
   nearer the target is kept (a tie keeps the last trial). Band 7 with a low count has no neighbour.
 - A trial waits 2 cycles after a band change. The first trial after the preset was at another level
   waits 50 cycles, which also covers the wake of the pd-switched blocks.
-- In the kept band the preset moves to +ΔV, waits 50 cycles and counts 128 (c₊), rests 15 cycles at
-  vd = 0, moves to −ΔV, waits 50 cycles and counts 128 (c₋).
+- In the kept band the preset moves to +ΔV, waits 70 cycles and counts 128 (c₊), rests 15 cycles at
+  vd = 0, moves to −ΔV, waits 70 cycles and counts 128 (c₋). The wait covers the step through bgr's
+  level buffers, which takes 0.68 µs to settle within 1 mV at slow (below).
 - A target 128·M outside c₋ to c₊, or c₊ ≤ c₋, sets cal_err. The band stays selected, the preset
   parks at the end level nearer the target, div_rst stays high, and the logic waits for a write.
 - The trim code is the one whose (20 + code[2:0]) / width is nearest 192·M / (7·(c₊ − c₋)) on a log
@@ -33,8 +34,35 @@ for the window, and read two cycles after cnt_en falls, when the ripple has sett
 - The preset moves to the release level for 15 cycles. Then sel goes to 0 and div_rst falls on the
   same ref edge, and valid is set.
 
-On the design-point parameter set the loop is released 6.7 µs after reset: 1.0 µs of bias, 1.48 µs
-of search, 3.77 µs of Kvco counts, up to 0.35 µs of trim and 0.15 µs of preset.
+On the design-point parameter set at M = 8 the loop is released 6.95 µs after reset: 1.0 µs of
+bias, 1.48 µs of search, 4.17 µs of Kvco counts, 0.15 µs of trim (0.35 µs at most) and 0.15 µs of
+preset.
+
+## Preset settling before a Kvco count
+
+A ±ΔV step reaches the lines through bgr's level buffers, and the model bench measures it from
+vd = 0 to within 1 mV of +ΔV: 349, 680 and 151 ns at tt, slow and fast (step_s in the fitted sets).
+What is left of the step when cnt_en rises is missing from c₊ and added to c₋, so the count
+difference, and with it Kvco, reads low. The trim then picks a code for a lower Kvco, and the loop
+gain comes out high by the same fraction. The budget for the count is ±2 %, and the ±1 count of
+each window already takes 1.74 % of it at the lowest Kvco (115 counts apart).
+
+The table gives the shortfall of c₊ − c₋ against fully settled counts. The event model takes the
+step as one exponential through the measured 1 mV point, and the check against the preset deck's
+own vd waveform integrates that waveform over the window (both from the sets and decks of
+`benches/model.py --corner CORNER --write-params`, 2026-12-21, schematic).
+
+| wait before the count | tt | slow | fast | from |
+|---|---|---|---|---|
+| 50 cycles (0.51 µs) | 0.001 % | 0.131 % (0.19 count) | 0.000 % | event model |
+| 50 cycles (0.51 µs) | 0.001 % | 0.097 % | 0.000 % | preset deck waveform |
+| 70 cycles (0.71 µs) | 0.000 % | 0.024 % | 0.000 % | event model |
+| 70 cycles (0.71 µs) | 0.000 % | 0.015 % | 0.000 % | preset deck waveform |
+
+With 50 cycles the slow corner took 0.13 % of the 0.26 % left in the count budget, and a slower
+step (about 0.78 µs at slow) would have used up the rest. We lengthened the wait to 70 cycles,
+which costs 0.4 µs of cold start and leaves 0.02 %. With 70 cycles the step at slow may grow to
+about 1.0 µs before the shortfall reaches 0.24 %.
 
 ## Lock and loss of lock
 
@@ -141,8 +169,8 @@ happen, and reads every output and five register values back through dac_bridge.
 ## Event model
 
 model/events.py closes the loop between reference edges. It reads the parameter set that the model
-bench fits at each corner (tests/cases/params_design.json is a hand-typed design point at tt for
-now).
+bench fits at each corner (tests/cases/params_tt.json, params_slow.json and params_fast.json), or
+the hand-typed design point at tt (tests/cases/params_design.json).
 
 - The PFD is tri-state. The first edge sets UP or DN, the second sets the other, and both clear
   reset_s later. Edges arriving during the reset are lost, and div_rst holds both low.
@@ -151,8 +179,10 @@ now).
 - Each line is the half circuit: C2 to ground and R to its C1 plate. A constant current I moves the
   charge C2·v + C1·v1 by I·dt, and v − v1 relaxes with τ = R·C1·C2/(C1 + C2) towards
   I·R·C1/(C1 + C2). Lines are clipped to 0 and vdd25.
-- The preset pulls both lines and plates to VCM ± vd/2 exponentially, settle_s being the time from
-  2 V off to 1 mV.
+- The preset pulls both lines and plates to VCM ± vd/2 exponentially. A move to vd = 0 takes its
+  time constant from settle_s, the time from 2 V off to 1 mV, and a move to ±ΔV from step_s, the
+  time from vd = 0 to within 1 mV of +ΔV. The two differ because vd = 0 is set by the preset's
+  own shorts and ties, while ±ΔV comes through bgr's level buffers.
 - The ring's phase is the integral of f(band, vcp − vcn) plus ring_vcm_hz_v times the common-mode
   error, by three-point Gauss-Legendre on each segment between events. f interpolates the measured
   points and extends the end slopes.
@@ -167,10 +197,16 @@ now).
 
 tests/logic/cases.py runs sporl_ctrl in Icarus through cocotb 2.1.0 and closes it around the event
 model one reference period at a time (model/closed_loop.py). tests/logic/run.py runs every case on
-params_design.json and on params_tt, params_slow and params_fast once the model bench writes them,
-lists each miss by name and prints failures. Timing is taken from the logic's own lock flag: a time
-is the later of the flag and the start of 32 cycles within 50 ps at the PFD. Every lock also checks
-that the last phase error was inside the lkd window when the flag rose.
+params_design.json, params_tt, params_slow and params_fast, lists each miss by name and prints
+failures. With --case and --trace FILE it writes every reference cycle of the chosen cases (state,
+codes, sel, count, vd, ring frequency, last phase error) to a CSV file. Timing is taken from the
+logic's own lock flag: a time is the later of the flag and the start of 32 cycles within 50 ps at
+the PFD. Every lock also checks that the last phase error was inside the lkd window when the flag
+rose.
+
+The loop gain after trim is Icp·R·Kvco/N at the settled vd, against 47 µA·6.5 kΩ·800 MHz/V/32. R
+belongs in it because Icp follows VBG over an rppd resistor, so Icp and the filter's R move
+against each other over the corners, and their product sets the bandwidth.
 
 | case | checks |
 |---|---|
@@ -181,7 +217,7 @@ that the last phase error was inside the lkd window when the flag rose.
 | msel_3_refused | msel kept, lock kept, msel_err set and cleared by a write of 1 |
 | standby_during_search (counts 0 to 3) | standby written in each of the first four calibration counts (the fourth is the +ΔV count where the search ends after three trials): the count finishes, pd follows, no new count, valid clear, lock within 10 µs of the wake |
 | relock_from_standby | ring 1.5 % fast after standby, no calibration count, relock within 2 µs |
-| wake_band_lost | at M = 7 the ring slows in standby until the old band tops out 3 % short, with flat ends past ±0.4 V: the relock times out after 4 µs, the search finds a new band and locks within 14 µs of the wake |
+| wake_band_lost | at M = 7 the ring drifts in standby until the old band misses 2.8 GHz by 3 % at its outer point, flat beyond it: it slows and a higher band must be found, or, when the old band is 7, it speeds up and a lower band must be found. The relock times out after 4 µs, and the search locks in the new band within 14 µs of the wake |
 | ref_phase_jump (±3 ns) | lol within 20 cycles, locked cleared, lock again within 10 µs, lol sticky and cleared by a write of 1 |
 | trim_override | trim code 20 used, other codes equal to the mirror's |
 | both_overrides_from_standby | no calibration count, override codes used, valid set, relock within 2 µs |
@@ -198,41 +234,60 @@ after it, and prints the number of output bits that were ever unknown as reset_u
 
 benches/logic.py is the sign-off bench. It prints failures (the cases, plus the fcount run) and
 reset_unknown. In its fcount run the logic, through d_cosim, counts its first search trial on the
-transistor fcount from $SIGNOFF_NETLIST at the corner's header, clocked at 0.6 GHz (the ÷4 clock of a
-2.4 GHz ring) through a kit buffer, and reads the count back over its register port. 192 ± 1 is
-expected.
+transistor fcount from $SIGNOFF_NETLIST at the corner's header and reads the count back over its
+register port. The ÷4 clock of a 2.4 GHz ring (0.6 GHz) comes through a kit buffer in two bursts
+of 20 cycles, one across each edge of the count window, because every clock cycle on the
+transistors costs about 1.3 s of CPU and the middle of the window proves nothing that
+benches/fcount.sp does not. The bench measures the edges of en, which follow the ref edges by
+1.07 ns (d_cosim's 1 ns output delay, the bridge and the buffer), and stops unless each lies within
+0.3 ns of where the clock bursts were placed. Every ck rise is 0.7 ns or more away from them, so
+the count must be exactly the 26 rises inside the window.
 
 The logic fault (tests/faults/logic_valid_msel.patch, the [[fault]] logic_valid_msel) leaves valid
 set on an msel write, so a wake after a ratio change would reuse the old band. On a patched copy
-the testbench misses msel_change_in_standby and msel_change_while_locked, and the sign-off bench
-prints failures = 2.
+the testbench misses msel_change_in_standby and msel_change_while_locked on each of the four sets,
+and prints failures = 8.
 
 ## Results
 
-All figures below come from the RTL in Icarus against the event model with the hand-typed
-design-point set, not from a fitted model, except the fcount run, which is the schematic. They were
-run on 2026-12-20.
+The figures below come from the RTL in Icarus against the event model, on the hand-typed design
+point and on the sets fitted to the schematic by `benches/model.py --corner CORNER --write-params`,
+except the fcount run, which is the schematic. They were run on 2026-12-21 with
+`tests/logic/run.py` (the cases) and `model/timing.py --params tests/cases/params_SET.json` (cold
+start and relock).
 
-| figure | value | run |
-|---|---|---|
-| cold start, M = 6, 7, 8 | 7.56, 7.34, 7.39 µs | `python3 model/timing.py --params tests/cases/params_design.json` |
-| relock from standby, M = 6, 7, 8 | 1.46, 1.22, 1.30 µs | same |
-| bands and trim codes, M = 6, 7, 8 | 2, 4, 5 and 8, 9, 10 | `python3 tests/logic/run.py` |
-| settled vd, M = 6, 7, 8 | 0.121, −0.011, 0.071 V | same |
-| relock with the ring 1.5 % fast | 0.97 µs | same, relock_from_standby |
-| lock after the old band was lost (band 4 to 5 at M = 7) | 11.16 µs after the wake | same, wake_band_lost |
-| loop gain at 600 MHz/V, counts low and high | 0.0 % (trim 16 both, differences 113 and 117 against 115.20) | same, count_error_lowest_kvco |
-| failures, reset_unknown | 0, 0 | `signoff sim signoff/sporl.toml logic`, tt |
-| count read from the transistor fcount | 192 | same |
+| figure | design | tt | slow | fast |
+|---|---|---|---|---|
+| cold start, M = 6, 7, 8 (µs) | 7.96, 7.75, 7.75 | 8.00, 7.49, 7.84 | 8.17, 8.31, 7.98 | 7.92, 7.69, 7.89 |
+| relock from standby, M = 6, 7, 8 (µs) | 1.47, 1.22, 1.30 | 1.52, 1.01, 1.35 | 1.65, 1.78, 0.92 | 1.36, 1.23, 1.22 |
+| bands, M = 6, 7, 8 | 2, 4, 5 | 2, 4, 5 | 5, 7, 7 | 0, 1, 3 |
+| trim codes, M = 6, 7, 8 | 9, 9, 10 | 8, 8, 10 | 10, 11, 14 | 4, 6, 6 |
+| settled vd, M = 6, 7, 8 (V) | 0.121, −0.011, 0.071 | 0.118, −0.009, 0.072 | 0.078, −0.161, 0.300 | −0.126, 0.059, −0.057 |
+| loop gain after trim, M = 6, 7, 8 (%) | +2.6, +1.8, +1.2 | +1.8, −0.9, +1.8 | −0.8, +0.7, −1.7 | +2.5, +5.5, +2.5 |
+| relock with the ring 1.5 % fast (µs) | 0.97 | 1.10 | 1.47 | 1.45 |
+| wake_band_lost: bands, lock after the wake (µs) | 4 to 5, 11.58 | 4 to 5, 11.36 | 7 to 6, 10.95 | 1 to 3, 11.42 |
+| both_overrides_from_standby, lock after the wake (µs) | 1.30 | 1.35 | 1.98 | 1.22 |
+| count_error_lowest_kvco, loop gain with counts low and high (%) | +0.1, +0.1 | +1.7, +1.7 | 0.0, 0.0 | −0.4, −0.4 |
+| failures | 0 | 0 | 0 | 0 |
 
-The 21 cases take 6 to 8 s of CPU on one parameter set. The sign-off bench took 4 min 32 s of
-wall time and 273 s of CPU, of which the fcount run is about 240 s.
+In count_error_lowest_kvco the differences read 113 and 117 against 115.20 exact (114 and 118 at
+slow), and trim 16 is picked in every case. At M = 6 on the design set the trim is 9, where it was
+8 with the 50-cycle wait: the ring's phase at the start of the window moved, c₋ reads 656 instead
+of 655, and the difference of 161 lies above the decision point.
+
+Two figures sit close to their limits. The relock at slow, M = 7, takes 1.78 µs of 2 µs, because
+the release level (−ΔV) is 0.14 V from the lock point. both_overrides_from_standby at slow takes
+1.98 µs of 2 µs, because the case writes the release level vd = 0 with the lock point at +0.30 V.
+
+`signoff sim signoff/sporl.toml logic --corner tt` (2026-12-21) printed failures = 0,
+reset_unknown = 0 and fcount_count = 26, in 70 s of wall time and 70 s of CPU, of which the fcount
+run is 63 s. Before the clock bursts the bench took 4 min 32 s and 273 s of CPU. The 21 cases take
+6 to 8 s of CPU on one parameter set.
 
 ## Not covered
 
-- The cases have run on the design-point set only, because the corner sets are not written yet.
-  We also ran them once on two scratch sets with the design ring scaled by 0.8 and 1.25, not kept,
-  and every case passed.
 - The event model holds the pump matched and the lines leak-free, so it reads no static phase.
+- The preset step to −ΔV is taken equal to the step to +ΔV, which is the only one the model bench
+  measures.
 - The fcount run is at tt only, and no case drives a metastable q or lkd.
 - The logic has not been through the OpenROAD flow.

@@ -137,9 +137,14 @@ from `benches/model.py --corner CORNER --plot --write-params` run on 2026-12-20 
 | supply: worst at M |  | 7 | 7 | 8 |
 | supply: worst at gain |  | 0.83 | 1.17 | 0.83 |
 | static phase from the charge curve, ps |  | -3.7 | -16.0 | 2.2 |
+| relock_us | ≤ 2 µs | 1.52 | 1.78 | 1.36 |
+| coldstart_us | ≤ 10 µs | 8.00 | 8.31 | 7.92 |
 
-relock_us and coldstart_us are not printed, because the event model (model/timing.py) is not in
-this tree yet. benches/model.py runs it on the fitted set once it is.
+relock_us and coldstart_us come from model/timing.py, the RTL against the event model on the
+fitted set (doc/logic.md), with the logic's 70-cycle wait before each Kvco count. They were added
+by the reruns of 2026-12-21 (`benches/model.py --corner CORNER --write-params`), which split the
+preset's two times in the set and gave the same figures for every other row, at 278, 315 and 362 s
+of CPU at tt, slow and fast.
 
 The fitted parameters:
 
@@ -159,7 +164,7 @@ The fitted parameters:
 | τfb, ring to fb (ps) | 299 | 405 | 228 |
 | feedback path per volt of vdd12, vdd25 (ps/V) | -347, -21.6 | -557, -25.8 | -256, -4.2 |
 | ring's response to the pair's common mode (MHz/V) | 19.5 | 10.2 | 30.2 |
-| preset from 2 V off, to +ΔV (ns) | 100, 349 | 336, 680 | 32, 151 |
+| preset from 2 V off (settle_s), to +ΔV (step_s) (ns) | 100, 349 | 336, 680 | 32, 151 |
 | VCM, ΔV (V) | 1.4975, 0.2999 | 1.5020, 0.3006 | 1.4957, 0.2996 |
 | slowest wake: pump sink (ns) | 110 | 115 | 101 |
 | wake of div2, cml2cmos (ns) | 9.1, 8.0 | 10.3, 10.5 | 6.8, 6.9 |
@@ -205,9 +210,10 @@ impulse sensitivity run take half of it.
   from a miss into a pass while bandwidth_low stays above 3 MHz. With g = 1 the same fault reads
   2.21 MHz and 47.3°.
 - The preset needs 349 to 680 ns for the step to +ΔV with bgr's levels, against the 150 ns of the
-  plan and the 0.5 µs that the logic waits before a Kvco count.
-- relock_us and coldstart_us wait for the event model. The trim arithmetic is read from
-  model/ctrl_math.py, which comes with the logic; the bench stops with an error without it.
+  plan. The logic now waits 0.71 µs before a Kvco count, which leaves the count difference 0.02 %
+  low at slow (doc/logic.md).
+- The trim arithmetic is read from model/ctrl_math.py, which comes with the logic and takes the
+  count difference. The bench stops with an error without it.
 - The jitter at slow (6.07 ps) is just over the stretch row. Most of it is bgr's noise current on
   the ring's bias (4.7 ps) and the ring's own (3.8 ps).
 - A run at slow costs 355 to 425 s of CPU against a 400 s budget (Cost).
