@@ -47,22 +47,24 @@ difference, and with it Kvco, reads low. The trim then picks a code for a lower 
 gain comes out high by the same fraction. The budget for the count is ±2 %, and the ±1 count of
 each window already takes 1.74 % of it at the lowest Kvco (115 counts apart).
 
-The table gives the shortfall of c₊ − c₋ against fully settled counts. The event model takes the
-step as one exponential through the measured 1 mV point, and the check against the preset deck's
-own vd waveform integrates that waveform over the window (both from the sets and decks of
-`benches/model.py --corner CORNER --write-params`, 2026-12-21, schematic).
+The table gives the shortfall of c₊ − c₋ against fully settled counts, from
+`model/preset_count.py --params tests/cases/params_CORNER.json --wave build/model/CORNER/preset.txt`
+on 2026-12-21. It runs the two counts through the event model, which takes the step as one
+exponential through the measured 1 mV point, and it integrates the preset deck's own vd waveform
+over the window, both from the schematic runs of `benches/model.py --corner CORNER
+--write-params` on the same day.
 
 | wait before the count | tt | slow | fast | from |
 |---|---|---|---|---|
 | 50 cycles (0.51 µs) | 0.001 % | 0.131 % (0.19 count) | 0.000 % | event model |
-| 50 cycles (0.51 µs) | 0.001 % | 0.097 % | 0.000 % | preset deck waveform |
+| 50 cycles (0.51 µs) | 0.001 % | 0.098 % | 0.000 % | preset deck waveform |
 | 70 cycles (0.71 µs) | 0.000 % | 0.024 % | 0.000 % | event model |
 | 70 cycles (0.71 µs) | 0.000 % | 0.015 % | 0.000 % | preset deck waveform |
 
-With 50 cycles the slow corner took 0.13 % of the 0.26 % left in the count budget, and a slower
-step (about 0.78 µs at slow) would have used up the rest. We lengthened the wait to 70 cycles,
-which costs 0.4 µs of cold start and leaves 0.02 %. With 70 cycles the step at slow may grow to
-about 1.0 µs before the shortfall reaches 0.24 %.
+With 50 cycles the slow corner took 0.13 % of the 0.26 % left in the count budget, and a step of
+0.78 µs at slow would have used up the rest (0.26 % with `--step-s 0.78e-6`). We lengthened the
+wait to 70 cycles, which costs 0.4 µs of cold start and leaves 0.02 %. With 70 cycles the step at
+slow may grow to 1.0 µs before the shortfall reaches 0.24 %.
 
 ## Lock and loss of lock
 
