@@ -190,7 +190,7 @@ block notes in doc/blocks carry the figures of each.
   stopped at its own guard before the wake. The set-up was at fault, not the logic. When the old
   band is 7 the ring now speeds up until band 7 misses 2.8 GHz by 3 % at −0.3 V, and the case
   requires a band below it. At slow the relock times out, the search finds band 6, and the loop
-  locks 11.07 µs after the wake.
+  locks 10.95 µs after the wake.
 - **The loop gain after trim read +17.6 % at fast, M = 7.** The check compared Icp·Kvco/N with
   47 µA·800 MHz/V/32. Icp follows VBG over an rppd resistor, so at fast it is 13 % above typical at
   every code while the filter's R is 10.5 % below, and the product Icp·R, which sets the bandwidth
