@@ -94,8 +94,10 @@ def event_figures(params_path):
     """relock_us and coldstart_us from the event model run with the RTL."""
     if not TIMING.is_file():
         raise ModelError(f"no {TIMING}, so relock_us and coldstart_us cannot be measured")
-    done = subprocess.run([sys.executable, str(TIMING), "--params", str(params_path)], capture_output=True,
-                          text=True, cwd=ROOT)
+    # Each corner builds in its own run folder, because signoff may run the corners side by side.
+    build = pathlib.Path(params_path).parent / "timing"
+    done = subprocess.run([sys.executable, str(TIMING), "--params", str(params_path), "--build", str(build)],
+                          capture_output=True, text=True, cwd=ROOT)
     if done.returncode != 0:
         raise ModelError(f"model/timing.py failed: {done.stderr.strip() or done.stdout.strip()}")
     found = ngspice.parse_figures(done.stdout)
@@ -186,6 +188,7 @@ def main():
         figures["filter_c2_pf"] = params["filter"]["c2_f"] * 1e12
         figures["wake_ns"] = params["wake_s"] * 1e9
         figures["preset_settle_ns"] = params["preset"]["settle_s"] * 1e9
+        figures["preset_step_ns"] = params["preset"]["step_s"] * 1e9
         figures["fit_cpu_s"] = sum(params["model"]["cpu_s"].values())
         figures.update(event_figures(params_path))
         if args.write_params:
