@@ -355,7 +355,7 @@ def lines_deck(ctx, bgr, band, vd, trim, ring_load):
               "* bgr's share of the supply response is added from its own deck through vcm"]
     lines += ["", "* CODES AND SWITCH DRIVES"]
     levels = {**decks.code_levels("band", band, 3, vdd), **decks.code_levels("trim", trim, 5, vdd),
-              "sel1": 0.0, "sel0": 0.0, "pd": 0.0}
+              "sel1": 0.0, "sel0": 0.0, "pd": 0.0, "div_rst": 0.0}
     for net, level in levels.items():
         lines += decks.logic(net, level)
     for net, high in zip(("up", "upb", "dn", "dnb"), PUMP_STATES["idle"]):
@@ -681,7 +681,8 @@ def pump_wake_deck(ctx, held, vd, trim):
     lines += ["", "* LINES HELD AT THE LOCK POINT", f"Bvcp vcp_source 0 V = V(vcm) + {vd / 2:.6f}",
               f"Bvcn vcn_source 0 V = V(vcm) - {vd / 2:.6f}", "Vcp vcp_source vcp 0", "Vcn vcn_source vcn 0",
               "", "* CODES: up closed and dn open, so each line sees one source or sink"]
-    levels = {**decks.code_levels("trim", trim, 5, vdd), "up": vdd, "upb": 0.0, "dn": 0.0, "dnb": vdd}
+    levels = {**decks.code_levels("trim", trim, 5, vdd), "up": vdd, "upb": 0.0, "dn": 0.0, "dnb": vdd,
+              "div_rst": 0.0}
     for net, level in levels.items():
         lines += decks.logic(net, level)
     lines += decks.logic("pd", decks.pwl([(0.0, vdd), (PUMP_RELEASE, 0.0)]))
@@ -737,7 +738,8 @@ def preset_deck(ctx, held, trim, ring_load):
     lines += decks.supplies(ctx)
     lines += decks.bias(held, ["icp_ref", "ib_ugbp", "ib_ugbn", "ib_cmfb"])
     lines += ["", "* CODES"]
-    levels = {**decks.code_levels("trim", trim, 5, vdd), "up": 0.0, "upb": vdd, "dn": 0.0, "dnb": vdd}
+    levels = {**decks.code_levels("trim", trim, 5, vdd), "up": 0.0, "upb": vdd, "dn": 0.0, "dnb": vdd,
+              "div_rst": 0.0}
     for net, level in levels.items():
         lines += decks.logic(net, level)
     lines += decks.logic("pd", decks.pwl([(0.0, vdd), (PRESET_PUMP_ON, 0.0)]))

@@ -20,7 +20,7 @@ INSTANCES = {
           " vdd12 vdd25 0 cp",
     "ugbp": "Xugbp vcp dmp ib_ugbp pd vdd25 0 ugb",
     "ugbn": "Xugbn vcn dmn ib_ugbn pd vdd25 0 ugb",
-    "cmfb": "Xcmfb vcp vcn vcm cmc ib_cmfb pd vdd25 0 cmfb",
+    "cmfb": "Xcmfb vcp vcn vcm cmc div_rst ib_cmfb pd vdd25 0 cmfb",
     "lpf": "Xlpf vcp vcn c1p c1n 0 lpf",
     "preset": "Xpreset vcp vcn c1p c1n vcm vcmp vcmn sel1 sel0 vdd12 vdd25 0 preset",
 }
