@@ -1,16 +1,20 @@
+# The venv's interpreter, named in full so that no shim or HOME decides which Python runs
+PYTHON3 := /usr/bin/python3.13
 PYTHON := build/venv/bin/python
 CORNER ?= tt
+JOBS ?= 2
 DECKS := $(wildcard benches/*.sp)
 
-.PHONY: all venv test unit signoff loop loop-full loop-behavioural osc drift benches plots clean
+.PHONY: all venv test unit signoff loop loop-record loop-full loop-behavioural osc drift benches \
+	crossings plots clean
 
 all: venv
 
 venv: build/venv/ready
 
 build/venv/ready: requirements.txt
-	python3 -m venv build/venv
-	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON3) -m venv build/venv
+	build/venv/bin/pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 	touch $@
 
 # TESTS AS CI RUNS THEM
@@ -26,6 +30,9 @@ signoff: venv
 # MAIN JOB
 loop: venv
 	$(PYTHON) benches/loop.py --corner $(CORNER)
+
+loop-record: venv
+	$(PYTHON) benches/loop.py --corner $(CORNER) --record doc/loop_$(CORNER).md
 
 loop-full: venv
 	$(PYTHON) benches/loop.py --corner $(CORNER) --full --record doc/loop_full_$(CORNER).md
@@ -44,7 +51,11 @@ bench-%: venv
 	$(PYTHON) benches/block.py benches/$*.sp --corner $(CORNER)
 
 benches: venv
-	$(PYTHON) benches/record.py --corner $(CORNER) $(DECKS)
+	$(PYTHON) benches/record.py --corner $(CORNER) --jobs $(JOBS) $(DECKS)
+
+# CROSSINGS OF THE CORNERS
+crossings: venv
+	$(PYTHON) benches/crossings.py --jobs $(JOBS)
 
 # PLOTS
 plots: venv build/osc/$(CORNER)/osc_b7_vd8.txt build/loop/$(CORNER)/settle.txt

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 import argparse
+import concurrent.futures
 import datetime
 import math
-import re
 import pathlib
-import resource
 import sys
+import time as clock
 
 import numpy
 
@@ -22,12 +22,13 @@ DELTA_V = 0.3
 ICP_DESIGN = 47e-6
 KVCO_DESIGN = 800e6
 PHASE_STEP = 1e-9
-CHECK_STEP = 200e-12
+CHECK_LEAD = 50e-12
 CHECK_CYCLES = 10
+CHECK_TAIL = 1e-9
 RELEASE = 12e-9
+CHECK_RELEASE = 6e-9
 SEL_FOR_PRESET = {0.0: 1, DELTA_V: 2, -DELTA_V: 3}
-# divm's first fb edge comes M - 0.5 to M + 0.5 ck cycles after the release, about 10 ns
-PRERUN = 14e-9
+BAND_STOP = 8e-9
 
 # cp's trim law: trim4..3 pick the reference width and trim2..0 add units to 20, so that
 # Icp = ICP_UNIT * (20 + mantissa) / width, 46.98 uA at code 16 (benches/cp.sp at tt)
@@ -37,13 +38,24 @@ ICP_UNIT = 46.98e-6 * 14 / 20
 LOCK_CYCLES = 32
 STATIC_CYCLES = 20
 LOCK_BAND = 50e-12
+DRIFT_LIMIT = 5e-12
+PERIOD_TOLERANCE = 0.002
+CHARGE_TOLERANCE = 0.5
+LEAST_STEP = 100e-12
 POWER_WINDOW = 50e-9
+
+# Loaded lines at tt, half circuit (benches/lines_ac.sp). The corners move C1 by about 10 %.
+R_ZERO = 6.511e3
+C1_HALF = 47.12e-12
+C2_LINE = 2.388e-12
 
 CONTROLS = ["msel1", "msel0", "band2", "band1", "band0", "trim4", "trim3", "trim2", "trim1",
             "trim0", "pd", "sel1", "sel0", "div_rst", "bypass", "cnt_en", "cnt_clr"]
 COUNT = [f"q{bit}" for bit in range(11, -1, -1)]
 WAVES = ["ref", "fb", "vcp", "vcn", "c1p", "c1n", "i25", "i12"]
-SETTLE_PROBES = ["v(ref)", "v(fb)", "v(vcp)", "v(vcn)", "v(c1p)", "v(c1n)", "i(v25)", "i(v12)"]
+SETTLE_WAVES = WAVES + ["pump_p", "pump_n"]
+SETTLE_PROBES = ["v(ref)", "v(fb)", "v(vcp)", "v(vcn)", "v(c1p)", "v(c1n)", "i(v25)", "i(v12)",
+                 "i(vpump_p)", "i(vpump_n)"]
 FULL_PROBES = ["v(ref)", "v(fb)", "v(xdut.vcp)", "v(xdut.vcn)", "v(xdut.c1p)", "v(xdut.c1n)",
                "i(v25)", "i(v12)", "v(xdut.ck4)"]
 
@@ -56,14 +68,10 @@ class LoopError(RuntimeError):
 # whole loop's operating point fails at slow and fast. It leaks 1.5 pA from a control line.
 OPTIONS = ".option method=trap rshunt=1e12"
 
-# Trapezoidal integration keeps the ring within 0.25 % of its 4 ps bench at a 10 ps step, but at
-# fast its history of the npn13G2 thermal nodes turns to NaN within 0.1 ns of the start
-# (doc/failures.md). A transistor run that stops on "Timestep too small" is repeated with gear at
-# 5 ps, which is as close (+0.08 % and -0.23 % at fast, at vd = -0.3 and +0.3 V) for twice the
-# CPU; later runs of the same bench go straight to gear, and the figures say which ran.
-GEAR_OPTIONS = ".option method=gear rshunt=1e12"
-GEAR_STEP = 5e-12
-TRAN = re.compile(r"^(tran \S+ \S+ 0 )\S+$", re.M)
+# Plain trapezoidal integration rings in the npn13G2 thermal nodes of the transistor loop and stops
+# at 82 ps at fast on a NaN. A little damping (xmu = 0.49) runs it through at a 10 ps step with the
+# ring within 0.25 % of gear at 5 ps. Keep xmu near 0.5, because 0.4 reads the ring 1.4 % fast.
+TRANSISTOR_OPTIONS = ".option method=trap xmu=0.49 rshunt=1e12"
 
 
 # CALIBRATION
@@ -103,12 +111,24 @@ def lock_vd(low, mid, high, target):
     return min(roots, key=abs)
 
 
+def sweep_in_halves(ctx, points, held, name):
+    """bands.sweep with its points split between two ngspice runs side by side."""
+    half = (len(points) + 1) // 2
+    parts = [(points[:half], f"{name}_a"), (points[half:], f"{name}_b")]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(bands.sweep, ctx, part, held, BAND_STOP, label) for part, label in parts if part]
+        found = {}
+        for run in runs:
+            found.update(run.result())
+    return found
+
+
 def choose(ctx, held):
     """Band, Kvco, trim and preset from the ring measured at this corner."""
-    at_zero = bands.sweep(ctx, [(band, 0.0) for band in range(8)], held, name="bands")
+    at_zero = sweep_in_halves(ctx, [(band, 0.0) for band in range(8)], held, "bands")
     found = {band: frequency for (band, _), frequency in at_zero.items()}
     band = pick_band(found, TARGET_HZ)
-    edges = bands.sweep(ctx, [(band, -DELTA_V), (band, DELTA_V)], held, name="kvco")
+    edges = sweep_in_halves(ctx, [(band, -DELTA_V), (band, DELTA_V)], held, "kvco")
     low, high = edges[(band, -DELTA_V)], edges[(band, DELTA_V)]
     kvco = (high - low) / (2 * DELTA_V)
     if kvco <= 0:
@@ -171,10 +191,10 @@ def preamble(ctx, title, reference_delay, extra=""):
     ]
 
 
-def finish(stop, max_step, output, probes, initial=""):
+def finish(stop, max_step, output, probes, initial="", options=OPTIONS):
     return [
         initial,
-        OPTIONS,
+        options,
         ".control",
         "save " + " ".join(probes),
         f"tran 1p {stop:.6e} 0 {max_step:.3e}",
@@ -184,13 +204,44 @@ def finish(stop, max_step, output, probes, initial=""):
     ]
 
 
-def full_deck(ctx, choice, reference_delay, stop, output, preset_on=True, lines_at=None,
-              max_step=10e-12):
+def finish_on_fb(stop, max_step, output, probes, initial, vdd, lead, length=None):
+    """Control lines that run until the first fb edge, start the reference lead after it, and run
+    on to stop, or for length after that edge.
+
+    The reference stays off until then, so the released PFD sees fb first whatever the divider's
+    restart latency, and no separate run is needed to find it."""
+    lines = [
+        initial,
+        TRANSISTOR_OPTIONS,
+        ".control",
+        "save " + " ".join(probes),
+        f"stop when v(fb) > {vdd / 2:.4f}",
+        f"tran 1p {stop:.6e} 0 {max_step:.3e}",
+        "let fb_stop = time[length(time) - 1]",
+        f"if fb_stop < {stop:.6e}",
+        f"  let ref_start = fb_stop + {lead:.4e}",
+        f"  alter @vref[pulse] = [ 0 {vdd:.4f} $&ref_start 40p 40p 4.96n 10n ]",
+        "  delete all",
+    ]
+    if length is not None:
+        lines += [f"  let run_end = fb_stop + {length:.4e}", "  stop when time > $&run_end"]
+    return lines + [
+        "  resume",
+        "end",
+        "echo \"fb_stop_s = $&fb_stop\"",
+        f"wrdata {output} " + " ".join(probes),
+        ".endc",
+        ".end",
+    ]
+
+
+def full_deck(ctx, choice, stop, output, release, lead, preset_on=True, lines_at=None,
+              max_step=10e-12, length=None):
     """The whole transistor loop: analog/sporl.spice with every block."""
     vdd = ctx.params()["vdd"]
-    lines = preamble(ctx, "* whole loop at N = 32", reference_delay)
+    lines = preamble(ctx, "* whole loop at N = 32", 1.0)
     lines.insert(3, f".include {kit.ROOT / 'analog' / 'sporl.spice'}")
-    lines += control_sources(choice, vdd, RELEASE, preset_on)
+    lines += control_sources(choice, vdd, release, preset_on)
     lines += [
         "",
         "* SPORL",
@@ -211,11 +262,16 @@ def full_deck(ctx, choice, reference_delay, stop, output, preset_on=True, lines_
     initial = [seed.ic_line(choice["held"], "xdut.xbgr", levels)]
     if lines_at is None:
         # Start the lines and plates where the preset puts them, which the operating point needs.
-        vcm, half = choice["held"]["vcm"], choice["preset"] / 2
-        lines_at = {"vcp": vcm + half, "vcn": vcm - half, "c1p": vcm + half, "c1n": vcm - half}
+        lines_at = line_levels(choice["held"]["vcm"], choice["preset"])
     if lines_at:
         initial += [f".ic v(xdut.{node})={value:.6f}" for node, value in lines_at.items()]
-    return "\n".join(lines + finish(stop, max_step, output, FULL_PROBES, "\n".join(initial))) + "\n"
+    control = finish_on_fb(stop, max_step, output, FULL_PROBES, "\n".join(initial), vdd, lead, length)
+    return "\n".join(lines + control) + "\n"
+
+
+def line_levels(vcm, vd):
+    """Lines and plates at common mode vcm and difference vd, as they sit in lock."""
+    return {"vcp": vcm + vd / 2, "vcn": vcm - vd / 2, "c1p": vcm + vd / 2, "c1n": vcm - vd / 2}
 
 
 def settle_deck(ctx, choice, reference_delay, stop, output, first_edge, max_step=50e-12):
@@ -238,8 +294,10 @@ def settle_deck(ctx, choice, reference_delay, stop, output, first_edge, max_step
         "Xpfd ref fb up upb dn dnb lkd div_rst vdd12 0 pfd",
         "Xshift_up up upb up_h upb_h vdd12 vdd25 0 lvshift",
         "Xshift_dn dn dnb dn_h dnb_h vdd12 vdd25 0 lvshift",
-        "Xcp up_h upb_h dn_h dnb_h vcp vcn dmp dmn trim4 trim3 trim2 trim1 trim0 pd icp_ref cmc"
+        "Xcp up_h upb_h dn_h dnb_h pump_p pump_n dmp dmn trim4 trim3 trim2 trim1 trim0 pd icp_ref cmc"
         " vdd12 vdd25 0 cp",
+        "Vpump_p pump_p vcp 0",
+        "Vpump_n pump_n vcn 0",
         "Xugbp vcp dmp ib_ugbp pd vdd25 0 ugb",
         "Xugbn vcn dmn ib_ugbn pd vdd25 0 ugb",
         "Xcmfb vcp vcn vcm cmc ib_cmfb pd vdd25 0 cmfb",
@@ -263,40 +321,14 @@ RING_LINE_LOAD = 0.385e-12
 
 # MEASUREMENTS
 def seeded(deck, nodeset):
-    return deck.replace(OPTIONS, nodeset + "\n" + OPTIONS, 1)
+    return deck.replace(TRANSISTOR_OPTIONS, nodeset + "\n" + TRANSISTOR_OPTIONS, 1)
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def as_gear(deck):
-    if OPTIONS not in deck or not TRAN.search(deck):
-        raise LoopError("the deck has no trapezoidal options or tran line to change to gear")
-    return TRAN.sub(rf"\g<1>{GEAR_STEP:.3e}", deck.replace(OPTIONS, GEAR_OPTIONS, 1), count=1)
-
-
-def run(ctx, deck, name, full=True, integration=None):
-    """Runs a deck and reads its waves; with integration, a trapezoidal run that fails on its
-    time step is repeated with gear, and integration["gear"] records it."""
-    before = children_cpu()
-    if integration is not None and integration["gear"]:
-        ngspice.run(as_gear(deck), ctx.folder, name=f"{name}_gear")
-    else:
-        try:
-            ngspice.run(deck, ctx.folder, name=name)
-        except ngspice.SimulationError:
-            log = ctx.folder / f"{name}.log"
-            if (integration is None or not log.is_file()
-                    or "timestep too small" not in log.read_text().lower()):
-                raise
-            integration["gear"] = True
-            ngspice.run(as_gear(deck), ctx.folder, name=f"{name}_gear")
-    cpu = children_cpu() - before
-    names = WAVES + ["ck4"] if full else WAVES
+def run(ctx, deck, name, names):
+    """Runs a deck and reads its waves; returns (time, waves by name, figures, CPU seconds)."""
+    figures, _, cpu = ngspice.run_timed(deck, ctx.folder, name=name)
     time, vectors = ngspice.read_wrdata(ctx.folder / f"{name}.txt", len(names))
-    return time, dict(zip(names, vectors)), cpu
+    return time, dict(zip(names, vectors)), figures, cpu
 
 
 def edges(time, wave, vdd, after=0.0):
@@ -327,23 +359,29 @@ def settling_figures(time, waves, vdd):
     outside = numpy.nonzero(abs(offsets - settled) > LOCK_BAND)[0]
     entered = outside[-1] + 1 if outside.size else 0
     lock_time = ref_edges[min(entered, ref_edges.size - 1)]
+    drift = measure.drift(offsets, STATIC_CYCLES)
     tail = time > time[-1] - POWER_WINDOW
     return {
-        "locked": measure.settled(offsets, LOCK_CYCLES, LOCK_BAND),
+        "locked": measure.settled(offsets, LOCK_CYCLES, LOCK_BAND) and abs(drift) < DRIFT_LIMIT,
         "settled": settled,
+        "drift": drift,
         "first": offsets[0],
         "lock_time": lock_time - RELEASE,
-        "lines": {node: float(waves[node][-1]) for node in ("vcp", "vcn", "c1p", "c1n")},
+        "ref_edges": ref_edges,
+        "offsets": offsets,
         "vd": float((waves["vcp"] - waves["vcn"])[tail].mean()),
         "vcm": float(((waves["vcp"] + waves["vcn"]) / 2)[tail].mean()),
     }
 
 
-def restart_latency(time, waves, vdd):
-    found = edges(time, waves["fb"], vdd, RELEASE)
-    if found.size == 0:
-        raise LoopError("no fb edge after the divider's release")
-    return found[0] - RELEASE
+def pump_current(time, waves, ref_edges, offsets):
+    """Icp from the settling run: the slope of each cycle's differential pump charge against its
+    phase offset, which holds the pump's own current at this corner and trim."""
+    differential = (waves["pump_p"] - waves["pump_n"]) / 2
+    inside = (ref_edges - PERIOD / 2 >= time[0]) & (ref_edges + PERIOD / 2 <= time[-1])
+    charges = measure.window_charges(time, differential, ref_edges[inside] - PERIOD / 2,
+                                     ref_edges[inside] + PERIOD / 2)
+    return measure.slope(offsets[inside], charges, least_spread=LEAST_STEP)
 
 
 def reference_delay(first_fb, offset):
@@ -356,82 +394,119 @@ def reference_delay(first_fb, offset):
     return first_reference
 
 
-def check_figures(time, waves, vdd, first_fb):
-    ref_edges, offsets = phase_offsets(time, waves, vdd, RELEASE)
-    fb_edges = edges(time, waves["fb"], vdd, RELEASE)
-    if fb_edges.size < CHECK_CYCLES + 1:
-        raise LoopError(f"only {fb_edges.size} fb edges in the transistor check")
-    fb_edges = fb_edges[:CHECK_CYCLES + 1]
-    ck_edges = edges(time, waves["ck4"], vdd, RELEASE)
-    counts = [int(((ck_edges > start) & (ck_edges <= stop)).sum())
-              for start, stop in zip(fb_edges[:-1], fb_edges[1:])]
-    periods = numpy.diff(fb_edges)
+def predicted_c1_step(ref_edges, offsets, settled, icp, end):
+    """Change of c1p - c1n that the pump's charge predicts by the time end.
+
+    Each cycle's charge Icp (e - s), with e the cycle's offset and s the settled one, enters each
+    line of the half circuit and is shared between C2 and C1 through R with the time constant
+    tau = R C1 C2 / (C1 + C2), so the plates' difference moves by
+        2 Icp (e - s) / (C1 + C2) * (1 - exp(-(end - t) / tau)),
+    t being the cycle's later edge; a cycle that ends after end adds nothing."""
+    tau = R_ZERO * C1_HALF * C2_LINE / (C1_HALF + C2_LINE)
+    later = numpy.maximum(ref_edges, ref_edges + offsets)
+    shared = numpy.where(later < end, 1 - numpy.exp(-(end - numpy.minimum(later, end)) / tau), 0.0)
+    return 2 * icp * float(numpy.sum((offsets - settled) * shared)) / (C1_HALF + C2_LINE)
+
+
+def check_figures(time, waves, vdd, release, settled, icp):
+    """Count, mean fb period and C1 change of the check run, against the charge the pump's measured
+    current and the run's own phase offsets predict."""
+    fb_all = edges(time, waves["fb"], vdd, release)
+    if fb_all.size < CHECK_CYCLES + 1:
+        raise LoopError(f"only {fb_all.size} fb edges in the transistor check")
+    fb_edges = fb_all[:CHECK_CYCLES + 1]
+    start, end = fb_edges[0], fb_edges[-1]
+    ref_edges = edges(time, waves["ref"], vdd, start - PERIOD / 2)
+    ref_edges = ref_edges[ref_edges < end + PERIOD / 2]
+    if ref_edges.size < CHECK_CYCLES:
+        raise LoopError(f"only {ref_edges.size} reference edges in the transistor check")
+    offsets = measure.edge_offsets(ref_edges, fb_all)
+    ck_edges = edges(time, waves["ck4"], vdd, release)
+    counts = [int(((ck_edges > low) & (ck_edges <= high)).sum())
+              for low, high in zip(fb_edges[:-1], fb_edges[1:])]
+    period = (end - start) / CHECK_CYCLES
     c1 = waves["c1p"] - waves["c1n"]
-    start = numpy.interp(fb_edges[0], time, c1)
-    stop = numpy.interp(fb_edges[-1], time, c1)
+    step = float(numpy.interp(end, time, c1) - numpy.interp(start, time, c1))
+    predicted = predicted_c1_step(ref_edges, offsets, settled, icp, end)
+    judged = abs(predicted) * (C1_HALF + C2_LINE) / (2 * abs(icp)) >= LEAST_STEP if icp else False
+    ratio = step / predicted if predicted else float("nan")
+    window = (time >= start) & (time <= end)
     return {
-        "count_ok": all(count == RATIO // 4 for count in counts)
-        and bool(numpy.all(abs(periods - PERIOD) < 0.01 * PERIOD)),
+        "count_ok": all(count == RATIO // 4 for count in counts),
         "counts": counts,
-        "period": float(periods.mean()),
-        "c1_step": float(stop - start),
-        "correction_ok": stop - start > 0,
-        "offsets": offsets[:CHECK_CYCLES],
+        "period": period,
+        "period_ok": bool(abs(period - PERIOD) <= PERIOD_TOLERANCE * PERIOD),
+        "c1_step": step,
+        "c1_predicted": predicted,
+        "c1_ratio": ratio,
+        "correction_ok": bool(judged and abs(ratio - 1) <= CHARGE_TOLERANCE),
+        "offsets": offsets,
+        "vd": float((waves["vcp"] - waves["vcn"])[window].mean()),
     }
 
 
-# RUNS
-def two_run(ctx, choice, params, args):
-    vdd = params["vdd"]
-    results = {"integration": {"gear": False}}
+def ring_error(choice, check):
+    """The check run's ring frequency (N over the mean fb period) against the ring bench's fit at
+    the run's mean vd, in parts."""
+    c0, c1, c2 = fitted.fit(choice["curve"])
+    vd = check["vd"]
+    return RATIO / check["period"] / (c0 + c1 * vd + c2 * vd * vd) - 1
 
+
+# RUNS
+def settle_job(ctx, choice, args):
     first_edge = RELEASE + PERIOD / 2 + PHASE_STEP
     delay = reference_delay(first_edge, PHASE_STEP)
-    stop = args.stop_us * 1e-6
-    deck = settle_deck(ctx, choice, delay, stop, "settle.txt", first_edge)
-    time, waves, cpu = run(ctx, deck, "settle", full=False)
-    settle = settling_figures(time, waves, vdd)
-    results["settle"] = settle
-    results["settle_cpu"] = cpu
+    deck = settle_deck(ctx, choice, delay, args.stop_us * 1e-6, "settle.txt", first_edge)
+    return run(ctx, deck, "settle", SETTLE_WAVES)
 
-    # The check starts with the lines and plates where the settling run left them.
-    prerun_stop = RELEASE + PRERUN
-    deck = full_deck(ctx, choice, prerun_stop + PERIOD, prerun_stop, "restart.txt", preset_on=False,
-                     lines_at=settle["lines"])
-    before = children_cpu()
-    nodeset = seed.whole(ctx, deck, ctx.netlist, "whole_seed")
-    cpu_seed = children_cpu() - before
-    time, waves, cpu_restart = run(ctx, seeded(deck, nodeset), "restart", integration=results["integration"])
-    latency = restart_latency(time, waves, vdd)
-    offset = settle["settled"] + CHECK_STEP
-    delay = reference_delay(RELEASE + latency, offset)
-    stop = RELEASE + latency + (CHECK_CYCLES + 0.5) * PERIOD
-    deck = full_deck(ctx, choice, delay, stop, "check.txt", preset_on=False, lines_at=settle["lines"])
-    time, waves, cpu = run(ctx, seeded(deck, nodeset), "check", integration=results["integration"])
-    results["check"] = check_figures(time, waves, vdd, RELEASE + latency)
-    results["latency"] = latency
-    results["check_cpu"] = cpu + cpu_restart + cpu_seed
-    results["power"] = power(time, waves, params)
-    return results
+
+def check_job(ctx, choice):
+    """Seed and check run, with every block on transistors and the lines where the fitted ring
+    meets the target, which is where the settling run ends."""
+    vd = choice["lock_vd"]
+    if vd is None:
+        raise LoopError(f"band {choice['band']} does not reach the target, so there is no lock point")
+    stop = CHECK_RELEASE + PERIOD * (CHECK_CYCLES + 2)
+    deck = full_deck(ctx, choice, stop, "check.txt", CHECK_RELEASE, CHECK_LEAD, preset_on=False,
+                     lines_at=line_levels(choice["held"]["vcm"], vd), length=CHECK_CYCLES * PERIOD + CHECK_TAIL)
+    nodeset, retried, seed_cpu = seed.whole(ctx, deck, ctx.netlist, "whole_seed")
+    time, waves, figures, cpu = run(ctx, seeded(deck, nodeset), "check", WAVES + ["ck4"])
+    return time, waves, figures, cpu + seed_cpu, retried
+
+
+def two_run(ctx, choice, params, args):
+    vdd = params["vdd"]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settle_job, ctx, choice, args)
+        checking = pool.submit(check_job, ctx, choice)
+        time, waves, _, settle_cpu = settling.result()
+        check_time, check_waves, check_printed, check_cpu, retried = checking.result()
+
+    settle = settling_figures(time, waves, vdd)
+    icp = pump_current(time, waves, settle["ref_edges"], settle["offsets"])
+    check = check_figures(check_time, check_waves, vdd, CHECK_RELEASE, settle["settled"], icp)
+    return {"settle": settle, "settle_cpu": settle_cpu, "icp": icp, "check": check,
+            "check_cpu": check_cpu, "seed_retry": retried, "ring_error": ring_error(choice, check),
+            "latency": first_fb(check_time, check_waves, vdd, CHECK_RELEASE) - CHECK_RELEASE,
+            "power": power(check_time, check_waves, params)}
+
+
+def first_fb(time, waves, vdd, release):
+    found = edges(time, waves["fb"], vdd, release)
+    if found.size == 0:
+        raise LoopError("no fb edge after the divider's release")
+    return found[0]
 
 
 def full_run(ctx, choice, params, args):
     vdd = params["vdd"]
-    prerun_stop = RELEASE + PRERUN
-    deck = full_deck(ctx, choice, prerun_stop + PERIOD, prerun_stop, "restart.txt")
-    before = children_cpu()
-    nodeset = seed.whole(ctx, deck, ctx.netlist, "whole_seed")
-    cpu_restart = children_cpu() - before
-    integration = {"gear": False}
-    time, waves, cpu = run(ctx, seeded(deck, nodeset), "restart", integration=integration)
-    cpu_restart += cpu
-    latency = restart_latency(time, waves, vdd)
-    delay = reference_delay(RELEASE + latency, PHASE_STEP)
-    stop = args.stop_us * 1e-6
-    time, waves, cpu = run(ctx, seeded(full_deck(ctx, choice, delay, stop, "full.txt"), nodeset), "full",
-                           integration=integration)
-    return {"settle": settling_figures(time, waves, vdd), "latency": latency, "integration": integration,
-            "full_cpu": cpu + cpu_restart, "power": power(time, waves, params)}
+    deck = full_deck(ctx, choice, args.stop_us * 1e-6, "full.txt", RELEASE, PHASE_STEP)
+    nodeset, retried, seed_cpu = seed.whole(ctx, deck, ctx.netlist, "whole_seed")
+    time, waves, _, cpu = run(ctx, seeded(deck, nodeset), "full", WAVES + ["ck4"])
+    return {"settle": settling_figures(time, waves, vdd), "seed_retry": retried,
+            "latency": first_fb(time, waves, vdd, RELEASE) - RELEASE,
+            "full_cpu": cpu + seed_cpu, "power": power(time, waves, params)}
 
 
 def report(choice, results, args):
@@ -443,32 +518,40 @@ def report(choice, results, args):
     lines.append(f"kvco_mhz_v = {choice['kvco'] / 1e6:.1f}")
     lines.append(f"trim = {choice['trim']}")
     lines.append(f"preset_vd = {choice['preset']}")
+    lines.append(f"lock_vd_fit_v = {choice['lock_vd']:.4f}")
     settle = results["settle"]
     lines.append(f"settle_locked = {int(settle['locked'])}")
     lines.append(f"static_phase_ps = {abs(settle['settled']) * 1e12:.3f}")
     lines.append(f"settled_offset_ps = {settle['settled'] * 1e12:.3f}")
+    lines.append(f"settle_drift_ps = {settle['drift'] * 1e12:.3f}")
     lines.append(f"first_offset_ps = {settle['first'] * 1e12:.1f}")
     lines.append(f"lock_time_us = {settle['lock_time'] * 1e6:.4f}")
     lines.append(f"vd_settled_v = {settle['vd']:.4f}")
     lines.append(f"vcm_settled_v = {settle['vcm']:.4f}")
     lines.append(f"restart_latency_ns = {results['latency'] * 1e9:.3f}")
     lines.append(f"power_mw = {results['power'] * 1e3:.3f}")
+    lines.append(f"seed_gmin_retry = {int(results['seed_retry'])}")
     if args.full:
         lines.append(f"locked = {int(settle['locked'])}")
         lines.append(f"full_sim_us = {args.stop_us:g}")
         lines.append(f"full_cpu_s = {results['full_cpu']:.1f}")
-        lines.append(f"full_gear = {int(results['integration']['gear'])}")
         return lines
     check = results["check"]
+    lines.append(f"icp_ua = {results['icp'] * 1e6:.2f}")
     lines.append(f"check_count_ok = {int(check['count_ok'])}")
     lines.append(f"check_fb_period_ns = {check['period'] * 1e9:.4f}")
+    lines.append(f"check_period_ok = {int(check['period_ok'])}")
+    lines.append(f"check_first_offset_ps = {check['offsets'][0] * 1e12:.1f}")
     lines.append(f"check_c1_step_mv = {check['c1_step'] * 1e3:.4f}")
+    lines.append(f"check_c1_predicted_mv = {check['c1_predicted'] * 1e3:.4f}")
+    lines.append(f"check_c1_ratio = {check['c1_ratio']:.3f}")
     lines.append(f"check_correction_ok = {int(check['correction_ok'])}")
-    lines.append(f"locked = {int(settle['locked'] and check['count_ok'] and check['correction_ok'])}")
+    lines.append(f"check_ring_fit_error_pct = {results['ring_error'] * 100:.3f}")
+    locked = (settle["locked"] and check["count_ok"] and check["period_ok"] and check["correction_ok"])
+    lines.append(f"locked = {int(locked)}")
     lines.append(f"settle_sim_us = {args.stop_us:g}")
     lines.append(f"settle_cpu_s = {results['settle_cpu']:.1f}")
     lines.append(f"check_cpu_s = {results['check_cpu']:.1f}")
-    lines.append(f"check_gear = {int(results['integration']['gear'])}")
     return lines
 
 
@@ -485,27 +568,35 @@ def main():
     if args.cells and not args.full:
         parser.error("--cells goes with --full")
 
+    started = clock.monotonic()
     try:
         name = "loop-behavioural" if args.cells else "loop-full" if args.full else "loop"
         ctx = bench.context(name, args.corner, args.cells)
         params = ctx.params()
+        before = ngspice.CPU.total()
         choice = choose(ctx, seed.bgr(ctx))
+        choose_cpu = ngspice.CPU.total() - before
         results = (full_run if args.full else two_run)(ctx, choice, params, args)
     except (kit.KitError, ngspice.SimulationError, measure.MeasureError, LoopError, ValueError) as error:
         sys.exit(f"loop: {error}")
     lines = report(choice, results, args)
+    lines.append(f"choose_cpu_s = {choose_cpu:.1f}")
+    lines.append(f"bench_cpu_s = {ngspice.CPU.total():.1f}")
+    lines.append(f"bench_wall_s = {clock.monotonic() - started:.0f}")
     print("\n".join(lines))
     if args.record:
-        record(args, lines)
+        record(args, ctx, lines)
 
 
-def record(args, lines):
+def record(args, ctx, lines):
     command = "python3 benches/loop.py " + " ".join(sys.argv[1:])
+    conditions = ", ".join(f"{key} = {value:g}" for key, value in ctx.params().items())
+    how = ("Every block is transistors in the whole run." if args.full else
+           "Every block is transistors in the check run. The settling run has the ring and dividers "
+           "behavioural and fitted at this corner.")
     text = [f"# Loop run at {args.corner}", "",
-            f"Generated by benches/loop.py (`{command}`) on {datetime.date.today().isoformat()}, on the",
-            "schematic with estimated wire loads. Every block is transistors"
-            + (" in the whole run." if args.full else " in the check run; the settling run has the"
-               " ring and dividers behavioural and fitted at this corner."),
+            f"Generated by benches/loop.py (`{command}`) on {datetime.date.today().isoformat()} at "
+            f"{conditions}, on the schematic with estimated wire loads. {how}",
             "", "```", *lines, "```", ""]
     args.record.parent.mkdir(parents=True, exist_ok=True)
     args.record.write_text("\n".join(text))

@@ -1,22 +1,28 @@
-pfd bench: reset pulse, lock detector, pulse widths, delays and supply sensitivity
+pfd bench: reset pulse, lock detector on both sides of its window, reset hold and release
 .option method=trap
 
 * SUPPLIES
-* The drivers have their own rail, so a change of the PFD rail moves only the PFD.
+* The drivers have their own rail.
 Vdd12 vdd12 0 {vdd}
 Vdd25 vdd25 0 {vdd25}
 Vdrv vdrv 0 {vdd}
 
 * REFERENCE, FEEDBACK AND RESET
-* fb is moved against ref by rewriting its source before each run.
-Vref src_ref 0 pulse(0 {vdd} 20n 40p 40p 4.96n 10n)
-Vfb src_fb 0 pulse(0 {vdd} 20n 40p 40p 4.96n 10n)
-Vrst src_rst 0 pwl(0 {vdd} 5n {vdd} 5.04n 0)
-Xdrv_ref ref_drv src_ref vdrv 0 sg13g2_buf_1
-Xdrv_fb fb_drv src_fb vdrv 0 sg13g2_buf_1
+* ref runs at 100 MHz from 6 ns. fb keeps each offset for two cycles, in this order: lag 2 ns
+* while rst is high, lag 2 ns, zero, lag 0.2 ns, lead 0.2 ns and lead 2 ns, so lkd has to rise,
+* fall and rise again within one run. rst falls at 24 ns.
+Vref src_ref 0 pulse(0 {vdd} 6n 40p 40p 4.96n 10n)
+Vfb src_fb 0 pwl(0 0
++ 8n 0 8.04n {vdd} 13n {vdd} 13.04n 0 18n 0 18.04n {vdd} 23n {vdd} 23.04n 0
++ 28n 0 28.04n {vdd} 33n {vdd} 33.04n 0 38n 0 38.04n {vdd} 43n {vdd} 43.04n 0
++ 46n 0 46.04n {vdd} 51n {vdd} 51.04n 0 56n 0 56.04n {vdd} 61n {vdd} 61.04n 0
++ 66.2n 0 66.24n {vdd} 71.2n {vdd} 71.24n 0 76.2n 0 76.24n {vdd} 81.2n {vdd} 81.24n 0
++ 85.8n 0 85.84n {vdd} 90.8n {vdd} 90.84n 0 95.8n 0 95.84n {vdd} 100.8n {vdd} 100.84n 0
++ 104n 0 104.04n {vdd} 109n {vdd} 109.04n 0 114n 0 114.04n {vdd} 119n {vdd} 119.04n 0)
+Vrst src_rst 0 pwl(0 {vdd} 24n {vdd} 24.04n 0)
+Xdrv_ref ref src_ref vdrv 0 sg13g2_buf_1
+Xdrv_fb fb src_fb vdrv 0 sg13g2_buf_1
 Xdrv_rst rst src_rst vdrv 0 sg13g2_buf_1
-Vsense_ref ref_drv ref 0
-Vsense_fb fb_drv fb 0
 
 * DEVICE AND ITS LEVEL SHIFTERS
 Xpfd ref fb up upb dn dnb lkd rst vdd12 0 pfd
@@ -24,8 +30,7 @@ Xshift_up up upb up_h upb_h vdd12 vdd25 0 lvshift
 Xshift_dn dn dnb dn_h dnb_h vdd12 vdd25 0 lvshift
 
 * CHARGE PUMP
-* The real pump is the load, on its own supplies so the power figures stay the shifters'. It runs
-* at trim 16 with 20 uA of bias and its lines and dummies held at 1.2 V.
+* Trim 16 with 20 uA of bias, its lines and dummies held at 1.2 V.
 Vdd25_cp vdd25_cp 0 {vdd25}
 Vdd12_cp vdd12_cp 0 {vdd}
 Icp_ref vdd25_cp icp_ref 20u
@@ -39,137 +44,62 @@ Xcp up_h upb_h dn_h dnb_h vcp vcn dmp dmn vdd12_cp 0 0 0 0 0 icp_ref cmc vdd12_c
 * 5 fF for the logic input on lkd.
 Clogic_lkd lkd 0 5f
 
-.tran 1p 90n 0 10p
-
 .control
-op
-let supply = v(vdd12)
-set vsup = $&supply
-set names = ( zero lead_0p2 lead_0p5 lead_2 lead_8 lag_0p2 lag_0p5 lag_2 lag_8 )
-set delays = ( 20n 19.8n 19.5n 18n 12n 20.2n 20.5n 22n 28n )
+tran 1p 120n 0 20p
+let v12 = v(vdd12)[0]
+let mid = v12/2
+let low = 0.1*v12
+let high = 0.9*v12
 
-* OFFSET SWEEP
-* Pulse widths on the sixth cycle, lkd at the end of the run. The zero-offset run also gives the
-* reset pulse (up and dn both above half the rail), the delays, the crossings and the power.
-* Pulses at the pump are timed at 1.25 V at every corner. vdd12 also feeds the shifters' input
-* inverters, so pfd_power_uw includes them.
-set k = 1
-foreach td $delays
-  set name = $names[$k]
-  alter @Vfb[pulse] = [ 0 $vsup $td 40p 40p 4.96n 10n ]
-  run
-  let v12 = $vsup
-  let mid = v12/2
-  meas tran lkd_end find v(lkd) at=89n
-  let lkd_bit = lkd_end gt mid
-  echo "lkd_$name = $&lkd_bit"
-  meas tran up_on when v(up)=mid rise=6
-  meas tran up_off when v(up)=mid fall=6
-  meas tran dn_on when v(dn)=mid rise=6
-  meas tran dn_off when v(dn)=mid fall=6
-  let up_width = (up_off - up_on)*1e12
-  let dn_width = (dn_off - dn_on)*1e12
-  echo "up_ps_$name = $&up_width"
-  echo "dn_ps_$name = $&dn_width"
-  if $k eq 1
-    let t_late = max(up_on, dn_on)
-    let t_early = min(up_off, dn_off)
-    let reset_ps = (t_early - t_late)*1e12
-    echo "reset_pulse_ps = $&reset_ps"
-    meas tran t_ref when v(ref)=mid rise=6
-    meas tran t_fb when v(fb)=mid rise=6
-    let ref_up_ps = (up_on - t_ref)*1e12
-    let fb_dn_ps = (dn_on - t_fb)*1e12
-    let skew_ps = fb_dn_ps - ref_up_ps
-    echo "ref_to_up_ps = $&ref_up_ps"
-    echo "fb_to_dn_ps = $&fb_dn_ps"
-    echo "pfd_skew_ps = $&skew_ps"
-    meas tran uph_on when v(up_h)=1.25 rise=6
-    meas tran uph_off when v(up_h)=1.25 fall=6
-    meas tran dnh_on when v(dn_h)=1.25 rise=6
-    meas tran dnh_off when v(dn_h)=1.25 fall=6
-    let pump_skew_ps = ((dnh_on - t_fb) - (uph_on - t_ref))*1e12
-    let up_h_ps = (uph_off - uph_on)*1e12
-    let dn_h_ps = (dnh_off - dnh_on)*1e12
-    echo "pump_skew_ps = $&pump_skew_ps"
-    echo "up_h_ps = $&up_h_ps"
-    echo "dn_h_ps = $&dn_h_ps"
-    meas tran upb_off when v(upb)=mid fall=6
-    meas tran upb_on when v(upb)=mid rise=6
-    let up_upb_rise_ps = (upb_off - up_on)*1e12
-    let up_upb_fall_ps = (upb_on - up_off)*1e12
-    echo "up_upb_rise_ps = $&up_upb_rise_ps"
-    echo "up_upb_fall_ps = $&up_upb_fall_ps"
-    let pump_diff = v(up_h) - v(upb_h)
-    meas tran t_cross_r when pump_diff=0 rise=6
-    meas tran t_cross_f when pump_diff=0 fall=6
-    meas tran v_cross_r find v(up_h) at=t_cross_r
-    meas tran v_cross_f find v(up_h) at=t_cross_f
-    echo "pump_cross_rise_v = $&v_cross_r"
-    echo "pump_cross_fall_v = $&v_cross_f"
-    meas tran q_ref integ i(Vsense_ref) from=69.9n to=70.6n
-    meas tran q_fb integ i(Vsense_fb) from=69.9n to=70.6n
-    let cin_ref_ff = q_ref/v12*1e15
-    let cin_fb_ff = q_fb/v12*1e15
-    echo "cin_ref_ff = $&cin_ref_ff"
-    echo "cin_fb_ff = $&cin_fb_ff"
-    meas tran i12 avg i(Vdd12) from=30n to=90n
-    meas tran i25 avg i(Vdd25) from=30n to=90n
-    let pfd_uw = -i12*v12*1e6
-    let shift_uw = -i25*v(vdd25)[0]*1e6
-    echo "pfd_power_uw = $&pfd_uw"
-    echo "shifters_power_uw = $&shift_uw"
-  end
-  let next = $k + 1
-  set k = $&next
-end
+* RESET HOLD AND RELEASE
+* With rst high, up, dn and lkd stay low through two fb lags of 2 ns. The first cycle after
+* release gives an up pulse of about 2 ns and a dn pulse starting with the fb edge, and lkd
+* rises (lkd_high_lag_2 below).
+meas tran rst_up_max max v(up) from=3n to=23.9n
+meas tran rst_dn_max max v(dn) from=3n to=23.9n
+meas tran rst_lkd_max max v(lkd) from=3n to=23.9n
+meas tran release_up_on when v(up)=mid rise=1 td=24n
+meas tran release_up_off when v(up)=mid fall=1 td=24n
+meas tran release_dn_on when v(dn)=mid rise=1 td=24n
+let release_up_ps = (release_up_off - release_up_on)*1e12
+let release_lag_ps = (release_dn_on - release_up_on)*1e12
+let rst_held = (rst_up_max lt low)*(rst_dn_max lt low)*(rst_lkd_max lt low)
+let rst_released = (release_up_ps gt 1500)*(release_up_ps lt 3000)*(release_lag_ps gt 1500)*(release_lag_ps lt 2500)
+echo "release_up_ps = $&release_up_ps"
+echo "release_lag_ps = $&release_lag_ps"
 
-* SUPPLY SENSITIVITY
-* Both paths at zero offset with the PFD rail 5 % low and 5 % high; thresholds follow the rail.
-alter @Vfb[pulse] = [ 0 $vsup 20n 40p 40p 4.96n 10n ]
-set k = 1
-foreach scale 0.95 1.05
-  let vtest = $vsup*$scale
-  set vt = $&vtest
-  alter Vdd12 dc = $vt
-  run
-  let half_in = $vsup/2
-  let half_out = $vt/2
-  meas tran s_ref when v(ref)=half_in rise=6
-  meas tran s_fb when v(fb)=half_in rise=6
-  meas tran s_up when v(up)=half_out rise=6
-  meas tran s_dn when v(dn)=half_out rise=6
-  if $k eq 1
-    let ref_up_low = s_up - s_ref
-    let fb_dn_low = s_dn - s_fb
-    set ref_up_low = $&ref_up_low
-    set fb_dn_low = $&fb_dn_low
-    set v_low = $vt
-  else
-    let dv = $vt - $v_low
-    let ref_up_slope = (s_up - s_ref - $ref_up_low)*1e12/dv
-    let fb_dn_slope = (s_dn - s_fb - $fb_dn_low)*1e12/dv
-    let pfd_fb_delay_ps_per_v = fb_dn_slope - ref_up_slope
-    echo "ref_to_up_ps_per_v = $&ref_up_slope"
-    echo "fb_to_dn_ps_per_v = $&fb_dn_slope"
-    echo "pfd_fb_delay_ps_per_v = $&pfd_fb_delay_ps_per_v"
-  end
-  let next = $k + 1
-  set k = $&next
-end
-alter Vdd12 dc = $vsup
+* RESET PULSE
+* Overlap of up and dn on the second cycle at zero offset.
+meas tran zero_up_on when v(up)=mid rise=1 td=55n
+meas tran zero_up_off when v(up)=mid fall=1 td=55n
+meas tran zero_dn_on when v(dn)=mid rise=1 td=55n
+meas tran zero_dn_off when v(dn)=mid fall=1 td=55n
+let reset_pulse_ps = (min(zero_up_off, zero_dn_off) - max(zero_up_on, zero_dn_on))*1e12
+echo "reset_pulse_ps = $&reset_pulse_ps"
 
-* RESET INPUT
-* rst stays high to 60 ns while both clocks run, then falls; up and dn must stay low until then.
-alter @Vrst[pwl] = [ 0 $vsup 60n $vsup 60.04n 0 ]
-run
-meas tran rst_up_max max v(up) from=25n to=59n
-meas tran rst_dn_max max v(dn) from=25n to=59n
-meas tran rst_lkd_max max v(lkd) from=25n to=59n
-meas tran after_up_max max v(up) from=65n to=90n
-let rst_held_low = (rst_up_max lt 0.1) * (rst_dn_max lt 0.1) * (rst_lkd_max lt 0.1)
-let runs_after_rst = after_up_max gt $vsup/2
-echo "rst_held_low = $&rst_held_low"
-echo "runs_after_rst = $&runs_after_rst"
+* LOCK DETECTOR
+* Each offset is read over its second cycle, from 4.5 ns after its first ref edge to 2 ns before
+* the next offset's first edge, so that the samples of both cycles have settled.
+meas tran lag_2_lkd_min min v(lkd) from=30.5n to=44n
+meas tran zero_lkd_max max v(lkd) from=50.5n to=64n
+meas tran lag_0p2_lkd_max max v(lkd) from=70.5n to=84n
+meas tran lead_0p2_lkd_max max v(lkd) from=90.5n to=104n
+meas tran lead_2_lkd_min min v(lkd) from=110.5n to=119.5n
+let lkd_high_lag_2 = lag_2_lkd_min gt high
+let lkd_quiet_zero = zero_lkd_max lt low
+let lkd_quiet_lag_0p2 = lag_0p2_lkd_max lt low
+let lkd_quiet_lead_0p2 = lead_0p2_lkd_max lt low
+let lkd_high_lead_2 = lead_2_lkd_min gt high
+let lkd_lag_window = lkd_high_lag_2*lkd_quiet_lag_0p2*lkd_quiet_zero
+let lkd_lead_window = lkd_high_lead_2*lkd_quiet_lead_0p2*lkd_quiet_zero
+echo "lkd_high_lag_2 = $&lkd_high_lag_2"
+echo "lkd_quiet_zero = $&lkd_quiet_zero"
+echo "lkd_quiet_lag_0p2 = $&lkd_quiet_lag_0p2"
+echo "lkd_quiet_lead_0p2 = $&lkd_quiet_lead_0p2"
+echo "lkd_high_lead_2 = $&lkd_high_lead_2"
+echo "lkd_lag_window = $&lkd_lag_window"
+echo "lkd_lead_window = $&lkd_lead_window"
+let rst_hold_and_release = rst_held*rst_released*lkd_high_lag_2
+echo "rst_hold_and_release = $&rst_hold_and_release"
 .endc
 .end

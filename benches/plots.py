@@ -45,8 +45,8 @@ def tuning(corner):
 def lock(corner):
     """Phase error and vd of the settling run that benches/loop.py left in build/loop/CORNER."""
     folder = kit.ROOT / "build" / "loop" / corner
-    time, vectors = ngspice.read_wrdata(folder / "settle.txt", len(loop.WAVES))
-    waves = dict(zip(loop.WAVES, vectors))
+    time, vectors = ngspice.read_wrdata(folder / "settle.txt", len(loop.SETTLE_WAVES))
+    waves = dict(zip(loop.SETTLE_WAVES, vectors))
     vdd = kit.corner(corner)["vdd"]
     ref_edges, offsets = loop.phase_offsets(time, waves, vdd, loop.RELEASE)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)

@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 
 import loop  # noqa: E402
-from sporlsim import fitted  # noqa: E402
+from sporlsim import fitted, measure, seed  # noqa: E402
 
 
 # CALIBRATION
@@ -135,17 +135,182 @@ def test_too_few_cycles_fail():
         loop.settling_figures(time, waves, 1.2)
 
 
-# INTEGRATION FALLBACK
-def test_gear_deck_changes_method_and_step_only():
-    deck = "* loop\n" + loop.OPTIONS + "\n.control\ntran 1p 2.600000e-08 0 1.000e-11\n.endc\n"
-    gear = loop.as_gear(deck)
-    assert loop.GEAR_OPTIONS in gear and loop.OPTIONS not in gear
-    assert "tran 1p 2.600000e-08 0 5.000e-12" in gear
-    assert gear.replace(loop.GEAR_OPTIONS, loop.OPTIONS).replace("5.000e-12", "1.000e-11") == deck
 
 
-def test_gear_deck_without_options_fails():
+def test_a_steady_drift_inside_the_band_is_not_settled():
+    offsets = [0.0] * 40 + list(numpy.linspace(0.0, 10e-12, 20))
+    time, waves = waves_for(offsets)
+    figures = loop.settling_figures(time, waves, 1.2)
+    assert figures["drift"] == pytest.approx(10e-12, abs=1e-12)
+    assert not figures["locked"]
+
+
+def test_a_drift_under_the_limit_is_settled():
+    offsets = [0.0] * 40 + list(numpy.linspace(0.0, 3e-12, 20))
+    time, waves = waves_for(offsets)
+    figures = loop.settling_figures(time, waves, 1.2)
+    assert figures["drift"] == pytest.approx(3e-12, abs=1e-12)
+    assert figures["locked"]
+
+
+# PUMP CURRENT
+def test_pump_current_is_the_charge_per_second_of_offset():
+    icp, step = 36e-6, 1e-12
+    offsets = numpy.array([1e-9, 600e-12, 300e-12, 100e-12, -50e-12, -120e-12, 10e-12, 0.0])
+    ref_edges = loop.RELEASE + 2e-9 + loop.PERIOD * numpy.arange(offsets.size)
+    time = numpy.arange(loop.RELEASE, ref_edges[-1] + loop.PERIOD, step)
+    up = numpy.zeros_like(time)
+    dn = numpy.zeros_like(time)
+    reset = 230e-12
+    for edge, offset in zip(ref_edges, offsets):
+        fb = edge + offset
+        up[(time >= edge) & (time < max(edge, fb) + reset)] = icp
+        dn[(time >= fb) & (time < max(edge, fb) + reset)] = icp
+    # up sources into vcp and sinks from vcn; dn does the reverse
+    waves = {"pump_p": up - dn, "pump_n": dn - up}
+    assert loop.pump_current(time, waves, ref_edges, offsets) == pytest.approx(icp, rel=0.01)
+
+
+def test_pump_current_needs_a_spread_of_offsets():
+    ref_edges = loop.RELEASE + 2e-9 + loop.PERIOD * numpy.arange(6)
+    time = numpy.arange(loop.RELEASE, ref_edges[-1] + loop.PERIOD, 1e-11)
+    waves = {"pump_p": numpy.zeros_like(time), "pump_n": numpy.zeros_like(time)}
+    with pytest.raises(measure.MeasureError):
+        loop.pump_current(time, waves, ref_edges, numpy.full(6, 5e-12))
+
+
+# CHECK RUN
+def test_predicted_step_of_one_shared_cycle():
+    # a 200 ps lag long before the end: 2 Icp e / (C1 + C2) on the plates
+    icp = 36e-6
+    predicted = loop.predicted_c1_step(numpy.array([0.0]), numpy.array([200e-12]), 0.0, icp, 1e-6)
+    assert predicted == pytest.approx(2 * icp * 200e-12 / (loop.C1_HALF + loop.C2_LINE), rel=1e-6)
+    assert predicted * 1e3 == pytest.approx(0.291, abs=0.002)
+
+
+def test_predicted_step_counts_from_the_settled_offset_and_shares_over_tau():
+    icp = 36e-6
+    tau = loop.R_ZERO * loop.C1_HALF * loop.C2_LINE / (loop.C1_HALF + loop.C2_LINE)
+    whole = loop.predicted_c1_step(numpy.array([0.0]), numpy.array([210e-12]), 10e-12, icp, 1e-6)
+    half = loop.predicted_c1_step(numpy.array([0.0]), numpy.array([210e-12]), 10e-12, icp,
+                                  210e-12 + tau * math.log(2))
+    assert half == pytest.approx(whole / 2, rel=1e-6)
+    late = loop.predicted_c1_step(numpy.array([0.0]), numpy.array([210e-12]), 10e-12, icp, 100e-12)
+    assert late == 0.0
+
+
+def check_waves(offsets, ck_per_period=8, period=loop.PERIOD, c1_step=0.0, step=1e-12, vdd=1.2):
+    """Check-run waves: fb every period from 20 ns, ref offset before it, ck4 edges spread evenly
+    over each fb period and the plates ramping by c1_step from the first to the last fb edge."""
+    start = loop.CHECK_RELEASE + 14e-9
+    fb_edges = start + period * numpy.arange(len(offsets) + 1)
+    ref_edges = fb_edges[:-1] - numpy.asarray(offsets)
+    time = numpy.arange(0.0, fb_edges[-1] + 0.6 * loop.PERIOD, step)
+    ck_edges = [low + (high - low) * (index + 0.5) / ck_per_period
+                for low, high in zip(fb_edges[:-1], fb_edges[1:]) for index in range(ck_per_period)]
+
+    def square(edges, width):
+        wave = numpy.zeros_like(time)
+        for edge in edges:
+            wave[(time >= edge) & (time < edge + width)] = vdd
+        return wave
+
+    ramp = numpy.clip((time - fb_edges[0]) / (fb_edges[-1] - fb_edges[0]), 0, 1) * c1_step
+    flat = numpy.zeros_like(time)
+    return time, {"ref": square(ref_edges, loop.PERIOD / 2), "fb": square(fb_edges, loop.PERIOD / 2),
+                  "ck4": square(ck_edges, loop.PERIOD / 32), "vcp": flat + 1.55, "vcn": flat + 1.45,
+                  "c1p": flat + 1.5 + ramp / 2, "c1n": flat + 1.5 - ramp / 2, "i25": flat, "i12": flat}
+
+
+LEAD = [-220e-12, -200e-12, -180e-12, -160e-12, -140e-12, -120e-12, -100e-12, -90e-12, -80e-12,
+        -70e-12]
+ICP = 36e-6
+
+
+def expected_step(offsets, settled=0.0):
+    time, waves = check_waves(offsets)
+    return loop.check_figures(time, waves, 1.2, loop.CHECK_RELEASE, settled, ICP)["c1_predicted"]
+
+
+def test_check_with_fb_leading_and_the_predicted_step_passes():
+    predicted = expected_step(LEAD)
+    assert predicted < 0
+    time, waves = check_waves(LEAD, c1_step=predicted)
+    figures = loop.check_figures(time, waves, 1.2, loop.CHECK_RELEASE, 0.0, ICP)
+    assert figures["count_ok"] and figures["period_ok"] and figures["correction_ok"]
+    assert figures["offsets"][0] == pytest.approx(-220e-12, abs=2e-12)
+    assert figures["c1_ratio"] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("share", [0.4, 1.6, -1.0, 1e-5 / 1.3e-3])
+def test_a_wrong_sign_or_size_of_the_c1_step_fails(share):
+    predicted = expected_step(LEAD)
+    time, waves = check_waves(LEAD, c1_step=predicted * share)
+    assert not loop.check_figures(time, waves, 1.2, loop.CHECK_RELEASE, 0.0, ICP)["correction_ok"]
+
+
+def test_fb_lagging_predicts_a_rise_and_a_fall_fails():
+    lag = [-offset for offset in LEAD]
+    predicted = expected_step(lag)
+    assert predicted > 0
+    time, waves = check_waves(lag, c1_step=predicted)
+    assert loop.check_figures(time, waves, 1.2, loop.CHECK_RELEASE, 0.0, ICP)["correction_ok"]
+    time, waves = check_waves(lag, c1_step=-predicted)
+    assert not loop.check_figures(time, waves, 1.2, loop.CHECK_RELEASE, 0.0, ICP)["correction_ok"]
+
+
+def test_a_check_at_the_settled_offset_cannot_be_judged():
+    time, waves = check_waves([5e-12] * 10, c1_step=1e-3)
+    figures = loop.check_figures(time, waves, 1.2, loop.CHECK_RELEASE, 5e-12, ICP)
+    assert not figures["correction_ok"]
+
+
+@pytest.mark.parametrize("count", [7, 9])
+def test_a_wrong_count_of_divided_clocks_fails(count):
+    time, waves = check_waves(LEAD, ck_per_period=count, c1_step=expected_step(LEAD))
+    figures = loop.check_figures(time, waves, 1.2, loop.CHECK_RELEASE, 0.0, ICP)
+    assert not figures["count_ok"]
+    assert figures["counts"] == [count] * 10
+
+
+@pytest.mark.parametrize("error, passes", [(0.01, False), (-0.01, False), (0.001, True), (-0.0015, True),
+                                           (0.0025, False)])
+def test_the_mean_fb_period_must_lie_within_a_fifth_of_a_percent(error, passes):
+    time, waves = check_waves(LEAD, period=loop.PERIOD * (1 + error))
+    figures = loop.check_figures(time, waves, 1.2, loop.CHECK_RELEASE, 0.0, ICP)
+    assert figures["period"] == pytest.approx(loop.PERIOD * (1 + error), rel=1e-5)
+    assert figures["period_ok"] is passes
+
+
+def test_a_check_with_too_few_fb_edges_fails():
+    time, waves = check_waves(LEAD[:5])
     with pytest.raises(loop.LoopError):
-        loop.as_gear("* loop\n.control\ntran 1p 1e-8 0 1e-11\n.endc\n")
-    with pytest.raises(loop.LoopError):
-        loop.as_gear("* loop\n" + loop.OPTIONS + "\n.control\nop\n.endc\n")
+        loop.check_figures(time, waves, 1.2, loop.CHECK_RELEASE, 0.0, ICP)
+
+
+# CHECK DECK
+def test_the_check_deck_starts_the_reference_after_the_first_fb_edge():
+    lines = loop.finish_on_fb(1.2e-7, 1e-11, "check.txt", ["v(fb)"], "", 1.26, 200e-12)
+    text = "\n".join(lines)
+    assert "stop when v(fb) > 0.6300" in text
+    assert "let ref_start = fb_stop + 2.0000e-10" in text
+    assert "alter @vref[pulse] = [ 0 1.2600 $&ref_start" in text
+    assert loop.TRANSISTOR_OPTIONS in lines and "xmu=0.49" in loop.TRANSISTOR_OPTIONS
+    assert text.index("delete all") < text.index("resume") < text.index("wrdata")
+
+
+def test_the_seed_deck_keeps_nothing_of_the_control_block():
+    lines = loop.finish_on_fb(1.2e-7, 1e-11, "check.txt", ["v(fb)"], "", 1.2, 200e-12)
+    deck = "* loop\n.include cells.spice\n" + "\n".join(lines) + "\n"
+    cool = seed.cool_deck(deck, "cells.spice", "cool.spice")
+    assert ".include cool.spice" in cool
+    control = cool[cool.index(".control"):cool.index(".endc")]
+    assert control.split()[1:] == ["tran", "1p", "2p"]
+
+
+def test_ring_error_of_a_run_on_the_fit():
+    choice = {"curve": [(-0.3, 2.9e9), (0.0, 3.2e9), (0.3, 3.45e9)]}
+    check = {"vd": 0.0, "period": loop.RATIO / 3.2e9}
+    assert loop.ring_error(choice, check) == pytest.approx(0.0, abs=1e-12)
+    check = {"vd": 0.0, "period": loop.RATIO / 3.2e9 / 1.0025}
+    assert loop.ring_error(choice, check) == pytest.approx(0.0025, rel=1e-6)

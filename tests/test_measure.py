@@ -147,8 +147,32 @@ def test_power_window_outside_the_run_fails():
 
 # NGSPICE OUTPUT
 def test_figures_are_read_and_reports_are_not():
-    text = "Stack = 0 bytes.\nfosc = 3.2e9\ntper = 1e-9 targ= 2e-9 trig= 1e-9\nbad = failed\nx = 2 volts\n"
+    text = "Stack = 0 bytes.\nfosc = 3.2e9\ntper = 1e-9 targ= 2e-9 trig= 1e-9\nx = 2 volts\n"
     assert ngspice.parse_figures(text) == {"fosc": 3.2e9, "tper": 1e-9}
+
+
+@pytest.mark.parametrize("line", ["bad = failed", "lkd_lead = ", "gain_db = nan", "skew = -inf"])
+def test_a_figure_line_without_a_number_fails(line):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.parse_figures(f"fosc = 3.2e9\n{line}\n")
+
+
+FAILED_LOG = ("good                =   1.50000e-09\n"
+              "Error: measure  up_on_lag  when(WHEN) : out of interval\n"
+              " meas tran up_on_lag when v(up)=0.6 rise=6 failed!\n"
+              " meas tran dn_on_lag when v(dn)=0.6 rise=6 failed!\n")
+
+
+def test_failed_measures_are_named_once_each():
+    assert ngspice.failed_measures(FAILED_LOG) == ["up_on_lag", "dn_on_lag"]
+    assert ngspice.failed_measures("good = 1.5e-09\n") == []
+
+
+def test_a_failed_measure_fails_the_figures_and_the_log():
+    with pytest.raises(ngspice.SimulationError, match="up_on_lag"):
+        ngspice.parse_figures(FAILED_LOG)
+    with pytest.raises(ngspice.SimulationError, match="dn_on_lag"):
+        ngspice.check_log(FAILED_LOG, "deck.log")
 
 
 def test_an_ngspice_error_fails_the_run():

@@ -38,3 +38,71 @@ def test_ic_line_names_the_instance_and_the_level_nets():
     line = seed.ic_line(values, "xdut.xbgr", {"vcm": "xdut.vcm", "vcmp": "xdut.vcmp", "vcmn": "xdut.vcmn"})
     assert line.startswith(".ic v(xdut.xbgr.vref)=1.000000")
     assert "v(xdut.vcmn)=1.000000" in line
+
+
+# GMIN RETRY
+CONVERGENCE_LOG = ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+                   "Error: Transient op failed, timestep too small\n")
+DECK = "* loop\n.include cells.spice\n.option method=trap\n.control\ntran 1p 1n\n.endc\n.end\n"
+SOLVED = "Initial Transient Solution\n--------------------------\n\nNode   Voltage\n----   -------\nvcp  1.5\n\n"
+
+
+def test_convergence_failure_is_told_from_other_errors():
+    assert seed.convergence_failure(CONVERGENCE_LOG) == "Warning: Dynamic gmin stepping failed"
+    assert seed.convergence_failure("Error: unknown subckt: xring\n") is None
+    assert seed.convergence_failure("") is None
+
+
+class FakeRuns:
+    """ngspice.run_timed stand-in: the first run writes first_log and fails, later runs solve."""
+
+    def __init__(self, folder, first_log):
+        self.folder, self.first_log, self.decks = folder, first_log, []
+
+    def __call__(self, deck, folder, name="deck", timeout=None):
+        self.decks.append((name, deck))
+        if len(self.decks) == 1 and self.first_log is not None:
+            (self.folder / f"{name}.log").write_text(self.first_log)
+            error = ngspice.SimulationError(f"{name}.log: failed")
+            error.cpu = 2.0
+            raise error
+        return {}, SOLVED, 3.0
+
+
+def deck_and_cells(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("XQ1 c b e vss npn13G2 Nx=1\n")
+    return DECK.replace("cells.spice", str(cells)), cells
+
+
+def context(tmp_path):
+
+    class Context:
+        folder = tmp_path
+    return Context()
+
+
+def test_seed_retries_with_gmin_only_on_a_convergence_failure(tmp_path, monkeypatch, capsys):
+    runs = FakeRuns(tmp_path, CONVERGENCE_LOG)
+    monkeypatch.setattr(ngspice, "run_timed", runs)
+    nodeset, retried, cpu = seed.whole(context(tmp_path), *deck_and_cells(tmp_path), "whole_seed")
+    assert retried and cpu == pytest.approx(5.0)
+    assert nodeset == ".nodeset v(vcp)=1.5"
+    assert [name for name, _ in runs.decks] == ["whole_seed", "whole_seed_gmin"]
+    assert seed.SEED_RETRY not in runs.decks[0][1] and seed.SEED_RETRY in runs.decks[1][1]
+    assert "retrying with .option gmin=1e-10" in capsys.readouterr().err
+
+
+def test_seed_does_not_retry_other_errors(tmp_path, monkeypatch):
+    runs = FakeRuns(tmp_path, "Error: unknown subckt: xring\n")
+    monkeypatch.setattr(ngspice, "run_timed", runs)
+    with pytest.raises(ngspice.SimulationError):
+        seed.whole(context(tmp_path), *deck_and_cells(tmp_path), "whole_seed")
+    assert len(runs.decks) == 1
+
+
+def test_seed_that_converges_is_not_retried(tmp_path, monkeypatch):
+    runs = FakeRuns(tmp_path, None)
+    monkeypatch.setattr(ngspice, "run_timed", runs)
+    _, retried, cpu = seed.whole(context(tmp_path), *deck_and_cells(tmp_path), "whole_seed")
+    assert not retried and cpu == 3.0 and len(runs.decks) == 1

@@ -1,4 +1,4 @@
-"""Where a command bench finds its corner header, its cells and its run folder."""
+"""Where a command bench finds its corner header, its cells, its conditions and its run folder."""
 
 import dataclasses
 import os
@@ -14,16 +14,41 @@ class Context:
     header: pathlib.Path
     netlist: pathlib.Path
     signoff: bool
+    conditions: dict
 
     def params(self):
-        spec = kit.corner(self.corner)
-        values = {"vdd": float(spec["vdd"]), "temp": float(spec["temp"])}
-        values.update({key: float(value) for key, value in spec.get("params", {}).items()})
-        return values
+        """vdd, temp and the corner's parameters (vdd25) as numbers."""
+        return dict(self.conditions)
+
+
+def environment_conditions(environ=None):
+    """The corner's conditions as signoff gives them, so that any corner of any configuration runs."""
+    environ = os.environ if environ is None else environ
+    values = {}
+    for key in ("vdd", "temp") + kit.PARAMETERS:
+        name = f"SIGNOFF_{key.upper()}"
+        if name not in environ:
+            raise kit.KitError(f"{name} is not set")
+        try:
+            values[key] = float(environ[name])
+        except ValueError as error:
+            raise kit.KitError(f"{name} = {environ[name]!r} is not a number") from error
+    return values
+
+
+def table_conditions(corner):
+    spec = kit.corner(corner)
+    values = {"vdd": float(spec["vdd"]), "temp": float(spec["temp"])}
+    values.update({key: float(value) for key, value in spec.get("params", {}).items()})
+    missing = [key for key in kit.PARAMETERS if key not in values]
+    if missing:
+        raise kit.KitError(f"corner {corner} has no {', '.join(missing)}")
+    return values
 
 
 def context(name, corner=None, cell_file=None):
-    """Signoff's header and netlist when it runs the bench, else ones built under build/NAME/CORNER."""
+    """Signoff's header, netlist and conditions when it runs the bench, else ones built under
+    build/NAME/CORNER from the locked corner of that name."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if header or netlist:
@@ -40,9 +65,10 @@ def context(name, corner=None, cell_file=None):
         # Read both here, so that a missing or empty one stops the bench before any simulation.
         if not header.read_text().strip() or not netlist.read_text().strip():
             raise kit.KitError("the signoff header or netlist is empty")
-        return Context(corner, folder, header, netlist, True)
+        return Context(corner, folder, header, netlist, True, environment_conditions())
 
     corner = corner or "tt"
+    conditions = table_conditions(corner)
     folder = (kit.ROOT / "build" / name / corner).resolve()
     header = cells.header(folder, corner)
     if cell_file:
@@ -51,4 +77,4 @@ def context(name, corner=None, cell_file=None):
         netlist.write_text(text)
     else:
         netlist = cells.netlist(folder)
-    return Context(corner, folder, header, netlist, False)
+    return Context(corner, folder, header, netlist, False, conditions)

@@ -9,6 +9,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "sporl.limits.toml"
 
 MOS_LIBS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+# Corner parameters beside vdd and temp that every bench needs
+PARAMETERS = ("vdd25",)
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 

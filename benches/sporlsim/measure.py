@@ -98,3 +98,41 @@ def mean_power(time, current, volts, start, stop):
     t = numpy.concatenate(([start], time[inside], [stop]))
     i = numpy.interp(t, time, current)
     return volts * numpy.trapezoid(i, t) / (stop - start)
+
+
+def drift(offsets, count):
+    """Change of the least-squares line through the last count offsets over those cycles."""
+    offsets = numpy.asarray(offsets, dtype=float)
+    if count < 2 or offsets.size < count:
+        raise MeasureError(f"{offsets.size} cycles, {count} needed for a drift")
+    tail = offsets[-count:]
+    if not numpy.all(numpy.isfinite(tail)):
+        raise MeasureError("an offset is not a number")
+    slope = numpy.polyfit(numpy.arange(count), tail, 1)[0]
+    return float(slope * (count - 1))
+
+
+def window_charges(time, current, starts, stops):
+    """Integral of current over each [start, stop] window, trapezoidal on the samples."""
+    time, current = _arrays(time, current)
+    starts = numpy.asarray(starts, dtype=float)
+    stops = numpy.asarray(stops, dtype=float)
+    if starts.shape != stops.shape or numpy.any(stops <= starts):
+        raise MeasureError("each window must end after it starts")
+    if starts.size and (starts.min() < time[0] or stops.max() > time[-1]):
+        raise MeasureError("a window lies outside the run")
+    total = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(time) * (current[1:] + current[:-1]) / 2)))
+    return numpy.interp(stops, time, total) - numpy.interp(starts, time, total)
+
+
+def slope(x, y, least_spread):
+    """Least-squares slope of y against x; x must spread over least_spread at least."""
+    x = numpy.asarray(x, dtype=float)
+    y = numpy.asarray(y, dtype=float)
+    if x.shape != y.shape or x.size < 3:
+        raise MeasureError("a slope needs three or more pairs")
+    if not (numpy.all(numpy.isfinite(x)) and numpy.all(numpy.isfinite(y))):
+        raise MeasureError("a value is not a number")
+    if numpy.ptp(x) < least_spread:
+        raise MeasureError(f"x spreads over {numpy.ptp(x):.3g}, {least_spread:.3g} needed")
+    return float(numpy.polyfit(x, y, 1)[0])

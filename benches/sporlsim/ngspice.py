@@ -1,8 +1,11 @@
 """Runs ngspice decks in their own folders and reads back what they print."""
 
+import os
 import pathlib
 import re
 import subprocess
+import threading
+import time
 
 import numpy
 
@@ -11,6 +14,12 @@ from . import kit
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # A figure line is 'name = number', or a .meas result with its targ, trig, at, from or to after it.
 FIGURE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})\s*(?:$|(?:targ|trig|at|from|to)\s*=)")
+# An echo of a vector that was never made prints 'name = ' or a word in place of the number.
+GARBLED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$")
+FAILED_MEASURE = (
+    re.compile(r"^\s*Error:\s*measure\s+(\S+)", re.M | re.I),
+    re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\S+)\s.*\bfailed!", re.M | re.I),
+)
 FATAL = (
     re.compile(r"^\s*Error", re.M | re.I),
     re.compile(r"simulation\(s\) aborted", re.I),
@@ -24,19 +33,60 @@ class SimulationError(RuntimeError):
     pass
 
 
+class Ledger:
+    """CPU seconds of every ngspice run of this process, runs side by side included."""
+
+    def __init__(self):
+        self._lock = threading.Lock()
+        self._seconds = 0.0
+
+    def add(self, seconds):
+        with self._lock:
+            self._seconds += seconds
+
+    def total(self):
+        with self._lock:
+            return self._seconds
+
+
+CPU = Ledger()
+
+
+def failed_measures(text):
+    """Names of the measures that a log reports as failed, in order of first report."""
+    names = []
+    for pattern in FAILED_MEASURE:
+        for match in pattern.finditer(text):
+            name = match.group(1).lower()
+            if name not in names:
+                names.append(name)
+    return names
+
+
 def parse_figures(text):
-    """Every 'name = number' line, last value kept; a measure that failed is left out."""
+    """Every 'name = number' line, last value kept.
+
+    A failed measure, or a figure line whose value is not a finite number, is an error."""
+    failed = failed_measures(text)
+    if failed:
+        raise SimulationError(f"measure {', '.join(failed)} failed")
     figures = {}
     for line in text.splitlines():
-        if "failed" in line.lower():
-            continue
         match = FIGURE.match(line)
         if match:
-            figures[match.group(1).lower()] = float(match.group(2))
+            value = float(match.group(2))
+            if not numpy.isfinite(value):
+                raise SimulationError(f"figure line '{line.strip()}' is not a finite number")
+            figures[match.group(1).lower()] = value
+        elif GARBLED.match(line):
+            raise SimulationError(f"figure line '{line.strip()}' holds no number")
     return figures
 
 
 def check_log(text, where):
+    failed = failed_measures(text)
+    if failed:
+        raise SimulationError(f"{where}: measure {', '.join(failed)} failed")
     for pattern in FATAL:
         match = pattern.search(text)
         if match:
@@ -52,23 +102,65 @@ def compose(title, body, header, cells):
 
 def run(deck, folder, name="deck", timeout=None):
     """Writes deck into folder with a .spiceinit, runs ngspice in batch mode, returns (figures, log)."""
+    figures, text, _ = run_timed(deck, folder, name, timeout)
+    return figures, text
+
+
+def run_timed(deck, folder, name="deck", timeout=None):
+    """As run, and the CPU seconds of this ngspice process alone as a third value."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(kit.spiceinit())
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout)
-    except FileNotFoundError as error:
-        raise SimulationError("ngspice is not on PATH") from error
-    text = done.stdout + done.stderr
+    log.unlink(missing_ok=True)
+    out_path, err_path = folder / f"{name}.stdout", folder / f"{name}.stderr"
+
+    # The child is reaped with wait4, so its own CPU time is known even with other runs beside it.
+    with open(out_path, "w") as out, open(err_path, "w") as err:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err)
+        except FileNotFoundError as error:
+            raise SimulationError("ngspice is not on PATH") from error
+        status, usage = _wait(process, timeout, log)
+    cpu = usage.ru_utime + usage.ru_stime
+    CPU.add(cpu)
+    stdout, stderr = out_path.read_text(errors="replace"), err_path.read_text(errors="replace")
+    text = stdout + stderr
     log.write_text(text)
-    check_log(text, str(log))
-    if done.returncode != 0:
-        raise SimulationError(f"{log}: ngspice exited with {done.returncode}")
-    return parse_figures(done.stdout), text
+    try:
+        check_log(text, str(log))
+        code = os.waitstatus_to_exitcode(status)
+        if code != 0:
+            raise SimulationError(f"{log}: ngspice exited with {code}")
+        try:
+            figures = parse_figures(stdout)
+        except SimulationError as error:
+            raise SimulationError(f"{log}: {error}") from error
+    except SimulationError as error:
+        error.cpu = cpu
+        raise
+    return figures, text, cpu
+
+
+def _wait(process, timeout, log):
+    if timeout is None:
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        return status, usage
+    deadline = time.monotonic() + timeout
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return status, usage
+        if time.monotonic() > deadline:
+            process.kill()
+            os.wait4(process.pid, 0)
+            process.returncode = -9
+            raise SimulationError(f"{log}: ngspice ran over {timeout} s")
+        time.sleep(0.2)
 
 
 def read_wrdata(path, columns):
@@ -76,7 +168,10 @@ def read_wrdata(path, columns):
     path = pathlib.Path(path)
     if not path.is_file():
         raise SimulationError(f"{path}: no wrdata output")
-    data = numpy.loadtxt(path, ndmin=2)
+    try:
+        data = numpy.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from error
     if data.shape[1] != 2 * columns:
         raise SimulationError(f"{path}: {data.shape[1]} columns, expected {2 * columns}")
     return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]

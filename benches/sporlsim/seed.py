@@ -6,6 +6,7 @@ The hold ends at t = 0, and the nodes start within a few microvolts of where the
 
 import pathlib
 import re
+import sys
 
 from . import ngspice
 
@@ -103,27 +104,53 @@ def initial_solution(text):
 
 # The seed's own operating point is marginal at tt with signoff's netlist order, where Newton and
 # every stepping fail. A larger gmin finds it, and since the seed is only a starting guess for the
-# real deck, that deck keeps its own gmin.
+# real deck, that deck keeps its own gmin. Any other error stops the bench.
 SEED_RETRY = ".option gmin=1e-10"
+NO_CONVERGENCE = re.compile(r"gmin stepping failed|source stepping failed|transient op failed|"
+                            r"iteration limit|timestep too small|no convergence", re.I)
+
+
+def convergence_failure(text):
+    """The first line of a log that reports a failed operating point, or None."""
+    for line in text.splitlines():
+        if NO_CONVERGENCE.search(line):
+            return line.strip()
+    return None
+
+
+def cool_deck(deck, netlist, cool):
+    """deck with cool in place of netlist, run for 2 ps and writing nothing."""
+    text = deck.replace(f".include {netlist}", f".include {cool}")
+    if "\n.control" not in text or "\n.endc" not in text:
+        raise ngspice.SimulationError("the seed deck has no .control block")
+    start = text.index("\n.control")
+    end = text.index("\n.endc", start)
+    return text[:start] + "\n.control\ntran 1p 2p" + text[end:]
 
 
 def whole(ctx, deck, netlist, name):
-    """.nodeset for deck, from the same deck run without self-heating for one picosecond."""
+    """.nodeset for deck, from the same deck run without self-heating for two picoseconds, whether
+    the run needed the larger gmin, and its CPU seconds."""
     cool = ctx.folder / f"{name}_cells.spice"
     cool.write_text(without_self_heating(pathlib.Path(netlist).read_text()))
-    text = deck.replace(f".include {netlist}", f".include {cool}")
-    text = re.sub(r"^tran .*$", "tran 1p 2p", text, count=1, flags=re.M)
-    text = re.sub(r"^wrdata .*$", "", text, flags=re.M)
-    if "\n.control" not in text:
-        raise ngspice.SimulationError(f"the seed deck {name} has no .control block")
+    text = cool_deck(deck, netlist, cool)
+    retried = False
     try:
-        _, log = ngspice.run(text, ctx.folder, name=name)
-    except ngspice.SimulationError:
+        _, log, cpu = ngspice.run_timed(text, ctx.folder, name=name)
+    except ngspice.SimulationError as error:
+        failed_cpu = getattr(error, "cpu", 0.0)
+        log_path = ctx.folder / f"{name}.log"
+        reason = convergence_failure(log_path.read_text()) if log_path.is_file() else None
+        if reason is None:
+            raise
+        print(f"seed: {name} did not converge ({reason}); retrying with {SEED_RETRY}", file=sys.stderr)
+        retried = True
         retry = text.replace("\n.control", f"\n{SEED_RETRY}\n.control", 1)
-        _, log = ngspice.run(retry, ctx.folder, name=f"{name}_gmin")
+        _, log, cpu = ngspice.run_timed(retry, ctx.folder, name=f"{name}_gmin")
+        cpu += failed_cpu
     values = initial_solution(log)
     held = [f"v({node})={value:.6g}" for node, value in values.items()
             if "#" not in node and not node.endswith(".t")]
     if not held:
         raise ngspice.SimulationError(f"the seed run {name} gave no node voltage")
-    return ".nodeset " + " ".join(held)
+    return ".nodeset " + " ".join(held), retried, cpu
