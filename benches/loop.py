@@ -26,7 +26,7 @@ CHECK_LEAD = 50e-12
 CHECK_CYCLES = 10
 CHECK_TAIL = 1e-9
 RELEASE = 12e-9
-CHECK_RELEASE = 6e-9
+CHECK_RELEASE = 4e-9
 SEL_FOR_PRESET = {0.0: 1, DELTA_V: 2, -DELTA_V: 3}
 BAND_STOP = 8e-9
 
@@ -44,10 +44,13 @@ CHARGE_TOLERANCE = 0.5
 LEAST_STEP = 100e-12
 POWER_WINDOW = 50e-9
 
-# Loaded lines at tt, half circuit (benches/lines_ac.sp). The corners move C1 by about 10 %.
+# Loaded lines at tt, half circuit (benches/lines_ac.sp), and the filter's R and C at the slow and
+# fast passive corners against tt (benches/lpf.sp)
 R_ZERO = 6.511e3
 C1_HALF = 47.12e-12
 C2_LINE = 2.388e-12
+R_SCALE = {"typ": 1.0, "wcs": 7.264 / 6.501, "bcs": 5.820 / 6.501}
+C_SCALE = {"typ": 1.0, "wcs": 51.70 / 47.01, "bcs": 42.33 / 47.01}
 
 CONTROLS = ["msel1", "msel0", "band2", "band1", "band0", "trim4", "trim3", "trim2", "trim1",
             "trim0", "pd", "sel1", "sel0", "div_rst", "bypass", "cnt_en", "cnt_clr"]
@@ -381,12 +384,11 @@ def pump_current(time, waves, ref_edges, offsets):
     inside = (ref_edges - PERIOD / 2 >= time[0]) & (ref_edges + PERIOD / 2 <= time[-1])
     charges = measure.window_charges(time, differential, ref_edges[inside] - PERIOD / 2,
                                      ref_edges[inside] + PERIOD / 2)
-    return measure.slope(offsets[inside], charges, least_spread=LEAST_STEP)
+    return measure.line(offsets[inside], charges, least_spread=LEAST_STEP)[0]
 
 
 def reference_delay(first_fb, offset):
-    """Start of the reference, offset before the first fb edge. The reference stays low until
-    then, so the released PFD sees no earlier edge whatever the divider's restart latency."""
+    """Start of the reference, offset before the first fb edge (after it for a negative offset)."""
     first_reference = first_fb - offset
     if first_reference <= RELEASE:
         raise LoopError(f"the first fb edge at {first_fb * 1e9:.2f} ns comes less than "
@@ -394,21 +396,26 @@ def reference_delay(first_fb, offset):
     return first_reference
 
 
-def predicted_c1_step(ref_edges, offsets, settled, icp, end):
+def predicted_c1_step(ref_edges, offsets, settled, icp, end, passives=None):
     """Change of c1p - c1n that the pump's charge predicts by the time end.
 
     Each cycle's charge Icp (e - s), with e the cycle's offset and s the settled one, enters each
     line of the half circuit and is shared between C2 and C1 through R with the time constant
     tau = R C1 C2 / (C1 + C2), so the plates' difference moves by
         2 Icp (e - s) / (C1 + C2) * (1 - exp(-(end - t) / tau)),
-    t being the cycle's later edge; a cycle that ends after end adds nothing."""
-    tau = R_ZERO * C1_HALF * C2_LINE / (C1_HALF + C2_LINE)
+    t being the cycle's later edge; a cycle that ends after end adds nothing. R and C are the
+    loaded lines' at tt, scaled to the passive corner."""
+    passives = passives or {}
+    resistance = R_ZERO * R_SCALE[passives.get("res", "typ")]
+    c1 = C1_HALF * C_SCALE[passives.get("cap", "typ")]
+    c2 = C2_LINE * C_SCALE[passives.get("cap", "typ")]
+    tau = resistance * c1 * c2 / (c1 + c2)
     later = numpy.maximum(ref_edges, ref_edges + offsets)
     shared = numpy.where(later < end, 1 - numpy.exp(-(end - numpy.minimum(later, end)) / tau), 0.0)
-    return 2 * icp * float(numpy.sum((offsets - settled) * shared)) / (C1_HALF + C2_LINE)
+    return 2 * icp * float(numpy.sum((offsets - settled) * shared)) / (c1 + c2)
 
 
-def check_figures(time, waves, vdd, release, settled, icp):
+def check_figures(time, waves, vdd, release, settled, icp, passives=None):
     """Count, mean fb period and C1 change of the check run, against the charge the pump's measured
     current and the run's own phase offsets predict."""
     fb_all = edges(time, waves["fb"], vdd, release)
@@ -427,8 +434,9 @@ def check_figures(time, waves, vdd, release, settled, icp):
     period = (end - start) / CHECK_CYCLES
     c1 = waves["c1p"] - waves["c1n"]
     step = float(numpy.interp(end, time, c1) - numpy.interp(start, time, c1))
-    predicted = predicted_c1_step(ref_edges, offsets, settled, icp, end)
-    judged = abs(predicted) * (C1_HALF + C2_LINE) / (2 * abs(icp)) >= LEAST_STEP if icp else False
+    predicted = predicted_c1_step(ref_edges, offsets, settled, icp, end, passives)
+    weighted = predicted_c1_step(ref_edges, offsets, settled, 1.0, end) * (C1_HALF + C2_LINE) / 2
+    judged = abs(weighted) >= LEAST_STEP
     ratio = step / predicted if predicted else float("nan")
     window = (time >= start) & (time <= end)
     return {
@@ -485,7 +493,8 @@ def two_run(ctx, choice, params, args):
 
     settle = settling_figures(time, waves, vdd)
     icp = pump_current(time, waves, settle["ref_edges"], settle["offsets"])
-    check = check_figures(check_time, check_waves, vdd, CHECK_RELEASE, settle["settled"], icp)
+    check = check_figures(check_time, check_waves, vdd, CHECK_RELEASE, settle["settled"], icp,
+                          ctx.passives)
     return {"settle": settle, "settle_cpu": settle_cpu, "icp": icp, "check": check,
             "check_cpu": check_cpu, "seed_retry": retried, "ring_error": ring_error(choice, check),
             "latency": first_fb(check_time, check_waves, vdd, CHECK_RELEASE) - CHECK_RELEASE,

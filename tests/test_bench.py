@@ -45,3 +45,10 @@ def test_a_local_run_takes_the_locked_corner_by_name():
     assert bench.table_conditions("slow") == {"vdd": 1.14, "temp": 125.0, "vdd25": 2.375}
     with pytest.raises(kit.KitError):
         bench.table_conditions("nokit")
+
+
+def test_passive_corners_come_from_the_header():
+    header = (".lib /kit/models/cornerMOSlv.lib mos_ff\n.lib /kit/models/cornerRES.lib res_wcs\n"
+              ".lib /kit/models/cornerCAP.lib cap_bcs\n.lib /kit/models/cornerHBT.lib hbt_wcs\n")
+    assert kit.passive_corners(header) == {"res": "wcs", "cap": "bcs"}
+    assert kit.passive_corners(".temp 27\n") == {"res": "typ", "cap": "typ"}

@@ -154,10 +154,9 @@ def test_a_drift_under_the_limit_is_settled():
 
 
 # PUMP CURRENT
-def test_pump_current_is_the_charge_per_second_of_offset():
-    icp, step = 36e-6, 1e-12
-    offsets = numpy.array([1e-9, 600e-12, 300e-12, 100e-12, -50e-12, -120e-12, 10e-12, 0.0])
-    ref_edges = loop.RELEASE + 2e-9 + loop.PERIOD * numpy.arange(offsets.size)
+def pump_waves(offsets, icp, step=1e-12):
+    """Pump currents of a PFD with a 230 ps reset, up sourcing into vcp and sinking from vcn."""
+    ref_edges = loop.RELEASE + 2e-9 + loop.PERIOD * numpy.arange(len(offsets))
     time = numpy.arange(loop.RELEASE, ref_edges[-1] + loop.PERIOD, step)
     up = numpy.zeros_like(time)
     dn = numpy.zeros_like(time)
@@ -166,17 +165,21 @@ def test_pump_current_is_the_charge_per_second_of_offset():
         fb = edge + offset
         up[(time >= edge) & (time < max(edge, fb) + reset)] = icp
         dn[(time >= fb) & (time < max(edge, fb) + reset)] = icp
-    # up sources into vcp and sinks from vcn; dn does the reverse
-    waves = {"pump_p": up - dn, "pump_n": dn - up}
+    return time, {"pump_p": up - dn, "pump_n": dn - up}, ref_edges
+
+
+def test_pump_current_is_the_charge_per_second_of_offset():
+    icp = 36e-6
+    offsets = numpy.array([1e-9, 600e-12, 300e-12, 100e-12, -50e-12, -120e-12, 10e-12, 0.0])
+    time, waves, ref_edges = pump_waves(offsets, icp)
     assert loop.pump_current(time, waves, ref_edges, offsets) == pytest.approx(icp, rel=0.01)
 
 
 def test_pump_current_needs_a_spread_of_offsets():
-    ref_edges = loop.RELEASE + 2e-9 + loop.PERIOD * numpy.arange(6)
-    time = numpy.arange(loop.RELEASE, ref_edges[-1] + loop.PERIOD, 1e-11)
-    waves = {"pump_p": numpy.zeros_like(time), "pump_n": numpy.zeros_like(time)}
+    offsets = numpy.full(6, 5e-12)
+    time, waves, ref_edges = pump_waves(offsets, 36e-6, step=1e-11)
     with pytest.raises(measure.MeasureError):
-        loop.pump_current(time, waves, ref_edges, numpy.full(6, 5e-12))
+        loop.pump_current(time, waves, ref_edges, offsets)
 
 
 # CHECK RUN
@@ -192,11 +195,19 @@ def test_predicted_step_counts_from_the_settled_offset_and_shares_over_tau():
     icp = 36e-6
     tau = loop.R_ZERO * loop.C1_HALF * loop.C2_LINE / (loop.C1_HALF + loop.C2_LINE)
     whole = loop.predicted_c1_step(numpy.array([0.0]), numpy.array([210e-12]), 10e-12, icp, 1e-6)
+    assert whole == pytest.approx(2 * icp * 200e-12 / (loop.C1_HALF + loop.C2_LINE), rel=1e-6)
     half = loop.predicted_c1_step(numpy.array([0.0]), numpy.array([210e-12]), 10e-12, icp,
                                   210e-12 + tau * math.log(2))
     assert half == pytest.approx(whole / 2, rel=1e-6)
     late = loop.predicted_c1_step(numpy.array([0.0]), numpy.array([210e-12]), 10e-12, icp, 100e-12)
     assert late == 0.0
+
+
+def test_predicted_step_follows_the_passive_corner():
+    typical = loop.predicted_c1_step(numpy.array([0.0]), numpy.array([200e-12]), 0.0, 36e-6, 1e-6)
+    slow = loop.predicted_c1_step(numpy.array([0.0]), numpy.array([200e-12]), 0.0, 36e-6, 1e-6,
+                                  {"res": "wcs", "cap": "wcs"})
+    assert slow == pytest.approx(typical * 47.01 / 51.70, rel=1e-3)
 
 
 def check_waves(offsets, ck_per_period=8, period=loop.PERIOD, c1_step=0.0, step=1e-12, vdd=1.2):

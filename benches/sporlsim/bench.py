@@ -16,6 +16,11 @@ class Context:
     signoff: bool
     conditions: dict
 
+    @property
+    def passives(self):
+        """res and cap corners of the header, as the models load them."""
+        return kit.passive_corners(self.header.read_text())
+
     def params(self):
         """vdd, temp and the corner's parameters (vdd25) as numbers."""
         return dict(self.conditions)

@@ -117,3 +117,13 @@ def instance_masters(text):
 
 def used_stdcells(text):
     return {name for name in instance_masters(text) if name.startswith("sg13g2_")}
+
+
+def passive_corners(header_text):
+    """res and cap corner sections that a corner header loads, typ where it loads none."""
+    found = {"res": "typ", "cap": "typ"}
+    for part in found:
+        match = re.search(rf"^\.lib\s+\S*corner{part.upper()}\.lib\s+{part}_(\w+)", header_text, re.M | re.I)
+        if match:
+            found[part] = match.group(1).lower()
+    return found

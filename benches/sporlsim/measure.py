@@ -125,8 +125,8 @@ def window_charges(time, current, starts, stops):
     return numpy.interp(stops, time, total) - numpy.interp(starts, time, total)
 
 
-def slope(x, y, least_spread):
-    """Least-squares slope of y against x; x must spread over least_spread at least."""
+def line(x, y, least_spread):
+    """Least-squares slope and intercept of y against x; x must spread over least_spread at least."""
     x = numpy.asarray(x, dtype=float)
     y = numpy.asarray(y, dtype=float)
     if x.shape != y.shape or x.size < 3:
@@ -135,4 +135,5 @@ def slope(x, y, least_spread):
         raise MeasureError("a value is not a number")
     if numpy.ptp(x) < least_spread:
         raise MeasureError(f"x spreads over {numpy.ptp(x):.3g}, {least_spread:.3g} needed")
-    return float(numpy.polyfit(x, y, 1)[0])
+    slope, intercept = numpy.polyfit(x, y, 1)
+    return float(slope), float(intercept)

@@ -27,14 +27,43 @@ block notes in doc/blocks carry the figures of each.
   deck without self-heating is given to the real deck as a .nodeset (seed.whole).
 - **Transistor check run stopped at 82 ps at fast.** With trapezoidal integration at a 10 ps step,
   "timestep too small" came at 82 ps in one HBT or another (the output load's tail, div2's tail or
-  bgr's core, as the deck changed), after a NaN in the thermal-node limiter. The same ring bench
-  with gear ran through. Gear at 10 ps reads the ring 1.3 % slow at vd = +0.3 V, and at 5 ps within
-  0.23 % of the 4 ps trapezoidal bench, so a transistor run that fails this way is repeated with
-  gear at 5 ps, and the loop prints check_gear or full_gear.
+  bgr's core, as the deck changed), after a NaN in the thermal-node limiter. Plain trapezoidal
+  integration does not damp the thermal nodes' history. The transistor runs now carry
+  `.option xmu=0.49`, a little damping, and run through at fast at 10 ps. The gear fallback at 5 ps,
+  which took the check run at fast to 2921 s of CPU, is gone. The check run prints the ring's
+  frequency against the ring bench's fit at its own vd (check_ring_fit_error_pct).
+- **xmu = 0.49 does not cure the ring bench.** The band deck of benches/sporlsim/bands.py with
+  xmu = 0.49 at a 10 ps step stopped at 92 ps at fast with the same NaN, in bgr's core npn, while
+  plain trapezoidal integration at 4 ps runs through. That deck has no whole-deck seed, so its
+  operating point comes through gmin stepping. The ring benches stay at plain trapezoidal and 4 ps,
+  and the comparison with the loop is made by check_ring_fit_error_pct.
 - **Loop seed failed at tt under signoff.** With signoff's netlist, whose cells come in another
   order, the seed deck's operating point failed in Newton and in every stepping, while the same
   deck with the project's netlist converged. The seed now retries with gmin = 1e-10, and its point
-  still seeds the real deck, which converges from it with the default gmin.
+  still seeds the real deck, which converges from it with the default gmin. The retry caught every
+  error at first. It now runs only when the log reports a failed operating point (gmin or source
+  stepping, transient op, iteration limit), says so on stderr, and the loop prints seed_gmin_retry.
+- **Lock figures could not fail on a broken loop.** correction_ok was only the sign of the C1
+  change, so 0.01 mV passed where about 2 mV was due. count_ok accepted a 1 % fb period error,
+  about 35 mV of vd away from the fit, and the settling test accepted a steady drift. The check now
+  holds the C1 change within ±50 % of the change that the pump's measured current and the run's
+  own phase offsets predict, the mean fb period within 0.2 % of 10 ns, and the settled offset's
+  drift over the last 20 cycles under 5 ps (tests/test_loop.py).
+- **Check run's mean fb period 0.25 % long.** Over ten cycles the mean fb period is exactly 10 ns
+  plus a tenth of the change of the phase offset, so it measures how much of the check's own phase
+  step the loop removes. At tt a 273 ps step was almost all removed in ten cycles, which read
+  10.0254 ns. The reference now starts 50 ps after the first fb edge (about 120 ps at the PFD with
+  the bench buffer), which leaves room for the ring to be off its fit.
+- **Restart run before the check.** The check deck was run once for 26 ns to find the divider's
+  restart latency, then again with the reference placed by it. The check run now stops at the
+  first fb edge after the release, starts the reference then and resumes, so fb leads by the
+  bench's delay and the latency needs no run of its own. The check also starts from the fit's
+  lock vd rather than from the settling run's end, so the two runs go side by side.
+- **Failed measures and empty figures were dropped.** parse_figures skipped every line with
+  "failed" in it, and an echo of a vector that a failed measure never made printed "name = ", which
+  matched no figure. A deck that kept one name through a loop of runs kept the last good value.
+  Every failed measure and every figure line without a finite number now fails the run, and the
+  decks of pfd use a name of their own for each measure.
 - **Goals on deck benches measured nothing.** signoff runs a bench only for a row, so the goals on
   ring_band and pfd had no figure. They are rows of the project's own in signoff/sporl.toml now.
 - **ring_band found no edge at slow.** Thirteen periods of band 0 at 1.28 GHz did not fit in the
@@ -45,6 +74,20 @@ block notes in doc/blocks carry the figures of each.
   simulated ns at a 10 ps step limit in its first nanoseconds (26 s at 2 ps), and 6.4 s over the
   whole 1.5 µs at tt (9553 s, doc/loop_full_tt.md). CI uses the two-run scheme, and the full run is
   the make target loop-full.
+- **CI took 57 minutes.** The loop at fast was the critical path, with its check run in gear, the
+  settling run, seed, restart run and check one after another, and the pfd deck took 15 minutes a
+  corner in twelve 90 ns runs. The loop's two runs now go side by side, the restart run is gone,
+  the band sweep runs in two halves, and pfd.sp reads its rows from one 120 ns run at a 20 ps step
+  (32 to 58 s a corner). The offset sweep and the supply runs of the old deck are pfd_timing.sp,
+  outside CI.
+
+## CI
+
+- **CI failed on a new machine.** .ci/run installed apt packages without apt-get update, pinned
+  versions that the registry no longer served, and installed python3-venv for Debian's python3
+  while the Makefile built its venv with whatever python3 came first on PATH (a pyenv shim that
+  needs HOME). It now updates first, installs make, python3.13 and python3.13-venv unpinned, and
+  the Makefile builds the venv with /usr/bin/python3.13 and pip without its cache.
 
 ## Oscillator and dividers
 
@@ -87,6 +130,11 @@ block notes in doc/blocks carry the figures of each.
   has its own inverter, and the PFD drivers are sized per load.
 - **Level shifter passed no pulse.** A cross-coupled latch on 16 µm pull-downs did not flip within
   the pulse from 1.2 V gates. It is now a stage whose pull-up is gated by the input.
+- **PFD rows passed on a broken PFD.** pfd_lkd_lead and pfd_lkd_lag read lkd at ±2 ns only, so lkd
+  stuck high passed, and pfd_rst_held read only that up, dn and lkd stayed low, which a dead PFD
+  does. pfd.sp now runs every offset in one run and each row needs both sides: lkd low at zero and
+  ±0.2 ns and high at ±2 ns, and after rst a 2 ns up pulse and lkd high. Copies with lkd tied high,
+  tied low and with both flip-flops unclocked fail every row they touch (signoff sim at tt).
 - **Sinks 19 % low.** The cmc diode had a different finger width from the sinks. It now matches.
 - **Pump output resistance 0.49 MΩ at slow, 0.42 MΩ at trim 31.** Cascodes in triode at a 1.9 V
   line. Wider sources and cascodes and a higher cascode bias.

@@ -38,28 +38,36 @@ enters the same gate, so rst high holds the flip-flops in reset.
 
 ## Results
 
-The figures come from the schematic with the estimated wire loads. benches/pfd.sp drives ref
-and fb at 100 MHz from kit buffers and loads up, upb, dn and dnb with two lvshift cells and the
-real charge pump (trim 16, lines held at 1.2 V). fb is moved against ref between runs; offsets
-are measured on the sixth cycle, lkd at the end of each run. benches/pfd_lkd.sp repeats the
+The figures come from the schematic with the estimated wire loads. Both decks drive ref and fb at
+100 MHz from kit buffers and load up, upb, dn and dnb with two lvshift cells and the real charge
+pump (trim 16, lines held at 1.2 V). benches/pfd.sp is the short deck that signoff runs. In one
+120 ns run fb keeps each offset for two cycles (lag 2 ns under rst, lag 2 ns after release, zero,
+lag 0.2 ns, lead 0.2 ns, lead 2 ns), so lkd has to rise, fall and rise again, and each row reads
+both sides of the window. benches/pfd_timing.sp moves fb between runs, measures widths and delays
+on the sixth cycle, and gives the supply sensitivity and power. benches/pfd_lkd.sp repeats the
 offset runs in 50 ps steps around the window edge.
 
 | figure (typical) | value | target | deck |
 |---|---|---|---|
-| reset pulse in lock (up and dn both high) | 235 ps | ≥ 150 ps fast, ≤ 400 ps slow | pfd.sp |
-| ref to up rising, fb to dn rising | 462.07 ps, 462.08 ps | equal | pfd.sp |
-| fb side less ref side | 0.01 ps | | pfd.sp |
-| fb side less ref side against vdd12 (pfd_fb_delay_ps_per_v) | −0.08 ps/V | | pfd.sp |
-| each path against vdd12 | −740 ps/V | | pfd.sp |
-| upb falling less up rising, upb rising less up falling | 4.1 ps, −9.4 ps | near 0 | pfd.sp |
-| input capacitance at ref and at fb | 2.88 fF | | pfd.sp |
-| pulse at the pump switches (up_h, dn_h) in lock | 205 ps | | pfd.sp |
-| up_h against dn_h at the pump | 0.01 ps | ≤ 5 ps | pfd.sp |
+| reset pulse in lock (up and dn both high) | 237 ps | ≥ 150 ps fast, ≤ 400 ps slow | pfd.sp |
+| lkd low at zero and ±0.2 ns, high at ±2 ns | yes | | pfd.sp |
+| rst high: up, dn and lkd held low; after release a 2.25 ns up pulse and lkd high | yes | | pfd.sp |
+| ref to up rising, fb to dn rising | 462.07 ps, 462.08 ps | equal | pfd_timing.sp |
+| fb side less ref side | 0.01 ps | | pfd_timing.sp |
+| fb side less ref side against vdd12 (pfd_fb_delay_ps_per_v) | −0.08 ps/V | | pfd_timing.sp |
+| each path against vdd12 | −740 ps/V | | pfd_timing.sp |
+| upb falling less up rising, upb rising less up falling | 4.1 ps, −9.4 ps | near 0 | pfd_timing.sp |
+| input capacitance at ref and at fb | 2.88 fF | | pfd_timing.sp |
+| pulse at the pump switches (up_h, dn_h) in lock | 205 ps | | pfd_timing.sp |
+| up_h against dn_h at the pump | 0.01 ps | ≤ 5 ps | pfd_timing.sp |
 | sample clock after the ref edge, after up rising | 901 ps, 439 ps | | pfd_lkd.sp |
 | lkd window edge, lead and lag | 0.30 to 0.35 ns | | pfd_lkd.sp |
-| rst high: up, dn and lkd held low, PFD runs after release | yes | | pfd.sp |
-| power, PFD and the shifters' input inverters (vdd12) | 158 µW | | pfd.sp |
-| power, both shifters (vdd25) | 200 µW | | pfd.sp |
+| power, PFD and the shifters' input inverters (vdd12) | 158 µW | | pfd_timing.sp |
+| power, both shifters (vdd25) | 200 µW | | pfd_timing.sp |
+
+pfd.sp runs at a 20 ps step limit, where the reset pulse reads 2 ps longer than at 10 ps (237 ps
+against 235 ps at typical). The figures from pfd_timing.sp were read when that deck was pfd.sp,
+with the same circuit, step and stimulus.
 
 The PFD and both shifters take 358 µW in lock, against 0.5 mW in the plan.
 
@@ -77,14 +85,15 @@ Pulse widths and lkd against the offset at typical (fb leading is lead):
 
 | figure | slow | fast | deck |
 |---|---|---|---|
-| reset pulse in lock | 328 ps | 173 ps | pfd.sp |
-| pulse at the pump switches | 235 ps | 170 ps | pfd.sp |
-| ref to up rising | 644 ps | 334 ps | pfd.sp |
-| fb side less ref side against vdd12 | −0.09 ps/V | −0.08 ps/V | pfd.sp |
-| each path against vdd12 | −1114 ps/V | −474 ps/V | pfd.sp |
-| lkd at 0, ±0.2, ±0.5, ±2, ±8 ns | 0, 0, 1, 1, 1 | 0, 0, 1, 1, 1 | pfd.sp |
-| rst holds, PFD runs after release | yes | yes | pfd.sp |
-| power, vdd12 and vdd25 | 138 µW, 170 µW | 184 µW, 236 µW | pfd.sp |
+| reset pulse in lock | 329 ps | 176 ps | pfd.sp |
+| lkd low at zero and ±0.2 ns, high at ±2 ns | yes | yes | pfd.sp |
+| rst holds, PFD runs and lkd rises after release | yes | yes | pfd.sp |
+| pulse at the pump switches | 235 ps | 170 ps | pfd_timing.sp |
+| ref to up rising | 644 ps | 334 ps | pfd_timing.sp |
+| fb side less ref side against vdd12 | −0.09 ps/V | −0.08 ps/V | pfd_timing.sp |
+| each path against vdd12 | −1114 ps/V | −474 ps/V | pfd_timing.sp |
+| lkd at 0, ±0.2, ±0.5, ±2, ±8 ns | 0, 0, 1, 1, 1 | 0, 0, 1, 1, 1 | pfd_timing.sp |
+| power, vdd12 and vdd25 | 138 µW, 170 µW | 184 µW, 236 µW | pfd_timing.sp |
 
 The lkd window edge lies between 0.25 and 0.30 ns at fast and between 0.40 and 0.45 ns at slow
 (pfd_lkd.sp), where the sample comes 345 ps and 577 ps after up rises.
@@ -99,8 +108,8 @@ The lkd window edge lies between 0.25 and 0.30 ns at fast and between 0.40 and 0
 
 ## Stand-ins
 
-- pfd.sp and pfd_lkd.sp hold the pump's lines and dummies at 1.2 V and feed its bias from an
-  ideal 20 µA source in place of bgr.
+- pfd.sp, pfd_timing.sp and pfd_lkd.sp hold the pump's lines and dummies at 1.2 V and feed its
+  bias from an ideal 20 µA source in place of bgr.
 - lkd drives a marked 5 fF in place of the logic's input.
 
 ## Failures
@@ -122,4 +131,8 @@ The lkd window edge lies between 0.25 and 0.30 ns at fast and between 0.40 and 0
   input and upb its 3 fF (lvshift.sp). An inverter after the nor2 now feeds both output paths,
   and each final driver is sized for its own load.
 - In the first offset sweep, fb leading by 8 ns read as lagging by 2 ns, because the first fb edge
-  came while rst was still high. The bench now releases rst at 5 ns and starts ref at 20 ns.
+  came while rst was still high. pfd_timing.sp releases rst at 5 ns and starts ref at 20 ns.
+- The rows on lkd and rst first read one side only. lkd_lead_2 and lkd_lag_2 passed with lkd stuck
+  high, and rst_held_low passed with a dead PFD (pfd.sp with the cell changed in a copy). Each row
+  now needs lkd low inside ±0.2 ns and high at ±2 ns, or the PFD running after rst, and a copy with
+  lkd tied high, tied low or both flip-flops unclocked fails every row it touches.
