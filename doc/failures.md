@@ -52,8 +52,8 @@ block notes in doc/blocks carry the figures of each.
 - **Check run's mean fb period 0.25 % long.** Over ten cycles the mean fb period is exactly 10 ns
   plus a tenth of the change of the phase offset, so it measures how much of the check's own phase
   step the loop removes. At tt a 273 ps step was almost all removed in ten cycles, which read
-  10.0254 ns. The reference now starts 50 ps after the first fb edge (about 120 ps at the PFD with
-  the bench buffer), which leaves room for the ring to be off its fit.
+  10.0254 ns. The reference now starts 100 ps after the first fb edge (about 170 ps at the PFD
+  with the bench buffer), which leaves room for the ring to be off its fit.
 - **Restart run before the check.** The check deck was run once for 26 ns to find the divider's
   restart latency, then again with the reference placed by it. The check run now stops at the
   first fb edge after the release, starts the reference then and resumes, so fb leads by the
