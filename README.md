@@ -96,9 +96,12 @@ ring_band.sp).
 
 ## Using it
 
-The tools needed are ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with venv, GNU
-make, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last line reads
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands on signoff/pending.
+The tools needed are ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, Debian's Python
+3.13 at /usr/bin/python3.13 with its venv module (python3.13-venv), which is the interpreter of the
+project's venv in build/venv, and `signoff`, the project's sign-off command. `make all` builds the
+venv with that interpreter and installs requirements.txt without pip's cache, so it needs nothing
+from HOME. Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN
+means that every failure stands on signoff/pending.
 
 The main job, the loop at N = 32 at the typical corner, printing its lock figures:
 
@@ -109,7 +112,14 @@ signoff/sporl.toml`, whole, followed by signoff/pending):
 
     make test
 
-Other targets: `make bench-NAME CORNER=tt` runs one block bench (benches/NAME.sp), `make loop-full`
-runs the whole loop on transistors alone for 1.5 µs, `make drift` reads the ring's drift over
-temperature at a fixed code, `make loop-behavioural` runs the loop on the behavioural stand-ins of
-tests/behavioural, and `make plots` draws the tuning curves and the lock transient into doc/plots.
+Other targets:
+
+- `make loop-record CORNER=slow` runs the loop and writes its figures to doc/loop_slow.md.
+- `make bench-NAME CORNER=tt` runs one block deck (benches/NAME.sp), and `make benches` runs them
+  all, JOBS at a time (2 by default), into doc/benches.
+- `make crossings` runs each block's bench once at the crossings of the corners through a scratch
+  configuration (build/crossings.toml) and writes doc/crossings.md.
+- `make loop-full` runs the whole loop on transistors alone for 1.5 µs, and `make loop-behavioural`
+  runs it on the behavioural stand-ins of tests/behavioural.
+- `make drift` reads the ring's drift over temperature at a fixed code, and `make plots` draws the
+  tuning curves and the lock transient into doc/plots.

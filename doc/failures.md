@@ -52,8 +52,16 @@ block notes in doc/blocks carry the figures of each.
 - **Check run's mean fb period 0.25 % long.** Over ten cycles the mean fb period is exactly 10 ns
   plus a tenth of the change of the phase offset, so it measures how much of the check's own phase
   step the loop removes. At tt a 273 ps step was almost all removed in ten cycles, which read
-  10.0254 ns. The reference now starts 100 ps after the first fb edge (about 170 ps at the PFD
-  with the bench buffer), which leaves room for the ring to be off its fit.
+  10.0254 ns, and at slow a 171 ps step overshot to +61 ps, which read 10.0232 ns. The reference
+  now starts 60 ps after the first fb edge, about 130 ps from the settled offset at the PFD with
+  the bench buffer, which keeps the step's own share of the period near 0.15 %.
+- **Check run's C1 change 24 to 45 % over the prediction.** After a long idle the sinks run strong,
+  because the CM amplifier's output went to a rail while the pump sent no pulse (the cm-release
+  row). In the check at fast the vcp sink took 6.5 fC a cycle against 4.2 fC from the vcn source
+  (sense sources on a copy of sporl.spice), so the pump's differential gain was about 1.3 times the
+  settling run's Icp, which the CM loop has long trimmed there. The smaller the step, the slower
+  the CM loop recovers, and the larger the excess (1.24 at tt with a 273 ps step, 1.45 with 124 ps).
+  The check holds with the ±50 % band, and the excess goes once cmc is parked during div_rst.
 - **Restart run before the check.** The check deck was run once for 26 ns to find the divider's
   restart latency, then again with the reference placed by it. The check run now stops at the
   first fb edge after the release, starts the reference then and resumes, so fb leads by the
