@@ -22,13 +22,18 @@ DELTA_V = 0.3
 ICP_DESIGN = 47e-6
 KVCO_DESIGN = 800e6
 PHASE_STEP = 1e-9
+RELEASE = 12e-9
+SEL_FOR_PRESET = {0.0: 1, DELTA_V: 2, -DELTA_V: 3}
+BAND_STOP = 8e-9
+
+# CHECK RUN
+# The reference starts CHECK_LEAD after the first fb edge, about 130 ps from the settled offset
+# with the bench buffer. The mean fb period over the ten cycles moves by a tenth of the step that
+# the loop removes, so a larger step would use up the 0.2 % bound by itself.
 CHECK_LEAD = 60e-12
 CHECK_CYCLES = 10
 CHECK_TAIL = 1e-9
-RELEASE = 12e-9
 CHECK_RELEASE = 4e-9
-SEL_FOR_PRESET = {0.0: 1, DELTA_V: 2, -DELTA_V: 3}
-BAND_STOP = 8e-9
 
 # cp's trim law: trim4..3 pick the reference width and trim2..0 add units to 20, so that
 # Icp = ICP_UNIT * (20 + mantissa) / width, 46.98 uA at code 16 (benches/cp.sp at tt)
@@ -73,7 +78,8 @@ OPTIONS = ".option method=trap rshunt=1e12"
 
 # Plain trapezoidal integration rings in the npn13G2 thermal nodes of the transistor loop and stops
 # at 82 ps at fast on a NaN. A little damping (xmu = 0.49) runs it through at a 10 ps step with the
-# ring within 0.25 % of gear at 5 ps. Keep xmu near 0.5, because 0.4 reads the ring 1.4 % fast.
+# ring within 0.3 % of its 4 ps bench (check_ring_fit_error_pct). Keep xmu near 0.5, because 0.4
+# reads the ring 1.4 % fast.
 TRANSISTOR_OPTIONS = ".option method=trap xmu=0.49 rshunt=1e12"
 
 
@@ -388,7 +394,7 @@ def pump_current(time, waves, ref_edges, offsets):
 
 
 def reference_delay(first_fb, offset):
-    """Start of the reference, offset before the first fb edge (after it for a negative offset)."""
+    """Start of the reference, offset before the first fb edge."""
     first_reference = first_fb - offset
     if first_reference <= RELEASE:
         raise LoopError(f"the first fb edge at {first_fb * 1e9:.2f} ns comes less than "
@@ -477,10 +483,11 @@ def check_job(ctx, choice):
         raise LoopError(f"band {choice['band']} does not reach the target, so there is no lock point")
     stop = CHECK_RELEASE + PERIOD * (CHECK_CYCLES + 2)
     deck = full_deck(ctx, choice, stop, "check.txt", CHECK_RELEASE, CHECK_LEAD, preset_on=False,
-                     lines_at=line_levels(choice["held"]["vcm"], vd), length=CHECK_CYCLES * PERIOD + CHECK_TAIL)
+                     lines_at=line_levels(choice["held"]["vcm"], vd),
+                     length=CHECK_CYCLES * PERIOD + CHECK_TAIL)
     nodeset, retried, seed_cpu = seed.whole(ctx, deck, ctx.netlist, "whole_seed")
-    time, waves, figures, cpu = run(ctx, seeded(deck, nodeset), "check", WAVES + ["ck4"])
-    return time, waves, figures, cpu + seed_cpu, retried
+    time, waves, _, cpu = run(ctx, seeded(deck, nodeset), "check", WAVES + ["ck4"])
+    return time, waves, cpu + seed_cpu, retried
 
 
 def two_run(ctx, choice, params, args):
@@ -489,7 +496,7 @@ def two_run(ctx, choice, params, args):
         settling = pool.submit(settle_job, ctx, choice, args)
         checking = pool.submit(check_job, ctx, choice)
         time, waves, _, settle_cpu = settling.result()
-        check_time, check_waves, check_printed, check_cpu, retried = checking.result()
+        check_time, check_waves, check_cpu, retried = checking.result()
 
     settle = settling_figures(time, waves, vdd)
     icp = pump_current(time, waves, settle["ref_edges"], settle["offsets"])
@@ -527,7 +534,8 @@ def report(choice, results, args):
     lines.append(f"kvco_mhz_v = {choice['kvco'] / 1e6:.1f}")
     lines.append(f"trim = {choice['trim']}")
     lines.append(f"preset_vd = {choice['preset']}")
-    lines.append(f"lock_vd_fit_v = {choice['lock_vd']:.4f}")
+    if choice["lock_vd"] is not None:
+        lines.append(f"lock_vd_fit_v = {choice['lock_vd']:.4f}")
     settle = results["settle"]
     lines.append(f"settle_locked = {int(settle['locked'])}")
     lines.append(f"static_phase_ps = {abs(settle['settled']) * 1e12:.3f}")

@@ -61,11 +61,18 @@ def test_configuration_reads_back_with_the_project_rows_of_its_benches():
     assert {bench["deck"] for bench in table["bench"]} == {f"benches/{deck}" for deck in crossings.DECKS.values()}
 
 
-def test_summary_takes_signoff_figure_line_and_row_verdicts():
+def test_verdicts_and_failure_come_from_signoff_output():
     output = ("pfd slow_cold: reset_pulse_ps=329.2, lkd_lag_window=1\n"
               "row pfd_lkd_lag, met on the schematic: 1 (at least 1) at slow_cold\n"
               "Not a sign-off.\n")
-    figures, rows = crossings.summary("pfd", output)
-    assert figures == "reset_pulse_ps=329.2, lkd_lag_window=1"
-    assert rows == ["pfd_lkd_lag, met on the schematic: 1 (at least 1) at slow_cold"]
-    assert crossings.summary("cp", output) == ("", rows)
+    assert crossings.verdicts(output) == ["pfd_lkd_lag, met on the schematic: 1 (at least 1) at slow_cold"]
+    broken = {"code": 1, "output": "cp slow_cold: the measure i16 found nothing | see run.log\nNot a sign-off.\n"}
+    assert crossings.failure(broken) == "the measure i16 found nothing / see run.log"
+    assert crossings.failure({"code": 127, "output": ""}) == "exit 127"
+
+
+def test_log_figures_keep_the_last_value_and_skip_other_lines(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Doing analysis at TEMP = 27\nfosc = 1e9\ntper = 2e-9 targ= 3e-9 trig= 1e-9\nfosc = 2e9\n")
+    assert crossings.log_figures(log) == {"fosc": 2e9, "tper": 2e-9}
+    assert crossings.log_figures(tmp_path / "none.log") == {}

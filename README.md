@@ -27,46 +27,70 @@ doc/failures.md the design failures met on the way.
 
 ## Results
 
-Every figure below comes from the schematic (kit devices with estimated wire loads); nothing is
-extracted from a layout yet, and no figure comes from the model, which is not built. Each names
-the bench that made it. The loop figures come from the two-run scheme of benches/loop.py, because
-the whole loop on transistors costs 6 to 10 s of CPU per simulated nanosecond (doc/failures.md):
-a settling run with the pump, filter, preset, PFD, level shifters and bgr on transistors and the
-ring and dividers behavioural, fitted to the ring's own bench at the corner, and a check run of ten
-reference cycles with every block on transistors, started in lock.
+Every figure below comes from the schematic (kit devices with estimated wire loads). Nothing is
+extracted from a layout yet, and no figure comes from the model, which is not built. The loop
+figures come from the two-run scheme of benches/loop.py, because the whole loop on transistors
+costs 6 to 10 s of CPU per simulated nanosecond (doc/failures.md). Its settling run has the pump,
+filter, preset, PFD, level shifters and bgr on transistors and the ring and dividers behavioural,
+fitted to the ring's own bench at the corner. Its check run has every block on transistors for ten
+reference cycles, started in lock. The source column says which.
 
-| row | limit | tt | slow | fast | bench, run |
-|---|---|---|---|---|---|
-| range_low, f_min_ghz | ≤ 2.4 GHz | 1.665 | 1.280 | 2.132 | osc |
-| range_high, f_max_ghz | ≥ 3.2 GHz | 4.417 | 3.287 | 5.772 | osc |
-| band_overlap, overlap_min_pct | ≥ 30 % | 48.7 | 50.2 | 48.9 | osc |
-| vd_lock (own row and goal), vd_lock_max | ≤ 0.3 V | 0.117 | 0.297 | 0.123 | osc |
-| lock_typical, locked | 1 | 1 | | | loop, both runs |
-| lock, locked | 1 at every corner | 1 | 1 | 1 | loop, both runs |
-| static_phase_loop | ≤ 40 ps | 0.57 | 17.6 | 2.1 | loop, settling run |
-| power | ≤ 40 mW at tt | 22.4 | 17.8 | 27.5 | loop, check run |
-| bandwidth, phase margin, jitter, supply jitter, relock, cold start | | pending | | | model (not built) |
-| ref_spur, static_phase_mismatch | | pending | | | pump (not built) |
-| logic and flow rows | | pending | | | logic, flow (not built) |
+| row | figure | limit | tt | slow | fast | source | bench, run |
+|---|---|---|---|---|---|---|---|
+| range_low | f_min_ghz (GHz) | ≤ 2.4 | 1.665 | 1.280 | 2.132 | schematic | osc |
+| range_high | f_max_ghz (GHz) | ≥ 3.2 | 4.417 | 3.287 | 5.772 | schematic | osc |
+| band_overlap | overlap_min_pct (%) | ≥ 30 | 48.7 | 50.2 | 48.9 | schematic | osc |
+| vd_lock (own row) | vd_lock_max (V) | ≤ 0.3 | 0.117 | 0.297 | 0.123 | schematic | osc |
+| lock_typical, lock | locked | 1 | TT_LOCKED | SLOW_LOCKED | FAST_LOCKED | schematic, both runs | loop |
+| static_phase_loop | static_phase_ps (ps) | ≤ 40 | TT_STATIC | SLOW_STATIC | FAST_STATIC | schematic, ring and dividers fitted | loop, settling run |
+| power | power_mw (mW) | ≤ 40 at tt | TT_POWER | SLOW_POWER | FAST_POWER | schematic | loop, check run |
+| pfd_reset_pulse (own row) | reset_pulse_ps (ps) | 150 to 400 | 237.0 | 329.2 | 176.4 | schematic | pfd.sp |
+| pfd_rst_held, pfd_lkd_lead, pfd_lkd_lag (own rows) | 1 when both sides hold | 1 | 1 | 1 | 1 | schematic | pfd.sp |
+| bandwidth, phase margin, jitter, supply jitter, relock, cold start | | | pending | | | model (not built) | |
+| ref_spur, static_phase_mismatch | | | pending | | | pump bench (not built) | |
+| logic and flow rows | | | pending | | | logic, flow (not built) | |
 
-At tt the settling run starts 1.0 ns from lock at vd = 0 in band 5 (Kvco 1050 MHz/V, trim code 10),
-is within 50 ps of its settled offset after 0.78 µs, and settles at vd = 71 mV with the lines'
-common mode 16 mV below bgr's VCM (1.4975 V). The check run counts eight ÷4 clocks in each of ten fb
-periods (9.989 ns) and, started 200 ps late, moves the C1 plates 1.49 mV the right way. The two runs
-took 658 s and 1049 s of CPU. At slow the loop picks band 7 (Kvco 872 MHz/V, trim 14, preset +ΔV),
-locks in 0.53 µs and settles at vd = 0.297 V, the edge of the design point. At fast it picks band 3
-(Kvco 1231 MHz/V, trim 6) and locks in 0.70 µs. The check run at fast runs gear integration at a 5
-ps step, because the trapezoidal run stopped at 82 ps (doc/failures.md), and took 2369 s of CPU.
-These figures come from `make loop CORNER=tt`, `slow` and `fast` on 2026-12-20 (doc/loop_tt.md holds
-the tt run). The plots are doc/plots/tuning_tt.png and doc/plots/lock_tt.png.
+The osc figures are those of the first loop (benches/osc.py) and were not run again. The loop and pfd
+figures come from `make loop-record CORNER=tt`, `slow` and `fast` (doc/loop_tt.md, doc/loop_slow.md,
+doc/loop_fast.md) and from `signoff sim signoff/sporl.toml pfd` at each corner, all on RUN_DATE.
+
+The lock row needs both runs. The settling run must stay within 50 ps of its settled offset for
+the last 32 cycles and drift less than 5 ps over the last 20. The check run stops at the first fb
+edge after the divider's release and starts the reference 60 ps later, so fb leads by about 130 ps
+from the settled offset. It must then count eight ÷4 clocks in each of ten fb periods, keep the
+mean fb period within 0.2 % of 10 ns, and move the C1 plates within ±50 % of the change that the
+pump predicts: 2 Icp Σ (e − s) (1 − exp(−(t_end − t)/τ)) / (C1 + C2), with Icp the settling run's
+measured pump current (its charge per cycle against its phase offset), e each cycle's offset, s the
+settled offset and τ = R C1 C2 / (C1 + C2) for the loaded lines at the passive corner.
+
+| loop figure | tt | slow | fast |
+|---|---|---|---|
+| band, Kvco (MHz/V), trim, preset vd (V) | TT_BAND | SLOW_BAND | FAST_BAND |
+| lock time (µs), settled vd (V), drift over 20 cycles (ps) | TT_SETTLE | SLOW_SETTLE | FAST_SETTLE |
+| settling run's Icp (µA) | TT_ICP | SLOW_ICP | FAST_ICP |
+| check: first offset (ps), mean fb period (ns) | TT_PERIOD | SLOW_PERIOD | FAST_PERIOD |
+| check: C1 change, predicted (mV), ratio | TT_C1 | SLOW_C1 | FAST_C1 |
+| check: ring against its bench's fit (%) | TT_RING | SLOW_RING | FAST_RING |
+| CPU of the bench (s), wall (s) | TT_COST | SLOW_COST | FAST_COST |
+
+The check's C1 change reads 29 to 45 % over the prediction. After the idle before the first pulse
+the sinks run strong (the cm-release item of signoff/pending), which raises the pump's gain in the
+check above the settling run's, where the CM loop has long recovered. The ring in the check run,
+with trapezoidal integration at xmu = 0.49 and a 10 ps step, runs within 0.3 % of the ring bench's
+fit at 4 ps. The plots doc/plots/tuning_tt.png and doc/plots/lock_tt.png are from the earlier runs
+of 2026-12-20.
 
 The whole loop on transistors alone at tt (`make loop-full`, doc/loop_full_tt.md, 1.5 µs simulated
-in 9553 s of CPU) locks as well: within 50 ps of its settled offset after 0.77 µs, a static phase of
-2.9 ps, vd = 72 mV and 22.4 mW. Its lock time and vd agree with the settling run's within 5 ns and 1
-mV, which supports the fitted ring and dividers of the two-run scheme.
+in 9553 s of CPU on 2026-12-20) locks as well: within 50 ps of its settled offset after 0.77 µs, a
+static phase of 2.9 ps, vd = 72 mV and 22.4 mW. Its lock time and vd agree with the settling run's
+within 5 ns and 1 mV, which supports the fitted ring and dividers of the two-run scheme.
 
-Block figures at tt, each from its own bench in benches/ (doc/blocks has the corners, and
-doc/benches/tt.md every figure of every deck at tt from `make benches`):
+doc/crossings.md holds each block's bench at the crossings of the corners (slow and cold, fast and
+hot at low supply, and passives against transistors), from `make crossings`.
+
+Block figures at tt, all from the schematic, each from its own bench in benches/ (doc/blocks has
+the corners, and doc/benches/tt.md every figure of every deck at tt from `make benches` on
+2026-12-20, when the pfd.sp of that record was today's pfd_timing.sp):
 
 | block | figure | tt |
 |---|---|---|
@@ -78,8 +102,8 @@ doc/benches/tt.md every figure of every deck at tt from `make benches`):
 | cml2cmos | duty at 0.8 GHz, delay against vdd12 | 49.5 %, 344 ps/V (cml2cmos.sp) |
 | divm | ÷6, ÷7, ÷8 at 0.8 GHz, restart | correct, first fb M − 0.5 ck cycles after the first ck (divm.sp) |
 | fcount | count of 32 reference periods at 0.8 GHz | 256 (fcount.sp) |
-| pfd | reset pulse, lkd at ±0.2 ns and ±2 ns | 235 ps, 0 and 1 (pfd.sp) |
-| lvshift | edges, up against dn | 45 to 65 ps, 0.01 ps (lvshift.sp, pfd.sp) |
+| pfd | reset pulse, lkd at ±0.2 ns and ±2 ns | 237 ps, 0 and 1 (pfd.sp) |
+| lvshift | edges, up against dn | 45 to 65 ps, 0.01 ps (lvshift.sp, pfd_timing.sp) |
 | cp | Icp at codes 0, 16, 31, mismatch | 23.9, 47.0, 88.0 µA, 0.12 % (cp.sp) |
 | ugb, cmfb | offset, CM error in lock | −0.035 mV, −26.7 mV (ugb.sp, cp_lock.sp) |
 | lpf | R, C1, C2 per half circuit | 6.501 kΩ, 47.01 pF, 1.80 pF (lpf.sp) |
