@@ -174,3 +174,29 @@ block notes in doc/blocks carry the figures of each.
   the levels' own.
 - **bgr operating point failed at −40 °C.** The HBT thermal node returned NaN. Self-heating is off
   in the core devices, the start-up gate is clamped, and the cell carries a .nodeset.
+
+## Crossings of the corners
+
+`make crossings` ran each block's bench at slow and cold, fast and hot at 5 % low rails, and the
+passives at their slow corner against fast transistors and the reverse (doc/crossings.md). Every
+run completed and the project's rows on pfd.sp and ring_band.sp held. The misses below are
+against the budgets in doc/blocks and are open.
+
+- **bgr's VBG 2.2 % low at fast and hot with low rails.** 1.1733 V against 1.2 V ± 2 %, and
+  1.214 V at slow transistors with fast passives. Not yet traced.
+- **Level shifters drop a 150 ps pulse at slow and cold.** outb passes nothing and out 36 ps, and
+  with slow transistors and fast passives both pass nothing. A 250 ps pulse comes out 197 ps and
+  166 ps there, as at slow. The PFD's reset pulse is 326 to 329 ps at those crossings.
+- **cml2cmos moves 772 ps/V of vdd12 at slow and cold,** twice its 396 ps/V at slow, against
+  35 ps/V for the whole feedback path.
+- **Ring's static vdd12 sensitivity −42400 ppm/V in band 0 at slow and cold** against 200 ppm/V
+  (ring_band.sp).
+- **Pump source output resistance 1.5 to 2.0 MΩ at trim 16 and 0.15 to 0.23 MΩ at trim 31** at
+  the two hot crossings against 1 MΩ, with 39 to 49 pA of line leakage at 125 °C.
+- **CM loop phase margin 56.0° and 56.6° at the two hot crossings** against 60°, and the ugb's
+  least phase margin 52.3° and 50.7° there (55.3° at fast).
+- **div2's wake figure reads −0.03 ns at slow and cold.** The bench takes the supply current 4 to
+  6 ns after pd falls as final, which there is 0.24 µA against 5.4 µA at tt, so 90 % of it is
+  reached at once. The figure is not a wake time at that crossing, and the bench needs a longer
+  window or a check that the cell has woken.
+
