@@ -19,8 +19,8 @@ PROJECT = ROOT / "signoff" / "sporl.toml"
 CONFIG = ROOT / "build" / "crossings.toml"
 RECORD = ROOT / "doc" / "crossings.md"
 
-# Each block's shortest bench that runs it as it works in the loop. ring_cin.sp, preset_leak.sp and
-# the op-only bgr decks are shorter for their blocks but show only loads and leakage.
+# Each block's shortest bench that runs it as it works in the loop. ring_cin.sp and preset_leak.sp
+# are shorter for their blocks but show only loads and leakage.
 DECKS = {
     "pfd": "pfd.sp",
     "lvshift": "lvshift.sp",

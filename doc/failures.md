@@ -84,10 +84,14 @@ block notes in doc/blocks carry the figures of each.
   the make target loop-full.
 - **CI took 57 minutes.** The loop at fast was the critical path, with its check run in gear, the
   settling run, seed, restart run and check one after another, and the pfd deck took 15 minutes a
-  corner in twelve 90 ns runs. The loop's two runs now go side by side, the restart run is gone,
-  the band sweep runs in two halves, and pfd.sp reads its rows from one 120 ns run at a 20 ps step
-  (32 to 58 s a corner). The offset sweep and the supply runs of the old deck are pfd_timing.sp,
-  outside CI.
+  corner in twelve 90 ns runs. The loop's two runs now go side by side on KLU, the restart run is
+  gone, the band sweep runs in two halves, and pfd.sp reads its rows from one 120 ns run at a 20 ps
+  step. Under `signoff sim` the loop takes 1470 to 1690 s of CPU and 15 to 17 minutes a corner, and
+  pfd.sp 34 to 38 s. The offset sweep and the supply runs of the old pfd deck are pfd_timing.sp
+  (10 minutes at tt), outside CI. The loop is still over the 1300 s and 15 minutes aimed for at its
+  slowest corner (loop-cost on signoff/pending). Ten cycles on every transistor at a 10 ps step
+  cost 800 to 950 s by themselves, and the settling run, which runs beside them, needs its 1.5 µs
+  to reach a 5 ps drift at tt.
 
 ## CI
 
