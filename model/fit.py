@@ -413,10 +413,14 @@ def loaded_lines(ctx, bgr, band, vd, trim, ring_load):
 # and pump forget a cycle within a few ns, so the deck runs at 200 MHz to halve its cost.
 OFFSETS = (0.0, 0.0, 100e-12, -100e-12, 10e-12, -10e-12,
            250e-12, -250e-12, 350e-12, -350e-12, 450e-12, -450e-12)
+# the gain points alone, for the other trim codes that the logic picks at this corner
+GAIN_OFFSETS = OFFSETS[:6]
+STAGE_OFFSET = 10e-12
 TIMING_PERIOD = 5e-9
 FIRST_EDGE = 2e-9
 LKD_READ = 4e-9
 PUMP_OPTIONS = ".option method=trap rshunt=1e12"
+PUMP_STEP = 10e-12
 PUMP_WAVES = ["ref", "fb", "up", "dn", "up_h", "dn_h", "lkd", "iq"]
 PUMP_PROBES = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(up_h)", "v(dn_h)", "v(lkd)",
                "(i(vqp)-i(vqn))/2"]
@@ -450,17 +454,17 @@ def clock_points(edges, vdd, high):
     return "PWL(" + " ".join(points) + ")"
 
 
-def pump_timing_deck(ctx, bgr, vd, trim, ring_load):
+def pump_timing_deck(ctx, bgr, vd, trim, ring_load, offsets=OFFSETS, name_="pump"):
     params = ctx.params()
     vdd = params["vdd"]
-    ref = [FIRST_EDGE + k * TIMING_PERIOD for k in range(len(OFFSETS))]
+    ref = [FIRST_EDGE + k * TIMING_PERIOD for k in range(len(offsets))]
     stop = ref[-1] + TIMING_PERIOD
     lines = decks.preamble(ctx, "* PFD and pump timing")
     lines += decks.supplies(ctx)
     lines += bgr_stand_in(bgr, ["icp_ref", "ib_ugbp", "ib_ugbn", "ib_cmfb"])
     lines += ["", "* REFERENCE AND FEEDBACK",
               f"Vref_source ref_source 0 {clock_points(ref, vdd, TIMING_PERIOD / 2)}",
-              f"Vfb_source fb_source 0 {clock_points([r + o for r, o in zip(ref, OFFSETS)], vdd, TIMING_PERIOD / 2)}",
+              f"Vfb_source fb_source 0 {clock_points([r + o for r, o in zip(ref, offsets)], vdd, TIMING_PERIOD / 2)}",
               "Xbuf_ref ref ref_source vbench 0 sg13g2_buf_1", "Xbuf_fb fb fb_source vbench 0 sg13g2_buf_1",
               "", "* CODES"]
     levels = {**decks.code_levels("trim", trim, 5, vdd), "sel1": 0.0, "sel0": 0.0, "pd": 0.0,
@@ -474,16 +478,17 @@ def pump_timing_deck(ctx, bgr, vd, trim, ring_load):
     lines.append(".ic " + " ".join(f"v({node})={held[line]:.6f}" for node, line in
                                    (("vcp", "vcp"), ("c1p", "vcp"), ("dmp", "vcp"),
                                     ("vcn", "vcn"), ("c1n", "vcn"), ("dmn", "vcn"))))
-    # The charge at +-10 ps moves by a fifth between a 50 ps and a 20 ps step; 20 ps agrees with gear.
-    lines += [PUMP_OPTIONS, ".control", f"tran 1p {stop:.6e} 0 20p",
-              "wrdata pump.txt " + " ".join(PUMP_PROBES), ".endc", ".end"]
+    # Against a 2 ps step, a 20 ps step read the charge gain 19 % high at fast and 7 % low at slow,
+    # because the widths at +-10 ps come from too few points on each edge. 10 ps agrees within 1.5 %.
+    lines += [PUMP_OPTIONS, ".control", f"tran 1p {stop:.6e} 0 {PUMP_STEP:.0e}",
+              f"wrdata {name_}.txt " + " ".join(PUMP_PROBES), ".endc", ".end"]
     return lines
 
 
-def pump_timing(ctx, bgr, vd, trim, ring_load):
-    ngspice.run("\n".join(pump_timing_deck(ctx, bgr, vd, trim, ring_load)) + "\n", ctx.folder,
-                name="pump")
-    time, vectors = ngspice.read_wrdata(ctx.folder / "pump.txt", len(PUMP_PROBES))
+def pump_timing(ctx, bgr, vd, trim, ring_load, offsets=OFFSETS, name_="pump"):
+    deck = pump_timing_deck(ctx, bgr, vd, trim, ring_load, offsets, name_)
+    ngspice.run("\n".join(deck) + "\n", ctx.folder, name=name_)
+    time, vectors = ngspice.read_wrdata(ctx.folder / f"{name_}.txt", len(PUMP_PROBES))
     return time, dict(zip(PUMP_WAVES, vectors))
 
 
@@ -510,13 +515,79 @@ def charge_curve(charges):
     return {"offset_s": float(offset), "gain_a": gain, "dead_zone_s": float(max(0.0, numpy.max(shortfall)))}
 
 
+def reference_edges(time, waves, vdd, offsets):
+    ref = measure.crossings(time, waves["ref"], vdd / 2, "rise")
+    fb = measure.crossings(time, waves["fb"], vdd / 2, "rise")
+    if ref.size != len(offsets) or fb.size != len(offsets):
+        raise FitError(f"{ref.size} ref and {fb.size} fb edges, {len(offsets)} expected")
+    return ref, fb
+
+
+def cycle_charges(time, current, ref, offsets):
+    """The net charge of each cycle after the first, by offset, and each cycle's current from 1 ns
+    before its ref edge, timed from the edge."""
+    charge, waves_by_offset = {}, {}
+    for k, offset in enumerate(offsets):
+        if k == 0:
+            continue
+        start, stop = ref[k] - 1e-9, ref[k] - 1e-9 + TIMING_PERIOD
+        inside = (time >= start) & (time <= stop)
+        t, i = time[inside], current[inside]
+        charge.setdefault(offset, []).append(numpy.trapezoid(i, t))
+        waves_by_offset[offset] = (t - ref[k], i)
+    return {offset: float(numpy.mean(values)) for offset, values in charge.items()}, waves_by_offset
+
+
+def near_charges(charges):
+    return {offset: value for offset, value in charges.items() if abs(offset) <= 100e-12}
+
+
+def pulse_width(time, wave, level, start, stop):
+    """Width at level of the first pulse that rises inside [start, stop]."""
+    rises = measure.crossings(time, wave, level, "rise")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size == 0:
+        raise FitError(f"no pulse rises between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    falls = measure.crossings(time, wave, level, "fall")
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise FitError(f"the pulse from {rises[0] * 1e9:.3f} ns does not end")
+    return float(falls[0] - rises[0])
+
+
+def stage_gains(time, waves, ref, offsets, charges, vdd, vdd25, icp):
+    """How each stage passes on the width difference of up and dn between fb offsets of +10 and
+    -10 ps: the PFD's outputs against the offset, the shifters' outputs against the PFD's, and the
+    pump's charge over Icp against the shifters' outputs."""
+    spread = {}
+    for sign in (1, -1):
+        k = offsets.index(sign * STAGE_OFFSET)
+        start, stop = ref[k] - 1e-9, ref[k] - 1e-9 + TIMING_PERIOD
+        spread[sign] = {stage: pulse_width(time, waves[up], level, start, stop)
+                        - pulse_width(time, waves[dn], level, start, stop)
+                        for stage, up, dn, level in (("pfd", "up", "dn", vdd / 2),
+                                                      ("shifter", "up_h", "dn_h", vdd25 / 2))}
+    pfd = spread[1]["pfd"] - spread[-1]["pfd"]
+    shifter = spread[1]["shifter"] - spread[-1]["shifter"]
+    pump = (charges[STAGE_OFFSET] - charges[-STAGE_OFFSET]) / icp
+    if pfd <= 0 or shifter <= 0 or pump <= 0:
+        raise FitError("a stage's width difference does not follow the fb offset")
+    return {"pfd": pfd / (2 * STAGE_OFFSET), "shifter": shifter / pfd, "switches": pump / shifter}
+
+
+def gain_figures(time, waves, vdd, icp, offsets=GAIN_OFFSETS):
+    """The charge gain over Icp and the zero-charge offset of a run of the gain points alone."""
+    ref, _ = reference_edges(time, waves, vdd, offsets)
+    charges, _ = cycle_charges(time, waves["iq"], ref, offsets)
+    curve = charge_curve(near_charges(charges))
+    return {"gain_ratio": curve["gain_a"] / icp, "offset_s": curve["offset_s"]}
+
+
 def timing_figures(time, waves, vdd, vdd25, icp):
-    """Delays, reset pulse, gain, dead zone, charge delay and lock-detector window of the PFD and pump."""
+    """Delays, reset pulse, gain, dead zone, charge delay and lock-detector window of the PFD and
+    pump, and the gain of each stage."""
     half = vdd / 2
-    ref = measure.crossings(time, waves["ref"], half, "rise")
-    fb = measure.crossings(time, waves["fb"], half, "rise")
-    if ref.size != len(OFFSETS) or fb.size != len(OFFSETS):
-        raise FitError(f"{ref.size} ref and {fb.size} fb edges, {len(OFFSETS)} expected")
+    ref, fb = reference_edges(time, waves, vdd, OFFSETS)
     up_rise = measure.crossings(time, waves["up_h"], vdd25 / 2, "rise")
     dn_rise = measure.crossings(time, waves["dn_h"], vdd25 / 2, "rise")
     quiet = [k for k, offset in enumerate(OFFSETS) if offset == 0.0 and k > 0]
@@ -537,17 +608,9 @@ def timing_figures(time, waves, vdd, vdd25, icp):
         dn_off = first_after(measure.crossings(time, waves["dn"], half, "fall"), dn_on)
         resets.append(min(up_off, dn_off) - max(up_on, dn_on))
 
-    charge, waves_by_offset = {}, {}
-    for k, offset in enumerate(OFFSETS):
-        if k == 0:
-            continue
-        start, stop = ref[k] - 1e-9, ref[k] - 1e-9 + TIMING_PERIOD
-        inside = (time >= start) & (time <= stop)
-        t, i = time[inside], waves["iq"][inside]
-        charge.setdefault(offset, []).append(numpy.trapezoid(i, t))
-        waves_by_offset[offset] = (t - ref[k], i)
-    curve = charge_curve({offset: numpy.mean(values) for offset, values in charge.items()
-                          if abs(offset) <= 100e-12})
+    charges, waves_by_offset = cycle_charges(time, waves["iq"], ref, OFFSETS)
+    curve = charge_curve(near_charges(charges))
+    stages = stage_gains(time, waves, ref, list(OFFSETS), charges, vdd, vdd25, icp)
 
     delays = []
     reference_t, reference_i = waves_by_offset[0.0]
@@ -571,7 +634,8 @@ def timing_figures(time, waves, vdd, vdd25, icp):
             "reset_s": float(numpy.mean(resets)), "gain_a": curve["gain_a"],
             "gain_ratio": curve["gain_a"] / icp, "offset_s": curve["offset_s"],
             "dead_zone_s": curve["dead_zone_s"], "charge_delay_s": float(numpy.mean(delays)),
-            "lkd_window_s": float(min(edges)), "lkd_lag_s": float(edges[0]), "lkd_lead_s": float(edges[1])}
+            "lkd_window_s": float(min(edges)), "lkd_lag_s": float(edges[0]), "lkd_lead_s": float(edges[1]),
+            "stage_gains": stages}
 
 
 # RING SENSITIVITIES
@@ -970,8 +1034,19 @@ def fit(ctx, trim_code, log=print, loop_only=False):
     timing = timing_figures(time, waves, vdd, params_corner["vdd25"], icp[trim])
     params["pfd"] = {key: timing[key] for key in ("reset_s", "dead_zone_s", "ref_delay_s", "fb_delay_s",
                                                   "lkd_window_s")}
+
+    # The gain falls as Icp rises, so it is also taken at the least and the largest code that the
+    # trim picks here, count errors included, and the loop reads it at its own code.
+    gains = {trim: timing["gain_ratio"]}
+    codes = trim_codes(params, targets, trim_code)
+    for code in sorted({min(codes), max(codes)} - set(gains)):
+        time, waves = stage(f"pump gain, code {code}", pump_timing, ctx, bias, top["vd"], code,
+                            ring_in["line_f"], GAIN_OFFSETS, f"pump_{code}")
+        gains[code] = gain_figures(time, waves, vdd, icp[code])["gain_ratio"]
     params["model"] = {"pump_gain_ratio": timing["gain_ratio"], "pump_delay_s": timing["charge_delay_s"],
-                       "pump_offset_s": timing["offset_s"], "cpu_s": stages}
+                       "pump_offset_s": timing["offset_s"],
+                       "pump_gain_by_code": {str(code): gains[code] for code in sorted(gains)},
+                       "pump_stage_gains": timing["stage_gains"], "cpu_s": stages}
     if loop_only:
         return params
 
@@ -1027,6 +1102,19 @@ def fit(ctx, trim_code, log=print, loop_only=False):
         "supply": supply,
     })
     return params
+
+
+def trim_codes(params, targets, trim_code):
+    """Every code that the trim picks at the targets' ratios, with each count error of the loop's
+    spread."""
+    codes = set()
+    for msel, entry in targets.items():
+        for error in linear.COUNT_ERRORS:
+            counts = linear.counts(params, entry["band"], msel, error)
+            codes.add(trim_code(*counts, msel))
+    if not codes or not all(0 <= code < len(params["icp_a"]) for code in codes):
+        raise FitError(f"the trim picks codes {sorted(codes)} outside the pump's table")
+    return sorted(codes)
 
 
 def fit_filter(f_hz, admittance):

@@ -112,6 +112,18 @@ def phase_margin(loop, low=1e3, high=1e9, points=2000):
     return 180.0 + phase, crossing
 
 
+def pump_gain(params, code):
+    """The pump's charge gain over Icp at code: measured there, else interpolated in log Icp between
+    the measured codes and held at the nearer end outside them."""
+    model = params.get("model", {})
+    table = model.get("pump_gain_by_code")
+    if not table:
+        return model.get("pump_gain_ratio", 1.0)
+    points = sorted((math.log(params["icp_a"][int(measured)]), value) for measured, value in table.items())
+    currents, values = zip(*points)
+    return float(numpy.interp(math.log(params["icp_a"][code]), currents, values))
+
+
 def loop_at(params, msel, trim_code, error=(0, 0), gain=1.0):
     """The loop at ratio msel: the band the search picks, Kvco as the slope at the settled vd, the
     trim code that trim_code(count_plus, count_minus, msel) gives for the counts."""
@@ -132,7 +144,7 @@ def loop_at(params, msel, trim_code, error=(0, 0), gain=1.0):
     model = params.get("model", {})
     return {"ratio": ratio, "band": band, "vd_v": settled, "kvco_hz_v": kvco, "code": code,
             "counts": (plus, minus), "f0_hz": target,
-            "icp_a": gain * params["icp_a"][code] * model.get("pump_gain_ratio", 1.0),
+            "icp_a": gain * params["icp_a"][code] * pump_gain(params, code), "pump_gain": pump_gain(params, code),
             "r_ohm": params["filter"]["r_ohm"], "c1_f": params["filter"]["c1_f"],
             "c2_f": params["filter"]["c2_f"], "period_s": 1 / params["fref_hz"],
             "pump_delay_s": model.get("pump_delay_s", 0.0), "fb_delay_s": params.get("fb_path_delay_s", 0.0)}

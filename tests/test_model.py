@@ -175,6 +175,103 @@ def test_charge_curve_finds_a_dead_zone_and_refuses_a_swapped_sign():
         fit.charge_curve({offset: -value for offset, value in charges.items()})
 
 
+def chain_waves(offsets, pfd=1.0, shifter=1.0, switches=1.0, icp=40e-6, step=0.1e-12):
+    """ref and fb with the given fb offsets, up and dn from the PFD, up_h and dn_h from the shifters
+    and the pump's net current, each stage passing on the width difference by its own factor."""
+    period, width, vdd, vdd25 = fit.TIMING_PERIOD, 200e-12, 1.2, 2.5
+    time = numpy.arange(0.0, fit.FIRST_EDGE + (len(offsets) + 0.5) * period, step)
+    waves = {name: numpy.zeros_like(time) for name in ("ref", "fb", "up", "dn", "up_h", "dn_h", "iq")}
+
+    def pulse(name, start, length, level):
+        waves[name][(time >= start) & (time < start + length)] = level
+
+    for k, offset in enumerate(offsets):
+        ref = fit.FIRST_EDGE + k * period
+        pulse("ref", ref, period / 2, vdd)
+        pulse("fb", ref + offset, period / 2, vdd)
+        spread = pfd * offset
+        pulse("up", ref + 0.5e-9, width + max(spread, 0), vdd)
+        pulse("dn", ref + 0.5e-9, width + max(-spread, 0), vdd)
+        spread *= shifter
+        pulse("up_h", ref + 0.7e-9, width + max(spread, 0), vdd25)
+        pulse("dn_h", ref + 0.7e-9, width + max(-spread, 0), vdd25)
+        pulse("iq", ref + 0.7e-9, abs(spread) * switches, icp if spread > 0 else -icp)
+    return time, waves
+
+
+def test_stage_gains_of_a_chain_with_known_factors():
+    offsets = [0.0, 0.0, 10e-12, -10e-12]
+    time, waves = chain_waves(offsets, pfd=1.2, shifter=1.1, switches=1.5)
+    ref, _ = fit.reference_edges(time, waves, 1.2, offsets)
+    charges, _ = fit.cycle_charges(time, waves["iq"], ref, offsets)
+    found = fit.stage_gains(time, waves, ref, offsets, charges, 1.2, 2.5, 40e-6)
+    assert found["pfd"] == pytest.approx(1.2, rel=0.01)
+    assert found["shifter"] == pytest.approx(1.1, rel=0.01)
+    assert found["switches"] == pytest.approx(1.5, rel=0.01)
+
+
+def test_stage_gains_refuse_a_swapped_stage_and_a_lost_pulse():
+    offsets = [0.0, 0.0, 10e-12, -10e-12]
+    time, waves = chain_waves(offsets, shifter=-1.0)
+    ref, _ = fit.reference_edges(time, waves, 1.2, offsets)
+    charges, _ = fit.cycle_charges(time, waves["iq"], ref, offsets)
+    with pytest.raises(fit.FitError):
+        fit.stage_gains(time, waves, ref, offsets, charges, 1.2, 2.5, 40e-6)
+    time, waves = chain_waves(offsets)
+    waves["dn_h"][:] = 0.0
+    with pytest.raises(fit.FitError):
+        fit.stage_gains(time, waves, ref, offsets, charges, 1.2, 2.5, 40e-6)
+
+
+def test_gain_figures_read_twice_icp_and_a_missing_edge_fails():
+    offsets = list(fit.GAIN_OFFSETS)
+    time, waves = chain_waves(offsets, switches=2.0)
+    found = fit.gain_figures(time, waves, 1.2, 40e-6)
+    assert found["gain_ratio"] == pytest.approx(2.0, rel=0.01)
+    assert found["offset_s"] == pytest.approx(0.0, abs=0.5e-12)
+    with pytest.raises(fit.FitError):
+        fit.gain_figures(time, waves, 1.2, 40e-6, offsets=offsets + [0.0])
+
+
+def gain_set(table):
+    return {"icp_a": [20e-6 * 1.05 ** code for code in range(32)],
+            "model": {"pump_gain_ratio": 1.8, "pump_gain_by_code": table}}
+
+
+def test_pump_gain_is_read_at_its_code_and_between_codes():
+    params = gain_set({"4": 2.0, "12": 1.6})
+    assert linear.pump_gain(params, 4) == pytest.approx(2.0)
+    assert linear.pump_gain(params, 12) == pytest.approx(1.6)
+    # Icp rises by the same factor each code, so log Icp is linear in the code
+    assert linear.pump_gain(params, 8) == pytest.approx(1.8)
+    assert linear.pump_gain(params, 2) == pytest.approx(2.0)
+    assert linear.pump_gain(params, 20) == pytest.approx(1.6)
+    assert linear.pump_gain(gain_set({"12": 1.6, "4": 2.0}), 6) == pytest.approx(1.9)
+
+
+def test_pump_gain_without_a_table_is_the_single_ratio_or_one():
+    assert linear.pump_gain(gain_set({}), 7) == pytest.approx(1.8)
+    assert linear.pump_gain({"icp_a": [1e-6] * 32}, 7) == pytest.approx(1.0)
+
+
+def test_trim_codes_cover_every_ratio_and_count_error():
+    params = {"fref_hz": 100e6, "preset": {"delta_v": 0.3},
+              "ring": {"vd_v": [-0.3, 0.0, 0.3], "f_hz": [[2.2e9, 2.4e9, 2.6e9], [3.0e9, 3.2e9, 3.4e9]]},
+              "icp_a": [1e-6] * 32}
+    targets = {0: {"band": 0}, 2: {"band": 1}}
+    seen = []
+
+    def trim_code(plus, minus, msel):
+        seen.append((plus - minus, msel))
+        return 5 + msel + (plus - minus) % 2
+
+    codes = fit.trim_codes(params, targets, trim_code)
+    assert len(seen) == 6 and {msel for _, msel in seen} == {0, 2}
+    assert codes == sorted({5 + msel + delta % 2 for delta, msel in seen})
+    with pytest.raises(fit.FitError):
+        fit.trim_codes(params, targets, lambda plus, minus, msel: 32)
+
+
 def test_filter_fit_of_a_known_half_circuit():
     f_hz = numpy.geomspace(1e4, 3e8, 56)
     s = 2j * math.pi * f_hz
