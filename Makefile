@@ -1,10 +1,14 @@
+# The venv's interpreter, named in full so that no shim or HOME decides which Python runs
+PYTHON3 := /usr/bin/python3.13
 PYTHON := build/venv/bin/python
 CORNER ?= tt
+JOBS ?= 2
 DECKS := $(wildcard benches/*.sp)
 RTL := rtl/sporl_pkg.sv rtl/sporl_trim.sv rtl/sporl_ctrl.sv
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: all venv test unit signoff loop loop-full loop-behavioural osc drift model params noise-plot benches plots clean
+.PHONY: all venv test unit signoff loop loop-record loop-full loop-behavioural osc drift model params \
+	noise-plot benches crossings plots clean
 .PHONY: rtl logic cosim timing
 
 all: venv cosim
@@ -12,8 +16,8 @@ all: venv cosim
 venv: build/venv/ready
 
 build/venv/ready: requirements.txt
-	python3 -m venv build/venv
-	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON3) -m venv build/venv
+	build/venv/bin/pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 	touch $@
 
 # TESTS AS CI RUNS THEM
@@ -29,6 +33,9 @@ signoff: venv
 # MAIN JOB
 loop: venv
 	$(PYTHON) benches/loop.py --corner $(CORNER)
+
+loop-record: venv
+	$(PYTHON) benches/loop.py --corner $(CORNER) --record doc/loop_$(CORNER).md
 
 loop-full: venv
 	$(PYTHON) benches/loop.py --corner $(CORNER) --full --record doc/loop_full_$(CORNER).md
@@ -80,7 +87,11 @@ bench-%: venv
 	$(PYTHON) benches/block.py benches/$*.sp --corner $(CORNER)
 
 benches: venv
-	$(PYTHON) benches/record.py --corner $(CORNER) $(DECKS)
+	$(PYTHON) benches/record.py --corner $(CORNER) --jobs $(JOBS) $(DECKS)
+
+# CROSSINGS OF THE CORNERS
+crossings: venv
+	$(PYTHON) benches/crossings.py --jobs $(JOBS)
 
 # PLOTS
 plots: venv build/osc/$(CORNER)/osc_b7_vd8.txt build/loop/$(CORNER)/settle.txt

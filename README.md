@@ -85,8 +85,21 @@ in 9553 s of CPU, with the cells before the changes above) locks as well: within
 2.9 ps, vd = 72 mV and 22.4 mW. Its lock time and vd agree with the settling run's within 5 ns and 1
 mV, which supports the fitted ring and dividers of the two-run scheme.
 
-Block figures at tt, each from its own bench in benches/ (doc/blocks has the corners, and
-doc/benches/tt.md every figure of every deck at tt from `make benches`):
+The lock row needs both runs. The settling run must stay within 50 ps of its settled offset for
+the last 32 cycles and drift less than 5 ps over the last 20. The check run stops at the first fb
+edge after the divider's release and starts the reference 60 ps later, so fb leads by about 130 ps
+from the settled offset. It must then count eight ÷4 clocks in each of ten fb periods, keep the
+mean fb period within 0.2 % of 10 ns, and move the C1 plates within ±50 % of the change that the
+pump predicts: 2 Icp Σ (e − s) (1 − exp(−(t_end − t)/τ)) / (C1 + C2), with Icp the settling run's
+measured pump current (its charge per cycle against its phase offset), e each cycle's offset, s the
+settled offset and τ = R C1 C2 / (C1 + C2) for the loaded lines at the passive corner.
+
+doc/crossings.md holds each block's bench at the crossings of the corners (slow and cold, fast and
+hot at low supply, and passives against transistors), from `make crossings`.
+
+Block figures at tt, all from the schematic, each from its own bench in benches/ (doc/blocks has
+the corners, and doc/benches/tt.md every figure of every deck at tt from `make benches` on
+2026-12-20, when the pfd.sp of that record was today's pfd_timing.sp):
 
 | block | figure | tt |
 |---|---|---|
@@ -116,9 +129,12 @@ static vdd12 sensitivity in band 0 at slow (−39400 ppm/V against 200 ppm/V, ri
 
 ## Using it
 
-The tools needed are ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with venv, GNU
-make, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last line reads
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands on signoff/pending.
+The tools needed are ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, Debian's Python
+3.13 at /usr/bin/python3.13 with its venv module (python3.13-venv), which is the interpreter of the
+project's venv in build/venv, and `signoff`, the project's sign-off command. `make all` builds the
+venv with that interpreter and installs requirements.txt without pip's cache, so it needs nothing
+from HOME. Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN
+means that every failure stands on signoff/pending.
 
 The main job, the loop at N = 32 at the typical corner, printing its lock figures:
 

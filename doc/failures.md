@@ -27,14 +27,51 @@ block notes in doc/blocks carry the figures of each.
   deck without self-heating is given to the real deck as a .nodeset (seed.whole).
 - **Transistor check run stopped at 82 ps at fast.** With trapezoidal integration at a 10 ps step,
   "timestep too small" came at 82 ps in one HBT or another (the output load's tail, div2's tail or
-  bgr's core, as the deck changed), after a NaN in the thermal-node limiter. The same ring bench
-  with gear ran through. Gear at 10 ps reads the ring 1.3 % slow at vd = +0.3 V, and at 5 ps within
-  0.23 % of the 4 ps trapezoidal bench, so a transistor run that fails this way is repeated with
-  gear at 5 ps, and the loop prints check_gear or full_gear.
+  bgr's core, as the deck changed), after a NaN in the thermal-node limiter. Plain trapezoidal
+  integration does not damp the thermal nodes' history. The transistor runs now carry
+  `.option xmu=0.49`, a little damping, and run through at fast at 10 ps. The gear fallback at 5 ps,
+  which took the check run at fast to 2921 s of CPU, is gone. The check run prints the ring's
+  frequency against the ring bench's fit at its own vd (check_ring_fit_error_pct).
+- **xmu = 0.49 does not cure the ring bench.** The band deck of benches/sporlsim/bands.py with
+  xmu = 0.49 at a 10 ps step stopped at 92 ps at fast with the same NaN, in bgr's core npn, while
+  plain trapezoidal integration at 4 ps runs through. That deck has no whole-deck seed, so its
+  operating point comes through gmin stepping. The ring benches stay at plain trapezoidal and 4 ps,
+  and the comparison with the loop is made by check_ring_fit_error_pct.
 - **Loop seed failed at tt under signoff.** With signoff's netlist, whose cells come in another
   order, the seed deck's operating point failed in Newton and in every stepping, while the same
   deck with the project's netlist converged. The seed now retries with gmin = 1e-10, and its point
-  still seeds the real deck, which converges from it with the default gmin.
+  still seeds the real deck, which converges from it with the default gmin. The retry caught every
+  error at first. It now runs only when the log reports a failed operating point (gmin or source
+  stepping, transient op, iteration limit), says so on stderr, and the loop prints seed_gmin_retry.
+- **Lock figures could not fail on a broken loop.** correction_ok was only the sign of the C1
+  change, so 0.01 mV passed where about 2 mV was due. count_ok accepted a 1 % fb period error,
+  about 35 mV of vd away from the fit, and the settling test accepted a steady drift. The check now
+  holds the C1 change within ±50 % of the change that the pump's measured current and the run's
+  own phase offsets predict, the mean fb period within 0.2 % of 10 ns, and the settled offset's
+  drift over the last 20 cycles under 5 ps (tests/test_loop.py).
+- **Check run's mean fb period 0.25 % long.** Over ten cycles the mean fb period is exactly 10 ns
+  plus a tenth of the change of the phase offset, so it measures how much of the check's own phase
+  step the loop removes. At tt a 273 ps step was almost all removed in ten cycles, which read
+  10.0254 ns, and at slow a 171 ps step overshot to +61 ps, which read 10.0232 ns. The reference
+  now starts 60 ps after the first fb edge, about 130 ps from the settled offset at the PFD with
+  the bench buffer, which keeps the step's own share of the period near 0.15 %.
+- **Check run's C1 change 24 to 45 % over the prediction.** After a long idle the sinks run strong,
+  because the CM amplifier's output went to a rail while the pump sent no pulse (the cm-release
+  row). In the check at fast the vcp sink took 6.5 fC a cycle against 4.2 fC from the vcn source
+  (sense sources on a copy of sporl.spice), so the pump's differential gain was about 1.3 times the
+  settling run's Icp, which the CM loop has long trimmed there. The smaller the step, the slower
+  the CM loop recovers, and the larger the excess (1.24 at tt with a 273 ps step, 1.45 with 124 ps).
+  The check holds with the ±50 % band, and the excess goes once cmc is parked during div_rst.
+- **Restart run before the check.** The check deck was run once for 26 ns to find the divider's
+  restart latency, then again with the reference placed by it. The check run now stops at the
+  first fb edge after the release, starts the reference then and resumes, so fb leads by the
+  bench's delay and the latency needs no run of its own. The check also starts from the fit's
+  lock vd rather than from the settling run's end, so the two runs go side by side.
+- **Failed measures and empty figures were dropped.** parse_figures skipped every line with
+  "failed" in it, and an echo of a vector that a failed measure never made printed "name = ", which
+  matched no figure. A deck that kept one name through a loop of runs kept the last good value.
+  Every failed measure and every figure line without a finite number now fails the run, and the
+  decks of pfd use a name of their own for each measure.
 - **Goals on deck benches measured nothing.** signoff runs a bench only for a row, so the goals on
   ring_band and pfd had no figure. They are rows of the project's own in signoff/sporl.toml now.
 - **ring_band found no edge at slow.** Thirteen periods of band 0 at 1.28 GHz did not fit in the
@@ -45,6 +82,24 @@ block notes in doc/blocks carry the figures of each.
   simulated ns at a 10 ps step limit in its first nanoseconds (26 s at 2 ps), and 6.4 s over the
   whole 1.5 µs at tt (9553 s, doc/loop_full_tt.md). CI uses the two-run scheme, and the full run is
   the make target loop-full.
+- **CI took 57 minutes.** The loop at fast was the critical path, with its check run in gear, the
+  settling run, seed, restart run and check one after another, and the pfd deck took 15 minutes a
+  corner in twelve 90 ns runs. The loop's two runs now go side by side on KLU, the restart run is
+  gone, the band sweep runs in two halves, and pfd.sp reads its rows from one 120 ns run at a 20 ps
+  step. Under `signoff sim` the loop takes 1470 to 1690 s of CPU and 15 to 17 minutes a corner, and
+  pfd.sp 34 to 38 s. The offset sweep and the supply runs of the old pfd deck are pfd_timing.sp
+  (10 minutes at tt), outside CI. The loop is still over the 1300 s and 15 minutes aimed for at its
+  slowest corner (loop-cost on signoff/pending). Ten cycles on every transistor at a 10 ps step
+  cost 800 to 950 s by themselves, and the settling run, which runs beside them, needs its 1.5 µs
+  to reach a 5 ps drift at tt.
+
+## CI
+
+- **CI failed on a new machine.** .ci/run installed apt packages without apt-get update, pinned
+  versions that the registry no longer served, and installed python3-venv for Debian's python3
+  while the Makefile built its venv with whatever python3 came first on PATH (a pyenv shim that
+  needs HOME). It now updates first, installs make, python3.13 and python3.13-venv unpinned, and
+  the Makefile builds the venv with /usr/bin/python3.13 and pip without its cache.
 
 ## Model and its benches
 
@@ -121,6 +176,11 @@ block notes in doc/blocks carry the figures of each.
   has its own inverter, and the PFD drivers are sized per load.
 - **Level shifter passed no pulse.** A cross-coupled latch on 16 µm pull-downs did not flip within
   the pulse from 1.2 V gates. It is now a stage whose pull-up is gated by the input.
+- **PFD rows passed on a broken PFD.** pfd_lkd_lead and pfd_lkd_lag read lkd at ±2 ns only, so lkd
+  stuck high passed, and pfd_rst_held read only that up, dn and lkd stayed low, which a dead PFD
+  does. pfd.sp now runs every offset in one run and each row needs both sides: lkd low at zero and
+  ±0.2 ns and high at ±2 ns, and after rst a 2 ns up pulse and lkd high. Copies with lkd tied high,
+  tied low and with both flip-flops unclocked fail every row they touch (signoff sim at tt).
 - **Sinks 19 % low.** The cmc diode had a different finger width from the sinks. It now matches.
 - **Pump output resistance 0.49 MΩ at slow, 0.42 MΩ at trim 31.** Cascodes in triode at a 1.9 V
   line. Wider sources and cascodes and a higher cascode bias.
@@ -239,3 +299,28 @@ block notes in doc/blocks carry the figures of each.
   now runs in two bursts of 20 cycles, one across each edge of the count window, and the run
   takes 63 s. A measured en edge 1.07 ns after its ref edge showed d_cosim's 1 ns output delay,
   which the placement of the bursts now allows for.
+## Crossings of the corners
+
+`make crossings` ran each block's bench at slow and cold, fast and hot at 5 % low rails, and the
+passives at their slow corner against fast transistors and the reverse (doc/crossings.md). Every
+run completed and the project's rows on pfd.sp and ring_band.sp held. The misses below are
+against the budgets in doc/blocks and are open.
+
+- **bgr's VBG 2.2 % low at fast and hot with low rails.** 1.1733 V against 1.2 V ± 2 %, and
+  1.214 V at slow transistors with fast passives. Not yet traced.
+- **Level shifters drop a 150 ps pulse at slow and cold.** outb passes nothing and out 36 ps, and
+  with slow transistors and fast passives both pass nothing. A 250 ps pulse comes out 197 ps and
+  166 ps there, as at slow. The PFD's reset pulse is 326 to 329 ps at those crossings.
+- **cml2cmos moves 772 ps/V of vdd12 at slow and cold,** twice its 396 ps/V at slow, against
+  35 ps/V for the whole feedback path.
+- **Ring's static vdd12 sensitivity −42400 ppm/V in band 0 at slow and cold** against 200 ppm/V
+  (ring_band.sp).
+- **Pump source output resistance 1.5 to 2.0 MΩ at trim 16 and 0.15 to 0.23 MΩ at trim 31** at
+  the two hot crossings against 1 MΩ, with 39 to 49 pA of line leakage at 125 °C.
+- **CM loop phase margin 56.0° and 56.6° at the two hot crossings** against 60°, and the ugb's
+  least phase margin 52.3° and 50.7° there (55.3° at fast).
+- **div2's wake figure reads −0.03 ns at slow and cold.** The bench takes the supply current 4 to
+  6 ns after pd falls as final, which there is 0.24 µA against 5.4 µA at tt, so 90 % of it is
+  reached at once. The figure is not a wake time at that crossing, and the bench needs a longer
+  window or a check that the cell has woken.
+
