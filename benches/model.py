@@ -55,7 +55,7 @@ def loop_figures(params, trim_code):
 
 def icp_only_figures(params, trim_code):
     """The same spread with the pump's DC current alone, without its measured charge gain."""
-    bare = dict(params, model=dict(params["model"], pump_gain_ratio=1.0, pump_gain_by_code={}))
+    bare = dict(params, model=dict(params["model"], pump_gain_ratio=1.0), pump_charge={})
     found = linear.dynamics(bare, trim_code)
     return {"bw_min_icp_only_mhz": found["bw_min_mhz"], "bw_max_icp_only_mhz": found["bw_max_mhz"],
             "pm_min_icp_only_deg": found["pm_min_deg"]}
@@ -183,11 +183,12 @@ def main():
         figures.update(found)
         figures.update(supply_figures(params, trim_code))
         figures["pump_gain_ratio"] = params["model"]["pump_gain_ratio"]
-        by_code = params["model"].get("pump_gain_by_code") or {"": figures["pump_gain_ratio"]}
+        by_code = params.get("pump_charge", {}).get("gain_by_code") or {"": figures["pump_gain_ratio"]}
         figures["pump_gain_min"] = min(by_code.values())
         figures["pump_gain_max"] = max(by_code.values())
         for stage_name, value in params["model"].get("pump_stage_gains", {}).items():
             figures[f"pump_stage_{stage_name}"] = value
+        figures["pump_excess_ps"] = params.get("pump_charge", {}).get("excess_s", 0.0) * 1e12
         figures["pump_offset_ps"] = params["model"]["pump_offset_s"] * 1e12
         figures["filter_r_kohm"] = params["filter"]["r_ohm"] / 1e3
         figures["filter_c1_pf"] = params["filter"]["c1_f"] * 1e12

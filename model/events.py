@@ -67,6 +67,18 @@ def check(params, where="parameter set"):
         raise ParameterError(f"{where}: fref_hz, preset.settle_s and preset.step_s must be positive")
     if not preset["delta_v"] > PRESET_BAND:
         raise ParameterError(f"{where}: preset.delta_v must exceed 1 mV")
+    charge = params.get("pump_charge", {})
+    if not isinstance(charge, dict):
+        raise ParameterError(f"{where}: 'pump_charge' has the wrong type")
+    excess = charge.get("excess_s", 0.0)
+    if not isinstance(excess, numbers.Real) or isinstance(excess, bool) or not 0 <= excess < 1e-9:
+        raise ParameterError(f"{where}: pump_charge.excess_s must lie in 0 to 1 ns")
+    table = charge.get("gain_by_code") or {}
+    if not isinstance(table, dict) or any(
+            not str(code).isdigit() or not 0 <= int(code) < TRIM_CODES
+            or not isinstance(value, numbers.Real) or isinstance(value, bool) or not value > 0
+            for code, value in table.items()):
+        raise ParameterError(f"{where}: pump_charge.gain_by_code needs positive gains at codes 0 to 31")
     return params
 
 
@@ -79,6 +91,23 @@ def load(path):
     except json.JSONDecodeError as error:
         raise ParameterError(f"{path}: {error}") from error
     return check(params, str(path))
+
+
+# PUMP CHARGE GAIN
+def pump_gain(params, code):
+    """The pump's charge gain over Icp at code: measured there, else interpolated in log Icp between
+    the measured codes and held at the nearer end outside them."""
+    table = (params.get("pump_charge") or {}).get("gain_by_code")
+    if not table:
+        return float((params.get("model") or {}).get("pump_gain_ratio", 1.0))
+    points = sorted((math.log(params["icp_a"][int(measured)]), value) for measured, value in table.items())
+    x = math.log(params["icp_a"][code])
+    if x <= points[0][0]:
+        return float(points[0][1])
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if x <= x1:
+            return float(y0 + (y1 - y0) * (x - x0) / (x1 - x0)) if x1 > x0 else float(y1)
+    return float(points[-1][1])
 
 
 # RING
@@ -160,6 +189,7 @@ class Loop:
         self.ref_delay = pfd["ref_delay_s"]
         self.fb_delay = pfd["fb_delay_s"] + params["fb_path_delay_s"]
         self.window = pfd["lkd_window_s"]
+        self.excess = (params.get("pump_charge") or {}).get("excess_s", 0.0)
         self.vcm = params["preset"]["vcm_v"]
         self.delta_v = params["preset"]["delta_v"]
         # vd = 0 is set by the preset's own shorts and ties to vcm, while +-dV comes through bgr's
@@ -242,6 +272,10 @@ class Loop:
         icp = self.params["icp_a"][self.controls.trim]
         up = self.up and self.t >= self.up_at + self.dead_zone
         dn = self.dn and self.t >= self.dn_at + self.dead_zone
+        # The first excess_s of a lone pulse carries the measured charge gain, so a small
+        # phase error sees g Icp and a large one Icp plus a fixed extra charge.
+        if up != dn and self.t < (self.up_at if up else self.dn_at) + self.excess:
+            icp *= pump_gain(self.params, self.controls.trim)
         return icp * (up - dn)
 
     def _preset_levels(self):
@@ -358,6 +392,8 @@ class Loop:
         self.schedule(self.t + self.window, "sample", "ref")
         if self.dead_zone > 0:
             self.schedule(self.t + self.dead_zone, "switch")
+        if self.excess > 0:
+            self.schedule(self.t + self.excess, "switch")
         if self.dn:
             self.errors.append((self.t, self.dn_at - self.t))
             self._begin_clear()
@@ -369,6 +405,8 @@ class Loop:
         self.schedule(self.t + self.window, "sample", "fb")
         if self.dead_zone > 0:
             self.schedule(self.t + self.dead_zone, "switch")
+        if self.excess > 0:
+            self.schedule(self.t + self.excess, "switch")
         if self.up:
             self.errors.append((self.up_at, self.t - self.up_at))
             self._begin_clear()

@@ -542,6 +542,21 @@ def near_charges(charges):
     return {offset: value for offset, value in charges.items() if abs(offset) <= 100e-12}
 
 
+def charge_excess(charges, icp, gain_ratio):
+    """The width over which the pump delivers gain_ratio times Icp before its slope falls to Icp,
+    from the offsets of 250 ps and beyond: the extra charge there over Icp, less each offset,
+    divided by gain_ratio - 1. Each offset is paired with its opposite, so the zero-charge offset
+    drops out."""
+    far = sorted(offset for offset in charges if offset >= 250e-12 and -offset in charges)
+    if not far:
+        raise FitError("no pair of offsets at 250 ps or beyond for the pump's charge excess")
+    extra = [(charges[offset] - charges[-offset]) / (2 * icp) - offset for offset in far]
+    mean = float(numpy.mean(extra))
+    if gain_ratio <= 1.0 or mean <= 0.0:
+        return 0.0
+    return mean / (gain_ratio - 1.0)
+
+
 def pulse_width(time, wave, level, start, stop):
     """Width at level of the first pulse that rises inside [start, stop]."""
     rises = measure.crossings(time, wave, level, "rise")
@@ -611,6 +626,7 @@ def timing_figures(time, waves, vdd, vdd25, icp):
     charges, waves_by_offset = cycle_charges(time, waves["iq"], ref, OFFSETS)
     curve = charge_curve(near_charges(charges))
     stages = stage_gains(time, waves, ref, list(OFFSETS), charges, vdd, vdd25, icp)
+    excess = charge_excess(charges, icp, curve["gain_a"] / icp)
 
     delays = []
     reference_t, reference_i = waves_by_offset[0.0]
@@ -635,7 +651,7 @@ def timing_figures(time, waves, vdd, vdd25, icp):
             "gain_ratio": curve["gain_a"] / icp, "offset_s": curve["offset_s"],
             "dead_zone_s": curve["dead_zone_s"], "charge_delay_s": float(numpy.mean(delays)),
             "lkd_window_s": float(min(edges)), "lkd_lag_s": float(edges[0]), "lkd_lead_s": float(edges[1]),
-            "stage_gains": stages}
+            "stage_gains": stages, "excess_s": excess}
 
 
 # RING SENSITIVITIES
@@ -1045,8 +1061,9 @@ def fit(ctx, trim_code, log=print, loop_only=False):
         gains[code] = gain_figures(time, waves, vdd, icp[code])["gain_ratio"]
     params["model"] = {"pump_gain_ratio": timing["gain_ratio"], "pump_delay_s": timing["charge_delay_s"],
                        "pump_offset_s": timing["offset_s"],
-                       "pump_gain_by_code": {str(code): gains[code] for code in sorted(gains)},
                        "pump_stage_gains": timing["stage_gains"], "cpu_s": stages}
+    params["pump_charge"] = {"gain_by_code": {str(code): gains[code] for code in sorted(gains)},
+                             "excess_s": timing["excess_s"]}
     if loop_only:
         return params
 

@@ -2,6 +2,8 @@ import math
 
 import numpy
 
+from .events import pump_gain
+
 RATIOS = {0: 24, 1: 28, 2: 32}
 COUNT_CYCLES = 128
 COUNT_ERRORS = ((0, 0), (1, -1), (-1, 1))
@@ -110,18 +112,6 @@ def phase_margin(loop, low=1e3, high=1e9, points=2000):
     crossing = _bisect(lambda f: abs(open_loop(f, loop)) - 1, grid[index], grid[index + 1])
     phase = math.degrees(numpy.angle(open_loop(crossing, loop)))
     return 180.0 + phase, crossing
-
-
-def pump_gain(params, code):
-    """The pump's charge gain over Icp at code: measured there, else interpolated in log Icp between
-    the measured codes and held at the nearer end outside them."""
-    model = params.get("model", {})
-    table = model.get("pump_gain_by_code")
-    if not table:
-        return model.get("pump_gain_ratio", 1.0)
-    points = sorted((math.log(params["icp_a"][int(measured)]), value) for measured, value in table.items())
-    currents, values = zip(*points)
-    return float(numpy.interp(math.log(params["icp_a"][code]), currents, values))
 
 
 def loop_at(params, msel, trim_code, error=(0, 0), gain=1.0):

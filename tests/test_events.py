@@ -231,3 +231,43 @@ def test_design_set_is_valid_json_with_every_key():
     data = json.loads(DESIGN.read_text())
     assert events.check(data)["corner"] == "tt"
     assert math.isclose(data["icp_a"][16], 46.98e-6, rel_tol=1e-3)
+
+
+# PUMP CHARGE GAIN
+def pulse_charge(params, offset, trim=16):
+    """Charge onto vcp from one ref edge at 1 ns and an fb edge offset after it."""
+    loop = events.Loop(params, volts=1.2, controls=events.Controls(trim=trim, sel=0, div_rst=0))
+    line = loop.lines[0]
+    before = line.c2 * line.volts + line.c1 * line.plate
+    loop.schedule(1e-9, "ref")
+    loop.schedule(1e-9 + offset, "fb")
+    loop.run_until(4e-9)
+    return line.c2 * line.volts + line.c1 * line.plate - before
+
+
+def test_charge_gain_covers_the_excess_width_and_then_falls_to_icp(params):
+    icp = params["icp_a"][16]
+    plain = dict(params, pump_charge={})
+    assert pulse_charge(plain, 10e-12) == pytest.approx(icp * 10e-12, rel=1e-6)
+    gained = dict(params, pump_charge={"gain_by_code": {"16": 2.0}, "excess_s": 30e-12})
+    assert pulse_charge(gained, 10e-12) == pytest.approx(icp * 20e-12, rel=1e-6)
+    assert pulse_charge(gained, -10e-12) == pytest.approx(-icp * 20e-12, rel=1e-6)
+    assert pulse_charge(gained, 100e-12) == pytest.approx(icp * 130e-12, rel=1e-6)
+    assert pulse_charge(gained, -100e-12) == pytest.approx(-icp * 130e-12, rel=1e-6)
+
+
+def test_charge_gain_is_read_at_the_trim_code(params):
+    table = {"4": 2.0, "12": 1.5}
+    gained = dict(params, pump_charge={"gain_by_code": table, "excess_s": 50e-12})
+    for code, gain in ((4, 2.0), (12, 1.5), (0, 2.0), (31, 1.5)):
+        assert events.pump_gain(gained, code) == pytest.approx(gain)
+        icp = params["icp_a"][code]
+        assert pulse_charge(gained, 20e-12, trim=code) == pytest.approx(gain * icp * 20e-12, rel=1e-6)
+
+
+def test_bad_charge_gain_entries_are_errors(params):
+    for charge in ({"excess_s": -1e-12}, {"excess_s": 2e-9}, {"excess_s": True},
+                   {"gain_by_code": {"32": 2.0}}, {"gain_by_code": {"4": 0.0}},
+                   {"gain_by_code": {"x": 2.0}}, []):
+        with pytest.raises(events.ParameterError):
+            events.check(dict(params, pump_charge=charge))

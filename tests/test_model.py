@@ -235,7 +235,7 @@ def test_gain_figures_read_twice_icp_and_a_missing_edge_fails():
 
 def gain_set(table):
     return {"icp_a": [20e-6 * 1.05 ** code for code in range(32)],
-            "model": {"pump_gain_ratio": 1.8, "pump_gain_by_code": table}}
+            "model": {"pump_gain_ratio": 1.8}, "pump_charge": {"gain_by_code": table}}
 
 
 def test_pump_gain_is_read_at_its_code_and_between_codes():
@@ -398,3 +398,26 @@ def test_trim_function_takes_both_counts_in_order():
     assert trim_code(1100, 900, 2) < trim_code(1100, 960, 2)
     with pytest.raises(ValueError):
         trim_code(900, 1100, 2)
+
+
+def knee_charges(gain, excess, icp=30e-6, zero=-4e-12):
+    def charge(offset):
+        error = offset - zero
+        return icp * (error + (gain - 1) * max(-excess, min(error, excess)))
+    return {offset: charge(offset) for offset in fit.OFFSETS[1:]}
+
+
+def test_charge_excess_of_a_known_knee_in_both_orders():
+    charges = knee_charges(2.0, 30e-12)
+    assert fit.charge_excess(charges, 30e-6, 2.0) == pytest.approx(30e-12, rel=1e-6)
+    reordered = dict(reversed(list(charges.items())))
+    assert fit.charge_excess(reordered, 30e-6, 2.0) == pytest.approx(30e-12, rel=1e-6)
+    assert fit.charge_excess(knee_charges(1.5, 80e-12), 30e-6, 1.5) == pytest.approx(80e-12, rel=1e-6)
+    # a gain of 1 leaves no excess to spread
+    assert fit.charge_excess(knee_charges(1.0, 30e-12), 30e-6, 1.0) == 0.0
+
+
+def test_charge_excess_needs_far_pairs():
+    charges = {offset: value for offset, value in knee_charges(2.0, 30e-12).items() if offset < 250e-12}
+    with pytest.raises(fit.FitError):
+        fit.charge_excess(charges, 30e-6, 2.0)
