@@ -207,6 +207,10 @@ Pump side:
 - The pump's sinks and their cmc diode run at 0.9 µm, twice the hv minimum length, against
   flicker. The CM amplifier's degeneration rises from 13 to 18.7 kΩ, so that the CM loop keeps
   60° with the larger gate on cmc.
+- Near lock the PFD, the level shifters and the switches deliver 2.1 to 2.8 times Icp per unit of
+  phase error (the model's charge gain g), and beyond about 250 ps only Icp. The loop is designed
+  for g·Icp: cp's PMOS reference is 187.9 µm in place of 81.7 µm, so Icp is 20.5 µA at trim 16
+  and 10.4 to 38.4 µA over the trim range at typical. The trim law and its codes do not change.
 
 Logic:
 

@@ -119,7 +119,15 @@ block notes in doc/blocks carry the figures of each.
   half a period. Each edge series now has its own anchor, and each phase is kicked with +q and then
   −q, a whole number of periods apart, so that an error in the period cancels.
 - **The pump's charge gain read 30 % low at a 50 ps step.** The charge at ±10 ps of offset moved
-  with the step. At 20 ps the trapezoidal run agrees with gear within 2 %.
+  with the step. At 20 ps the trapezoidal run agrees with gear within 2 % at tt.
+- **At a 20 ps step the charge gain read 19 % high at fast and 7 % low at slow.** Against a 2 ps
+  step, the widths at ±10 ps came from too few points on each edge. The deck now runs at 10 ps,
+  which agrees within 1.5 % at the three corners.
+- **The event model ran the pump at Icp for every phase error.** Its relock and cold start then
+  ignored the charge gain that sets the loop's bandwidth, and read slower than the model's loop
+  once the pump current was lowered. The fit now gives the gain at each trim code that the logic
+  picks and the width over which it holds (the extra charge at 250 to 450 ps over g − 1), and the
+  event model applies g for that long at the start of each lone pulse.
 - **The ring's wake window was too short at slow.** div2 first toggled 9 ns after pd fell. The
   wake run is 20 ns long, at half the step of the frequency runs.
 - **Rails deck read 0.42 V/V of common mode per volt of vdd25 at 1 MHz.** The lines' common mode
@@ -190,14 +198,34 @@ block notes in doc/blocks carry the figures of each.
   40 µA. Short devices, 240 µA in the output stage and a smaller Miller capacitor.
 - **CM amplifier 55.6° with the pump on.** 20/1 µm output mirrors. 10/0.5 µm mirrors give 62°.
 
-- **Near lock the PFD and pump deliver 1.7 to 2.2 times Icp per unit of offset (open).** The
-  model bench's PFD and pump deck reads the net charge per cycle at fb offsets of 0, ±10, ±100 and
-  ±250 to ±450 ps. Around the zero of that curve the slope is 1.74 Icp at tt, 2.02 at slow and 1.89
-  at fast, while beyond 250 ps it is Icp. The level shifters pass a pulse difference about 1.4
-  times wider (at slow, ±10 ps at the PFD gives +9 and −22 ps at the switches) and the current
-  overshoots in pulses this short. With it the model's bandwidth is 7.0 to 8.2 MHz and its phase
-  margin 49 to 55°, against 3.7 to 4.0 MHz and 60° with Icp alone. A fix lies in the level shifters
-  (out and outb matched, the reset pulse passed whole) or in a trim that aims at g·Icp.
+- **Near lock the PFD and pump deliver 1.8 to 2.8 times Icp per unit of offset.** The model
+  bench's PFD and pump deck reads the net charge per cycle at fb offsets of 0, ±10, ±100 and ±250
+  to ±450 ps. Around the zero of that curve the slope was 1.82 to 1.84 Icp at tt and 1.96 to 2.01
+  at fast with the first pump current, while beyond 250 ps it is Icp. With it the model's
+  bandwidth was 7.4 to 8.5 MHz and its phase margin 53 to 54° (10 ps step). Every stage adds to it.
+  For ±10 ps at the fb input, the PFD's outputs differ by 1.12 to 1.20 times the offset, the level
+  shifters pass 1.05 (fast) to 1.43 (slow) times that, and the switches' charge is 1.31 (tt) to
+  2.14 (fast) times the shifters' width difference over Icp. The switches' share grows as Icp
+  falls. We did not make the stages independent of each other in the time available, and designed
+  the loop for the measured g instead, in three tries:
+  1. Filter scaled by g (R over 1.95, C1 and C2 times 1.95), in a scratch copy at slow. The
+     preset deck did not settle from 2 V off within its run, and the event model with the filter
+     and both preset times scaled by 1.95 failed the logic's cold start and relock case at M = 8.
+     The extra C1 would also cost about 15 000 µm².
+  2. Pump current halved (pump reference 163.4 µm). bandwidth 4.01 to 4.18 MHz at tt, 4.62 to
+     5.09 at slow and 5.22 to 5.43 at fast, phase margin 60.1, 57.8 and 58.5°, relock 1.62, 1.68
+     and 1.78 µs (model/timing.py on the runs' sets with the charge gain added). g rose to 2.04 to
+     2.08, 2.39 to 2.49 and 2.55 to 2.64, because the extra charge falls less than Icp, least at
+     fast.
+  3. Pump current at 0.43 of the first (pump reference 187.9 µm), kept. bandwidth 3.56 to 3.71
+     MHz at tt, 4.10 to 4.54 at slow and 4.81 to 5.02 at fast (M = 6, trim 4), phase margin 60.6,
+     59.0 and 58.9°, relock 1.95, 1.71 and 1.98 µs. g is 2.10 to 2.15, 2.48 to 2.58 and 2.72 to
+     2.83. A still lower current would buy the last 0.02 MHz at fast only with the relock row, so
+     bandwidth_high stays open at fast.
+  The figures are the model's, from `signoff sim signoff/sporl.toml model --corner CORNER` on
+  2026-12-21. Lowering the loop gain also raises the jitter at slow, where bgr's noise on the
+  ring's bias is the largest share (7.1 ps of 8.5 ps at 4.1 to 4.5 MHz, against 4.7 of 6.1 ps at
+  7.8 to 8.2 MHz).
 - **Level shifter widths apart at slow.** A 250 ps pulse came out as 197 ps on out and 166 ps on
   outb, and a 150 ps pulse was lost, because both 1.2 V-gated stages fell slowly against their weak
   pull-ups. Resized stages match the widths within 4 ps, and an lv pass gate holds out and outb

@@ -178,6 +178,10 @@ the hand-typed design point at tt (tests/cases/params_design.json).
   reset_s later. Edges arriving during the reset are lost, and div_rst holds both low.
 - Each pump switch turns on dead_zone_s after its PFD output, so pulses shorter than that give no
   charge. UP drives icp_a[trim] into vcp and out of vcn, DN the reverse.
+- For the first pump_charge.excess_s of a lone UP or DN pulse the current is g·icp_a[trim], with g
+  the pump's measured charge gain at that code (pump_charge.gain_by_code, interpolated in log Icp).
+  A small phase error thus sees g·Icp and a large one Icp plus a fixed extra charge, as in the
+  model bench's charge curve. A set without pump_charge runs at Icp alone.
 - Each line is the half circuit: C2 to ground and R to its C1 plate. A constant current I moves the
   charge C2·v + C1·v1 by I·dt, and v − v1 relaxes with τ = R·C1·C2/(C1 + C2) towards
   I·R·C1/(C1 + C2). Lines are clipped to 0 and vdd25.

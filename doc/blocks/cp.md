@@ -16,9 +16,12 @@ correction to the pump's own nominal sink reference.
   (20 + m)/W, so steps inside a segment are 1/20 to 1/27 and the segments are 1.4 or 1.43 apart.
   Every unit has its own lv source switch, the fixed groups included, so every unit sees the same
   drop.
-- The mirror output (14 to 54 µA) loads a wide-swing cascoded PMOS reference of 81.7 µm. This sets
-  the two 128/1 µm sources with 128/0.5 µm cascodes and sends a quarter of Icp into the sink
-  reference. The sources are wide because only 0.48 V is left between a 1.9 V line and vdd25 at the
+- The mirror output (14 to 54 µA) loads a wide-swing cascoded PMOS reference of 163.4 µm. This sets
+  the two 128/1 µm sources with 128/0.5 µm cascodes at 0.78 of the mirror current and sends a
+  quarter of Icp into the sink reference. The ratio is low on purpose. Near lock the PFD, the
+  level shifters and the switches deliver about twice Icp per unit of phase error (doc/model.md),
+  so the pump's DC current is half the plan's and the loop gain g·Icp lands on the plan's value.
+  The sources are wide because only 0.48 V is left between a 1.9 V line and vdd25 at the
   slow corner. The cascode gate pcasc comes from a diode fed by a fixed share of the exponent
   current, which leaves 0.23 to 0.32 V across the sources over the trim range at typical.
 - Sinks. The sinks are 48/0.9 µm, twice the hv minimum length, against flicker, with 48/1 µm
@@ -52,8 +55,9 @@ correction to the pump's own nominal sink reference.
 ## Results
 
 The figures come from the schematic with the estimated wire loads, from `make bench-cp
-CORNER=tt` (slow, fast) and `make bench-cp_wake` at the same corners on 2026-12-20 with the sinks
-at 0.9 µm. benches/cp.sp holds both lines
+CORNER=tt` (slow, fast) on 2026-12-21 with the reference at 187.9 µm, and from `make
+bench-cp_wake` at the same corners on 2026-12-20 with the first reference (81.7 µm, Icp 2.3 times
+higher). benches/cp.sp holds both lines
 and both dummies at 1.2 V with ideal sources and leaves cmc to the pump's own reference, so the
 sinks carry their nominal current. Output resistance is the least value of dV/dI on vcp from 0.6 to
 1.9 V, with one path closed at a time. Leakage is the line current with both switch pairs idle and
@@ -62,19 +66,19 @@ belongs to bgr.
 
 | figure (typical) | value | target | deck |
 |---|---|---|---|
-| Icp at trim 16 | 46.98 µA | 47 µA | cp.sp |
-| Icp at trim 0, 8, 24, 31 | 23.87, 33.15, 65.27, 88.01 µA | about 25 to 90 µA | cp.sp |
+| Icp at trim 16 | 20.48 µA | 20.5 µA | cp.sp |
+| Icp at trim 0, 8, 24, 31 | 10.40, 14.45, 28.46, 38.39 µA | about 10 to 40 µA | cp.sp |
 | trim range, trim 31 over trim 0 | 3.69 | ≥ 3.5 | cp.sp |
-| largest and smallest step | 5.07 %, 3.02 % | ≤ 6 % | cp.sp |
-| nominal sink over source, trim 16 | +0.31 % | | cp.sp |
-| up/dn mismatch, lines 0.9 to 1.7 V, vd up to ±0.4 V | 0.13 % | ≤ 3 % | cp.sp |
-| output resistance, source and sink, trim 16 | 38.0 MΩ, 1.88 MΩ | ≥ 1 MΩ | cp.sp |
-| output resistance, source and sink, trim 31 | 5.20 MΩ, 0.92 MΩ | ≥ 1 MΩ | cp.sp |
+| largest and smallest step | 5.05 %, 3.00 % | ≤ 6 % | cp.sp |
+| nominal sink over source, trim 16 | +0.58 % | | cp.sp |
+| up/dn mismatch, lines 0.9 to 1.7 V, vd up to ±0.4 V | 0.21 % | ≤ 3 % | cp.sp |
+| output resistance, source and sink, trim 16 | 186 MΩ, 3.23 MΩ | ≥ 1 MΩ | cp.sp |
+| output resistance, source and sink, trim 31 | 49.5 MΩ, 2.19 MΩ | ≥ 1 MΩ | cp.sp |
 | line leakage, switches idle | 0.008 pA | ≤ 100 pA | cp.sp |
-| load on vcp, switches idle and up closed | 15.5 fF, 37.9 fF | | cp.sp |
-| power at trim 16 and trim 31 | 383 µW, 704 µW | | cp.sp |
-| supply current in power-down | 6 pA | | cp.sp |
-| wake from pd to 1 % of Icp, source and sink | 63 ns, 93 ns | ≤ 0.3 µs at slow | cp_wake.sp |
+| load on vcp, switches idle and up closed | 15.5 fF, 47.0 fF | | cp.sp |
+| power at trim 16 and trim 31 | 226 µW, 410 µW | | cp.sp |
+| supply current in power-down | 5 pA | | cp.sp |
+| wake from pd to 1 % of Icp, source and sink | 63 ns, 93 ns (first reference) | ≤ 0.3 µs at slow | cp_wake.sp |
 
 The up/dn figure is systematic only, because the benches run no mismatch samples. Up and dn each
 use one source and one sink of the same sizes, so their differential currents are equal by
@@ -179,21 +183,21 @@ and 15 fF from the cmfb.
 
 | figure | slow | fast | deck |
 |---|---|---|---|
-| Icp at trim 0, 16, 31 | 23.52, 46.45, 87.12 µA | 24.35, 47.72, 89.23 µA | cp.sp |
-| largest step | 5.24 % | 4.98 % | cp.sp |
-| up/dn mismatch | 0.09 % | 0.15 % | cp.sp |
-| output resistance, source and sink, trim 16 | 1.50 MΩ, 1.76 MΩ | 82.9 MΩ, 1.76 MΩ | cp.sp |
-| output resistance, source and sink, trim 31 | 0.15 MΩ, 0.42 MΩ | 26.7 MΩ, 1.04 MΩ | cp.sp |
+| Icp at trim 0, 16, 31 | 10.25, 20.25, 38.00 µA | 10.62, 20.80, 38.91 µA | cp.sp |
+| largest step | 5.22 % | 4.99 % | cp.sp |
+| up/dn mismatch | 0.16 % | 0.23 % | cp.sp |
+| output resistance, source and sink, trim 16 | 7.46 MΩ, 3.63 MΩ | 311 MΩ, 2.95 MΩ | cp.sp |
+| output resistance, source and sink, trim 31 | 1.26 MΩ, 2.22 MΩ | 146 MΩ, 2.02 MΩ | cp.sp |
 | line leakage | 38.6 pA | 0.16 pA | cp.sp |
-| power at trim 16 | 360 µW | 409 µW | cp.sp |
+| power at trim 16 | 213 µW | 241 µW | cp.sp |
 | wake, slowest branch | 102 ns | 84 ns | cp_wake.sp |
 
 ## Misses
 
-- Output resistance at trim 31 is 0.92 MΩ (sink) at typical and 0.15 MΩ (source, at 1.9 V) at
-  slow. At 88 µA the 0.48 V left above a 1.9 V line at slow, and the 0.6 V below a 0.6 V line, are
-  not enough for a switch, a cascode and a source all in saturation. At trim 16 the target is met
-  at every corner, and in lock the lines stay within about 1.3 to 1.7 V.
+- With the first reference (Icp 88 µA at trim 31) the output resistance at trim 31 was 0.92 MΩ
+  (sink) at typical and 0.15 MΩ (source, at 1.9 V) at slow. At 38 µA it is met at every corner.
+- cp_wake.sp was not rerun with the 187.9 µm reference. The model bench's pump wake deck gives the
+  wake at the present sizes (doc/model.md).
 - With mismatch the buffers' offsets (dmp − vcp, dmn − vcn) reach 16 mV in the pump bench's ten
   samples at tt, against the 3 mV budget of ugb. The zero-charge offset stays within 20 ps there.
 - The CM error in lock over microseconds is not measured with the present shifter and sinks, since
@@ -222,6 +226,10 @@ and 15 fF from the cmfb.
   lvshift became +85 mV at typical, because the cascode source node of an opening path discharges
   into its line, and the line load grew to 69 fF. We went back to the switches above the
   cascodes.
+- The loop's bandwidth was 7.4 to 8.5 MHz against 3 to 5 MHz, because near lock the PFD, the
+  shifters and the switches deliver about twice Icp per unit of phase error. The reference went
+  from 81.7 µm to 163.4 and then to 187.9 µm, which lowers Icp to 0.43 of the plan's
+  (doc/failures.md).
 - A pass gate in the shifter's outb path now holds out and outb within 9 ps of each other
   (lvshift.md). Before it, upb fell 89 ps before up rose at tt, both sink switches of a pair were
   open for that time, and the CM error in lock was −26.7 mV (cp_lock.sp).
