@@ -109,35 +109,30 @@ a steady drift, which the straight line takes out, and a small sawtooth, so the 
 high side by a little.
 
 The table comes from `signoff sim signoff/sporl.toml pump --corner tt -j 1` (slow and fast with
-`--samples 0`) on 2026-12-20, on the schematic.
+`--samples 0`) on 2026-12-21 with the reference at 187.9 µm, on the schematic.
 
 | figure | tt | slow | fast | row |
 |---|---|---|---|---|
 | band, Kvco | 5, 1050 MHz/V | 7, 872 MHz/V | 3, 1231 MHz/V | |
 | vd at 3.2 GHz, trim code | 0.071 V, 10 | 0.297 V, 14 | −0.060 V, 6 | |
-| bgr's icp_ref | 20.0 µA | 17.7 µA | 22.5 µA | |
-| Icp at codes 0, 16, 31 from that reference | 23.9, 47.0, 88.0 µA | 20.9, 41.3, 77.4 µA | 27.3, 53.5, 100.1 µA | |
-| zero-charge offset t(fb) − t(ref) | −3.3 ps | −8.8 ps | +1.1 ps | pump_static_phase ≤ 40 ps |
-| net charge per cycle at zero offset | 0.21 fC | 0.85 fC | −0.05 fC | |
-| charge against offset | 59 µA | 99 µA | 83 µA | |
-| dmp − vcp, dmn − vcn | −0.19, −0.18 mV | −0.16, −0.06 mV | −0.36, −0.31 mV | |
-| ripple V1 on vd at 100 MHz | 65 µV | 216 µV | 11 µV | |
-| spur_dbc | −69.3 dBc | −60.5 dBc | −83.4 dBc | ref_spur ≤ −35 dBc |
-| CPU of one run | 69 s | 84 s | 75 s | |
+| bgr's icp_ref | 20.1 µA | 18.1 µA | 22.5 µA | |
+| Icp at codes 0, 16, 31 from that reference | 10.5, 20.6, 38.7 µA | 9.3, 18.3, 34.4 µA | 11.9, 23.3, 43.7 µA | |
+| zero-charge offset t(fb) − t(ref) | −4.4 ps | −13.1 ps | +1.3 ps | pump_static_phase ≤ 40 ps |
+| net charge per cycle at zero offset | 0.13 fC | 0.65 fC | −0.04 fC | |
+| charge against offset (±25 ps) | 29 µA | 51 µA | 48 µA | |
+| dmp − vcp, dmn − vcn | −0.27, −0.27 mV | −0.16, −0.13 mV | −0.34, −0.30 mV | |
+| ripple V1 on vd at 100 MHz | 49 µV | 172 µV | 12 µV | |
+| spur_dbc | −71.8 dBc | −62.5 dBc | −83.0 dBc | ref_spur ≤ −35 dBc |
+| CPU of the whole bench, no samples | 73 s (reference 163.4 µm) | 76 s | 68 s | |
 
-The charge against offset is the pump current times the width gain of the shifters for pulses
-near the reset pulse, which is above 1 at slow.
+The charge against offset is g·Icp over ±25 ps, so it carries the charge gain of the PFD, the
+shifters and the switches (doc/model.md).
 
 With ten mismatch samples at tt (row static_phase_mismatch, the same run) the zero-charge offset
-lies between −15.6 and +19.8 ps, so the largest magnitude is 19.8 ps against 40 ps. The buffers'
-offsets dmp − vcp and dmn − vcn reach −16.0 and −9.5 mV there, against the 3 mV budget of ugb
-(its systematic offset is −0.035 mV). One sample run took 51 to 85 s of CPU.
-
-| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| offset (ps) | 9.6 | 9.3 | −11.8 | −10.5 | −11.0 | 14.4 | 19.8 | −13.4 | −15.6 | 6.3 |
-| dmp − vcp (mV) | 3.3 | −6.1 | −4.2 | 0.3 | −4.1 | −0.4 | −10.5 | 4.4 | −2.5 | −16.0 |
-| dmn − vcn (mV) | 2.2 | −1.5 | −8.2 | −1.5 | −9.5 | 6.1 | 1.2 | 4.0 | −8.8 | −2.8 |
+lies between −20.0 and +23.4 ps, so the largest magnitude is 23.4 ps against 40 ps (19.8 ps with
+the first reference). The buffers' offsets dmp − vcp and dmn − vcn reach −16.1 and −9.4 mV
+there, against the 3 mV budget of ugb (its systematic offset is −0.035 mV). The spur lies between
+−81.3 and −52.6 dBc. The whole run took 676 s of CPU and 11 min 22 s of wall time.
 
 benches/pump_rails.sp is the deck for the model's supply part. It runs the same cells at trim 16
 with ref and fb together and the lines started at VCM, with the ref and fb buffers on a quiet bench
