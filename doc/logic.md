@@ -256,6 +256,22 @@ and prints failures = 8.
 
 ## Results
 
+With the sets of 2026-12-21 that carry the pump's charge gain and the pump reference at 187.9 µm
+(`benches/model.py --corner CORNER --write-params`), `tests/logic/run.py` prints failures = 11.
+The design set and tt pass. At fast, cold_start (three ratios) and count_error_lowest_kvco (both
+signs) read the loop gain g·Icp·R·Kvco/N at +18 to +27 % of the design point, against ±17 %,
+because the charge gain is 2.7 to 2.8 there (doc/model.md). At slow, cold_start at M = 8,
+standby_during_search (four cases) and restart_during_search settle at vd = 0.300 V, just past
+0.3 V, where band 7's lock point lies at 0.29999 V. model/timing.py on the same sets gives:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| cold start, M = 6, 7, 8 (µs) | 8.37, 7.74, 8.11 | 8.13, 8.20, 7.88 | 8.54, 8.19, 8.44 |
+| relock from standby, M = 6, 7, 8 (µs) | 1.86, 1.95, 1.63 | 1.59, 1.71, 0.92 | 1.95, 1.72, 1.98 |
+| loop gain after trim in cold_start, M = 6, 7, 8 (%) | −4.3, −6.8, −6.4 | +12.1, +12.6, not reached | +26.9, +25.4, +21.8 |
+
+The table below is the earlier run with the first pump current and the pump at Icp alone.
+
 The figures below come from the RTL in Icarus against the event model, on the hand-typed design
 point and on the sets fitted to the schematic by `benches/model.py --corner CORNER --write-params`,
 except the fcount run, which is the schematic. They were run on 2026-12-21 with

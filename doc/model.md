@@ -57,13 +57,25 @@ the ring to fb through both div2, cml2cmos and divm.
 
 g is the pump's charge gain: the slope of the net charge per cycle against the fb offset, at the
 offset where the charge is zero, over the DC Icp. Near lock the PFD, the level shifters and the
-pump deliver 1.74 to 2.02 times Icp per unit of offset. The level shifters move the width
-difference at the switches by about 15 ps for 10 ps at the PFD (at slow), and the current
-overshoots in pulses this short. Beyond 250 ps of offset the slope is Icp again, and a period of
-10 ns in place of the deck's 5 ns gives the same g within 2 % (1.72 against 1.74 at tt). The zero
-of the charge curve also predicts the static phase, 3.7 ps at tt and 16.0 ps at slow, against
-0.6 and 17.6 ps from the loop's settling runs. The bench prints the same figures with g = 1
-(bw_min_icp_only_mhz and so on) beside the model's own.
+pump deliver 2.0 to 2.8 times Icp per unit of offset, and beyond 250 ps the slope is Icp again. The
+fit reads g at the corner's trim code from the full deck, and at the least and the largest code
+that the trim picks over the three ratios and the ±1 count error from a deck of the six points
+within ±100 ps. The loop takes g at its own code, interpolated in log Icp between those, and the
+bench prints g at each ratio (pump_gain_m6 and so on). g falls as Icp rises, so the spread over
+the codes is small (2.48 to 2.58 at slow, codes 10 to 14).
+
+The fit also splits g into its stages at ±10 ps (pump_stage_pfd, pump_stage_shifter and
+pump_stage_switches): the PFD's width difference over the offset, the shifters' over the PFD's, and
+the pump's charge over Icp against the shifters' width difference. Their product is g. The width
+over which g holds (pump_excess_ps) is the extra charge at 250 to 450 ps, over Icp and g − 1.
+
+The loop is designed for g·Icp. cp's reference sets Icp at 0.43 of the plan's, so that g·Icp at the
+codes the trim picks comes near the plan's loop gain (doc/blocks/cp.md). The same figures with
+g = 1 (bw_min_icp_only_mhz and so on) show the loop as a pump of the DC Icp alone would give it.
+
+A period of 10 ns in place of the deck's 5 ns gave the same g within 2 % (1.72 against 1.74 at tt,
+first pump current, 20 ps step). The zero of the charge curve also predicts the static phase,
+which the pump bench measures in its own run.
 
 For the loop bench, benches/model.py gives fit_for_loop, the part of the fit that the comparison
 needs (the bands next to 3.2 GHz, Icp, the filter and the PFD), and trajectory, the model's phase
@@ -111,109 +123,116 @@ Each path is taken through its own transfer and summed in magnitude, for 10 mV p
 ## Results
 
 Every figure comes from the model fitted to the schematic at that corner (source "schematic"),
-from `benches/model.py --corner CORNER --plot --write-params` run on 2026-12-20 with lpf's C2 at
-1.71 pF. The rows' limits are the specification's.
+from `signoff sim signoff/sporl.toml model --corner CORNER` run on 2026-12-21 with cp's reference
+at 187.9 µm. The rows' limits are the specification's.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| bw_min_mhz | ≥ 3 MHz | 7.03 | 7.81 | 8.00 |
-| bw_max_mhz | ≤ 5 MHz | 7.38 | 8.22 | 8.12 |
-| pm_min_deg | ≥ 55° | 54.4 | 49.2 | 54.6 |
-| jitter_rms_ps | ≤ 8 ps, stretch 6 | 5.06 | 6.07 | 4.10 |
-| jitter_no_ref_rms_ps |  | 5.05 | 6.07 | 4.09 |
-| supply_jitter_pp_ps | ≤ 15 ps, stretch 8 | 29.7 | 62.4 | 30.1 |
-| pump charge gain g |  | 1.74 | 2.02 | 1.89 |
-| bw_min_icp_only_mhz (g = 1) |  | 3.80 | 3.74 | 3.94 |
-| bw_max_icp_only_mhz (g = 1) |  | 4.00 | 4.00 | 4.00 |
-| pm_min_icp_only_deg (g = 1) |  | 60.6 | 60.4 | 59.9 |
-| jitter: ring |  | 3.54 | 3.81 | 3.16 |
-| jitter: bgr into the ring bias |  | 3.56 | 4.69 | 2.55 |
-| jitter: pump and filter |  | 0.56 | 0.54 | 0.51 |
-| jitter: reference |  | 0.21 | 0.23 | 0.23 |
+| bw_min_mhz | ≥ 3 MHz | 3.56 | 4.10 | 4.81 |
+| bw_max_mhz | ≤ 5 MHz | 3.71 | 4.54 | 5.02 |
+| pm_min_deg | ≥ 55° | 60.6 | 59.0 | 58.9 |
+| bandwidth at M = 6, 7, 8 (MHz) |  | 3.64, 3.56, 3.56 | 4.38, 4.41, 4.10 | 5.02, 4.87, 4.81 |
+| trim at M = 6, 7, 8 |  | 8, 8, 10 | 10, 11, 14 | 4, 6, 6 |
+| g at M = 6, 7, 8 |  | 2.15, 2.15, 2.10 | 2.58, 2.56, 2.48 | 2.83, 2.72, 2.72 |
+| g's stages: PFD, shifters, switches |  | 1.18, 1.17, 1.52 | 1.12, 1.43, 1.57 | 1.20, 1.05, 2.14 |
+| width over which g holds (ps) |  | 33.5 | 63.1 | 3.5 |
+| jitter_rms_ps | ≤ 8 ps, stretch 6 | 6.85 | 8.51 | 5.00 |
+| jitter_no_ref_rms_ps |  | 6.85 | 8.51 | 5.00 |
+| supply_jitter_pp_ps | ≤ 15 ps, stretch 8 | 34.9 | 75.5 | 36.9 |
+| bw_min_icp_only_mhz (g = 1) |  | 1.68 | 1.59 | 1.80 |
+| bw_max_icp_only_mhz (g = 1) |  | 1.75 | 1.68 | 1.82 |
+| pm_min_icp_only_deg (g = 1) |  | 56.9 | 59.4 | 54.0 |
+| jitter: ring |  | 4.44 | 4.63 | 3.71 |
+| jitter: bgr into the ring bias |  | 5.17 | 7.11 | 3.29 |
+| jitter: pump and filter |  | 0.70 | 0.67 | 0.60 |
+| jitter: reference |  | 0.16 | 0.16 | 0.18 |
 | ring's free-running L(1 MHz), dBc/Hz |  | -83.9 | -83.3 | -84.4 |
-| supply: ring from vdd25, ps pp |  | 5.3 | 19.0 | 11.9 |
-| supply: feedback path from vdd12, ps pp |  | 23.6 | 42.6 | 17.8 |
-| supply: worst at MHz |  | 2 | 5 | 2 |
-| supply: worst at M |  | 7 | 7 | 8 |
-| supply: worst at gain |  | 0.83 | 1.17 | 0.83 |
-| static phase from the charge curve, ps |  | -3.7 | -16.0 | 2.2 |
-| relock_us | ≤ 2 µs | 1.52 | 1.78 | 1.36 |
-| coldstart_us | ≤ 10 µs | 8.00 | 8.31 | 7.92 |
+| supply: ring from vdd25, ps pp |  | 6.6 | 35.6 | 17.8 |
+| supply: feedback path from vdd12, ps pp |  | 25.1 | 38.8 | 16.8 |
+| supply: worst at MHz |  | 1 | 1 | 2 |
+| supply: worst at M |  | 6 | 7 | 8 |
+| supply: worst at gain |  | 0.83 | 0.83 | 0.83 |
+| static phase from the charge curve, ps |  | -5.0 | -17.5 | 2.6 |
+| relock_us | ≤ 2 µs | 1.95 | 1.71 | 1.98 |
+| coldstart_us | ≤ 10 µs | 8.37 | 8.20 | 8.54 |
+
+With the first pump current (reference 81.7 µm, run of 2026-12-21 at tt and fast with the 10 ps
+deck) the bandwidth was 7.42 to 7.72 MHz at tt and 8.34 to 8.54 MHz at fast, with 53.2 and 53.5°,
+and g was 1.82 to 1.84 and 1.96 to 2.01. The jitter was 5.06, 6.07 and 4.10 ps (2026-12-20), lower
+because the wider loop took out more of the ring's and bgr's noise.
 
 relock_us and coldstart_us come from model/timing.py, the RTL against the event model on the
-fitted set (doc/logic.md), with the logic's 70-cycle wait before each Kvco count. They were added
-by the reruns of 2026-12-21 (`benches/model.py --corner CORNER --write-params`), which split the
-preset's two times in the set and gave the same figures for every other row, at 278, 315 and 362 s
-of CPU at tt, slow and fast.
+fitted set (doc/logic.md), with the logic's 70-cycle wait before each Kvco count and the pump's
+charge gain over its fitted width. The relock at tt and fast has little room left. It rose from
+1.52 and 1.36 µs with the first pump current, because the loop acquires at the lower Icp beyond
+the width where g holds and the pump's sink now wakes in 177 to 183 ns instead of 101 to 115 ns.
 
 The fitted parameters:
 
 | parameter | tt | slow | fast |
 |---|---|---|---|
-| R, loaded half circuit (kΩ) | 6.510 | 7.278 | 5.828 |
-| C1 (pF) | 47.12 | 51.79 | 42.43 |
-| C2 (pF) | 2.251 | 2.403 | 2.101 |
-| Icp at codes 0, 16, 31 (µA) | 23.94, 47.10, 88.11 | 21.16, 41.80, 78.21 | 27.24, 53.34, 99.65 |
-| trim at M = 6, 7, 8 | 8, 8, 10 | 10, 11, 14 | 4, 6, 6 |
+| R, loaded half circuit (kΩ) | 6.511 | 7.278 | 5.828 |
+| C1 (pF) | 47.55 | 52.07 | 42.86 |
+| C2 (pF) | 2.302 | 2.435 | 2.153 |
+| Icp at codes 0, 16, 31 (µA) | 10.47, 20.60, 38.47 | 9.25, 18.29, 34.15 | 11.91, 23.31, 43.50 |
 | bands at M = 6, 7, 8 | 2, 4, 5 | 5, 7, 7 | 0, 1, 3 |
-| PFD reset pulse (ps) | 237 | 329 | 176 |
-| ref and fb to the pump switches (ps) | 639, 637 | 929, 922 | 452, 453 |
+| PFD reset pulse (ps) | 235 | 329 | 173 |
+| τp, charge delay (ps) | 979 | 1278 | 792 |
+| preset from 2 V off (settle_s), to +ΔV (step_s) (ns) | 96, 350 | 334, 681 | 30, 152 |
+| slowest wake: pump sink (ns) | 179 | 183 | 177 |
+
+| ref and fb to the pump switches (ps) | 634, 633 | 920, 913 | 447, 448 |
 | lock detector window (ps) | 300 | 400 | 300 |
 | dead zone (ps) | 0.0 | 0.0 | 0.0 |
-| τp, charge delay (ps) | 807 | 1116 | 608 |
 | τfb, ring to fb (ps) | 299 | 405 | 228 |
-| feedback path per volt of vdd12, vdd25 (ps/V) | -347, -21.6 | -557, -25.8 | -256, -4.2 |
-| ring's response to the pair's common mode (MHz/V) | 19.5 | 10.2 | 30.2 |
-| preset from 2 V off (settle_s), to +ΔV (step_s) (ns) | 100, 349 | 336, 680 | 32, 151 |
 | VCM, ΔV (V) | 1.4975, 0.2999 | 1.5020, 0.3006 | 1.4957, 0.2996 |
-| slowest wake: pump sink (ns) | 110 | 115 | 101 |
-| wake of div2, cml2cmos (ns) | 9.1, 8.0 | 10.3, 10.5 | 6.8, 6.9 |
 | band step settling (ns) | 0.52 | 0.39 | 0.29 |
 
 ## Cost
 
 CPU seconds of each stage, from the bench's own log of the runs above, on a machine that other
-simulations kept loaded (load average about 6 of 8). The same bench took 272 to 362 s at tt, 355 to
-425 s at slow and 398 to 470 s at fast over the runs of 2026-12-20, so a run at slow lies near the
-400 s budget, not safely under it. The eight band transients, the PFD and pump deck and the
-impulse sensitivity run take half of it.
+simulations kept loaded (load average 2 to 6 of 8). The PFD and pump deck now runs at a 10 ps step,
+and the second pump gain deck (the other end of the trim codes) adds 36 to 44 s, so a run at slow
+(418 s) lies above the 400 s budget and one at fast (401 s) on it.
 
 | stage | tt | slow | fast |
 |---|---|---|---|
-| bgr seed | 1 | 6 | 4 |
-| ring bands | 91 | 118 | 128 |
-| ring input | 1 | 2 | 1 |
-| bgr | 3 | 10 | 9 |
-| pump current | 6 | 6 | 8 |
-| loaded lines | 18 | 59 | 23 |
-| pfd and pump | 49 | 50 | 47 |
-| ring sensitivities (each band a ratio uses) | 63 | 43 | 66 |
-| impulse sensitivity | 40 | 46 | 45 |
-| ring noise | 13 | 20 | 9 |
-| ring wake and band step | 21 | 18 | 18 |
-| pump wake | 8 | 6 | 6 |
-| preset | 20 | 17 | 15 |
-| feedback path | 29 | 26 | 20 |
-| whole bench (User time) | 362 | 425 | 398 |
+| bgr seed | 1 | 4 | 2 |
+| ring bands | 63 | 79 | 78 |
+| ring input | 1 | 3 | 1 |
+| bgr | 2 | 8 | 5 |
+| pump current | 6 | 6 | 5 |
+| loaded lines | 12 | 45 | 17 |
+| pfd and pump | 52 | 78 | 65 |
+| pump gain at the other end of the trim codes | 44 | 39 | 36 |
+| ring sensitivities (each band a ratio uses) | 56 | 42 | 62 |
+| impulse sensitivity | 35 | 41 | 46 |
+| ring noise | 8 | 17 | 11 |
+| ring wake and band step | 17 | 18 | 24 |
+| pump wake | 6 | 5 | 8 |
+| preset | 19 | 13 | 18 |
+| feedback path | 19 | 20 | 22 |
+| whole bench (User time) | 342 | 418 | 401 |
+| whole bench (wall) | 5 min 45 s | 7 min 1 s | 6 min 44 s |
 
 ## Open points
 
-- bandwidth_high and phase_margin miss at every corner because of g. With g = 1 the loop would
-  meet both with room (4.0 MHz and 60°). The cure belongs to the level shifters and the pump, or
-  to a trim that aims at g·Icp, and the transistor loop's comparison (loop.step_error_pct) will
-  show whether the model's g holds.
+- bandwidth_high misses at fast by 0.02 MHz (5.02 MHz at M = 6, trim 4), where g is 2.83.
+  phase_margin is met at every corner. A lower Icp would cost the relock row, which has 0.02 µs
+  left at fast. The cure is to make each stage's timing independent of the other path's edge, so
+  that g comes near 1, most of all in the switches at fast (2.14).
+- jitter misses at slow (8.51 ps), where it passed with the loop at 7.8 to 8.2 MHz. bgr's noise on
+  the ring's bias gives 7.1 ps of it and waits for bgr's rework.
 - supply_jitter misses at every corner. The feedback path's vdd12 sensitivity (finding L2) gives
-  18 to 43 ps pp and waits for the quiet feedback rail (fbreg). The ring's own vdd25 response at
-  slow (46 MHz/V in band 7, finding L11) gives 19 ps pp.
-- The fault that halves the filter resistor (tests/faults/filter_resistor_half.patch) is not
-  caught. Checked by hand at tt, it gives 3.49 to 3.64 MHz and 54.5°, so bandwidth_high turns
-  from a miss into a pass while bandwidth_low stays above 3 MHz. With g = 1 the same fault reads
-  2.21 MHz and 47.3°.
+  17 to 39 ps pp and waits for the quiet feedback rail (fbreg). The ring's own vdd25 response at
+  slow (46 MHz/V in band 7, finding L11) gives 36 ps pp.
+- The fault that halves the filter resistor (tests/faults/filter_resistor_half.patch) was
+  checked by hand at tt only, with `signoff sim signoff/sporl.toml model --corner tt` on a patched
+  copy (2026-12-21). It gives 2.10 to 2.16 MHz and 46.4°, so bandwidth_low fails as the fault
+  expects (and phase_margin and relock, 3.32 µs, with it). Slow and fast were not run with it.
 - The preset needs 349 to 680 ns for the step to +ΔV with bgr's levels, against the 150 ns of the
   plan. The logic now waits 0.71 µs before a Kvco count, which leaves the count difference 0.02 %
   low at slow (doc/logic.md).
 - The trim arithmetic is read from model/ctrl_math.py, which comes with the logic and takes the
   count difference. The bench stops with an error without it.
-- The jitter at slow (6.07 ps) is just over the stretch row. Most of it is bgr's noise current on
-  the ring's bias (4.7 ps) and the ring's own (3.8 ps).
-- A run at slow costs 355 to 425 s of CPU against a 400 s budget (Cost).
+- A run at slow costs 418 s of CPU against a 400 s budget (Cost).
