@@ -113,7 +113,7 @@ the corners, and doc/benches/tt.md every figure of every deck at tt from `make b
 | fcount | count of 32 reference periods at 0.8 GHz | 256 (fcount.sp) |
 | pfd | reset pulse, lkd at ±0.2 ns and ±2 ns | 235 ps, 0 and 1 (pfd.sp) |
 | lvshift | edges, out against outb, up against dn | 42 to 80 ps, 9 ps, 0.00 ps (lvshift.sp) |
-| cp | Icp at codes 0, 16, 31, up/dn mismatch | 23.9, 47.0, 88.0 µA, 0.13 % (cp.sp) |
+| cp | Icp at codes 0, 16, 31, up/dn mismatch | 10.4, 20.5, 38.4 µA, 0.21 % (cp.sp) |
 | ugb, cmfb | offset, CM phase margin, lines' CM in the first 300 ns of lock | −0.035 mV, 64.4°, −2.0 mV (ugb.sp, cmfb.sp, cm_release.sp) |
 | lpf | R, C1, C2 per half circuit | 6.501 kΩ, 47.01 pF, 1.80 pF (lpf.sp) |
 | lpf with its loads | R, C1, C2 per loaded line | 6.511 kΩ, 47.55 pF, 2.44 pF against 2.25 (lines_ac.sp) |
@@ -150,10 +150,10 @@ runs its sign-off bench (testbench, reset test and the count on the transistor f
 `make timing` prints cold start and relock of the RTL against the event model on the design-point
 set. `python3 tests/logic/run.py` runs the testbench alone.
 
-The model figures come from `benches/model.py --corner CORNER` (`make model`) on 2026-12-20, and
-doc/model.md explains them. Its bandwidth and phase margin miss because the PFD, level shifters and
-pump deliver 1.7 to 2.0 times Icp per unit of phase error near lock; with Icp alone the model reads
-3.7 to 4.0 MHz and 60°.
+The model figures come from `signoff sim signoff/sporl.toml model --corner CORNER` on 2026-12-21,
+and doc/model.md explains them. Near lock the PFD, level shifters and pump deliver 2.1 to 2.8 times
+Icp per unit of phase error, so the pump's current is 0.43 of the plan's and the model reads 3.56
+to 5.02 MHz and at least 58.9°. The bandwidth is over 5 MHz by 0.02 MHz at fast.
 
 Other targets: `make bench-NAME CORNER=tt` runs one block bench (benches/NAME.sp), `make loop-full`
 runs the whole loop on transistors alone for 1.5 µs, `make drift` reads the ring's drift over

@@ -210,7 +210,8 @@ logic's own lock flag: a time is the later of the flag and the start of 32 cycle
 the PFD. Every lock also checks that the last phase error was inside the lkd window when the flag
 rose.
 
-The loop gain after trim is Icp·R·Kvco/N at the settled vd, against 47 µA·6.5 kΩ·800 MHz/V/32. R
+The loop gain after trim is g·Icp·R·Kvco/N at the settled vd, against 47 µA·6.5 kΩ·800 MHz/V/32,
+with g the pump's charge gain at the trim code (1 in a set without pump_charge). R
 belongs in it because Icp follows VBG over an rppd resistor, so Icp and the filter's R move
 against each other over the corners, and their product sets the bandwidth.
 

@@ -55,9 +55,8 @@ correction to the pump's own nominal sink reference.
 ## Results
 
 The figures come from the schematic with the estimated wire loads, from `make bench-cp
-CORNER=tt` (slow, fast) on 2026-12-21 with the reference at 187.9 µm, and from `make
-bench-cp_wake` at the same corners on 2026-12-20 with the first reference (81.7 µm, Icp 2.3 times
-higher). benches/cp.sp holds both lines
+CORNER=tt` (slow, fast) and `make bench-cp_wake` at the same corners on 2026-12-21 with the
+reference at 187.9 µm. benches/cp.sp holds both lines
 and both dummies at 1.2 V with ideal sources and leaves cmc to the pump's own reference, so the
 sinks carry their nominal current. Output resistance is the least value of dV/dI on vcp from 0.6 to
 1.9 V, with one path closed at a time. Leakage is the line current with both switch pairs idle and
@@ -78,7 +77,7 @@ belongs to bgr.
 | load on vcp, switches idle and up closed | 15.5 fF, 47.0 fF | | cp.sp |
 | power at trim 16 and trim 31 | 226 µW, 410 µW | | cp.sp |
 | supply current in power-down | 5 pA | | cp.sp |
-| wake from pd to 1 % of Icp, source and sink | 63 ns, 93 ns (first reference) | ≤ 0.3 µs at slow | cp_wake.sp |
+| wake from pd to 1 % of Icp, source and sink | 67 ns, 150 ns | ≤ 0.3 µs at slow | cp_wake.sp |
 
 The up/dn figure is systematic only, because the benches run no mismatch samples. Up and dn each
 use one source and one sink of the same sizes, so their differential currents are equal by
@@ -185,14 +184,15 @@ and 15 fF from the cmfb.
 | output resistance, source and sink, trim 31 | 1.26 MΩ, 2.22 MΩ | 146 MΩ, 2.02 MΩ | cp.sp |
 | line leakage | 38.6 pA | 0.16 pA | cp.sp |
 | power at trim 16 | 213 µW | 241 µW | cp.sp |
-| wake, slowest branch | 102 ns | 84 ns | cp_wake.sp |
+| wake, slowest branch | 156 ns | 137 ns | cp_wake.sp |
 
 ## Misses
 
 - With the first reference (Icp 88 µA at trim 31) the output resistance at trim 31 was 0.92 MΩ
   (sink) at typical and 0.15 MΩ (source, at 1.9 V) at slow. At 38 µA it is met at every corner.
-- cp_wake.sp was not rerun with the 187.9 µm reference. The model bench's pump wake deck gives the
-  wake at the present sizes (doc/model.md).
+- The sink wakes in 137 to 156 ns (cp_wake.sp), against 84 to 102 ns with the first reference,
+  because cmc and the sink gates now charge from 0.43 of the current. It is within the 0.3 µs
+  target, and the relock time carries it.
 - With mismatch the buffers' offsets (dmp − vcp, dmn − vcn) reach 16 mV in the pump bench's ten
   samples at tt, against the 3 mV budget of ugb. The zero-charge offset stays within 20 ps there.
 - The CM error in lock over microseconds is not measured with the present shifter and sinks, since
