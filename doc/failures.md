@@ -327,6 +327,14 @@ block notes in doc/blocks carry the figures of each.
   now runs in two bursts of 20 cycles, one across each edge of the count window, and the run
   takes 63 s. A measured en edge 1.07 ns after its ref edge showed d_cosim's 1 ns output delay,
   which the placement of the bursts now allows for.
+- **Eleven cases miss with the pump current at 0.43 of the plan's (open).** At fast, cold_start
+  and count_error_lowest_kvco read the loop gain g·Icp·R·Kvco/N after trim at +18 to +27 %
+  against ±17 %, because g is 2.7 to 2.8 there against 2.1 at tt. At slow, cold_start at M = 8,
+  standby_during_search and restart_during_search end at vd = 0.300 V, just past the 0.3 V check,
+  with band 7's lock point at 0.29999 V. The same slow set with the first pump current and no
+  charge gain passes every case, so the lower loop gain leaves vd just above the lock point when
+  the flag rises. The check first read Icp alone (−55 % everywhere) and now reads g·Icp.
+
 ## Crossings of the corners
 
 `make crossings` ran each block's bench at slow and cold, fast and hot at 5 % low rails, and the
