@@ -32,7 +32,7 @@ XSo1 osrc1 trim0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps
 * PMOS REFERENCE
 * wide-swing stack, so the reference drain sits where the source drains sit. It is 1.47 times
 * one source, so Icp is 0.68 of the mirror current. The low ratio is deliberate: near lock the
-* PFD, shifters and switches deliver 2 to 2.6 times Icp per unit of phase error, and the loop is
+* PFD, shifters and switches deliver 2.1 to 2.8 times Icp per unit of phase error, and the loop is
 * designed for that charge.
 XMpr pref_mid pgate vdd25 vdd25 sg13_hv_pmos w=187.9u l=1u ng=23 as=36.93p ad=36.93p ps=205.1u pd=205.1u
 XMprc pgate pcasc pref_mid vdd25 sg13_hv_pmos w=187.9u l=0.5u ng=23 as=36.93p ad=36.93p ps=205.1u pd=205.1u
