@@ -2,6 +2,8 @@ import math
 
 import numpy
 
+from .events import pump_gain
+
 RATIOS = {0: 24, 1: 28, 2: 32}
 COUNT_CYCLES = 128
 COUNT_ERRORS = ((0, 0), (1, -1), (-1, 1))
@@ -132,7 +134,7 @@ def loop_at(params, msel, trim_code, error=(0, 0), gain=1.0):
     model = params.get("model", {})
     return {"ratio": ratio, "band": band, "vd_v": settled, "kvco_hz_v": kvco, "code": code,
             "counts": (plus, minus), "f0_hz": target,
-            "icp_a": gain * params["icp_a"][code] * model.get("pump_gain_ratio", 1.0),
+            "icp_a": gain * params["icp_a"][code] * pump_gain(params, code), "pump_gain": pump_gain(params, code),
             "r_ohm": params["filter"]["r_ohm"], "c1_f": params["filter"]["c1_f"],
             "c2_f": params["filter"]["c2_f"], "period_s": 1 / params["fref_hz"],
             "pump_delay_s": model.get("pump_delay_s", 0.0), "fb_delay_s": params.get("fb_path_delay_s", 0.0)}

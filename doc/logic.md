@@ -178,6 +178,10 @@ the hand-typed design point at tt (tests/cases/params_design.json).
   reset_s later. Edges arriving during the reset are lost, and div_rst holds both low.
 - Each pump switch turns on dead_zone_s after its PFD output, so pulses shorter than that give no
   charge. UP drives icp_a[trim] into vcp and out of vcn, DN the reverse.
+- For the first pump_charge.excess_s of a lone UP or DN pulse the current is g·icp_a[trim], with g
+  the pump's measured charge gain at that code (pump_charge.gain_by_code, interpolated in log Icp).
+  A small phase error thus sees g·Icp and a large one Icp plus a fixed extra charge, as in the
+  model bench's charge curve. A set without pump_charge runs at Icp alone.
 - Each line is the half circuit: C2 to ground and R to its C1 plate. A constant current I moves the
   charge C2·v + C1·v1 by I·dt, and v − v1 relaxes with τ = R·C1·C2/(C1 + C2) towards
   I·R·C1/(C1 + C2). Lines are clipped to 0 and vdd25.
@@ -206,7 +210,8 @@ logic's own lock flag: a time is the later of the flag and the start of 32 cycle
 the PFD. Every lock also checks that the last phase error was inside the lkd window when the flag
 rose.
 
-The loop gain after trim is Icp·R·Kvco/N at the settled vd, against 47 µA·6.5 kΩ·800 MHz/V/32. R
+The loop gain after trim is g·Icp·R·Kvco/N at the settled vd, against 47 µA·6.5 kΩ·800 MHz/V/32,
+with g the pump's charge gain at the trim code (1 in a set without pump_charge). R
 belongs in it because Icp follows VBG over an rppd resistor, so Icp and the filter's R move
 against each other over the corners, and their product sets the bandwidth.
 
@@ -251,6 +256,22 @@ the testbench misses msel_change_in_standby and msel_change_while_locked on each
 and prints failures = 8.
 
 ## Results
+
+With the sets of 2026-12-21 that carry the pump's charge gain and the pump reference at 187.9 µm
+(`benches/model.py --corner CORNER --write-params`), `tests/logic/run.py` prints failures = 11.
+The design set and tt pass. At fast, cold_start (three ratios) and count_error_lowest_kvco (both
+signs) read the loop gain g·Icp·R·Kvco/N at +18 to +27 % of the design point, against ±17 %,
+because the charge gain is 2.7 to 2.8 there (doc/model.md). At slow, cold_start at M = 8,
+standby_during_search (four cases) and restart_during_search settle at vd = 0.300 V, just past
+0.3 V, where band 7's lock point lies at 0.29999 V. model/timing.py on the same sets gives:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| cold start, M = 6, 7, 8 (µs) | 8.37, 7.74, 8.11 | 8.13, 8.20, 7.88 | 8.54, 8.19, 8.44 |
+| relock from standby, M = 6, 7, 8 (µs) | 1.86, 1.95, 1.63 | 1.59, 1.71, 0.92 | 1.95, 1.72, 1.98 |
+| loop gain after trim in cold_start, M = 6, 7, 8 (%) | −4.3, −6.8, −6.4 | +12.1, +12.6, not reached | +26.9, +25.4, +21.8 |
+
+The table below is the earlier run with the first pump current and the pump at Icp alone.
 
 The figures below come from the RTL in Icarus against the event model, on the hand-typed design
 point and on the sets fitted to the schematic by `benches/model.py --corner CORNER --write-params`,
