@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CORNER ?= tt
 DECKS := $(wildcard benches/*.sp)
 
-.PHONY: all venv test unit signoff loop loop-full loop-behavioural osc drift benches plots clean
+.PHONY: all venv test unit signoff loop loop-full loop-behavioural osc drift fbreg-loop benches plots clean
 
 all: venv
 
@@ -38,6 +38,9 @@ osc: venv
 
 drift: venv
 	$(PYTHON) benches/ring_drift.py --corner $(CORNER) --record doc/ring_drift_$(CORNER).md
+
+fbreg-loop: venv
+	$(PYTHON) benches/fbreg_loop.py --corner $(CORNER)
 
 # BLOCK BENCHES
 bench-%: venv

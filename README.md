@@ -19,6 +19,7 @@ Kvco), instead of riding on a single-ended control voltage.
        │                              └── fcount
        └──► logic (not built yet) ──► band, trim, msel, pd, sel, div_rst, bypass, cnt_en
  bgr ──► Icp reference, CML and amplifier bias, VCM and VCM ± ΔV/2
+ fbreg ──► vq12 from vdd25 against vbg, the rail of cml2cmos and divm
 ```
 
 Every block is a hand-written SPICE subcircuit of kit devices in analog/, and analog/sporl.spice
@@ -86,10 +87,12 @@ doc/benches/tt.md every figure of every deck at tt from `make benches`):
 | lpf with its loads | R, C1, C2 per loaded line | 6.511 kΩ, 47.12 pF, 2.39 pF against 2.25 (lines_ac.sp) |
 | preset | settling from ±2 V on C1 to 1 mV | 30 ns (preset.sp) |
 | bgr | VBG, PSRR 1 to 20 MHz, power | 1.1999 V, 33.8 dB, 1.74 mW (bgr.sp, bgr_psrr.sp) |
+| fbreg | vq12 at the path's load, rejection 1 to 20 MHz, own power, least phase margin | 1.183 V, 39.4 dB, 0.27 mW, 82° (fbreg.sp, fbreg_loop.py) |
+| feedback path on fbreg | delay against vdd12, against vdd25 at 1 MHz | 81 ps/V, 6.8 ps/V (fbpath.sp) |
 
 Figures that miss a budget of the plan are listed on signoff/pending or in doc/blocks with their
 reason, among them the ring's drift over temperature (doc/ring_drift_tt.md), the feedback path's
-vdd12 sensitivity (cml2cmos alone 396 ps/V at slow against 35 ps/V for the path), the CM error
+vdd12 sensitivity on fbreg (122 ps/V at slow against 35 ps/V, benches/fbpath.sp), the CM error
 through the level shifters (−26.7 mV against 20 mV), the loaded lines' C2 (2.39 pF against
 2.25 pF) and the ring's static vdd12 sensitivity in band 0 at slow (−39400 ppm/V against 200 ppm/V,
 ring_band.sp).
@@ -111,5 +114,6 @@ signoff/sporl.toml`, whole, followed by signoff/pending):
 
 Other targets: `make bench-NAME CORNER=tt` runs one block bench (benches/NAME.sp), `make loop-full`
 runs the whole loop on transistors alone for 1.5 µs, `make drift` reads the ring's drift over
-temperature at a fixed code, `make loop-behavioural` runs the loop on the behavioural stand-ins of
-tests/behavioural, and `make plots` draws the tuning curves and the lock transient into doc/plots.
+temperature at a fixed code, `make fbreg-loop` reads fbreg's loop gain with the loop opened,
+`make loop-behavioural` runs the loop on the behavioural stand-ins of tests/behavioural, and
+`make plots` draws the tuning curves and the lock transient into doc/plots.

@@ -15,6 +15,7 @@ ring does not respond to it.
        │                              └── fcount
        └──► sporl_ctrl (SystemVerilog) ──► band, trim, msel, pd, sel, div_rst, bypass, cnt_en
  bgr ──► Icp reference, CML and amplifier bias, VCM and VCM ± ΔV/2
+ fbreg ──► vq12 from vdd25 against vbg, the rail of cml2cmos and divm
 ```
 
 ## Loop design point
@@ -90,16 +91,21 @@ Estimated wire loads stay inside each cell as marked capacitors until the cell i
 | fcount | ck en clr q11..q0 vdd12 vss | kit flip-flops, gated ripple count of ck within ±1, static while en is low, clr high clears |
 | bgr | vbg icp_ref ibias0..ibias6 vcm vcmp vcmn vdd25 vss | VBG within ±2 % over corners untrimmed, icp_ref 20 µA, each ibias 25 µA, buffered levels vcm, vcmp and vcmn with ΔV = vcmp − vcmn = 0.3 V derived from VBG, starts within 1 µs, PSRR ≥ 30 dB from 1 to 20 MHz, ≤ 2 mW |
 | outbuf | ip in op on ibias pd vdd25 vss | CML, ≥ 250 mV per side at 3.2 GHz into a copy of its own input and 100 fF per side, ≤ 7 mW |
+| fbreg | vbg vq12 vdd25 vss | regulator for the feedback path, vq12 = vbg (1.2 V) from vdd25, no DC current from vbg, on in standby, vq12 within 1 % no later than 1 µs after vbg, phase margin ≥ 60° from no load to twice the path's current, rejection of vdd25 ≥ 35 dB from 1 to 20 MHz, ≤ 0.5 mW of its own |
 
 bgr's bias outputs go to: ibias0 ring, ibias1 first div2, ibias2 second div2, ibias3 outbuf,
 ibias4 and ibias5 the two ugb, ibias6 cmfb; icp_ref goes to the pump's ibias.
+
+The vdd12 pins of cml2cmos and divm are tied to fbreg's vq12 at the top level. The PFD and fcount
+stay on vdd12.
 
 Every block that pd switches (ring, div2, cml2cmos, cp, ugb, cmfb, outbuf) must be working again
 within 0.3 µs of pd falling at the slow corner, with its bias from bgr. That is the bias share of
 the relock budget.
 
 At 3.2 GHz the power budget is 10 mW for the ring, 7 for the dividers, 1.5 for cml2cmos, divm and
-fcount, 0.5 for the PFD and level shifters, 3 for the pump with its buffers and CM amplifier, 2 for
+fcount with fbreg (1.2 mW from vdd25 at typical, of which 0.27 mW is fbreg's own), 0.5 for the PFD
+and level shifters, 3 for the pump with its buffers and CM amplifier, 2 for
 the bandgap, 7 for the output buffer and 0.5 for the logic: 31.5 mW of the 40 allowed.
 
 ## Sequencing
@@ -187,9 +193,13 @@ Feedback path:
 - A new cell, fbreg, regulates vq12 (1.2 V) from vdd25 against vbg, and cml2cmos's CMOS side and
   divm run from vq12 in place of vdd12. fbreg stays on in standby, like bgr. Ports: vbg vq12 vdd25
   vss.
-- The PFD stays on vdd12, where its ref and fb sides move together. The path (cml2cmos, divm and
-  the PFD's fb side less its ref side) moves at most 35 ps/V of vdd12 at slow and fast, printed by
-  a path bench, and its vdd25 sensitivity through fbreg goes into the supply budget.
+- The PFD stays on vdd12. The path (cml2cmos, divm and the PFD's fb side less its ref side) is to
+  move at most 35 ps/V of vdd12 at slow and fast, printed by benches/fbpath.sp, and its vdd25
+  sensitivity through fbreg goes into the supply budget.
+- The PFD's ref and fb sides were expected to move together with vdd12. With fb ending at vq12
+  and ref at vdd12 they do not, and the path moves 64 to 122 ps/V (doc/blocks/fbreg.md). Meeting
+  35 ps/V needs the PFD's fb input on the quiet rail with an input stage whose delay does not
+  depend on its input's level, or a ref that does not follow vdd12.
 
 Pump side:
 

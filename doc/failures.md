@@ -118,3 +118,47 @@ block notes in doc/blocks carry the figures of each.
   the levels' own.
 - **bgr operating point failed at −40 °C.** The HBT thermal node returned NaN. Self-heating is off
   in the core devices, the start-up gate is clamped, and the cell carries a .nodeset.
+
+## Feedback path and its regulator
+
+- **vq12 followed bgr's start to 1.9 V.** The first fbreg took its tail current from the pair's
+  common source, so with vbg overshooting to 2 V during bgr's start the regulator drove vq12 after
+  it. The tail now comes from vq12 itself, with a small start current from vdd25 that is switched
+  off once vq12 is up, so vq12 rises at about 2 V/µs and peaks at 1.18 to 1.23 V.
+- **vq12 stayed at zero.** The start current and the resistor from vq12 fed one diode, and at
+  vq12 = 0 the resistor drained the start current. Each now has its own diode.
+- **bgr started 0.1 to 0.8 µs later behind fbreg.** A 0.5 pF filter at the pair's vbg input, and
+  a pair with four times the gate area, drew charge from bgr's reference node while it started.
+  The filter is gone and the pair is 10/0.5 µm.
+- **Rejection 31 dB near 5 MHz.** The pass gate follows vdd25 and reached the vbg input through the
+  pair's gate-drain overlap, moving ref by 3 to 6 % of vdd25. The pair's drains are cascoded from a
+  ground-referenced 1.5 V, for 39 dB or more from 1 to 20 MHz.
+- **Phase margin 49° with no load.** The gate node's pole falls with the pass current, while the
+  loop's gain does not. A zero from 39 Ω in series with 270 pF of the output capacitance and a
+  50 µA bleed bring the least margin to 79° at slow.
+- **Loop gain read with the wrong sign.** Opening the loop at the sense gate alone left the tail
+  bias through Rb closed, a positive loop with a gain above 1 on its own. benches/fbreg_loop.py
+  opens the sense gate, Rb and the start switch together.
+- **Path bench operating point.** With bgr, fbreg and the path in one deck, Newton, gmin and source
+  stepping all failed, and ngspice's transient operating point failed at bgr's core in two runs of
+  three. benches/fbpath.sp starts every run from zero supplies instead.
+- **Path bench stopped in bgr's core.** "Timestep too small" in bgr's Q1 came in about a quarter of
+  the runs while the converter and divider woke during bgr's start, with steps above 1 ns, when the
+  extra load was switched off, and in the quiet phases with the clock parked at its mid level,
+  where the converter and divider wander. The bench holds pd high outside the clock bursts, limits
+  the step to 1 ns, leaves the extra load on to the end and steps vdd25 up by 50 mV over 100 ns.
+  Its five runs since, at the three corners and under signoff at slow and fast, ran through.
+- **Path delays quantised to 1 ps.** ngspice keeps a measured time to seven digits, 1 ps at 1.6 µs.
+  Delays are now read as trig and targ pairs.
+- **Path delay moved by 7 ps between two bursts at slow.** In lock the later of the PFD's up and dn
+  outputs races the reset mask, so its rising edge depends on where the mask falls. The bench reads
+  the PFD's two flip-flops, after which both sides are the same.
+- **The clock source shorted the PFD's dn output.** The CML source's nodes were named dp and dn.
+  They are ip and in now.
+- **Feedback path 64 to 122 ps/V of vdd12 against 35 ps/V (open).** benches/fbpath.sp at slow,
+  tt and fast. vq12 plays no part. The PFD's fb input sees an edge ending at vq12 while the ref
+  edge ends at vdd12, so the first gate on each side moves differently with vdd12. A larger fb
+  reservoir in divm (0.5 pF) left slow at 125 ps/V, faster PFD input stages in a copy of the PFD
+  gave 87 and 46 ps/V at slow and fast, and a ref buffer on vq12 gave 44 ps/V at slow. The fix
+  needs the PFD's fb side on the quiet rail with a level-independent input, or a ref that does not
+  follow vdd12. fb_path_vdd12 stays on signoff/pending.

@@ -38,7 +38,7 @@ state or the ratio.
 | msel1, msel0 | ratio select, M = 6 + msel, msel = 3 gives 8 |
 | rst | synchronous restart, high holds the counter and fb low |
 | fb | feedback to the PFD, high for 3 or 4 ck cycles of every M |
-| vdd12, vss | 1.2 V supply and ground |
+| vdd12, vss | 1.2 V supply (fbreg's vq12 in sporl) and ground |
 
 ## Restart timing
 
@@ -95,11 +95,15 @@ count (M − 0.5 cycles after E1) and the fb high time hold at every corner.
   ideal ramp, against 35 ps/V for the whole feedback path (cml2cmos, divm and the PFD's fb side
   less its ref side). Over the three corners the stage moves 0.9 to 2.1 ps/V per ps of its own
   delay (the table above), and with a 35 to 45 ps clock edge the delay cannot fall much below
-  the edge itself. The path budget therefore cannot be met by a plain CMOS retiming stage, and
-  the remainder would have to come from compensation elsewhere or a looser limit in the plan.
-- A third to 43 % of the buffered figure comes from the ck edge itself, which slows at low
-  vdd12. It belongs to the interface between cml2cmos and divm, and a stronger cml2cmos output
+  the edge itself. divm now runs from fbreg's vq12 with cml2cmos, so these figures apply to vq12,
+  which follows vdd25 and vbg only (doc/blocks/fbreg.md).
+- A third to 43 % of the buffered figure comes from the ck edge itself, which slows at a low
+  rail. It belongs to the interface between cml2cmos and divm, and a stronger cml2cmos output
   stage or a lighter ck load reduces it.
+- The fb edge ends at vq12 while the PFD's ref edge ends at vdd12, and the PFD's fb and ref sides
+  then move apart with vdd12 (64 to 122 ps/V for the path, benches/fbpath.sp). A 0.5 pF fb
+  reservoir in place of 0.2 pF left that at 125 ps/V at slow, so it was taken out again and the
+  cell is unchanged.
 
 ## Failures
 
