@@ -1,22 +1,29 @@
+# The venv's interpreter, named in full so that no shim or HOME decides which Python runs
+PYTHON3 := /usr/bin/python3.13
 PYTHON := build/venv/bin/python
 CORNER ?= tt
+JOBS ?= 2
 DECKS := $(wildcard benches/*.sp)
+RTL := rtl/sporl_pkg.sv rtl/sporl_trim.sv rtl/sporl_ctrl.sv
+VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: all venv test unit signoff loop loop-full loop-behavioural osc drift fbreg-loop benches plots clean
+.PHONY: all venv test unit signoff loop loop-record loop-full loop-behavioural osc drift fbreg-loop model params \
+	noise-plot benches crossings plots clean
+.PHONY: rtl logic cosim timing
 
-all: venv
+all: venv cosim
 
 venv: build/venv/ready
 
 build/venv/ready: requirements.txt
-	python3 -m venv build/venv
-	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON3) -m venv build/venv
+	build/venv/bin/pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 	touch $@
 
 # TESTS AS CI RUNS THEM
 test: unit signoff
 
-unit: venv
+unit: venv cosim
 	$(PYTHON) -m pytest -q tests
 
 signoff: venv
@@ -26,6 +33,9 @@ signoff: venv
 # MAIN JOB
 loop: venv
 	$(PYTHON) benches/loop.py --corner $(CORNER)
+
+loop-record: venv
+	$(PYTHON) benches/loop.py --corner $(CORNER) --record doc/loop_$(CORNER).md
 
 loop-full: venv
 	$(PYTHON) benches/loop.py --corner $(CORNER) --full --record doc/loop_full_$(CORNER).md
@@ -42,12 +52,49 @@ drift: venv
 fbreg-loop: venv
 	$(PYTHON) benches/fbreg_loop.py --corner $(CORNER)
 
+# LOGIC
+rtl: build/logic/sporl_ctrl.vvp
+
+build/logic/sporl_ctrl.vvp: $(RTL)
+	mkdir -p build/logic
+	verilator --lint-only -Wall -Wno-UNUSEDSIGNAL --top-module sporl_ctrl $(RTL)
+	iverilog -g2012 -o $@ $(RTL)
+
+logic: venv rtl cosim
+	$(PYTHON) benches/logic.py
+
+timing: venv
+	$(PYTHON) model/timing.py --params tests/cases/params_design.json
+
+cosim: build/cosim/sporl_logic.so
+
+# vlnggen names the library after the .v file and builds it in the current folder
+build/cosim/sporl_logic.so: $(RTL) rtl/sporl_cosim.sv rtl/sporl_logic.v
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice -b -- $(VLNGGEN) --top-module sporl_logic \
+		$(addprefix ../../,$^) > vlnggen.log 2>&1
+	test -f $@ || { tail -20 build/cosim/vlnggen.log; exit 1; }
+
+# MODEL
+model: venv
+	$(PYTHON) benches/model.py --corner $(CORNER)
+
+params: venv
+	$(PYTHON) benches/model.py --corner $(CORNER) --write-params
+
+noise-plot: venv
+	$(PYTHON) benches/model.py --corner $(CORNER) --plot
+
 # BLOCK BENCHES
 bench-%: venv
 	$(PYTHON) benches/block.py benches/$*.sp --corner $(CORNER)
 
 benches: venv
-	$(PYTHON) benches/record.py --corner $(CORNER) $(DECKS)
+	$(PYTHON) benches/record.py --corner $(CORNER) --jobs $(JOBS) $(DECKS)
+
+# CROSSINGS OF THE CORNERS
+crossings: venv
+	$(PYTHON) benches/crossings.py --jobs $(JOBS)
 
 # PLOTS
 plots: venv build/osc/$(CORNER)/osc_b7_vd8.txt build/loop/$(CORNER)/settle.txt

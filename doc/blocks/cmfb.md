@@ -8,8 +8,8 @@ sources and sinks already balance, and it only corrects what is left.
 ## Design
 
 - Sensing. There is one NMOS pair per line against vcm. Each side of a pair has its own 10 µA
-  tail, and the two sources are joined by 13 kΩ of rppd. The degeneration keeps each pair close to
-  linear over the ±0.2 V that a line moves in lock, and because the two pairs see equal and
+  tail, and the two sources are joined by 18.7 kΩ of rppd. The degeneration keeps each pair close
+  to linear over the ±0.2 V that a line moves in lock, and because the two pairs see equal and
   opposite differential inputs, their differential terms cancel at any vd.
 - NMOS inputs work with lines down to 0.8 V (VCM = 1.0 V with the lines 0.2 V below) and up to
   the top of the VCM range.
@@ -20,6 +20,10 @@ sources and sinks already balance, and it only corrects what is left.
   series branch carries no common mode. The sinks only reach the lines while up or dn is closed, so
   in lock the loop gain is about 3 % of its value with the pump held on.
 - pd shorts the bias diode and every branch stops. The pump pulls cmc low at the same time.
+- hold (tied to div_rst) shorts the bias diode in the same way while the pump is held. The sinks
+  then reach only the dummies, so the lines' common mode is not in the loop, and cmc sits on the
+  pump's own Icp/4 diode, the replica of the sink bias. The amplifier restarts within a few ns of
+  release, before the first reference edge.
 
 ## Ports
 
@@ -28,6 +32,7 @@ sources and sinks already balance, and it only corrects what is left.
 | vcp, vcn | control lines, gates only |
 | vcm | CM reference from bgr, gates only |
 | cmc | correction current into the pump's sink gate node |
+| hold | 1.2 V logic, high stops the amplifier while the pump is held |
 | ibias | 25 µA sourced by bgr |
 | pd | 1.2 V power-down, high stops every current |
 | vdd25 | supply |
@@ -36,42 +41,58 @@ sources and sinks already balance, and it only corrects what is left.
 ## Results
 
 The figures come from the schematic with the estimated wire loads. benches/cmfb.sp connects the
-real pump at trim 16 with both switch pairs held closed, both ugb, the real lpf and 0.3 pF per line
-standing in for the ring and preset. This is the highest gain the CM loop can have. The loop is
-broken with equal series sources at the two cmfb inputs, which inject pure common mode. A 10 MΩ
-resistor in series with a bench source sets vd for the operating point
-without carrying common mode. The lock figures come from the pulsed runs described in cp.md.
+real pump at trim 16 with both switch pairs held closed, both ugb, the real lpf, the real preset
+(off) and 385 fF per line for the ring's steering gates (ring_cin.sp at tt). This is the highest
+gain the CM loop can have. The loop is broken with equal series sources at the two cmfb inputs,
+which inject pure common mode. A 10 MΩ resistor in series with a bench source sets vd for the
+operating point without carrying common mode. The table comes from `make bench-cmfb CORNER=tt`
+(slow, fast) on 2026-12-20.
 
-| figure (typical) | value | target | deck |
+| figure | tt | slow | fast | target |
+|---|---|---|---|---|
+| static CM error, VCM 1.0 to 1.5 V and vd −0.4 to +0.4 V | 3.2 mV | 5.5 mV | 1.5 mV | ≤ 20 mV |
+| CM loop crossover, pump held on | 23.4 MHz | 18.6 MHz | 28.6 MHz | |
+| CM phase margin, pump held on | 64.4° | 65.2° | 62.1° | ≥ 60° |
+| CM loop gain at 1 kHz | 64.2 dB | 66.6 dB | 63.7 dB | |
+| input capacitance per line at 10 MHz | 15.4 fF | 15.3 fF | 15.5 fF | |
+| power | 198 µW | 187 µW | 209 µW | |
+
+The preset joined the deck in place of part of its 0.3 pF stand-in. Its release dummies put about
+0.45 pF on each C1 plate, and in common mode the filter's resistor and that capacitance form a
+branch that adds phase near the crossover, which took the margin from 62.0° to 71.9° at tt. The
+pump's sinks at twice the hv minimum length then took it to 58.3°, and the degeneration of
+18.7 kΩ (from 13 kΩ) brought it to the figures above.
+
+benches/cm_release.sp holds the pump with div_rst and the preset at sel = 1 for 55 ns, then
+releases both, with ref and fb together at 100 MHz through the real PFD and shifters, bgr's
+levels from stand-ins behind 500 Ω and 385 fF per line for the ring. It reads the lines' common
+mode against vcm.
+
+The figures below come from `make bench-cm_release CORNER=tt` (slow, fast) on 2026-12-20, with
+the preset's release dummies, the sinks at 0.9 µm and this cell at 18.7 kΩ. The step is read after
+the gates have opened and before the first pump pulse, the lock figures as means over whole
+reference cycles up to 300 ns after the release.
+
+| figure | tt | slow | fast |
 |---|---|---|---|
-| static CM error, VCM 1.0 to 1.5 V and vd −0.4 to +0.4 V | 4.3 mV at most | ≤ 20 mV | cmfb.sp |
-| CM loop crossover, pump held on | 36.6 MHz | | cmfb.sp |
-| CM phase margin, pump held on | 62.0° | ≥ 60° | cmfb.sp |
-| CM loop gain at 1 kHz | 66.8 dB | | cmfb.sp |
-| input capacitance per line at 10 MHz | 16 fF | | cmfb.sp |
-| power | 198 µW | | cmfb.sp |
-| CM error in lock, ideal drives | −6.6 mV | ≤ 20 mV | cp_lock_ideal.sp |
-| CM settling from +50 mV to within 20 mV, ideal drives | 105 ns | | cp_lock_ideal.sp |
-| CM error in lock, lvshift drives | −26.7 mV | ≤ 20 mV | cp_lock.sp |
+| lines' common mode held, against vcm | 0.0 mV | 0.0 mV | 0.0 mV |
+| step at release, before the first pulse | +1.8 mV | +4.4 mV | +1.3 mV |
+| worst cycle in lock | −2.0 mV | +3.0 mV | −1.1 mV |
+| last cycle | −1.8 mV | +3.0 mV | −1.1 mV |
+| spike within 1 ns of the release edge | −11.1 mV | −4.0 mV | −20.8 mV |
+| cmc held, in lock | 0.745, 0.746 V | 0.726, 0.732 V | 0.732, 0.732 V |
 
-### Corners
-
-| figure | slow | fast | deck |
-|---|---|---|---|
-| static CM error, most | 5.6 mV | 3.5 mV | cmfb.sp |
-| CM phase margin, pump held on | 63.6° | 59.1° | cmfb.sp |
-| power | 187 µW | 209 µW | cmfb.sp |
-| CM error in lock, ideal drives | −8.3 mV | −5.4 mV | cp_lock_ideal.sp |
-| CM settling to within 20 mV, ideal drives | 135 ns | 85 ns | cp_lock_ideal.sp |
-| CM error in lock, lvshift drives | −32.1 mV | −14.0 mV | cp_lock.sp |
+Before the dummies (the same deck with the release at 60 ns, at tt) the common mode fell by 21 mV
+within 5 ns of the release and was still −19.3 mV after 300 ns, with hold or without it
+(−18.6 mV). cmc moved by only 15 mV between hold and lock in either case, so it never ran to a
+rail. The spike comes from the switches' own gate edges and lasts under 1 ns.
 
 ## Misses
 
-- In lock through the present lvshift the CM error is −26.7 mV at typical and −32.1 mV at slow.
-  The cause is the skew between the shifter's complementary outputs, not the amplifier (cp.md).
-  More loop gain would trade directly against the margin with the pump held on.
-- The phase margin with the pump held on is 59.1° at fast. In lock the loop gain is about 3 % of
-  this case, and the pulsed runs settle within 135 ns at every corner (cp_lock_ideal.sp).
+- The CM error in lock through the shifters was −26.7 mV at typical and −32.1 mV at slow
+  (cp_lock.sp) with the earlier shifter, sinks and degeneration. cp_lock.sp was not rerun. In
+  cm_release.sp the lines' common mode stays within 3 mV over the first 300 ns in lock at every
+  corner, but that run is too short to show where it settles.
 
 ## Failures
 
@@ -79,3 +100,6 @@ without carrying common mode. The lock figures come from the pulsed runs describ
   held on. 10/0.5 µm mirrors gave 74°. The wider sinks that the pump needed later brought it to
   68°, and cutting the degeneration from 20 kΩ to 13 kΩ for a quarter more gain brought it to
   62°.
+- With the pump's sinks at 0.9 µm the margin with the pump held on fell to 58.3° at tt with
+  13 kΩ of degeneration, and 16 kΩ left 59.3° at fast. 18.7 kΩ gives 62.1° at fast, and the
+  static CM error stays within 5.5 mV.
