@@ -26,11 +26,15 @@ Xring vcp vcn op0 op1 op2 on0 on1 on2 band2 band1 band0 bypass ib_ring pd vdd12 
 Xoutbuf op1 on1 clk_p clk_n ib_outbuf pd vdd25 vss outbuf
 
 * FEEDBACK DIVIDER
-* The converter and divm run from vq12, so vdd12 reaches the fb edge only at the PFD.
+* The converter and divm run from fbreg's quiet vq12. fbq is brought back to vdd12 by a buf_4
+* like the one that drives ref, so both PFD inputs see edges that end at vdd12. The buffer's two
+* stages move in opposite senses with vdd12 when its input ends at vq12, and nearly cancel.
 Xfbreg vbg vq12 vdd25 vss fbreg
 Xdiv2a op0 on0 d2p d2n ib_div2a pd vdd25 vss div2
 Xdiv2b d2p d2n d4p d4n ib_div2b pd vdd25 vss div2
 Xc2c d4p d4n ck4 ck4b pd vq12 vdd25 vss cml2cmos
-Xdivm ck4 msel1 msel0 div_rst fb vq12 vss divm
+Xdivm ck4 msel1 msel0 div_rst fbq vq12 vss divm
+Xfbbuf fb fbq vdd12 vss sg13g2_buf_4
+Cwire_fbq fbq vss 5f
 Xfcount ck4b cnt_en cnt_clr q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd12 vss fcount
 .ends sporl

@@ -1,15 +1,15 @@
 fbpath: feedback path delay against vdd12 and vdd25, cml2cmos and divm on fbreg
 .option method=trap xmu=0.49
-.param ta=1.3u tb=1.6u tc=1.9u ts=2.2u tr=3u dv=0.03 vlo={vdd-dv} vhi={vdd+dv}
+.param ta=1.1u tb=1.3u tc=1.5u ts=1.7u dv=0.03 vlo={vdd-dv} vhi={vdd+dv}
 
 * SUPPLIES
 * Every run starts from zero supplies, because Newton and the steppings lose bgr in a deck this
 * size. vdd12 is dv low for the burst at ta and dv high for those at tb and tc. vdd25 steps up by
-* 50 mV at ts and carries a 1 MHz sine of 20 mV from tr, which reach every block but the clock
-* source, so that the transfer read is fbreg's with bgr.
+* 50 mV at ts, which reaches every block but the clock source, so that the transfer read is
+* fbreg's with bgr. The 1 MHz transfer comes from benches/fbreg.sp, because a sine here doubled
+* the run's length.
 Vdd25 vdd25c 0 PWL(0 0 10n 0 110n {vdd25})
-Vstep vdd25a vdd25c PWL(0 0 {ts} 0 {ts+100n} 0.05)
-Vrip vdd25 vdd25a SIN(0 0.02 1meg {tr})
+Vstep vdd25 vdd25c PWL(0 0 {ts} 0 {ts+100n} 0.05)
 Vdd12 vdd12 0 PWL(0 0 10n 0 110n {vlo} {ta+50n} {vlo} {ta+60n} {vhi})
 
 * BIAS AND RAIL
@@ -77,13 +77,16 @@ Vrstin rstin 0 PWL(0 0 10n 0 110n {vdd} {ta+0.3n} {vdd} {ta+0.34n} 0 {ta+9.5n} 0
 Xrstbuf rst rstin vdd12 0 sg13g2_buf_1
 
 * FEEDBACK PATH
-* A kit flip-flop on vdd12 stands in for fcount's clock input on outb.
+* As in analog/sporl.spice. A kit flip-flop on vdd12 stands in for fcount's clock input on outb.
 Xc2c ip in ck ckb pd vq12c vdd25 0 cml2cmos
 Xcount cq cqn ckb cqn vdd12 vdd12 0 sg13g2_dfrbp_1
-Xdivm ck msel1 msel0 rst fb vq12c 0 divm
+Xdivm ck msel1 msel0 rst fbq vq12c 0 divm
+Xfbbuf fb fbq vdd12 0 sg13g2_buf_4
+Cwire_fbq fbq 0 5f
 
 * REFERENCE
-* A kit buffer on vdd12 gives ref an edge like fb's at the PFD input, at about fb's time.
+* A kit buffer on vdd12, matched to the one after divm, gives ref an edge like fb's at the PFD
+* input, at about fb's time.
 Vrefin refin 0 PWL(0 0 {ta+7.62n} 0 {ta+7.66n} {vlo} {ta+9n} {vlo} {ta+9.04n} 0
 + {tb+7.62n} 0 {tb+7.66n} {vhi} {tb+9n} {vhi} {tb+9.04n} 0
 + {tc+7.62n} 0 {tc+7.66n} {vhi} {tc+9n} {vhi} {tc+9.04n} 0)
@@ -105,15 +108,15 @@ Ctick t4 0 1p
 
 .control
 let tstart = vector(3)
-let tstart[0] = 1.3u
-let tstart[1] = 1.6u
-let tstart[2] = 1.9u
+let tstart[0] = 1.1u
+let tstart[1] = 1.3u
+let tstart[2] = 1.5u
 let delay = vector(3)
 let rail = vector(3)
 let supply = vector(3)
 
-save v(ip) v(in) v(ref) v(fb) v(xpfd.up_q) v(xpfd.dn_q) v(vq12) v(vdd12) i(vload)
-tran 5p 4.3u 0 1n
+save v(ip) v(in) v(ref) v(fbq) v(fb) v(xpfd.up_q) v(xpfd.dn_q) v(vq12) v(vdd12) i(vload)
+tran 5p 2.5u 0 1n
 
 * TIMED EDGES
 * Each delay is the fb side (ip crossing to the dn flip-flop's Q) less the ref side (ref pin to
@@ -140,11 +143,11 @@ while k < 3
 end
 * vq12 from the wake 100 ns before the second burst to its timed edge, and within the burst, and
 * the converter's and divider's current in the burst
-meas tran qwmax max v(vq12) from=1.5u to=1.609u
-meas tran qwmin min v(vq12) from=1.5u to=1.609u
-meas tran qbmax max v(vq12) from=1.601u to=1.609u
-meas tran qbmin min v(vq12) from=1.601u to=1.609u
-meas tran iload avg i(vload) from=1.6025u to=1.6075u
+meas tran qwmax max v(vq12) from=1.2u to=1.309u
+meas tran qwmin min v(vq12) from=1.2u to=1.309u
+meas tran qbmax max v(vq12) from=1.301u to=1.309u
+meas tran qbmin min v(vq12) from=1.301u to=1.309u
+meas tran iload avg i(vload) from=1.3025u to=1.3075u
 
 let path_delay_ps = delay[1]
 let path_vdd12_ps_v = abs(delay[1] - delay[0])/(supply[1] - supply[0])
@@ -164,21 +167,13 @@ echo "vq12_burst_mv = $&vq12_burst_mv"
 echo "path_ma = $&path_ma"
 
 * VDD25 THROUGH FBREG
-* vq12 against vdd25 from the 50 mV step and the 1 MHz sine, times the path's delay against
-* vq12.
-meas tran q0 avg v(vq12) from=2.1u to=2.2u
-meas tran q1 avg v(vq12) from=2.9u to=3u
-meas tran qhi max v(vq12) from=3.3u to=4.3u
-meas tran qlo min v(vq12) from=3.3u to=4.3u
+* vq12 against vdd25 from the 50 mV step, times the path's delay against vq12
+meas tran q0 avg v(vq12) from=1.6u to=1.7u
+meas tran q1 avg v(vq12) from=2.4u to=2.5u
 let h_static = abs(q1 - q0)/0.05
-let h_1m = (qhi - qlo)/0.04
 let reg_psrr_static_db = -20*log10(h_static)
-let reg_psrr_1m_db = -20*log10(h_1m)
 let path_vdd25_ps_v = path_vq12_ps_v*h_static
-let path_vdd25_1m_ps_v = path_vq12_ps_v*h_1m
 echo "reg_psrr_static_db = $&reg_psrr_static_db"
-echo "reg_psrr_1m_db = $&reg_psrr_1m_db"
 echo "path_vdd25_ps_v = $&path_vdd25_ps_v"
-echo "path_vdd25_1m_ps_v = $&path_vdd25_1m_ps_v"
 .endc
 .end

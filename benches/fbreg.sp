@@ -22,6 +22,14 @@ Xbgr vbgb icp_ref ib0 ib1 ib2 ib3 ib4 ib5 ib6 vcm vcmp vcmn vdd25b 0 bgr
 Xregb vbgb vq12b vdd25b 0 fbreg
 Rlb vq12b 0 {rl}
 
+* REGULATOR BEHIND BGR, AC
+* vq12 follows vbg's own response to vdd25 as well as fbreg's, so the rejection of the pair is read
+* on a third copy whose supply is on from the start.
+Vdd25c vdd25c 0 dc {vdd25} ac 1
+Xbgrc vbgc icp_refc ic0 ic1 ic2 ic3 ic4 ic5 ic6 vcmc vcmpc vcmnc vdd25c 0 bgr
+Xregc vbgc vq12c vdd25c 0 fbreg
+Rlc vq12c 0 {rl}
+
 * BGR LOADS
 * diode-connected stand-ins for the blocks' references, and the levels' gate loads
 XDcp icp_ref icp_ref 0 0 sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
@@ -35,6 +43,17 @@ XD6 ib6 ib6 0 0 sg13_hv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 Cgate_vcm vcm 0 0.5p
 Cgate_vcmp vcmp 0 0.5p
 Cgate_vcmn vcmn 0 0.5p
+XDcpc icp_refc icp_refc 0 0 sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XDc0 ic0 ic0 0 0 sg13_hv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XDc1 ic1 ic1 0 0 sg13_hv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XDc2 ic2 ic2 0 0 sg13_hv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XDc3 ic3 ic3 0 0 sg13_hv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XDc4 ic4 ic4 0 0 sg13_hv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XDc5 ic5 ic5 0 0 sg13_hv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XDc6 ic6 ic6 0 0 sg13_hv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+Cgate_vcmc vcmc 0 0.5p
+Cgate_vcmpc vcmpc 0 0.5p
+Cgate_vcmnc vcmnc 0 0.5p
 
 .control
 let v25 = @vdd25a[dc]
@@ -86,6 +105,11 @@ meas ac reg_psrr_20m_db find rej at=20meg
 let band = rej[60,86]
 let reg_psrr_min_db = vecmin(band)
 echo "reg_psrr_min_db = $&reg_psrr_min_db"
+let rejb = -db(v(vq12c))
+meas ac bgr_reg_psrr_1m_db find rejb at=1meg
+let band = rejb[60,86]
+let bgr_reg_psrr_min_db = vecmin(band)
+echo "bgr_reg_psrr_min_db = $&bgr_reg_psrr_min_db"
 
 * LOAD STEP AND START
 * The load doubles at 1 us and halves again at 2 us. Each step is read as the shift between the

@@ -10,9 +10,7 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from sporlsim import cells, kit, ngspice  # noqa: E402
-
-CELL = kit.ROOT / "analog" / "fbreg.spice"
+from sporlsim import bench, kit, ngspice  # noqa: E402
 
 # Devices of fbreg that read vq12. The tail bias through Rb is a second, positive loop, so the
 # loop is opened on all three together.
@@ -128,27 +126,28 @@ wrdata {name}.txt real(loop) imag(loop)
 """
 
 
-def run_case(name, load, folder, corner):
-    cell = opened(CELL.read_text())
-    body = cell + BENCH.format(load=load.replace("path", PATH), name=name)
-    header = cells.header(folder, corner)
-    netlist = cells.netlist(folder, extra=body)
-    deck = ngspice.compose(f"fbreg loop gain, load {name}", body, header.name, netlist.name)
-    ngspice.run(deck, folder, name=name)
-    frequency, (real, imaginary) = ngspice.read_wrdata(folder / f"{name}.txt", 2)
+def run_case(name, load, ctx):
+    # The opened copy is cut from the netlist that the deck includes, so it is the cell under test.
+    netlist = ctx.netlist.read_text()
+    body = opened(netlist) + BENCH.format(load=load.replace("path", PATH), name=name)
+    missing = kit.used_stdcells(body) - kit.defined_subckts(netlist)
+    if missing:
+        body = kit.stdcells(sorted(missing)) + "\n" + body
+    deck = ngspice.compose(f"fbreg loop gain, load {name}", body, ctx.header, ctx.netlist)
+    ngspice.run(deck, ctx.folder, name=name)
+    frequency, (real, imaginary) = ngspice.read_wrdata(ctx.folder / f"{name}.txt", 2)
     return margins(frequency, real + 1j * imaginary)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--out", type=pathlib.Path, default=kit.ROOT / "build" / "fbreg_loop")
     args = parser.parse_args()
-    folder = (args.out / args.corner).resolve()
     found = {}
     try:
+        ctx = bench.context("fbreg_loop", args.corner)
         for name, load in LOADS.items():
-            found[name] = run_case(name, load, folder, args.corner)
+            found[name] = run_case(name, load, ctx)
     except (kit.KitError, ngspice.SimulationError, LoopError) as error:
         sys.exit(f"fbreg_loop: {error}")
     for name, (unity, margin, gain_margin) in found.items():

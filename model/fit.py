@@ -771,15 +771,21 @@ def preset_settle(ctx, held, trim, ring_load):
 
 
 # FEEDBACK PATH
-# cml2cmos and divm at each rail level in turn, one fb period each, with the divided clock as
-# div2 delivers it. The PFD's fb side less its ref side moves under 0.1 ps/V of vdd12 at every
-# corner (benches/pfd.sp), so the PFD is left out and its input is a marked load.
+# cml2cmos and divm on fbreg's vq12, and the buf_4 that brings fb back to vdd12, at each rail
+# level in turn, one fb period each, with the divided clock as div2 delivers it. With fb ending
+# at vdd12 the PFD's fb side less its ref side moves under 0.1 ps/V of vdd12 at every corner
+# (benches/pfd.sp), so the PFD is left out and its input is a marked load.
+# vdd25 reaches the path only through vq12, and fbreg needs far longer than one fb period to
+# settle, so the vq12 levels are stepped in series with fbreg's output and the vdd25 figure is
+# that slope times the largest vq12 transfer from vdd25 between 1 and 20 MHz, from an AC run of
+# the same deck. vbg is 1.2 V behind bgr's 20 kohm, so bgr's own response to vdd25 is not in it.
 PATH_CK_HZ = 800e6
 PATH_SWING = 0.36
 PATH_SOURCE_OHM = 1.18e3
 PATH_RELEASE = 2e-9
+PATH_VBG_OHM = 20e3
 PATH_LEVELS = (("nominal", 0.0, 0.0), ("vdd12_plus", 0.06, 0.0), ("vdd12_minus", -0.06, 0.0),
-               ("vdd25_plus", 0.0, 0.05), ("vdd25_minus", 0.0, -0.05))
+               ("vq12_plus", 0.0, 0.03), ("vq12_minus", 0.0, -0.03))
 PATH_WAVES = ["d4", "fb"]
 PATH_PROBES = ["v(d4p)-v(d4n)", "v(fb)"]
 
@@ -795,9 +801,13 @@ def path_deck(ctx, msel=2):
     starts = [first_fb + 2e-9 + k * period for k in range(len(PATH_LEVELS))]
     stop = starts[-1] + period
     v12 = decks.pwl([(0.0, vdd)] + [(t, vdd + d12) for t, (_, d12, _) in zip(starts, PATH_LEVELS)][1:])
-    v25 = decks.pwl([(0.0, vdd25)] + [(t, vdd25 + d25) for t, (_, _, d25) in zip(starts, PATH_LEVELS)][1:])
-    lines = decks.preamble(ctx, "* feedback path against the rails")
-    lines += [f"V25 vdd25 0 {v25}", f"V12 vdd12 0 {v12}", f"Vbench vbench 0 {vdd}", "",
+    vq = decks.pwl([(0.0, 0.0)] + [(t, dq) for t, (_, _, dq) in zip(starts, PATH_LEVELS)][1:])
+    lines = decks.preamble(ctx, "* feedback path against the rails",
+                           stdcells=("sg13g2_buf_1", "sg13g2_buf_4"))
+    lines += [f"V25 vdd25 0 {vdd25} ac 1", f"V12 vdd12 0 {v12}", f"Vbench vbench 0 {vdd}", "",
+              "* QUIET RAIL",
+              "Vbg vbg0 0 1.2", f"Rbg vbg0 vbg {PATH_VBG_OHM:g}",
+              "Xfbreg vbg vq12 vdd25 0 fbreg", f"Vq vq12s vq12 {vq}", "",
               "* DIVIDED CLOCK: div2's swing below vdd25 through its load resistance",
               f"Vphase phase 0 PULSE(0 1 {0.5 / PATH_CK_HZ - decks.EDGE:.4e} {decks.EDGE:.1e} {decks.EDGE:.1e}"
               f" {0.5 / PATH_CK_HZ - decks.EDGE:.4e} {1 / PATH_CK_HZ:.4e})",
@@ -808,10 +818,13 @@ def path_deck(ctx, msel=2):
     for net, level in levels.items():
         lines += decks.logic(net, level)
     lines += decks.logic("div_rst", decks.pwl([(0.0, vdd), (PATH_RELEASE, 0.0)]))
-    lines += [instance("cml2cmos"), instance("divm"),
+    lines += [instance("cml2cmos", vdd12="vq12s"), instance("divm", fb="fbq", vdd12="vq12s"),
+              "Xfbbuf fb fbq vdd12 0 sg13g2_buf_4", "Cwire_fbq fbq 0 5f",
               "* fcount's clock input and the PFD's fb input",
               "Cload_ck4b ck4b 0 3f", "Cload_fb fb 0 3f",
-              ".option method=trap rshunt=1e12", ".control", f"tran 1p {stop:.6e} 0 30p",
+              ".option method=trap rshunt=1e12", ".control",
+              SUPPLY_SWEEP, "wrdata path_ac.txt v(vq12)",
+              f"tran 1p {stop:.6e} 0 30p",
               "wrdata path.txt " + " ".join(PATH_PROBES), ".endc", ".end"]
     return lines, starts, period
 
@@ -822,6 +835,7 @@ def feedback_path(ctx):
     lines, starts, period = path_deck(ctx)
     ngspice.run("\n".join(lines) + "\n", ctx.folder, name="path")
     time, vectors = ngspice.read_wrdata(ctx.folder / "path.txt", len(PATH_PROBES))
+    _, transfer = read_complex(ctx.folder / "path_ac.txt", 1)
     waves = dict(zip(PATH_WAVES, vectors))
     clock = measure.crossings(time, waves["d4"], 0.0, "both")
     delays = {}
@@ -832,12 +846,14 @@ def feedback_path(ctx):
             raise FitError(f"{fb.size} fb edges at the {name_} level, one expected")
         delays[name_] = fb[0] - clock[clock < fb[0] - 50e-12][-1]
     slope = {}
-    for rail, index in (("vdd12", 1), ("vdd25", 3)):
+    for rail, index in (("vdd12", 1), ("vq12", 3)):
         plus, minus = PATH_LEVELS[index], PATH_LEVELS[index + 1]
         step = (plus[1] - minus[1]) + (plus[2] - minus[2])
         slope[rail] = float((delays[plus[0]] - delays[minus[0]]) / step)
+    vq12_per_vdd25 = float(numpy.max(numpy.abs(transfer[0])))
     return {"clock_to_fb_s": float(delays["nominal"]), "path_vdd12_s_v": slope["vdd12"],
-            "path_vdd25_s_v": slope["vdd25"]}
+            "path_vq12_s_v": slope["vq12"], "vq12_per_vdd25": vq12_per_vdd25,
+            "path_vdd25_s_v": slope["vq12"] * vq12_per_vdd25}
 
 
 # WAVES OF THE RING RUNS

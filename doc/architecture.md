@@ -97,7 +97,7 @@ bgr's bias outputs go to: ibias0 ring, ibias1 first div2, ibias2 second div2, ib
 ibias4 and ibias5 the two ugb, ibias6 cmfb; icp_ref goes to the pump's ibias.
 
 The vdd12 pins of cml2cmos and divm are tied to fbreg's vq12 at the top level. The PFD and fcount
-stay on vdd12.
+stay on vdd12, and a kit buf_4 on vdd12 brings divm's output back to vdd12 before the PFD.
 
 Every block that pd switches (ring, div2, cml2cmos, cp, ugb, cmfb, outbuf) must be working again
 within 0.3 µs of pd falling at the slow corner, with its bias from bgr. That is the bias share of
@@ -196,10 +196,11 @@ Feedback path:
 - The PFD stays on vdd12. The path (cml2cmos, divm and the PFD's fb side less its ref side) is to
   move at most 35 ps/V of vdd12 at slow and fast, printed by benches/fbpath.sp, and its vdd25
   sensitivity through fbreg goes into the supply budget.
-- The PFD's ref and fb sides were expected to move together with vdd12. With fb ending at vq12
-  and ref at vdd12 they do not, and the path moves 64 to 122 ps/V (doc/blocks/fbreg.md). Meeting
-  35 ps/V needs the PFD's fb input on the quiet rail with an input stage whose delay does not
-  depend on its input's level, or a ref that does not follow vdd12.
+- divm's output (fbq, ending at vq12) reaches the PFD through a kit buf_4 on vdd12 in
+  analog/sporl.spice, matched to the buffer that drives ref in the path bench. Without it the
+  PFD's fb input saw an edge ending at vq12 while its ref input saw one ending at vdd12, and the
+  path moved 64 to 122 ps/V. With it both PFD inputs see edges that end at vdd12, and the buffer's
+  own two stages move in opposite senses with vdd12 when its input ends at vq12.
 
 Pump side:
 
