@@ -36,6 +36,7 @@ DECKS = {
     "fcount": "fcount.sp",
     "bgr": "bgr.sp",
     "outbuf": "outbuf.sp",
+    "fbreg": "fbreg.sp",
 }
 
 

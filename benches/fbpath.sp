@@ -1,13 +1,14 @@
 fbpath: feedback path delay against vdd12 and vdd25, cml2cmos and divm on fbreg
 .option method=trap xmu=0.49
-.param ta=1.1u tb=1.3u tc=1.5u ts=1.7u dv=0.03 vlo={vdd-dv} vhi={vdd+dv}
+.param ta=1.3u tb=1.6u tc=1.9u ts=2.2u dv=0.03 vlo={vdd-dv} vhi={vdd+dv}
 
 * SUPPLIES
 * Every run starts from zero supplies, because Newton and the steppings lose bgr in a deck this
 * size. vdd12 is dv low for the burst at ta and dv high for those at tb and tc. vdd25 steps up by
 * 50 mV at ts, which reaches every block but the clock source, so that the transfer read is
-* fbreg's with bgr. The 1 MHz transfer comes from benches/fbreg.sp, because a sine here doubled
-* the run's length.
+* fbreg's with bgr. The bursts start late, because bgr still settles in the last millivolt at
+* 1 us and an earlier wake stopped the run at fast. The 1 MHz transfer comes from
+* benches/fbreg.sp, because a sine here made the run half as long again.
 Vdd25 vdd25c 0 PWL(0 0 10n 0 110n {vdd25})
 Vstep vdd25 vdd25c PWL(0 0 {ts} 0 {ts+100n} 0.05)
 Vdd12 vdd12 0 PWL(0 0 10n 0 110n {vlo} {ta+50n} {vlo} {ta+60n} {vhi})
@@ -108,15 +109,15 @@ Ctick t4 0 1p
 
 .control
 let tstart = vector(3)
-let tstart[0] = 1.1u
-let tstart[1] = 1.3u
-let tstart[2] = 1.5u
+let tstart[0] = 1.3u
+let tstart[1] = 1.6u
+let tstart[2] = 1.9u
 let delay = vector(3)
 let rail = vector(3)
 let supply = vector(3)
 
 save v(ip) v(in) v(ref) v(fbq) v(fb) v(xpfd.up_q) v(xpfd.dn_q) v(vq12) v(vdd12) i(vload)
-tran 5p 2.5u 0 1n
+tran 5p 2.9u 0 1n
 
 * TIMED EDGES
 * Each delay is the fb side (ip crossing to the dn flip-flop's Q) less the ref side (ref pin to
@@ -143,23 +144,25 @@ while k < 3
 end
 * vq12 from the wake 100 ns before the second burst to its timed edge, and within the burst, and
 * the converter's and divider's current in the burst
-meas tran qwmax max v(vq12) from=1.2u to=1.309u
-meas tran qwmin min v(vq12) from=1.2u to=1.309u
-meas tran qbmax max v(vq12) from=1.301u to=1.309u
-meas tran qbmin min v(vq12) from=1.301u to=1.309u
-meas tran iload avg i(vload) from=1.3025u to=1.3075u
+meas tran qwmax max v(vq12) from=1.5u to=1.609u
+meas tran qwmin min v(vq12) from=1.5u to=1.609u
+meas tran qbmax max v(vq12) from=1.601u to=1.609u
+meas tran qbmin min v(vq12) from=1.601u to=1.609u
+meas tran iload avg i(vload) from=1.6025u to=1.6075u
 
 let path_delay_ps = delay[1]
 let path_vdd12_ps_v = abs(delay[1] - delay[0])/(supply[1] - supply[0])
 let path_vq12_ps_v = abs(delay[2] - delay[1])/(rail[1] - rail[2])
 let vq12_v = rail[1]
 let vq12_load_mv = (rail[1] - rail[2])*1e3
+let vq12_drift_mv = (rail[1] - rail[0])*1e3
 let path_ma = iload*1e3
 echo "path_delay_ps = $&path_delay_ps"
 echo "path_vdd12_ps_v = $&path_vdd12_ps_v"
 echo "path_vq12_ps_v = $&path_vq12_ps_v"
 echo "vq12_v = $&vq12_v"
 echo "vq12_load_mv = $&vq12_load_mv"
+echo "vq12_drift_mv = $&vq12_drift_mv"
 let vq12_wake_mv = (qwmax - qwmin)*1e3
 let vq12_burst_mv = (qbmax - qbmin)*1e3
 echo "vq12_wake_mv = $&vq12_wake_mv"
@@ -168,8 +171,8 @@ echo "path_ma = $&path_ma"
 
 * VDD25 THROUGH FBREG
 * vq12 against vdd25 from the 50 mV step, times the path's delay against vq12
-meas tran q0 avg v(vq12) from=1.6u to=1.7u
-meas tran q1 avg v(vq12) from=2.4u to=2.5u
+meas tran q0 avg v(vq12) from=2.1u to=2.2u
+meas tran q1 avg v(vq12) from=2.8u to=2.9u
 let h_static = abs(q1 - q0)/0.05
 let reg_psrr_static_db = -20*log10(h_static)
 let path_vdd25_ps_v = path_vq12_ps_v*h_static

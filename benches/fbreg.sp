@@ -24,8 +24,10 @@ Rlb vq12b 0 {rl}
 
 * REGULATOR BEHIND BGR, AC
 * vq12 follows vbg's own response to vdd25 as well as fbreg's, so the rejection of the pair is read
-* on a third copy whose supply is on from the start.
-Vdd25c vdd25c 0 dc {vdd25} ac 1
+* on a third copy. Its supply is switched on only for the AC run, because with bgr powered the
+* operating point needs ngspice's transient fallback, which left the load figures a few
+* microamperes off.
+Vdd25c vdd25c 0 dc 0 ac 1
 Xbgrc vbgc icp_refc ic0 ic1 ic2 ic3 ic4 ic5 ic6 vcmc vcmpc vcmnc vdd25c 0 bgr
 Xregc vbgc vq12c vdd25c 0 fbreg
 Rlc vq12c 0 {rl}
@@ -97,6 +99,7 @@ echo "reg_path_mw = $&reg_path_mw"
 * SUPPLY REJECTION
 alterparam rl = 3.2k
 reset
+alter vdd25c dc = $&v25
 ac dec 20 1k 20meg
 let rej = -db(v(vq12a))
 meas ac reg_psrr_static_db find rej at=1k
@@ -112,6 +115,7 @@ let bgr_reg_psrr_min_db = vecmin(band)
 echo "bgr_reg_psrr_min_db = $&bgr_reg_psrr_min_db"
 
 * LOAD STEP AND START
+alter vdd25c dc = 0
 * The load doubles at 1 us and halves again at 2 us. Each step is read as the shift between the
 * settled levels, the overshoot past the new level as a share of that shift, and the settling
 * to 1 mV of the new level.

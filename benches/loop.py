@@ -250,7 +250,12 @@ def full_deck(ctx, choice, stop, output, release, lead, preset_on=True, lines_at
     """The whole transistor loop: analog/sporl.spice with every block."""
     vdd = ctx.params()["vdd"]
     lines = preamble(ctx, "* whole loop at N = 32", 1.0)
-    lines.insert(3, f".include {kit.ROOT / 'analog' / 'sporl.spice'}")
+    top = kit.ROOT / "analog" / "sporl.spice"
+    lines.insert(3, f".include {top}")
+    # the top level's own kit cells (the buf_4 after divm) are in no listed cell
+    missing = kit.used_stdcells(top.read_text()) - kit.defined_subckts(ctx.netlist.read_text())
+    if missing:
+        lines.insert(4, kit.stdcells(sorted(missing)))
     lines += control_sources(choice, vdd, release, preset_on)
     lines += [
         "",

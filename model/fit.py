@@ -778,7 +778,10 @@ def preset_settle(ctx, held, trim, ring_load):
 # vdd25 reaches the path only through vq12, and fbreg needs far longer than one fb period to
 # settle, so the vq12 levels are stepped in series with fbreg's output and the vdd25 figure is
 # that slope times the largest vq12 transfer from vdd25 between 1 and 20 MHz, from an AC run of
-# the same deck. vbg is 1.2 V behind bgr's 20 kohm, so bgr's own response to vdd25 is not in it.
+# the same deck. The AC run holds pd high, because at the operating point the converter's
+# AC-coupled stages sit at their trip points as linear amplifiers, and the clock's common mode,
+# which follows vdd25, then reached vq12 through their supply current (0.35 V/V at slow).
+# vbg is 1.2 V behind bgr's 20 kohm, so bgr's own response to vdd25 is not in it.
 PATH_CK_HZ = 800e6
 PATH_SWING = 0.36
 PATH_SOURCE_OHM = 1.18e3
@@ -823,7 +826,7 @@ def path_deck(ctx, msel=2):
               "* fcount's clock input and the PFD's fb input",
               "Cload_ck4b ck4b 0 3f", "Cload_fb fb 0 3f",
               ".option method=trap rshunt=1e12", ".control",
-              SUPPLY_SWEEP, "wrdata path_ac.txt v(vq12)",
+              f"alter vpd dc = {vdd}", SUPPLY_SWEEP, "wrdata path_ac.txt v(vq12)", "alter vpd dc = 0",
               f"tran 1p {stop:.6e} 0 30p",
               "wrdata path.txt " + " ".join(PATH_PROBES), ".endc", ".end"]
     return lines, starts, period

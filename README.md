@@ -121,11 +121,10 @@ the corners, and doc/benches/tt.md every figure of every deck at tt from `make b
 | preset | settling from ±2 V on C1 to 1 mV, common-mode step at release | 29 ns, −1.6 mV (preset.sp) |
 | bgr | VBG, PSRR 1 to 20 MHz, power | 1.1999 V, 33.8 dB, 1.74 mW (bgr.sp, bgr_psrr.sp) |
 | fbreg | vq12 at the path's load, rejection 1 to 20 MHz, own power, least phase margin | 1.183 V, 39.4 dB, 0.27 mW, 82° (fbreg.sp, fbreg_loop.py) |
-| feedback path on fbreg | delay against vdd12, against vdd25 at 1 MHz | 81 ps/V, 6.8 ps/V (fbpath.sp) |
+| feedback path on fbreg | delay against vdd12, against vdd25 (static) | 14.3 ps/V, 1.40 ps/V (fbpath.sp) |
 
 Figures that miss a budget of the plan are listed on signoff/pending or in doc/blocks with their
-reason, among them the ring's drift over temperature (doc/ring_drift_tt.md), the feedback path's
-vdd12 sensitivity on fbreg (122 ps/V at slow against 35 ps/V, benches/fbpath.sp), the loaded
+reason, among them the ring's drift over temperature (doc/ring_drift_tt.md), the loaded
 lines' C2 (2.44 pF against 2.25 pF), the level shifter at slow (a 150 ps pulse is dropped and outb's
 edges are 118 ps and 93 ps), the buffers' offsets with mismatch (16 mV against 3 mV) and the ring's
 static vdd12 sensitivity in band 0 at slow (−39400 ppm/V against 200 ppm/V, ring_band.sp).

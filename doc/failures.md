@@ -360,10 +360,30 @@ against the budgets in doc/blocks and are open.
   the PFD's two flip-flops, after which both sides are the same.
 - **The clock source shorted the PFD's dn output.** The CML source's nodes were named dp and dn.
   They are ip and in now.
-- **Feedback path 64 to 122 ps/V of vdd12 against 35 ps/V (open).** benches/fbpath.sp at slow,
-  tt and fast. vq12 plays no part. The PFD's fb input sees an edge ending at vq12 while the ref
-  edge ends at vdd12, so the first gate on each side moves differently with vdd12. A larger fb
-  reservoir in divm (0.5 pF) left slow at 125 ps/V, faster PFD input stages in a copy of the PFD
-  gave 87 and 46 ps/V at slow and fast, and a ref buffer on vq12 gave 44 ps/V at slow. The fix
-  needs the PFD's fb side on the quiet rail with a level-independent input, or a ref that does not
-  follow vdd12. fb_path_vdd12 stays on signoff/pending.
+- **Feedback path 64 to 122 ps/V of vdd12 against 35 ps/V.** benches/fbpath.sp at slow, tt and
+  fast, with vq12 taking no part. The PFD's fb input saw an edge ending at vq12 while the ref edge
+  ended at vdd12, so the first gate on each side moved differently with vdd12. A larger fb
+  reservoir in divm (0.5 pF) left slow at 125 ps/V, and faster PFD input stages in a copy of the
+  PFD gave 87 and 46 ps/V at slow and fast. divm's output now reaches the PFD through a kit buf_4
+  on vdd12, matched to the one that drives ref. Its first stage pulls down from vdd12 with a gate
+  drive fixed by vq12 and slows as vdd12 rises, its second stage speeds up, and the two nearly
+  cancel. The path reads 15.6 and 18.9 ps/V at slow and fast.
+- **Path bench 108 s of CPU at slow.** The 1 MHz sine on vdd25 took 1.4 µs of the 4.3 µs run at
+  a 1 ns step. The sine is gone, the run ends 0.7 µs after the vdd25 step (70 s at slow), and the
+  1 MHz transfer of bgr with fbreg is read by AC in benches/fbreg.sp. Moving the bursts 0.2 µs
+  earlier as well stopped the run at fast in bgr's Q1 at the first wake, so they stay where they
+  were.
+- **Path bench read no figure after a change.** Measures on v(vdd25) and a new current probe
+  failed at all three corners because the deck's save list did not hold them, and signoff
+  reported the row as not measured. The probe is gone again, because a 10 ns burst draws much of
+  its charge from vq12's capacitors and the burst average did not give fbreg's power.
+- **fbreg.sp operating point with bgr powered.** The AC copy behind bgr made gmin and source
+  stepping fail, and ngspice's transient fallback left the quiescent current 5 µA off. That copy
+  is powered only for the AC run.
+- **Model path deck read vq12 following vdd25 at 0.35 V/V.** At the AC operating point the
+  converter's AC-coupled stages sit at their trip points as linear amplifiers, and the clock's
+  common mode, which follows vdd25, reached vq12 through their supply current. The AC run now
+  holds pd high and reads 0.0085 to 0.0091 V/V.
+- **vq12 peaks at 1.47 V during the start at fast transistors with slow passives (open).** Seen in
+  benches/fbreg.sp at that crossing only, 0.27 V above the final value. At the other crossings
+  and corners the peak is 1.15 to 1.23 V. Not yet traced.

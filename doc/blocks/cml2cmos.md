@@ -16,8 +16,8 @@ with ip. outb drives the counter's sg13g2_dfrbp_1 clock pin.
 
 There is no bias pin, and the cell takes nothing from vdd25. The port is kept for the plan's port
 list. In analog/sporl.spice the vdd12 pin is tied to fbreg's vq12, so the converter's rail no
-longer follows vdd12. pd opens the first inverters' footers and a small PMOS holds their outputs high, so out and
-outb rest at vdd12 with no static current. While pd is high the coupling capacitors charge to
+longer follows vdd12. pd opens the first inverters' footers and a small PMOS holds their outputs
+high, so out and outb rest at vdd12 with no static current. While pd is high the coupling capacitors charge to
 vdd12 through the feedback resistors, and after pd falls they return to the trip point in a few
 times 4.5 ns.
 
@@ -65,8 +65,8 @@ The duty stays within 45 to 55 % on both outputs at every corner, and the conver
 inside 0.3 µs at every corner.
 
 The cell is unchanged by the move to vq12, and its bench still drives the vdd12 pin from a
-source at the corner's level. A rerun on 2026-12-21 (`make bench-cml2cmos CORNER=tt`, `slow` and
-`fast`, 532, 568 and 601 s of CPU) gave the figures above again.
+source at the corner's level. A rerun of the schematic on 2026-12-21 (`make bench-cml2cmos
+CORNER=tt`, `slow` and `fast`, 532, 568 and 601 s of CPU) gave the figures above again.
 
 ## Figures that miss the budget
 
@@ -76,10 +76,9 @@ stage in this kit carries a large share of that on its own. A fan-out-of-4 inver
 84.8 ps and 92.4 ps/V at slow (cml2cmos_ref.sp), and a converter needs two or three stages to get
 from a 0.36 V clock to a 60 fF load. The threshold term is already removed by the self-bias, so
 what is left is the intrinsic delay of the stages. The budget could not be met by sizing, so the
-converter and divm now run from fbreg's vq12. On that rail the path's delay moves 538 ps/V of vq12
-at tt. fbreg itself rejects vdd25 by 49 to 56 dB at 1 MHz, and behind bgr vq12 follows vbg's own
-31 to 40 dB (doc/blocks/fbreg.md).
-The path still misses its vdd12 row at the PFD's inputs, as described there.
+converter and divm now run from fbreg's vq12, and a kit buf_4 on vdd12 brings divm's output back
+to vdd12 before the PFD. The path then moves 14 to 19 ps/V of vdd12 over the corners, and 469 to
+694 ps/V of vq12 (benches/fbpath.sp, doc/blocks/fbreg.md).
 
 The divm clock input is 60 fF, where 10 to 15 fF was planned, and it is the reason for the third
 inverter stage.

@@ -100,10 +100,11 @@ count (M − 0.5 cycles after E1) and the fb high time hold at every corner.
 - A third to 43 % of the buffered figure comes from the ck edge itself, which slows at a low
   rail. It belongs to the interface between cml2cmos and divm, and a stronger cml2cmos output
   stage or a lighter ck load reduces it.
-- The fb edge ends at vq12 while the PFD's ref edge ends at vdd12, and the PFD's fb and ref sides
-  then move apart with vdd12 (64 to 122 ps/V for the path, benches/fbpath.sp). A 0.5 pF fb
+- With divm on vq12 its fb edge ends at vq12, while the PFD's ref edge ends at vdd12. Fed
+  directly, the PFD's two sides moved apart with vdd12 (64 to 122 ps/V for the path). A 0.5 pF fb
   reservoir in place of 0.2 pF left that at 125 ps/V at slow, so it was taken out again and the
-  cell is unchanged.
+  cell is unchanged. A kit buf_4 on vdd12 between fb and the PFD (analog/sporl.spice) brings the
+  path to 14 to 19 ps/V (benches/fbpath.sp).
 
 ## Failures
 
