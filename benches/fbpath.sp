@@ -6,9 +6,9 @@ fbpath: feedback path delay against vdd12 and vdd25, cml2cmos and divm on fbreg
 * Every run starts from zero supplies, because Newton and the steppings lose bgr in a deck this
 * size. vdd12 is dv low for the burst at ta and dv high for those at tb and tc. vdd25 steps up by
 * 50 mV at ts, which reaches every block but the clock source, so that the transfer read is
-* fbreg's with bgr. The bursts start late, because bgr still settles in the last millivolt at
-* 1 us and an earlier wake stopped the run at fast. The 1 MHz transfer comes from
-* benches/fbreg.sp, because a sine here made the run half as long again.
+* fbreg's with bgr. Bursts 0.2 us earlier stopped the run at fast in bgr's core at the first wake.
+* The 1 MHz transfer comes from benches/fbreg.sp, because a sine here made the run half as long
+* again.
 Vdd25 vdd25c 0 PWL(0 0 10n 0 110n {vdd25})
 Vstep vdd25 vdd25c PWL(0 0 {ts} 0 {ts+100n} 0.05)
 Vdd12 vdd12 0 PWL(0 0 10n 0 110n {vlo} {ta+50n} {vlo} {ta+60n} {vhi})

@@ -109,7 +109,7 @@ times vq12's static transfer from vdd25 behind bgr, read from a 50 mV step with 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | path delay (fb side less ref side) | 294.3 ps | 364.3 ps | 239.2 ps |
-| path_vdd12_ps_v (row at most 35 ps/V at slow and fast) | 14.3 ps/V | 15.6 ps/V | 18.9 ps/V |
+| path_vdd12_ps_v (row fb_path_vdd12, at most 35 ps/V) | 14.3 ps/V | 15.6 ps/V | 18.9 ps/V |
 | delay against vq12 | 575 ps/V | 694 ps/V | 469 ps/V |
 | path_vdd25_ps_v, static | 1.40 ps/V | 1.90 ps/V | 1.21 ps/V |
 | delay against vdd25 at 1 MHz (vq12 slope times the 1 MHz transfer behind bgr above) | 13.1 ps/V | 11.5 ps/V | 5.1 ps/V |
@@ -123,7 +123,10 @@ is left of the difference, so it depends on the ref buffer matching the one afte
 after divm moves little on its own, because its first stage pulls down from vdd12 with a gate
 drive fixed by vq12 and slows as vdd12 rises, while its second stage speeds up. Before the buffer
 was added the PFD took fb directly, and the path moved 64, 81 and 122 ps/V at fast, tt and slow.
-A 1 MHz sine on vdd25 in an earlier version of the path bench read vq12's rejection behind bgr
+With the bursts 0.2 µs earlier the path read 3.5 ps/V at slow in place of 15.6 ps/V. That run
+did not print vq12 at each edge, so the cause is not known. At 0.7 mV of vq12 between the two
+bursts it would be the whole difference, and the present timing keeps that within 0.07 mV
+(vq12_drift_mv). A 1 MHz sine on vdd25 in an earlier version of the path bench read vq12's rejection behind bgr
 as 38.0, 30.8 and 39.6 dB at tt, slow and fast, from the peak-to-peak of a transient. The AC
 figures of fbreg.sp are used above.
 
