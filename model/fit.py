@@ -778,9 +778,9 @@ def preset_settle(ctx, held, trim, ring_load):
 # vdd25 reaches the path only through vq12, and fbreg needs far longer than one fb period to
 # settle, so the vq12 levels are stepped in series with fbreg's output and the vdd25 figure is
 # that slope times the largest vq12 transfer from vdd25 between 1 and 20 MHz, from an AC run of
-# the same deck. The AC run holds pd high, because at the operating point the converter's
-# AC-coupled stages sit at their trip points as linear amplifiers, and the clock's common mode,
-# which follows vdd25, then reached vq12 through their supply current (0.35 V/V at slow).
+# the same deck. The AC run holds pd high, because with the clock parked the converter's
+# AC-coupled stages sit at their trip points, and there the small-signal run read vq12
+# following vdd25 at 0.35 V/V at slow.
 # vbg is 1.2 V behind bgr's 20 kohm, so bgr's own response to vdd25 is not in it.
 PATH_CK_HZ = 800e6
 PATH_SWING = 0.36

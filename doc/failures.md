@@ -367,7 +367,7 @@ against the budgets in doc/blocks and are open.
   PFD gave 87 and 46 ps/V at slow and fast. divm's output now reaches the PFD through a kit buf_4
   on vdd12, matched to the one that drives ref. Its first stage pulls down from vdd12 with a gate
   drive fixed by vq12 and slows as vdd12 rises, its second stage speeds up, and the two nearly
-  cancel. The path reads 15.6 and 18.9 ps/V at slow and fast.
+  cancel. The path reads 14.3, 15.6 and 18.9 ps/V at tt, slow and fast.
 - **Path bench 108 s of CPU at slow.** The 1 MHz sine on vdd25 took 1.4 µs of the 4.3 µs run at
   a 1 ns step. The sine is gone, the run ends 0.7 µs after the vdd25 step (70 s at slow), and the
   1 MHz transfer of bgr with fbreg is read by AC in benches/fbreg.sp. Moving the bursts 0.2 µs
@@ -380,10 +380,11 @@ against the budgets in doc/blocks and are open.
 - **fbreg.sp operating point with bgr powered.** The AC copy behind bgr made gmin and source
   stepping fail, and ngspice's transient fallback left the quiescent current 5 µA off. That copy
   is powered only for the AC run.
-- **Model path deck read vq12 following vdd25 at 0.35 V/V.** At the AC operating point the
-  converter's AC-coupled stages sit at their trip points as linear amplifiers, and the clock's
-  common mode, which follows vdd25, reached vq12 through their supply current. The AC run now
-  holds pd high and reads 0.0085 to 0.0091 V/V.
+- **Model path deck read vq12 following vdd25 at 0.35 V/V.** The AC run took its operating point
+  with the clock parked, where the converter's AC-coupled stages sit at their trip points as
+  amplifiers and the clock's common mode follows vdd25. fbreg itself regulated there (1.182 V,
+  0.41 mA from vdd25 at slow). The AC run now holds pd high, so it reads fbreg's own transfer,
+  0.0085 to 0.0091 V/V.
 - **vq12 peaks at 1.47 V during the start at fast transistors with slow passives (open).** Seen in
   benches/fbreg.sp at that crossing only, 0.27 V above the final value. At the other crossings
   and corners the peak is 1.15 to 1.23 V. Not yet traced.
