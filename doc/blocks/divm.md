@@ -89,6 +89,11 @@ spends another 71 µW at 0.8 GHz (62 fF × (1.2 V)² × 0.8 GHz).
 The delays at slow for vdd12 = 1.14, 1.20 and 1.26 V are 32.5, 28.9 and 26.1 ps. The restart
 count (M − 0.5 cycles after E1) and the fb high time hold at every corner.
 
+The cell and its bench are unchanged by the move to vq12, and the bench still drives the vdd12
+pin from a source at the corner's level. A rerun of the schematic on 2026-12-21 (`make
+bench-divm CORNER=tt`, `slow` and `fast`, 956, 924 and 1058 s of CPU) gave the figures above
+again.
+
 ## Budget misses
 
 - Supply sensitivity. divm alone moves −53 ps/V at slow with the buffered ck and −30 ps/V with an
