@@ -7,7 +7,7 @@ DECKS := $(wildcard benches/*.sp)
 RTL := rtl/sporl_pkg.sv rtl/sporl_trim.sv rtl/sporl_ctrl.sv
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: all venv test unit signoff loop loop-record loop-full loop-behavioural osc drift model params \
+.PHONY: all venv test unit signoff loop loop-record loop-full loop-behavioural osc drift fbreg-loop model params \
 	noise-plot benches crossings plots clean
 .PHONY: rtl logic cosim timing
 
@@ -48,6 +48,9 @@ osc: venv
 
 drift: venv
 	$(PYTHON) benches/ring_drift.py --corner $(CORNER) --record doc/ring_drift_$(CORNER).md
+
+fbreg-loop: venv
+	$(PYTHON) benches/fbreg_loop.py --corner $(CORNER)
 
 # LOGIC
 rtl: build/logic/sporl_ctrl.vvp

@@ -19,6 +19,7 @@ Kvco), instead of riding on a single-ended control voltage.
        │                              └── fcount
        └──► sporl_ctrl (SystemVerilog) ──► band, trim, msel, pd, sel, div_rst, cnt_en, cnt_clr
  bgr ──► Icp reference, CML and amplifier bias, VCM and VCM ± ΔV/2
+ fbreg ──► vq12 from vdd25 against vbg, the rail of cml2cmos and divm
 ```
 
 Every block is a hand-written SPICE subcircuit of kit devices in analog/, and analog/sporl.spice
@@ -119,10 +120,11 @@ the corners, and doc/benches/tt.md every figure of every deck at tt from `make b
 | lpf with its loads | R, C1, C2 per loaded line | 6.511 kΩ, 47.55 pF, 2.44 pF against 2.25 (lines_ac.sp) |
 | preset | settling from ±2 V on C1 to 1 mV, common-mode step at release | 29 ns, −1.6 mV (preset.sp) |
 | bgr | VBG, PSRR 1 to 20 MHz, power | 1.1999 V, 33.8 dB, 1.74 mW (bgr.sp, bgr_psrr.sp) |
+| fbreg | vq12 at the path's load, rejection 1 to 20 MHz, own power, least phase margin | 1.183 V, 39.4 dB, 0.27 mW, 82° (fbreg.sp, fbreg_loop.py) |
+| feedback path on fbreg | delay against vdd12, against vdd25 (static) | 14.3 ps/V, 1.40 ps/V (fbpath.sp) |
 
 Figures that miss a budget of the plan are listed on signoff/pending or in doc/blocks with their
-reason, among them the ring's drift over temperature (doc/ring_drift_tt.md), the feedback path's
-vdd12 sensitivity (cml2cmos alone 396 ps/V at slow against 35 ps/V for the path), the loaded
+reason, among them the ring's drift over temperature (doc/ring_drift_tt.md), the loaded
 lines' C2 (2.44 pF against 2.25 pF), the level shifter at slow (a 150 ps pulse is dropped and outb's
 edges are 118 ps and 93 ps), the buffers' offsets with mismatch (16 mV against 3 mV) and the ring's
 static vdd12 sensitivity in band 0 at slow (−39400 ppm/V against 200 ppm/V, ring_band.sp).
@@ -157,7 +159,8 @@ to 5.02 MHz and at least 58.9°. The bandwidth is over 5 MHz by 0.02 MHz at fast
 
 Other targets: `make bench-NAME CORNER=tt` runs one block bench (benches/NAME.sp), `make loop-full`
 runs the whole loop on transistors alone for 1.5 µs, `make drift` reads the ring's drift over
-temperature at a fixed code, `make loop-behavioural` runs the loop on the behavioural stand-ins of
-tests/behavioural, `make plots` draws the tuning curves and the lock transient into doc/plots, `make params` writes
+temperature at a fixed code, `make fbreg-loop` reads fbreg's loop gain with the loop opened,
+`make loop-behavioural` runs the loop on the behavioural stand-ins of tests/behavioural, `make plots`
+draws the tuning curves and the lock transient into doc/plots, `make params` writes
 tests/cases/params_CORNER.json for the logic's testbench, and `make noise-plot` draws the model's
 phase noise by source.

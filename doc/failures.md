@@ -360,3 +360,67 @@ against the budgets in doc/blocks and are open.
   reached at once. The figure is not a wake time at that crossing, and the bench needs a longer
   window or a check that the cell has woken.
 
+## Feedback path and its regulator
+
+- **vq12 followed bgr's start to 1.9 V.** The first fbreg took its tail current from the pair's
+  common source, so with vbg overshooting to 2 V during bgr's start the regulator drove vq12 after
+  it. The tail now comes from vq12 itself, with a small start current from vdd25 that is switched
+  off once vq12 is up, so vq12 rises at about 2 V/µs and peaks at 1.18 to 1.23 V.
+- **vq12 stayed at zero.** The start current and the resistor from vq12 fed one diode, and at
+  vq12 = 0 the resistor drained the start current. Each now has its own diode.
+- **bgr started 0.1 to 0.8 µs later behind fbreg.** A 0.5 pF filter at the pair's vbg input, and
+  a pair with four times the gate area, drew charge from bgr's reference node while it started.
+  The filter is gone and the pair is 10/0.5 µm.
+- **Rejection 31 dB near 5 MHz.** The pass gate follows vdd25 and reached the vbg input through the
+  pair's gate-drain overlap, moving ref by 3 to 6 % of vdd25. The pair's drains are cascoded from a
+  ground-referenced 1.5 V, for 39 dB or more from 1 to 20 MHz.
+- **Phase margin 49° with no load.** The gate node's pole falls with the pass current, while the
+  loop's gain does not. A zero from 39 Ω in series with 270 pF of the output capacitance and a
+  50 µA bleed bring the least margin to 79° at slow.
+- **Loop gain read with the wrong sign.** Opening the loop at the sense gate alone left the tail
+  bias through Rb closed, a positive loop with a gain above 1 on its own. benches/fbreg_loop.py
+  opens the sense gate, Rb and the start switch together.
+- **Path bench operating point.** With bgr, fbreg and the path in one deck, Newton, gmin and source
+  stepping all failed, and ngspice's transient operating point failed at bgr's core in two runs of
+  three. benches/fbpath.sp starts every run from zero supplies instead.
+- **Path bench stopped in bgr's core.** "Timestep too small" in bgr's Q1 came in about a quarter of
+  the runs while the converter and divider woke during bgr's start, with steps above 1 ns, when the
+  extra load was switched off, and in the quiet phases with the clock parked at its mid level,
+  where the converter and divider wander. The bench holds pd high outside the clock bursts, limits
+  the step to 1 ns, leaves the extra load on to the end and steps vdd25 up by 50 mV over 100 ns.
+  Its five runs since, at the three corners and under signoff at slow and fast, ran through.
+- **Path delays quantised to 1 ps.** ngspice keeps a measured time to seven digits, 1 ps at 1.6 µs.
+  Delays are now read as trig and targ pairs.
+- **Path delay moved by 7 ps between two bursts at slow.** In lock the later of the PFD's up and dn
+  outputs races the reset mask, so its rising edge depends on where the mask falls. The bench reads
+  the PFD's two flip-flops, after which both sides are the same.
+- **The clock source shorted the PFD's dn output.** The CML source's nodes were named dp and dn.
+  They are ip and in now.
+- **Feedback path 64 to 122 ps/V of vdd12 against 35 ps/V.** benches/fbpath.sp at slow, tt and
+  fast, with vq12 taking no part. The PFD's fb input saw an edge ending at vq12 while the ref edge
+  ended at vdd12, so the first gate on each side moved differently with vdd12. A larger fb
+  reservoir in divm (0.5 pF) left slow at 125 ps/V, and faster PFD input stages in a copy of the
+  PFD gave 87 and 46 ps/V at slow and fast. divm's output now reaches the PFD through a kit buf_4
+  on vdd12, matched to the one that drives ref. Its first stage pulls down from vdd12 with a gate
+  drive fixed by vq12 and slows as vdd12 rises, its second stage speeds up, and the two nearly
+  cancel. The path reads 14.3, 15.6 and 18.9 ps/V at tt, slow and fast.
+- **Path bench 108 s of CPU at slow.** The 1 MHz sine on vdd25 took 1.4 µs of the 4.3 µs run at
+  a 1 ns step. The sine is gone, the run ends 0.7 µs after the vdd25 step (70 s at slow), and the
+  1 MHz transfer of bgr with fbreg is read by AC in benches/fbreg.sp. Moving the bursts 0.2 µs
+  earlier as well stopped the run at fast in bgr's Q1 at the first wake, so they stay where they
+  were.
+- **Path bench read no figure after a change.** Measures on v(vdd25) and a new current probe
+  failed at all three corners because the deck's save list did not hold them, and signoff
+  reported the row as not measured. The probe is gone again, because a 10 ns burst draws much of
+  its charge from vq12's capacitors and the burst average did not give fbreg's power.
+- **fbreg.sp operating point with bgr powered.** The AC copy behind bgr made gmin and source
+  stepping fail, and ngspice's transient fallback left the quiescent current 5 µA off. That copy
+  is powered only for the AC run.
+- **Model path deck read vq12 following vdd25 at 0.35 V/V.** The AC run took its operating point
+  with the clock parked, where the converter's AC-coupled stages sit at their trip points as
+  amplifiers and the clock's common mode follows vdd25. fbreg itself regulated there (1.182 V,
+  0.41 mA from vdd25 at slow). The AC run now holds pd high, so it reads fbreg's own transfer,
+  0.0085 to 0.0091 V/V.
+- **vq12 peaks at 1.47 V during the start at fast transistors with slow passives (open).** Seen in
+  benches/fbreg.sp at that crossing only, 0.27 V above the final value. At the other crossings
+  and corners the peak is 1.15 to 1.23 V. Not yet traced.
