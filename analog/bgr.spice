@@ -1,13 +1,5 @@
 .subckt bgr vbg icp_ref ibias0 ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 vcm vcmp vcmn vdd25 vss
 
-* OPERATING POINT SEED
-* Gmin and source stepping follow the off state and lose it where the start-up ends it, and
-* the transient fallback then leaves the slow nodes unsettled. This seed lets Newton start
-* next to the working point at every corner.
-.nodeset v(vref)=1.2 v(base)=1.04 v(c1)=1.62 v(c2)=1.26 v(k1)=0.76 v(k2)=0.76 v(ncasc)=1.47
-+ v(su)=0.01 v(ntail)=0.91 v(pbias)=1.24 v(vload)=1.24 v(x)=1.2 v(pcasc)=0.8 v(nbias)=0.91
-+ v(ltop)=1.2 v(vcm)=1.5 v(vcmp)=1.65 v(vcmn)=1.35
-
 * BROKAW CORE
 * Self-heating is off in the core devices. It is negligible at 5 uA, and its thermal node
 * made the operating point fail to converge at -40 C.
@@ -74,13 +66,30 @@ XMnbc nbias pcasc dnb vdd25 sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u 
 XMnb nbias nbias vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=2  $ 2.5 uA units
 XCnb nbias vss cap_cmim w=36.51u l=36.51u
 
+* PTAT DISTRIBUTION
+* One cascoded copy of M3 carries the core's 5 uA branch out to a diode of its own, so c1, inside
+* the core loop, carries a single extra gate. pptat then feeds the PTAT outputs.
+XMpt1 dpt1 c1 vdd25 vdd25 sg13_hv_pmos w=12u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ 5 uA PTAT
+XMpt1c nptat pcasc dpt1 vdd25 sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMpt2 nptat nptat vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=2
+XMpt3 dpt3 nptat vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=10  $ 25 uA
+XMpt3c pptat ncasc dpt3 vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u  $ holds dpt3 against vdd25, wide for headroom at 125 C
+XMpt4 pptat pptat vdd25 vdd25 sg13_hv_pmos w=12u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u m=5
+
 * OUTPUT CURRENTS
-XRscp vdd25 scp vss rppd w=0.5u l=50u m=4
-XMocp dcp pbias scp vdd25 sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=4  $ 20 uA
+* icp_ref and ibias0 are PTAT copies of pptat. Like the VBG/R outputs they scale with 1/R in rppd,
+* so Icp times the filter resistance does not move with process.
+XMpcp dcp pptat vdd25 vdd25 sg13_hv_pmos w=12.2u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u m=4  $ 20 uA at 27 C
 XMccp icp_ref pcasc dcp vdd25 sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
-XRsb0 vdd25 sb0 vss rppd w=0.5u l=50u m=5
-XMob0 db0 pbias sb0 vdd25 sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=5  $ 25 uA
-XMcb0 ibias0 pcasc db0 vdd25 sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=5
+* ibias0 feeds the ring's npn reference and its follower, two vbe up, so its cascode has a bias of
+* its own that leaves 0.33 V across the copies and keeps the output out of triode at -40 C and
+* 2.375 V.
+XMpb0 db0 pptat vdd25 vdd25 sg13_hv_pmos w=12.25u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u m=15  $ 75 uA at 27 C
+XMcb0 ibias0 pcasc0 db0 vdd25 sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u m=15
+XRk0 vdd25 sk0 vss rppd w=0.5u l=130u  $ 66 k at 5 uA
+XMk0 pcasc0 pcasc0 sk0 vdd25 sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ replica of one cascode unit
+XMk0s pcasc0 ntail vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=2  $ 5 uA
+XCk0 pcasc0 vdd25 cap_cmim w=25.82u l=25.82u
 XRsb1 vdd25 sb1 vss rppd w=0.5u l=50u m=5
 XMob1 db1 pbias sb1 vdd25 sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=5
 XMcb1 ibias1 pcasc db1 vdd25 sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=5
@@ -192,6 +201,9 @@ Cwire_vcm vcm vss 20f
 Cwire_vcmn vcmn vss 20f
 Cwire_icp_ref icp_ref vss 10f
 Cwire_ibias0 ibias0 vss 10f
+Cwire_pcasc0 pcasc0 vss 10f
+Cwire_pptat pptat vss 20f
+Cwire_nptat nptat vss 5f
 Cwire_ibias1 ibias1 vss 10f
 Cwire_ibias2 ibias2 vss 10f
 Cwire_ibias3 ibias3 vss 10f

@@ -1,5 +1,5 @@
 .subckt sporl ref msel1 msel0 band2 band1 band0 trim4 trim3 trim2 trim1 trim0
-+ pd sel1 sel0 div_rst bypass cnt_en cnt_clr
++ pd sel1 sel0 div_rst cnt_en cnt_clr
 + q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
 + lkd fb clk_p clk_n vbg vdd12 vdd25 vss
 
@@ -22,7 +22,8 @@ Xlpf vcp vcn c1p c1n vss lpf
 Xpreset vcp vcn c1p c1n vcm vcmp vcmn sel1 sel0 vdd12 vdd25 vss preset
 
 * OSCILLATOR AND OUTPUT
-Xring vcp vcn op0 op1 op2 on0 on1 on2 band2 band1 band0 bypass ib_ring pd vdd12 vdd25 vss ring
+* the band-switch drivers run from VBG
+Xring vcp vcn op0 op1 op2 on0 on1 on2 band2 band1 band0 vbg ib_ring pd vdd25 vss ring
 Xoutbuf op1 on1 clk_p clk_n ib_outbuf pd vdd25 vss outbuf
 
 * FEEDBACK DIVIDER

@@ -1,4 +1,4 @@
-* bgr: output current against pin voltage (compliance) for icp_ref and ibias0
+* bgr: output current against pin voltage (compliance) for icp_ref, ibias1 and ibias0
 .option method=trap
 
 * SUPPLY
@@ -6,16 +6,23 @@ Vdd25 vdd25 0 {vdd25}
 
 * DEVICE UNDER TEST
 Xbgr vbg icp_ref ibias0 ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 vcm vcmp vcmn vdd25 0 bgr
+* bgr's working point for Newton to start from, the nodes near vdd25 given below it
+.nodeset v(xbgr.vref)=1.2 v(xbgr.base)=1.04 v(xbgr.k1)=0.76 v(xbgr.k2)=0.76 v(xbgr.ncasc)=1.47
++ v(xbgr.su)=0.01 v(xbgr.ntail)=0.91 v(xbgr.x)=1.2 v(xbgr.nbias)=0.91 v(xbgr.ltop)=1.2
++ v(xbgr.nptat)=0.91 v(xbgr.dpt3)=0.56 v(xbgr.c1)={vdd25-0.883} v(xbgr.c2)={vdd25-1.241}
++ v(xbgr.pbias)={vdd25-1.256} v(xbgr.vload)={vdd25-1.256} v(xbgr.pcasc)={vdd25-1.697}
++ v(xbgr.pcasc0)={vdd25-1.218} v(xbgr.pptat)={vdd25-0.88} v(xbgr.dpt1)={vdd25-0.581}
++ v(xbgr.db0)={vdd25-0.344} v(vcm)=1.5 v(vcmp)=1.65 v(vcmn)=1.35
 
 * CURRENT LOADS
 * Stand-ins for the diode-connected references of the pump, ring, dividers, output buffer,
 * ugb and cmfb, sized to sit near 0.9 V. Each has a 0 V source to read its current.
-* icp_ref and ibias0 go to the swept pin source instead
+* icp_ref and ibias1 go to the swept pin source instead, and ibias0 to one of its own
 Vicp icp_ref pin 0
-Vib0 ibias0 pin 0
+Vib1 ibias1 pin 0
 Vpin pin 0 0.9
-Vib1 ibias1 d1 0
-XD1 d1 d1 0 0 sg13_hv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+Vib0 ibias0 pin0 0
+Vpin0 pin0 0 1.7
 Vib2 ibias2 d2 0
 XD2 d2 d2 0 0 sg13_hv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 Vib3 ibias3 d3 0
@@ -37,7 +44,7 @@ Cgate_vcmn vcmn 0 0.5p
 dc vpin 0 2.4 0.01
 let pinv = v(pin)
 let above = pinv gt 0.895
-foreach out vicp vib0
+foreach out vicp vib1
   let cur = i($out)
   let at09 = vecmax(cur * (pinv gt 0.895) * (pinv lt 0.905))
   let rel = cur / at09 - 1
@@ -52,6 +59,23 @@ foreach out vicp vib0
   echo "pin_max_v_$out = $&vmax"
   echo "dev_pct_0v7_$out = $&dev07"
   echo "dev_pct_1v5_$out = $&dev15"
+end
+
+* RING BIAS
+* ibias0 against its pin, from the ring's 1.7 V up: the highest pin voltage with the current
+* within 2 % of its 1.7 V value, at the corner and at -40 C with vdd25 at 2.375 V
+foreach case corner cold_low
+  if $case = cold_low
+    option temp = -40
+    alter vdd25 = 2.375
+  end
+  dc vpin0 1.7 2.4 0.01
+  let pinv = v(pin0)
+  let cur = i(vib0)
+  let rel = cur / cur[0] - 1
+  let bad = abs(rel) gt 0.02
+  let vmax = vecmin(pinv * bad + 10 * (1 - bad)) - 0.01
+  echo "pin0_max_v_$case = $&vmax"
 end
 .endc
 .end

@@ -9,12 +9,16 @@ Vdd25 vdd25 0 pwl(0 0 10n 0 110n {vdd25})
 Xbgr vbg icp_ref ibias0 ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 vcm vcmp vcmn vdd25 0 bgr
 
 * CURRENT LOADS
-* Stand-ins for the diode-connected references of the pump, ring, dividers, output buffer,
-* ugb and cmfb, sized to sit near 0.9 V. Each has a 0 V source to read its current.
+* Stand-ins for the diode-connected references of the pump, dividers, output buffer, ugb and
+* cmfb, sized to sit near 0.9 V, and a copy of the ring's npn reference and follower on ibias0,
+* two vbe up. Each has a 0 V source to read its current.
 Vicp icp_ref dcp 0
 XDcp dcp dcp 0 0 sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 Vib0 ibias0 d0 0
-XD0 d0 d0 0 0 sg13_hv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XQr0 d0 vbt0 er0 0 npn13G2 Nx=1
+XRr0 er0 0 0 rppd w=1u l=6.4u
+XQh0 vdd25 d0 vbt0 0 npn13G2 Nx=1
+XRh0 vbt0 0 0 rppd w=0.5u l=30u
 Vib1 ibias1 d1 0
 XD1 d1 d1 0 0 sg13_hv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 Vib2 ibias2 d2 0

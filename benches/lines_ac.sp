@@ -10,7 +10,9 @@ Iref vbgr icp_ref 20u
 Iugp vbgr ib_ugbp 25u
 Iugn vbgr ib_ugbn 25u
 Icm vbgr ib_cmfb 25u
-Iring vbgr ib_ring 25u
+Iring vbgr ib_ring 75u
+Vvbg vbg_source 0 1.2
+Rvbg vbg_source vbg 20k
 Vcm vcm 0 1.5
 Vcmp vcmp 0 1.65
 Vcmn vcmn 0 1.35
@@ -25,7 +27,6 @@ Vt0 trim0 0 0
 Vb2 band2 0 {vdd}
 Vb1 band1 0 0
 Vb0 band0 0 {vdd}
-Vbypass bypass 0 0
 Vpd pd 0 0
 Vsel1 sel1 0 0
 Vsel0 sel0 0 0
@@ -42,7 +43,7 @@ Xugbn vcn dmn ib_ugbn pd vdd25 0 ugb
 Xcmfb vcp vcn vcm cmc ib_cmfb pd vdd25 0 cmfb
 Xlpf vcp vcn c1p c1n 0 lpf
 Xpreset vcp vcn c1p c1n vcm vcmp vcmn sel1 sel0 vdd12 vdd25 0 preset
-Xring vcp vcn op0 op1 op2 on0 on1 on2 band2 band1 band0 bypass ib_ring pd vdd12 vdd25 0 ring
+Xring vcp vcn op0 op1 op2 on0 on1 on2 band2 band1 band0 vbg ib_ring pd vdd25 0 ring
 Ip 0 vcp dc 0 ac 1
 In vcn 0 dc 0 ac 1
 
@@ -56,7 +57,7 @@ Ifn fn 0 dc 0 ac 1
 
 * The ring's operating point, from the whole loop at tt, keeps gmin stepping off the HBTs'
 * thermal nodes, which otherwise turn to NaN.
-.nodeset v(xring.vbt)=0.878 v(xring.eref)=0.130 v(op0)=2.306 v(on0)=2.306 v(op1)=2.304
+.nodeset v(xring.vbt)=0.88 v(xring.eref)=0.130 v(op0)=2.306 v(on0)=2.306 v(op1)=2.304
 + v(on1)=2.304 v(op2)=2.303 v(on2)=2.304
 + v(xring.ef0)=1.470 v(xring.es0)=1.503 v(xring.ef1)=1.473 v(xring.es1)=1.502
 + v(xring.ef2)=1.471 v(xring.es2)=1.502 v(xring.sf0)=0.597 v(xring.ss0)=0.551

@@ -40,7 +40,7 @@ LOCK_BAND = 50e-12
 POWER_WINDOW = 50e-9
 
 CONTROLS = ["msel1", "msel0", "band2", "band1", "band0", "trim4", "trim3", "trim2", "trim1",
-            "trim0", "pd", "sel1", "sel0", "div_rst", "bypass", "cnt_en", "cnt_clr"]
+            "trim0", "pd", "sel1", "sel0", "div_rst", "cnt_en", "cnt_clr"]
 COUNT = [f"q{bit}" for bit in range(11, -1, -1)]
 WAVES = ["ref", "fb", "vcp", "vcn", "c1p", "c1n", "i25", "i12"]
 SETTLE_PROBES = ["v(ref)", "v(fb)", "v(vcp)", "v(vcn)", "v(c1p)", "v(c1n)", "i(v25)", "i(v12)"]

@@ -9,16 +9,20 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from sporlsim import bench, kit, measure, ngspice, seed  # noqa: E402
+from sporlsim import bench, kit, measure, ngspice, seed, windows  # noqa: E402
 
 BANDS = range(8)
-VD_STEPS = [round(0.1 * step, 1) for step in range(-4, 5)]
+VD_LEVELS = (-0.4, -0.3, 0.0, 0.3, 0.4)
 SECANT_SPAN = 0.3
 TARGETS_GHZ = (2.4, 2.8, 3.2)
 OUT_OF_RANGE = 9.99
 STEP = 0.05
-SETTLE = 2.5e-9
-STOP = 8e-9
+NEEDED = ("ring", "bgr", "div2", "outbuf")
+
+# The lines are fed through LINE_R into the filter's own capacitor, so they settle with a time
+# constant near 0.1 ns, well inside a window's settling time.
+LINE_R = 50
+LINE_C = 1.8e-12
 MAX_STEP = "4p"
 
 
@@ -103,177 +107,184 @@ def sensitivity(plus, minus, step, reference):
     return (plus - minus) / (2 * step) / reference
 
 
+# PLAN
+def main_plan(band):
+    """(band, vd, common-mode offset) of each window of a band's run in the nominal deck."""
+    return ([(band, vd, 0.0) for vd in VD_LEVELS]
+            + [(band, 0.0, STEP), (band, 0.0, -STEP)])
+
+
+def supply_plan():
+    """Every band at vd = 0, for the decks whose supply is stepped."""
+    return [(band, 0.0, 0.0) for band in BANDS]
+
+
 # DECK
-def stand_ins(defined, ideal_bias=False):
-    """Cells of the bench that do not exist yet, or are left out, and are replaced by marked estimates."""
-    missing = [name for name in ("bgr", "div2", "outbuf") if name not in defined]
-    if ideal_bias and "bgr" not in missing:
-        missing.insert(0, "bgr")
-    return missing
-
-
-def deck(ctx, band, defined, held, ideal_bias=False, vdd25=None):
+def deck(ctx, plan, held, ideal_bias=False, vdd25=None, vdd12_step=0.0):
     params = ctx.params()
-    vdd, vdd25 = params["vdd"], vdd25 or params["vdd25"]
+    vdd = params["vdd"]
+    vdd25 = params["vdd25"] if vdd25 is None else vdd25
     lines = [
-        f"* osc band {band}",
+        "* osc",
         f".include {ctx.header}",
         f".include {ctx.netlist}",
         "",
         "* SUPPLIES",
-        "* the ring has its own sources so its power is read alone",
+        "* the ring has its own source so that its power is read alone",
         f"V25 vdd25 0 {vdd25}",
         f"V25ring vdd25_ring 0 {vdd25}",
-        "* vdd12 steps by V(step12) at 1 ns, so the band filter holds and the step reads the ring alone",
-        "Vstep12 step12 0 0",
-        f"Bvdd12 vdd12_source 0 V = {vdd} + V(step12) * min(max((time - 1n) / 50p, 0), 1)",
-        "V12ring vdd12_source vdd12_ring 0",
         "",
         "* BIAS",
     ]
-    if "bgr" in defined and not ideal_bias:
+    if ideal_bias:
         lines += [
-            "Xbgr vbg icp_ref ib_ring ib_div2a ib_div2b ib_outbuf ib_ugbp ib_ugbn ib_cmfb vcm vcmp vcmn",
-            "+ vdd25 0 bgr",
-            "* stand-in loads of the bias outputs this bench does not use",
-            "Rload_icp icp_ref 0 45k",
-            "Rload_ugbp ib_ugbp 0 36k",
-            "Rload_ugbn ib_ugbn 0 36k",
-            "Rload_cmfb ib_cmfb 0 36k",
-        ]
-    else:
-        lines += [
-            "* STAND-IN for bgr: ideal 25 uA bias currents and an ideal VCM",
-            "Iring vdd25 ib_ring 25u",
+            "* STAND-IN for bgr, by hand only: bias currents at their 27 C values, VCM and VBG",
+            "Iring vdd25 ib_ring 75u",
             "Idiv2a vdd25 ib_div2a 25u",
             "Ioutbuf vdd25 ib_outbuf 25u",
             "Vvcm vcm 0 1.5",
+            "Vvbg vbg_source 0 1.2",
+            "Rvbg vbg_source vbg 20k",
         ]
+    else:
+        lines += [
+            "Xbgr vbg icp_ref ib_ring ib_div2a ib_div2b ib_outbuf ib_ugbp ib_ugbn ib_cmfb vcm vcmp vcmn",
+            "+ vdd25 0 bgr",
+            "* the bias inputs this bench does not hold, each a diode device",
+            "XDcp icp_ref icp_ref 0 0 sg13_hv_nmos w=5u l=1u",
+            "XDugbp ib_ugbp ib_ugbp 0 0 sg13_hv_nmos w=6u l=1u",
+            "XDugbn ib_ugbn ib_ugbn 0 0 sg13_hv_nmos w=6u l=1u",
+            "XDcmfb ib_cmfb ib_cmfb 0 0 sg13_hv_nmos w=6u l=1u",
+            "XDdiv2b ib_div2b ib_div2b 0 0 sg13_hv_nmos w=6u l=1u",
+        ]
+    vds = [vd for _, vd, _ in plan]
+    offsets = [offset for _, _, offset in plan]
     lines += [
         "",
-        "* CONTROL PAIR AND CODES",
-        "Vvd vd 0 0",
-        "Vdcm dcm 0 0",
+        "* CONTROL PAIR",
+        "* each line is fed into the filter's capacitor, as in the loop",
+        f"Bvd vd 0 {windows.level(vds)}",
+        f"Bdcm dcm 0 {windows.level(offsets)}",
         "Bvcp vcp_source 0 V = V(vcm) + V(dcm) + V(vd)/2",
         "Bvcn vcn_source 0 V = V(vcm) + V(dcm) - V(vd)/2",
-        "Rvcp vcp_source vcp 1k",
-        "Rvcn vcn_source vcn 1k",
+        f"Rvcp vcp_source vcp {LINE_R}",
+        f"Rvcn vcn_source vcn {LINE_R}",
+        f"Cvcp vcp 0 {LINE_C:g}",
+        f"Cvcn vcn 0 {LINE_C:g}",
+        "",
+        "* BAND CODE",
+        "* vdd12 reaches the ring only as the logic's high level on the band inputs. A vdd12 step",
+        "* moves that level from a third of the way into each window's settling time.",
     ]
     for bit in range(3):
-        level = vdd if (band >> bit) & 1 else 0.0
-        lines.append(f"Vband{bit} band{bit}_source 0 {level}")
+        bits = [(band >> bit) & 1 for band, _, _ in plan]
+        step = windows.offset(bits, vdd12_step, windows.SETTLE / 3) if vdd12_step else "0"
+        lines.append(f"Bband{bit} band{bit}_source 0 {windows.level(bits, vdd)} + {step}")
         lines.append(f"Rband{bit} band{bit}_source band{bit} 1k")
     lines += [
         "Vpd pd 0 0",
-        "Vbypass bypass 0 0",
         "",
         "* RING AND ITS LOADS",
-        "Xring vcp vcn op0 op1 op2 on0 on1 on2 band2 band1 band0 bypass ib_ring pd vdd12_ring",
-        "+ vdd25_ring 0 ring",
+        "Xring vcp vcn op0 op1 op2 on0 on1 on2 band2 band1 band0 vbg ib_ring pd vdd25_ring 0 ring",
+        "Xdiv2a op0 on0 d2p d2n ib_div2a pd vdd25 0 div2",
+        "* estimate of the second div2's input and its wire",
+        "Cload_d2p d2p 0 10f",
+        "Cload_d2n d2n 0 10f",
+        "Xoutbuf op1 on1 clk_p clk_n ib_outbuf pd vdd25 0 outbuf",
+        "Cload_p clk_p 0 100f",
+        "Cload_n clk_n 0 100f",
+        "Ikick 0 op0 PULSE(0 200u 10p 10p 10p 100p 1)",
     ]
-    if "div2" in defined:
-        lines += [
-            "Xdiv2a op0 on0 d2p d2n ib_div2a pd vdd25 0 div2",
-            "* estimate of the second div2's input and its wire",
-            "Cload_d2p d2p 0 10f",
-            "Cload_d2n d2n 0 10f",
-        ]
-    else:
-        lines += [
-            "* STAND-IN for div2: its follower inputs",
-            "Cdiv2_p op0 0 5f",
-            "Cdiv2_n on0 0 5f",
-        ]
-    if "outbuf" in defined:
-        lines += [
-            "Xoutbuf op1 on1 clk_p clk_n ib_outbuf pd vdd25 0 outbuf",
-            "Cload_p clk_p 0 100f",
-            "Cload_n clk_n 0 100f",
-        ]
-    else:
-        lines += [
-            "* STAND-IN for outbuf: its input pair",
-            "Coutbuf_p op1 0 8f",
-            "Coutbuf_n on1 0 8f",
-        ]
-    lines.append("Ikick 0 op0 PULSE(0 200u 10p 10p 10p 100p 1)")
     if held:
         lines.append(seed.ic_line(held, "xbgr", {node: node for node in ("vcm", "vcmp", "vcmn")}))
-    lines.append(".option method=trap")
+    lines += [
+        ".option method=trap",
+        ".save v(op0) v(on0) i(v25ring)",
+        ".control",
+        f"tran 1p {windows.stop_time(len(plan)):.5e} 0 {MAX_STEP}",
+        "wrdata osc.txt v(op0) v(on0) i(v25ring)",
+        ".endc",
+        ".end",
+    ]
     return "\n".join(lines) + "\n"
 
 
-def runs(params):
-    """(run name, alterations) in order: the vd sweep, then the +-STEP runs of vdd12 and of the
-    control common mode at vd = 0. A run name of None only alters, to restore a source.
+def read_windows(path, plan, vdd25):
+    """(frequency, power of the ring) in each window of a run."""
+    time, (plus, minus, current) = ngspice.read_wrdata(path, 3)
+    try:
+        found = windows.frequencies(time, plus, minus, len(plan))
+        powers = [measure.mean_power(time, -current, vdd25, *windows.span(index))
+                  for index in range(len(plan))]
+    except measure.MeasureError as error:
+        raise OscError(f"{path.parent.name}: {error}") from error
+    return list(zip(found, powers))
 
-    The vdd25 runs are decks of their own, because bgr's operating-point seed follows vdd25."""
-    plan = [(f"vd{index}", [f"alter vvd = {vd}"]) for index, vd in enumerate(VD_STEPS)]
-    plan.append((None, ["alter vvd = 0"]))
-    for sign, tag in ((1, "plus"), (-1, "minus")):
-        plan.append((f"vdd12_{tag}", [f"alter vstep12 = {sign * STEP}"]))
-    plan.append((None, ["alter vstep12 = 0"]))
-    for sign, tag in ((1, "plus"), (-1, "minus")):
-        plan.append((f"vcm_{tag}", [f"alter vdcm = {sign * STEP}"]))
-    return plan
+
+def simulate(ctx, chosen, held, ideal_bias=False):
+    """{band: {run: value}} from the nominal deck and the four supply decks.
+
+    held maps each vdd25 of supplies() to bgr's seed, or is None with ideal bias."""
+    params = ctx.params()
+    results = {band: {} for band in chosen}
+
+    plan = [window for band in chosen for window in main_plan(band)]
+    name = "osc_main"
+    ngspice.run(deck(ctx, plan, held and held[0], ideal_bias), ctx.folder / name, name=name)
+    values = read_windows(ctx.folder / name / "osc.txt", plan, params["vdd25"])
+    for (band, vd, offset), (frequency, power) in zip(plan, values):
+        if offset > 0:
+            results[band]["vcm_plus"] = frequency
+        elif offset < 0:
+            results[band]["vcm_minus"] = frequency
+        else:
+            results[band].setdefault("vd", {})[vd] = (frequency, power)
+
+    plan = [window for window in supply_plan() if window[0] in chosen]
+    nominal25, plus25, minus25 = supplies(params)
+    cases = [
+        ("vdd25_plus", dict(vdd25=plus25), 1),
+        ("vdd25_minus", dict(vdd25=minus25), 2),
+        ("vdd12_plus", dict(vdd12_step=STEP), 0),
+        ("vdd12_minus", dict(vdd12_step=-STEP), 0),
+    ]
+    for run, change, seed_index in cases:
+        name = f"osc_{run}"
+        text = deck(ctx, plan, held and held[seed_index], ideal_bias, **change)
+        ngspice.run(text, ctx.folder / name, name=name)
+        vdd25 = change.get("vdd25", nominal25)
+        values = read_windows(ctx.folder / name / "osc.txt", plan, vdd25)
+        for (band, _, _), (frequency, _) in zip(plan, values):
+            results[band][run] = frequency
+    return results
 
 
 def supplies(params):
-    """vdd25 of each deck: nominal, then the +-STEP decks."""
+    """vdd25 of the decks: nominal, then the +-STEP decks."""
     return [params["vdd25"], params["vdd25"] + STEP, params["vdd25"] - STEP]
 
 
-def simulate(ctx, band, defined, held, ideal_bias=False):
-    """{run: (frequency, power)} of one band; held maps each vdd25 of supplies() to bgr's seed."""
-    params = ctx.params()
-    nominal, plus, minus = supplies(params)
-    name = f"osc_b{band}"
-    decks = [(name, nominal, runs(params)), (f"{name}_vdd25_plus", plus, [("vdd25_plus", [])]),
-             (f"{name}_vdd25_minus", minus, [("vdd25_minus", [])])]
-    found = {}
-    for deck_name, vdd25, plan in decks:
-        seed_here = held[supplies(params).index(vdd25)] if held else None
-        lines = [deck(ctx, band, defined, seed_here, ideal_bias, vdd25), ".control"]
-        for run, alterations in plan:
-            lines += alterations
-            if run is not None:
-                lines.append(f"tran {MAX_STEP} {STOP}")
-                lines.append(f"wrdata {name}_{run}.txt v(op0) v(on0) i(v25ring) i(v12ring)")
-        lines += [".endc", ".end"]
-        ngspice.run("\n".join(lines) + "\n", ctx.folder, name=deck_name)
-
-        for run, _ in plan:
-            if run is None:
-                continue
-            time, (plus_wave, minus_wave, i25, i12) = ngspice.read_wrdata(
-                ctx.folder / f"{name}_{run}.txt", 4)
-            try:
-                frequency = measure.differential(time, plus_wave, minus_wave, start=SETTLE)
-                power = (measure.mean_power(time, -i25, vdd25, SETTLE, time[-1])
-                         + measure.mean_power(time, -i12, params["vdd"], SETTLE, time[-1]))
-            except measure.MeasureError as error:
-                raise OscError(f"band {band}, run {run}: {error}") from error
-            found[run] = (frequency, power)
-    return found
-
-
 # REPORT
-def run_value(found, band, run, index=0):
+def run_value(found, band, run):
     if run not in found:
         raise measure.MeasureError(f"band {band}: run {run} is missing")
-    return found[run][index]
+    return found[run]
 
 
 def band_figures(band, found):
-    """Sweep, secant, power and sensitivities of one band from {run: (frequency Hz, power W)}."""
-    freqs = [run_value(found, band, f"vd{index}") for index in range(len(VD_STEPS))]
-    slope, deviation = secant(VD_STEPS, freqs)
-    reference = freqs[VD_STEPS.index(0.0)]
+    """Sweep, secant, power and sensitivities of one band from its runs."""
+    sweep = run_value(found, band, "vd")
+    missing = [vd for vd in VD_LEVELS if vd not in sweep]
+    if missing:
+        raise measure.MeasureError(f"band {band}: vd = {missing} V not measured")
+    freqs = [sweep[vd][0] for vd in VD_LEVELS]
+    slope, deviation = secant(VD_LEVELS, freqs)
+    reference = sweep[0.0][0]
     return {
-        "sweep": (list(VD_STEPS), freqs),
+        "sweep": (list(VD_LEVELS), freqs),
         "kvco": slope,
         "linearity": deviation,
-        "power": max(run_value(found, band, f"vd{index}", 1) for index in range(len(VD_STEPS))),
+        "power": max(sweep[vd][1] for vd in VD_LEVELS),
         "vdd25": sensitivity(run_value(found, band, "vdd25_plus"), run_value(found, band, "vdd25_minus"),
                              STEP, reference),
         "vdd12": sensitivity(run_value(found, band, "vdd12_plus"), run_value(found, band, "vdd12_minus"),
@@ -283,7 +294,7 @@ def band_figures(band, found):
 
 
 def figures(results, whole=True):
-    """The printed figures from {band: {run: (frequency Hz, power W)}}; whole needs bands 0 to 7."""
+    """The printed figures from {band: runs}; whole needs bands 0 to 7."""
     per_band = {band: band_figures(band, found) for band, found in results.items()}
     sweeps = {band: values["sweep"] for band, values in per_band.items()}
     out = {}
@@ -315,8 +326,11 @@ def figures(results, whole=True):
 
     values = per_band.values()
     out["power_mw"] = 1e3 * max(value["power"] for value in values)
-    out["ring_vdd25_ppm_v_max"] = 1e6 * measure.worst(value["vdd25"] for value in values)
-    out["ring_vdd12_ppm_v_max"] = 1e6 * measure.worst(value["vdd12"] for value in values)
+    for band in sorted(per_band):
+        out[f"ring_vdd25_b{band}_ppm_v"] = 1e6 * per_band[band]["vdd25"]
+        out[f"ring_vdd12_b{band}_ppm_v"] = 1e6 * per_band[band]["vdd12"]
+    out["ring_vdd25_ppm_v_max"] = 1e6 * max(abs(value["vdd25"]) for value in values)
+    out["ring_vdd12_ppm_v_max"] = 1e6 * max(abs(value["vdd12"]) for value in values)
     out["ring_vcm_mhz_v_max"] = measure.worst(value["vcm"] for value in values) / 1e6
     return out
 
@@ -326,30 +340,31 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--bands", default=None, help="comma list of bands, for a quick look only")
     parser.add_argument("--ideal-bias", action="store_true",
-                        help="ideal 25 uA sources and VCM = 1.5 V in place of bgr, by hand only")
+                        help="ideal bias, VCM and VBG in place of bgr, by hand only")
     args = parser.parse_args()
 
     try:
         ctx = bench.context("osc", args.corner)
         defined = kit.defined_subckts(ctx.netlist.read_text())
-        if "ring" not in defined:
-            raise kit.KitError(f"{ctx.netlist} defines no ring")
+        needed = [name for name in NEEDED if not (args.ideal_bias and name == "bgr")]
+        missing = [name for name in needed if name not in defined]
+        if missing:
+            raise kit.KitError(f"{ctx.netlist} defines no {', '.join(missing)}")
         if args.ideal_bias and ctx.signoff:
             raise kit.KitError("--ideal-bias is for runs by hand, not under signoff")
-        for name in stand_ins(defined, args.ideal_bias):
-            print(f"osc: {name} is a stand-in", file=sys.stderr)
-        chosen = BANDS if args.bands is None else [int(word) for word in args.bands.split(",")]
-        held = None
-        if "bgr" in defined and not args.ideal_bias:
-            held = [seed.bgr(ctx, vdd25) for vdd25 in supplies(ctx.params())]
-        results = {band: simulate(ctx, band, defined, held, args.ideal_bias) for band in chosen}
+        chosen = list(BANDS) if args.bands is None else [int(word) for word in args.bands.split(",")]
+        if not chosen or any(band not in BANDS for band in chosen):
+            raise OscError(f"bands {args.bands} are not a list of codes 0 to 7")
+        held = None if args.ideal_bias else [seed.bgr(ctx, vdd25) for vdd25 in supplies(ctx.params())]
+        results = simulate(ctx, chosen, held, args.ideal_bias)
         out = figures(results, whole=args.bands is None)
     except (kit.KitError, ngspice.SimulationError, measure.MeasureError, OscError) as error:
         sys.exit(f"osc: {error}")
 
     for band in sorted(results):
-        line = " ".join(f"{results[band][f'vd{index}'][0] / 1e9:.4f}" for index in range(len(VD_STEPS)))
-        print(f"# band {band}: {line} GHz", file=sys.stderr)
+        line = " ".join(f"{results[band]['vd'][vd][0] / 1e9:.4f}" for vd in VD_LEVELS)
+        print(f"# band {band}: {line} GHz at vd = {', '.join(f'{vd:+.1f}' for vd in VD_LEVELS)} V",
+              file=sys.stderr)
     for name, value in out.items():
         if not numpy.isfinite(value):
             sys.exit(f"osc: {name} is not a number")

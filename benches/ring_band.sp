@@ -1,54 +1,51 @@
-ring band-switch filter: vfilt settling after power-up and after a band step
-* XA power-up, bypass high for 1 us      ring off, filter only
-* XB power-up, bypass low                ring off, filter only
-* XC band 3 to 4 at 2 us, bypass 0.5 us  ring off, filter only, and the filter's ac corner
-* XF band 0 at vd = 0                    ring running, static vdd12 step
-* The ring's own frequency settling is in ring_band_freq.sp.
+ring band switches: vdd12 and VBG sensitivity of every band, and a band step
+* vdd12 is read band by band, each run from its own operating point, because a band change draws
+* charge from vswf that takes microseconds to return. VBG steps through the bands in one run.
+.option method=trap
 
 * SUPPLIES AND BIAS
 V25 vdd25 0 {vdd25}
-* STAND-IN for bgr: ideal 25 uA bias currents and an ideal VCM of 1.5 V
+* STAND-IN for bgr: a PTAT 75 uA at 27 C, and VBG through the pin's 20 kOhm
+Bbias vdd25 ibias I = 75u*(temper+273.15)/300.15
+Vvbg vbg_source 0 1.2
+Rvbg vbg_source vsw 20k
 Vcm vcm 0 1.5
 Rvcp vcm vcp 1k
 Rvcn vcm vcn 1k
-IbA vdd25 ibA 25u
-IbB vdd25 ibB 25u
-IbC vdd25 ibC 25u
-IbF vdd25 ibF 25u
+Cvcp vcp 0 1.8p
+Cvcn vcn 0 1.8p
 
-* RAILS AND CONTROLS
-VddA vdd12A 0 PWL(0 0 20n {vdd})
-VddB vdd12B 0 PWL(0 0 20n {vdd})
-VddC vdd12C 0 DC {vdd} AC 1
-VddF vdd12F 0 {vdd}
-VbyA byA 0 PWL(0 {vdd} 1u {vdd} 1.00005u 0)
-VbyC byC 0 PWL(0 0 2u 0 2.00005u {vdd} 2.5u {vdd} 2.50005u 0)
-Vlow low 0 0
-Vhigh high 0 {vdd}
-* band 3 is 011; the step to band 4 (100) turns bit 2 off and bits 1 and 0 on
-VstC2 stC2 0 PWL(0 0 2u 0 2.00005u {vdd})
-VstC1 stC1 0 PWL(0 {vdd} 2u {vdd} 2.00005u 0)
-VpdA pdA 0 {vdd}
-VpdF pdF 0 {vdd}
-Rband_a stC2 stC2r 1k
-Rband_b stC1 stC1r 1k
+* BAND INPUTS
+* high is the logic's vdd12 level. mode 0 holds the code on code2..code0, 1 steps through the bands
+* one every 3 ns from 2 ns, and 2 steps from band 3 to band 4 at 5 ns.
+Vhigh high 0 DC {vdd} AC 0
+Vmode mode 0 0
+Vcode0 code0 0 0
+Vcode1 code1 0 0
+Vcode2 code2 0 0
+.func edge(t) {0.5*(1+tanh(t/16.7p))}
+Bband0 band0_source 0 V = V(high)*((V(mode) < 0.5)*V(code0) + (V(mode) > 0.5)*(V(mode) < 1.5)*(edge(time-5n)
++ - edge(time-8n) + edge(time-11n) - edge(time-14n) + edge(time-17n) - edge(time-20n) + edge(time-23n))
++ + (V(mode) > 1.5)*(1 - edge(time-5n)))
+Bband1 band1_source 0 V = V(high)*((V(mode) < 0.5)*V(code1) + (V(mode) > 0.5)*(V(mode) < 1.5)*(edge(time-8n)
++ - edge(time-14n) + edge(time-20n)) + (V(mode) > 1.5)*(1 - edge(time-5n)))
+Bband2 band2_source 0 V = V(high)*((V(mode) < 0.5)*V(code2) + (V(mode) > 0.5)*(V(mode) < 1.5)*edge(time-14n)
++ + (V(mode) > 1.5)*edge(time-5n))
+Rband0 band0_source band0 1k
+Rband1 band1_source band1 1k
+Rband2 band2_source band2 1k
+Vpd pd 0 0
 
-* RINGS
-XA vcp vcn a0 a1 a2 an0 an1 an2 low high high byA ibA pdA vdd12A vdd25 0 ring
-XB vcp vcn b0 b1 b2 bn0 bn1 bn2 low high high low ibB pdA vdd12B vdd25 0 ring
-XC vcp vcn c0 c1 c2 cn0 cn1 cn2 stC2r stC1r stC1r byC ibC pdA vdd12C vdd25 0 ring
-XF vcp vcn f0 f1 f2 fn0 fn1 fn2 low low low low ibF pdF vdd12F vdd25 0 ring
-
-* LOAD ESTIMATES
+* RING AND LOAD ESTIMATES
 * div2 follower inputs on stage 0, outbuf inputs on stage 1
-CdF0 f0 0 5f
-CdF1 fn0 0 5f
-CoF0 f1 0 8f
-CoF1 fn1 0 8f
-IkickF 0 f0 PULSE(0 200u 10p 10p 10p 100p 1)
-BdiffF diffF 0 V = V(f0) - V(fn0)
-.option method=trap
-.save v(xa.vfilt) v(xb.vfilt) v(xc.vfilt) v(difff) v(high)
+Xring vcp vcn op0 op1 op2 on0 on1 on2 band2 band1 band0 vsw ibias pd vdd25 0 ring
+Cdiv2_p op0 0 5f
+Cdiv2_n on0 0 5f
+Coutbuf_p op1 0 8f
+Coutbuf_n on1 0 8f
+Ikick 0 op0 PULSE(0 200u 10p 10p 10p 100p 1)
+Bdiff diff 0 V = V(op0) - V(on0)
+.save v(high) v(diff) v(xring.vswf) v(xring.gate0) v(xring.gate1) v(xring.gate2)
 
 .control
 op
@@ -58,53 +55,117 @@ let level = v(high) + 0.05
 set vdd_plus = "$&level"
 let level = v(high) - 0.05
 set vdd_minus = "$&level"
+setplot const
+let freq = vector(32) * 0
+let gain = vector(8) * 0
 
-* FILTER CORNER
-ac dec 40 100 1meg
-meas ac vfilt_corner_hz when vdb(xc.vfilt)=-3.0103
+* VDD12 TO THE SWITCH GATES AT 1 MHZ
+* with every bit low and every bit high; the ring rests at its balanced point
+alter vhigh ac = 1
+ac lin 1 1meg 1meg
+let const.gain[0] = mag(v(xring.gate0))
+let const.gain[1] = mag(v(xring.gate1))
+let const.gain[2] = mag(v(xring.gate2))
+let const.gain[3] = mag(v(xring.vswf))
+alter vcode0 = 1
+alter vcode1 = 1
+alter vcode2 = 1
+op
+ac lin 1 1meg 1meg
+let const.gain[4] = mag(v(xring.gate0))
+let const.gain[5] = mag(v(xring.gate1))
+let const.gain[6] = mag(v(xring.gate2))
+let const.gain[7] = mag(v(xring.vswf))
+alter vhigh ac = 0
 
-* FILTER SETTLING, RINGS OFF
-tran 1n 3u 0 1n
-let level_a = v(xa.vfilt)[length(time) - 1]
-let late_a = abs(v(xa.vfilt) - level_a) gt (0.01 * level_a)
-let vfilt_settle_bypass_us = vecmax(late_a * time) / 1u
-let level_c = v(xc.vfilt)[length(time) - 1]
-let after_c = time gt 2u
-let late_c = (abs(v(xc.vfilt) - level_c) gt (0.01 * level_c)) * after_c
-let settle_c = vecmax(late_c * time) - 2u
-if settle_c < 0
-  let settle_c = 0
+* VDD12, BAND BY BAND
+* three periods read from 2 ns, at vdd12 +50 mV and then -50 mV
+foreach band 0 1 2 3 4 5 6 7
+  alter vcode0 = $band % 2
+  alter vcode1 = floor($band / 2) % 2
+  alter vcode2 = floor($band / 4)
+  alter vhigh = $vdd_plus
+  tran 1p 4.523n 0 4p
+  meas tran first_plus_b{$band} when v(diff)=0 rise=1 from=2n
+  meas tran last_plus_b{$band} when v(diff)=0 rise=4 from=2n
+  let const.freq[$band] = 3 / (last_plus_b{$band} - first_plus_b{$band})
+  alter vhigh = $vdd_minus
+  tran 1p 4.523n 0 4p
+  meas tran first_minus_b{$band} when v(diff)=0 rise=1 from=2n
+  meas tran last_minus_b{$band} when v(diff)=0 rise=4 from=2n
+  let const.freq[8 + $band] = 3 / (last_minus_b{$band} - first_minus_b{$band})
 end
-let vfilt_settle_step_us = settle_c / 1u
-let vfilt_step_dip_pct = 100 * (level_c - vecmin(v(xc.vfilt))) / level_c
-let vfilt_level_v = level_a
-echo "vfilt_level_v = $&vfilt_level_v"
-echo "vfilt_settle_bypass_us = $&vfilt_settle_bypass_us"
-echo "vfilt_settle_step_us = $&vfilt_settle_step_us"
-echo "vfilt_step_dip_pct = $&vfilt_step_dip_pct"
+alter vhigh = $vdd_level
 
-tran 50n 300u 0 50n
-let level_b = v(xb.vfilt)[length(time) - 1]
-let late_b = abs(v(xb.vfilt) - level_b) gt (0.01 * level_b)
-let vfilt_settle_nobypass_us = vecmax(late_b * time) / 1u
-echo "vfilt_settle_nobypass_us = $&vfilt_settle_nobypass_us"
+* VBG THROUGH THE BANDS
+* VBG +50 mV, then -50 mV; three periods read 1 ns into each band
+alter vmode = 1
+foreach run 2 3
+  if $run = 2
+    alter vvbg = 1.25
+  end
+  if $run = 3
+    alter vvbg = 1.15
+  end
+  tran 1p 26.023n 0 4p
+  foreach band 0 1 2 3 4 5 6 7
+    let tstart = 2n + 3n*$band + 1n*($band gt 0)
+    meas tran first_vbg{$run}_b{$band} when v(diff)=0 rise=1 from=$&tstart
+    meas tran last_vbg{$run}_b{$band} when v(diff)=0 rise=4 from=$&tstart
+    let const.freq[8*$run + $band] = 3 / (last_vbg{$run}_b{$band} - first_vbg{$run}_b{$band})
+  end
+end
+alter vvbg = 1.2
 
-* STATIC VDD12 SENSITIVITY, BAND 0, FILTER SETTLED
-* 14 ns holds thirteen periods of band 0 at slow (1.28 GHz)
-alter vpdf = 0
-alter vddf = $vdd_plus
-tran 4p 14n
-meas tran edge_first when v(diffF)=0 rise=1 from=2.5n
-meas tran edge_last when v(diffF)=0 rise=13 from=2.5n
-let f_plus = 12 / (edge_last - edge_first)
-set f_plus = "$&f_plus"
-alter vddf = $vdd_minus
-tran 4p 14n
-meas tran edge_first when v(diffF)=0 rise=1 from=2.5n
-meas tran edge_last when v(diffF)=0 rise=13 from=2.5n
-let f_minus = 12 / (edge_last - edge_first)
-let f_plus = $f_plus
-let ring_vdd12_static_ppm_v = 1e6 * (f_plus - f_minus) / 0.1 / (0.5 * (f_plus + f_minus))
-echo "ring_vdd12_static_ppm_v = $&ring_vdd12_static_ppm_v"
+* FIGURES BY BAND
+setplot const
+let band = 0
+let vdd12_worst = 0
+let vsw_worst = 0
+while band < 8
+  let mid = 0.5 * (freq[band] + freq[8 + band])
+  let ring_vdd12_static = 1e6 * (freq[band] - freq[8 + band]) / 0.1 / mid
+  let ring_vsw = 1e6 * (freq[16 + band] - freq[24 + band]) / 0.1 / mid
+  echo "ring_vdd12_static_b{$&band}_ppm_v = $&ring_vdd12_static"
+  echo "ring_vsw_b{$&band}_ppm_v = $&ring_vsw"
+  let vdd12_worst = vdd12_worst + (abs(ring_vdd12_static) - vdd12_worst) * (abs(ring_vdd12_static) gt vdd12_worst)
+  let vsw_worst = vsw_worst + (abs(ring_vsw) - vsw_worst) * (abs(ring_vsw) gt vsw_worst)
+  let band = band + 1
+end
+let ring_vdd12_static_ppm_v_max = vdd12_worst
+let ring_vsw_ppm_v_max = vsw_worst
+let vdd12_gate_1mhz = vecmax(gain)
+* At 1 MHz vdd12 reaches the ring only through what it couples onto the switch gates and vswf,
+* so the static figure plus the VBG sensitivity times that coupling bounds it.
+let ring_vdd12_1mhz_ppm_v_max = ring_vdd12_static_ppm_v_max + ring_vsw_ppm_v_max * vdd12_gate_1mhz
+echo "ring_vdd12_static_ppm_v_max = $&ring_vdd12_static_ppm_v_max"
+echo "ring_vsw_ppm_v_max = $&ring_vsw_ppm_v_max"
+echo "vdd12_gate_1mhz = $&vdd12_gate_1mhz"
+echo "ring_vdd12_1mhz_ppm_v_max = $&ring_vdd12_1mhz_ppm_v_max"
+
+* BAND STEP
+* band 3 to band 4 at 5 ns; the step's error is read against band 4's frequency 30 ns later
+alter vmode = 2
+tran 1p 36.023n 0 4p
+meas tran first_final when v(diff)=0 rise=1 from=33n
+meas tran last_final when v(diff)=0 rise=4 from=33n
+let final = 3 / (last_final - first_final)
+let worst = 5n
+foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51
+  let tstart = 5.1n + 0.5n*$step
+  meas tran first_step{$step} when v(diff)=0 rise=1 from=$&tstart
+  meas tran last_step{$step} when v(diff)=0 rise=4 from=$&tstart
+  let step_end = last_step{$step}
+  let step_error = abs(3 / (step_end - first_step{$step}) / final - 1)
+  if step_error > 1e-3
+    let worst = step_end
+  end
+end
+let ring_band_step_settle_ns = (worst - 5n) / 1n
+meas tran vswf_before find v(xring.vswf) at=4.9n
+meas tran vswf_low min v(xring.vswf) from=5n to=36n
+let vswf_step_dip_mv = 1e3 * (vswf_before - vswf_low)
+echo "ring_band_step_settle_ns = $&ring_band_step_settle_ns"
+echo "vswf_step_dip_mv = $&vswf_step_dip_mv"
 .endc
 .end

@@ -17,6 +17,7 @@ TARGETS = (2.4e9, 2.8e9, 3.2e9)
 VD_POINTS = (-loop.DELTA_V, 0.0, loop.DELTA_V)
 # A band tunes over vd = -0.4 to +0.4 V; past that Kvco collapses.
 SPAN_V = 0.4
+OUT_OF_REACH = 9.9999
 
 
 class DriftError(RuntimeError):
@@ -77,7 +78,7 @@ def figures(by_temperature):
         lines.append(f"band{band}_hot_ghz = {hot[band][1] / 1e9:.4f}")
         lines.append(f"band{band}_drift_ppm_k = {drift[band] * 1e6:.1f}")
     lines.append(f"drift_ppm_k_max = {max(abs(value) for value in drift.values()) * 1e6:.1f}")
-    worst_vd, all_reached = 0.0, True
+    worst_vd, least_gain, all_reached = 0.0, None, True
     for target in TARGETS:
         for name, start, other in (("cold_to_hot", cold, hot), ("hot_to_cold", hot, cold)):
             found = crossing(start, other, target)
@@ -87,13 +88,17 @@ def figures(by_temperature):
                 lines.append(f"{tag}_vd_start = {found['vd_start']:.4f}")
             if found["vd_other"] is None:
                 all_reached = False
-                worst_vd = float("inf")
+                worst_vd = OUT_OF_REACH
+                least_gain = 0.0
                 continue
             lines.append(f"{tag}_vd_other = {found['vd_other']:.4f}")
             lines.append(f"{tag}_kvco_other_mhz_v = {found['kvco_other'] / 1e6:.1f}")
             all_reached = all_reached and found["reached"]
             worst_vd = max(worst_vd, abs(found["vd_other"]))
-    lines.append(f"vd_other_max = {worst_vd:.4f}" if worst_vd != float("inf") else "vd_other_max = 9.9999")
+            gain = max(found["kvco_other"], 0.0) if found["reached"] else 0.0
+            least_gain = gain if least_gain is None else min(least_gain, gain)
+    lines.append(f"vd_other_max = {min(worst_vd, OUT_OF_REACH):.4f}")
+    lines.append(f"kvco_other_min_mhz_v = {least_gain / 1e6:.1f}")
     lines.append(f"all_reached = {int(all_reached)}")
     return lines
 
@@ -105,7 +110,8 @@ def record(path, corner, lines):
             "on the schematic with estimated wire loads: the ring with bgr's bias, div2 and outbuf loads,",
             f"at {TEMPERATURES[0]:g} and {TEMPERATURES[1]:g} C. A band is picked at one extreme as the loop",
             "picks it, and the lock vd and Kvco are read in that band at the other. vd_other_max = 9.9999",
-            "means that a target is out of the band's reach at the other extreme.",
+            "and kvco_other_min_mhz_v = 0 mean that a target is out of the band's reach at the other",
+            "extreme.",
             "", "```", *lines, "```", ""]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(text))

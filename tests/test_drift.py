@@ -60,3 +60,19 @@ def test_header_without_one_temperature_line_fails(tmp_path):
     ctx.folder, ctx.header = tmp_path, header
     with pytest.raises(ring_drift.DriftError):
         ring_drift.at_temperature(ctx, -40.0)
+
+
+def test_least_kvco_at_the_other_extreme_is_the_smallest_crossing():
+    # hot Kvco falls to 0.7 GHz/V in every band, cold stays at 1 GHz/V
+    cold = bands_at(1.0)
+    hot = {band: straight(curve[1] / 1.02, 0.7e9) for band, curve in cold.items()}
+    lines = ring_drift.figures({-40.0: cold, 125.0: hot})
+    assert figure(lines, "kvco_other_min_mhz_v") == pytest.approx(700.0)
+    assert figure(lines, "vd_other_max") > 0
+
+
+def test_out_of_reach_gives_no_kvco():
+    cold = bands_at(1.0)
+    hot = {band: straight(curve[1] * 0.7, 1.0e8) for band, curve in cold.items()}
+    lines = ring_drift.figures({-40.0: cold, 125.0: hot})
+    assert figure(lines, "kvco_other_min_mhz_v") == 0.0

@@ -12,17 +12,17 @@ from sporlsim import measure  # noqa: E402
 VDS = [round(0.1 * step, 1) for step in range(-4, 5)]
 
 
-def line(centre, gain, curve=0.0):
-    return [centre + gain * vd + curve * vd * vd for vd in VDS]
+def line(centre, gain, curve=0.0, vds=VDS):
+    return [centre + gain * vd + curve * vd * vd for vd in vds]
 
 
 def runs_for(centre, gain, vdd25=0.0, vdd12=0.0, vcm=0.0, power=8e-3):
     """Runs of one band as the bench reads them, with known sensitivities."""
-    found = {f"vd{index}": (freq, power) for index, freq in enumerate(line(centre, gain))}
+    found = {"vd": {vd: (freq, power) for vd, freq in zip(osc.VD_LEVELS, line(centre, gain, vds=osc.VD_LEVELS))}}
     step = osc.STEP
     for name, slope in (("vdd25", vdd25 * centre), ("vdd12", vdd12 * centre), ("vcm", vcm)):
-        found[f"{name}_plus"] = (centre + slope * step, power)
-        found[f"{name}_minus"] = (centre - slope * step, power)
+        found[f"{name}_plus"] = centre + slope * step
+        found[f"{name}_minus"] = centre - slope * step
     return found
 
 
@@ -164,11 +164,20 @@ def test_figures_of_a_known_set():
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_figures_keep_the_worst_sensitivity_with_its_sign(sign):
+def test_figures_keep_the_worst_sensitivity_as_a_magnitude(sign):
     out = osc.figures(whole_set(b5={"vdd25": sign * 4e-3, "vdd12": -sign * 3e-4, "vcm": 2e7}))
-    assert out["ring_vdd25_ppm_v_max"] == pytest.approx(sign * 4000.0)
-    assert out["ring_vdd12_ppm_v_max"] == pytest.approx(-sign * 300.0)
+    assert out["ring_vdd25_ppm_v_max"] == pytest.approx(4000.0)
+    assert out["ring_vdd12_ppm_v_max"] == pytest.approx(300.0)
+    assert out["ring_vdd25_b5_ppm_v"] == pytest.approx(sign * 4000.0)
+    assert out["ring_vdd12_b5_ppm_v"] == pytest.approx(-sign * 300.0)
     assert out["ring_vcm_mhz_v_max"] == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("worst", ["b2", "b6"])
+def test_figures_pick_the_worst_band_wherever_it_lies(worst):
+    out = osc.figures(whole_set(**{worst: {"vdd25": -3e-3, "vdd12": 1e-4}}))
+    assert out["ring_vdd25_ppm_v_max"] == pytest.approx(3000.0)
+    assert out["ring_vdd12_ppm_v_max"] == pytest.approx(100.0)
 
 
 def test_figures_mark_a_target_outside_its_band():
@@ -190,6 +199,13 @@ def test_figures_fail_on_a_missing_run():
         osc.figures(results)
 
 
+def test_figures_fail_on_a_missing_vd_level():
+    results = whole_set()
+    del results[3]["vd"][0.3]
+    with pytest.raises(measure.MeasureError):
+        osc.figures(results)
+
+
 def test_figures_fail_on_a_missing_band():
     results = whole_set()
     del results[6]
@@ -206,6 +222,6 @@ def test_quick_look_gives_per_band_figures_only():
 
 def test_garbled_sweep_fails():
     results = whole_set()
-    results[2]["vd3"] = (numpy.nan, 8e-3)
+    results[2]["vd"][0.3] = (numpy.nan, 8e-3)
     with pytest.raises(measure.MeasureError):
         osc.figures(results)

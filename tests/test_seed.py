@@ -38,3 +38,11 @@ def test_ic_line_names_the_instance_and_the_level_nets():
     line = seed.ic_line(values, "xdut.xbgr", {"vcm": "xdut.vcm", "vcmp": "xdut.vcmp", "vcmn": "xdut.vcmn"})
     assert line.startswith(".ic v(xdut.xbgr.vref)=1.000000")
     assert "v(xdut.vcmn)=1.000000" in line
+
+
+def test_guess_puts_the_top_nodes_below_the_supply_given():
+    line = seed.guess_line("xbgr", {"vcm": "vcm", "vcmp": "vcmp", "vcmn": "vcmn"}, 2.375)
+    assert line.startswith(".nodeset ")
+    assert f"v(xbgr.c1)={2.375 - seed.TOP['c1']:.4g}" in line
+    assert f"v(xbgr.vref)={seed.GROUNDED['vref']:g}" in line
+    assert "v(vcmn)=1.35" in line

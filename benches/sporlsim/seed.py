@@ -9,15 +9,34 @@ import re
 
 from . import ngspice
 
-NODES = ["vref", "base", "pbias", "pcasc", "nbias", "ntail", "x", "ltop", "c1", "c2", "k1", "k2",
-         "ncasc"]
+NODES = ["vref", "base", "pbias", "pcasc", "pcasc0", "pptat", "nptat", "nbias", "ntail", "x", "ltop",
+         "c1", "c2", "k1", "k2", "ncasc"]
 LEVELS = ["vcm", "vcmp", "vcmn"]
 VALUE = re.compile(r"^\s*([A-Za-z0-9_.#()]+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
+
+
+# Gmin and source stepping follow bgr's off state and lose it where the start-up ends it, so
+# Newton starts from a guess of the working point: GROUNDED nodes in volts, TOP nodes in volts
+# below vdd25, as they sit at tt.
+GROUNDED = {"vref": 1.2, "base": 1.04, "k1": 0.76, "k2": 0.76, "ncasc": 1.47, "su": 0.01, "ntail": 0.91,
+            "x": 1.2, "nbias": 0.91, "ltop": 1.2, "nptat": 0.91, "dpt3": 0.56}
+TOP = {"c1": 0.883, "c2": 1.241, "pbias": 1.256, "vload": 1.256, "pcasc": 1.697, "pcasc0": 1.218,
+       "pptat": 0.88, "dpt1": 0.581, "db0": 0.344}
+GUESS_LEVELS = {"vcm": 1.5, "vcmp": 1.65, "vcmn": 1.35}
+
+
+def guess_line(instance, levels_at, vdd25):
+    """.nodeset of bgr's working point in instance, and of its levels on the nets levels_at names."""
+    held = [f"v({instance}.{node})={value:g}" for node, value in GROUNDED.items()]
+    held += [f"v({instance}.{node})={vdd25 - drop:.4g}" for node, drop in TOP.items()]
+    held += [f"v({levels_at[node]})={value:g}" for node, value in GUESS_LEVELS.items()]
+    return ".nodeset " + " ".join(held)
 
 
 def deck(ctx, vdd25):
     loads = "\n".join(f"XD{index} ibias{index} ibias{index} 0 0 sg13_hv_nmos w=6u l=1u"
                       for index in range(7))
+    guess = guess_line("xbgr", {node: node for node in LEVELS}, vdd25)
     return f"""* bgr alone, for the seed
 .include {ctx.header}
 .include {ctx.netlist}
@@ -25,6 +44,7 @@ Vdd25 vdd25 0 {vdd25}
 Xbgr vbg icp_ref ibias0 ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 vcm vcmp vcmn vdd25 0 bgr
 XDcp icp_ref icp_ref 0 0 sg13_hv_nmos w=5u l=1u
 {loads}
+{guess}
 .control
 op
 print {' '.join(f'v(xbgr.{node})' for node in NODES)} {' '.join(f'v({node})' for node in LEVELS)}

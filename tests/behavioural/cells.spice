@@ -8,7 +8,7 @@ Vcm vcm vss 1.2
 Vcmp vcmp vss 1.35
 Vcmn vcmn vss 1.05
 Iicp vdd25 icp_ref 20u
-I0 vdd25 ibias0 25u
+I0 vdd25 ibias0 75u
 I1 vdd25 ibias1 25u
 I2 vdd25 ibias2 25u
 I3 vdd25 ibias3 25u
@@ -94,7 +94,7 @@ S12 c1n vcmp minus vss preset_switch
 * OSCILLATOR AND OUTPUT
 * A quadrature oscillator with amplitude control stands in for the ring. Bands are spaced by a
 * constant ratio from 1.9 to 4.2 GHz and the gain is 0.25 of the frequency per volt of vd.
-.subckt ring vcp vcn op0 op1 op2 on0 on1 on2 band2 band1 band0 bypass ibias pd vdd12 vdd25 vss
+.subckt ring vcp vcn op0 op1 op2 on0 on1 on2 band2 band1 band0 vsw ibias pd vdd25 vss
 Bband band vss V = (V(band0) > 0.6) + 2*(V(band1) > 0.6) + 4*(V(band2) > 0.6)
 Bfreq freq vss V = 1.9e9*exp(0.1134*V(band))*(1 + 0.25*(V(vcp) - V(vcn)))
 Bx vss x I = 1p*(-6.2832*V(freq)*V(y) + 2e9*(1 - V(x)*V(x) - V(y)*V(y))*V(x))
@@ -108,7 +108,7 @@ Bop1 op1 vss V = V(vdd25) - 0.2 + 0.2*tanh(4*(-0.5*V(x) + 0.866*V(y)))
 Bon1 on1 vss V = V(vdd25) - 0.2 - 0.2*tanh(4*(-0.5*V(x) + 0.866*V(y)))
 Bop2 op2 vss V = V(vdd25) - 0.2 + 0.2*tanh(4*(-0.5*V(x) - 0.866*V(y)))
 Bon2 on2 vss V = V(vdd25) - 0.2 - 0.2*tanh(4*(-0.5*V(x) - 0.866*V(y)))
-Rbias ibias vss 40k
+Rbias ibias vss 20k
 .ends ring
 
 .subckt outbuf ip in op on ibias pd vdd25 vss
