@@ -74,22 +74,27 @@ XMpt1c nptat pcasc dpt1 vdd25 sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68
 XMpt2 nptat nptat vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=2
 XMpt3 dpt3 nptat vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=10  $ 25 uA
 XMpt3c pptat ncasc dpt3 vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u  $ holds dpt3 against vdd25, wide for headroom at 125 C
-XMpt4 pptat pptat vdd25 vdd25 sg13_hv_pmos w=12u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u m=5
+XRpt4 vdd25 spt4 vss rppd w=0.5u l=25u m=5
+XMpt4 pptat pptat spt4 vdd25 sg13_hv_pmos w=12u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u m=5
+XCpt pptat vdd25 cap_cmim w=81.65u l=81.65u  $ 10 pF, pptat follows vdd25 from 1 MHz up
 
 * OUTPUT CURRENTS
 * icp_ref and ibias0 are PTAT copies of pptat. Like the VBG/R outputs they scale with 1/R in rppd,
-* so Icp times the filter resistance does not move with process.
-XMpcp dcp pptat vdd25 vdd25 sg13_hv_pmos w=12.2u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u m=4  $ 20 uA at 27 C
+* so Icp times the filter resistance does not move with process, and each unit has the same 13 k
+* source resistor, which keeps the supply ripple left on pptat out of the currents.
+XRpcp vdd25 spcp vss rppd w=0.5u l=25u m=4
+XMpcp dcp pptat spcp vdd25 sg13_hv_pmos w=12.26u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u m=4  $ 20 uA at 27 C
 XMccp icp_ref pcasc dcp vdd25 sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
 * ibias0 feeds the ring's npn reference and its follower, two vbe up, so its cascode has a bias of
-* its own that leaves 0.33 V across the copies and keeps the output out of triode at -40 C and
-* 2.375 V.
-XMpb0 db0 pptat vdd25 vdd25 sg13_hv_pmos w=12.25u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u m=15  $ 75 uA at 27 C
-XMcb0 ibias0 pcasc0 db0 vdd25 sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u m=15
+* its own that leaves 0.25 V across the copies at 125 C and keeps the output out of triode at
+* -40 C and 2.375 V.
+XRpb0 vdd25 spb0 vss rppd w=0.5u l=25u m=15
+XMpb0 db0 pptat spb0 vdd25 sg13_hv_pmos w=12.37u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u m=15  $ 75 uA at 27 C
+XMcb0 ibias0 pcasc0 db0 vdd25 sg13_hv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u m=15
 XRk0 vdd25 sk0 vss rppd w=0.5u l=130u  $ 66 k at 5 uA
-XMk0 pcasc0 pcasc0 sk0 vdd25 sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ replica of one cascode unit
+XMk0 pcasc0 pcasc0 sk0 vdd25 sg13_hv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ replica of one cascode unit
 XMk0s pcasc0 ntail vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=2  $ 5 uA
-XCk0 pcasc0 vdd25 cap_cmim w=25.82u l=25.82u
+XCk0 pcasc0 vdd25 cap_cmim w=25.82u l=25.82u  $ 1 pF
 XRsb1 vdd25 sb1 vss rppd w=0.5u l=50u m=5
 XMob1 db1 pbias sb1 vdd25 sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=5
 XMcb1 ibias1 pcasc db1 vdd25 sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=5

@@ -11,7 +11,7 @@ Xbgr vbg icp_ref ibias0 ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 vcm vcmp vcmn 
 + v(xbgr.su)=0.01 v(xbgr.ntail)=0.91 v(xbgr.x)=1.2 v(xbgr.nbias)=0.91 v(xbgr.ltop)=1.2
 + v(xbgr.nptat)=0.91 v(xbgr.dpt3)=0.56 v(xbgr.c1)={vdd25-0.883} v(xbgr.c2)={vdd25-1.241}
 + v(xbgr.pbias)={vdd25-1.256} v(xbgr.vload)={vdd25-1.256} v(xbgr.pcasc)={vdd25-1.697}
-+ v(xbgr.pcasc0)={vdd25-1.218} v(xbgr.pptat)={vdd25-0.88} v(xbgr.dpt1)={vdd25-0.581}
++ v(xbgr.pcasc0)={vdd25-1.31} v(xbgr.pptat)={vdd25-1.0} v(xbgr.dpt1)={vdd25-0.581}
 + v(xbgr.db0)={vdd25-0.344} v(vcm)=1.5 v(vcmp)=1.65 v(vcmn)=1.35
 
 * CURRENT LOADS
@@ -84,5 +84,21 @@ echo "vcmn_v = $&vcmn_v"
 echo "dv_v = $&dv_v"
 echo "dv_over_vbg = $&dv_ratio"
 echo "power_mw = $&power_mw"
+
+* RING BIAS AT -40 C AND LOW SUPPLY
+* ibias0 into the copy of the ring's reference, at 2.5 V and then 2.375 V
+option temp = -40
+alter vdd25 = 2.5
+op
+let ib0_now = i(vib0)
+set ib0_nominal = "$&ib0_now"
+alter vdd25 = 2.375
+op
+let ibias0_cold_low_ua = i(vib0) * 1e6
+let ibias0_cold_low_drop_pct = 100 * (1 - i(vib0) / $ib0_nominal)
+let ibias0_cold_low_cascode_v = v(xbgr.db0) - v(d0)
+echo "ibias0_cold_low_ua = $&ibias0_cold_low_ua"
+echo "ibias0_cold_low_drop_pct = $&ibias0_cold_low_drop_pct"
+echo "ibias0_cold_low_cascode_v = $&ibias0_cold_low_cascode_v"
 .endc
 .end

@@ -11,7 +11,7 @@ Xbgr vbg icp_ref ibias0 ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 vcm vcmp vcmn 
 + v(xbgr.su)=0.01 v(xbgr.ntail)=0.91 v(xbgr.x)=1.2 v(xbgr.nbias)=0.91 v(xbgr.ltop)=1.2
 + v(xbgr.nptat)=0.91 v(xbgr.dpt3)=0.56 v(xbgr.c1)={vdd25-0.883} v(xbgr.c2)={vdd25-1.241}
 + v(xbgr.pbias)={vdd25-1.256} v(xbgr.vload)={vdd25-1.256} v(xbgr.pcasc)={vdd25-1.697}
-+ v(xbgr.pcasc0)={vdd25-1.218} v(xbgr.pptat)={vdd25-0.88} v(xbgr.dpt1)={vdd25-0.581}
++ v(xbgr.pcasc0)={vdd25-1.31} v(xbgr.pptat)={vdd25-1.0} v(xbgr.dpt1)={vdd25-0.581}
 + v(xbgr.db0)={vdd25-0.344} v(vcm)=1.5 v(vcmp)=1.65 v(vcmn)=1.35
 
 * CURRENT LOADS
@@ -22,7 +22,7 @@ Vicp icp_ref pin 0
 Vib1 ibias1 pin 0
 Vpin pin 0 0.9
 Vib0 ibias0 pin0 0
-Vpin0 pin0 0 1.7
+Vpin0 pin0 0 1.2
 Vib2 ibias2 d2 0
 XD2 d2 d2 0 0 sg13_hv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 Vib3 ibias3 d3 0
@@ -62,20 +62,19 @@ foreach out vicp vib1
 end
 
 * RING BIAS
-* ibias0 against its pin, from the ring's 1.7 V up: the highest pin voltage with the current
-* within 2 % of its 1.7 V value, at the corner and at -40 C with vdd25 at 2.375 V
-foreach case corner cold_low
-  if $case = cold_low
-    option temp = -40
-    alter vdd25 = 2.375
-  end
-  dc vpin0 1.7 2.4 0.01
-  let pinv = v(pin0)
-  let cur = i(vib0)
-  let rel = cur / cur[0] - 1
-  let bad = abs(rel) gt 0.02
-  let vmax = vecmin(pinv * bad + 10 * (1 - bad)) - 0.01
-  echo "pin0_max_v_$case = $&vmax"
-end
+* ibias0 against its pin: the highest pin voltage with the current within 1 % of its value at
+* 1.2 V, at the corner and then at -40 C with vdd25 at 2.375 V, where the ring's pin sits near 1.8 V
+dc vpin0 1.2 2.4 0.01
+let cur = i(vib0)
+let bad = abs(cur / cur[0] - 1) gt 0.01
+let pin0_max_v = vecmin(v(pin0) * bad + 10 * (1 - bad)) - 0.01
+echo "pin0_max_v = $&pin0_max_v"
+option temp = -40
+alter vdd25 = 2.375
+dc vpin0 1.2 2.4 0.01
+let cur = i(vib0)
+let bad = abs(cur / cur[0] - 1) gt 0.01
+let pin0_max_v_cold_low = vecmin(v(pin0) * bad + 10 * (1 - bad)) - 0.01
+echo "pin0_max_v_cold_low = $&pin0_max_v_cold_low"
 .endc
 .end

@@ -1,4 +1,4 @@
-* bgr: start-up from a 100 ns vdd25 ramp
+* bgr: start-up from a 100 ns vdd25 ramp, and from a 10 us ramp at -40 C
 .option method=trap
 
 * SUPPLY
@@ -66,5 +66,30 @@ echo "icp_start_us = $&icp_start_us"
 echo "ibias_start_us = $&ibias_start_us"
 echo "level_start_us = $&level_start_us"
 echo "vbg_peak_v = $&vbg_peak_v"
+
+* SLOW RAMP AT -40 C
+* 0 to the same supply in 10 us; times count from the end of the ramp
+let vfinal = v(vdd25)[length(time)-1]
+let ramp = vector(6)
+let ramp[0] = 0
+let ramp[1] = 0
+let ramp[2] = 10n
+let ramp[3] = 0
+let ramp[4] = 10.01u
+let ramp[5] = vfinal
+alter @vdd25[pwl] = ramp
+option temp = -40
+tran 5n 13u 0 5n
+let t0 = 10.01u
+let vfin = v(vbg)[length(v(vbg))-1]
+let late = abs(v(vbg) - vfin) gt 0.01 * vfin
+let slow_ramp_vbg_us = (vecmax(time * late) - t0) * 1e6
+let ibfin = i(vib0)[length(time)-1]
+let late = abs(i(vib0) - ibfin) gt 0.01 * ibfin
+let slow_ramp_ibias0_us = (vecmax(time * late) - t0) * 1e6
+let slow_ramp_vbg_v = vfin
+echo "slow_ramp_vbg_v = $&slow_ramp_vbg_v"
+echo "slow_ramp_vbg_us = $&slow_ramp_vbg_us"
+echo "slow_ramp_ibias0_us = $&slow_ramp_ibias0_us"
 .endc
 .end

@@ -1,5 +1,7 @@
 preset: vd = 0, +dV and -dV presets with the levels from bgr
 .option method=trap
+* Newton needs a larger gmin to reach bgr's working point beside the preset's latches
+.option gmin=1e-10
 
 Vdd12 vdd12 0 {vdd}
 Vdd25 vdd25 0 {vdd25}
@@ -24,7 +26,7 @@ Xbgr vbg icp_ref ib0 ib1 ib2 ib3 ib4 ib5 ib6 vcm vcmp vcmn vdd25 vss bgr
 + v(xbgr.su)=0.01 v(xbgr.ntail)=0.91 v(xbgr.x)=1.2 v(xbgr.nbias)=0.91 v(xbgr.ltop)=1.2
 + v(xbgr.nptat)=0.91 v(xbgr.dpt3)=0.56 v(xbgr.c1)={vdd25-0.883} v(xbgr.c2)={vdd25-1.241}
 + v(xbgr.pbias)={vdd25-1.256} v(xbgr.vload)={vdd25-1.256} v(xbgr.pcasc)={vdd25-1.697}
-+ v(xbgr.pcasc0)={vdd25-1.218} v(xbgr.pptat)={vdd25-0.88} v(xbgr.dpt1)={vdd25-0.581}
++ v(xbgr.pcasc0)={vdd25-1.31} v(xbgr.pptat)={vdd25-1.0} v(xbgr.dpt1)={vdd25-0.581}
 + v(xbgr.db0)={vdd25-0.344} v(vcm)=1.5 v(vcmp)=1.65 v(vcmn)=1.35
 * stand-ins for the bias inputs of the other blocks, each a diode device
 Xdio_cp icp_ref icp_ref vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u

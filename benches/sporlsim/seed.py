@@ -20,8 +20,8 @@ VALUE = re.compile(r"^\s*([A-Za-z0-9_.#()]+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)
 # below vdd25, as they sit at tt.
 GROUNDED = {"vref": 1.2, "base": 1.04, "k1": 0.76, "k2": 0.76, "ncasc": 1.47, "su": 0.01, "ntail": 0.91,
             "x": 1.2, "nbias": 0.91, "ltop": 1.2, "nptat": 0.91, "dpt3": 0.56}
-TOP = {"c1": 0.883, "c2": 1.241, "pbias": 1.256, "vload": 1.256, "pcasc": 1.697, "pcasc0": 1.218,
-       "pptat": 0.88, "dpt1": 0.581, "db0": 0.344}
+TOP = {"c1": 0.883, "c2": 1.241, "pbias": 1.256, "vload": 1.256, "pcasc": 1.697, "pcasc0": 1.31,
+       "pptat": 1.0, "dpt1": 0.581, "db0": 0.344}
 GUESS_LEVELS = {"vcm": 1.5, "vcmp": 1.65, "vcmn": 1.35}
 
 
