@@ -47,10 +47,10 @@ benches: venv
 	$(PYTHON) benches/record.py --corner $(CORNER) $(DECKS)
 
 # PLOTS
-plots: venv build/osc/$(CORNER)/osc_b7_vd8.txt build/loop/$(CORNER)/settle.txt
+plots: venv build/osc/$(CORNER)/osc_main/osc.txt build/loop/$(CORNER)/settle.txt
 	$(PYTHON) benches/plots.py --corner $(CORNER)
 
-build/osc/%/osc_b7_vd8.txt:
+build/osc/%/osc_main/osc.txt:
 	$(PYTHON) benches/osc.py --corner $*
 
 build/loop/%/settle.txt:

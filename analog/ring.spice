@@ -22,8 +22,8 @@ XQtf0 ef0 vbt etf0 vss npn13G2 Nx=8  ; 0.6 mA fast tail
 XRtf0 etf0 vss vss rppd w=1u l=6.4u m=8
 XQts0 es0 vbt ets0 vss npn13G2 Nx=3  ; 0.225 mA slow tail
 XRts0 ets0 vss vss rppd w=1u l=6.4u m=3
-XRdf0 ef0 df0 vss rppd w=1u l=3.6u  ; 1 kOhm hides the drain capacitance, which follows vdd25, from ef
-XRds0 es0 ds0 vss rppd w=1u l=3.6u
+XRdf0 ef0 df0 vss rppd w=1u l=3.0u  ; 0.85 kOhm hides the drain capacitance, which follows vdd25, from ef
+XRds0 es0 ds0 vss rppd w=1u l=3.0u
 XMsf0 df0 vcp sf0 vss sg13_hv_nmos w=100u l=0.9u ng=10 as=22p ad=19p ps=124.4u pd=103.8u  ; steering, 2 x Lmin against flicker
 XMss0 ds0 vcn ss0 vss sg13_hv_nmos w=100u l=0.9u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
 XRdeg0 sf0 ss0 vss rppd w=1u l=15u  ; 4 kOhm sets Kvco
@@ -43,8 +43,8 @@ XQtf1 ef1 vbt etf1 vss npn13G2 Nx=8
 XRtf1 etf1 vss vss rppd w=1u l=6.4u m=8
 XQts1 es1 vbt ets1 vss npn13G2 Nx=3
 XRts1 ets1 vss vss rppd w=1u l=6.4u m=3
-XRdf1 ef1 df1 vss rppd w=1u l=3.6u
-XRds1 es1 ds1 vss rppd w=1u l=3.6u
+XRdf1 ef1 df1 vss rppd w=1u l=3.0u
+XRds1 es1 ds1 vss rppd w=1u l=3.0u
 XMsf1 df1 vcp sf1 vss sg13_hv_nmos w=100u l=0.9u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
 XMss1 ds1 vcn ss1 vss sg13_hv_nmos w=100u l=0.9u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
 XRdeg1 sf1 ss1 vss rppd w=1u l=15u
@@ -64,8 +64,8 @@ XQtf2 ef2 vbt etf2 vss npn13G2 Nx=8
 XRtf2 etf2 vss vss rppd w=1u l=6.4u m=8
 XQts2 es2 vbt ets2 vss npn13G2 Nx=3
 XRts2 ets2 vss vss rppd w=1u l=6.4u m=3
-XRdf2 ef2 df2 vss rppd w=1u l=3.6u
-XRds2 es2 ds2 vss rppd w=1u l=3.6u
+XRdf2 ef2 df2 vss rppd w=1u l=3.0u
+XRds2 es2 ds2 vss rppd w=1u l=3.0u
 XMsf2 df2 vcp sf2 vss sg13_hv_nmos w=100u l=0.9u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
 XMss2 ds2 vcn ss2 vss sg13_hv_nmos w=100u l=0.9u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
 XRdeg2 sf2 ss2 vss rppd w=1u l=15u

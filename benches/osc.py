@@ -120,7 +120,9 @@ def supply_plan():
 
 
 # DECK
-def deck(ctx, plan, held, ideal_bias=False, vdd25=None, vdd12_step=0.0):
+def deck(ctx, plan, held, ideal_bias=False, vdd25=None, vdd12_step=0.0, each_band=False):
+    """The bench; plan's windows follow one another in one run, or with each_band every window is
+    a run of its own from its own operating point, for one band at its code."""
     params = ctx.params()
     vdd = params["vdd"]
     vdd25 = params["vdd25"] if vdd25 is None else vdd25
@@ -177,6 +179,9 @@ def deck(ctx, plan, held, ideal_bias=False, vdd25=None, vdd12_step=0.0):
         "* moves that level from a third of the way into each window's settling time.",
     ]
     for bit in range(3):
+        if each_band:
+            lines.append(f"Vband{bit} band{bit}_source 0 0")
+            continue
         bits = [(band >> bit) & 1 for band, _, _ in plan]
         step = windows.offset(bits, vdd12_step, windows.SETTLE / 3) if vdd12_step else "0"
         lines.append(f"Bband{bit} band{bit}_source 0 {windows.level(bits, vdd)} + {step}")
@@ -197,15 +202,16 @@ def deck(ctx, plan, held, ideal_bias=False, vdd25=None, vdd12_step=0.0):
     ]
     if held:
         lines.append(seed.ic_line(held, "xbgr", {node: node for node in ("vcm", "vcmp", "vcmn")}))
-    lines += [
-        ".option method=trap",
-        ".save v(op0) v(on0) i(v25ring)",
-        ".control",
-        f"tran 1p {windows.stop_time(len(plan)):.5e} 0 {MAX_STEP}",
-        "wrdata osc.txt v(op0) v(on0) i(v25ring)",
-        ".endc",
-        ".end",
-    ]
+    lines += [".option method=trap", ".save v(op0) v(on0) i(v25ring)", ".control"]
+    if each_band:
+        for band, _, _ in plan:
+            lines += [f"alter vband{bit} = {vdd if (band >> bit) & 1 else 0.0}" for bit in range(3)]
+            lines += [f"tran 1p {windows.stop_time(1):.5e} 0 {MAX_STEP}",
+                      f"wrdata osc_b{band}.txt v(op0) v(on0) i(v25ring)"]
+    else:
+        lines += [f"tran 1p {windows.stop_time(len(plan)):.5e} 0 {MAX_STEP}",
+                  "wrdata osc.txt v(op0) v(on0) i(v25ring)"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -240,11 +246,14 @@ def simulate(ctx, chosen, held, ideal_bias=False):
         else:
             results[band].setdefault("vd", {})[vd] = (frequency, power)
 
+    # vdd25 is read band by band, each from its own operating point: a band change in a run draws
+    # charge from the drivers' vswf that returns over microseconds, and the charge follows the
+    # outputs' level, so a run that stepped through the bands read band 4 2400 ppm/V high at slow.
     plan = [window for window in supply_plan() if window[0] in chosen]
     nominal25, plus25, minus25 = supplies(params)
     cases = [
-        ("vdd25_plus", dict(vdd25=plus25), 1),
-        ("vdd25_minus", dict(vdd25=minus25), 2),
+        ("vdd25_plus", dict(vdd25=plus25, each_band=True), 1),
+        ("vdd25_minus", dict(vdd25=minus25, each_band=True), 2),
         ("vdd12_plus", dict(vdd12_step=STEP), 0),
         ("vdd12_minus", dict(vdd12_step=-STEP), 0),
     ]
@@ -253,7 +262,11 @@ def simulate(ctx, chosen, held, ideal_bias=False):
         text = deck(ctx, plan, held and held[seed_index], ideal_bias, **change)
         ngspice.run(text, ctx.folder / name, name=name)
         vdd25 = change.get("vdd25", nominal25)
-        values = read_windows(ctx.folder / name / "osc.txt", plan, vdd25)
+        if change.get("each_band"):
+            values = [read_windows(ctx.folder / name / f"osc_b{window[0]}.txt", [window], vdd25)[0]
+                      for window in plan]
+        else:
+            values = read_windows(ctx.folder / name / "osc.txt", plan, vdd25)
         for (band, _, _), (frequency, _) in zip(plan, values):
             results[band][run] = frequency
     return results

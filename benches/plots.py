@@ -13,22 +13,21 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import loop  # noqa: E402
 import osc  # noqa: E402
-from sporlsim import kit, measure, ngspice  # noqa: E402
+from sporlsim import kit, measure, ngspice, windows  # noqa: E402
 
 PLOTS = kit.ROOT / "doc" / "plots"
 
 
 def tuning(corner):
-    """Tuning curves from the waveforms benches/osc.py left in build/osc/CORNER."""
-    folder = kit.ROOT / "build" / "osc" / corner
+    """Tuning curves from the run benches/osc.py left in build/osc/CORNER/osc_main."""
+    plan = [window for band in osc.BANDS for window in osc.main_plan(band)]
+    path = kit.ROOT / "build" / "osc" / corner / "osc_main" / "osc.txt"
+    time, (plus, minus, _) = ngspice.read_wrdata(path, 3)
+    found = dict(zip(plan, windows.frequencies(time, plus, minus, len(plan))))
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for band in osc.BANDS:
-        found = []
-        for index, vd in enumerate(osc.VD_STEPS):
-            path = folder / f"osc_b{band}_vd{index}.txt"
-            time, (plus, minus, _, _) = ngspice.read_wrdata(path, 4)
-            found.append(measure.differential(time, plus, minus, start=osc.SETTLE) / 1e9)
-        axes.plot(osc.VD_STEPS, found, marker=".", label=f"band {band}")
+        curve = [found[(band, vd, 0.0)] / 1e9 for vd in osc.VD_LEVELS]
+        axes.plot(osc.VD_LEVELS, curve, marker=".", label=f"band {band}")
     for target in osc.TARGETS_GHZ:
         axes.axhline(target, color="grey", linewidth=0.6, linestyle="--")
     axes.set_xlabel("vd = vcp − vcn (V)")
