@@ -46,51 +46,49 @@ Cgate_vcmn vcmn 0 0.5p
 
 * STEADY LOADS
 * positive values draw current out of the level
-Ildp vcmp 0 0
-Ildm vcm 0 0
-Ildn vcmn 0 0
+* the same load, V(load) in uA, on each level
+Vload load 0 0
+Bldp vcmp 0 I = V(load)*1u
+Bldm vcm 0 I = V(load)*1u
+Bldn vcmn 0 I = V(load)*1u
 
 .control
+* The loads are swept out from zero, each step starting from the last, because a fresh operating
+* point under 150 uA does not converge at slow.
 op
 set p0 = "$&v(vcmp)"
 set m0 = "$&v(vcm)"
 set n0 = "$&v(vcmn)"
-set count = 0
-foreach load 150u -150u 300u -300u
-  alter ildp dc = $load
-  alter ildm dc = $load
-  alter ildn dc = $load
-  op
+dc vload 0 300 10
+foreach amount 150 300
+  let at = abs(v(load) - $amount) lt 1
   let shift = vector(3)
-  let shift[0] = v(vcmp) - $p0
-  let shift[1] = v(vcm) - $m0
-  let shift[2] = v(vcmn) - $n0
+  let shift[0] = vecmax(at * (v(vcmp) - $p0)) + vecmin(at * (v(vcmp) - $p0))
+  let shift[1] = vecmax(at * (v(vcm) - $m0)) + vecmin(at * (v(vcm) - $m0))
+  let shift[2] = vecmax(at * (v(vcmn) - $n0)) + vecmin(at * (v(vcmn) - $n0))
   let worst = vecmax(abs(shift)) * 1e3
-  let k = $count
-  if k eq 0
-    set label = source_150ua
-  end
-  if k eq 1
-    set label = sink_150ua
-  end
-  if k eq 2
-    set label = source_300ua
-  end
-  if k eq 3
-    set label = sink_300ua
-  end
   let sm = shift[1] * 1e3
-  echo "vcm_shift_mv_$label = $&sm"
-  set worst_$label = "$&worst"
-  let k = k + 1
-  set count = "$&k"
+  echo "vcm_shift_mv_source_{$amount}ua = $&sm"
+  set worst_source_$amount = "$&worst"
+end
+dc vload 0 -300 -10
+foreach amount 150 300
+  let at = abs(v(load) - -$amount) lt 1
+  let shift = vector(3)
+  let shift[0] = vecmax(at * (v(vcmp) - $p0)) + vecmin(at * (v(vcmp) - $p0))
+  let shift[1] = vecmax(at * (v(vcm) - $m0)) + vecmin(at * (v(vcm) - $m0))
+  let shift[2] = vecmax(at * (v(vcmn) - $n0)) + vecmin(at * (v(vcmn) - $n0))
+  let worst = vecmax(abs(shift)) * 1e3
+  let sm = shift[1] * 1e3
+  echo "vcm_shift_mv_sink_{$amount}ua = $&sm"
+  set worst_sink_$amount = "$&worst"
 end
 let drive150 = vector(2)
-let drive150[0] = $worst_source_150ua
-let drive150[1] = $worst_sink_150ua
+let drive150[0] = $worst_source_150
+let drive150[1] = $worst_sink_150
 let drive300 = vector(2)
-let drive300[0] = $worst_source_300ua
-let drive300[1] = $worst_sink_300ua
+let drive300[0] = $worst_source_300
+let drive300[1] = $worst_sink_300
 let level_shift_150ua_mv = vecmax(drive150)
 let level_shift_300ua_mv = vecmax(drive300)
 echo "level_shift_150ua_mv = $&level_shift_150ua_mv"

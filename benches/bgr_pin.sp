@@ -63,18 +63,11 @@ end
 
 * RING BIAS
 * ibias0 against its pin: the highest pin voltage with the current within 1 % of its value at
-* 1.2 V, at the corner and then at -40 C with vdd25 at 2.375 V, where the ring's pin sits near 1.8 V
+* 1.2 V. bgr.sp reads ibias0 at -40 C and 2.375 V into a copy of the ring's reference.
 dc vpin0 1.2 2.4 0.01
 let cur = i(vib0)
 let bad = abs(cur / cur[0] - 1) gt 0.01
 let pin0_max_v = vecmin(v(pin0) * bad + 10 * (1 - bad)) - 0.01
 echo "pin0_max_v = $&pin0_max_v"
-option temp = -40
-alter vdd25 = 2.375
-dc vpin0 1.2 2.4 0.01
-let cur = i(vib0)
-let bad = abs(cur / cur[0] - 1) gt 0.01
-let pin0_max_v_cold_low = vecmin(v(pin0) * bad + 10 * (1 - bad)) - 0.01
-echo "pin0_max_v_cold_low = $&pin0_max_v_cold_low"
 .endc
 .end

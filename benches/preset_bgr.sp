@@ -1,7 +1,5 @@
 preset: vd = 0, +dV and -dV presets with the levels from bgr
 .option method=trap
-* Newton needs a larger gmin to reach bgr's working point beside the preset's latches
-.option gmin=1e-10
 
 Vdd12 vdd12 0 {vdd}
 Vdd25 vdd25 0 {vdd25}
@@ -30,7 +28,11 @@ Xbgr vbg icp_ref ib0 ib1 ib2 ib3 ib4 ib5 ib6 vcm vcmp vcmn vdd25 vss bgr
 + v(xbgr.db0)={vdd25-0.344} v(vcm)=1.5 v(vcmp)=1.65 v(vcmn)=1.35
 * stand-ins for the bias inputs of the other blocks, each a diode device
 Xdio_cp icp_ref icp_ref vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xdio_0 ib0 ib0 vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* ib0 into a copy of the ring's npn reference and follower
+XQr0 ib0 vbt0 er0 vss npn13G2 Nx=1
+XRr0 er0 vss vss rppd w=1u l=6.4u
+XQh0 vdd25 ib0 vbt0 vss npn13G2 Nx=1
+XRh0 vbt0 vss vss rppd w=0.5u l=30u
 Xdio_1 ib1 ib1 vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xdio_2 ib2 ib2 vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xdio_3 ib3 ib3 vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
