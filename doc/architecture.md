@@ -13,7 +13,7 @@ ring does not respond to it.
        │     └── fb ◄── divm ◄── cml2cmos ◄── div2 ◄── div2 ◄══════╝
        │               (÷M, retimed)  ▲ ÷4 clock
        │                              └── fcount
-       └──► sporl_ctrl (SystemVerilog) ──► band, trim, msel, pd, sel, div_rst, bypass, cnt_en
+       └──► sporl_ctrl (SystemVerilog) ──► band, trim, msel, pd, sel, div_rst, cnt_en
  bgr ──► Icp reference, CML and amplifier bias, VCM and VCM ± ΔV/2
 ```
 
@@ -34,8 +34,9 @@ T = 10 ns, Kvco in Hz per volt of vd, and the exponential standing for the pump'
 | closed loop | −3 dB at 4.0 MHz, PM 58.8° with the sampling delay and a pole at 47 MHz |
 | VCM | 1.5 V, set by the ring's steering-pair headroom; lines swing ±0.2 V around it |
 
-The trim holds Icp·Kvco/N at its design value from a Kvco measured by counting. Icp follows
-VBG/R in rppd, so the filter's spread moves only the zero and the pole. After trim the loop gain
+The trim holds Icp·Kvco/N at its design value from a Kvco measured by counting. Icp follows a
+PTAT current over R in rppd, so the filter's spread moves only the zero and the pole, and Icp rises
+with temperature as the ring's Kvco falls, so Icp·Kvco holds at a fixed trim code. After trim the loop gain
 is allowed ±3 % for quantisation, ±2 % for the count and ±12 % for the slope at the lock point,
 ±17 % in all, which keeps the bandwidth within 3.2 to 4.8 MHz and PM above 56°.
 
@@ -58,13 +59,14 @@ open loop's unity-gain crossover, which lies lower (about 1.9 to 2.8 MHz).
 
 - Supplies are vdd25 (2.5 V, bipolar, pump and every block with hv devices), vdd12 (1.2 V, lv
   CMOS) and vss. Both rails are 5 % either way, over −40 to 125 °C.
-- Logic inputs (band, trim, msel, sel, pd, div_rst, bypass, cnt_en, cnt_clr) are 1.2 V CMOS levels,
+- Logic inputs (band, trim, msel, sel, pd, div_rst, cnt_en, cnt_clr) are 1.2 V CMOS levels,
   high active. A 2.5 V block takes them on lv gates, or level shifts them inside.
 - Buses are single pins with the bit number appended, least significant bit 0 (band[2:0] is
   band2 band1 band0).
 - Every bias pin (ibias, and icp_ref at the pump) carries a current that bgr sources from vdd25
-  into the block, which sinks it to vss through its own diode device. Each is VBG/R in rppd, so
-  CML swings and the pump current do not move with the resistor's spread.
+  into the block, which sinks it to vss through its own diode device. Each is VBG/R in rppd, or
+  for the ring's ibias0 and the pump's icp_ref a PTAT current over R in rppd, so CML swings and
+  the pump current do not move with the resistor's spread.
 - pd high powers a block down. bgr never powers down.
 - CML nets swing from vdd25 down by about 0.3 to 0.4 V per side.
 
@@ -83,16 +85,17 @@ Estimated wire loads stay inside each cell as marked capacitors until the cell i
 | cmfb | vcp vcn vcm cmc ibias pd vdd25 vss | senses at gates with no DC load, CM error ≤ 20 mV, PM ≥ 60° with the filter |
 | lpf | vcp vcn c1p c1n vss | rppd and cap_cmim, values within 1 % |
 | preset | vcp vcn c1p c1n vcm vcmp vcmn sel1 sel0 vdd12 vdd25 vss | sel = 0 off, 1 vd = 0, 2 vd = +ΔV, 3 vd = −ΔV, on the lines and the C1 plates together, settles the filter from ±2 V to 1 mV in ≤ 150 ns, leakage ≤ 100 pA at 125 °C, held at its stored level through standby |
-| ring | vcp vcn op0 op1 op2 on0 on1 on2 band2 band1 band0 bypass ibias pd vdd12 vdd25 vss | three CML stages of npn13G2 interpolating between a fast and a slow path under vd, hv steering pair, band 0 slowest and 7 fastest, ≤ 10 mW, ≤ 3.5×10⁻³ per volt of vdd25 and ≤ 2×10⁻⁴ per volt of vdd12 in every band, band-switch gates driven from a level filtered below 30 kHz whose resistor bypass closes while bypass is high |
+| ring | vcp vcn op0 op1 op2 on0 on1 on2 band2 band1 band0 vsw ibias pd vdd25 vss | three CML stages of npn13G2 interpolating between a fast and a slow path under vd, hv steering pair, every tail at the reference's emitter density, band 0 slowest and 7 fastest, ≤ 10 mW, ≤ 3.5×10⁻³ per volt of vdd25 and ≤ 2×10⁻⁴ per volt of vdd12 in every band, band-switch drivers run from vsw (VBG) through a local filter, ibias 75 µA PTAT |
 | div2 (two) | ip in op on ibias pd vdd25 vss | CML master-slave ÷2, 1.5 to 5 GHz at every corner from the ring's swing, 4 mW and 3 mW |
 | cml2cmos | ip in out outb pd vdd12 vdd25 vss | CML to 1.2 V CMOS, 0.5 to 1.3 GHz, duty 45 to 55 % |
 | divm | ck msel1 msel0 rst fb vdd12 vss | TSPC ÷(6 + msel), to 1.3 GHz at slow, fb retimed on ck, synchronous restart from rst, feedback path ≤ 35 ps/V of vdd12 at slow |
 | fcount | ck en clr q11..q0 vdd12 vss | kit flip-flops, gated ripple count of ck within ±1, static while en is low, clr high clears |
-| bgr | vbg icp_ref ibias0..ibias6 vcm vcmp vcmn vdd25 vss | VBG within ±2 % over corners untrimmed, icp_ref 20 µA, each ibias 25 µA, buffered levels vcm, vcmp and vcmn with ΔV = vcmp − vcmn = 0.3 V derived from VBG, starts within 1 µs, PSRR ≥ 30 dB from 1 to 20 MHz, ≤ 2 mW |
+| bgr | vbg icp_ref ibias0..ibias6 vcm vcmp vcmn vdd25 vss | VBG within ±2 % over corners untrimmed, icp_ref 20 µA PTAT at 27 °C, ibias0 75 µA PTAT at 27 °C for the ring, ibias1..ibias6 25 µA, buffered levels vcm, vcmp and vcmn with ΔV = vcmp − vcmn = 0.3 V derived from VBG, starts within 1 µs, PSRR ≥ 30 dB from 1 to 20 MHz, ≤ 2 mW |
 | outbuf | ip in op on ibias pd vdd25 vss | CML, ≥ 250 mV per side at 3.2 GHz into a copy of its own input and 100 fF per side, ≤ 7 mW |
 
 bgr's bias outputs go to: ibias0 ring, ibias1 first div2, ibias2 second div2, ibias3 outbuf,
-ibias4 and ibias5 the two ugb, ibias6 cmfb; icp_ref goes to the pump's ibias.
+ibias4 and ibias5 the two ugb, ibias6 cmfb; icp_ref goes to the pump's ibias. bgr's vbg also drives
+the ring's vsw.
 
 Every block that pd switches (ring, div2, cml2cmos, cp, ugb, cmfb, outbuf) must be working again
 within 0.3 µs of pd falling at the slow corner, with its bias from bgr. That is the bias share of
@@ -104,12 +107,12 @@ the bandgap, 7 for the output buffer and 0.5 for the logic: 31.5 mW of the 40 al
 
 ## Sequencing
 
-The logic runs on ref. After reset it waits 1 µs for bias with bypass high, then searches the
+The logic runs on ref. After reset it waits 1 µs for bias, then searches the
 bands in binary order, each trial presetting vd = 0 and counting the ÷4 clock over 32 reference
 cycles against 32·N/4. The neighbour of the last trial is counted too, and the band whose count
 is nearer the target is kept, so the lock point stays within about 0.2 V of vd = 0. In the chosen
 band it presets +ΔV and −ΔV (ΔV = 0.3 V) and counts 128 cycles each, giving
-Kvco = 4·fref·(c₊ − c₋)/(128·2ΔV). It sets the trim from N/Kvco, drops bypass, moves the preset to
+Kvco = 4·fref·(c₊ − c₋)/(128·2ΔV). It sets the trim from N/Kvco, moves the preset to
 whichever of −ΔV, 0 and +ΔV is nearest the lock point found from the three counts, releases it,
 and releases div_rst on a ref edge, which restarts the divider and lets the PFD go at once.
 
@@ -120,8 +123,9 @@ and releases div_rst on a ref edge, which restarts the divider and lets the PFD 
   to −ΔV passes through vd = 0 for at least 0.15 µs, which halves that charge.
 - In standby the preset holds the level that calibration ended on, so that a wake does not move
   the filter's charge through bgr before the loop is released.
-- bypass is high from reset until calibration ends and during every band change, so the
-  band-switch filter has settled before a count starts.
+- A band change settles within a few nanoseconds. The drivers' local supply dips by about 30 mV
+  and recovers over about 2 µs, which holds the frequency within about 0.1 % of its settled value
+  (ring_band.sp).
 - The valid bit is cleared whenever a calibration starts and set only when one succeeds. It is also
   cleared by reset, restart, an msel write, a change of override and cal_err.
 - Loss-of-lock detection is armed only after lock has been declared.
@@ -132,7 +136,7 @@ and releases div_rst on a ref edge, which restarts the divider and lets the PFD 
   count without the 1 µs bias wait.
 - A target outside the counts at −ΔV and +ΔV of the best band sets cal_err and leaves that band
   selected.
-- The band-switch level and its drivers stay powered in standby, so no bypass is needed on wake.
+- The band-switch drivers and their local supply stay powered in standby.
 
 ## Changes from the first plan
 
@@ -164,7 +168,8 @@ Ring bias and temperature:
   between the fast, slow and steered tails no longer moves with temperature.
 - The ring's reference current (ibias0) is PTAT, taken from bgr's core, so that the swing over VT
   holds from −40 to 125 °C. The pump's reference (icp_ref) comes from the same core, with its PTAT
-  share chosen so that Icp·Kvco at a fixed trim code holds over temperature. Both stay proportional
+  share chosen so that Icp·Kvco at a fixed trim code holds over temperature. Kvco falls about as
+  1/T, so icp_ref is all PTAT, 20 µA at 27 °C. Both stay proportional
   to 1/R in rppd, so Icp·R_filter still does not move with process.
 - benches/ring_drift.py becomes a row of the project's own at tt: the band that the search picks at
   each end of −40 to 125 °C meets 2.4, 2.8 and 3.2 GHz at the other end with |vd| ≤ 0.35 V and

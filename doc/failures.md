@@ -66,16 +66,73 @@ block notes in doc/blocks carry the figures of each.
 - **divm's output moved twice as much with vdd12.** Two 3 µm pMOS in series pulled fb up. One wide
   pull-up with a local reservoir now times the edge.
 
-- **Ring drifts −804 to −1168 ppm/K at a fixed code (open).** benches/ring_drift.py at typical, −40
-  to 125 °C. Holding device groups at 27 °C one at a time (each device's own temperature offset)
-  split it in band 5 into the ring's tail mirror (−407 ppm/K), the switching HBTs themselves (−493),
-  bgr's bias (−69) and the loads (−58). The tails run at 2 to 6 times the reference emitter's
-  density, and the difference in Vbe grows with temperature against only 0.13 V of degeneration, so
-  the fast tail falls 1130 ppm/K. A better mirror removes only its own share, so the fix is a ring
-  bias that rises about 3400 ppm/K (5.5 PTAT units less 0.5 fixed). In a scratch copy of bgr that
-  gave +80, +40 and −31 ppm/K in bands 0, 5 and 7 at vd = 0, but Kvco then fell from 1374 to 751
-  MHz/V over temperature, and with Rdeg in rhigh vd = ±0.3 V still read −124 to +236 ppm/K. The fix
-  is not in analog/ yet; ring-drift stays on signoff/pending.
+- **Ring drifted −804 to −1168 ppm/K at a fixed code.** benches/ring_drift.py at typical, −40
+  to 125 °C. Holding device groups at 27 °C one at a time split it in band 5 into the ring's tail
+  mirror (−407 ppm/K), the switching HBTs themselves (−493), bgr's bias (−69) and the loads (−58).
+  The tails ran at 2 to 6 times the reference emitter's density against 0.13 V of degeneration. A
+  ring bias rising about 3400 ppm/K, tried first in a scratch copy of bgr, left vd = ±0.3 V at −124
+  to +236 ppm/K. Every tail now runs at the reference's 75 µA per emitter (Nx 8, 3 and 2 for 0.6,
+  0.225 and 0.15 mA), the reference current is PTAT from bgr's core, and the drift at vd = 0 is −60
+  to −171 ppm/K. The band picked at either extreme meets every target at the other within 0.11 V.
+- **Kvco fell 1.8× from −40 to 125 °C with a PTAT bias.** The steered current is vd over a fixed
+  rppd resistor while the tails rise with T. With Rdeg in rhigh (−2300 ppm/K) and a bias rising as
+  T^1.4 the fall was 1.42× at typical (scratch runs), but rhigh's process spread widened Kvco's
+  corner spread to 2.2×. Rdeg stays in rppd, the pump's reference is PTAT as well, so Icp·Kvco holds
+  at a fixed trim, and the drift row holds Kvco at the far extreme (625 MHz/V against 600).
+- **Ring moved −12000 to −18000 ppm/V of vdd25.** The emitter nodes ef and es carry the steering
+  drains, whose capacitance falls about 5 fF/V as vdd25 lifts ef, and the ring's frequency rises
+  about 0.1 to 0.3 % per fF on those nodes (capacitive peaking in the switching pairs). Holding the
+  drains at a fixed voltage in a scratch copy gave −1000 to −4000 ppm/V, the tails' own collector
+  junctions most of the rest. 0.85 kΩ of rppd in series with each steering drain hides the drain
+  capacitance from ef and es, and loads of 300 Ω instead of 371 Ω keep the ef dips clear of the
+  steering pair at slow. The ring now reads +1300 to +3200 ppm/V, highest in band 0. With 1 kΩ band
+  0 read 3529 ppm/V at slow.
+- **A plain diode reference moved the ring +6000 to +8000 ppm/V of vdd25.** Without the follower
+  the tails' base current came out of ibias, and avalanche in the tails lowers that current as
+  vdd25 raises their collectors. The follower is back, and bgr's ibias0 output was re-biased so
+  that it stays out of triode at the follower's 1.8 V.
+- **ibias0 with a VBG/R share moved 13000 ppm/V of vdd25.** Its low-compliance cascode left 0.2 V
+  across the source-degenerated VBG/R mirror devices, which then ran at the edge of triode. ibias0
+  is all PTAT now, from copies with 0.2 to 0.25 V across them.
+- **bgr's core fell over at fast.** Fifteen PTAT copies hung straight on c1, inside the core loop,
+  and a transient from the operating point ran down to zero current. One copy now carries the PTAT
+  current out to a distribution of its own (nptat, pptat).
+- **PTAT outputs at 13 to 15 dB of supply rejection.** pptat did not follow vdd25 above 1 MHz and
+  the copies had no source resistors. 10 pF from pptat to vdd25, 13 kΩ source resistors and a
+  smaller ibias0 cascode (its drain junction to vdd25 set the rejection at 20 MHz) bring icp_ref
+  and ibias0 to 24.5 dB at 1 MHz and 32 dB and more from 5 MHz. The rest at 1 MHz is the Brokaw
+  core's own PTAT current, which follows the core loop's supply ripple there. A filter slow enough
+  to remove it (a 20 pF pole near 0.8 MHz on nptat gave 32 dB) held the PTAT outputs 3 µs at
+  start-up, so it is not in the cell.
+- **Band switches driven from the vbg pin knocked bgr down.** The drivers drew each band change's
+  gate charge through bgr's 20 kΩ pin resistor from its core, and with 1 pF on vsw the core lost
+  its phase margin. In a 170 ns osc run VBG fell from 1.2 to 1.0 V. The drivers now run from
+  vswf, vsw through 200 kΩ into 10 pF, and a band change dips vswf by 26 to 37 mV.
+- **Band 7 moved −836 ppm/V of vdd12.** The drivers' pull-down NMOS had its gate on the band
+  input, a vdd12 level, and held the switch gates against the ring's ripple with an on-resistance
+  that moved with vdd12. Three inverters on vswf now drive each bit, and the first stage's PMOS is
+  an hv device, whose leakage from vswf at slow (input at 1.09 V against 1.21 V) read 165 ppm/V.
+- **osc stopped on "timestep too small" at a PWL corner.** A breakpoint cut the step to nothing
+  and an HBT's thermal node in outbuf went to NaN. The windowed benches move their sources with
+  tanh edges of about 50 ps.
+- **vdd12 read 80 ppm apart in band 7 between two runs.** In a run that steps through the bands,
+  a band change draws charge from vswf that returns over microseconds, and the charge depended on
+  the band inputs' level. ring_band.sp reads vdd12 band by band, each from its own operating point,
+  and osc moves the vdd12 level only after each band edge.
+- **ring_band_freq.sp with bgr failed its operating point in NaN.** The Python benches seed bgr
+  from a run of its own, which a plain deck cannot do, so the wake deck uses a PTAT stand-in.
+- **Plan's Kvco window missed at the corners.** Kvco at the 3.2 GHz lock reads 767 MHz/V at slow
+  (band 7) and 1405 MHz/V at fast (band 3), against 800 and 1300. Three designs were tried:
+  Rdeg in rhigh with a T^1.4 bias (corner spread of Kvco/f 2.2×, scratch runs), a bias one third
+  PTAT (1.7×, but its VBG/R share needed the low-compliance mirror above), and the PTAT bias that
+  is in the cell (1.9×). The PTAT share that holds the drift is what widens the spread, because
+  fast is cold and slow is hot.
+- **vdd25 read 2400 ppm/V high in band 4 at slow.** osc first read vdd25 in a run stepping through
+  the bands, and the charge a band change draws from vswf follows the outputs' level. vdd25 is now
+  read band by band, each run from its own operating point.
+- **bgr decks failed their operating point after the .nodeset left the cell.** The decks carry the
+  guess now, with the nodes near vdd25 written below it. preset_bgr.sp also needs gmin = 1e-10, and
+  bgr_drive.sp still fails at slow under a steady level load, swept out from zero or not.
 
 ## Phase detector and pump
 

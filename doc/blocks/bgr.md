@@ -2,7 +2,9 @@
 
 The bias cell is a Brokaw bandgap of npn13G2 and rppd on vdd25, followed by a voltage-to-current
 converter that sets VBG across a 60 kΩ rppd resistor, cascoded PMOS mirrors that copy that current
-to the blocks, and three level amplifiers for vcm, vcmp and vcmn. Every current is VBG/R in rppd,
+to the blocks, a distribution of the core's own PTAT branch current for the ring and the pump, and
+three level amplifiers for vcm, vcmp and vcmn. Every current is VBG/R or a PTAT current over R in
+rppd,
 and every level is a resistor ratio of VBG, so the pump current and the CML swings do not move with
 the sheet resistance, and ΔV = vcmp − vcmn follows VBG.
 
@@ -40,23 +42,33 @@ the sheet resistance, and ΔV = vcmp − vcmn follows VBG.
   supply. The cell holds about 80 pF of cap_cmim, 60 pF of it in the three level capacitors.
 - Self-heating is off in the four core transistors (selft=0). At 5 µA it is negligible, and its
   thermal node made the operating point fail at −40 °C.
-- The cell carries a .nodeset on its main nodes. Gmin and source stepping follow the off state
-  and lose it where the start-up ends it, and ngspice's transient fallback then left slow nodes
-  unsettled by a few millivolts. With the seed, Newton converges directly at every corner.
+- The PTAT outputs (ibias0 for the ring, icp_ref for the pump) copy M3, the core's 5 µA branch,
+  through one cascoded copy into an NMOS diode (nptat) and an NMOS mirror into a PMOS diode
+  (pptat), so c1, inside the core loop, carries a single extra gate. pptat has 10 pF to vdd25, and
+  every PTAT unit is 12/2 µm at 5 µA over a 13 kΩ source resistor. icp_ref is all PTAT because the
+  ring's Kvco falls about as 1/T, so Icp·Kvco holds at a fixed trim code.
+- ibias0 feeds the ring's npn reference and its follower, two vbe up (1.5 to 1.8 V). Its 3/0.5 µm
+  cascodes have their own gate bias pcasc0, a replica cascode unit 0.33 V below vdd25 over a 66 kΩ
+  resistor at 5 µA, so the output stays out of triode at −40 °C and 2.375 V while the copies keep
+  0.25 V across them at 125 °C.
+- The cell carries no .nodeset. Every deck that holds bgr gives Newton a guess of its working
+  point (the bgr decks in a .nodeset, the Python benches through benches/sporlsim/seed.py, whose
+  nodes near vdd25 follow the supply given).
 
 ## Ports
 
 | port | function |
 |---|---|
 | vbg | VBG through 20 kΩ, for gates and observation only |
-| icp_ref | 20 µA sourced from vdd25 into the pump's ibias |
-| ibias0..ibias6 | 25 µA each, sourced from vdd25 (ring, div2 ×2, outbuf, ugb ×2, cmfb) |
+| icp_ref | 20 µA at 27 °C, PTAT, sourced from vdd25 into the pump's ibias |
+| ibias0 | 75 µA at 27 °C, PTAT, sourced from vdd25 into the ring's ibias |
+| ibias1..ibias6 | 25 µA each, sourced from vdd25 (div2 ×2, outbuf, ugb ×2, cmfb) |
 | vcm, vcmp, vcmn | buffered levels, vcm ± VBG/8 |
 | vdd25, vss | 2.5 V supply and ground |
 
 ## Setting vcm
 
-vcm is set by the subcircuit parameter vcm_set (default 1.2), which moves resistance between the
+vcm is set by the subcircuit parameter vcm_set (default 1.5), which moves resistance between the
 top and bottom of the ladder while the two middle units stay fixed. vcm = vcm_set · VBG / 1.2 and
 vcmp − vcmn = VBG / 4 at every setting. We checked vcm_set = 1.0 and 1.5 at slow and fast with
 benches/bgr.sp on a copy of the cell with vcm_set changed (vcm 1.005 to 1.007 V and 1.496 to
@@ -65,49 +77,68 @@ benches/bgr.sp on a copy of the cell with vcm_set changed (vcm 1.005 to 1.007 V 
 
 ## Results
 
-All figures come from the schematic with the estimated wire loads. The current outputs drive
-diode-connected hv NMOS stand-ins that sit near 0.9 V, and each level carries 0.5 pF for the gates
-and switches it drives. Currents in the PSRR figures are referred to VBG through VBG/I, the VBG
-ripple that would cause the same current ripple.
+All figures come from the schematic with the estimated wire loads, from `make bench-NAME
+CORNER=CORNER` on 2026-12-21. The VBG/R outputs drive diode-connected hv NMOS stand-ins that sit
+near 0.9 V, ibias0 drives a copy of the ring's npn reference and follower, and each level carries
+0.5 pF for the gates and switches it drives. Currents in the PSRR figures are referred to VBG
+through VBG/I, the VBG ripple that would cause the same current ripple.
 
 | figure | tt | slow | fast | target | deck |
 |---|---|---|---|---|---|
-| VBG | 1.1999 V | 1.2057 V | 1.1963 V | 1.2 V ± 2 % | bgr.sp |
+| VBG | 1.1999 V | 1.2057 V | 1.1962 V | 1.2 V ± 2 % | bgr.sp |
 | VBG at −40 / 27 / 125 °C (tt) | 1.1996 / 1.1999 / 1.1944 V | | | ± 2 % | bgr_temp.sp |
-| icp_ref | 19.995 µA | 17.90 µA | 22.36 µA | 20 µA at tt | bgr.sp |
-| ibias0..6 | 24.994 µA | 22.38 µA | 27.95 µA | 25 µA at tt | bgr.sp |
-| pin range within 2 % of the 0.9 V current | 0 to 2.04 V | 0 to 1.85 V | 0 to 2.21 V | 0.6 to 1.5 V | bgr_pin.sp |
-| current change from 0.9 V to 1.5 V | −0.01 % | −0.17 % | −0.005 % | | bgr_pin.sp |
-| vcm | 1.2019 V | 1.2049 V | 1.2012 V | 1.2 V | bgr.sp |
-| vcmp − vcmn | 0.2997 V | 0.3003 V | 0.2994 V | 0.3 V | bgr.sp |
-| power, including the sourced currents | 1.74 mW | 1.46 mW | 2.11 mW | 2 mW | bgr.sp |
-| start-up, VBG within 1 % | 0.62 µs | 0.66 µs | 0.55 µs | 1 µs | bgr_start.sp |
-| start-up, icp_ref and ibias within 1 % | 0.65 µs | 0.81 µs | 0.57 µs | | bgr_start.sp |
-| start-up, all levels within 1 % | 0.76 µs | 1.06 µs | 0.62 µs | | bgr_start.sp |
-| PSRR, worst of VBG and currents, 1 to 20 MHz | 33.8 dB | 34.4 dB | 32.7 dB | 30 dB | bgr_psrr.sp |
-| PSRR of VBG at 1 / 5 / 20 MHz | 39.4 / 36.0 / 38.8 dB | 37.8 / 37.3 / 38.2 dB | 40.9 / 34.3 / 38.8 dB | 30 dB | bgr_psrr.sp |
-| 10 pC recovery to 1 mV, worst level and sign | 57 ns | 85 ns | 52 ns | 100 ns | bgr_load.sp |
-| level excursion from 10 pC | 445 mV | 418 mV | 473 mV | | bgr_load.sp |
-| disturbance on the other two levels | 2.2 mV | 1.7 mV | 2.8 mV | | bgr_load.sp |
-| level shift at ±150 µA steady load | 92 mV | 137 mV | 60 mV | | bgr_drive.sp |
-| level shift at ±300 µA steady load | 264 mV | 413 mV | 190 mV | | bgr_drive.sp |
+| icp_ref | 20.01 µA | 23.58 µA | 17.33 µA | 20 µA at tt | bgr.sp |
+| icp_ref at 125 °C over −40 °C | 1.651 | 1.663 | 1.591 | PTAT 1.66 | bgr_temp.sp |
+| ibias0 | 75.15 µA | 87.28 µA | 65.19 µA | 75 µA at tt | bgr.sp |
+| ibias0 at 125 °C over −40 °C | 1.621 | 1.637 | 1.561 | PTAT 1.66 | bgr_temp.sp |
+| ibias0 pin, the ring's reference | 1.684 V | 1.536 V | 1.777 V | | bgr.sp |
+| ibias0 from 2.5 to 2.375 V at −40 °C | −0.03 % | −0.02 % | +0.48 % | out of triode | bgr.sp |
+| ibias0 cascode there | 0.239 V | 0.231 V | 0.242 V | | bgr.sp |
+| ibias0 within 1 % of its 1.2 V value up to | 2.17 V | | 2.37 V | | bgr_pin.sp |
+| ibias1..6 | 24.99 µA | 22.38 µA | 27.95 µA | 25 µA at tt | bgr.sp |
+| ibias1 pin range within 2 % of the 0.9 V current | 0 to 2.04 V | 0 to 1.86 V | 0 to 2.21 V | 0.6 to 1.5 V | bgr_pin.sp |
+| vcm | 1.4975 V | 1.5020 V | 1.4957 V | 1.5 V | bgr.sp |
+| vcmp − vcmn | 0.2999 V | 0.3006 V | 0.2996 V | 0.3 V | bgr.sp |
+| power, including the sourced currents | 2.13 mW | 1.84 mW | 2.49 mW | 2 mW | bgr.sp |
+| start-up, VBG within 1 % | 0.64 µs | 0.64 µs | 0.56 µs | 1 µs | bgr_start.sp |
+| start-up, icp_ref and ibias0 within 1 % | 0.87 µs | 1.18 µs | 0.71 µs | 1 µs | bgr_start.sp |
+| start-up, all levels within 1 % | 0.81 µs | 1.14 µs | 0.64 µs | | bgr_start.sp |
+| 10 µs supply ramp at −40 °C, VBG | 1.1996 V | 1.2049 V | 1.1963 V | | bgr_start.sp |
+| PSRR of VBG, 1 to 20 MHz | 34.6 dB | 35.4 dB | 33.4 dB | 30 dB | bgr_psrr.sp |
+| PSRR of ibias1..6, 1 to 20 MHz | 33.6 dB | 33.6 dB | 32.5 dB | 30 dB | bgr_psrr.sp |
+| PSRR of icp_ref at 1 / 5 / 20 MHz | 25.7 / 32.5 / 33.7 dB | 27.5 / 34.7 / 35.2 dB | 24.4 / 28.6 / 31.5 dB | 30 dB | bgr_psrr.sp |
+| PSRR of ibias0, worst from 1 to 20 MHz | 24.5 dB | 25.8 dB | 21.7 dB | 30 dB | bgr_psrr.sp |
+| 10 pC recovery to 1 mV, worst level and sign | 54 ns | 82 ns | 53 ns | 100 ns | bgr_load.sp |
+| level excursion from 10 pC | 444 mV | 419 mV | 472 mV | | bgr_load.sp |
+| disturbance on the other two levels | 2.4 mV | 1.8 mV | 3.1 mV | | bgr_load.sp |
+| level shift at ±150 µA steady load | 93 mV | not run | 76 mV | | bgr_drive.sp |
+| level shift at ±300 µA steady load | 268 mV | not run | 190 mV | | bgr_drive.sp |
 
-VBG stays within −0.45 % and +0.48 % of 1.2 V over the three corners and the temperature sweep,
-with 5.5 mV of spread from −40 to 125 °C at typical. The output currents follow 1/R of rppd by
-design, −10.5 % at slow and +11.8 % at fast, and 3.4 % over temperature at typical because of
-rppd's own temperature coefficient.
+VBG stays within −0.45 % and +0.48 % of 1.2 V over the three corners and the temperature sweep
+at typical. The VBG/R outputs follow 1/R of rppd by design, −10.5 % at slow and +11.8 % at fast.
+The PTAT outputs rise 1.56 to 1.66 times from −40 to 125 °C, against 1.66 for a PTAT current over
+rppd, and at the slow and fast corners they carry both the process and the corner's temperature.
+In the 10 µs ramp at −40 °C, VBG and ibias0 are within 1 % before the ramp ends at tt and slow, and
+2.6 and 3.0 µs after it at fast.
 
 ## Figures outside their budget
 
-- Power is 2.11 mW at the fast corner (1.74 mW at typical). The sourced currents rise 12 % with
-  the low sheet resistance and the supply is 5 % higher. Level drive was kept first.
+- Power is 2.13 mW at typical and 2.49 mW at fast. The ring's 75 µA and the PTAT distribution
+  add about 0.38 mW to the 1.74 mW of the first cut, and at fast the VBG/R currents rise 12 % with
+  the low sheet resistance and the supply is 5 % higher.
+- icp_ref and ibias0 reject the supply by 22 to 27 dB near 1 MHz, against 30 dB. The Brokaw
+  core's PTAT branch current follows the core loop's own supply ripple there. A 20 pF pole near
+  0.8 MHz on nptat brought icp_ref to 32 dB, but held the PTAT outputs for 3 µs at start-up, so it
+  is not in the cell. Above 5 MHz icp_ref is at 29 to 35 dB.
+- At slow icp_ref and ibias0 reach 1 % at 1.18 µs and the levels at 1.14 µs, past the 1 µs the
+  logic waits.
+- bgr_drive.sp's operating point does not converge at slow under load, with the load swept out from
+  zero or applied at once, so the slow level shifts were not measured after this change.
 - The levels can deliver about 450 µA, but a steady load moves them, by 92 mV at 150 µA at
   typical, because each level amplifier is a single stage whose closed-loop output resistance is
   about 600 Ω. The plan's loads on the levels are gates and switch charge, so no steady current is
   drawn in use. A slow integrating correction would remove the shift, but its integrator would
   need a reset at power-up to keep the levels within the start-up time, so it is not in this cut.
-- At slow the levels reach 1 % at 1.06 µs, 60 ns past the 1 µs the logic waits. VBG and the
-  currents are within 1 µs at every corner.
 - During start-up vref overshoots to 1.7 to 2.2 V for about 0.2 µs, and icp_ref peaks at 30 µA
   at fast, before settling.
 
@@ -140,7 +171,8 @@ rppd's own temperature coefficient.
   Those capacitors were cut to 0.5 pF and the V-to-I tail was raised to 40 µA.
 - The operating point failed at −40 °C with the HBT thermal node returning NaN, and later the
   transient fallback failed at typical with diode loads. Self-heating is off in the core, the
-  start-up gate is clamped, and the cell carries a .nodeset.
+  start-up gate is clamped, and every deck gives Newton a guess of the working point.
 - The estimated wire loads on pbias and pcasc (40 fF each to vss) brought icp_ref rejection to
   29.6 dB at 16 MHz. The pbias capacitor went from 5 pF to 10 pF and the pcasc capacitor from
   0.5 pF to 1 pF.
+- The failures of the PTAT outputs and of ibias0's cascode are in doc/failures.md.

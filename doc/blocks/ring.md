@@ -2,34 +2,54 @@
 
 The ring is three CML stages of npn13G2 on vdd25, connected straight round, each stage inverting.
 Every stage has a fast path, a differential pair driven by the previous stage, and a slow path, a
-cross-coupled pair on the same rppd loads. Moving tail current from the fast pair to the
+cross-coupled pair on the same 300 Ω rppd loads. Moving tail current from the fast pair to the
 cross-coupled pair adds hysteresis and slows the stage, while the total current, and so the swing,
 stays constant. Frequency is close to linear in the share of current that the fast pair carries.
 
 Only a small share has to move over vd = ±0.4 V, so most of the current is fixed. Each stage has
-a fixed 0.61 mA tail on the fast pair and 0.19 mA on the cross-coupled pair, and two steered tails
-of 0.14 mA (ring_cin.sp). The steered tails feed the sources of an hv NMOS pair (100/0.9 µm, gates
-at vcp and vcn) joined by about 4 kΩ of rppd. The resistor, not the MOS pair, sets how much current
-crosses over, which keeps the tuning curve straight and makes Kvco follow the VBG/R bias. The NMOS
-pair carries only the steered current, so its gate-source drop stays at 0.91 V and the steered
-tails keep their headroom. Because the sources follow the gates, most of the gate capacitance is
-bootstrapped, and the control lines see no DC load.
+a fixed 0.6 mA tail on the fast pair and 0.225 mA on the cross-coupled pair, and two steered tails
+of 0.15 mA. The steered tails feed the sources of an hv NMOS pair (100/0.9 µm, gates at vcp and vcn)
+joined by 4 kΩ of rppd, which sets how much current crosses over and keeps the tuning curve
+straight. Each steering drain reaches its emitter node (ef or es) through 0.85 kΩ of rppd.
 
-The bias mirror takes 25 µA into a degenerated reference npn and buffers the tail bases with a
-follower, so the tails' base current does not load the reference. pd sinks the reference current
-through an hv NMOS (the ibias node sits at 1.66 V, ring_cin.sp), which starves the follower and stops every
-tail; the outputs then rest at vdd25.
+## Bias and temperature
 
-Each output carries a fixed MIM capacitor and a binary band bank (unit 3.55 µm square, then 1, 2
-and 4 units) switched to vss by lv NMOS. The fixed capacitor is the room at the top: an early
-draft without it ran at 7.6 GHz with the band capacitors off, and it is meant to be cut back after
-extraction to restore the band plan. The switch gates are driven by inverters powered from vfilt, a copy of
-vdd12 through about 2 MΩ of rppd and an 80 × 40 µm hv MOS capacitor. An lv PMOS shorts the resistor while bypass is high.
+bgr sources a PTAT 75 µA at 27 °C into ibias. It enters one npn reference emitter over 1.73 kΩ
+(0.13 V), and a follower drives the tail bases, so the tails' base current stays out of ibias.
+Every tail runs at the reference's 75 µA per emitter: Nx 8, 3 and 2 for the fast, slow and steered
+tails, each emitter over its own 1.73 kΩ unit. The split between the tails therefore holds over
+temperature, and the PTAT current holds the swing over VT. pd sinks ibias through an hv NMOS, which
+starves the follower and stops every tail; the outputs then rest at vdd25.
 
-We chose VCM = 1.5 V. The steered tails sit at about VCM − 0.9 V, and at vd = −0.4 V the low line
-is at 1.3 V, which leaves 0.37 V across the steered npn (ring_cin.sp), just clear of saturation.
-Every 0.1 V less of VCM takes 0.1 V from that, so a lower VCM saturates the steered tails at the
-ends of the range.
+The steered current is vd over a resistor, so Kvco falls about as 1/T while the tails rise with
+it. The pump's reference is PTAT as well, so Icp·Kvco at a fixed trim code holds over temperature.
+
+## Emitter nodes and vdd25
+
+The frequency depends on the capacitance of ef and es: a switching pair's common emitter node
+speeds the stage as it gets more capacitance, by about 0.1 to 0.3 % per fF. The steering drains put
+about 45 fF on those nodes, falling about 5 fF/V as vdd25 lifts them, which alone moved the ring by
+−12000 to −18000 ppm/V. The 0.85 kΩ drain resistors hide most of that capacitance from ef and es,
+and the 300 Ω loads keep the dip of ef at each transition clear of the steering pair's saturation at
+slow. What is left comes from the switching transistors' collector-substrate junctions (positive)
+and the tails' collector junctions (negative).
+
+## Band switches
+
+Each output carries a fixed MIM capacitor and a binary band bank (unit 3.55 µm square, then 1, 2 and
+4 units) switched to vss by lv NMOS. The fixed capacitor is the reserve that the drawn ring will
+trim to restore the band plan; it is unchanged at 7.4 µm square (about 83 fF).
+
+The switch gates are driven from vswf, a copy of vsw (bgr's VBG at the top level) through 200 kΩ
+into a 10 pF hv MOS capacitor. Each bit passes three inverters on vswf, so the last stage, which
+holds the switch gates against the ring's ripple, is driven from VBG levels alone, and the first
+stage's PMOS is an hv device, whose leakage does not pull vswf while the band inputs (vdd12) sit
+below VBG. A band change draws its gate charge from the 10 pF, which dips by 26 to 35 mV and
+recovers through the 200 kΩ over about 2 µs. The frequency follows the gate level by 23000 to
+38000 ppm/V, so the dip holds the ring about 0.1 % off for that time.
+
+We keep VCM = 1.5 V. The steered tails sit at about VCM − 0.9 V, and at vd = −0.4 V the low line
+leaves 0.23 to 0.42 V across the steered npn (ring_cin.sp), which is soft saturation at slow.
 
 ## Ports
 
@@ -38,101 +58,113 @@ ends of the range.
 | vcp, vcn | control pair, hv gates only, vd = vcp − vcn up means frequency up |
 | op0..op2, on0..on2 | stage outputs; op0/on0 drive div2, op1/on1 drive outbuf |
 | band2..band0 | band code, 1.2 V levels, 0 slowest and 7 fastest |
-| bypass | high shorts the band filter resistor |
-| ibias | 25 µA sourced in by bgr |
+| vsw | VBG, the band-switch drivers' level, no DC current |
+| ibias | 75 µA PTAT at 27 °C sourced in by bgr, node near 1.7 V |
 | pd | high stops the ring and its tails |
-| vdd12, vdd25, vss | supplies |
+| vdd25, vss | supply and ground |
 
-## Figures at typical
+## Results
 
-All figures are from the schematic at tt, 27 °C, with an ideal 25 µA bias and VCM = 1.5 V in place
-of bgr, the real div2 on op0/on0 and an 8 fF per side estimate for outbuf. The osc figures are
-from `python3 benches/osc.py --corner tt --ideal-bias`; the others from `benches/block.py`.
+All figures come from the schematic with estimated wire loads, run on 2026-12-21. The osc figures
+are from `python3 benches/osc.py --corner CORNER` with bgr's bias, the real div2 on op0/on0 and
+outbuf on op1/on1. The lines are fed into the filter's 1.8 pF through 50 Ω, and each setting is held
+for 3 ns and read over its last 2 ns, which agrees with an 11 ns run at the same setting within
+0.01 %. vdd25 is read band by band from each band's own operating point at ±50 mV. The
+ring_drift figures are from `python3 benches/ring_drift.py --corner tt --record
+doc/ring_drift_tt.md`, the others from `make bench-NAME CORNER=CORNER`, whose decks hold a PTAT
+75 µA stand-in for bgr.
 
-| figure | value | deck |
-|---|---|---|
-| lowest frequency, band 0 at vd = −0.4 V | 1.661 GHz | osc.py |
-| highest frequency, band 7 at vd = +0.4 V | 4.390 GHz | osc.py |
-| band span over ±0.4 V, band 0 and band 7 | 30.5 % and 23.3 % | osc.py |
-| least overlap of neighbouring bands | 49.1 % | osc.py |
-| Kvco secant over ±0.3 V, band 0 to band 7 | 747 to 1154 MHz/V | osc.py |
-| largest slope deviation from the secant | 3.7 % (band 0) | osc.py |
-| largest lock vd for 2.4, 2.8 and 3.2 GHz | 0.124 V | osc.py |
-| least Kvco at a lock point | 864 MHz/V | osc.py |
-| power, both rails | 8.20 mW | osc.py |
-| vdd25 sensitivity, worst band | +2521 ppm/V | osc.py |
-| vdd12 step sensitivity, worst band | −11.9 ppm/V | osc.py |
-| VCM sensitivity, worst band | 19.1 MHz/V | osc.py |
-| output swing per side, common mode | 0.30 to 0.31 V, 2.30 V | osc.py waveforms |
-| control-line capacitance at 10 MHz | 385 fF per line | ring_cin.sp |
-| vdd25 current, at rest | 3.28 mA | ring_cin.sp |
-| vdd25 current in pd | 0.1 nA | ring_cin.sp |
-| band filter corner | 5.86 kHz | ring_band.sp |
-| vfilt, settled | 1.1998 V | ring_band.sp |
-| vfilt settled to 1 %, power-up with bypass | 0.050 µs | ring_band.sp |
-| vfilt settled to 1 %, power-up without bypass | 105 µs | ring_band.sp |
-| vfilt dip at the band 3 to 4 step, and settling with bypass | 1.66 %, 0.001 µs | ring_band.sp |
-| static vdd12 sensitivity, band 0, vfilt settled | −27270 ppm/V | ring_band.sp |
-| frequency settled to 0.1 %, power-up with bypass | 38 ns | ring_band_freq.sp |
-| frequency settled to 0.1 % after the band step | 7.5 ns (one window) | ring_band_freq.sp |
+| figure | tt | slow | fast | deck |
+|---|---|---|---|---|
+| band 0 at vd = −0.4 V (f_min_ghz) | 1.809 GHz | 1.555 GHz | 2.109 GHz | osc.py |
+| band 7 at vd = +0.3 and +0.4 V | 4.289, 4.418 GHz | 3.463, 3.541 GHz | 5.330, 5.537 GHz | osc.py |
+| least overlap of neighbouring bands | 55.2 % | 41.8 % | 65.3 % | osc.py |
+| largest lock vd for 2.4, 2.8 and 3.2 GHz | 0.083 V | 0.139 V | 0.133 V | osc.py |
+| Kvco secant over ±0.3 V, band 0 to band 7 | 726 to 1259 MHz/V | 451 to 767 MHz/V | 1150 to 2007 MHz/V | osc.py |
+| least Kvco at a lock point | 808 MHz/V | 611 MHz/V | 1115 MHz/V | osc.py |
+| largest slope deviation from the secant | 2.3 % | 1.5 % | 3.2 % | osc.py |
+| power, largest over the settings | 8.57 mW | 9.44 mW | 7.84 mW | osc.py |
+| vdd25, static, worst band (band 0) | 2433 ppm/V | 3186 ppm/V | 3193 ppm/V | osc.py |
+| vdd25, static, band 7 | 1303 ppm/V | 1708 ppm/V | 1727 ppm/V | osc.py |
+| vdd12 on the band inputs, worst band | 2.6 ppm/V | 3.4 ppm/V | 3.3 ppm/V | osc.py |
+| control common mode, worst band | −6.4 MHz/V | −6.7 MHz/V | −8.2 MHz/V | osc.py |
+| vdd12, static, band by band, worst | 0.0 ppm/V | 8.7 ppm/V | 0.0 ppm/V | ring_band.sp |
+| vdd12 at 1 MHz, bound | 4.3 ppm/V | 15.3 ppm/V | 3.7 ppm/V | ring_band.sp |
+| VBG on vsw, worst band | 26500 ppm/V | 38000 ppm/V | 23400 ppm/V | ring_band.sp |
+| vdd12 to the switch gates at 1 MHz | 1.6×10⁻⁴ | 1.7×10⁻⁴ | 1.6×10⁻⁴ | ring_band.sp |
+| band 3 to 4, within 0.1 % | 1.8 ns | 1.8 ns | 1.0 ns | ring_band.sp |
+| vswf dip at that step | 29 mV | 26 mV | 35 mV | ring_band.sp |
+| pd release to 0.1 %, no current kick | 0.92 ns | 4.1 ns | 1.2 ns | ring_band_freq.sp |
+| control-line capacitance at 10 MHz | 397 fF | 396 fF | 407 fF | ring_cin.sp |
+| steered tail's Vce at vd = −0.4 V | 0.33 V | 0.23 V | 0.42 V | ring_cin.sp |
+| ibias node | 1.69 V | 1.58 V | 1.76 V | ring_cin.sp |
+| vdd25 current in pd | 0.1 nA | 3.4 µA | 0.1 nA | ring_cin.sp |
 
-The targets 2.4, 2.8 and 3.2 GHz fall in bands 2, 4 and 5, each within 0.13 V of vd = 0. The
-bands follow the binary code, so the step from band 3 to band 4 is the smallest.
+At tt the tails carry 0.600, 0.225 and 0.149 mA for a 75 µA reference (ring_cin.sp). The vdd12
+figure at 1 MHz is the static figure plus the VBG sensitivity times the coupling from vdd12 onto
+the switch gates and vswf at 1 MHz (an ac run at rest), which bounds it because vdd12 reaches the
+ring through nothing else. Static vdd12 figures of 0.0 mean that the runs at ±50 mV read the same
+frequency to the last printed digit.
 
-## Corners
+The targets fall in bands 2, 4 and 5 at tt, bands 4, 6 and 7 at slow, and bands 0, 1 and 3 at fast,
+each within 0.14 V of vd = 0. Slow band 7 meets 3.2 GHz at vd = −0.04 V and reaches 3.46 GHz at
++0.3 V, 8 % above 3.2 GHz with the reserve capacitor in place.
 
-We ran bands 0 and 7 of the osc bench at slow and fast
-(`benches/osc.py --corner slow --ideal-bias --bands 0,7`, and the same at fast).
+## Temperature
 
-| figure | slow | typical | fast |
+ring_drift.py picks the band nearest each target at vd = 0 at −40 °C and at 125 °C, as the search
+does, and reads the lock point in that band at the other extreme (tt, 2026-12-21).
+
+| figure | value |
+|---|---|
+| largest \|vd\| at the other extreme (vd_other_max) | 0.109 V |
+| least Kvco there (kvco_other_min_mhz_v) | 625 MHz/V |
+| drift at vd = 0, band 0 to band 7 | −60 to −171 ppm/K |
+
+doc/ring_drift_tt.md holds every band and crossing.
+
+## Bench cost
+
+Measured with /usr/bin/time on this machine, one ngspice thread each.
+
+| bench | tt | slow | fast |
 |---|---|---|---|
-| band 0 at vd = −0.4 V | 1.345 GHz | 1.661 GHz | 2.055 GHz |
-| band 7 at vd = +0.4 V | 3.384 GHz | 4.390 GHz | 5.688 GHz |
-| Kvco band 0, band 7 | 509, 806 MHz/V | 747, 1154 MHz/V | 1090, 1645 MHz/V |
-| largest slope deviation | 3.3 % | 3.7 % | 4.4 % |
-| power | 7.41 mW | 8.20 mW | 8.89 mW |
-| vdd25 sensitivity, worst of the two bands | +9184 ppm/V | +2521 ppm/V (all bands) | −4786 ppm/V |
-| vdd12 step sensitivity | −17.4 ppm/V | −11.9 ppm/V | −9.0 ppm/V |
-| VCM sensitivity | 10.1 MHz/V | 19.1 MHz/V | 33.3 MHz/V |
+| osc.py, CPU | 440 s | 451 s | 529 s |
+| ring_drift.py, CPU (two runs side by side) | 237 s | | |
+| ring_band.sp, CPU | 70 s | 77 s | 89 s |
+| ring_band_freq.sp, CPU | 29 s | 31 s | 41 s |
 
-The ring moves by −23 % at slow and +30 % at fast. The slow top, 3.38 GHz, is short of the
-3.5 GHz we aimed for but above 3.2 GHz, and the fast bottom, 2.06 GHz, is below 2.2 GHz. At fast,
-band 7's Kvco is 1645 MHz/V, above 1300 MHz/V, and the vdd25 sensitivity is over 3500 ppm/V at both
-corners.
+osc.py holds each vd level, each common-mode step and each band in a window of its own, in one run
+for the sweep and the common mode, one run for each vdd12 step and one run per band for each vdd25
+step, where the old bench took about 156 s of CPU per band at tt.
 
 ## Figures that miss
 
-- The control lines carry 385 fF each, most of the 0.45 pF that the plan allows for every
-  parasitic on a line. Halving the steering width or its length brings it to 213 fF (a scratch
-  run of the same deck), at the cost of about 40 mV of tail headroom or of flicker noise.
-- The static vdd12 sensitivity is −27270 ppm/V in band 0, because the switch resistance follows
-  the gate drive. The filter stops it at the supply-noise frequencies: at 1 MHz the first-order
-  corner at 5.86 kHz leaves 160 ppm/V, inside 200 ppm/V. A slow drift of vdd12 is taken out by the
-  loop. The osc bench steps vdd12 after the ring has started, so it reads the filtered value.
-- The swing is 0.30 V per side, the low end of the 0.3 to 0.4 V convention, because neither pair
-  switches its whole current in the interpolating stage.
-- At slow, band 7 tops out at 3.38 GHz against the 3.5 GHz aimed for, and the vdd25
-  sensitivity reaches +9184 ppm/V (slow) and −4786 ppm/V (fast) against 3500 ppm/V. At fast,
-  band 7's Kvco is 1645 MHz/V. The corner runs cover bands 0 and 7 only.
-- The low end, 1.66 GHz, is below the plan's 1.9 GHz. We kept it so that the fast corner's lowest
-  band still reaches 2.4 GHz with margin.
+- Kvco at the 3.2 GHz lock point is 767 MHz/V at slow (band 7) and 1405 MHz/V at fast (band 3),
+  outside the plan's 800 to 1300 MHz/V. Kvco falls as the chip warms, and slow is hot while fast is
+  cold. Three attempts are recorded in doc/failures.md.
+- The drift at vd = 0 is −134 and −171 ppm/K in bands 6 and 7, above the 150 ppm/K budget; bands 0
+  to 5 are within it and the drift rows hold.
+- The ring's bias follows the Brokaw core's PTAT current, whose supply rejection is 22 to 26 dB
+  near 1 MHz (bgr_psrr.sp). The ring's frequency moves 0.05 to 0.07 of its bias current's relative
+  change (ideal bias ±5 %, tt, bands 0, 4 and 7), so that is an estimated 2500 to 4000 ppm/V of
+  vdd25 near 1 MHz besides the static figure. osc reads only the static figure.
+- Power at slow is 9.44 mW with the bias at 125 °C, 6 % below the 10 mW budget.
+- At slow the steered tails sit 0.23 V above saturation at vd = −0.4 V, and the vdd25 current in pd
+  is 3.4 µA at 125 °C.
+- The control lines carry about 400 fF each, most of the 0.45 pF that the plan allows for every
+  parasitic on a line.
+- The band step leaves vswf about 30 mV low, recovering over about 2 µs, which holds the frequency
+  about 0.1 % off after the first nanoseconds.
 
 ## Failures
 
+The failures met while fixing the ring's temperature, supply and band-switch figures are in
+doc/failures.md. Earlier ones, kept here for the design's history:
+
 - The first ring latched instead of oscillating. The fast pair's collectors made each stage
-  non-inverting, and three such stages hold any state. Swapping the collectors fixed it.
+  non-inverting. Swapping the collectors fixed it.
 - Steering the whole tail through the hv pair does not fit: a 100/0.9 µm device already needs 1.0 V
-  of gate-source drop at 0.4 mA with its source at 0.4 V, which leaves the npn tail saturated at
-  any VCM in range. We split the tail into fixed tails and a small
-  resistor-degenerated steered part.
-- Band 0 moved by −9090 ppm/V of vdd25 (osc.py). The 10-emitter fast tail and the steering drains load the
-  emitter node with junction capacitance, and that node follows vdd25. A 4-emitter fast tail
-  brought band 0 to −1585 ppm/V.
-- The static vdd12 sensitivity of band 0 is −27270 ppm/V. The first filter, 1 MΩ with half the
-  capacitance, had a quarter of the time constant and would have let about four times 160 ppm/V
-  through at 1 MHz. We doubled both, for a corner of 5.86 kHz.
-- With the bgr cell in the netlist, the osc bench's transient operating point failed with NaN
-  inside bgr. By-hand runs use `--ideal-bias`; under signoff the bench uses bgr as it is.
-- The first band-filter deck simulated six ring instances in every transient and ran for over
-  13 minutes before we stopped it. It is now two decks, one with the rings off for the filter and
-  one running a single ring whose controls are switched between the two cases.
+  of gate-source drop at 0.4 mA. The tail is split into fixed tails and a small steered part.
+- A 10-emitter fast tail on ef moved band 0 by −9090 ppm/V of vdd25 (junction capacitance on a node
+  that follows vdd25).
