@@ -1,20 +1,20 @@
-.subckt cmfb vcp vcn vcm cmc ibias pd vdd25 vss
+.subckt cmfb vcp vcn vcm cmc hold ibias pd vdd25 vss
 
 * BIAS
 XMb0 ibias ibias vss vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * SENSE PAIRS
 * one pair per line against vcm. Each side has its own 10 uA tail and the sources are joined
-* by 13 kOhm, so a pair stays nearly linear over the 0.2 V a line swings and the two line terms
-* cancel at any vd.
+* by 18.7 kOhm, so a pair stays nearly linear over the 0.2 V a line swings and the two line terms
+* cancel at any vd. The degeneration also sets the CM loop's margin against the cmc pole.
 XMa_s sense vcp src_as vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMa_r ref vcm src_ar vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XRa src_as src_ar vss rppd w=0.5u l=25u
+XRa src_as src_ar vss rppd w=0.5u l=36u
 XTa_s src_as ibias vss vss sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XTa_r src_ar ibias vss vss sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMb_s sense vcn src_bs vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMb_r ref vcm src_br vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XRb src_bs src_br vss rppd w=0.5u l=25u
+XRb src_bs src_br vss rppd w=0.5u l=36u
 XTb_s src_bs ibias vss vss sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XTb_r src_br ibias vss vss sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
@@ -28,8 +28,12 @@ XPm_r nref ref vdd25 vdd25 sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.
 XNd_r nref nref vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XNm_r cmc nref vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* POWER DOWN
+* POWER DOWN AND HOLD
+* hold stops every branch as pd does. cmc then sits on the pump's own diode, the replica of the
+* sink bias, instead of being pulled by an error that the sinks cannot correct while the pump is
+* held.
 XSpd ibias pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XShold ibias hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * WIRE LOADS
 Cwire_vcp vcp vss 5f
@@ -40,5 +44,6 @@ Cwire_sense sense vss 2f
 Cwire_ref ref vss 2f
 Cwire_nref nref vss 2f
 Cwire_ibias ibias vss 20f
+Cwire_hold hold vss 2f
 
 .ends cmfb

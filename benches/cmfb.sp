@@ -31,11 +31,17 @@ Xcp up upb dn dnb vcp vcn dmp dmn trim4 trim3 trim2 trim1 trim0 pd ibias cmc vdd
 Xugbp vcp dmp ib_ugbp pd vdd25 0 ugb
 Xugbn vcn dmn ib_ugbn pd vdd25 0 ugb
 
-* FILTER
+* FILTER AND PRESET
+* the preset is off, its levels held by bench sources; its release dummies load the plates
 Xlpf vcp vcn c1p c1n 0 lpf
-* stand-in for the ring's steering gates, the preset switches and their wiring, 0.3p per line
-Cloadp vcp 0 0.3p
-Cloadn vcn 0 0.3p
+Vsel1 sel1 0 0
+Vsel0 sel0 0 0
+Vcmp vcmp 0 1.35
+Vcmn vcmn 0 1.05
+Xpreset vcp vcn c1p c1n vcm vcmp vcmn sel1 sel0 vdd12 vdd25 0 preset
+* the ring's steering gates, 385 fF a line at tt (ring_cin.sp)
+Cloadp vcp 0 385f
+Cloadn vcn 0 385f
 * sets vd for the operating point and carries no common mode
 Rdiff vcp vdiff 10meg
 Vdiff vdiff vcn dc 0
@@ -44,7 +50,7 @@ Vdiff vdiff vcn dc 0
 * a second cmfb alone, inputs driven at VCM, output into a stand-in for the pump's cmc diode
 Icm2 vdd25 ib_cmfb2 25u
 Vin2 in2 0 dc 1.2 ac 1
-Xcmfb2 in2 vcm_quiet vcm_quiet cmc2 ib_cmfb2 pd vdd25 0 cmfb
+Xcmfb2 in2 vcm_quiet vcm_quiet cmc2 0 ib_cmfb2 pd vdd25 0 cmfb
 Vcm_quiet vcm_quiet 0 1.2
 Xcmc2 cmc2 cmc2 0 0 sg13_hv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
@@ -54,7 +60,7 @@ Vbrk_p sense_p vcp dc 0 ac 1
 Vbrk_n sense_n vcn dc 0 ac 1
 * own 2.5 V source, so its supply current is measured alone
 Vdd25_cmfb vdd25_cmfb 0 {vdd25}
-Xcmfb sense_p sense_n vcm cmc ib_cmfb pd vdd25_cmfb 0 cmfb
+Xcmfb sense_p sense_n vcm cmc 0 ib_cmfb pd vdd25_cmfb 0 cmfb
 
 .control
 setplot new

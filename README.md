@@ -17,7 +17,7 @@ Kvco), instead of riding on a single-ended control voltage.
        │     └── fb ◄── divm ◄── cml2cmos ◄── div2 ◄── div2 ◄══════╝
        │               (÷M, retimed)  ▲ ÷4 clock
        │                              └── fcount
-       └──► logic (not built yet) ──► band, trim, msel, pd, sel, div_rst, cnt_en
+       └──► sporl_ctrl (SystemVerilog) ──► band, trim, msel, pd, sel, div_rst, cnt_en, cnt_clr
  bgr ──► Icp reference, CML and amplifier bias, VCM and VCM ± ΔV/2
 ```
 
@@ -27,9 +27,10 @@ doc/failures.md the design failures met on the way.
 
 ## Results
 
-Every figure below comes from the schematic (kit devices with estimated wire loads); nothing is
-extracted from a layout yet, and no figure comes from the model, which is not built. Each names
-the bench that made it. The loop figures come from the two-run scheme of benches/loop.py, because
+Every figure below comes from the schematic (kit devices with estimated wire loads) or from the
+model fitted to it; nothing is extracted from a layout yet. The logic's rows come from its
+testbench, the RTL against the event model (doc/logic.md). Each figure names the bench that made
+it. The loop figures come from the two-run scheme of benches/loop.py, because
 the whole loop on transistors costs 6 to 10 s of CPU per simulated nanosecond (doc/failures.md):
 a settling run with the pump, filter, preset, PFD, level shifters and bgr on transistors and the
 ring and dividers behavioural, fitted to the ring's own bench at the corner, and a check run of ten
@@ -46,32 +47,63 @@ reference cycles with every block on transistors, started in lock.
 | ring_drift_vd, ring_drift_kvco (own rows, tt) | ≤ 0.35 V, ≥ 600 MHz/V | 0.109, 625 | | | ring_drift |
 | lock_typical, locked | 1 | 1 | | | loop, both runs |
 | lock, locked | 1 at every corner | 1 | 1 | 1 | loop, both runs |
-| static_phase_loop | ≤ 40 ps | 0.57 | 17.6 | 2.1 | loop, settling run |
+| static_phase_loop | ≤ 40 ps | 0.36 | 17.6 | 2.1 | loop, settling run |
 | power | ≤ 40 mW at tt | 22.4 | 17.8 | 27.5 | loop, check run |
-| bandwidth, phase margin, jitter, supply jitter, relock, cold start | | pending | | | model (not built) |
-| ref_spur, static_phase_mismatch | | pending | | | pump (not built) |
-| logic and flow rows | | pending | | | logic, flow (not built) |
+| bandwidth_low, bw_min_mhz | ≥ 3 MHz | 7.03 | 7.81 | 8.00 | model |
+| bandwidth_high, bw_max_mhz | ≤ 5 MHz | 7.38 | 8.22 | 8.12 | model, missed (doc/model.md) |
+| phase_margin, pm_min_deg | ≥ 55° | 54.4 | 49.2 | 54.6 | model, missed (doc/model.md) |
+| jitter, jitter_rms_ps | ≤ 8 ps (stretch 6) | 5.06 | 6.07 | 4.10 | model, an estimate |
+| supply_jitter, supply_jitter_pp_ps | ≤ 15 ps (stretch 8) | 29.7 | 62.4 | 30.1 | model, missed |
+| relock, relock_us | ≤ 2 µs | 1.52 | 1.78 | 1.36 | model, the RTL against the event model |
+| cold_start, coldstart_us | ≤ 10 µs | 8.00 | 8.31 | 7.92 | model, the RTL against the event model |
+| logic_bench, failures | ≤ 0 | 0 | | | logic, at tt only (no_corners) |
+| logic_reset, reset_unknown | ≤ 0 | 0 | | | logic, at tt only (no_corners) |
+| flow rows | | pending | | | flow (not built) |
+| ref_spur, spur_dbc | ≤ −35 dBc | −69.3 | −60.5 | −83.4 | pump |
+| static_phase_mismatch, static_phase_ps | ≤ 40 ps, 10 samples at tt | 19.8 (worst) | | | pump |
+| pump_static_phase (own row), static_phase_ps | ≤ 40 ps | 3.3 | 8.8 | 1.1 | pump |
 
 At tt the settling run starts 1.0 ns from lock at vd = 0 in band 5 (Kvco 1050 MHz/V, trim code 10),
-is within 50 ps of its settled offset after 0.78 µs, and settles at vd = 71 mV with the lines'
-common mode 16 mV below bgr's VCM (1.4975 V). The check run counts eight ÷4 clocks in each of ten fb
-periods (9.989 ns) and, started 200 ps late, moves the C1 plates 1.49 mV the right way. The two runs
-took 658 s and 1049 s of CPU. At slow the loop picks band 7 (Kvco 872 MHz/V, trim 14, preset +ΔV),
-locks in 0.53 µs and settles at vd = 0.297 V, the edge of the design point. At fast it picks band 3
-(Kvco 1231 MHz/V, trim 6) and locks in 0.70 µs. The check run at fast runs gear integration at a 5
-ps step, because the trapezoidal run stopped at 82 ps (doc/failures.md), and took 2369 s of CPU.
-These figures come from `make loop CORNER=tt`, `slow` and `fast` on 2026-12-20 (doc/loop_tt.md holds
-the tt run), with the ring and bgr of that date: the loop has not been run on the ring and bgr of
-2026-12-21, whose osc, ring_band and ring_drift figures are in the table above. The plots are
-doc/plots/tuning_tt.png and doc/plots/lock_tt.png.
+is within 50 ps of its settled offset after 0.76 µs, and settles at vd = 71 mV with the lines'
+common mode 1.9 mV below bgr's VCM (1.4975 V). The check run counts eight ÷4 clocks in each of ten
+fb periods (9.988 ns) and, started 200 ps late, moves the C1 plates 1.51 mV the right way. The two
+runs took 665 s and 1104 s of CPU. These tt figures come from `make loop CORNER=tt` on 2026-12-20
+with the present cells (the level shifter's pass gate, the preset's release dummies, the sinks at
+0.9 µm and the CM amplifier's hold). Before those changes the common mode settled 16 mV below VCM,
+the lock took 0.78 µs and vd was the same 71 mV (doc/loop_tt.md holds that earlier run). At slow the loop
+picks band 7 (Kvco 872 MHz/V, trim 14, preset +ΔV), locks in 0.53 µs and settles at vd = 0.297 V,
+the edge of the design point. At fast it picks band 3 (Kvco 1231 MHz/V, trim 6) and locks in
+0.70 µs. The check run at fast runs gear integration at a 5 ps step, because the trapezoidal run
+stopped at 82 ps (doc/failures.md), and took 2369 s of CPU. The slow and fast figures come from
+`make loop CORNER=slow` and `fast` on 2026-12-20, before the changes above, and were not rerun.
+None of the loop runs has the ring and bgr of 2026-12-21, whose osc, ring_band and ring_drift
+figures are in the table above. The plots are doc/plots/tuning_tt.png and doc/plots/lock_tt.png.
+
+The pump rows come from `signoff sim signoff/sporl.toml pump` at each corner on 2026-12-20
+(doc/blocks/cp.md). benches/pump.py runs the PFD, level shifters, pump, buffers, CM amplifier,
+filter and preset with bgr in lock, with the ring's gain from two of its own vd points in the same
+run, and takes 51 to 85 s of CPU a run.
 
 The whole loop on transistors alone at tt (`make loop-full`, doc/loop_full_tt.md, 1.5 µs simulated
-in 9553 s of CPU) locks as well: within 50 ps of its settled offset after 0.77 µs, a static phase of
+in 9553 s of CPU, with the cells before the changes above) locks as well: within 50 ps of its settled offset after 0.77 µs, a static phase of
 2.9 ps, vd = 72 mV and 22.4 mW. Its lock time and vd agree with the settling run's within 5 ns and 1
 mV, which supports the fitted ring and dividers of the two-run scheme.
 
-Block figures at tt, each from its own bench in benches/ (doc/blocks has the corners, and
-doc/benches/tt.md every figure of every deck at tt from `make benches`):
+The lock row needs both runs. The settling run must stay within 50 ps of its settled offset for
+the last 32 cycles and drift less than 5 ps over the last 20. The check run stops at the first fb
+edge after the divider's release and starts the reference 60 ps later, so fb leads by about 130 ps
+from the settled offset. It must then count eight ÷4 clocks in each of ten fb periods, keep the
+mean fb period within 0.2 % of 10 ns, and move the C1 plates within ±50 % of the change that the
+pump predicts: 2 Icp Σ (e − s) (1 − exp(−(t_end − t)/τ)) / (C1 + C2), with Icp the settling run's
+measured pump current (its charge per cycle against its phase offset), e each cycle's offset, s the
+settled offset and τ = R C1 C2 / (C1 + C2) for the loaded lines at the passive corner.
+
+doc/crossings.md holds each block's bench at the crossings of the corners (slow and cold, fast and
+hot at low supply, and passives against transistors), from `make crossings`.
+
+Block figures at tt, all from the schematic, each from its own bench in benches/ (doc/blocks has
+the corners, and doc/benches/tt.md every figure of every deck at tt from `make benches` on
+2026-12-20, when the pfd.sp of that record was today's pfd_timing.sp):
 
 | block | figure | tt |
 |---|---|---|
@@ -84,26 +116,30 @@ doc/benches/tt.md every figure of every deck at tt from `make benches`):
 | divm | ÷6, ÷7, ÷8 at 0.8 GHz, restart | correct, first fb M − 0.5 ck cycles after the first ck (divm.sp) |
 | fcount | count of 32 reference periods at 0.8 GHz | 256 (fcount.sp) |
 | pfd | reset pulse, lkd at ±0.2 ns and ±2 ns | 235 ps, 0 and 1 (pfd.sp) |
-| lvshift | edges, up against dn | 45 to 65 ps, 0.01 ps (lvshift.sp, pfd.sp) |
-| cp | Icp at codes 0, 16, 31, mismatch | 23.9, 47.0, 88.0 µA, 0.12 % (cp.sp) |
-| ugb, cmfb | offset, CM error in lock | −0.035 mV, −26.7 mV (ugb.sp, cp_lock.sp) |
+| lvshift | edges, out against outb, up against dn | 42 to 80 ps, 9 ps, 0.00 ps (lvshift.sp) |
+| cp | Icp at codes 0, 16, 31, up/dn mismatch | 23.9, 47.0, 88.0 µA, 0.13 % (cp.sp) |
+| ugb, cmfb | offset, CM phase margin, lines' CM in the first 300 ns of lock | −0.035 mV, 64.4°, −2.0 mV (ugb.sp, cmfb.sp, cm_release.sp) |
 | lpf | R, C1, C2 per half circuit | 6.501 kΩ, 47.01 pF, 1.80 pF (lpf.sp) |
-| lpf with its loads | R, C1, C2 per loaded line | 6.511 kΩ, 47.12 pF, 2.39 pF against 2.25 (lines_ac.sp) |
-| preset | settling from ±2 V on C1 to 1 mV | 30 ns (preset.sp) |
+| lpf with its loads | R, C1, C2 per loaded line | 6.511 kΩ, 47.55 pF, 2.44 pF against 2.25 (lines_ac.sp) |
+| preset | settling from ±2 V on C1 to 1 mV, common-mode step at release | 29 ns, −1.6 mV (preset.sp) |
 | bgr | VBG, PSRR 1 to 20 MHz (VBG/R outputs, PTAT outputs), power | 1.1999 V, 33.6 and 24.5 dB, 2.13 mW (bgr.sp, bgr_psrr.sp) |
 
 Figures that miss a budget of the plan are listed on signoff/pending or in doc/blocks with their
 reason, among them the feedback path's vdd12 sensitivity (cml2cmos alone 396 ps/V at slow against
-35 ps/V for the path), the CM error through the level shifters (−26.7 mV against 20 mV), the loaded
-lines' C2 (2.39 pF against 2.25 pF), the ring's Kvco at the 3.2 GHz lock point at slow and fast
-(767 and 1405 MHz/V against 800 to 1300) and the supply rejection of bgr's PTAT outputs near 1 MHz
-(22 to 26 dB against 30 dB).
+35 ps/V for the path), the loaded lines' C2 (2.44 pF against 2.25 pF), the level shifter at slow (a
+150 ps pulse is dropped and outb's edges are 118 ps and 93 ps), the buffers' offsets with mismatch
+(16 mV against 3 mV), the ring's Kvco at the 3.2 GHz lock point at slow and fast (767 and
+1405 MHz/V against 800 to 1300) and the supply rejection of bgr's PTAT outputs near 1 MHz (22 to
+26 dB against 30 dB).
 
 ## Using it
 
-The tools needed are ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with venv, GNU
-make, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last line reads
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands on signoff/pending.
+The tools needed are ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, Debian's Python
+3.13 at /usr/bin/python3.13 with its venv module (python3.13-venv), which is the interpreter of the
+project's venv in build/venv, and `signoff`, the project's sign-off command. `make all` builds the
+venv with that interpreter and installs requirements.txt without pip's cache, so it needs nothing
+from HOME. Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN
+means that every failure stands on signoff/pending.
 
 The main job, the loop at N = 32 at the typical corner, printing its lock figures:
 
@@ -114,7 +150,19 @@ signoff/sporl.toml`, whole, followed by signoff/pending):
 
     make test
 
+The logic: `make rtl` lints and compiles it, `make cosim` builds its d_cosim library, `make logic`
+runs its sign-off bench (testbench, reset test and the count on the transistor fcount), and
+`make timing` prints cold start and relock of the RTL against the event model on the design-point
+set. `python3 tests/logic/run.py` runs the testbench alone.
+
+The model figures come from `benches/model.py --corner CORNER` (`make model`) on 2026-12-20, and
+doc/model.md explains them. Its bandwidth and phase margin miss because the PFD, level shifters and
+pump deliver 1.7 to 2.0 times Icp per unit of phase error near lock; with Icp alone the model reads
+3.7 to 4.0 MHz and 60°.
+
 Other targets: `make bench-NAME CORNER=tt` runs one block bench (benches/NAME.sp), `make loop-full`
 runs the whole loop on transistors alone for 1.5 µs, `make drift` reads the ring's drift over
 temperature at a fixed code, `make loop-behavioural` runs the loop on the behavioural stand-ins of
-tests/behavioural, and `make plots` draws the tuning curves and the lock transient into doc/plots.
+tests/behavioural, `make plots` draws the tuning curves and the lock transient into doc/plots, `make params` writes
+tests/cases/params_CORNER.json for the logic's testbench, and `make noise-plot` draws the model's
+phase noise by source.
