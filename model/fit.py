@@ -54,7 +54,6 @@ def ring_deck(ctx, held, band, vd, ibias_step=None, pd="0", band_code=None, extr
     for bit, value in codes.items():
         lines += decks.logic(bit, value)
     lines += decks.logic("pd", pd)
-    lines += decks.logic("bypass", 0.0)
     lines += ["", "* RING AND ITS LOADS",
               instance("ring", **ring_nets),
               instance("div2a", vdd25="vdd25_ring"),
@@ -291,21 +290,21 @@ def bias_source(ctx, held, bias_ohm):
 
 
 # RING INPUT
-RING_BIAS_A = 25e-6
+RING_BIAS_A = 75e-6
 
 
 def ring_input(ctx, band, vd):
     """The ring's load on each control line (differential, half circuit), its bias pin's DC level
     and, while the band switches run from vdd12 through the ring's own filter, that filter's
-    response, at the lock point with an ideal 25 uA bias in place of bgr."""
+    response, at the lock point with an ideal 75 uA bias and VBG in place of bgr."""
     params = ctx.params()
     vdd = params["vdd"]
     filtered = "vdd12" in nets("ring")
     lines = decks.preamble(ctx, "* ring input")
     lines += [f"V25 vdd25 0 {params['vdd25']}", f"V12 vdd12 0 DC {vdd} AC 0", f"Vbench vbench 0 {vdd}",
-              "* STAND-IN for bgr: 25 uA and VCM", f"Iring vdd25 ib_ring {RING_BIAS_A:g}",
+              "* STAND-IN for bgr: 75 uA, VBG and VCM", f"Iring vdd25 ib_ring {RING_BIAS_A:g}", "Vvbg vbg 0 1.2",
               f"Vcp vcp 0 DC {1.5 + vd / 2:.6f} AC 0.5", f"Vcn vcn 0 DC {1.5 - vd / 2:.6f} AC -0.5"]
-    for net, level in {**decks.code_levels("band", band, 3, vdd), "pd": 0.0, "bypass": 0.0}.items():
+    for net, level in {**decks.code_levels("band", band, 3, vdd), "pd": 0.0}.items():
         lines += decks.logic(net, level)
     lines += [instance("ring"), instance("div2a"), instance("outbuf"), "Cload_d2p d2p 0 10f",
               "Cload_d2n d2n 0 10f", "Cload_p clk_p 0 100f", "Cload_n clk_n 0 100f",
@@ -626,9 +625,9 @@ def ring_noise_deck(ctx, band, vd, bias, points, weights):
     lines = decks.preamble(ctx, "* ring noise at bias points of its cycle")
     lines += decks.supplies(ctx)
     lines += ["* STAND-IN for bgr: its ring bias current and VCM at this corner",
-              f"Iring vdd25 ib_ring {bias['dc']['ib_ring']:.6e}",
+              f"Iring vdd25 ib_ring {bias['dc']['ib_ring']:.6e}", "Vvbg vbg 0 1.2",
               f"Vcp vcp 0 {vcm + vd / 2:.6f}", f"Vcn vcn 0 {vcm - vd / 2:.6f}"]
-    for net, level in {**decks.code_levels("band", band, 3, vdd), "pd": 0.0, "bypass": 0.0}.items():
+    for net, level in {**decks.code_levels("band", band, 3, vdd), "pd": 0.0}.items():
         lines += decks.logic(net, level)
     lines += [instance("ring"), instance("div2a"), instance("outbuf"), "Cload_d2p d2p 0 10f",
               "Cload_d2n d2n 0 10f", "Cload_p clk_p 0 100f", "Cload_n clk_n 0 100f"]

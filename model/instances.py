@@ -6,8 +6,7 @@
 INSTANCES = {
     "bgr": "Xbgr vbg icp_ref ib_ring ib_div2a ib_div2b ib_outbuf ib_ugbp ib_ugbn ib_cmfb"
            " vcm vcmp vcmn vdd25 0 bgr",
-    "ring": "Xring vcp vcn op0 op1 op2 on0 on1 on2 band2 band1 band0 bypass ib_ring pd"
-            " vdd12 vdd25 0 ring",
+    "ring": "Xring vcp vcn op0 op1 op2 on0 on1 on2 band2 band1 band0 vbg ib_ring pd vdd25 0 ring",
     "div2a": "Xdiv2a op0 on0 d2p d2n ib_div2a pd vdd25 0 div2",
     "div2b": "Xdiv2b d2p d2n d4p d4n ib_div2b pd vdd25 0 div2",
     "outbuf": "Xoutbuf op1 on1 clk_p clk_n ib_outbuf pd vdd25 0 outbuf",
