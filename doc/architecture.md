@@ -144,7 +144,8 @@ and releases div_rst on a ref edge, which restarts the divider and lets the PFD 
   during the Kvco counts and moved the preset levels by about 19 mV at 47 µA, which read Kvco 6 %
   low.
 - ring has a bypass input that shorts the band-switch filter's resistor. Without it the filter,
-  with a time constant of at least 5.3 µs, was still charging during the search.
+  with a time constant of at least 5.3 µs, was still charging during the search. The filter and
+  the bypass went after the first loop (below).
 - Two level shifters, each with complementary outputs, drive the pump's up, upb, dn and dnb, where
   the first plan drew four.
 - The ring's drift at a fixed code has a budget of 150 ppm/K. Without one, a band picked at
