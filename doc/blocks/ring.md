@@ -66,13 +66,14 @@ leaves 0.23 to 0.42 V across the steered npn (ring_cin.sp), which is soft satura
 ## Results
 
 All figures come from the schematic with estimated wire loads, run on 2026-12-21. The osc figures
-are from `python3 benches/osc.py --corner CORNER` with bgr's bias, the real div2 on op0/on0 and
+are from `python3 benches/osc.py --corner CORNER`, repeated after the merge of main under
+`signoff sim signoff/sporl.toml osc --corner CORNER` with the same figures, with bgr's bias, the real div2 on op0/on0 and
 outbuf on op1/on1. The lines are fed into the filter's 1.8 pF through 50 Ω, and each setting is held
 for 3 ns and read over its last 2 ns, which agrees with an 11 ns run at the same setting within
 0.01 %. vdd25 is read band by band from each band's own operating point at ±50 mV. The
 ring_drift figures are from `python3 benches/ring_drift.py --corner tt --record
-doc/ring_drift_tt.md`, the others from `make bench-NAME CORNER=CORNER`, whose decks hold a PTAT
-75 µA stand-in for bgr.
+doc/ring_drift_tt.md` and its signoff run, ring_band's from its signoff runs, and the others from
+`make bench-NAME CORNER=CORNER`. The decks hold a PTAT 75 µA stand-in for bgr.
 
 | figure | tt | slow | fast | deck |
 |---|---|---|---|---|
@@ -125,14 +126,17 @@ doc/ring_drift_tt.md holds every band and crossing.
 
 ## Bench cost
 
-Measured with /usr/bin/time on this machine, one ngspice thread each.
+Measured with /usr/bin/time on this machine on 2026-12-21, one ngspice thread each, after the
+merge of main. osc, ring_drift and ring_band ran under `signoff sim signoff/sporl.toml BENCH
+--corner CORNER`, two benches side by side, and the other decks under `make bench-NAME`.
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| osc.py, CPU | 440 s | 451 s | 529 s |
-| ring_drift.py, CPU (two runs side by side) | 237 s | | |
-| ring_band.sp, CPU | 70 s | 77 s | 89 s |
-| ring_band_freq.sp, CPU | 29 s | 31 s | 41 s |
+| osc.py, CPU and wall | 398 s, 6.6 min | 350 s, 5.8 min | 446 s, 7.4 min |
+| ring_drift.py, CPU and wall (two runs side by side) | 219 s, 2.0 min | | |
+| ring_band.sp, CPU | 65 s | 82 s | 78 s |
+| ring_band_freq.sp, CPU | 20 s | 24 s | 32 s |
+| ring_cin.sp, CPU | 1 s | 1 s | 1 s |
 
 osc.py holds each vd level, each common-mode step and each band in a window of its own, in one run
 for the sweep and the common mode, one run for each vdd12 step and one run per band for each vdd25
