@@ -46,42 +46,37 @@ Cgate_vcmn vcmn 0 0.5p
 
 * STEADY LOADS
 * positive values draw current out of the level
-* the same load, V(load) in uA, on each level
-Vload load 0 0
+* The same load, V(load) in uA, on each level, stepped in a transient from the unloaded working
+* point, because an operating point under load does not converge at slow. Each level is read at
+* the end of a 3 us hold.
+Vload load 0 PWL(0 0 1u 0 2u 150 5u 150 6u 300 9u 300 10u 0 11u -150 14u -150 15u -300 18u -300)
 Bldp vcmp 0 I = V(load)*1u
 Bldm vcm 0 I = V(load)*1u
 Bldn vcmn 0 I = V(load)*1u
 
 .control
-* The loads are swept out from zero, each step starting from the last, because a fresh operating
-* point under 150 uA does not converge at slow.
-op
-set p0 = "$&v(vcmp)"
-set m0 = "$&v(vcm)"
-set n0 = "$&v(vcmn)"
-dc vload 0 300 10
-foreach amount 150 300
-  let at = abs(v(load) - $amount) lt 1
+tran 10n 18u 0 20n
+set names = ( source_150 source_300 sink_150 sink_300 )
+set times = ( 5u 9u 14u 18u )
+meas tran p0 find v(vcmp) at=1u
+meas tran m0 find v(vcm) at=1u
+meas tran n0 find v(vcmn) at=1u
+let index = 1
+while index <= 4
+  set label = $names[$&index]
+  set moment = $times[$&index]
+  meas tran p_$label find v(vcmp) at=$moment
+  meas tran m_$label find v(vcm) at=$moment
+  meas tran n_$label find v(vcmn) at=$moment
   let shift = vector(3)
-  let shift[0] = vecmax(at * (v(vcmp) - $p0)) + vecmin(at * (v(vcmp) - $p0))
-  let shift[1] = vecmax(at * (v(vcm) - $m0)) + vecmin(at * (v(vcm) - $m0))
-  let shift[2] = vecmax(at * (v(vcmn) - $n0)) + vecmin(at * (v(vcmn) - $n0))
+  let shift[0] = p_$label - p0
+  let shift[1] = m_$label - m0
+  let shift[2] = n_$label - n0
   let worst = vecmax(abs(shift)) * 1e3
   let sm = shift[1] * 1e3
-  echo "vcm_shift_mv_source_{$amount}ua = $&sm"
-  set worst_source_$amount = "$&worst"
-end
-dc vload 0 -300 -10
-foreach amount 150 300
-  let at = abs(v(load) - -$amount) lt 1
-  let shift = vector(3)
-  let shift[0] = vecmax(at * (v(vcmp) - $p0)) + vecmin(at * (v(vcmp) - $p0))
-  let shift[1] = vecmax(at * (v(vcm) - $m0)) + vecmin(at * (v(vcm) - $m0))
-  let shift[2] = vecmax(at * (v(vcmn) - $n0)) + vecmin(at * (v(vcmn) - $n0))
-  let worst = vecmax(abs(shift)) * 1e3
-  let sm = shift[1] * 1e3
-  echo "vcm_shift_mv_sink_{$amount}ua = $&sm"
-  set worst_sink_$amount = "$&worst"
+  echo "vcm_shift_mv_{$label}ua = $&sm"
+  set worst_$label = "$&worst"
+  let index = index + 1
 end
 let drive150 = vector(2)
 let drive150[0] = $worst_source_150

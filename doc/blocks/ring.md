@@ -107,6 +107,12 @@ the switch gates and vswf at 1 MHz (an ac run at rest), which bounds it because 
 ring through nothing else. Static vdd12 figures of 0.0 mean that the runs at ±50 mV read the same
 frequency to the last printed digit.
 
+At the four crossings of the corners (`python3 benches/crossings.py --only ring`, 2026-12-21,
+ring_band.sp under signoff sim), the static vdd12 figure is at most 33.9 ppm/V (fast transistors
+at 125 °C with the low rails) and the 1 MHz bound at most 52.3 ppm/V (slow transistors at
+−40 °C), both within 200 ppm/V. doc/crossings.md still holds the ring of the first loop, whose
+band-switch gates ran from vdd12 through their filter.
+
 The targets fall in bands 2, 4 and 5 at tt, bands 4, 6 and 7 at slow, and bands 0, 1 and 3 at fast,
 each within 0.14 V of vd = 0. Slow band 7 meets 3.2 GHz at vd = −0.04 V and reaches 3.46 GHz at
 +0.3 V, 8 % above 3.2 GHz with the reserve capacitor in place.
