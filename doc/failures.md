@@ -220,8 +220,10 @@ block notes in doc/blocks carry the figures of each.
   the bands, and the charge a band change draws from vswf follows the outputs' level. vdd25 is now
   read band by band, each run from its own operating point.
 - **bgr decks failed their operating point after the .nodeset left the cell.** The decks carry the
-  guess now, with the nodes near vdd25 written below it. preset_bgr.sp also needs gmin = 1e-10, and
-  bgr_drive.sp still fails at slow under a steady level load, swept out from zero or not.
+  guess now, with the nodes near vdd25 written below it. preset_bgr.sp also needs gmin = 1e-10. bgr_drive.sp's
+  operating point under a steady level load did not converge at slow, swept out from zero or not,
+  so the deck steps the load in a transient from the unloaded working point and reads each level
+  after a 3 µs hold (the same shifts as the sweep at tt within 0.5 mV).
 
 ## Phase detector and pump
 

@@ -111,8 +111,8 @@ through VBG/I, the VBG ripple that would cause the same current ripple.
 | 10 pC recovery to 1 mV, worst level and sign | 54 ns | 82 ns | 53 ns | 100 ns | bgr_load.sp |
 | level excursion from 10 pC | 444 mV | 419 mV | 472 mV | | bgr_load.sp |
 | disturbance on the other two levels | 2.4 mV | 1.8 mV | 3.1 mV | | bgr_load.sp |
-| level shift at ±150 µA steady load | 93 mV | not run | 76 mV | | bgr_drive.sp |
-| level shift at ±300 µA steady load | 268 mV | not run | 190 mV | | bgr_drive.sp |
+| level shift at ±150 µA steady load | 94 mV | 141 mV | 60 mV | | bgr_drive.sp |
+| level shift at ±300 µA steady load | 268 mV | 395 mV | 192 mV | | bgr_drive.sp |
 
 VBG stays within −0.45 % and +0.48 % of 1.2 V over the three corners and the temperature sweep
 at typical. The VBG/R outputs follow 1/R of rppd by design, −10.5 % at slow and +11.8 % at fast.
@@ -132,13 +132,12 @@ In the 10 µs ramp at −40 °C, VBG and ibias0 are within 1 % before the ramp e
   is not in the cell. Above 5 MHz icp_ref is at 29 to 35 dB.
 - At slow icp_ref and ibias0 reach 1 % at 1.18 µs and the levels at 1.14 µs, past the 1 µs the
   logic waits.
-- bgr_drive.sp's operating point does not converge at slow under load, with the load swept out from
-  zero or applied at once, so the slow level shifts were not measured after this change.
-- The levels can deliver about 450 µA, but a steady load moves them, by 92 mV at 150 µA at
-  typical, because each level amplifier is a single stage whose closed-loop output resistance is
-  about 600 Ω. The plan's loads on the levels are gates and switch charge, so no steady current is
-  drawn in use. A slow integrating correction would remove the shift, but its integrator would
-  need a reset at power-up to keep the levels within the start-up time, so it is not in this cut.
+- The levels can deliver about 450 µA, but a steady load moves them, by 94 mV at 150 µA at
+  typical and 141 mV at slow, because each level amplifier is a single stage whose closed-loop
+  output resistance is about 600 Ω. The plan's loads on the levels are gates and switch charge,
+  so no steady current is drawn in use. A slow integrating correction would remove the shift, but
+  its integrator would need a reset at power-up to keep the levels within the start-up time, so it
+  is not in this cut.
 - During start-up vref overshoots to 1.7 to 2.2 V for about 0.2 µs, and icp_ref peaks at 30 µA
   at fast, before settling.
 
