@@ -22,7 +22,9 @@ Vicp icp_ref pin 0
 Vib1 ibias1 pin 0
 Vpin pin 0 0.9
 Vib0 ibias0 pin0 0
-Vpin0 pin0 0 1.2
+* ibias0's pin is ramped in a transient, because a DC sweep of it stalls at slow, each point
+* failing Newton and stepping. 0.1 V/us keeps the charging current below 0.01 % of ibias0.
+Vpin0 pin0 0 DC 1.2 PWL(0 1.2 1u 1.2 13u 2.4)
 Vib2 ibias2 d2 0
 XD2 d2 d2 0 0 sg13_hv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 Vib3 ibias3 d3 0
@@ -64,9 +66,10 @@ end
 * RING BIAS
 * ibias0 against its pin: the highest pin voltage with the current within 1 % of its value at
 * 1.2 V. bgr.sp reads ibias0 at -40 C and 2.375 V into a copy of the ring's reference.
-dc vpin0 1.2 2.4 0.01
+tran 20n 13u 0 50n
 let cur = i(vib0)
-let bad = abs(cur / cur[0] - 1) gt 0.01
+let ramp = time gt 1.05u
+let bad = (abs(cur / cur[0] - 1) gt 0.01) * ramp
 let pin0_max_v = vecmin(v(pin0) * bad + 10 * (1 - bad)) - 0.01
 echo "pin0_max_v = $&pin0_max_v"
 .endc

@@ -210,6 +210,10 @@ block notes in doc/blocks carry the figures of each.
   and osc moves the vdd12 level only after each band edge.
 - **ring_band_freq.sp with bgr failed its operating point in NaN.** The Python benches seed bgr
   from a run of its own, which a plain deck cannot do, so the wake deck uses a PTAT stand-in.
+- **bgr_pin.sp stalled at slow.** Every point of the DC sweep of ibias0's pin failed Newton and
+  went through gmin and source stepping, and the run had not finished after 8 minutes of CPU. The
+  pin is now ramped at 0.1 V/µs in a transient, which reads 2.17 V at tt as the sweep did. The
+  sweep of the other pins still takes about 9 minutes of CPU at slow.
 - **Plan's Kvco window missed at the corners.** Kvco at the 3.2 GHz lock reads 767 MHz/V at slow
   (band 7) and 1405 MHz/V at fast (band 3), against 800 and 1300. Three designs were tried:
   Rdeg in rhigh with a T^1.4 bias (corner spread of Kvco/f 2.2×, scratch runs), a bias one third

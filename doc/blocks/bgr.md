@@ -94,7 +94,7 @@ through VBG/I, the VBG ripple that would cause the same current ripple.
 | ibias0 pin, the ring's reference | 1.684 V | 1.536 V | 1.777 V | | bgr.sp |
 | ibias0 from 2.5 to 2.375 V at −40 °C | −0.03 % | −0.02 % | +0.48 % | out of triode | bgr.sp |
 | ibias0 cascode there | 0.239 V | 0.231 V | 0.242 V | | bgr.sp |
-| ibias0 within 1 % of its 1.2 V value up to | 2.17 V | | 2.37 V | | bgr_pin.sp |
+| ibias0 within 1 % of its 1.2 V value up to | 2.17 V | 1.89 V | 2.37 V | | bgr_pin.sp |
 | ibias1..6 | 24.99 µA | 22.38 µA | 27.95 µA | 25 µA at tt | bgr.sp |
 | ibias1 pin range within 2 % of the 0.9 V current | 0 to 2.04 V | 0 to 1.86 V | 0 to 2.21 V | 0.6 to 1.5 V | bgr_pin.sp |
 | vcm | 1.4975 V | 1.5020 V | 1.4957 V | 1.5 V | bgr.sp |
