@@ -40,10 +40,10 @@ with temperature as the ring's Kvco falls, so Icp·Kvco holds at a fixed trim co
 is allowed ±3 % for quantisation, ±2 % for the count and ±12 % for the slope at the lock point,
 ±17 % in all, which keeps the bandwidth within 3.2 to 4.8 MHz and PM above 56°.
 
-Note that the trim sees only Kvco, so with a PTAT Icp the loop gain set by a calibration follows
-the temperature at which it ran: Icp·R follows absolute temperature, +33 % at 125 °C and −22 % at −40 °C
-against 27 °C, past the ±17 % above. A VBG/R reference held the calibrated
-gain instead and let it drift with Kvco after calibration.
+Note that the trim sees only Kvco, so with a PTAT Icp the loop gain set by a calibration follows the
+temperature at which it ran: Icp·R follows absolute temperature, +33 % at 125 °C and −22 % at −40 °C
+against 27 °C, past the ±17 % above. A VBG/R reference held the calibrated gain instead and let it
+drift with Kvco after calibration.
 
 Every target (2.4, 2.8 and 3.2 GHz) must be met with |vd| ≤ 0.3 V in the band that the search
 picks. The typical ring spans about 1.8 to 4.4 GHz so that the range holds at the slow and fast
