@@ -127,6 +127,10 @@ does, and reads the lock point in that band at the other extreme (tt, 2026-12-21
 | largest \|vd\| at the other extreme (vd_other_max) | 0.109 V |
 | least Kvco there (kvco_other_min_mhz_v) | 625 MHz/V |
 | drift at vd = 0, band 0 to band 7 | −60 to −171 ppm/K |
+| icp_ref·Kvco at the lock points, 125 °C over −40 °C | 0.970 to 0.978 |
+
+The icp_ref·Kvco row takes the lock points' Kvco at each extreme from doc/ring_drift_tt.md and
+icp_ref from bgr_temp.sp at tt (15.60 and 25.76 µA), so it leaves out the pump's own drift.
 
 doc/ring_drift_tt.md holds every band and crossing.
 
