@@ -228,7 +228,10 @@ block notes in doc/blocks carry the figures of each.
   the 1 TΩ shunts it carries. bgr_drive.sp's operating point under a steady level load did not
   converge at slow, swept out from zero or not, so the deck steps the load in a transient from the
   unloaded working point and reads each level after a 3 µs hold (the same shifts as the sweep at tt
-  within 0.5 mV). ## Phase detector and pump
+  within 0.5 mV).
+
+## Phase detector and pump
+
 - **Reset pulse 552 ps.** The kit flip-flop's reset to Q_N takes several internal stages. The
   outputs are now gated off by the delayed clear.
 - **lkd read 0, then 1, at every offset.** The samplers first caught Q inside its setup time, then
