@@ -183,16 +183,6 @@ block notes in doc/blocks carry the figures of each.
 - **ibias0 with a VBG/R share moved 13000 ppm/V of vdd25.** Its low-compliance cascode left 0.2 V
   across the source-degenerated VBG/R mirror devices, which then ran at the edge of triode. ibias0
   is all PTAT now, from copies with 0.2 to 0.25 V across them.
-- **bgr's core fell over at fast.** Fifteen PTAT copies hung straight on c1, inside the core loop,
-  and a transient from the operating point ran down to zero current. One copy now carries the PTAT
-  current out to a distribution of its own (nptat, pptat).
-- **PTAT outputs at 13 to 15 dB of supply rejection.** pptat did not follow vdd25 above 1 MHz and
-  the copies had no source resistors. 10 pF from pptat to vdd25, 13 kΩ source resistors and a
-  smaller ibias0 cascode (its drain junction to vdd25 set the rejection at 20 MHz) bring icp_ref
-  and ibias0 to 24.5 dB at 1 MHz and 32 dB and more from 5 MHz. The rest at 1 MHz is the Brokaw
-  core's own PTAT current, which follows the core loop's supply ripple there. A filter slow enough
-  to remove it (a 20 pF pole near 0.8 MHz on nptat gave 32 dB) held the PTAT outputs 3 µs at
-  start-up, so it is not in the cell.
 - **Band switches driven from the vbg pin knocked bgr down.** The drivers drew each band change's
   gate charge through bgr's 20 kΩ pin resistor from its core, and with 1 pF on vsw the core lost
   its phase margin. In a 170 ns osc run VBG fell from 1.2 to 1.0 V. The drivers now run from
@@ -210,10 +200,6 @@ block notes in doc/blocks carry the figures of each.
   and osc moves the vdd12 level only after each band edge.
 - **ring_band_freq.sp with bgr failed its operating point in NaN.** The Python benches seed bgr
   from a run of its own, which a plain deck cannot do, so the wake deck uses a PTAT stand-in.
-- **bgr_pin.sp stalled at slow.** Every point of the DC sweep of ibias0's pin failed Newton and
-  went through gmin and source stepping, and the run had not finished after 8 minutes of CPU. The
-  pin is now ramped at 0.1 V/µs in a transient, which reads 2.17 V at tt as the sweep did. The
-  sweep of the other pins still takes about 9 minutes of CPU at slow.
 - **Plan's Kvco window missed at the corners.** Kvco at the 3.2 GHz lock reads 767 MHz/V at slow
   (band 7) and 1405 MHz/V at fast (band 3), against 800 and 1300. Three designs were tried:
   Rdeg in rhigh with a T^1.4 bias (corner spread of Kvco/f 2.2×, scratch runs), a bias one third
@@ -223,12 +209,6 @@ block notes in doc/blocks carry the figures of each.
 - **vdd25 read 2400 ppm/V high in band 4 at slow.** osc first read vdd25 in a run stepping through
   the bands, and the charge a band change draws from vswf follows the outputs' level. vdd25 is now
   read band by band, each run from its own operating point.
-- **bgr decks failed their operating point after the .nodeset left the cell.** The decks carry the
-  guess now, with the nodes near vdd25 written below it. preset_bgr.sp converges from the guess with
-  the 1 TΩ shunts it carries. bgr_drive.sp's operating point under a steady level load did not
-  converge at slow, swept out from zero or not, so the deck steps the load in a transient from the
-  unloaded working point and reads each level after a 3 µs hold (the same shifts as the sweep at tt
-  within 0.5 mV).
 
 ## Phase detector and pump
 
@@ -319,7 +299,29 @@ block notes in doc/blocks carry the figures of each.
   slow bias nodes and a shared ladder. Smaller capacitors, a 40 µA V-to-I tail, and a ladder of
   the levels' own.
 - **bgr operating point failed at −40 °C.** The HBT thermal node returned NaN. Self-heating is off
-  in the core devices, the start-up gate is clamped, and the cell carries a .nodeset.
+  in the core devices, the start-up gate is clamped, and the cell carried a .nodeset, which has
+  since moved to the decks (below).
+- **bgr's core fell over at fast.** Fifteen PTAT copies hung straight on c1, inside the core loop,
+  and a transient from the operating point ran down to zero current. One copy now carries the PTAT
+  current out to a distribution of its own (nptat, pptat).
+- **PTAT outputs at 13 to 15 dB of supply rejection.** pptat did not follow vdd25 above 1 MHz and
+  the copies had no source resistors. 10 pF from pptat to vdd25, 13 kΩ source resistors and a
+  smaller ibias0 cascode (its drain junction to vdd25 set the rejection at 20 MHz) bring icp_ref
+  and ibias0 to 24.5 dB at 1 MHz and 32 dB and more from 5 MHz. The rest at 1 MHz is the Brokaw
+  core's own PTAT current, which follows the core loop's supply ripple there. A filter slow enough
+  to remove it (a 20 pF pole near 0.8 MHz on nptat gave 32 dB) held the PTAT outputs 3 µs at
+  start-up, so it is not in the cell.
+- **bgr decks failed their operating point after the .nodeset left the cell.** The decks carry the
+  guess now, with the nodes near vdd25 written below it. preset_bgr.sp converges from the guess with
+  the 1 TΩ shunts it carries. bgr_drive.sp's operating point under a steady level load did not
+  converge at slow, swept out from zero or not, so the deck steps the load in a transient from the
+  unloaded working point and reads each level after a 3 µs hold (the same shifts as the sweep at tt
+  within 0.5 mV).
+- **bgr_pin.sp took 9 minutes of CPU at slow.** At slow the DC sweeps of the pins fail Newton at
+  each point and go through gmin and source stepping (4.7 s for the whole deck at tt). ibias0's pin
+  is now ramped at 0.1 V/µs in a transient, which reads 2.17 V at tt as the sweep did, and the run
+  at slow finishes in 562 s of CPU, most of it in the sweep of icp_ref's and ibias1's pin. That
+  sweep is left as it is because the deck is not part of CI.
 
 ## Logic
 
@@ -378,7 +380,8 @@ against the budgets in doc/blocks and are open.
 - **cml2cmos moves 772 ps/V of vdd12 at slow and cold,** twice its 396 ps/V at slow, against
   35 ps/V for the whole feedback path.
 - **Ring's static vdd12 sensitivity −42400 ppm/V in band 0 at slow and cold** against 200 ppm/V
-  (ring_band.sp).
+  (ring_band.sp). The band-switch gates ran from vdd12 through their filter. With the drivers on
+  vsw the ring reads at most 33.9 ppm/V static and 52.3 ppm/V at 1 MHz over the four crossings.
 - **Pump source output resistance 1.5 to 2.0 MΩ at trim 16 and 0.15 to 0.23 MΩ at trim 31** at
   the two hot crossings against 1 MΩ, with 39 to 49 pA of line leakage at 125 °C.
 - **CM loop phase margin 56.0° and 56.6° at the two hot crossings** against 60°, and the ugb's
@@ -387,4 +390,3 @@ against the budgets in doc/blocks and are open.
   6 ns after pd falls as final, which there is 0.24 µA against 5.4 µA at tt, so 90 % of it is
   reached at once. The figure is not a wake time at that crossing, and the bench needs a longer
   window or a check that the cell has woken.
-
