@@ -157,8 +157,8 @@ step, where the old bench took about 156 s of CPU per band at tt.
 - Kvco at the 3.2 GHz lock point is 767 MHz/V at slow (band 7) and 1405 MHz/V at fast (band 3),
   outside the plan's 800 to 1300 MHz/V. Kvco falls as the chip warms, and slow is hot while fast is
   cold. Three attempts are recorded in doc/failures.md.
-- The drift at vd = 0 is −134 and −171 ppm/K in bands 6 and 7, above the 150 ppm/K budget; bands 0
-  to 5 are within it and the drift rows hold.
+- The drift at vd = 0 is −171 ppm/K in band 7, above the 150 ppm/K budget. Bands 0 to 6 are
+  within it (band 6 at −134 ppm/K), and the drift rows hold.
 - The ring's bias follows the Brokaw core's PTAT current, whose supply rejection is 22 to 26 dB
   near 1 MHz (bgr_psrr.sp). The ring's frequency moves 0.05 to 0.07 of its bias current's relative
   change (ideal bias ±5 %, tt, bands 0, 4 and 7), so that is an estimated 2500 to 4000 ppm/V of
