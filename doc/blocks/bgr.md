@@ -121,6 +121,21 @@ rppd, and at the slow and fast corners they carry both the process and the corne
 In the 10 µs ramp at −40 °C, VBG and ibias0 are within 1 % before the ramp ends at tt and slow, and
 2.6 and 3.0 µs after it at fast.
 
+## Bench cost
+
+Every deck was run again after the merge of main on 2026-12-21 with `make bench-NAME
+CORNER=CORNER`, one ngspice thread each, and gave the figures above. CPU time from /usr/bin/time:
+
+| deck | tt | slow | fast |
+|---|---|---|---|
+| bgr.sp | 6 s | 7 s | 8 s |
+| bgr_temp.sp | 4 s | 4 s | 3 s |
+| bgr_pin.sp | 5 s | 562 s | 9 s |
+| bgr_psrr.sp | 1 s | 3 s | 6 s |
+| bgr_start.sp | 9 s | 8 s | 8 s |
+| bgr_load.sp | 88 s | 87 s | 92 s |
+| bgr_drive.sp | 2 s | 3 s | 6 s |
+
 ## Figures outside their budget
 
 - Power is 2.13 mW at typical and 2.49 mW at fast. The ring's 75 µA and the PTAT distribution
