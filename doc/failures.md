@@ -200,6 +200,11 @@ block notes in doc/blocks carry the figures of each.
   and osc moves the vdd12 level only after each band edge.
 - **ring_band_freq.sp with bgr failed its operating point in NaN.** The Python benches seed bgr
   from a run of its own, which a plain deck cannot do, so the wake deck uses a PTAT stand-in.
+- **Model bench failed at slow with the new ring.** The noise deck holds the ring's outputs at
+  bias points of its cycle, and at slow the operating point of two of those points ends in NaN,
+  with the ring's reference npn named. A .nodeset of the ring's bias nodes, gmin = 1e-10, more
+  Newton iterations and bias currents on div2 and outbuf did not help. Not fixed, and at tt and
+  fast the model runs.
 - **Plan's Kvco window missed at the corners.** Kvco at the 3.2 GHz lock reads 767 MHz/V at slow
   (band 7) and 1405 MHz/V at fast (band 3), against 800 and 1300. Three designs were tried:
   Rdeg in rhigh with a T^1.4 bias (corner spread of Kvco/f 2.2×, scratch runs), a bias one third
