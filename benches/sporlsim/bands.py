@@ -73,8 +73,10 @@ wrdata {output} v(op0) v(on0)
 """
 
 
-def sweep(ctx, points, held, name="bands"):
-    """Frequency in Hz for each (band, vd) of points, from one ngspice run; held is bgr's seed."""
+def sweep(ctx, points, held, stop=None, name="bands"):
+    """Frequency in Hz for each (band, vd) of points, from one ngspice run; held is bgr's seed.
+    stop, the length of the former bench's run per point, is taken from the callers that still pass
+    it and not used, because every point is held for windows.WINDOW."""
     plan = sorted(set(points))
     if not plan:
         raise measure.MeasureError("no (band, vd) point to measure")
