@@ -92,6 +92,9 @@ block notes in doc/blocks carry the figures of each.
   slowest corner (loop-cost on signoff/pending). Ten cycles on every transistor at a 10 ps step
   cost 800 to 950 s by themselves, and the settling run, which runs beside them, needs its 1.5 µs
   to reach a 5 ps drift at tt.
+- **Loop bench stopped on a TypeError after the merge of main.** The windowed band sweep
+  (benches/sporlsim/bands.py) had dropped the run length that loop.py and pump.py pass. sweep takes
+  it again and does not use it, because every point is held for one window.
 
 ## CI
 
