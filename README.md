@@ -76,8 +76,10 @@ the edge of the design point. At fast it picks band 3 (Kvco 1231 MHz/V, trim 6) 
 0.70 µs. The check run at fast runs gear integration at a 5 ps step, because the trapezoidal run
 stopped at 82 ps (doc/failures.md), and took 2369 s of CPU. The slow and fast figures come from
 `make loop CORNER=slow` and `fast` on 2026-12-20, before the changes above, and were not rerun.
-None of the loop runs has the ring and bgr of 2026-12-21, whose osc, ring_band and ring_drift
-figures are in the table above. The plots are doc/plots/tuning_tt.png and doc/plots/lock_tt.png.
+With the ring and bgr of 2026-12-21, `signoff sim signoff/sporl.toml loop --corner tt` (1121 s of
+CPU, 10.2 minutes of wall) picks band 5 (Kvco 1050 MHz/V, trim 10), locks in 0.58 µs with a static
+phase of 0.37 ps at vd = 38 mV and draws 23.0 mW. The table's loop rows and the slow and fast runs
+are from the cells before that change. The plots are doc/plots/tuning_tt.png and doc/plots/lock_tt.png.
 
 The pump rows come from `signoff sim signoff/sporl.toml pump` at each corner on 2026-12-20
 (doc/blocks/cp.md). benches/pump.py runs the PFD, level shifters, pump, buffers, CM amplifier,
