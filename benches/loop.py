@@ -58,7 +58,7 @@ R_SCALE = {"typ": 1.0, "wcs": 7.264 / 6.501, "bcs": 5.820 / 6.501}
 C_SCALE = {"typ": 1.0, "wcs": 51.70 / 47.01, "bcs": 42.33 / 47.01}
 
 CONTROLS = ["msel1", "msel0", "band2", "band1", "band0", "trim4", "trim3", "trim2", "trim1",
-            "trim0", "pd", "sel1", "sel0", "div_rst", "bypass", "cnt_en", "cnt_clr"]
+            "trim0", "pd", "sel1", "sel0", "div_rst", "cnt_en", "cnt_clr"]
 COUNT = [f"q{bit}" for bit in range(11, -1, -1)]
 WAVES = ["ref", "fb", "vcp", "vcn", "c1p", "c1n", "i25", "i12"]
 SETTLE_WAVES = WAVES + ["pump_p", "pump_n"]
@@ -321,7 +321,7 @@ def settle_deck(ctx, choice, reference_delay, stop, output, first_edge, max_step
         "* the ring's own load on each line, and its bias in place of the unused cells",
         f"Cring_p vcp 0 {RING_LINE_LOAD:g}",
         f"Cring_n vcn 0 {RING_LINE_LOAD:g}",
-        "Rbias_ring ib_ring 0 36k",
+        "Rbias_ring ib_ring 0 22k",
         "Rbias_div2a ib_div2a 0 36k",
         "Rbias_div2b ib_div2b 0 36k",
         "Rbias_outbuf ib_outbuf 0 36k",

@@ -98,7 +98,7 @@ def common(ctx, title):
         "Xbgr vbg icp_ref ib_ring ib_div2a ib_div2b ib_outbuf ib_ugbp ib_ugbn ib_cmfb vcm vcmp vcmn"
         " vdd25 0 bgr",
         "* loads of the bias outputs that this bench does not use",
-        "Rload_ring ib_ring 0 36k",
+        "Rload_ring ib_ring 0 22k",
         "Rload_div2a ib_div2a 0 36k",
         "Rload_div2b ib_div2b 0 36k",
         "Rload_outbuf ib_outbuf 0 36k",

@@ -39,10 +39,13 @@ reference cycles with every block on transistors, started in lock.
 
 | row | limit | tt | slow | fast | bench, run |
 |---|---|---|---|---|---|
-| range_low, f_min_ghz | ≤ 2.4 GHz | 1.665 | 1.280 | 2.132 | osc |
-| range_high, f_max_ghz | ≥ 3.2 GHz | 4.417 | 3.287 | 5.772 | osc |
-| band_overlap, overlap_min_pct | ≥ 30 % | 48.7 | 50.2 | 48.9 | osc |
-| vd_lock (own row and goal), vd_lock_max | ≤ 0.3 V | 0.117 | 0.297 | 0.123 | osc |
+| range_low, f_min_ghz | ≤ 2.4 GHz | 1.809 | 1.555 | 2.109 | osc |
+| range_high, f_max_ghz | ≥ 3.2 GHz | 4.418 | 3.541 | 5.537 | osc |
+| band_overlap, overlap_min_pct | ≥ 30 % | 55.2 | 41.8 | 65.3 | osc |
+| vd_lock (own row and goal), vd_lock_max | ≤ 0.3 V | 0.083 | 0.139 | 0.133 | osc |
+| ring_vdd25 (own row), ring_vdd25_ppm_v_max | ≤ 3500 ppm/V | 2433 | 3186 | 3193 | osc |
+| ring_vdd12_static, ring_vdd12_1mhz (own rows) | ≤ 200 ppm/V | 0.0, 4.3 | 8.7, 15.3 | 0.0, 3.7 | ring_band |
+| ring_drift_vd, ring_drift_kvco (own rows, tt) | ≤ 0.35 V, ≥ 600 MHz/V | 0.109, 625 | | | ring_drift |
 | lock_typical, locked | 1 | 1 | | | loop, both runs |
 | lock, locked | 1 at every corner | 1 | 1 | 1 | loop, both runs |
 | static_phase_loop | ≤ 40 ps | 0.36 | 17.6 | 2.1 | loop, settling run |
@@ -74,7 +77,10 @@ the edge of the design point. At fast it picks band 3 (Kvco 1231 MHz/V, trim 6) 
 0.70 µs. The check run at fast runs gear integration at a 5 ps step, because the trapezoidal run
 stopped at 82 ps (doc/failures.md), and took 2369 s of CPU. The slow and fast figures come from
 `make loop CORNER=slow` and `fast` on 2026-12-20, before the changes above, and were not rerun.
-The plots are doc/plots/tuning_tt.png and doc/plots/lock_tt.png.
+With the ring and bgr of 2026-12-21, `signoff sim signoff/sporl.toml loop --corner tt` (1121 s of
+CPU, 10.2 minutes of wall) picks band 5 (Kvco 1050 MHz/V, trim 10), locks in 0.58 µs with a static
+phase of 0.37 ps at vd = 38 mV and draws 23.0 mW. The table's loop rows and the slow and fast runs
+are from the cells before that change. The plots are doc/plots/tuning_tt.png and doc/plots/lock_tt.png.
 
 The pump rows come from `signoff sim signoff/sporl.toml pump` at each corner on 2026-12-20
 (doc/blocks/cp.md). benches/pump.py runs the PFD, level shifters, pump, buffers, CM amplifier,
@@ -104,10 +110,10 @@ the corners, and doc/benches/tt.md every figure of every deck at tt from `make b
 
 | block | figure | tt |
 |---|---|---|
-| ring | Kvco by band, power | 748 to 1161 MHz/V, 8.19 mW (osc) |
-| ring | response to control common mode, to vdd12 | 19.3 MHz/V, 12 ppm/V (osc) |
-| ring | band-switch level settling, bypass high and low | 0.05 µs, 105 µs (ring_band.sp) |
-| ring | drift at a fixed code, −40 to 125 °C | −804 to −1168 ppm/K by band, budget 150 (ring_drift.py) |
+| ring | Kvco by band, power | 726 to 1259 MHz/V, 8.57 mW (osc) |
+| ring | response to control common mode, to vdd12 | −6.4 MHz/V, 2.6 ppm/V (osc) |
+| ring | band step 3 to 4, within 0.1 % | 1.8 ns (ring_band.sp) |
+| ring | drift at a fixed code, −40 to 125 °C | −60 to −171 ppm/K by band, budget 150 (ring_drift.py) |
 | div2, outbuf | power, output swing | 2.20 mW each, 394 mV per side into its load (div2.sp, outbuf.sp) |
 | cml2cmos | duty at 0.8 GHz, delay against vdd12 | 49.5 %, 344 ps/V (cml2cmos.sp) |
 | divm | ÷6, ÷7, ÷8 at 0.8 GHz, restart | correct, first fb M − 0.5 ck cycles after the first ck (divm.sp) |
@@ -119,15 +125,16 @@ the corners, and doc/benches/tt.md every figure of every deck at tt from `make b
 | lpf | R, C1, C2 per half circuit | 6.501 kΩ, 47.01 pF, 1.80 pF (lpf.sp) |
 | lpf with its loads | R, C1, C2 per loaded line | 6.511 kΩ, 47.55 pF, 2.44 pF against 2.25 (lines_ac.sp) |
 | preset | settling from ±2 V on C1 to 1 mV, common-mode step at release | 29 ns, −1.6 mV (preset.sp) |
-| bgr | VBG, PSRR 1 to 20 MHz, power | 1.1999 V, 33.8 dB, 1.74 mW (bgr.sp, bgr_psrr.sp) |
+| bgr | VBG, PSRR 1 to 20 MHz (VBG/R outputs, PTAT outputs), power | 1.1999 V, 33.6 and 24.5 dB, 2.13 mW (bgr.sp, bgr_psrr.sp) |
 | fbreg | vq12 at the path's load, rejection 1 to 20 MHz, own power, least phase margin | 1.183 V, 39.4 dB, 0.27 mW, 82° (fbreg.sp, fbreg_loop.py) |
 | feedback path on fbreg | delay against vdd12, against vdd25 (static) | 14.3 ps/V, 1.40 ps/V (fbpath.sp) |
 
 Figures that miss a budget of the plan are listed on signoff/pending or in doc/blocks with their
-reason, among them the ring's drift over temperature (doc/ring_drift_tt.md), the loaded
-lines' C2 (2.44 pF against 2.25 pF), the level shifter at slow (a 150 ps pulse is dropped and outb's
-edges are 118 ps and 93 ps), the buffers' offsets with mismatch (16 mV against 3 mV) and the ring's
-static vdd12 sensitivity in band 0 at slow (−39400 ppm/V against 200 ppm/V, ring_band.sp).
+reason, among them the loaded lines' C2 (2.44 pF against 2.25 pF), the level shifter at slow (a
+150 ps pulse is dropped and outb's edges are 118 ps and 93 ps), the buffers' offsets with mismatch
+(16 mV against 3 mV), the ring's Kvco at the 3.2 GHz lock point at slow and fast (767 and
+1405 MHz/V against 800 to 1300) and the supply rejection of bgr's PTAT outputs near 1 MHz (22 to
+26 dB against 30 dB).
 
 ## Using it
 

@@ -13,7 +13,7 @@ ring does not respond to it.
        │     └── fb ◄── divm ◄── cml2cmos ◄── div2 ◄── div2 ◄══════╝
        │               (÷M, retimed)  ▲ ÷4 clock
        │                              └── fcount
-       └──► sporl_ctrl (SystemVerilog) ──► band, trim, msel, pd, sel, div_rst, bypass, cnt_en
+       └──► sporl_ctrl (SystemVerilog) ──► band, trim, msel, pd, sel, div_rst, cnt_en
  bgr ──► Icp reference, CML and amplifier bias, VCM and VCM ± ΔV/2
  fbreg ──► vq12 from vdd25 against vbg, the rail of cml2cmos and divm
 ```
@@ -35,10 +35,16 @@ T = 10 ns, Kvco in Hz per volt of vd, and the exponential standing for the pump'
 | closed loop | −3 dB at 4.0 MHz, PM 58.8° with the sampling delay and a pole at 47 MHz |
 | VCM | 1.5 V, set by the ring's steering-pair headroom; lines swing ±0.2 V around it |
 
-The trim holds Icp·Kvco/N at its design value from a Kvco measured by counting. Icp follows
-VBG/R in rppd, so the filter's spread moves only the zero and the pole. After trim the loop gain
+The trim holds Icp·Kvco/N at its design value from a Kvco measured by counting. Icp follows a
+PTAT current over R in rppd, so the filter's spread moves only the zero and the pole, and Icp rises
+with temperature as the ring's Kvco falls, so Icp·Kvco holds at a fixed trim code. After trim the loop gain
 is allowed ±3 % for quantisation, ±2 % for the count and ±12 % for the slope at the lock point,
 ±17 % in all, which keeps the bandwidth within 3.2 to 4.8 MHz and PM above 56°.
+
+Note that the trim sees only Kvco, so with a PTAT Icp the loop gain set by a calibration follows the
+temperature at which it ran: Icp·R follows absolute temperature, +33 % at 125 °C and −22 % at −40 °C
+against 27 °C, past the ±17 % above. A VBG/R reference held the calibrated gain instead and let it
+drift with Kvco after calibration.
 
 Every target (2.4, 2.8 and 3.2 GHz) must be met with |vd| ≤ 0.3 V in the band that the search
 picks. The typical ring spans about 1.8 to 4.4 GHz so that the range holds at the slow and fast
@@ -59,13 +65,14 @@ open loop's unity-gain crossover, which lies lower (about 1.9 to 2.8 MHz).
 
 - Supplies are vdd25 (2.5 V, bipolar, pump and every block with hv devices), vdd12 (1.2 V, lv
   CMOS) and vss. Both rails are 5 % either way, over −40 to 125 °C.
-- Logic inputs (band, trim, msel, sel, pd, div_rst, bypass, cnt_en, cnt_clr) are 1.2 V CMOS levels,
+- Logic inputs (band, trim, msel, sel, pd, div_rst, cnt_en, cnt_clr) are 1.2 V CMOS levels,
   high active. A 2.5 V block takes them on lv gates, or level shifts them inside.
 - Buses are single pins with the bit number appended, least significant bit 0 (band[2:0] is
   band2 band1 band0).
 - Every bias pin (ibias, and icp_ref at the pump) carries a current that bgr sources from vdd25
-  into the block, which sinks it to vss through its own diode device. Each is VBG/R in rppd, so
-  CML swings and the pump current do not move with the resistor's spread.
+  into the block, which sinks it to vss through its own diode device. Each is VBG/R in rppd, or
+  for the ring's ibias0 and the pump's icp_ref a PTAT current over R in rppd, so CML swings and
+  the pump current do not move with the resistor's spread.
 - pd high powers a block down. bgr never powers down.
 - CML nets swing from vdd25 down by about 0.3 to 0.4 V per side.
 
@@ -84,17 +91,18 @@ Estimated wire loads stay inside each cell as marked capacitors until the cell i
 | cmfb | vcp vcn vcm cmc hold ibias pd vdd25 vss | senses at gates with no DC load, CM error ≤ 20 mV, PM ≥ 60° with the filter, hold high (1.2 V logic, tied to div_rst) stops it so that cmc sits on the pump's own replica of the sink bias |
 | lpf | vcp vcn c1p c1n vss | rppd and cap_cmim, values within 1 % |
 | preset | vcp vcn c1p c1n vcm vcmp vcmn sel1 sel0 vdd12 vdd25 vss | sel = 0 off, 1 vd = 0, 2 vd = +ΔV, 3 vd = −ΔV, on the lines and the C1 plates together, settles the filter from ±2 V to 1 mV in ≤ 150 ns, leakage ≤ 100 pA at 125 °C, release step in the lines' common mode ≤ 5 mV, held at its stored level through standby |
-| ring | vcp vcn op0 op1 op2 on0 on1 on2 band2 band1 band0 bypass ibias pd vdd12 vdd25 vss | three CML stages of npn13G2 interpolating between a fast and a slow path under vd, hv steering pair, band 0 slowest and 7 fastest, ≤ 10 mW, ≤ 3.5×10⁻³ per volt of vdd25 and ≤ 2×10⁻⁴ per volt of vdd12 in every band, band-switch gates driven from a level filtered below 30 kHz whose resistor bypass closes while bypass is high |
+| ring | vcp vcn op0 op1 op2 on0 on1 on2 band2 band1 band0 vsw ibias pd vdd25 vss | three CML stages of npn13G2 interpolating between a fast and a slow path under vd, hv steering pair, every tail at the reference's emitter density, band 0 slowest and 7 fastest, ≤ 10 mW, ≤ 3.5×10⁻³ per volt of vdd25 and ≤ 2×10⁻⁴ per volt of vdd12 in every band, band-switch drivers run from vsw (VBG) through a local filter, ibias 75 µA PTAT |
 | div2 (two) | ip in op on ibias pd vdd25 vss | CML master-slave ÷2, 1.5 to 5 GHz at every corner from the ring's swing, 4 mW and 3 mW |
 | cml2cmos | ip in out outb pd vdd12 vdd25 vss | CML to 1.2 V CMOS, 0.5 to 1.3 GHz, duty 45 to 55 % |
 | divm | ck msel1 msel0 rst fb vdd12 vss | TSPC ÷(6 + msel), to 1.3 GHz at slow, fb retimed on ck, synchronous restart from rst, feedback path ≤ 35 ps/V of vdd12 at slow |
 | fcount | ck en clr q11..q0 vdd12 vss | kit flip-flops, gated ripple count of ck within ±1, static while en is low, clr high clears |
-| bgr | vbg icp_ref ibias0..ibias6 vcm vcmp vcmn vdd25 vss | VBG within ±2 % over corners untrimmed, icp_ref 20 µA, each ibias 25 µA, buffered levels vcm, vcmp and vcmn with ΔV = vcmp − vcmn = 0.3 V derived from VBG, starts within 1 µs, PSRR ≥ 30 dB from 1 to 20 MHz, ≤ 2 mW |
+| bgr | vbg icp_ref ibias0..ibias6 vcm vcmp vcmn vdd25 vss | VBG within ±2 % over corners untrimmed, icp_ref 20 µA PTAT at 27 °C, ibias0 75 µA PTAT at 27 °C for the ring, ibias1..ibias6 25 µA, buffered levels vcm, vcmp and vcmn with ΔV = vcmp − vcmn = 0.3 V derived from VBG, starts within 1 µs, PSRR ≥ 30 dB from 1 to 20 MHz, ≤ 2 mW |
 | outbuf | ip in op on ibias pd vdd25 vss | CML, ≥ 250 mV per side at 3.2 GHz into a copy of its own input and 100 fF per side, ≤ 7 mW |
 | fbreg | vbg vq12 vdd25 vss | regulator for the feedback path, vq12 = vbg (1.2 V) from vdd25, no DC current from vbg, on in standby, vq12 within 1 % no later than 1 µs after vbg, phase margin ≥ 60° from no load to twice the path's current, rejection of vdd25 ≥ 35 dB from 1 to 20 MHz, ≤ 0.5 mW of its own |
 
 bgr's bias outputs go to: ibias0 ring, ibias1 first div2, ibias2 second div2, ibias3 outbuf,
-ibias4 and ibias5 the two ugb, ibias6 cmfb; icp_ref goes to the pump's ibias.
+ibias4 and ibias5 the two ugb, ibias6 cmfb; icp_ref goes to the pump's ibias. bgr's vbg also drives
+the ring's vsw.
 
 The vdd12 pins of cml2cmos and divm are tied to fbreg's vq12 at the top level. The PFD and fcount
 stay on vdd12, and a kit buf_4 on vdd12 brings divm's output back to vdd12 before the PFD.
@@ -110,12 +118,12 @@ the bandgap, 7 for the output buffer and 0.5 for the logic: 31.5 mW of the 40 al
 
 ## Sequencing
 
-The logic runs on ref. After reset it waits 1 µs for bias with bypass high, then searches the
+The logic runs on ref. After reset it waits 1 µs for bias, then searches the
 bands in binary order, each trial presetting vd = 0 and counting the ÷4 clock over 32 reference
 cycles against 32·N/4. The neighbour of the last trial is counted too, and the band whose count
 is nearer the target is kept, so the lock point stays within about 0.2 V of vd = 0. In the chosen
 band it presets +ΔV and −ΔV (ΔV = 0.3 V) and counts 128 cycles each, giving
-Kvco = 4·fref·(c₊ − c₋)/(128·2ΔV). It sets the trim from N/Kvco, drops bypass, moves the preset to
+Kvco = 4·fref·(c₊ − c₋)/(128·2ΔV). It sets the trim from N/Kvco, moves the preset to
 whichever of −ΔV, 0 and +ΔV is nearest the lock point found from the three counts, releases it,
 and releases div_rst on a ref edge, which restarts the divider and lets the PFD go at once.
 
@@ -126,8 +134,9 @@ and releases div_rst on a ref edge, which restarts the divider and lets the PFD 
   to −ΔV passes through vd = 0 for at least 0.15 µs, which halves that charge.
 - In standby the preset holds the level that calibration ended on, so that a wake does not move
   the filter's charge through bgr before the loop is released.
-- bypass is high from reset until calibration ends and during every band change, so the
-  band-switch filter has settled before a count starts.
+- A band change settles within a few nanoseconds. The drivers' local supply dips by about 30 mV
+  and recovers over about 2 µs, which holds the frequency within about 0.1 % of its settled value
+  (ring_band.sp).
 - The valid bit is cleared whenever a calibration starts and set only when one succeeds. It is also
   cleared by reset, restart, an msel write, a change of override and cal_err.
 - Loss-of-lock detection is armed only after lock has been declared.
@@ -138,7 +147,7 @@ and releases div_rst on a ref edge, which restarts the divider and lets the PFD 
   count without the 1 µs bias wait.
 - A target outside the counts at −ΔV and +ΔV of the best band sets cal_err and leaves that band
   selected.
-- The band-switch level and its drivers stay powered in standby, so no bypass is needed on wake.
+- The band-switch drivers and their local supply stay powered in standby.
 
 ## Changes from the first plan
 
@@ -146,7 +155,8 @@ and releases div_rst on a ref edge, which restarts the divider and lets the PFD 
   during the Kvco counts and moved the preset levels by about 19 mV at 47 µA, which read Kvco 6 %
   low.
 - ring has a bypass input that shorts the band-switch filter's resistor. Without it the filter,
-  with a time constant of at least 5.3 µs, was still charging during the search.
+  with a time constant of at least 5.3 µs, was still charging during the search. The filter and
+  the bypass went after the first loop (below).
 - Two level shifters, each with complementary outputs, drive the pump's up, upb, dn and dnb, where
   the first plan drew four.
 - The ring's drift at a fixed code has a budget of 150 ppm/K. Without one, a band picked at
@@ -170,7 +180,8 @@ Ring bias and temperature:
   between the fast, slow and steered tails no longer moves with temperature.
 - The ring's reference current (ibias0) is PTAT, taken from bgr's core, so that the swing over VT
   holds from −40 to 125 °C. The pump's reference (icp_ref) comes from the same core, with its PTAT
-  share chosen so that Icp·Kvco at a fixed trim code holds over temperature. Both stay proportional
+  share chosen so that Icp·Kvco at a fixed trim code holds over temperature. Kvco falls about as
+  1/T, so icp_ref is all PTAT, 20 µA at 27 °C. Both stay proportional
   to 1/R in rppd, so Icp·R_filter still does not move with process.
 - benches/ring_drift.py becomes a row of the project's own at tt: the band that the search picks at
   each end of −40 to 125 °C meets 2.4, 2.8 and 3.2 GHz at the other end with |vd| ≤ 0.35 V and
