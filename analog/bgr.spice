@@ -79,11 +79,12 @@ XMpt4 pptat pptat spt4 vdd25 sg13_hv_pmos w=12u l=2u as=4.08p ad=4.08p ps=24.68u
 XCpt pptat vdd25 cap_cmim w=81.65u l=81.65u  $ 10 pF, pptat follows vdd25 from 1 MHz up
 
 * OUTPUT CURRENTS
-* icp_ref and ibias0 are PTAT copies of pptat. Like the VBG/R outputs they scale with 1/R in rppd,
-* so Icp times the filter resistance does not move with process, and each unit has the same 13 k
-* source resistor, which keeps the supply ripple left on pptat out of the currents.
-XRpcp vdd25 spcp vss rppd w=0.5u l=25u m=4
-XMpcp dcp pptat spcp vdd25 sg13_hv_pmos w=12.26u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u m=4  $ 20 uA at 27 C
+* ibias0 is a PTAT copy of pptat, so the ring's swing over VT holds with temperature. icp_ref
+* stays a VBG/R copy: a PTAT pump current would carry its temperature into the loop gain that
+* the trim sets from the counted Kvco alone. Both scale with 1/R in rppd, so Icp times the
+* filter resistance does not move with process.
+XRscp vdd25 scp vss rppd w=0.5u l=50u m=4
+XMocp dcp pbias scp vdd25 sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=4  $ 20 uA
 XMccp icp_ref pcasc dcp vdd25 sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
 * ibias0 feeds the ring's npn reference and its follower, two vbe up, so its cascode has a bias of
 * its own that leaves 0.25 V across the copies at 125 C and keeps the output out of triode at
