@@ -1,5 +1,6 @@
 import math
 import resource
+import sys
 
 import numpy
 
@@ -693,9 +694,14 @@ def ring_static(ctx, held, band, vd, frequency):
 # RING NOISE AT THE CYCLE'S BIAS POINTS
 RING_NODES = ("op0", "on0", "op1", "on1", "op2", "on2")
 BIAS_POINTS = 12
+# The operating point with every output held is marginal: at slow it fails at most bias points
+# with rshunt = 1e12, and at tt with 1e8, where the other value finds every point. A point whose
+# operating point fails is run again with the next value. The two values give spectra within
+# 0.05 % where both converge.
+RING_NOISE_SHUNTS = (1e12, 1e8, 1e10)
 
 
-def ring_noise_deck(ctx, band, vd, bias, points, weights):
+def ring_noise_deck(ctx, band, vd, bias, points, weights, only=None, shunt=RING_NOISE_SHUNTS[0]):
     """The ring held by a source on each output at every bias point in turn. Each source's current
     is the noise the cycle injects into that node; CCVS weights (the node's impulse sensitivity
     there, s/C) sum them into one output whose spectrum is the rate of timing error."""
@@ -717,8 +723,10 @@ def ring_noise_deck(ctx, band, vd, bias, points, weights):
         lines.append(f"Vf_{node} {node} 0 DC {first[node]:.6f}" + (" AC 1" if index == 0 else ""))
         lines.append(f"H_{node} sum{index} {previous} Vf_{node} {weights[0][node]:.6e}")
         previous = f"sum{index}"
-    lines += [".option rshunt=1e12 sparse", ".control"]
+    lines += [f".option rshunt={shunt:g} sparse", ".control"]
     for point, (values, weight) in enumerate(zip(points, weights)):
+        if only is not None and point not in only:
+            continue
         for node in RING_NODES:
             lines.append(f"alter vf_{node} dc = {values[node]:.6f}")
             lines.append(f"alter h_{node} gain = {weight[node]:.6e}")
@@ -730,8 +738,25 @@ def ring_noise_deck(ctx, band, vd, bias, points, weights):
 
 def ring_noise(ctx, band, vd, bias, points, weights):
     """Spectrum (1/Hz) of the ISF-weighted noise at each bias point."""
-    lines = ring_noise_deck(ctx, band, vd, bias, points, weights)
-    ngspice.run("\n".join(lines) + "\n", ctx.folder, name="ring_noise")
+    missing = list(range(len(points)))
+    for attempt, shunt in enumerate(RING_NOISE_SHUNTS):
+        for point in missing:
+            (ctx.folder / f"ring_noise_{point}.txt").unlink(missing_ok=True)
+        lines = ring_noise_deck(ctx, band, vd, bias, points, weights, only=missing, shunt=shunt)
+        deck_name = "ring_noise" if attempt == 0 else f"ring_noise_retry{attempt}"
+        try:
+            ngspice.run("\n".join(lines) + "\n", ctx.folder, name=deck_name)
+        except ngspice.SimulationError:
+            reason = seed.convergence_failure((ctx.folder / f"{deck_name}.log").read_text())
+            if reason is None:
+                raise
+        missing = [point for point in missing if not (ctx.folder / f"ring_noise_{point}.txt").is_file()]
+        if not missing:
+            break
+        print(f"ring noise: no operating point at bias points {missing} with rshunt = {shunt:g}",
+              file=sys.stderr)
+    if missing:
+        raise FitError(f"the ring's noise deck found no operating point at bias points {missing}")
     spectra = []
     for point in range(len(points)):
         hz, (spectrum,) = read_real(ctx.folder / f"ring_noise_{point}.txt", 1)

@@ -421,3 +421,63 @@ def test_charge_excess_needs_far_pairs():
     charges = {offset: value for offset, value in knee_charges(2.0, 30e-12).items() if offset < 250e-12}
     with pytest.raises(fit.FitError):
         fit.charge_excess(charges, 30e-6, 2.0)
+
+
+class NoiseContext:
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def noise_points():
+    nodes = fit.RING_NODES
+    return [{node: 2.0 for node in nodes} for _ in range(3)], [{node: 1.0 for node in nodes} for _ in range(3)]
+
+
+def fake_noise_runs(folder, failing_rounds, error_text):
+    """A stand-in for ngspice.run that writes a spectrum for the points its deck holds, except those
+    listed for that round, and raises with error_text when any is left out."""
+    calls = []
+
+    def run(deck, run_folder, name="deck", timeout=None):
+        round_failing = failing_rounds[len(calls)] if len(calls) < len(failing_rounds) else set()
+        calls.append((name, deck))
+        written = [int(line.split("ring_noise_")[1].split(".")[0]) for line in deck.splitlines()
+                   if line.startswith("wrdata ring_noise_")]
+        for point in written:
+            if point not in round_failing:
+                numpy.savetxt(folder / f"ring_noise_{point}.txt", [[1e4, 2e-9], [1e5, 1e-9]])
+        if round_failing & set(written):
+            (folder / f"{name}.log").write_text(error_text)
+            raise fit.ngspice.SimulationError(f"{name} failed")
+        (folder / f"{name}.log").write_text("")
+        return {}, ""
+    return run, calls
+
+
+def ring_noise_with(monkeypatch, tmp_path, failing_rounds, error_text):
+    run, calls = fake_noise_runs(tmp_path, failing_rounds, error_text)
+    monkeypatch.setattr(fit.ngspice, "run", run)
+    monkeypatch.setattr(fit, "ring_noise_deck", lambda ctx, band, vd, bias, points, weights, only=None,
+                        shunt=None: [f".option rshunt={shunt:g}"] + [f"wrdata ring_noise_{point}.txt x"
+                                                                    for point in (only or range(len(points)))])
+    points, weights = noise_points()
+    return fit.ring_noise(NoiseContext(tmp_path), 7, 0.1, {}, points, weights), calls
+
+
+def test_ring_noise_retries_only_the_points_without_an_operating_point(monkeypatch, tmp_path):
+    (hz, spectra), calls = ring_noise_with(monkeypatch, tmp_path, [{0, 2}],
+                                           "Error: Transient op failed, timestep too small")
+    assert len(calls) == 2
+    assert "rshunt=1e+08" in calls[1][1]
+    assert "ring_noise_1.txt" not in calls[1][1]
+    assert spectra.shape == (3, 2)
+
+
+def test_ring_noise_fails_when_every_shunt_leaves_a_point(monkeypatch, tmp_path):
+    with pytest.raises(fit.FitError, match=r"\[1\]"):
+        ring_noise_with(monkeypatch, tmp_path, [{1}, {1}, {1}], "Warning: source stepping failed")
+
+
+def test_ring_noise_does_not_retry_other_errors(monkeypatch, tmp_path):
+    with pytest.raises(fit.ngspice.SimulationError):
+        ring_noise_with(monkeypatch, tmp_path, [{1}], "Error: unknown subckt: ring")
