@@ -26,15 +26,15 @@ test: unit signoff
 unit: venv cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+signoff: venv cosim
 	signoff run signoff/sporl.toml; status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # MAIN JOB
-loop: venv
+loop: venv cosim
 	$(PYTHON) benches/loop.py --corner $(CORNER)
 
-loop-record: venv
+loop-record: venv cosim
 	$(PYTHON) benches/loop.py --corner $(CORNER) --record doc/loop_$(CORNER).md
 
 loop-full: venv

@@ -2,16 +2,23 @@
 import argparse
 import concurrent.futures
 import datetime
+import importlib
+import importlib.util
 import math
 import pathlib
+import resource
 import sys
 import time as clock
 
 import numpy
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(1, str(HERE.parent / "tests" / "logic"))
 
 from sporlsim import bands, bench, fitted, kit, measure, ngspice, seed  # noqa: E402
+
+import cosim  # noqa: E402
 
 REFERENCE_HZ = 100e6
 PERIOD = 1 / REFERENCE_HZ
@@ -23,6 +30,7 @@ ICP_DESIGN = 47e-6
 KVCO_DESIGN = 800e6
 PHASE_STEP = 1e-9
 RELEASE = 12e-9
+REFERENCE_START = 1e-9
 SEL_FOR_PRESET = {0.0: 1, DELTA_V: 2, -DELTA_V: 3}
 BAND_STOP = 8e-9
 
@@ -149,6 +157,150 @@ def choose(ctx, held):
     curve = [(-DELTA_V, low), (0.0, found[band]), (DELTA_V, high)]
     return {"band": band, "bands": found, "kvco": kvco, "trim": trim_code(icp),
             "lock_vd": vd, "preset": preset, "curve": curve, "held": held}
+
+
+# LOGIC
+CTRL, BAND, TRIM = 0, 1, 2
+STANDBY, BAND_OVERRIDE, TRIM_OVERRIDE = 0x04, 0x10, 0x20
+FIRST_WRITE = 2
+RELEASE_BOUND = 100  # cycles the logic alone is given to release the loop
+CODE_OUTPUTS = ["msel0", "msel1", "band0", "band1", "band2", "trim0", "trim1", "trim2", "trim3",
+                "trim4", "pd", "sel0", "sel1", "div_rst"]
+STATUS_OUTPUTS = ["locked", "lol", "cal_err", "busy", "valid"]
+LOGIC_WAVES = CODE_OUTPUTS + [f"logic_{name}" for name in STATUS_OUTPUTS]
+
+# div_rst crosses half the rail this long after the ref edge of the release: d_cosim's 1 ns output
+# delay, then the bridge and the kit buffer (1.07 ns for cnt_en in benches/logic.py).
+RELEASE_DELAY = 1.07e-9
+TARGET_COUNT = 32 * RATIO // 4
+
+
+def register_writes(choice):
+    """Writes that hold the logic in standby with both overrides, load the bench's codes and the
+    preset level, and wake it."""
+    overrides = MSEL | BAND_OVERRIDE | TRIM_OVERRIDE
+    level = SEL_FOR_PRESET[choice["preset"]]
+    return [(CTRL, overrides | STANDBY), (BAND, choice["band"] | level << 4),
+            (TRIM, choice["trim"]), (CTRL, overrides)]
+
+
+def logic_stimulus(writes, names):
+    stimulus = cosim.Stimulus(names)
+    stimulus.set(0, rst_n=0)
+    stimulus.set(1, rst_n=1)
+    # The settling run has no fcount and no ÷4 clock, so q holds the count of a ring on target.
+    # The logic's count check after lock passes by construction there.
+    stimulus.bus(0, "q", TARGET_COUNT, 12)
+    for index, (address, value) in enumerate(writes):
+        stimulus.write(FIRST_WRITE + index, address, value)
+    return stimulus
+
+
+def logic_deck(stimulus_file, cycles, output):
+    outputs = [f"v_{name}" for name in cosim.OUTPUTS]
+    return "\n".join([
+        "sporl_logic alone through the loop bench's register writes",
+        f"astim [{' '.join(cosim.INPUTS)}] stim",
+        f".model stim d_source input_file=\"{stimulus_file}\"",
+        cosim.instance(outputs=[f"d_{name}" for name in cosim.OUTPUTS]),
+        f"aout [{' '.join('d_' + name for name in cosim.OUTPUTS)}] [{' '.join(outputs)}] out",
+        ".model out dac_bridge out_low=0 out_high=1 t_rise=50p t_fall=50p",
+        *[f"R{name} {name} 0 1meg" for name in outputs],
+        ".control",
+        f"tran 0.5n {cycles * cosim.PERIOD_NS}n 0 0.5n",
+        f"wrdata {output} " + " ".join(f"v({name})" for name in outputs),
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def logic_fields(bits):
+    """Codes and flags from output bits by name."""
+    def field(name, width):
+        return sum(bits[f"{name}{bit}"] << bit for bit in range(width))
+    found = {name: field(name, width) for name, width in (("msel", 2), ("band", 3), ("trim", 5),
+                                                          ("sel", 2))}
+    found.update({name: bits[name] for name in ("pd", "div_rst") if name in bits})
+    found.update({name: bits[name] for name in STATUS_OUTPUTS if name in bits})
+    return found
+
+
+def wanted_codes(choice):
+    return {"msel": MSEL, "band": choice["band"], "trim": choice["trim"],
+            "level": SEL_FOR_PRESET[choice["preset"]]}
+
+
+def release_cycle(time, waves, wanted, start):
+    """The reference cycle whose edge releases the loop, from the logic's outputs sampled 4 ns after
+    each edge from start on; stops unless the codes, the preset level and the flags are wanted."""
+    def sample(cycle):
+        at = (cycle * cosim.PERIOD_NS + 4) * 1e-9
+        return logic_fields({name: int(numpy.interp(at, time, waves[name]) > 0.5) for name in waves})
+
+    for cycle in range(start, RELEASE_BOUND):
+        found = sample(cycle)
+        if found["div_rst"]:
+            continue
+        found["level"] = sample(cycle - 1)["sel"]
+        wrong = {name: found[name] for name in wanted if found[name] != wanted[name]}
+        if found["sel"] or found["pd"] or not found["valid"] or found["cal_err"]:
+            wrong.update({name: found[name] for name in ("sel", "pd", "valid", "cal_err")})
+        if wrong:
+            raise LoopError("the logic released the loop with "
+                            + ", ".join(f"{name} {value}" for name, value in wrong.items())
+                            + f", not {wanted}; check the register writes")
+        return cycle
+    last = sample(RELEASE_BOUND - 1)
+    raise LoopError(f"the logic did not release the loop within {RELEASE_BOUND} cycles of reset "
+                    f"(div_rst {last['div_rst']}, busy {last['busy']}, cal_err {last['cal_err']}, "
+                    f"pd {last['pd']}); check the register writes")
+
+
+def logic_release(ctx, writes, choice):
+    """Runs the logic alone on the bench's writes and returns the release cycle and the stimulus
+    file that the settling run replays."""
+    folder = ctx.folder / "logic"
+    folder.mkdir(parents=True, exist_ok=True)
+    alone = folder / "alone.txt"
+    alone.write_text(logic_stimulus(writes, cosim.INPUTS).text(RELEASE_BOUND))
+    try:
+        cosim.run_deck(logic_deck(alone, RELEASE_BOUND, "alone_out.txt"), folder, name="alone",
+                       timeout=300)
+    except cosim.CosimError as error:
+        raise LoopError(f"the logic alone: {error}") from error
+    time, vectors = ngspice.read_wrdata(folder / "alone_out.txt", len(cosim.OUTPUTS))
+    cycle = release_cycle(time, dict(zip(cosim.OUTPUTS, vectors)), wanted_codes(choice),
+                          FIRST_WRITE + len(writes))
+    replay = folder / "settle_stimulus.txt"
+    names = [name for name in cosim.INPUTS if name not in ("ref_clk", "lkd")]
+    replay.write_text(logic_stimulus(writes, names).text(RELEASE_BOUND))
+    return cycle, replay
+
+
+def logic_lines(stimulus_file):
+    """sporl_logic through d_cosim, its codes through kit buffers onto the blocks' control lines."""
+    driven = set(CODE_OUTPUTS) | set(STATUS_OUTPUTS)
+    inputs = [{"ref_clk": "d_ref", "lkd": "d_lkd"}.get(name, f"d_{name}") for name in cosim.INPUTS]
+    outputs = [f"d_{name}" if name in driven else f"d_unused{index}"
+               for index, name in enumerate(cosim.OUTPUTS)]
+    stimulated = [f"d_{name}" for name in cosim.INPUTS if name not in ("ref_clk", "lkd")]
+    return [
+        "* LOGIC",
+        "* Its clock is a second kit buffer on the reference source, so that no bridge sits on ref.",
+        "Xbuf_ref_logic ref_logic ref_source vbench 0 sg13g2_buf_1",
+        "asense [ref_logic lkd] [d_ref d_lkd] sense",
+        ".model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
+        f"astim [{' '.join(stimulated)}] stim",
+        f".model stim d_source input_file=\"{stimulus_file}\"",
+        cosim.instance(inputs=inputs, outputs=outputs).rstrip(),
+        f"acodes [{' '.join('d_' + name for name in CODE_OUTPUTS)}] "
+        f"[{' '.join(name + '_logic' for name in CODE_OUTPUTS)}] codes",
+        ".model codes dac_bridge out_low=0 out_high={vdd} t_rise=40p t_fall=40p",
+        *[f"Xbuf_{name} {name} {name}_logic vbench 0 sg13g2_buf_1" for name in CODE_OUTPUTS],
+        f"astatus [{' '.join('d_' + name for name in STATUS_OUTPUTS)}] "
+        f"[{' '.join('logic_' + name for name in STATUS_OUTPUTS)}] status",
+        ".model status dac_bridge out_low=0 out_high=1 t_rise=40p t_fall=40p",
+    ]
 
 
 # DECKS
@@ -284,20 +436,41 @@ def line_levels(vcm, vd):
     return {"vcp": vcm + vd / 2, "vcn": vcm - vd / 2, "c1p": vcm + vd / 2, "c1n": vcm - vd / 2}
 
 
-def settle_deck(ctx, choice, reference_delay, stop, output, first_edge, max_step=50e-12):
-    """Pump, filter, preset and bias on transistors, the ring and dividers behavioural and fitted."""
-    vdd = ctx.params()["vdd"]
+def reference_edge(cycle):
+    """Middle of the reference's rising edge that starts cycle."""
+    return REFERENCE_START + 20e-12 + cycle * PERIOD
+
+
+def phase_step(frequency):
+    """The step after the release: fb late when the ring starts slow at the preset level, early
+    when it starts fast.
+
+    The fitted divider starts when div_rst falls, about 1 ns after a reference edge. A late first
+    edge is then more than 9.9 ns away, which only a ring slower than the target reaches without an
+    earlier edge. The phase and the frequency error then point the same way, and the loop settles
+    without the swing through zero that a step against the frequency error gives."""
+    return PHASE_STEP if frequency <= REFERENCE_HZ else -PHASE_STEP
+
+
+def settle_deck(ctx, choice, release, stop, output, stimulus_file, max_step):
+    """Pump, filter, preset and bias on transistors, the logic through d_cosim, and the ring and
+    dividers behavioural and fitted. The fitted divider holds its phase while div_rst is high, and
+    its first fb edge after the release comes the step after the next reference edge."""
     coefficients = fitted.fit(choice["curve"])
     frequency = (coefficients[0] + coefficients[1] * choice["preset"]
                  + coefficients[2] * choice["preset"] ** 2) / RATIO
-    oscillator = fitted.subcircuit(coefficients, RATIO, fitted.initial_phase(first_edge, frequency))
-    lines = preamble(ctx, "* settling run, oscillator and dividers fitted", reference_delay, oscillator)
-    lines += control_sources(choice, vdd, RELEASE)
+    edge = reference_edge(release)
+    start = fitted.initial_phase(edge + PERIOD + phase_step(frequency), frequency,
+                                 edge + RELEASE_DELAY)
+    oscillator = fitted.subcircuit(coefficients, RATIO, start, reset=True)
+    lines = preamble(ctx, "* settling run, oscillator and dividers fitted", REFERENCE_START, oscillator)
+    lines[-1] = ""
+    lines += logic_lines(stimulus_file)
     lines += [
         "",
         "* FITTED OSCILLATOR AND DIVIDERS",
         oscillator,
-        "Xosc vcp vcn fb vdd12 0 osc_fit",
+        "Xosc vcp vcn fb div_rst vdd12 0 osc_fit",
         "",
         "* PUMP, FILTER AND BIAS",
         "Xbgr vbg icp_ref ib_ring ib_div2a ib_div2b ib_outbuf ib_ugbp ib_ugbn ib_cmfb vcm vcmp vcmn vdd25 0 bgr",
@@ -322,8 +495,18 @@ def settle_deck(ctx, choice, reference_delay, stop, output, first_edge, max_step
         "Rbias_outbuf ib_outbuf 0 36k",
     ]
     initial = seed.ic_line(choice["held"], "xbgr", {node: node for node in ("vcm", "vcmp", "vcmn")})
-    return "\n".join(lines + finish(stop, max_step, output, SETTLE_PROBES, initial)) + "\n"
+    probes = SETTLE_PROBES + [f"v({name})" for name in LOGIC_WAVES]
+    return "\n".join(lines + finish(stop, max_step, output, probes, initial)) + "\n"
 
+
+# A 100 ps step limit in place of 50 ps saves 19 % of the settling run's CPU. At tt it moved no
+# cycle's phase error by more than 15 ps after a 0.9 ns step, the settled offset by 0.06 ps and vd
+# by 0.6 mV.
+SETTLE_STEP = 100e-12
+
+# At tt the loop came within 50 ps 0.75 µs after the release, and a run of 1.3 µs ended with 4.87 ps
+# of drift over its last 20 cycles against the 5 ps bound. 1.4 µs leaves room at the other corners.
+SETTLE_AFTER_US = 1.4
 
 # The ring's steering gates on each control line, 385 fF at tt (benches/ring_cin.sp)
 RING_LINE_LOAD = 0.385e-12
@@ -361,8 +544,8 @@ def power(time, waves, params):
             + measure.mean_power(time, -waves["i12"], params["vdd"], stop - POWER_WINDOW, stop))
 
 
-def settling_figures(time, waves, vdd):
-    ref_edges, offsets = phase_offsets(time, waves, vdd, RELEASE)
+def settling_figures(time, waves, vdd, release=RELEASE):
+    ref_edges, offsets = phase_offsets(time, waves, vdd, release)
     if offsets.size < LOCK_CYCLES + 2:
         raise LoopError(f"only {offsets.size} compared cycles after the release")
     settled = offsets[-STATIC_CYCLES:].mean()
@@ -376,7 +559,7 @@ def settling_figures(time, waves, vdd):
         "settled": settled,
         "drift": drift,
         "first": offsets[0],
-        "lock_time": lock_time - RELEASE,
+        "lock_time": lock_time - release,
         "ref_edges": ref_edges,
         "offsets": offsets,
         "vd": float((waves["vcp"] - waves["vcn"])[tail].mean()),
@@ -392,15 +575,6 @@ def pump_current(time, waves, ref_edges, offsets):
     charges = measure.window_charges(time, differential, ref_edges[inside] - PERIOD / 2,
                                      ref_edges[inside] + PERIOD / 2)
     return measure.line(offsets[inside], charges, least_spread=LEAST_STEP)[0]
-
-
-def reference_delay(first_fb, offset):
-    """Start of the reference, offset before the first fb edge."""
-    first_reference = first_fb - offset
-    if first_reference <= RELEASE:
-        raise LoopError(f"the first fb edge at {first_fb * 1e9:.2f} ns comes less than "
-                        f"{offset * 1e12:.0f} ps after the release")
-    return first_reference
 
 
 def predicted_c1_step(ref_edges, offsets, settled, icp, end, passives=None):
@@ -469,11 +643,81 @@ def ring_error(choice, check):
 
 
 # RUNS
-def settle_job(ctx, choice, args):
-    first_edge = RELEASE + PERIOD / 2 + PHASE_STEP
-    delay = reference_delay(first_edge, PHASE_STEP)
-    deck = settle_deck(ctx, choice, delay, args.stop_us * 1e-6, "settle.txt", first_edge)
-    return run(ctx, deck, "settle", SETTLE_WAVES)
+def settle_job(ctx, choice, args, release, stimulus_file, max_step=SETTLE_STEP, name="settle"):
+    stop = reference_edge(release) + args.stop_us * 1e-6
+    deck = settle_deck(ctx, choice, release, stop, f"{name}.txt", stimulus_file, max_step)
+    return run(ctx, deck, name, SETTLE_WAVES + LOGIC_WAVES)
+
+
+def logic_figures(time, waves, vdd, choice):
+    """The release that div_rst shows, the codes on the buffered lines after it, and the logic's
+    status at the end of the settling run."""
+    falls = measure.crossings(time, waves["div_rst"], vdd / 2, "fall")
+    if falls.size != 1:
+        raise LoopError(f"div_rst fell {falls.size} times in the settling run, not once, so the "
+                        f"logic never released the loop or took it back to calibrate")
+    release = float(falls[0])
+
+    def code(name, width, at):
+        return sum(int(numpy.interp(at, time, waves[f"{name}{bit}"]) > vdd / 2) << bit
+                   for bit in range(width))
+
+    after, before = release + PERIOD / 2, release - PERIOD / 2
+    found = {"msel": code("msel", 2, after), "band": code("band", 3, after),
+             "trim": code("trim", 5, after), "level": code("sel", 2, before)}
+    wanted = wanted_codes(choice)
+    if found != wanted:
+        raise LoopError(f"the control lines carried {found} at the release, not {wanted}")
+
+    status = {name: int(waves[f"logic_{name}"][-1] > 0.5) for name in STATUS_OUTPUTS}
+    rises = measure.crossings(time, waves["logic_locked"], 0.5, "rise")
+    status["lock_time"] = float(rises[0] - release) if rises.size else float("nan")
+    status["release"] = release
+    return status
+
+
+def model_job(ctx):
+    """The model's loop-only fit at this corner, which takes nothing from the loop's runs."""
+    spec = importlib.util.spec_from_file_location("model_bench", HERE / "model.py")
+    model_bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(model_bench)
+    trim_function = model_bench.trim_function()
+    try:
+        params = model_bench.fit_for_loop(ctx, trim_function,
+                                          log=lambda text: print(text, file=sys.stderr))
+    except model_bench.fit.FitError as error:
+        raise LoopError(f"the model's fit: {error}") from error
+    return params, trim_function, importlib.import_module("model.linear")
+
+
+def settle_then_model(ctx, choice, args, release, stimulus_file):
+    settled = settle_job(ctx, choice, args, release, stimulus_file)
+    return settled, model_job(ctx)
+
+
+def model_comparison(choice, fitted_model, offsets, settled):
+    """The model's phase error after the measured step against the settling run's, cycle by cycle
+    from the first reference edge after the release, both taken about the settled offset. The model
+    runs at the bench's trim code, whose current it takes from its own fit with the pump's charge
+    gain, and starts from the preset level less its own lock point, so that it carries the same
+    frequency error as the run."""
+    params, trim_function, linear = fitted_model
+    loop = linear.loop_at(params, MSEL, trim_function)
+    model_trim = loop["code"]
+    loop["icp_a"] = params["icp_a"][choice["trim"]] * params["model"]["pump_gain_ratio"]
+    level = {0.0: 0.0, DELTA_V: params["preset"]["delta_v"], -DELTA_V: -params["preset"]["delta_v"]}
+    start_vd = level[choice["preset"]] - loop["vd_v"]
+    measured = numpy.asarray(offsets, dtype=float) - settled
+    modelled = linear.trajectory(loop, float(measured[0]), measured.size, start_vd)
+    # the same with the pump's DC current alone, the slope of its charge beyond 250 ps of offset
+    bare = dict(loop, icp_a=params["icp_a"][choice["trim"]])
+    bare_error = measure.trajectory_error(measured, linear.trajectory(bare, float(measured[0]),
+                                                                      measured.size, start_vd))
+    return {"step_error": measure.trajectory_error(measured, modelled), "model_trim": model_trim,
+            "step_error_icp_only": bare_error,
+            "model_kvco": loop["kvco_hz_v"], "model_icp": loop["icp_a"], "model_band": loop["band"],
+            "model_start_vd": start_vd, "worst_cycle": int(numpy.argmax(numpy.abs(measured - modelled))),
+            "measured": measured, "modelled": modelled}
 
 
 def check_job(ctx, choice):
@@ -493,20 +737,31 @@ def check_job(ctx, choice):
 
 def two_run(ctx, choice, params, args):
     vdd = params["vdd"]
+    writes = register_writes(choice)
+    before = children_cpu()
+    release, stimulus_file = logic_release(ctx, writes, choice)
+    logic_cpu = children_cpu() - before
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settle_job, ctx, choice, args)
         checking = pool.submit(check_job, ctx, choice)
-        time, waves, _, settle_cpu = settling.result()
+        settling = pool.submit(settle_then_model, ctx, choice, args, release, stimulus_file)
+        (time, waves, _, settle_cpu), fitted_model = settling.result()
         check_time, check_waves, check_cpu, retried = checking.result()
 
-    settle = settling_figures(time, waves, vdd)
+    logic = logic_figures(time, waves, vdd, choice)
+    settle = settling_figures(time, waves, vdd, logic["release"])
     icp = pump_current(time, waves, settle["ref_edges"], settle["offsets"])
     check = check_figures(check_time, check_waves, vdd, CHECK_RELEASE, settle["settled"], icp,
                           ctx.passives)
-    return {"settle": settle, "settle_cpu": settle_cpu, "icp": icp, "check": check,
-            "check_cpu": check_cpu, "seed_retry": retried, "ring_error": ring_error(choice, check),
+    return {"settle": settle, "settle_cpu": settle_cpu, "icp": icp, "check": check, "logic": logic,
+            "check_cpu": check_cpu, "logic_cpu": logic_cpu, "seed_retry": retried, "ring_error": ring_error(choice, check),
             "latency": first_fb(check_time, check_waves, vdd, CHECK_RELEASE) - CHECK_RELEASE,
-            "power": power(check_time, check_waves, params)}
+            "power": power(check_time, check_waves, params),
+            "model": model_comparison(choice, fitted_model, settle["offsets"], settle["settled"])}
+
+
+def children_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def first_fb(time, waves, vdd, release):
@@ -565,11 +820,31 @@ def report(choice, results, args):
     lines.append(f"check_c1_ratio = {check['c1_ratio']:.3f}")
     lines.append(f"check_correction_ok = {int(check['correction_ok'])}")
     lines.append(f"check_ring_fit_error_pct = {results['ring_error'] * 100:.3f}")
-    locked = (settle["locked"] and check["count_ok"] and check["period_ok"] and check["correction_ok"])
+    logic = results["logic"]
+    lines.append(f"logic_release_ns = {logic['release'] * 1e9:.3f}")
+    lines.append(f"logic_locked = {logic['locked']}")
+    if math.isfinite(logic["lock_time"]):
+        lines.append(f"logic_lock_time_us = {logic['lock_time'] * 1e6:.4f}")
+    lines.append(f"logic_lol = {logic['lol']}")
+    lines.append(f"cal_err = {logic['cal_err']}")
+    lines.append(f"valid = {logic['valid']}")
+    locked = (settle["locked"] and check["count_ok"] and check["period_ok"] and check["correction_ok"]
+              and logic["locked"] and logic["valid"] and not logic["cal_err"])
     lines.append(f"locked = {int(locked)}")
+    model = results["model"]
+    lines.append(f"model_band = {model['model_band']}")
+    lines.append(f"model_trim = {model['model_trim']}")
+    lines.append(f"model_kvco_mhz_v = {model['model_kvco'] / 1e6:.1f}")
+    lines.append(f"model_icp_ua = {model['model_icp'] * 1e6:.2f}")
+    lines.append(f"step_ps = {model['measured'][0] * 1e12:.1f}")
+    lines.append(f"model_start_vd_v = {model['model_start_vd']:.4f}")
+    lines.append(f"step_error_cycle = {model['worst_cycle']}")
+    lines.append(f"step_error_icp_only_pct = {model['step_error_icp_only'] * 100:.2f}")
+    lines.append(f"step_error_pct = {model['step_error'] * 100:.2f}")
     lines.append(f"settle_sim_us = {args.stop_us:g}")
     lines.append(f"settle_cpu_s = {results['settle_cpu']:.1f}")
     lines.append(f"check_cpu_s = {results['check_cpu']:.1f}")
+    lines.append(f"logic_alone_cpu_s = {results['logic_cpu']:.1f}")
     return lines
 
 
@@ -578,13 +853,16 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--full", action="store_true",
                         help="the whole loop on transistors alone, in place of the two runs")
-    parser.add_argument("--stop-us", type=float, default=1.5)
+    parser.add_argument("--stop-us", type=float,
+                        help="settling run after the logic's release (1.4), or the whole run with --full (1.5)")
     parser.add_argument("--record", type=pathlib.Path, help="also write the figures to this file")
     parser.add_argument("--cells", type=pathlib.Path,
                         help="with --full, a cell file in place of analog/ (the behavioural stand-ins)")
     args = parser.parse_args()
     if args.cells and not args.full:
         parser.error("--cells goes with --full")
+    if args.stop_us is None:
+        args.stop_us = 1.5 if args.full else SETTLE_AFTER_US
 
     started = clock.monotonic()
     try:
@@ -599,7 +877,12 @@ def main():
         sys.exit(f"loop: {error}")
     lines = report(choice, results, args)
     lines.append(f"choose_cpu_s = {choose_cpu:.1f}")
-    lines.append(f"bench_cpu_s = {ngspice.CPU.total():.1f}")
+    total = children_cpu()
+    if not args.full:
+        # the fit's runs overlap the check run, so its share is what is left of the total
+        others = choose_cpu + results["settle_cpu"] + results["check_cpu"] + results["logic_cpu"]
+        lines.append(f"model_fit_cpu_s = {total - others:.1f}")
+    lines.append(f"bench_cpu_s = {total:.1f}")
     lines.append(f"bench_wall_s = {clock.monotonic() - started:.0f}")
     print("\n".join(lines))
     if args.record:
@@ -613,8 +896,10 @@ def record(args, ctx, lines):
         made_by = f"`make {target} CORNER={args.corner}` ({made_by})"
     conditions = ", ".join(f"{key} = {value:g}" for key, value in ctx.params().items())
     how = ("Every block is transistors in the whole run." if args.full else
-           "Every block is transistors in the check run. The settling run has the ring and dividers "
-           "behavioural and fitted at this corner.")
+           "Every block is transistors in the check run, whose codes are fixed levels from bench "
+           "sources. The settling run has the ring and dividers behavioural and fitted at this "
+           "corner, and the logic through d_cosim sets its codes, releases it and declares lock. "
+           "step_error_pct compares it with the model's loop-only fit at this corner.")
     text = [f"# Loop run at {args.corner}", "",
             f"Generated by {made_by} on {datetime.date.today().isoformat()} at {conditions}, on the "
             f"schematic with estimated wire loads. {how}",

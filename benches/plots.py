@@ -45,10 +45,14 @@ def tuning(corner):
 def lock(corner):
     """Phase error and vd of the settling run that benches/loop.py left in build/loop/CORNER."""
     folder = kit.ROOT / "build" / "loop" / corner
-    time, vectors = ngspice.read_wrdata(folder / "settle.txt", len(loop.SETTLE_WAVES))
-    waves = dict(zip(loop.SETTLE_WAVES, vectors))
+    names = loop.SETTLE_WAVES + loop.LOGIC_WAVES
+    time, vectors = ngspice.read_wrdata(folder / "settle.txt", len(names))
+    waves = dict(zip(names, vectors))
     vdd = kit.corner(corner)["vdd"]
-    ref_edges, offsets = loop.phase_offsets(time, waves, vdd, loop.RELEASE)
+    release = measure.crossings(time, waves["div_rst"], vdd / 2, "fall")
+    if release.size != 1:
+        raise loop.LoopError(f"div_rst fell {release.size} times in the settling run, not once")
+    ref_edges, offsets = loop.phase_offsets(time, waves, vdd, release[0])
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
     top.plot(ref_edges * 1e6, offsets * 1e9, marker=".", markersize=2, linewidth=0.8)
     top.set_ylabel("t(fb) − t(ref) (ns)")

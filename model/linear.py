@@ -153,10 +153,11 @@ def dynamics(params, trim_code):
 
 
 # TRAJECTORY
-def trajectory(loop, start_s, cycles):
+def trajectory(loop, start_s, cycles, start_vd=0.0):
     """Phase error t(fb) - t(ref) at each reference edge after a step of start_s, from the sampled
     loop: each edge's error turns into charge Icp·e on the half circuit, and the ring integrates
-    vd over the following period. Delays and the pump's pole are left out."""
+    vd over the following period. Delays and the pump's pole are left out. start_vd is the lines'
+    and plates' difference from the lock point at the first edge, as a preset leaves them."""
     period = loop["period_s"]
     r, c1, c2 = loop["r_ohm"], loop["c1_f"], loop["c2_f"]
     # state (v_c1, v_c2) of the half circuit, vd = 2·v_c2
@@ -166,7 +167,7 @@ def trajectory(loop, start_s, cycles):
     integral = (vectors @ numpy.diag([period if abs(v) < 1e-3 / period else (math.exp(v * period) - 1) / v
                                       for v in values]) @ numpy.linalg.inv(vectors)).real
     gain = loop["kvco_hz_v"] / (loop["f0_hz"])
-    state = numpy.zeros(2)
+    state = numpy.full(2, start_vd / 2)
     error = start_s
     found = []
     for _ in range(cycles):

@@ -59,16 +59,37 @@ def test_trim_code_picks_the_nearest_current_and_clips():
         loop.trim_current(32)
 
 
-# TIMING OF THE RUNS
-def test_reference_starts_one_step_before_the_first_fb_edge():
-    first_fb = loop.RELEASE + 10.3e-9
-    assert loop.reference_delay(first_fb, 1e-9) == pytest.approx(first_fb - 1e-9)
-    assert loop.reference_delay(first_fb, -0.2e-9) == pytest.approx(first_fb + 0.2e-9)
+# LOGIC IN THE LOOP
+CHOICE = {"band": 5, "trim": 10, "preset": -loop.DELTA_V}
 
 
-def test_reference_must_start_after_the_release():
-    with pytest.raises(loop.LoopError):
-        loop.reference_delay(loop.RELEASE + 0.5e-9, 1e-9)
+def test_writes_load_the_codes_in_standby_and_wake_with_both_overrides():
+    writes = loop.register_writes(CHOICE)
+    assert writes[0] == (loop.CTRL, loop.MSEL | 0x04 | 0x30)
+    assert writes[1] == (loop.BAND, 5 | 3 << 4)
+    assert writes[2] == (loop.TRIM, 10)
+    assert writes[-1] == (loop.CTRL, loop.MSEL | 0x30)
+
+
+def test_the_logic_releases_the_written_codes_after_its_wake(tmp_path):
+    loop.cosim.library()
+    context = type("Context", (), {"folder": tmp_path})()
+    cycle, replay = loop.logic_release(context, loop.register_writes(CHOICE), CHOICE)
+    # the wake is taken two edges after its write, then 45 cycles of preset
+    assert cycle == loop.FIRST_WRITE + 4 + 1 + 45
+    assert replay.is_file()
+
+
+@pytest.mark.parametrize("index, write", [(3, (loop.CTRL, loop.MSEL)), (1, (loop.BAND, 4 | 3 << 4)),
+                                          (1, (loop.BAND, 5 | 1 << 4)), (2, (loop.TRIM, 11)),
+                                          (3, (loop.CTRL, loop.MSEL | 0x34))])
+def test_a_wrong_register_write_fails_with_a_message(tmp_path, index, write):
+    loop.cosim.library()
+    context = type("Context", (), {"folder": tmp_path})()
+    writes = loop.register_writes(CHOICE)
+    writes[index] = write
+    with pytest.raises(loop.LoopError, match="register writes"):
+        loop.logic_release(context, writes, CHOICE)
 
 
 # FITTED OSCILLATOR
@@ -325,3 +346,97 @@ def test_ring_error_of_a_run_on_the_fit():
     assert loop.ring_error(choice, check) == pytest.approx(0.0, abs=1e-12)
     check = {"vd": 0.0, "period": loop.RATIO / 3.2e9 / 1.0025}
     assert loop.ring_error(choice, check) == pytest.approx(0.0025, rel=1e-6)
+
+
+# LOGIC FIGURES OF THE SETTLING RUN
+def logic_waves(release=522e-9, band=5, trim=10, level=1, locked_at=1.3e-6, stop=2e-6, falls=1):
+    time = numpy.linspace(0.0, stop, 20001)
+    waves = {}
+    for name, value, width in (("msel", loop.MSEL, 2), ("band", band, 3), ("trim", trim, 5)):
+        for bit in range(width):
+            waves[f"{name}{bit}"] = numpy.full(time.size, 1.2 * (value >> bit & 1))
+    for bit in range(2):
+        waves[f"sel{bit}"] = numpy.where(time < release, 1.2 * (level >> bit & 1), 0.0)
+    div_rst = numpy.where(time < release, 1.2, 0.0)
+    if falls == 2:
+        div_rst = numpy.where((time > release + 0.5e-6) & (time < release + 0.6e-6), 1.2, div_rst)
+    waves["div_rst"] = div_rst
+    waves["logic_locked"] = numpy.where(time > locked_at, 1.0, 0.0)
+    for name in ("lol", "cal_err", "busy"):
+        waves[f"logic_{name}"] = numpy.zeros(time.size)
+    waves["logic_valid"] = numpy.where(time > release, 1.0, 0.0)
+    return time, waves
+
+
+CODES = {"band": 5, "trim": 10, "preset": 0.0}
+
+
+def test_logic_figures_read_the_release_the_lock_and_the_status():
+    time, waves = logic_waves()
+    found = loop.logic_figures(time, waves, 1.2, CODES)
+    assert found["release"] == pytest.approx(522e-9, abs=0.2e-9)
+    assert found["lock_time"] == pytest.approx(1.3e-6 - 522e-9, abs=0.2e-9)
+    assert (found["locked"], found["valid"], found["cal_err"], found["lol"]) == (1, 1, 0, 0)
+
+
+@pytest.mark.parametrize("damage", [dict(band=4), dict(trim=11), dict(level=2)])
+def test_logic_figures_refuse_codes_that_were_not_chosen(damage):
+    time, waves = logic_waves(**damage)
+    with pytest.raises(loop.LoopError, match="control lines"):
+        loop.logic_figures(time, waves, 1.2, CODES)
+
+
+def test_logic_figures_refuse_a_second_release():
+    time, waves = logic_waves(falls=2)
+    with pytest.raises(loop.LoopError, match="div_rst fell 2 times"):
+        loop.logic_figures(time, waves, 1.2, CODES)
+
+
+def test_a_lock_that_never_comes_reads_as_unlocked():
+    time, waves = logic_waves(locked_at=3e-6)
+    found = loop.logic_figures(time, waves, 1.2, CODES)
+    assert found["locked"] == 0 and math.isnan(found["lock_time"])
+
+
+# MODEL AGAINST THE SETTLING RUN
+def model_set():
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+    from model import ctrl_math, linear, params
+    loaded = params.load(pathlib.Path(__file__).resolve().parent / "cases" / "params_tt.json")
+    loaded["model"] = {"pump_gain_ratio": 1.9}
+
+    def trim_code(plus, minus, msel):
+        return ctrl_math.trim_code(int(plus) - int(minus), msel)
+    return loaded, trim_code, linear
+
+
+def test_model_comparison_of_its_own_trajectory_is_zero_and_sees_a_factor_of_two():
+    fitted_model = model_set()
+    parameters, trim_code, linear = fitted_model
+    choice = {"band": 5, "trim": 10, "preset": 0.0}
+    same = loop.model_comparison(choice, fitted_model, numpy.zeros(3) + 1e-9, 0.0)
+    model = linear.loop_at(parameters, loop.MSEL, trim_code)
+    model["icp_a"] = parameters["icp_a"][10] * 1.9
+    expected = linear.trajectory(model, 1.1e-9, 120, same["model_start_vd"])
+    settled = 3e-12
+    found = loop.model_comparison(choice, fitted_model, expected + settled, settled)
+    assert found["step_error"] == pytest.approx(0.0, abs=1e-9)
+    assert found["model_start_vd"] == pytest.approx(-model["vd_v"])
+    tail = numpy.max(numpy.abs(expected[1:])) / expected[0]
+    doubled = numpy.concatenate([expected[:1], 2 * expected[1:]])
+    flipped = numpy.concatenate([expected[:1], -expected[1:]])
+    assert loop.model_comparison(choice, fitted_model, doubled + settled, settled)["step_error"] \
+        == pytest.approx(tail)
+    assert loop.model_comparison(choice, fitted_model, flipped + settled, settled)["step_error"] \
+        == pytest.approx(2 * tail)
+    assert found["step_error_icp_only"] > 0
+
+
+def test_model_comparison_starts_from_the_preset_level_less_the_lock_point():
+    fitted_model = model_set()
+    parameters = fitted_model[0]
+    offsets = numpy.linspace(1e-9, 0.0, 50)
+    low = loop.model_comparison({"band": 5, "trim": 10, "preset": -loop.DELTA_V}, fitted_model,
+                                offsets, 0.0)
+    zero = loop.model_comparison({"band": 5, "trim": 10, "preset": 0.0}, fitted_model, offsets, 0.0)
+    assert low["model_start_vd"] - zero["model_start_vd"] == pytest.approx(-parameters["preset"]["delta_v"])

@@ -193,3 +193,36 @@ def test_wrdata_missing_or_garbled_fails(tmp_path):
     path.write_text("0 1 0 3\n1 2 1 4\n")
     time, (first, second) = ngspice.read_wrdata(path, 2)
     assert list(time) == [0, 1] and list(first) == [1, 2] and list(second) == [3, 4]
+
+
+# MODEL AGAINST THE LOOP
+def test_trajectory_error_of_a_known_difference():
+    modelled = numpy.array([-1000.0, -600.0, -300.0, -100.0, 0.0])
+    measured = modelled + numpy.array([0.0, 50.0, -120.0, 20.0, 0.0])
+    assert measure.trajectory_error(measured, modelled) == pytest.approx(0.12)
+
+
+def test_trajectory_error_catches_a_factor_of_two_and_a_sign():
+    modelled = numpy.array([1.0, 0.5, 0.25, 0.125])
+    assert measure.trajectory_error(2 * modelled, modelled) == pytest.approx(1.0)
+    assert measure.trajectory_error(-modelled, modelled) == pytest.approx(2.0)
+
+
+def test_trajectory_error_takes_the_worst_cycle_in_either_order():
+    modelled = numpy.array([1.0, 0.6, 0.3, 0.1])
+    early = modelled + numpy.array([0.0, 0.3, 0.0, 0.05])
+    late = modelled + numpy.array([0.0, 0.05, 0.0, -0.3])
+    assert measure.trajectory_error(early, modelled) == pytest.approx(0.3)
+    assert measure.trajectory_error(late, modelled) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("measured, modelled", [
+    ([1.0, 0.5], [1.0, 0.5, 0.2]),
+    ([1.0], [1.0]),
+    ([1.0, float("nan")], [1.0, 0.5]),
+    ([1.0, 0.5], [0.0, 0.5]),
+    ([[1.0, 0.5]], [[1.0, 0.5]]),
+])
+def test_garbled_trajectories_fail(measured, modelled):
+    with pytest.raises(measure.MeasureError):
+        measure.trajectory_error(measured, modelled)

@@ -85,6 +85,17 @@ def test_trajectory_of_the_sampled_loop_decays_the_right_way():
     assert numpy.allclose(linear.trajectory(loop, -1e-9, 400), -found)
 
 
+def test_trajectory_from_a_preset_below_the_lock_point_starts_with_a_slow_ring():
+    loop, _ = second_order(0.9)
+    loop.update(period_s=10e-9, c2_f=2e-12)
+    found = linear.trajectory(loop, 0.0, 400, start_vd=-0.05)
+    # no charge yet and both plates alike, so the first period is a plain frequency error
+    assert found[1] == pytest.approx(0.05 * 1e9 / 3.2e9 * 10e-9)
+    assert abs(found[-1]) < 0.01e-9
+    assert numpy.allclose(linear.trajectory(loop, 0.0, 400, start_vd=0.05), -found)
+    assert numpy.allclose(linear.trajectory(loop, 0.0, 400, start_vd=-0.1), 2 * found)
+
+
 # NOISE
 def test_integrated_flat_density():
     f_hz = numpy.geomspace(1e3, 1e8, 51)

@@ -68,6 +68,22 @@ def edge_offsets(reference, feedback):
     return nearest - reference
 
 
+def trajectory_error(measured, modelled):
+    """Largest difference of two phase-error trajectories, cycle by cycle, as a share of the step,
+    which is the model's first value. Both are taken about their settled value."""
+    measured = numpy.asarray(measured, dtype=float)
+    modelled = numpy.asarray(modelled, dtype=float)
+    if measured.ndim != 1 or measured.shape != modelled.shape:
+        raise MeasureError("the trajectories must be vectors of one length")
+    if measured.size < 2:
+        raise MeasureError("a trajectory needs at least two cycles")
+    if not (numpy.all(numpy.isfinite(measured)) and numpy.all(numpy.isfinite(modelled))):
+        raise MeasureError("a trajectory holds a value that is not a number")
+    if modelled[0] == 0:
+        raise MeasureError("the step is zero")
+    return float(numpy.max(numpy.abs(measured - modelled)) / abs(modelled[0]))
+
+
 def settled(offsets, count, band):
     """True when the last count offsets lie within band of their own mean."""
     offsets = numpy.asarray(offsets, dtype=float)

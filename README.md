@@ -36,16 +36,38 @@ a settling run with the pump, filter, preset, PFD, level shifters and bgr on tra
 ring and dividers behavioural, fitted to the ring's own bench at the corner, and a check run of ten
 reference cycles with every block on transistors, started in lock.
 
+In the settling run the logic runs the loop. sporl_ctrl acts through d_cosim
+(build/cosim/sporl_logic.so, `make cosim`), and its msel, band, trim, pd, sel and div_rst reach
+the blocks through dac_bridges and kit buffers (sg13g2_buf_1). The bench writes its band, trim and
+preset level with both overrides set while the logic is in standby, then wakes it. The logic
+presets for 45 cycles, releases the divider and the PFD on the 52nd reference edge (522 ns into
+the run) and declares lock from the PFD's lkd. Its clock comes from a second kit buffer on the
+reference source through an adc_bridge, and lkd reaches it through another, so no bridge sits in
+the PFD's ref or fb path. We note two stand-ins of the fitted ring in this run:
+
+- The fitted divider holds its phase while div_rst is high. Its first fb edge comes 1 ns after
+  the next reference edge when the ring starts slow at the preset level, and 1 ns before it when
+  the ring starts fast, so that the phase step and the frequency error point the same way.
+- q holds 256 (32·M) from the stimulus, because the run has no fcount. The logic's count check
+  after lock therefore passes by construction there.
+
+Before the settling run the bench runs the logic alone on the same writes, in under a second of
+CPU. It stops with a message that names the wrong field unless the logic releases the written
+codes and level with valid set, and also when no release comes within 100 cycles. The check run
+keeps fixed levels for the codes from bench sources through the same kit buffers, because it
+starts in lock from the settling run's state and makes no register write.
+
 | row | limit | tt | slow | fast | bench, run |
 |---|---|---|---|---|---|
 | range_low, f_min_ghz | ≤ 2.4 GHz | 1.665 | 1.280 | 2.132 | osc |
 | range_high, f_max_ghz | ≥ 3.2 GHz | 4.417 | 3.287 | 5.772 | osc |
 | band_overlap, overlap_min_pct | ≥ 30 % | 48.7 | 50.2 | 48.9 | osc |
 | vd_lock (own row and goal), vd_lock_max | ≤ 0.3 V | 0.117 | 0.297 | 0.123 | osc |
-| lock_typical, locked | 1 | 1 | | | loop, both runs |
-| lock, locked | 1 at every corner | 1 | 1 | 1 | loop, both runs |
-| static_phase_loop | ≤ 40 ps | 0.36 | 17.6 | 2.1 | loop, settling run |
-| power | ≤ 40 mW at tt | 22.4 | 17.8 | 27.5 | loop, check run |
+| lock_typical, locked | 1 | 1 | | | loop, both runs and the logic |
+| lock, locked | 1 at every corner | 1 | SLOW_LOCKED | FAST_LOCKED | loop, both runs and the logic |
+| static_phase_loop | ≤ 40 ps | 3.44 | SLOW_STATIC | FAST_STATIC | loop, settling run |
+| power | ≤ 40 mW at tt | 22.4 | SLOW_POWER | FAST_POWER | loop, check run |
+| model_agreement, step_error_pct | ≤ 20 % | 65.9 | SLOW_STEP | FAST_STEP | loop, settling run against the model, missed |
 | bandwidth_low, bw_min_mhz | ≥ 3 MHz | 7.03 | 7.81 | 8.00 | model |
 | bandwidth_high, bw_max_mhz | ≤ 5 MHz | 7.38 | 8.22 | 8.12 | model, missed (doc/model.md) |
 | phase_margin, pm_min_deg | ≥ 55° | 54.4 | 49.2 | 54.6 | model, missed (doc/model.md) |

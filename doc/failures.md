@@ -92,6 +92,22 @@ block notes in doc/blocks carry the figures of each.
   slowest corner (loop-cost on signoff/pending). Ten cycles on every transistor at a 10 ps step
   cost 800 to 950 s by themselves, and the settling run, which runs beside them, needs its 1.5 µs
   to reach a 5 ps drift at tt.
+- **The logic lost lock in the settling run.** In a trial settling run at tt with the logic through
+  d_cosim (2026-12-21, the run alone, with the codes of doc/loop_tt.md), q was held at 0. The logic
+  declared lock from lkd 0.91 µs after the release and set lol at its first 32-cycle count, which
+  read 0 against 256. The settling run has no fcount, so q now holds 256 from the stimulus, and the
+  count check after lock is proven by the logic's own benches only.
+- **A step against the ring's frequency error did not settle in 1.3 µs.** The same trial run
+  placed the first fb edge 0.9 ns early. The preset starts the ring 2.3 % slow at tt (vd = 0
+  against a lock point of 71 mV), so the phase error swung through zero to +1.32 ns, and the run
+  ended with 7.6 ps of drift over its last 20 cycles against 5 ps. The fitted divider now places
+  its first edge late when the ring starts slow and early when it starts fast. At tt the loop then
+  came within 50 ps after 0.75 µs.
+- **The logic's wake made the settling run dearer.** The wake takes 45 reference cycles and the
+  writes before it seven, so the release comes 522 ns into the run, which cost about 190 s of CPU
+  at a 50 ps step. The settling run now takes a 100 ps step, which saves 19 %. Two trial runs at
+  tt agreed within 15 ps in every cycle after a 0.9 ns step, 0.06 ps in the settled offset and
+  0.6 mV in vd.
 
 ## CI
 
@@ -134,6 +150,12 @@ block notes in doc/blocks carry the figures of each.
   model/timing.py, which built the RTL and wrote its results as timing_params.json in
   build/logic/cocotb for every corner, so corners run side by side could overwrite each other.
   model/timing.py takes --build, and the bench points it at the corner's own run folder.
+- **The model's phase-step trajectory settles too fast.** linear.trajectory applies the pump's
+  charge gain (1.88 at tt) at every offset. In the loop's settling run the offset stays beyond
+  250 ps for the first 50 cycles, where the pump delivers Icp alone, and the gain only holds near
+  lock. At tt the largest difference was 65.9 % of the 1.10 ns step with the gain and 3.9 % with
+  Icp alone (`signoff sim signoff/sporl.toml loop --corner tt`). The row model_agreement stays a
+  miss until the trajectory takes the pump's charge against its offset from the fit.
 
 ## Oscillator and dividers
 

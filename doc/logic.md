@@ -91,6 +91,8 @@ Otherwise it waits for lock again under the 4 µs timeout.
   replaces the search by one trial in the override band. With both set a calibration makes no count.
   It presets the override codes and the level in BAND for 15 cycles (45 after a wake), releases the
   loop and waits for lock. The loop bench uses this path: it writes the codes in standby and wakes.
+  In its settling run q is held at 32·M from the stimulus, because that run has no fcount, so the
+  count check after lock passes by construction there.
 - valid is cleared by reset, restart, an msel change, a change of override (either enable, or an
   enabled override value), cal_err and the start of every calibration. It is set only at a release
   that follows a successful calibration or the override path.

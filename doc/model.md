@@ -71,6 +71,20 @@ error at each reference edge after a step. trajectory takes the event model's wh
 provides one, and until then the sampled linear loop's. The latter carries g at every offset, so
 its first cycles after a 1 ns step run faster than a pump whose slope is Icp beyond 250 ps.
 
+The loop bench runs fit_for_loop at its corner beside the transistor check run and calls
+linear.trajectory itself, because its settling run differs from a plain phase step in two ways:
+
+- The loop runs at the bench's own trim code. The model takes that code's current from its own
+  pump table and multiplies it by g.
+- The preset leaves vd at its level (0 or ±ΔV from bgr) and not at the lock point, so the ring
+  also starts with a frequency error. trajectory takes start_vd, the preset level less the
+  model's own lock point, as the lines' and plates' starting difference.
+
+Both trajectories are taken about their settled value and start on the first reference edge after
+the logic's release, whose measured offset is the step. loop.step_error_pct is the largest
+difference over every cycle to the end of the settling run, as a share of the step. The bench also
+prints step_error_icp_only_pct, the same comparison with g = 1.
+
 ## Noise
 
 The jitter is an estimate from .noise and impulse sensitivity, not from a noisy transient, and
