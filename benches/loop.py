@@ -494,9 +494,14 @@ def settle_deck(ctx, choice, release, stop, output, stimulus_file, max_step):
         "Rbias_div2b ib_div2b 0 36k",
         "Rbias_outbuf ib_outbuf 0 36k",
     ]
-    initial = seed.ic_line(choice["held"], "xbgr", {node: node for node in ("vcm", "vcmp", "vcmn")})
+    initial = [seed.ic_line(choice["held"], "xbgr", {node: node for node in ("vcm", "vcmp", "vcmn")})]
+    # d_cosim drives every output low in the operating point, before its reset values arrive 1 ns
+    # later, so the preset is off there. The lines and plates start at the preset level, without
+    # which the operating point fails at slow.
+    lines_at = line_levels(choice["held"]["vcm"], choice["preset"])
+    initial += [f".ic v({node})={value:.6f}" for node, value in lines_at.items()]
     probes = SETTLE_PROBES + [f"v({name})" for name in LOGIC_WAVES]
-    return "\n".join(lines + finish(stop, max_step, output, probes, initial)) + "\n"
+    return "\n".join(lines + finish(stop, max_step, output, probes, "\n".join(initial))) + "\n"
 
 
 # A 100 ps step limit in place of 50 ps saves 19 % of the settling run's CPU. At tt it moved no

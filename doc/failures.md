@@ -103,6 +103,12 @@ block notes in doc/blocks carry the figures of each.
   ended with 7.6 ps of drift over its last 20 cycles against 5 ps. The fitted divider now places
   its first edge late when the ring starts slow and early when it starts fast. At tt the loop then
   came within 50 ps after 0.75 µs.
+- **The settling run's operating point failed at slow with the logic.** d_cosim drives every
+  output low in the operating point, and its reset values arrive 1 ns later, so the preset was off
+  and div_rst low there. At slow gmin and source stepping failed and the transient fallback stopped
+  in bgr's core ("timestep too small", `make loop-record CORNER=slow`, 2026-12-21). The deck now
+  starts the lines and plates at the preset level by .ic, as the check run does, and the operating
+  point converges at slow and fast in 12 s of CPU.
 - **The logic's wake made the settling run dearer.** The wake takes 45 reference cycles and the
   writes before it seven, so the release comes 522 ns into the run, which cost about 190 s of CPU
   at a 50 ps step. The settling run now takes a 100 ps step, which saves 19 %. Two trial runs at
