@@ -43,7 +43,7 @@ preset level with both overrides set while the logic is in standby, then wakes i
 presets for 45 cycles, releases the divider and the PFD on the 52nd reference edge (522 ns into
 the run) and declares lock from the PFD's lkd. Its clock comes from a second kit buffer on the
 reference source through an adc_bridge, and lkd reaches it through another, so no bridge sits in
-the PFD's ref or fb path. We note two stand-ins of the fitted ring in this run:
+the PFD's ref or fb path. Two stand-ins remain in this run:
 
 - The fitted divider holds its phase while div_rst is high. Its first fb edge comes 1 ns after
   the next reference edge when the ring starts slow at the preset level, and 1 ns before it when
@@ -64,10 +64,10 @@ starts in lock from the settling run's state and makes no register write.
 | band_overlap, overlap_min_pct | ≥ 30 % | 48.7 | 50.2 | 48.9 | osc |
 | vd_lock (own row and goal), vd_lock_max | ≤ 0.3 V | 0.117 | 0.297 | 0.123 | osc |
 | lock_typical, locked | 1 | 1 | | | loop, both runs and the logic |
-| lock, locked | 1 at every corner | 1 | SLOW_LOCKED | FAST_LOCKED | loop, both runs and the logic |
-| static_phase_loop | ≤ 40 ps | 3.44 | SLOW_STATIC | FAST_STATIC | loop, settling run |
-| power | ≤ 40 mW at tt | 22.4 | SLOW_POWER | FAST_POWER | loop, check run |
-| model_agreement, step_error_pct | ≤ 20 % | 65.9 | SLOW_STEP | FAST_STEP | loop, settling run against the model, missed |
+| lock, locked | 1 at every corner | 1 | 1 | 1 | loop, both runs and the logic |
+| static_phase_loop | ≤ 40 ps | 3.44 | 10.2 | 1.3 | loop, settling run |
+| power | ≤ 40 mW at tt | 22.4 | 17.8 | 27.5 | loop, check run |
+| model_agreement, step_error_pct | ≤ 20 % | 65.9 | 27.2 | 84.6 | loop, settling run against the model, missed |
 | bandwidth_low, bw_min_mhz | ≥ 3 MHz | 7.03 | 7.81 | 8.00 | model |
 | bandwidth_high, bw_max_mhz | ≤ 5 MHz | 7.38 | 8.22 | 8.12 | model, missed (doc/model.md) |
 | phase_margin, pm_min_deg | ≥ 55° | 54.4 | 49.2 | 54.6 | model, missed (doc/model.md) |
@@ -82,20 +82,30 @@ starts in lock from the settling run's state and makes no register write.
 | static_phase_mismatch, static_phase_ps | ≤ 40 ps, 10 samples at tt | 19.8 (worst) | | | pump |
 | pump_static_phase (own row), static_phase_ps | ≤ 40 ps | 3.3 | 8.8 | 1.1 | pump |
 
-At tt the settling run starts 1.0 ns from lock at vd = 0 in band 5 (Kvco 1050 MHz/V, trim code 10),
-is within 50 ps of its settled offset after 0.76 µs, and settles at vd = 71 mV with the lines'
-common mode 1.9 mV below bgr's VCM (1.4975 V). The check run counts eight ÷4 clocks in each of ten
-fb periods (9.988 ns) and, started 200 ps late, moves the C1 plates 1.51 mV the right way. The two
-runs took 665 s and 1104 s of CPU. These tt figures come from `make loop CORNER=tt` on 2026-12-20
-with the present cells (the level shifter's pass gate, the preset's release dummies, the sinks at
-0.9 µm and the CM amplifier's hold). Before those changes the common mode settled 16 mV below VCM,
-the lock took 0.78 µs and vd was the same 71 mV (doc/loop_tt.md holds that earlier run). At slow the loop
-picks band 7 (Kvco 872 MHz/V, trim 14, preset +ΔV), locks in 0.53 µs and settles at vd = 0.297 V,
-the edge of the design point. At fast it picks band 3 (Kvco 1231 MHz/V, trim 6) and locks in
-0.70 µs. The check run at fast runs gear integration at a 5 ps step, because the trapezoidal run
-stopped at 82 ps (doc/failures.md), and took 2369 s of CPU. The slow and fast figures come from
-`make loop CORNER=slow` and `fast` on 2026-12-20, before the changes above, and were not rerun.
-The plots are doc/plots/tuning_tt.png and doc/plots/lock_tt.png.
+At tt (`signoff sim signoff/sporl.toml loop --corner tt`, 2026-12-21) the loop picks band 5
+(Kvco 1050 MHz/V, trim code 10) and presets vd = 0. The settling run starts 1.10 ns late, comes
+within 50 ps of its settled offset 0.75 µs after the release, and settles at vd = 72 mV with a
+static phase of 3.4 ps. The logic declares lock 0.83 µs after the release and holds it to the end
+with valid set and no loss of lock. The check run counts eight ÷4 clocks in each of ten fb periods
+(10.012 ns) and, started 133 ps early, moves the C1 plates 1.43 mV the right way (1.32 times the
+prediction). At slow (`make loop-record CORNER=slow`, doc/loop_slow.md) the loop picks band 7 (Kvco
+872 MHz/V, trim 14, preset +ΔV), starts 0.83 ns early, comes within 50 ps after 0.34 µs, and
+settles at vd = 0.298 V with a static phase of 10.2 ps. The logic locks 0.41 µs after the release.
+At fast (`make loop-record CORNER=fast`, doc/loop_fast.md) it picks band 3 (Kvco 1231
+MHz/V, trim 6, preset vd = 0), starts 0.94 ns early, comes within 50 ps after 0.60 µs and settles
+at vd = −56 mV with a static phase of 1.3 ps. The logic locks 0.76 µs after the release.
+
+The bench took 14.8 minutes of wall and 1505 s of CPU at tt: 87 s to pick the codes, 694 s for the
+settling run, 580 s for the check run beside it, 145 s for the model's fit after the settling run
+and 0.1 s for the logic alone. At slow it took 14.9 minutes and 1596 s. At fast it took 20.8 minutes and 2224 s, over the 16 minutes
+and about 1700 s aimed for: 888 s for the settling run, 903 s for the check run and 268 s for the
+model's fit, whose ring sweep runs from band 7 down to band 3 there (loop-cost on
+signoff/pending). The settling
+run spends 522 ns in the logic's writes and wake before the release, and it takes a 100 ps step in
+place of 50 ps, which two trial runs at tt showed to move no cycle's phase error by more than 15 ps
+after a 0.9 ns step and the settled offset by 0.06 ps.
+
+The plots doc/plots/tuning_tt.png and doc/plots/lock_tt.png come from the bench before the logic and were not redrawn.
 
 The pump rows come from `signoff sim signoff/sporl.toml pump` at each corner on 2026-12-20
 (doc/blocks/cp.md). benches/pump.py runs the PFD, level shifters, pump, buffers, CM amplifier,
@@ -114,7 +124,17 @@ from the settled offset. It must then count eight ÷4 clocks in each of ten fb p
 mean fb period within 0.2 % of 10 ns, and move the C1 plates within ±50 % of the change that the
 pump predicts: 2 Icp Σ (e − s) (1 − exp(−(t_end − t)/τ)) / (C1 + C2), with Icp the settling run's
 measured pump current (its charge per cycle against its phase offset), e each cycle's offset, s the
-settled offset and τ = R C1 C2 / (C1 + C2) for the loaded lines at the passive corner.
+settled offset and τ = R C1 C2 / (C1 + C2) for the loaded lines at the passive corner. The logic
+must also hold locked at the end of the settling run, with valid set and cal_err clear.
+
+The row model_agreement compares the settling run with the model. The bench runs benches/model.py's
+loop-only fit at the corner (ring bands near 3.2 GHz, pump current, loaded lines, PFD and pump)
+after the settling run and beside the check run, and takes nothing from the loop's runs for it.
+The model's sampled loop (model/linear.py) then runs at the bench's trim code with the pump's
+charge gain, from the measured step and from the preset level less the model's own lock point.
+Both trajectories are taken about their settled offset and start on the first reference edge after
+the release. step_error_pct is their largest difference over the whole settling run as a share of
+the step (doc/model.md).
 
 doc/crossings.md holds each block's bench at the crossings of the corners (slow and cold, fast and
 hot at low supply, and passives against transistors), from `make crossings`.

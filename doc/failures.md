@@ -160,8 +160,9 @@ block notes in doc/blocks carry the figures of each.
   charge gain (1.88 at tt) at every offset. In the loop's settling run the offset stays beyond
   250 ps for the first 50 cycles, where the pump delivers Icp alone, and the gain only holds near
   lock. At tt the largest difference was 65.9 % of the 1.10 ns step with the gain and 3.9 % with
-  Icp alone (`signoff sim signoff/sporl.toml loop --corner tt`). The row model_agreement stays a
-  miss until the trajectory takes the pump's charge against its offset from the fit.
+  Icp alone (`signoff sim signoff/sporl.toml loop --corner tt`), at slow 27.2 % and 15.9 %
+  and at fast 84.6 % and 4.4 % (`make loop-record CORNER=slow` and `fast`). The row model_agreement stays a miss until the trajectory takes
+  the pump's charge against its offset from the fit.
 
 ## Oscillator and dividers
 
