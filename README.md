@@ -105,6 +105,9 @@ run spends 522 ns in the logic's writes and wake before the release, and it take
 place of 50 ps, which two trial runs at tt showed to move no cycle's phase error by more than 15 ps
 after a 0.9 ns step and the settled offset by 0.06 ps.
 
+The tt record of the final bench (`make loop-record CORNER=tt`, doc/loop_tt.md, with 1.4 µs of
+settling and the lines started at the preset level) locks as well, with a static phase of 1.2 ps
+and step_error_pct = 66.1 %, in 17.0 minutes and 1656 s of CPU.
 The plots doc/plots/tuning_tt.png and doc/plots/lock_tt.png come from the bench before the logic and were not redrawn.
 
 The pump rows come from `signoff sim signoff/sporl.toml pump` at each corner on 2026-12-20
