@@ -709,18 +709,19 @@ def model_comparison(choice, fitted_model, offsets, settled):
     """The model's phase error after the measured step against the settling run's, cycle by cycle
     from the first reference edge after the release, both taken about the settled offset. The model
     runs at the bench's trim code, whose current it takes from its own fit with the pump's charge
-    gain, and starts from the preset level less its own lock point, so that it carries the same
-    frequency error as the run."""
+    gain over the fitted excess width and Icp beyond, and starts from the preset level less its own
+    lock point, so that it carries the same frequency error as the run."""
     params, trim_function, linear = fitted_model
     loop = linear.loop_at(params, MSEL, trim_function)
     model_trim = loop["code"]
-    loop["icp_a"] = params["icp_a"][choice["trim"]] * params["model"]["pump_gain_ratio"]
+    loop["pump_gain"] = linear.pump_gain(params, choice["trim"])
+    loop["icp_a"] = params["icp_a"][choice["trim"]] * loop["pump_gain"]
     level = {0.0: 0.0, DELTA_V: params["preset"]["delta_v"], -DELTA_V: -params["preset"]["delta_v"]}
     start_vd = level[choice["preset"]] - loop["vd_v"]
     measured = numpy.asarray(offsets, dtype=float) - settled
     modelled = linear.trajectory(loop, float(measured[0]), measured.size, start_vd)
     # the same with the pump's DC current alone, the slope of its charge beyond 250 ps of offset
-    bare = dict(loop, icp_a=params["icp_a"][choice["trim"]])
+    bare = dict(loop, icp_a=params["icp_a"][choice["trim"]], pump_gain=1.0, excess_s=None)
     bare_error = measure.trajectory_error(measured, linear.trajectory(bare, float(measured[0]),
                                                                       measured.size, start_vd))
     return {"step_error": measure.trajectory_error(measured, modelled), "model_trim": model_trim,

@@ -416,7 +416,8 @@ def test_model_comparison_of_its_own_trajectory_is_zero_and_sees_a_factor_of_two
     choice = {"band": 5, "trim": 10, "preset": 0.0}
     same = loop.model_comparison(choice, fitted_model, numpy.zeros(3) + 1e-9, 0.0)
     model = linear.loop_at(parameters, loop.MSEL, trim_code)
-    model["icp_a"] = parameters["icp_a"][10] * 1.9
+    model["pump_gain"] = linear.pump_gain(parameters, 10)
+    model["icp_a"] = parameters["icp_a"][10] * model["pump_gain"]
     expected = linear.trajectory(model, 1.1e-9, 120, same["model_start_vd"])
     settled = 3e-12
     found = loop.model_comparison(choice, fitted_model, expected + settled, settled)

@@ -96,6 +96,23 @@ def test_trajectory_from_a_preset_below_the_lock_point_starts_with_a_slow_ring()
     assert numpy.allclose(linear.trajectory(loop, 0.0, 400, start_vd=-0.1), 2 * found)
 
 
+def test_trajectory_with_the_pump_excess_takes_the_gain_only_near_lock():
+    loop, _ = second_order(0.9)
+    loop.update(period_s=10e-9)
+    bare = dict(loop)
+    boosted = dict(loop, icp_a=2 * loop["icp_a"], pump_gain=2.0)
+    # inside the excess width the whole step sees twice the current
+    small = linear.trajectory(dict(boosted, excess_s=50e-12), 20e-12, 3)
+    assert numpy.allclose(small, linear.trajectory(boosted, 20e-12, 3))
+    # far beyond it the first edge adds only g - 1 times the width to Icp alone
+    large = linear.trajectory(dict(boosted, excess_s=10e-12), 1e-9, 2)
+    plain = linear.trajectory(bare, 1e-9, 2)
+    doubled = linear.trajectory(boosted, 1e-9, 2)
+    assert abs(large[1] - plain[1]) < 0.02 * abs(doubled[1] - plain[1])
+    assert large[1] < plain[1]
+    assert numpy.allclose(linear.trajectory(dict(boosted, excess_s=10e-12), -1e-9, 2), -large)
+
+
 # NOISE
 def test_integrated_flat_density():
     f_hz = numpy.geomspace(1e3, 1e8, 51)
