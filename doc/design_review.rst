@@ -41,8 +41,8 @@ First review of the plan
      - relock
      - R split into 6.5 kΩ per line with the C1 plates as ports. The preset drives lines and plates
        together and holds vd = 0 through standby.
-     - benches/preset.sp, settling from ±2 V on C1. The model's relock case with a stale C1 is
-       pending with the model.
+     - benches/preset.sp, settling from ±2 V on C1. The model's relock_us runs the RTL's wake
+       against the event model with the preset's settling measured with bgr (doc/model.md).
    * - 3
      - With up or dn sampled 1.25 ns after ref, a leading fb up to 8.75 ns read as lock. A wake with
        the ring fast declared lock with fb 2.1 ns early.
@@ -71,7 +71,8 @@ First review of the plan
      - The logic's count_error_lowest_kvco case sets the band to 600 MHz/V at 2.4 GHz and moves
        each ±ΔV count one count the wrong way, both signs. The loop gain after trim
        (Icp·R·Kvco/N) reads −0.4 to +1.7 % on the design point and on the sets fitted at tt, slow
-       and fast. Bandwidth and PM with the fitted poles are pending with the model.
+       and fast. The model's bandwidth and phase-margin rows take the fitted poles and the trim that
+       the logic's arithmetic picks from the counts (doc/model.md).
      - The model's bandwidth spread takes the trim that the logic's arithmetic picks with the
        counts ±1 in both orders: 7.0 to 8.2 MHz over the corners, because the pump delivers 1.7 to
        2.0 times Icp near lock (3.7 to 4.0 MHz with Icp alone).
@@ -111,8 +112,8 @@ First review of the plan
      - The buffers' offset was left out of the static phase budget, 36 to 41 ps in sum.
      - static_phase
      - Buffer offset at most 3 mV and counted, reset pulse at most 400 ps at slow.
-     - benches/cp_lock.sp prints dmp − vcp and dmn − vcn. The mismatch bench with samples is
-       pending with the pump bench.
+     - benches/cp_lock.sp prints dmp − vcp and dmn − vcn. The pump bench's ten mismatch samples at tt
+       give the row static_phase_mismatch, with dmp − vcp and dmn − vcn beside it.
 
 Second review of the plan
 -------------------------
@@ -133,16 +134,17 @@ Second review of the plan
      - A bypass input shorts the filter resistor from reset until calibration ends and during every
        band change.
      - benches/ring_band.sp, power-up and a band step with and without bypass (0.05 µs against
-       105 µs to 1 %), held by the row band_switch_bypass in signoff/sporl.toml. The event
-       model's settling is pending with the model.
+       105 µs to 1 %), first. After the first loop the filter and its
+       bypass went (L5 below): the drivers run from VBG and the event model takes the band
+       step's settling measured on the ring.
    * - 2
      - Supply noise reaching the ring through the control pair's common mode was in no bench. At
        100 MHz/V of common mode the true total neared 17.5 ps pp.
      - supply_jitter
      - The ring's response to common mode is measured, and the lines' response to each rail is
        measured with the pump pulsing.
-     - benches/osc.py prints ring_vcm_mhz_v_max. The lines' rail response is pending with the pump
-       bench and the model.
+     - benches/osc.py prints ring_vcm_mhz_v_max. The model's supply part takes the lines' response to
+       each rail with the pump pulsing, from its own lines deck.
    * - 3
      - A band picked at −40 °C has about 2.5 % of range left, which a 150 ppm/K drift to 125 °C uses
        up while locked.
@@ -158,7 +160,8 @@ Second review of the plan
      - relock, logic_bench
      - Loss of lock armed only after lock, a 4 µs relock timeout, and the valid bit cleared whenever
        calibration starts.
-     - Pending with the logic's testbench.
+     - The logic's testbench: relock_from_standby, wake_band_lost (the relock timeout goes into a
+       full calibration) and every calibration's valid bit.
    * - 5
      - The relock budget assumed the blocks' wake-up time. At 0.7 µs of wake at slow, relock took
        2.05 µs while the model printed 1.65.
@@ -174,7 +177,8 @@ Second review of the plan
      - A PFD reset (rst) tied to div_rst holds up and dn low while the preset is on.
      - benches/pfd.sp checks that rst holds up, dn and lkd low (the row pfd_rst_held in signoff/sporl.toml).
        benches/preset_bgr.sp checks the preset's levels with bgr driving them. The model's
-       calibration is pending.
+       preset deck with bgr gives the settling that the logic's 70-cycle wait before a count
+       covers (preset-settle on signoff/pending).
 
 Review of the changed plan
 --------------------------
@@ -200,40 +204,44 @@ Review of the changed plan
      - vd rule, bandwidth
      - The neighbour of the last trial is counted too, and the nearer count wins. cal_err is set when
        the target lies outside the counts at ±ΔV.
-     - Pending with the logic's testbench.
+     - The logic's testbench: no_band_reaches (cal_err, the nearest band kept) and the cold starts
+       at each ratio on each corner's set.
    * - 3
      - A vd = 0 preset on wake throws away the lock point. At the worst loop corner relock took 1.91
        to 1.99 µs of the 2 µs allowed.
      - relock
      - Calibration stores the nearest of −ΔV, 0 and +ΔV, and wake presets it.
-     - Pending with the model.
+     - The model's relock_us (the RTL's wake against the event model) at every corner.
    * - 4
      - The PFD's reset also silences lkd, so a lock count running under div_rst declares a false
        lock and the relock timeout never fires.
      - logic_bench
      - The lock counter is held clear while div_rst is high.
-     - Pending with the logic's testbench.
+     - The logic's testbench checks at every lock, in every case, that the last phase error lies
+       inside the lkd window.
    * - 5
      - An msel write or a lasting loss of lock led nowhere, and a ratio change needs up to 0.67 V of
        vd in one band.
      - lock, bandwidth
      - Both rerun the search and the Kvco count without the bias wait.
-     - Pending with the logic's testbench.
+     - The logic's testbench: msel_change_in_standby, msel_change_while_locked and
+       ref_phase_jump.
    * - 6
      - Releasing from the −ΔV preset makes the loop move up to 0.6 V, 2.26 µs at the worst corner.
      - cold_start
      - Calibration ends on the nearest preset.
-     - Pending with the model.
+     - The model's coldstart_us (the RTL against the event model) at every corner.
    * - 7
      - A wake that found the band-switch level discharged would have reached only 31 % of it in 2 µs.
      - relock
      - The band-switch level and its drivers stay powered in standby (ring on vdd12, not pd).
-     - benches/ring_band.sp shows the level's settling. Standby is pending with the logic.
+     - benches/ring_band.sp shows the level's settling. The logic's standby cases keep the codes
+       through standby. After the first loop the drivers run from VBG (L5 below).
    * - 8
      - The open loop's crossover is 1.9 to 2.8 MHz, below 3 MHz, if bandwidth were read as crossover.
      - bandwidth_low
      - Bandwidth is the closed loop's −3 dB frequency, as architecture.md states.
-     - Pending with the model.
+     - model/linear.py reads the closed loop's −3 dB frequency for bw_min_mhz and bw_max_mhz.
    * - 9
      - The longest transistor run had no CPU estimate, and three corners at 30 minutes take 90.
      - CI time
@@ -286,7 +294,7 @@ range and the ring's load on the lines).
        1.99 µs of 2 in the worst case.
      - relock
      - The preset holds the stored level through standby (1.79 µs in the same case).
-     - Pending with the model and the logic.
+     - The model's relock_us, the RTL's wake against the event model, at every corner.
    * - 4
      - While div_rst is high the sinks never reach the lines, so the CM amplifier's output runs to a
        rail, and at release the common mode moves at up to 2.9 V/µs until it recovers.
@@ -297,3 +305,214 @@ range and the ring's load on the lines).
        dummies on the lines and plates now cancel: the common mode stays within 5 mV at release
        and within 3 mV over the first 300 ns in lock at every corner.
      - benches/cm_release.sp at tt, slow and fast; benches/preset.sp (release step).
+
+Review after the first loop
+---------------------------
+
+The first transistor loop was read as at a design review: the leaf netlists, the benches and their
+measurement code, the loop records, the sign-off configuration, the pending list and CI. The
+readers took circuits, verification and style, ran a few operating points on copies at typical and
+no transient, and ran a clean clone's CI once. Each finding below names the run or test that now
+covers it, with the figure it gave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The ring drifted −804 to −1168 ppm/K at a fixed code, because its tails ran at 1.9 to 6.1
+       times the reference's emitter density against 0.13 V of degeneration. A band picked at
+       −40 °C needed vd = 0.63 V at 125 °C for 2.8 GHz.
+     - lock over temperature
+     - Every tail at the reference's 75 µA per emitter, and a PTAT ring bias (ibias0) from bgr's
+       core, so that the split between the tails and the swing over VT hold. The pump's
+       reference stays VBG/R (finding 1 of the review below).
+     - benches/ring_drift.py under signoff at tt, rows ring_drift_vd and ring_drift_kvco: the band
+       picked at each end meets 2.4, 2.8 and 3.2 GHz at the other end within vd = 0.109 V, with
+       Kvco at least 625 MHz/V there (signoff sim ring_drift, 2026-12-21, schematic). Band 7 still
+       drifts −171 ppm/K against the 150 ppm/K budget (doc/blocks/ring.md). The drift rows at slow
+       and fast are not run (ring-drift-corners on signoff/pending).
+   * - L2
+     - The feedback path alone broke supply_jitter: cml2cmos moved 396 ps/V and divm 53 ps/V of
+       vdd12 at slow, 27 ps pp of fb edge for 30 mV peak.
+     - supply_jitter
+     - fbreg makes vq12 from vdd25 against VBG for cml2cmos and divm, and a kit buf_4 on vdd12
+       after divm gives the PFD's fb input the same edge as its ref input.
+     - benches/fbpath.sp under signoff, row fb_path_vdd12 at every corner: 14.3, 15.6 and
+       18.9 ps/V at tt, slow and fast (schematic, 2026-12-21). The model's path deck runs the path
+       on fbreg and carries it into supply_jitter, which stays on signoff/pending for its other
+       shares.
+   * - L3
+     - Range at slow had 2.7 % left (3.287 GHz at vd = 0.297 V), and the reserve capacitor covered
+       an extracted ring down to 0.59 of the schematic's speed.
+     - range_high after extraction
+     - The new tails returned range at slow, and the reserve capacitor is kept for the drawn
+       ring's trim.
+     - benches/osc.py at slow: f_max 3.541 GHz and vd_lock_max 0.139 V (signoff sim osc,
+       2026-12-21, schematic). The extracted ring is not drawn yet (ring-layout on
+       signoff/pending).
+   * - L4
+     - The loop's lock evidence was weak: only the sign of the C1 change, a 1 % period error and a
+       steady drift would pass.
+     - lock
+     - The C1 change within ±50 % of the charge that the settling run's measured pump current and
+       the check's phase errors predict, the mean fb period within 0.2 % of 10 ns, the settled
+       offset's drift over the last 20 cycles under 5 ps.
+     - tests/test_loop.py: seven and nine ÷4 clocks a period, a 1 % period error, a negative and a
+       tiny C1 step and fb leading each fail. benches/loop.py applies all three at every corner, and loop.locked also needs the
+       logic's locked status.
+   * - L5
+     - The band-switch gates carried vdd12 into the frequency, −39400 ppm/V static in band 0 at
+       slow, and osc read only the GHz-rate path.
+     - range and lock over supply
+     - The drivers run from a new ring port vsw, tied to VBG at the top level. The filter, its
+       bypass and the ring's vdd12 port are gone.
+     - benches/ring_band.sp under signoff, rows ring_vdd12_static and ring_vdd12_1mhz in every
+       band at every corner: at most 0, 8.7 and 0 ppm/V static and 4.3, 15.3 and 3.7 ppm/V at
+       1 MHz at tt, slow and fast; at most 33.9 and 52.3 ppm/V at the four crossings
+       (benches/crossings.py --only ring), all on the schematic, 2026-12-21.
+   * - L6
+     - bgr's ring-bias cascode was in triode at −40 °C and 2.375 V, and the ring bias moved about
+       5400 ppm/V of vdd25 there.
+     - supply_jitter, range at the cold low-supply crossing
+     - ibias0's cascode has a bias of its own (a replica of one cascode unit) that leaves 0.25 V
+       across the copies at 125 °C.
+     - benches/bgr.sp at tt: ibias0 drops 0.026 % at −40 °C and 2.375 V with 0.24 V across its
+       cascode (make bench-bgr, 2026-12-21). The ring_vdd25 row below covers the ring's share.
+   * - L7
+     - The level shifters passed a 250 ps pulse as 197 ps on out and 166 ps on outb at slow, and
+       dropped a 150 ps pulse.
+     - CM budget, static phase at slow
+     - Resized stages with a pass gate in the true path, so out and outb switch together.
+     - benches/lvshift.sp at slow: out and outb within 4 ps on the PFD's own 328 ps pulse. The
+       150 ps pulse is still dropped at slow and outb's edges are 118 and 93 ps against the plan's
+       80 ps (lvshift-slow on signoff/pending). The pump bench reads the lines' CM error in lock
+       at every corner.
+   * - L8
+     - Own rows passed on a dead circuit (lkd stuck high, a dead PFD, vfilt at 0 V, osc's ideal
+       fallback), the gmin retry hid every error, and ring_band.sp measured two runs under one
+       name.
+     - rows that cannot fail
+     - Two-sided lkd and reset figures, a hard error for a missing cell under signoff, the retry only
+       on a convergence failure and printed, distinct measure names, a failed measure failing the
+       bench.
+     - benches/pfd.sp's rows pfd_lkd_lead, pfd_lkd_lag and pfd_rst_held (each fails with lkd stuck
+       at either level or a dead PFD, shown on a scratch copy); tests/test_block.py with garbled
+       and failed-measure logs; tests for the seed's retry. The bypass row went with the bypass
+       (L5).
+   * - L9
+     - .ci/run installed without apt-get update, with exact pins, and a venv package for another
+       interpreter.
+     - CI on a new machine
+     - apt-get update first, no pins, python3.13 named in the Makefile and the README, pip without
+       a cache.
+     - .ci/run on a clean clone with an empty HOME, which ends with signoff's verdict.
+   * - L10
+     - CI took 57 minutes, the loop at fast in gear after a NaN in an HBT's thermal node.
+     - nothing lands past 120 minutes
+     - .option xmu=0.49 keeps the check run trapezoidal, the settling and check runs go side by
+       side, KLU, a one-run pfd deck.
+     - .ci/run prints its wall time, and signoff's report holds each bench's time (loop-cost and
+       ci-time on signoff/pending while the aim is missed).
+   * - L11
+     - The ring moved 14255 ppm/V of vdd25 at slow and −6970 ppm/V at fast, against the plan's
+       3500 ppm/V.
+     - supply_jitter
+     - The ring's bias from bgr, the steering drains behind 0.85 kΩ, and the tails at the
+       reference's density.
+     - benches/osc.py under signoff, row ring_vdd25 in every band at every corner, with bgr in
+       the bench: 2433, 3186 and 3193 ppm/V at tt, slow and fast (schematic, 2026-12-21).
+
+Review of the changes after the first loop
+------------------------------------------
+
+The plan's changes after the first loop (ring tails and a PTAT bias from bgr's core, band-switch
+drivers on VBG, fbreg for the feedback path, cmfb parked while div_rst is high, the logic's
+override path) were reviewed by a reader who had only the specification and the changed plan. The
+reader worked the cases with a phase-domain model of the loop and single-device runs on the kit's
+models, and ran none of the project's cells or benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 24 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A PTAT pump reference carries g(T) into each code's current while the trim sets the code
+       from the counted Kvco alone, so a calibration at 125 °C leaves the loop gain ×1.33 and one
+       at −40 °C ×0.78.
+     - bandwidth, phase_margin
+     - The pump's reference stays VBG/R, so each calibration sets the loop gain at its own
+       temperature. A PTAT Icp would need ΔV made from the same PTAT mix, which is not built.
+     - benches/bgr.sp: icp_ref 19.99 µA at tt. A model run with the PTAT reference read the
+       bandwidth with Icp alone 22 % low at fast (−40 °C), as the case predicts. Open as icp-ptat-trim on
+       signoff/pending.
+   * - 2
+     - Degeneration does not fit under the steered tail: the collector at 0.5 V costs 17 to 27 %
+       of its current at ss 125 °C and turns the lines' common mode into frequency.
+     - supply_jitter, range
+     - Every tail, the steered one included, runs at the reference's emitter density.
+     - analog/ring.spice; osc prints ring_vcm_mhz_v_max, and the ring_drift rows hold the
+       temperature behaviour at tt.
+   * - 3
+     - The PTAT tail widens the steering pair's overdrive when hot, so a band's span at 125 °C is
+       about 14 % against 20 % at 27 °C, and ring_drift at tt misses the ss case.
+     - range, lock over temperature
+     - Bands checked at slow (ss, 125 °C), where the span is narrowest.
+     - benches/osc.py at slow: band overlap 41.8 % against 30 % and vd_lock_max 0.139 V. Kvco at
+       the 3.2 GHz lock point is 767 MHz/V at slow and 1405 MHz/V at fast against 800 to
+       1300 MHz/V (ring-kvco-window), and ring_drift is not run at slow or fast
+       (ring-drift-corners), both on signoff/pending.
+   * - 4
+     - vsw is VBG through bgr's 20 kΩ with no buffer, so the drivers' code-dependent current moves
+       VBG and fbreg's reference.
+     - minor
+     - A follower for vsw in bgr.
+     - Not built: vsw-follower on signoff/pending. The ring's own vdd12 rows pass with vsw on VBG.
+   * - 5
+     - The override path released the loop after three cycles, before the pd-switched blocks and
+       the preset had settled, and waited for lock with no limit.
+     - relock, model_agreement
+     - The wake waits 45 reference cycles before the release, and a lock limit of 4 µs sets
+       cal_err and stops.
+     - The logic's testbench (both_overrides_from_standby, wake_band_lost, relock_from_standby) and
+       the loop's settling run, where the logic wakes from standby with both overrides and locks at
+       tt, slow and fast. bgr's PTAT outputs reach 1 % in 1.18 µs at slow against the 1 µs that
+       the logic waits after reset (bgr-start-slow on signoff/pending).
+   * - 6
+     - The parked level in cmfb cannot follow the trim code or temperature, so the common mode
+       moves up to 26 mV in the first cycle after release away from trim 16.
+     - minor
+     - cmc parks on the pump's own replica diode, which follows the trimmed mirror.
+     - benches/cm_release.sp at tt, slow and fast: the common mode stays within 5 mV at release.
+       It was not rerun at the pump's lower current of 2026-12-21.
+   * - 7
+     - The 35 ps/V row on vdd12 no longer covers the path on vq12, and fbreg had no rejection
+       figure. A kit flip-flop moves 540 ps/V at slow.
+     - supply_jitter
+     - The path's delay per volt of vq12 is measured and fbreg's rejection is a row.
+     - benches/fbpath.sp prints 575, 694 and 469 ps/V of vq12 at tt, slow and fast; benches/fbreg.sp
+       with the row fbreg_rejection (at least 14 dB from 1 to 20 MHz behind bgr): 32.1, 34.1 and
+       33.5 dB. The model's supply part takes both.
+   * - 8
+     - ibias0 now comes from the PTAT core, whose rejection the plan did not state, and the ring's
+       sensitivity to its bias (S_I) was not printed.
+     - supply_jitter
+     - osc runs the ring from bgr, so the ring_vdd25 row holds both paths.
+     - benches/osc.py row ring_vdd25 (2433 to 3193 ppm/V). bgr's PTAT outputs reject 22 to 27 dB
+       near 1 MHz against 30 dB (bgr-ptat-psrr), and S_I is not printed (ring-bias-sensitivity),
+       both on signoff/pending.
+
+Checked and found sound by the same review: the spread at the design point with Icp following
+1/R, relock on the normal wake path, cold start, the PTAT swing in the switching pairs, the static
+phase budget, the crossing between vq12 and vdd12, power, the vsw ripple path and fbreg's load
+step at wake.

@@ -167,6 +167,10 @@ def wake_run(ctx, held, band, vd, frequency):
     wake_kicks = [WAKE_RELEASE + delay for delay in WAKE_KICKS]
     start = kick_source(wake_kicks, [1] * len(wake_kicks), 20e-15, name="Iwake")
     lines = ring_deck(ctx, held, band, f"{vd:.6f}", pd=pd, band_code=codes, extra=[start])
+    # Plain trap stopped at tt in a divider npn's thermal node at the wake (NaN in the temperature
+    # limit), so this run takes a little damping.
+    lines = [".option method=trap xmu=0.49 rshunt=1e12" if line == ".option method=trap rshunt=1e12" else line
+             for line in lines]
     lines += [".control", f"tran 1p {stop:.6e} 0 {period / WAKE_STEPS_PER_CYCLE:.3e}",
               *lock_waves("wake"), ".endc", ".end"]
     ngspice.run("\n".join(lines) + "\n", ctx.folder, name="wake")
