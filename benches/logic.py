@@ -199,6 +199,8 @@ def main():
         print(f"# missed: {name}")
     print(f"fcount_count = {count}")
     print(f"failures = {len(missed)}")
+    # the design-point set alone, where no corner's analog figures enter
+    print(f"failures_design = {sum(name.startswith('params_design ') for name in missed)}")
     print(f"reset_unknown = {unknown}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# wall {time.time() - started:.0f} s, child CPU {used.ru_utime + used.ru_stime:.0f} s")
