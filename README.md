@@ -58,33 +58,43 @@ codes and level with valid set, and also when no release comes within 100 cycles
 keeps fixed levels for the codes from bench sources through the same kit buffers, because it
 starts in lock from the settling run's state and makes no register write.
 
-| row | limit | tt | slow | fast | bench, run |
-|---|---|---|---|---|---|
-| range_low, f_min_ghz | ≤ 2.4 GHz | 1.809 | 1.555 | 2.109 | osc |
-| range_high, f_max_ghz | ≥ 3.2 GHz | 4.418 | 3.541 | 5.537 | osc |
-| band_overlap, overlap_min_pct | ≥ 30 % | 55.2 | 41.8 | 65.3 | osc |
-| vd_lock (own row and goal), vd_lock_max | ≤ 0.3 V | 0.083 | 0.139 | 0.133 | osc |
-| ring_vdd25 (own row), ring_vdd25_ppm_v_max | ≤ 3500 ppm/V | 2433 | 3186 | 3193 | osc |
-| ring_vdd12_static, ring_vdd12_1mhz (own rows) | ≤ 200 ppm/V | 0.0, 4.3 | 8.7, 15.3 | 0.0, 3.7 | ring_band |
-| ring_drift_vd, ring_drift_kvco (own rows, tt) | ≤ 0.35 V, ≥ 600 MHz/V | 0.109, 625 | | | ring_drift |
-| lock_typical, locked | 1 | 1 | | | loop, both runs and the logic |
-| lock, locked | 1 at every corner | 1 | 1 | 1 | loop, both runs and the logic |
-| static_phase_loop | ≤ 40 ps | 3.44 | 10.2 | 1.3 | loop, settling run |
-| power | ≤ 40 mW at tt | 22.4 | 17.8 | 27.5 | loop, check run |
-| model_agreement, step_error_pct | ≤ 20 % | 65.9 | 27.2 | 84.6 | loop, settling run against the model, missed |
-| bandwidth_low, bw_min_mhz | ≥ 3 MHz | 7.03 | 7.81 | 8.00 | model |
-| bandwidth_high, bw_max_mhz | ≤ 5 MHz | 7.38 | 8.22 | 8.12 | model, missed (doc/model.md) |
-| phase_margin, pm_min_deg | ≥ 55° | 54.4 | 49.2 | 54.6 | model, missed (doc/model.md) |
-| jitter, jitter_rms_ps | ≤ 8 ps (stretch 6) | 5.06 | 6.07 | 4.10 | model, an estimate |
-| supply_jitter, supply_jitter_pp_ps | ≤ 15 ps (stretch 8) | 29.7 | 62.4 | 30.1 | model, missed |
-| relock, relock_us | ≤ 2 µs | 1.52 | 1.78 | 1.36 | model, the RTL against the event model |
-| cold_start, coldstart_us | ≤ 10 µs | 8.00 | 8.31 | 7.92 | model, the RTL against the event model |
-| logic_bench, failures | ≤ 0 | 0 | | | logic, at tt only (no_corners) |
-| logic_reset, reset_unknown | ≤ 0 | 0 | | | logic, at tt only (no_corners) |
-| flow rows | | pending | | | flow (not built) |
-| ref_spur, spur_dbc | ≤ −35 dBc | −69.3 | −60.5 | −83.4 | pump |
-| static_phase_mismatch, static_phase_ps | ≤ 40 ps, 10 samples at tt | 19.8 (worst) | | | pump |
-| pump_static_phase (own row), static_phase_ps | ≤ 40 ps | 3.3 | 8.8 | 1.1 | pump |
+| row | figure (unit) | limit | tt | slow | fast | source | bench, run |
+|---|---|---|---|---|---|---|---|
+| range_low | osc.f_min_ghz (GHz) | ≤ 2.4 | 1.809 | 1.555 | 2.109 | schematic | osc, A |
+| range_high | osc.f_max_ghz (GHz) | ≥ 3.2 | 4.418 | 3.541 | 5.537 | schematic | osc, A |
+| band_overlap | osc.overlap_min_pct (%) | ≥ 30 | 55.2 | 41.8 | 65.3 | schematic | osc, A |
+| vd_lock (own row and goal) | osc.vd_lock_max (V) | ≤ 0.3 | 0.083 | 0.139 | 0.133 | schematic | osc, A |
+| ring_vdd25 (own row) | osc.ring_vdd25_ppm_v_max (ppm/V) | ≤ 3500 | 2433 | 3186 | 3193 | schematic | osc, A |
+| ring_vdd12_static, ring_vdd12_1mhz (own rows) | ring_band (ppm/V) | ≤ 200 | 0.0, 4.3 | 8.7, 15.3 | 0.0, 3.7 | schematic | ring_band, A |
+| ring_drift_vd, ring_drift_kvco (own rows) | ring_drift (V, MHz/V) | ≤ 0.35, ≥ 600 | 0.109, 625 | | | schematic | ring_drift, A |
+| fb_path_vdd12 (own row) | fbpath.path_vdd12_ps_v (ps/V) | ≤ 35 | 14.3 | 15.6 | 18.9 | schematic | fbpath, A |
+| fbreg_rejection (own row) | fbreg.bgr_reg_psrr_min_db (dB) | ≥ 14 | 32.1 | 34.1 | 33.5 | schematic | fbreg, A |
+| lock_typical, lock | loop.locked | 1 | 1 | 1 | 1 | schematic, ring and dividers fitted in the settling run | loop, B |
+| static_phase_loop | loop.static_phase_ps (ps) | ≤ 40 | 3.44 | 10.2 | 1.3 | schematic, settling run | loop, B |
+| power | loop.power_mw (mW) | ≤ 40 at tt | 22.4 | 17.8 | 27.5 | schematic, check run | loop, B |
+| model_agreement | loop.step_error_pct (%) | ≤ 20 | 65.9 | 27.2 | 84.6 | model against schematic | loop, B, missed |
+| bandwidth_low | model.bw_min_mhz (MHz) | ≥ 3 | 3.58 | 4.16 | 5.24 | model | model, C |
+| bandwidth_high | model.bw_max_mhz (MHz) | ≤ 5 | 3.60 | 4.25 | 5.34 | model | model, C, missed at fast |
+| phase_margin | model.pm_min_deg (°) | ≥ 55 | 60.5 | 59.5 | 58.4 | model | model, C |
+| jitter | model.jitter_rms_ps (ps) | ≤ 8 (stretch 6) | 5.20 | 4.68 | 4.70 | model, an estimate | model, C |
+| supply_jitter | model.supply_jitter_pp_ps (ps) | ≤ 15 (stretch 8) | 14.2 | 15.3 | 13.3 | model | model, C, missed at slow |
+| relock | model.relock_us (µs) | ≤ 2 | 1.93 | 1.66 | 1.99 | model, the RTL against the event model | model, C |
+| cold_start | model.coldstart_us (µs) | ≤ 10 | 8.31 | 8.23 | 8.53 | model, the RTL against the event model | model, C |
+| logic_bench | logic.failures | ≤ 0 | 5 | | | RTL against the model's sets | logic, D, missed (fast set) |
+| logic_design (own row) | logic.failures_design | ≤ 0 | 0 | | | RTL against the design-point set | logic, D |
+| logic_reset | logic.reset_unknown | ≤ 0 | 0 | | | RTL | logic, D |
+| flow rows | | | pending | | | flow (not built) | |
+| ref_spur | pump.spur_dbc (dBc) | ≤ −35 | −71.8 | −62.5 | −83.0 | schematic | pump, E |
+| static_phase_mismatch | pump.static_phase_ps (ps), 10 samples at tt | ≤ 40 | 23.4 (worst) | | | schematic | pump, E |
+| pump_static_phase (own row) | pump.static_phase_ps (ps) | ≤ 40 | 4.4 | 13.1 | 1.3 | schematic | pump, E |
+
+Runs, all on 2026-12-21: A is `signoff sim signoff/sporl.toml BENCH --corner C` on the final ring,
+bgr and fbreg (doc/blocks). B is the loop bench with the logic in the settling run
+(`signoff sim ... loop --corner tt`, `make loop-record CORNER=slow` and `fast`, doc/loop_*.md),
+run before the ring, bgr and the pump's reference current changed; CI's run holds the figures of
+the present cells. C is `benches/model.py --corner C --write-params` on the present cells, which
+also wrote tests/cases/params_*.json. D is `tests/logic/run.py` on those sets. E is the pump bench
+with the pump's reference at 0.43 of the plan's (doc/blocks/cp.md).
 
 At tt (`signoff sim signoff/sporl.toml loop --corner tt`, 2026-12-21) the loop picks band 5
 (Kvco 1050 MHz/V, trim code 10) and presets vd = 0. The settling run starts 1.10 ns late, comes

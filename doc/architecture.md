@@ -26,7 +26,7 @@ T = 10 ns, Kvco in Hz per volt of vd, and the exponential standing for the pump'
 
 | quantity | value |
 |---|---|
-| Icp per side | 47 µA at mid trim, trim range about 24 to 88 µA in exponent and mantissa steps of at most 6 %, which serves Kvco up to 1160 MHz/V at 2.4 GHz |
+| Icp per side | 47 µA of charge gain at mid trim near lock: the PFD, shifters and switches deliver g = 2.1 to 3.0 times the pump's DC current there, so the DC current is 20.5 µA at trim 16 and about 10 to 38 µA over the range, in exponent and mantissa steps of at most 6 % |
 | Kvco | at least 800 MHz/V at 3.2 GHz and 600 MHz/V at 2.4 GHz, at most 1300 MHz/V |
 | band | spans at least 20 % of its frequency over vd = ±0.4 V, slope within ±12 % of its secant over ±0.3 V |
 | R, C1, C2 (half circuit) | 6.5 kΩ, 47 pF, 2.25 pF, so fc = 2.3 MHz and C1/C2 = 21 |
@@ -36,15 +36,15 @@ T = 10 ns, Kvco in Hz per volt of vd, and the exponential standing for the pump'
 | VCM | 1.5 V, set by the ring's steering-pair headroom; lines swing ±0.2 V around it |
 
 The trim holds Icp·Kvco/N at its design value from a Kvco measured by counting. Icp follows a
-PTAT current over R in rppd, so the filter's spread moves only the zero and the pole, and Icp rises
-with temperature as the ring's Kvco falls, so Icp·Kvco holds at a fixed trim code. After trim the loop gain
+VBG/R current in rppd, so the filter's spread moves only the zero and the pole, and each
+calibration sets the loop gain at its own temperature. After trim the loop gain
 is allowed ±3 % for quantisation, ±2 % for the count and ±12 % for the slope at the lock point,
 ±17 % in all, which keeps the bandwidth within 3.2 to 4.8 MHz and PM above 56°.
 
-Note that the trim sees only Kvco, so with a PTAT Icp the loop gain set by a calibration follows the
-temperature at which it ran: Icp·R follows absolute temperature, +33 % at 125 °C and −22 % at −40 °C
-against 27 °C, past the ±17 % above. A VBG/R reference held the calibrated gain instead and let it
-drift with Kvco after calibration.
+Note that the trim sees only Kvco, so a PTAT Icp would leave the loop gain set by a calibration on
+the temperature at which it ran: Icp·R would follow absolute temperature, +33 % at 125 °C and
+−22 % at −40 °C against 27 °C, past the ±17 % above. The VBG/R reference holds the calibrated gain
+and lets it drift with Kvco after calibration, which the ring's drift rows bound.
 
 Every target (2.4, 2.8 and 3.2 GHz) must be met with |vd| ≤ 0.3 V in the band that the search
 picks. The typical ring spans about 1.8 to 4.4 GHz so that the range holds at the slow and fast
@@ -71,8 +71,8 @@ open loop's unity-gain crossover, which lies lower (about 1.9 to 2.8 MHz).
   band2 band1 band0).
 - Every bias pin (ibias, and icp_ref at the pump) carries a current that bgr sources from vdd25
   into the block, which sinks it to vss through its own diode device. Each is VBG/R in rppd, or
-  for the ring's ibias0 and the pump's icp_ref a PTAT current over R in rppd, so CML swings and
-  the pump current do not move with the resistor's spread.
+  for the ring's ibias0 a PTAT current over R in rppd, so CML swings and the pump current do not
+  move with the resistor's spread.
 - pd high powers a block down. bgr never powers down.
 - CML nets swing from vdd25 down by about 0.3 to 0.4 V per side.
 
@@ -96,7 +96,7 @@ Estimated wire loads stay inside each cell as marked capacitors until the cell i
 | cml2cmos | ip in out outb pd vdd12 vdd25 vss | CML to 1.2 V CMOS, 0.5 to 1.3 GHz, duty 45 to 55 % |
 | divm | ck msel1 msel0 rst fb vdd12 vss | TSPC ÷(6 + msel), to 1.3 GHz at slow, fb retimed on ck, synchronous restart from rst, feedback path ≤ 35 ps/V of vdd12 at slow |
 | fcount | ck en clr q11..q0 vdd12 vss | kit flip-flops, gated ripple count of ck within ±1, static while en is low, clr high clears |
-| bgr | vbg icp_ref ibias0..ibias6 vcm vcmp vcmn vdd25 vss | VBG within ±2 % over corners untrimmed, icp_ref 20 µA PTAT at 27 °C, ibias0 75 µA PTAT at 27 °C for the ring, ibias1..ibias6 25 µA, buffered levels vcm, vcmp and vcmn with ΔV = vcmp − vcmn = 0.3 V derived from VBG, starts within 1 µs, PSRR ≥ 30 dB from 1 to 20 MHz, ≤ 2 mW |
+| bgr | vbg icp_ref ibias0..ibias6 vcm vcmp vcmn vdd25 vss | VBG within ±2 % over corners untrimmed, icp_ref 20 µA VBG/R, ibias0 75 µA PTAT at 27 °C for the ring, ibias1..ibias6 25 µA, buffered levels vcm, vcmp and vcmn with ΔV = vcmp − vcmn = 0.3 V derived from VBG, starts within 1 µs, PSRR ≥ 30 dB from 1 to 20 MHz, ≤ 2 mW |
 | outbuf | ip in op on ibias pd vdd25 vss | CML, ≥ 250 mV per side at 3.2 GHz into a copy of its own input and 100 fF per side, ≤ 7 mW |
 | fbreg | vbg vq12 vdd25 vss | regulator for the feedback path, vq12 = vbg (1.2 V) from vdd25, no DC current from vbg, on in standby, vq12 within 1 % no later than 1 µs after vbg, phase margin ≥ 60° from no load to twice the path's current, rejection of vdd25 ≥ 35 dB from 1 to 20 MHz, ≤ 0.5 mW of its own |
 
@@ -179,10 +179,10 @@ Ring bias and temperature:
   proportion to its current), or carries at least 0.4 V of emitter degeneration, so that the split
   between the fast, slow and steered tails no longer moves with temperature.
 - The ring's reference current (ibias0) is PTAT, taken from bgr's core, so that the swing over VT
-  holds from −40 to 125 °C. The pump's reference (icp_ref) comes from the same core, with its PTAT
-  share chosen so that Icp·Kvco at a fixed trim code holds over temperature. Kvco falls about as
-  1/T, so icp_ref is all PTAT, 20 µA at 27 °C. Both stay proportional
-  to 1/R in rppd, so Icp·R_filter still does not move with process.
+  holds from −40 to 125 °C. The pump's reference (icp_ref) stays VBG/R, 20 µA, because the trim
+  sees Kvco alone and a PTAT icp_ref would carry the calibration's temperature into the loop gain;
+  a PTAT Icp would need ΔV made from the same PTAT mix. Both stay proportional to 1/R in rppd, so
+  Icp·R_filter does not move with process.
 - benches/ring_drift.py becomes a row of the project's own at tt: the band that the search picks at
   each end of −40 to 125 °C meets 2.4, 2.8 and 3.2 GHz at the other end with |vd| ≤ 0.35 V and
   Kvco ≥ 600 MHz/V there.

@@ -175,6 +175,18 @@ block notes in doc/blocks carry the figures of each.
   and at fast 84.6 % and 4.4 % (`make loop-record CORNER=slow` and `fast`). The row model_agreement stays a miss until the trajectory takes
   the pump's charge against its offset from the fit.
 
+- **The ring's noise deck found no operating point at slow with the new ring.** With every ring
+  output held at a bias point of the cycle, the operating point at 125 °C went to NaN in the
+  reference npn at six of the twelve points, and after one failure every later point in the same
+  run started from NaN. A .nodeset, a larger gmin, more iterations and a noiseless Thevenin
+  stand-in for the bias did not hold at every point. rshunt = 1e8 finds all twelve at slow but
+  fails at tt, where 1e12 finds them all; where both converge the spectra agree within 0.05 %. The
+  deck now runs every point at 1e12 and reruns the points without an operating point at 1e8,
+  then 1e10, and says so. At slow the failed attempts cost about 300 s of CPU.
+- **The model's wake run stopped at tt after the merge of the new ring.** Plain trap hit "The
+  temperature limiting function received NaN" in a divider npn at 11.4 ns and then a time step
+  too small. The wake run takes trap with xmu = 0.49 and runs through in 19 s.
+
 ## Oscillator and dividers
 
 - **Ring latched.** The fast pair's collectors made each stage non-inverting. Swapping them fixed it.
@@ -387,6 +399,14 @@ block notes in doc/blocks carry the figures of each.
   is now ramped at 0.1 V/µs in a transient, which reads 2.17 V at tt as the sweep did, and the run
   at slow finishes in 562 s of CPU, most of it in the sweep of icp_ref's and ibias1's pin. That
   sweep is left as it is because the deck is not part of CI.
+
+- **A PTAT pump reference left the loop gain after calibration on the calibration's temperature.**
+  icp_ref came from bgr's PTAT distribution (15.6, 20.0 and 25.8 µA at −40, 27 and 125 °C) so that
+  Icp·Kvco holds at a fixed code, but the trim sets the code from the counted Kvco alone and the
+  preset's ΔV comes from VBG. A calibration at 125 °C then leaves the loop gain ×1.33 and one at
+  −40 °C ×0.78, and the model with Icp alone read the bandwidth at fast 22 % low. icp_ref is a
+  VBG/R copy again (19.99 µA at tt, bgr.sp), and only the ring's bias is PTAT. A PTAT Icp would
+  need ΔV made from the same PTAT mix (icp-ptat-trim on signoff/pending).
 
 ## Logic
 

@@ -156,44 +156,37 @@ Each path is taken through its own transfer and summed in magnitude, for 10 mV p
 
 ## Results
 
-Every figure comes from the model fitted to the schematic at that corner (source "schematic"),
-from `signoff sim signoff/sporl.toml model --corner CORNER` run on 2026-12-21 with cp's reference
-at 187.9 µm. The rows' limits are the specification's.
+Every figure comes from the model fitted to the schematic at that corner, from
+`benches/model.py --corner CORNER --write-params` run on 2026-12-21 with the final ring, bgr
+(icp_ref VBG/R, ibias0 PTAT), fbreg and cp's reference at 187.9 µm. The rows' limits are the
+specification's.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| bw_min_mhz | ≥ 3 MHz | 3.56 | 4.10 | 4.81 |
-| bw_max_mhz | ≤ 5 MHz | 3.71 | 4.54 | 5.02 |
-| pm_min_deg | ≥ 55° | 60.6 | 59.0 | 58.9 |
-| bandwidth at M = 6, 7, 8 (MHz) |  | 3.64, 3.56, 3.56 | 4.38, 4.41, 4.10 | 5.02, 4.87, 4.81 |
-| trim at M = 6, 7, 8 |  | 8, 8, 10 | 10, 11, 14 | 4, 6, 6 |
-| g at M = 6, 7, 8 |  | 2.15, 2.15, 2.10 | 2.58, 2.56, 2.48 | 2.83, 2.72, 2.72 |
-| g's stages: PFD, shifters, switches |  | 1.18, 1.17, 1.52 | 1.12, 1.43, 1.57 | 1.20, 1.05, 2.14 |
-| width over which g holds (ps) |  | 33.5 | 63.1 | 3.5 |
-| jitter_rms_ps | ≤ 8 ps, stretch 6 | 6.85 | 8.51 | 5.00 |
-| jitter_no_ref_rms_ps |  | 6.85 | 8.51 | 5.00 |
-| supply_jitter_pp_ps | ≤ 15 ps, stretch 8 | 34.9 | 75.5 | 36.9 |
-| bw_min_icp_only_mhz (g = 1) |  | 1.68 | 1.59 | 1.80 |
-| bw_max_icp_only_mhz (g = 1) |  | 1.75 | 1.68 | 1.82 |
-| pm_min_icp_only_deg (g = 1) |  | 56.9 | 59.4 | 54.0 |
-| jitter: ring |  | 4.44 | 4.63 | 3.71 |
-| jitter: bgr into the ring bias |  | 5.17 | 7.11 | 3.29 |
-| jitter: pump and filter |  | 0.70 | 0.67 | 0.60 |
-| jitter: reference |  | 0.16 | 0.16 | 0.18 |
-| ring's free-running L(1 MHz), dBc/Hz |  | -83.9 | -83.3 | -84.4 |
-| supply: ring from vdd25, ps pp |  | 6.6 | 35.6 | 17.8 |
-| supply: feedback path from vdd12, ps pp |  | 25.1 | 38.8 | 16.8 |
-| supply: worst at MHz |  | 1 | 1 | 2 |
-| supply: worst at M |  | 6 | 7 | 8 |
-| supply: worst at gain |  | 0.83 | 0.83 | 0.83 |
-| static phase from the charge curve, ps |  | -5.0 | -17.5 | 2.6 |
-| relock_us | ≤ 2 µs | 1.95 | 1.71 | 1.98 |
-| coldstart_us | ≤ 10 µs | 8.37 | 8.20 | 8.54 |
+| bw_min_mhz | ≥ 3 MHz | 3.58 | 4.16 | 5.24 |
+| bw_max_mhz | ≤ 5 MHz | 3.60 | 4.25 | 5.34 |
+| pm_min_deg | ≥ 55° | 60.5 | 59.5 | 58.4 |
+| bandwidth at M = 6, 7, 8 (MHz) |  | 3.60, 3.58, 3.59 | 4.25, 4.22, 4.16 | 5.34, 5.27, 5.24 |
+| trim at M = 6, 7, 8 |  | 9, 9, 10 | 16, 16, 17 | 1, 3, 3 |
+| g at M = 6, 7, 8 |  | 2.12, 2.12, 2.10 | 2.50, 2.50, 2.48 | 3.02, 2.88, 2.88 |
+| g's stages: PFD, shifters, switches |  | 1.18, 1.17, 1.52 | 1.12, 1.43, 1.55 | 1.20, 1.05, 2.26 |
+| width over which g holds (ps) |  | 34.0 | 59.5 | 5.1 |
+| jitter_rms_ps | ≤ 8 ps, stretch 6 | 5.20 | 4.68 | 4.70 |
+| jitter_no_ref_rms_ps |  | 5.20 | 4.67 | 4.70 |
+| supply_jitter_pp_ps | ≤ 15 ps, stretch 8 | 14.2 | 15.3 | 13.3 |
+| supply: ring from vdd25, ps pp |  | 12.5 | 14.0 | 12.4 |
+| supply: feedback path from vdd12, ps pp |  | 0.78 | 0.88 | 0.09 |
+| supply: control pair from vdd25, ps pp |  | 0.86 | 0.33 | 0.75 |
+| supply: worst at MHz, M, gain |  | 1, 7, 0.83 | 1, 7, 0.83 | 2, 6, 0.83 |
+| bw_min_icp_only_mhz, bw_max_icp_only_mhz (g = 1) |  | 1.70, 1.72 | 1.61, 1.63 | 1.78, 1.84 |
+| pm_min_icp_only_deg (g = 1) |  | 57.0 | 59.4 | 53.7 |
+| relock_us | ≤ 2 µs | 1.93 | 1.66 | 1.99 |
+| coldstart_us | ≤ 10 µs | 8.31 | 8.23 | 8.53 |
 
-With the first pump current (reference 81.7 µm, run of 2026-12-21 at tt and fast with the 10 ps
-deck) the bandwidth was 7.42 to 7.72 MHz at tt and 8.34 to 8.54 MHz at fast, with 53.2 and 53.5°,
-and g was 1.82 to 1.84 and 1.96 to 2.01. The jitter was 5.06, 6.07 and 4.10 ps (2026-12-20), lower
-because the wider loop took out more of the ring's and bgr's noise.
+At fast the ring's Kvco at 3.2 GHz is 1405 MHz/V, so the trim picks codes 1 to 3, where the
+switches' extra charge is largest against Icp, and the bandwidth passes 5 MHz. The split of the
+jitter by source and the plot doc/plots/noise_tt.png come from earlier runs (2026-12-20) and were
+not redrawn.
 
 relock_us and coldstart_us come from model/timing.py, the RTL against the event model on the
 fitted set (doc/logic.md), with the logic's 70-cycle wait before each Kvco count and the pump's
