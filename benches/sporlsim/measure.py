@@ -7,15 +7,21 @@ class MeasureError(ValueError):
     pass
 
 
+def _pair(first, second, what, one, unit):
+    """Two finite vectors of one length and at least two entries."""
+    first = numpy.asarray(first, dtype=float)
+    second = numpy.asarray(second, dtype=float)
+    if first.ndim != 1 or first.shape != second.shape:
+        raise MeasureError(f"the {what} must be vectors of one length")
+    if first.size < 2:
+        raise MeasureError(f"a {one} needs at least two {unit}")
+    if not (numpy.all(numpy.isfinite(first)) and numpy.all(numpy.isfinite(second))):
+        raise MeasureError(f"a {one} holds a value that is not a number")
+    return first, second
+
+
 def _arrays(time, value):
-    time = numpy.asarray(time, dtype=float)
-    value = numpy.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape:
-        raise MeasureError("time and value must be vectors of one length")
-    if time.size < 2:
-        raise MeasureError("a waveform needs at least two samples")
-    if not numpy.all(numpy.isfinite(value)) or not numpy.all(numpy.isfinite(time)):
-        raise MeasureError("waveform holds a value that is not a number")
+    time, value = _pair(time, value, "waveforms", "waveform", "samples")
     if numpy.any(numpy.diff(time) < 0):
         raise MeasureError("time runs backwards")
     return time, value
@@ -71,14 +77,7 @@ def edge_offsets(reference, feedback):
 def trajectory_error(measured, modelled):
     """Largest difference of two phase-error trajectories, cycle by cycle, as a share of the step,
     which is the model's first value. Both are taken about their settled value."""
-    measured = numpy.asarray(measured, dtype=float)
-    modelled = numpy.asarray(modelled, dtype=float)
-    if measured.ndim != 1 or measured.shape != modelled.shape:
-        raise MeasureError("the trajectories must be vectors of one length")
-    if measured.size < 2:
-        raise MeasureError("a trajectory needs at least two cycles")
-    if not (numpy.all(numpy.isfinite(measured)) and numpy.all(numpy.isfinite(modelled))):
-        raise MeasureError("a trajectory holds a value that is not a number")
+    measured, modelled = _pair(measured, modelled, "trajectories", "trajectory", "cycles")
     if modelled[0] == 0:
         raise MeasureError("the step is zero")
     return float(numpy.max(numpy.abs(measured - modelled)) / abs(modelled[0]))
