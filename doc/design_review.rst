@@ -516,3 +516,87 @@ Checked and found sound by the same review: the spread at the design point with 
 1/R, relock on the normal wake path, cold start, the PTAT swing in the switching pairs, the static
 phase budget, the crossing between vq12 and vdd12, power, the vsw ripple path and fbreg's load
 step at wake.
+
+Review of the loop designed for the pump's charge gain
+------------------------------------------------------
+
+The last changes (the pump's DC current at 0.43 of the first plan's so that g·Icp near lock meets
+the design gain, icp_ref back to VBG/R with ibias0 PTAT, fbreg with the buf_4 before the PFD, and
+the logic's 45-cycle wait after a wake) were reviewed by a reader who had only the specification and
+the plan. The reader worked the cases with a phase-domain model of the plan's equations, took the
+shape of the pump's charge between the high-gain width and 250 ps as an assumption bounded by two
+readings, and ran no ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 24 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The trim cannot see g, so the loop gain follows g from corner to corner: 3.59, 4.39 and 5.2 to
+       5.4 MHz at tt, slow and fast with the trim exact. The spread of g leaves about ±4.5 % of the
+       window for the trim's own errors against the ±17 % budgeted.
+     - bandwidth_high, phase_margin
+     - Remove or flatten g, or calibrate the loop gain itself.
+     - The model's rows at every corner: bw_max_mhz 3.60, 4.25 and 5.34 MHz, pm_min_deg at least
+       58.4° (benches/model.py, 2026-12-21). Open: bandwidth_high on signoff/pending, and the
+       logic's five misses on the fast set (logic_bench).
+   * - 2
+     - Relock from a preset up to 0.15 V from the lock point slips a cycle, and with the pump's gain
+       falling to Icp beyond the width it can take 2.01 to 2.16 µs after the wake.
+     - relock
+     - A preset nearer the lock point, a shorter wait, and the model fitted to the measured charge
+       against offset.
+     - The model's relock_us runs the RTL's wake against the event model, whose pump delivers g·Icp
+       over the fitted width and Icp beyond, fitted so that the charge at 250 to 450 ps agrees with
+       the PFD and pump deck: 1.93, 1.66 and 1.99 µs at tt, slow and fast. Met, with 0.01 µs left at
+       fast. The charge between the width and 250 ps is not checked point by point.
+   * - 3
+     - The trim range sits about 1.3 times too high: codes 17 to 31 are never used and the low end
+       clamps.
+     - moderate
+     - Move the range down.
+     - The model prints the codes picked: 9 to 10 at tt, 16 to 17 at slow and 1 to 3 at fast. Not
+       moved (trim-range on signoff/pending).
+   * - 4
+     - g was taken at one code, and it need not scale with the code.
+     - moderate
+     - Measure g at the trim's ends at every corner.
+     - The model measures g at the lowest and highest code that the trim picks at each corner and
+       interpolates between them (model/fit.py, pump_gain_by_code).
+   * - 5
+     - The high-gain width can be as small as the lock point's own offset (5 ps at fast), so a loop
+       just outside it runs at Icp alone.
+     - moderate
+     - Tie the width to the static offset and tracking error.
+     - The model prints the width: 34.0, 59.5 and 5.1 ps at tt, slow and fast, against a
+       zero-charge offset of 4.4, 13.1 and 1.3 ps (pump bench). Open as pump-gain-width on
+       signoff/pending.
+   * - 6
+     - The band search counts through cml2cmos on vq12, which may come up after the logic's 1 µs
+       wait.
+     - cold_start
+     - Wait for vq12, or longer.
+     - benches/fbreg.sp under signoff, row fbreg_start: vq12 within 1 % 0.033, 0.081 and 0.028 µs
+       after VBG. bgr itself reaches 1 % in 1.18 µs at slow (bgr-start-slow on signoff/pending).
+   * - 7
+     - The plan said the drift rows bound the loop gain after calibration, but they bound Kvco only
+       from below.
+     - moderate
+     - A bound on Kvco's drift at a fixed code, or a recalibration on a large temperature move.
+     - The plan's claim is withdrawn. Open as kvco-drift-bound on signoff/pending.
+   * - 8
+     - The plan gave g as 2.1 to 3.0 and 2.1 to 2.8, never stated the design value, left the wake
+       wait out of the relock budget and kept a note on the removed band-switch filter.
+     - minor
+     - Correct the plan.
+     - doc/architecture.md states g per corner and the design value 2.29, adds the wait to the
+       relock budget and drops the filter note.
+
+Checked and found sound by the same review: the filter's process spread, the reference spur and
+the static phase at the lower current, fbreg's headroom and rejection, the crossing from vq12 to
+vdd12 at the buffer, power (31.5 of 40 mW) and the jitter's rise with the lower bandwidth.

@@ -44,7 +44,8 @@ is allowed ±3 % for quantisation, ±2 % for the count and ±12 % for the slope 
 Note that the trim sees only Kvco, so a PTAT Icp would leave the loop gain set by a calibration on
 the temperature at which it ran: Icp·R would follow absolute temperature, +33 % at 125 °C and
 −22 % at −40 °C against 27 °C, past the ±17 % above. The VBG/R reference holds the calibrated gain
-and lets it drift with Kvco after calibration, which the ring's drift rows bound.
+and lets it drift with Kvco after calibration. The ring's drift rows bound Kvco only from below
+(600 MHz/V at the far end), so the loop gain after a large temperature move is not bounded by a row.
 
 Every target (2.4, 2.8 and 3.2 GHz) must be met with |vd| ≤ 0.3 V in the band that the search
 picks. The typical ring spans about 1.8 to 4.4 GHz so that the range holds at the slow and fast
@@ -109,7 +110,8 @@ stay on vdd12, and a kit buf_4 on vdd12 brings divm's output back to vdd12 befor
 
 Every block that pd switches (ring, div2, cml2cmos, cp, ugb, cmfb, outbuf) must be working again
 within 0.3 µs of pd falling at the slow corner, with its bias from bgr. That is the bias share of
-the relock budget.
+the relock budget. The logic waits 45 reference cycles (0.45 µs) after a wake before it releases
+the divider, which covers it, and the rest of the 2 µs goes to the loop's settling.
 
 At 3.2 GHz the power budget is 10 mW for the ring, 7 for the dividers, 1.5 for cml2cmos, divm and
 fcount with fbreg (1.2 mW from vdd25 at typical, of which 0.27 mW is fbreg's own), 0.5 for the PFD
@@ -134,9 +136,8 @@ and releases div_rst on a ref edge, which restarts the divider and lets the PFD 
   to −ΔV passes through vd = 0 for at least 0.15 µs, which halves that charge.
 - In standby the preset holds the level that calibration ended on, so that a wake does not move
   the filter's charge through bgr before the loop is released.
-- A band change settles within a few nanoseconds. The drivers' local supply dips by about 30 mV
-  and recovers over about 2 µs, which holds the frequency within about 0.1 % of its settled value
-  (ring_band.sp).
+- A band change settles within a few nanoseconds; the drivers run from VBG with no filter of
+  their own (ring_band.sp).
 - The valid bit is cleared whenever a calibration starts and set only when one succeeds. It is also
   cleared by reset, restart, an msel write, a change of override and cal_err.
 - Loss-of-lock detection is armed only after lock has been declared.
@@ -229,10 +230,13 @@ Pump side:
 - The pump's sinks and their cmc diode run at 0.9 µm, twice the hv minimum length, against
   flicker. The CM amplifier's degeneration rises from 13 to 18.7 kΩ, so that the CM loop keeps
   60° with the larger gate on cmc.
-- Near lock the PFD, the level shifters and the switches deliver 2.1 to 2.8 times Icp per unit of
+- Near lock the PFD, the level shifters and the switches deliver 2.1 to 3.0 times Icp per unit of
   phase error (the model's charge gain g), and beyond about 250 ps only Icp. The loop is designed
   for g·Icp: cp's PMOS reference is 187.9 µm in place of 81.7 µm, so Icp is 20.5 µA at trim 16
-  and 10.4 to 38.4 µA over the trim range at typical. The trim law and its codes do not change.
+  and 10.4 to 38.4 µA over the trim range at typical. The trim law and its codes do not change,
+  so the design's charge gain is 47/20.5 = 2.29. The model measures g at each corner at the
+  codes the trim picks (2.10 at tt, 2.48 to 2.50 at slow, 2.88 to 3.02 at fast), and the trim
+  cannot see it, so the corner spread of g alone takes most of the loop gain's window.
 
 Logic:
 
