@@ -552,8 +552,8 @@ readings, and ran no ngspice.
      - A preset nearer the lock point, a shorter wait, and the model fitted to the measured charge
        against offset.
      - The model's relock_us runs the RTL's wake against the event model, whose pump delivers g·Icp
-       over the fitted width and Icp beyond, fitted so that the charge at 250 to 450 ps agrees with
-       the PFD and pump deck: 1.93, 1.66 and 1.99 µs at tt, slow and fast. Met, with 0.01 µs left at
+       over a width fitted to the mean extra charge that the PFD and pump deck gives at offsets of
+       250 to 450 ps, and Icp beyond: 1.93, 1.66 and 1.99 µs at tt, slow and fast. Met, with 0.01 µs left at
        fast. The charge between the width and 250 ps is not checked point by point.
    * - 3
      - The trim range sits about 1.3 times too high: codes 17 to 31 are never used and the low end
