@@ -516,7 +516,7 @@ SETTLE_STEP = 100e-12
 
 # At tt the loop came within 50 ps 0.75 µs after the release, and a run of 1.3 µs ended with 4.87 ps
 # of drift over its last 20 cycles against the 5 ps bound. 1.4 µs leaves room at the other corners.
-SETTLE_AFTER_US = 1.4
+SETTLE_AFTER_US = 1.8
 
 # The ring's steering gates on each control line, 385 fF at tt (benches/ring_cin.sp)
 RING_LINE_LOAD = 0.385e-12
@@ -587,15 +587,21 @@ def pump_current(time, waves, ref_edges, offsets):
     return measure.line(offsets[inside], charges, least_spread=LEAST_STEP)[0]
 
 
-def predicted_c1_step(ref_edges, offsets, settled, icp, end, passives=None):
+def predicted_c1_step(ref_edges, offsets, settled, icp, end, passives=None, gain=1.0, width=0.0):
     """Change of c1p - c1n that the pump's charge predicts by the time end.
 
-    Each cycle's charge Icp (e - s), with e the cycle's offset and s the settled one, enters each
-    line of the half circuit and is shared between C2 and C1 through R with the time constant
+    Each cycle's charge Icp (x + (g - 1) clip(x, width)), with x = e - s the cycle's offset from
+    the settled one and g the pump's charge gain over its first width, enters each line of the
+    half circuit and is shared between C2 and C1 through R with the time constant
     tau = R C1 C2 / (C1 + C2), so the plates' difference moves by
-        2 Icp (e - s) / (C1 + C2) * (1 - exp(-(end - t) / tau)),
+        2 Q / (C1 + C2) * (1 - exp(-(end - t) / tau)),
     t being the cycle's later edge; a cycle that ends after end adds nothing. R and C are the
     loaded lines' at tt, scaled to the passive corner."""
+    if gain < 1.0 or width < 0.0:
+        raise LoopError(f"a pump charge gain of {gain} over {width} s cannot be right")
+    offsets = numpy.asarray(offsets, dtype=float)
+    excess = offsets - settled
+    offsets = settled + excess + (gain - 1.0) * numpy.clip(excess, -width, width)
     passives = passives or {}
     resistance = R_ZERO * R_SCALE[passives.get("res", "typ")]
     c1 = C1_HALF * C_SCALE[passives.get("cap", "typ")]
@@ -606,9 +612,10 @@ def predicted_c1_step(ref_edges, offsets, settled, icp, end, passives=None):
     return 2 * icp * float(numpy.sum((offsets - settled) * shared)) / (c1 + c2)
 
 
-def check_figures(time, waves, vdd, release, settled, icp, passives=None):
+def check_figures(time, waves, vdd, release, settled, icp, passives=None, gain=1.0, width=0.0):
     """Count, mean fb period and C1 change of the check run, against the charge the pump's measured
-    current and the run's own phase offsets predict."""
+    current and the run's own phase offsets predict, with the pump's charge gain near lock from
+    the model's PFD and pump deck at the corner."""
     fb_all = edges(time, waves["fb"], vdd, release)
     if fb_all.size < CHECK_CYCLES + 1:
         raise LoopError(f"only {fb_all.size} fb edges in the transistor check")
@@ -625,7 +632,7 @@ def check_figures(time, waves, vdd, release, settled, icp, passives=None):
     period = (end - start) / CHECK_CYCLES
     c1 = waves["c1p"] - waves["c1n"]
     step = float(numpy.interp(end, time, c1) - numpy.interp(start, time, c1))
-    predicted = predicted_c1_step(ref_edges, offsets, settled, icp, end, passives)
+    predicted = predicted_c1_step(ref_edges, offsets, settled, icp, end, passives, gain, width)
     weighted = predicted_c1_step(ref_edges, offsets, settled, 1.0, end) * (C1_HALF + C2_LINE) / 2
     judged = abs(weighted) >= LEAST_STEP
     ratio = step / predicted if predicted else float("nan")
@@ -705,6 +712,16 @@ def settle_then_model(ctx, choice, args, release, stimulus_file):
     return settled, model_job(ctx)
 
 
+def charge_gain(choice, fitted_model):
+    """The pump's charge gain near lock at the bench's trim code and the width over which it holds,
+    from the model's PFD and pump deck at the corner."""
+    params, _, linear = fitted_model
+    width = (params.get("pump_charge") or {}).get("excess_s")
+    if width is None:
+        raise LoopError("the model's fit gave no width for the pump's charge gain")
+    return linear.pump_gain(params, choice["trim"]), width
+
+
 def model_comparison(choice, fitted_model, offsets, settled):
     """The model's phase error after the measured step against the settling run's, cycle by cycle
     from the first reference edge after the release, both taken about the settled offset. The model
@@ -761,9 +778,11 @@ def two_run(ctx, choice, params, args):
     logic = logic_figures(time, waves, vdd, choice)
     settle = settling_figures(time, waves, vdd, logic["release"])
     icp = pump_current(time, waves, settle["ref_edges"], settle["offsets"])
+    gain, width = charge_gain(choice, fitted_model)
     check = check_figures(check_time, check_waves, vdd, CHECK_RELEASE, settle["settled"], icp,
-                          ctx.passives)
+                          ctx.passives, gain, width)
     return {"settle": settle, "settle_cpu": settle_cpu, "icp": icp, "check": check, "logic": logic,
+            "charge_gain": gain, "charge_width": width,
             "check_cpu": check_cpu, "logic_cpu": logic_cpu, "seed_retry": retried, "ring_error": ring_error(choice, check),
             "latency": first_fb(check_time, check_waves, vdd, CHECK_RELEASE) - CHECK_RELEASE,
             "power": power(check_time, check_waves, params),
@@ -828,6 +847,8 @@ def report(choice, results, args):
     lines.append(f"check_first_offset_ps = {check['offsets'][0] * 1e12:.1f}")
     lines.append(f"check_c1_step_mv = {check['c1_step'] * 1e3:.4f}")
     lines.append(f"check_c1_predicted_mv = {check['c1_predicted'] * 1e3:.4f}")
+    lines.append(f"check_charge_gain = {results['charge_gain']:.4f}")
+    lines.append(f"check_charge_width_ps = {results['charge_width'] * 1e12:.2f}")
     lines.append(f"check_c1_ratio = {check['c1_ratio']:.3f}")
     lines.append(f"check_correction_ok = {int(check['correction_ok'])}")
     lines.append(f"check_ring_fit_error_pct = {results['ring_error'] * 100:.3f}")

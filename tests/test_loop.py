@@ -212,6 +212,30 @@ def test_predicted_step_of_one_shared_cycle():
     assert predicted * 1e3 == pytest.approx(0.291, abs=0.002)
 
 
+def test_predicted_step_with_the_pump_charge_gain_inside_and_beyond_its_width():
+    icp, edges = 36e-6, numpy.array([0.0, 10e-9])
+    offsets = numpy.array([-40e-12, 30e-12])
+    plain = loop.predicted_c1_step(edges, offsets, 5e-12, icp, 1e-6)
+    # every offset inside the width carries g times the charge
+    assert loop.predicted_c1_step(edges, offsets, 5e-12, icp, 1e-6, gain=2.0, width=100e-12) == \
+        pytest.approx(2 * plain)
+    # with no width the gain does nothing
+    assert loop.predicted_c1_step(edges, offsets, 5e-12, icp, 1e-6, gain=2.0, width=0.0) == \
+        pytest.approx(plain)
+    # beyond the width only (g - 1) times the width is added, with the offset's sign
+    far = loop.predicted_c1_step(numpy.array([0.0]), numpy.array([-300e-12]), 0.0, icp, 1e-6,
+                                 gain=3.0, width=10e-12)
+    assert far == pytest.approx(loop.predicted_c1_step(numpy.array([0.0]), numpy.array([-320e-12]),
+                                                       0.0, icp, 1e-6))
+
+
+@pytest.mark.parametrize("gain, width", [(0.5, 10e-12), (2.0, -1e-12)])
+def test_predicted_step_refuses_an_impossible_charge_gain(gain, width):
+    with pytest.raises(loop.LoopError):
+        loop.predicted_c1_step(numpy.array([0.0]), numpy.array([1e-10]), 0.0, 36e-6, 1e-6, gain=gain,
+                               width=width)
+
+
 def test_predicted_step_counts_from_the_settled_offset_and_shares_over_tau():
     icp = 36e-6
     tau = loop.R_ZERO * loop.C1_HALF * loop.C2_LINE / (loop.C1_HALF + loop.C2_LINE)
@@ -441,3 +465,13 @@ def test_model_comparison_starts_from_the_preset_level_less_the_lock_point():
                                 offsets, 0.0)
     zero = loop.model_comparison({"band": 5, "trim": 10, "preset": 0.0}, fitted_model, offsets, 0.0)
     assert low["model_start_vd"] - zero["model_start_vd"] == pytest.approx(-parameters["preset"]["delta_v"])
+
+
+def test_charge_gain_comes_from_the_fit_and_needs_its_width():
+    parameters, trim_code, linear = model_set()
+    parameters["pump_charge"] = {"gain_by_code": {"0": 2.0, "31": 1.5}, "excess_s": 30e-12}
+    gain, width = loop.charge_gain({"trim": 0}, (parameters, trim_code, linear))
+    assert gain == pytest.approx(2.0) and width == pytest.approx(30e-12)
+    parameters["pump_charge"] = {"gain_by_code": {"0": 2.0}}
+    with pytest.raises(loop.LoopError):
+        loop.charge_gain({"trim": 0}, (parameters, trim_code, linear))

@@ -139,9 +139,11 @@ the last 32 cycles and drift less than 5 ps over the last 20. The check run stop
 edge after the divider's release and starts the reference 60 ps later, so fb leads by about 130 ps
 from the settled offset. It must then count eight ÷4 clocks in each of ten fb periods, keep the
 mean fb period within 0.2 % of 10 ns, and move the C1 plates within ±50 % of the change that the
-pump predicts: 2 Icp Σ (e − s) (1 − exp(−(t_end − t)/τ)) / (C1 + C2), with Icp the settling run's
-measured pump current (its charge per cycle against its phase offset), e each cycle's offset, s the
-settled offset and τ = R C1 C2 / (C1 + C2) for the loaded lines at the passive corner. The logic
+pump predicts: 2 Icp Σ (x + (g − 1) clip(x, w)) (1 − exp(−(t_end − t)/τ)) / (C1 + C2), with Icp the
+settling run's measured pump current (its charge per cycle against its phase offset), x = e − s
+each cycle's offset from the settled one, g and w the pump's charge gain near lock and the width over
+which it holds, from the model's PFD and pump deck at the corner, and τ = R C1 C2 / (C1 + C2) for the
+loaded lines at the passive corner. The logic
 must also hold locked at the end of the settling run, with valid set and cal_err clear.
 
 The row model_agreement compares the settling run with the model. The bench runs benches/model.py's

@@ -118,6 +118,18 @@ block notes in doc/blocks carry the figures of each.
   tt agreed within 15 ps in every cycle after a 0.9 ns step, 0.06 ps in the settled offset and
   0.6 mV in vd.
 
+- **The loop missed lock at tt with the final cells.** `signoff sim signoff/sporl.toml loop --corner
+  tt` (2026-12-21, 1913 s of CPU) settled to a static phase of 11.5 ps but drifted 5.12 ps over
+  the last 20 cycles against 5 ps, and the check run moved the C1 plates 1.87 times the predicted
+  change. With the pump's DC current at 0.43 of the first plan's, the loop runs on Icp alone beyond
+  the high-gain width, so a 1.1 ns step settles with a slow tail, and 1.4 µs after the release was
+  too short. The check run's offsets fall from −124 to −1 ps within its ten cycles, half of them
+  inside the width where the pump delivers g·Icp, so a prediction from Icp alone was too small.
+  The settling run now lasts 1.8 µs after the release, and the prediction takes g and the width
+  from the model's PFD and pump deck at the corner, which reads 1.26 on that run's check. The
+  model's trajectory took g at every offset and read step_error_pct 66 %; with g over the fitted
+  width and Icp beyond it read 6.6 % on the same run.
+
 ## CI
 
 - **CI failed on a new machine.** .ci/run installed apt packages without apt-get update, pinned
