@@ -119,9 +119,17 @@ run spends 522 ns in the logic's writes and wake before the release, and it take
 place of 50 ps, which two trial runs at tt showed to move no cycle's phase error by more than 15 ps
 after a 0.9 ns step and the settled offset by 0.06 ps.
 
-The tt record of the final bench (`make loop-record CORNER=tt`, doc/loop_tt.md, with 1.4 µs of
-settling and the lines started at the preset level) locks as well, with a static phase of 1.2 ps
-and step_error_pct = 66.1 %, in 17.0 minutes and 1656 s of CPU.
+The tt record of that bench (`make loop-record CORNER=tt`, doc/loop_tt.md, with 1.4 µs of
+settling and the lines started at the preset level, on the cells before the ring, bgr and pump
+changes) locks as well, with a static phase of 1.2 ps and step_error_pct = 66.1 %, in 17.0 minutes
+and 1656 s of CPU.
+
+On the present cells, `signoff sim signoff/sporl.toml loop --corner tt` (2026-12-21, 1913 s of CPU,
+19.8 minutes) missed lock: the settled offset drifted 5.12 ps over the last 20 cycles and the check
+moved the C1 plates 1.87 times the prediction from Icp alone (doc/failures.md). The bench now runs
+the settling run 1.8 µs after the release and predicts the check's charge with the pump's charge
+gain near lock; on that run's check the prediction reads 1.26 and step_error_pct 6.6 %. CI's run
+holds the present figures at each corner.
 The plots doc/plots/tuning_tt.png and doc/plots/lock_tt.png come from the bench before the logic and were not redrawn.
 
 The pump rows come from `signoff sim signoff/sporl.toml pump` at each corner on 2026-12-20
