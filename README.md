@@ -58,84 +58,60 @@ codes and level with valid set, and also when no release comes within 100 cycles
 keeps fixed levels for the codes from bench sources through the same kit buffers, because it
 starts in lock from the settling run's state and makes no register write.
 
-| row | figure (unit) | limit | tt | slow | fast | source | bench, run |
-|---|---|---|---|---|---|---|---|
-| range_low | osc.f_min_ghz (GHz) | ≤ 2.4 | 1.809 | 1.555 | 2.109 | schematic | osc, A |
-| range_high | osc.f_max_ghz (GHz) | ≥ 3.2 | 4.418 | 3.541 | 5.537 | schematic | osc, A |
-| band_overlap | osc.overlap_min_pct (%) | ≥ 30 | 55.2 | 41.8 | 65.3 | schematic | osc, A |
-| vd_lock (own row and goal) | osc.vd_lock_max (V) | ≤ 0.3 | 0.083 | 0.139 | 0.133 | schematic | osc, A |
-| ring_vdd25 (own row) | osc.ring_vdd25_ppm_v_max (ppm/V) | ≤ 3500 | 2433 | 3186 | 3193 | schematic | osc, A |
-| ring_vdd12_static, ring_vdd12_1mhz (own rows) | ring_band (ppm/V) | ≤ 200 | 0.0, 4.3 | 8.7, 15.3 | 0.0, 3.7 | schematic | ring_band, A |
-| ring_drift_vd, ring_drift_kvco (own rows) | ring_drift (V, MHz/V) | ≤ 0.35, ≥ 600 | 0.109, 625 | | | schematic | ring_drift, A |
-| fb_path_vdd12 (own row) | fbpath.path_vdd12_ps_v (ps/V) | ≤ 35 | 14.3 | 15.6 | 18.9 | schematic | fbpath, A |
-| fbreg_rejection (own row) | fbreg.bgr_reg_psrr_min_db (dB) | ≥ 14 | 32.1 | 34.1 | 33.5 | schematic | fbreg, A |
-| lock_typical, lock | loop.locked | 1 | 1 | 1 | 1 | schematic, ring and dividers fitted in the settling run | loop, B |
-| static_phase_loop | loop.static_phase_ps (ps) | ≤ 40 | 3.44 | 10.2 | 1.3 | schematic, settling run | loop, B |
-| power | loop.power_mw (mW) | ≤ 40 at tt | 22.4 | 17.8 | 27.5 | schematic, check run | loop, B |
-| model_agreement | loop.step_error_pct (%) | ≤ 20 | 65.9 | 27.2 | 84.6 | model against schematic | loop, B, missed |
-| bandwidth_low | model.bw_min_mhz (MHz) | ≥ 3 | 3.58 | 4.16 | 5.24 | model | model, C |
-| bandwidth_high | model.bw_max_mhz (MHz) | ≤ 5 | 3.60 | 4.25 | 5.34 | model | model, C, missed at fast |
-| phase_margin | model.pm_min_deg (°) | ≥ 55 | 60.5 | 59.5 | 58.4 | model | model, C |
-| jitter | model.jitter_rms_ps (ps) | ≤ 8 (stretch 6) | 5.20 | 4.68 | 4.70 | model, an estimate | model, C |
-| supply_jitter | model.supply_jitter_pp_ps (ps) | ≤ 15 (stretch 8) | 14.2 | 15.3 | 13.3 | model | model, C, missed at slow |
-| relock | model.relock_us (µs) | ≤ 2 | 1.93 | 1.66 | 1.99 | model, the RTL against the event model | model, C |
-| cold_start | model.coldstart_us (µs) | ≤ 10 | 8.31 | 8.23 | 8.53 | model, the RTL against the event model | model, C |
-| logic_bench | logic.failures | ≤ 0 | 5 | | | RTL against the model's sets | logic, D, missed (fast set) |
-| logic_design (own row) | logic.failures_design | ≤ 0 | 0 | | | RTL against the design-point set | logic, D |
-| logic_reset | logic.reset_unknown | ≤ 0 | 0 | | | RTL | logic, D |
-| flow rows | | | pending | | | flow (not built) | |
-| ref_spur | pump.spur_dbc (dBc) | ≤ −35 | −71.8 | −62.5 | −83.0 | schematic | pump, E |
-| static_phase_mismatch | pump.static_phase_ps (ps), 10 samples at tt | ≤ 40 | 23.4 (worst) | | | schematic | pump, E |
-| pump_static_phase (own row) | pump.static_phase_ps (ps) | ≤ 40 | 4.4 | 13.1 | 1.3 | schematic | pump, E |
+| row | figure (unit) | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|---|
+| range_low | osc.f_min_ghz (GHz) | ≤ 2.4 | 1.809 | 1.555 | 2.109 | schematic |
+| range_high | osc.f_max_ghz (GHz) | ≥ 3.2 | 4.418 | 3.541 | 5.537 | schematic |
+| band_overlap | osc.overlap_min_pct (%) | ≥ 30 | 55.2 | 41.8 | 65.3 | schematic |
+| vd_lock (own row and goal) | osc.vd_lock_max (V) | ≤ 0.3 | 0.083 | 0.139 | 0.133 | schematic |
+| ring_vdd25 (own row) | osc.ring_vdd25_ppm_v_max (ppm/V) | ≤ 3500 | 2389 | 3183 | 3259 | schematic |
+| ring_vdd12_static, ring_vdd12_1mhz (own rows) | ring_band (ppm/V) | ≤ 200 | 0.0, 4.3 | 8.7, 15.3 | 0.0, 3.7 | schematic |
+| ring_drift_vd, ring_drift_kvco (own rows) | ring_drift (V, MHz/V) | ≤ 0.35, ≥ 600 | 0.109, 625 | | | schematic, −40 to 125 °C |
+| fb_path_vdd12 (own row) | fbpath.path_vdd12_ps_v (ps/V) | ≤ 35 | 14.1 | 16.1 | 18.9 | schematic |
+| fbreg_rejection (own row) | fbreg.bgr_reg_psrr_min_db (dB) | ≥ 14 | 34.0 | 33.9 | 33.3 | schematic |
+| fbreg_start, fbreg_phase_margin (own rows) | µs, ° | ≤ 1, ≥ 60 | 0.033, 82.1 | 0.201, 78.9 | 0.028, 86.3 | schematic |
+| pfd_reset_pulse (own row) | pfd.reset_pulse_ps (ps) | 150 to 400 | 237 | 330 | 177 | schematic |
+| lock_typical, lock | loop.locked | 1 | 1 | 1 | 0, missed | schematic, ring and dividers fitted in the settling run |
+| static_phase_loop | loop.static_phase_ps (ps) | ≤ 40 | 4.34 | 1.56 | 1.42 | schematic, settling run |
+| power | loop.power_mw (mW) | ≤ 40 at tt | 23.6 | 21.7 | 26.0 | schematic, check run |
+| model_agreement | loop.step_error_pct (%) | ≤ 20 | 5.91 | 13.92 | 6.10 | model against schematic |
+| bandwidth_low | model.bw_min_mhz (MHz) | ≥ 3 | 3.58 | 4.16 | 5.24 | model |
+| bandwidth_high | model.bw_max_mhz (MHz) | ≤ 5 | 3.60 | 4.25 | 5.34, missed | model |
+| phase_margin | model.pm_min_deg (°) | ≥ 55 | 60.5 | 59.5 | 58.4 | model |
+| jitter | model.jitter_rms_ps (ps) | ≤ 8 (stretch 6) | 5.20 | 4.68 | 4.70 | model, an estimate |
+| supply_jitter | model.supply_jitter_pp_ps (ps) | ≤ 15 (stretch 8) | 14.2 | 15.3, missed | 13.3 | model |
+| relock | model.relock_us (µs) | ≤ 2 | 1.93 | 1.66 | 1.99 | model, the RTL against the event model |
+| cold_start | model.coldstart_us (µs) | ≤ 10 | 8.31 | 8.23 | 8.53 | model, the RTL against the event model |
+| logic_bench | logic.failures | ≤ 0 | 5, missed (fast set) | | | RTL against the model's sets |
+| logic_design (own row) | logic.failures_design | ≤ 0 | 0 | | | RTL against the design-point set |
+| logic_reset | logic.reset_unknown | ≤ 0 | 0 | | | RTL |
+| flow rows | | | pending | | | flow (not built) |
+| ref_spur | pump.spur_dbc (dBc) | ≤ −35 | −79.1 | −81.1 | −98.0 | schematic |
+| static_phase_mismatch | pump.static_phase_ps (ps), 10 samples at tt | ≤ 40 | 53.3 (worst), missed | | | schematic |
+| pump_static_phase (own row) | pump.static_phase_ps (ps) | ≤ 40 | 2.0 | 2.0 | 0.19 | schematic |
 
-Runs, all on 2026-12-21: A is `signoff sim signoff/sporl.toml BENCH --corner C` on the final ring,
-bgr and fbreg (doc/blocks). B is the loop bench with the logic in the settling run
-(`signoff sim ... loop --corner tt`, `make loop-record CORNER=slow` and `fast`, doc/loop_*.md),
-run before the ring, bgr and the pump's reference current changed; CI's run holds the figures of
-the present cells. C is `benches/model.py --corner C --write-params` on the present cells, which
-also wrote tests/cases/params_*.json. D is `tests/logic/run.py` on those sets. E is the pump bench
-with the pump's reference at 0.43 of the plan's (doc/blocks/cp.md).
+Every figure in the table comes from one clean clone's CI run (`.ci/run`, 2026-12-21, commit
+c8e0b2d, `signoff run signoff/sporl.toml`). The missed rows stand on signoff/pending with their
+reasons. At fast the loop's settling run locks and the logic declares lock, but the check run
+moves the C1 plates 1.56 times the charge predicted from the pump's measured current and the
+model's two-figure charge gain near lock (g = 2.88 over 5.1 ps), outside ±50 %. The loop picks band
+5, 7 and 3 (Kvco 1050, 763 and 1404 MHz/V, trim 10, 17 and 3) at tt, slow and fast.
 
-At tt (`signoff sim signoff/sporl.toml loop --corner tt`, 2026-12-21) the loop picks band 5
-(Kvco 1050 MHz/V, trim code 10) and presets vd = 0. The settling run starts 1.10 ns late, comes
-within 50 ps of its settled offset 0.75 µs after the release, and settles at vd = 72 mV with a
-static phase of 3.4 ps. The logic declares lock 0.83 µs after the release and holds it to the end
-with valid set and no loss of lock. The check run counts eight ÷4 clocks in each of ten fb periods
-(10.012 ns) and, started 133 ps early, moves the C1 plates 1.43 mV the right way (1.32 times the
-prediction). At slow (`make loop-record CORNER=slow`, doc/loop_slow.md) the loop picks band 7 (Kvco
-872 MHz/V, trim 14, preset +ΔV), starts 0.83 ns early, comes within 50 ps after 0.34 µs, and
-settles at vd = 0.298 V with a static phase of 10.2 ps. The logic locks 0.41 µs after the release.
-At fast (`make loop-record CORNER=fast`, doc/loop_fast.md) it picks band 3 (Kvco 1231
-MHz/V, trim 6, preset vd = 0), starts 0.94 ns early, comes within 50 ps after 0.60 µs and settles
-at vd = −56 mV with a static phase of 1.3 ps. The logic locks 0.76 µs after the release.
+In that run the settling run at tt comes within 50 ps of its settled offset 0.73 µs after the
+release and the logic declares lock 0.93 µs after it; at slow 0.77 and 0.87 µs, at fast 0.54 and
+0.78 µs. The check run moves the C1 plates 1.17, 0.96 and 1.56 times the prediction. The loop bench
+took 2138, 2047 and 2590 s of CPU and 28, 26 and 29 minutes of wall at tt, slow and fast with the
+other benches beside it: the settling run 1107, 1011 and 1176 s, the check run beside it 713, 719
+and 988 s, and the model's fit 257, 247 and 338 s. The settling run spends 522 ns in the logic's
+writes and wake before the release and runs 1.8 µs after it at a 100 ps step, which two trial runs
+at tt showed to move no cycle's phase error by more than 15 ps after a 0.9 ns step and the
+settled offset by 0.06 ps. doc/loop_tt.md, doc/loop_slow.md and doc/loop_fast.md are records of
+the bench before the ring, bgr and pump changes of 2026-12-21 (`make loop-record`), and the plots
+doc/plots/tuning_tt.png and doc/plots/lock_tt.png were not redrawn after them.
 
-The bench took 14.8 minutes of wall and 1505 s of CPU at tt: 87 s to pick the codes, 694 s for the
-settling run, 580 s for the check run beside it, 145 s for the model's fit after the settling run
-and 0.1 s for the logic alone. At slow it took 14.9 minutes and 1596 s. At fast it took 20.8 minutes and 2224 s, over the 16 minutes
-and about 1700 s aimed for: 888 s for the settling run, 903 s for the check run and 268 s for the
-model's fit, whose ring sweep runs from band 7 down to band 3 there (loop-cost on
-signoff/pending). The settling
-run spends 522 ns in the logic's writes and wake before the release, and it takes a 100 ps step in
-place of 50 ps, which two trial runs at tt showed to move no cycle's phase error by more than 15 ps
-after a 0.9 ns step and the settled offset by 0.06 ps.
-
-The tt record of that bench (`make loop-record CORNER=tt`, doc/loop_tt.md, with 1.4 µs of
-settling and the lines started at the preset level, on the cells before the ring, bgr and pump
-changes) locks as well, with a static phase of 1.2 ps and step_error_pct = 66.1 %, in 17.0 minutes
-and 1656 s of CPU.
-
-On the present cells, `signoff sim signoff/sporl.toml loop --corner tt` (2026-12-21, 1913 s of CPU,
-19.8 minutes) missed lock: the settled offset drifted 5.12 ps over the last 20 cycles and the check
-moved the C1 plates 1.87 times the prediction from Icp alone (doc/failures.md). The bench now runs
-the settling run 1.8 µs after the release and predicts the check's charge with the pump's charge
-gain near lock; on that run's check the prediction reads 1.26 and step_error_pct 6.6 %. CI's run
-holds the present figures at each corner.
-The plots doc/plots/tuning_tt.png and doc/plots/lock_tt.png come from the bench before the logic and were not redrawn.
-
-The pump rows come from `signoff sim signoff/sporl.toml pump` at each corner on 2026-12-20
-(doc/blocks/cp.md). benches/pump.py runs the PFD, level shifters, pump, buffers, CM amplifier,
-filter and preset with bgr in lock, with the ring's gain from two of its own vd points in the same
-run, and takes 51 to 85 s of CPU a run.
+benches/pump.py runs the PFD, level shifters, pump, buffers, CM amplifier, filter and preset with
+bgr in lock, with the ring's gain from two of its own vd points in the same run, and takes 55 to
+88 s of CPU a run.
 
 The whole loop on transistors alone at tt (`make loop-full`, doc/loop_full_tt.md, 1.5 µs simulated
 in 9553 s of CPU, with the cells before the changes above) locks as well: within 50 ps of its settled offset after 0.77 µs, a static phase of
