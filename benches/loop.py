@@ -731,7 +731,7 @@ def model_comparison(choice, fitted_model, offsets, settled):
     params, trim_function, linear = fitted_model
     loop = linear.loop_at(params, MSEL, trim_function)
     model_trim = loop["code"]
-    loop["pump_gain"] = linear.pump_gain(params, choice["trim"])
+    loop["pump_gain"], loop["excess_s"] = charge_gain(choice, fitted_model)
     loop["icp_a"] = params["icp_a"][choice["trim"]] * loop["pump_gain"]
     level = {0.0: 0.0, DELTA_V: params["preset"]["delta_v"], -DELTA_V: -params["preset"]["delta_v"]}
     start_vd = level[choice["preset"]] - loop["vd_v"]

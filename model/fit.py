@@ -32,7 +32,11 @@ def cpu_seconds():
 
 
 # RING DECKS
-def ring_deck(ctx, held, band, vd, ibias_step=None, pd="0", band_code=None, extra=(), ring_vdd12=False):
+RING_OPTIONS = ".option method=trap rshunt=1e12"
+
+
+def ring_deck(ctx, held, band, vd, ibias_step=None, pd="0", band_code=None, extra=(), ring_vdd12=False,
+              options=RING_OPTIONS):
     """Ring with bgr's bias and its loads (div2, div2, cml2cmos, outbuf), vd and codes from bench
     sources; vd, pd and the band bits may be PWL strings."""
     params = ctx.params()
@@ -66,7 +70,7 @@ def ring_deck(ctx, held, band, vd, ibias_step=None, pd="0", band_code=None, extr
               "Cload_p clk_p 0 100f", "Cload_n clk_n 0 100f",
               "Bdiff diff 0 V = V(op0) - V(on0)",
               *extra,
-              ".option method=trap rshunt=1e12"]
+              options]
     return lines
 
 
@@ -166,11 +170,10 @@ def wake_run(ctx, held, band, vd, frequency):
     # Kicks while the tails come up start the ring, as noise would.
     wake_kicks = [WAKE_RELEASE + delay for delay in WAKE_KICKS]
     start = kick_source(wake_kicks, [1] * len(wake_kicks), 20e-15, name="Iwake")
-    lines = ring_deck(ctx, held, band, f"{vd:.6f}", pd=pd, band_code=codes, extra=[start])
     # Plain trap stopped at tt in a divider npn's thermal node at the wake (NaN in the temperature
     # limit), so this run takes a little damping.
-    lines = [".option method=trap xmu=0.49 rshunt=1e12" if line == ".option method=trap rshunt=1e12" else line
-             for line in lines]
+    lines = ring_deck(ctx, held, band, f"{vd:.6f}", pd=pd, band_code=codes, extra=[start],
+                      options=".option method=trap xmu=0.49 rshunt=1e12")
     lines += [".control", f"tran 1p {stop:.6e} 0 {period / WAKE_STEPS_PER_CYCLE:.3e}",
               *lock_waves("wake"), ".endc", ".end"]
     ngspice.run("\n".join(lines) + "\n", ctx.folder, name="wake")
