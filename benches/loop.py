@@ -514,8 +514,9 @@ def settle_deck(ctx, choice, release, stop, output, stimulus_file, max_step):
 # by 0.6 mV.
 SETTLE_STEP = 100e-12
 
-# At tt the loop came within 50 ps 0.75 µs after the release, and a run of 1.3 µs ended with 4.87 ps
-# of drift over its last 20 cycles against the 5 ps bound. 1.4 µs leaves room at the other corners.
+# The loop's slow tail is the filter zero's. Cut short, the runs of 2026-12-21 drift over their last
+# 20 cycles by 3.2, 4.9 and 5.2 ps at tt after 1.6, 1.5 and 1.4 us, against 5 ps, and by 0.9 ps
+# or less at slow and fast; 1.8 us leaves 1.3 ps at tt.
 SETTLE_AFTER_US = 1.8
 
 # The ring's steering gates on each control line, 385 fF at tt (benches/ring_cin.sp)
@@ -587,11 +588,13 @@ def pump_current(time, waves, ref_edges, offsets):
     return measure.line(offsets[inside], charges, least_spread=LEAST_STEP)[0]
 
 
-def predicted_c1_step(ref_edges, offsets, settled, icp, end, passives=None, gain=1.0, width=0.0):
+def predicted_c1_step(ref_edges, offsets, settled, icp, end, passives=None, gain=1.0, width=0.0,
+                      effective=None):
     """Change of c1p - c1n that the pump's charge predicts by the time end.
 
     Each cycle's charge Icp (x + (g - 1) clip(x, width)), with x = e - s the cycle's offset from
-    the settled one and g the pump's charge gain over its first width, enters each line of the
+    the settled one and g the pump's charge gain over its first width, or Icp effective(x) where a
+    measured charge curve is given, enters each line of the
     half circuit and is shared between C2 and C1 through R with the time constant
     tau = R C1 C2 / (C1 + C2), so the plates' difference moves by
         2 Q / (C1 + C2) * (1 - exp(-(end - t) / tau)),
@@ -601,7 +604,10 @@ def predicted_c1_step(ref_edges, offsets, settled, icp, end, passives=None, gain
         raise LoopError(f"a pump charge gain of {gain} over {width} s cannot be right")
     offsets = numpy.asarray(offsets, dtype=float)
     excess = offsets - settled
-    offsets = settled + excess + (gain - 1.0) * numpy.clip(excess, -width, width)
+    if effective is not None:
+        offsets = settled + effective(excess)
+    else:
+        offsets = settled + excess + (gain - 1.0) * numpy.clip(excess, -width, width)
     passives = passives or {}
     resistance = R_ZERO * R_SCALE[passives.get("res", "typ")]
     c1 = C1_HALF * C_SCALE[passives.get("cap", "typ")]
@@ -612,10 +618,11 @@ def predicted_c1_step(ref_edges, offsets, settled, icp, end, passives=None, gain
     return 2 * icp * float(numpy.sum((offsets - settled) * shared)) / (c1 + c2)
 
 
-def check_figures(time, waves, vdd, release, settled, icp, passives=None, gain=1.0, width=0.0):
+def check_figures(time, waves, vdd, release, settled, icp, passives=None, gain=1.0, width=0.0,
+                  effective=None):
     """Count, mean fb period and C1 change of the check run, against the charge the pump's measured
-    current and the run's own phase offsets predict, with the pump's charge gain near lock from
-    the model's PFD and pump deck at the corner."""
+    current and the run's own phase offsets predict, through the pump's charge curve from the
+    model's PFD and pump deck at the corner (effective), or its charge gain g over a width."""
     fb_all = edges(time, waves["fb"], vdd, release)
     if fb_all.size < CHECK_CYCLES + 1:
         raise LoopError(f"only {fb_all.size} fb edges in the transistor check")
@@ -632,7 +639,7 @@ def check_figures(time, waves, vdd, release, settled, icp, passives=None, gain=1
     period = (end - start) / CHECK_CYCLES
     c1 = waves["c1p"] - waves["c1n"]
     step = float(numpy.interp(end, time, c1) - numpy.interp(start, time, c1))
-    predicted = predicted_c1_step(ref_edges, offsets, settled, icp, end, passives, gain, width)
+    predicted = predicted_c1_step(ref_edges, offsets, settled, icp, end, passives, gain, width, effective)
     weighted = predicted_c1_step(ref_edges, offsets, settled, 1.0, end) * (C1_HALF + C2_LINE) / 2
     judged = abs(weighted) >= LEAST_STEP
     ratio = step / predicted if predicted else float("nan")
@@ -707,11 +714,6 @@ def model_job(ctx):
     return params, trim_function, importlib.import_module("model.linear")
 
 
-def settle_then_model(ctx, choice, args, release, stimulus_file):
-    settled = settle_job(ctx, choice, args, release, stimulus_file)
-    return settled, model_job(ctx)
-
-
 def charge_gain(choice, fitted_model):
     """The pump's charge gain near lock at the bench's trim code and the width over which it holds,
     from the model's PFD and pump deck at the corner."""
@@ -720,6 +722,40 @@ def charge_gain(choice, fitted_model):
     if width is None:
         raise LoopError("the model's fit gave no width for the pump's charge gain")
     return linear.pump_gain(params, choice["trim"]), width
+
+
+def charge_curve(choice, fitted_model):
+    """The pump's charge per cycle over Icp as a function of x, the offset from its zero-charge
+    point, from the model's PFD and pump deck at the corner: E(x0 + x) with E the measured curve
+    and x0 where it crosses zero, straight between the deck's offsets and with slope 1 (Icp alone)
+    beyond the outermost. The deck runs at its own code; the extra charge E(x0 + x) - x is scaled
+    by (g - 1) at the bench's code over (g - 1) at the deck's, the way the switches' fixed extra
+    charge scales with 1/Icp."""
+    params, _, linear = fitted_model
+    charge = params.get("pump_charge") or {}
+    curve, code = charge.get("curve_s"), charge.get("curve_code")
+    if not curve or code is None:
+        raise LoopError("the model's fit gave no charge curve for the pump")
+    offsets, values = numpy.array(curve, dtype=float).T
+    if offsets.size < 3 or numpy.any(numpy.diff(offsets) <= 0) or numpy.any(numpy.diff(values) <= 0):
+        raise LoopError("the pump's charge curve does not rise with the offset at every point")
+    if not values[0] < 0 < values[-1]:
+        raise LoopError("the pump's charge curve does not cross zero between its offsets")
+    zero = float(numpy.interp(0.0, values, offsets))
+    deck_gain = linear.pump_gain(params, int(code))
+    if deck_gain <= 1.0:
+        raise LoopError(f"the pump's charge gain at the deck's code {code} is {deck_gain}, not above 1")
+    scale = (linear.pump_gain(params, choice["trim"]) - 1.0) / (deck_gain - 1.0)
+
+    def effective(x):
+        at = zero + numpy.asarray(x, dtype=float)
+        inside = numpy.interp(at, offsets, values)
+        measured = numpy.where(at < offsets[0], values[0] + at - offsets[0],
+                               numpy.where(at > offsets[-1], values[-1] + at - offsets[-1], inside))
+        x = at - zero
+        return x + scale * (measured - x)
+
+    return effective
 
 
 def model_comparison(choice, fitted_model, offsets, settled):
@@ -769,18 +805,27 @@ def two_run(ctx, choice, params, args):
     before = children_cpu()
     release, stimulus_file = logic_release(ctx, writes, choice)
     logic_cpu = children_cpu() - before
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    # The three runs side by side: the check, the settling run and the model's fit, which takes
+    # nothing from the other two.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         checking = pool.submit(check_job, ctx, choice)
-        settling = pool.submit(settle_then_model, ctx, choice, args, release, stimulus_file)
-        (time, waves, _, settle_cpu), fitted_model = settling.result()
+        settling = pool.submit(settle_job, ctx, choice, args, release, stimulus_file)
+        fitting = pool.submit(model_job, ctx)
+        time, waves, _, settle_cpu = settling.result()
         check_time, check_waves, check_cpu, retried = checking.result()
+        fitted_model = fitting.result()
 
     logic = logic_figures(time, waves, vdd, choice)
     settle = settling_figures(time, waves, vdd, logic["release"])
     icp = pump_current(time, waves, settle["ref_edges"], settle["offsets"])
     gain, width = charge_gain(choice, fitted_model)
+    effective = charge_curve(choice, fitted_model)
     check = check_figures(check_time, check_waves, vdd, CHECK_RELEASE, settle["settled"], icp,
-                          ctx.passives, gain, width)
+                          ctx.passives, effective=effective)
+    # the same prediction with the two-figure charge gain, printed beside it
+    two_figure = check_figures(check_time, check_waves, vdd, CHECK_RELEASE, settle["settled"], icp,
+                               ctx.passives, gain, width)
+    check["c1_ratio_two_figure"] = two_figure["c1_ratio"]
     return {"settle": settle, "settle_cpu": settle_cpu, "icp": icp, "check": check, "logic": logic,
             "charge_gain": gain, "charge_width": width,
             "check_cpu": check_cpu, "logic_cpu": logic_cpu, "seed_retry": retried, "ring_error": ring_error(choice, check),
@@ -850,6 +895,7 @@ def report(choice, results, args):
     lines.append(f"check_charge_gain = {results['charge_gain']:.4f}")
     lines.append(f"check_charge_width_ps = {results['charge_width'] * 1e12:.2f}")
     lines.append(f"check_c1_ratio = {check['c1_ratio']:.3f}")
+    lines.append(f"check_c1_ratio_two_figure = {check['c1_ratio_two_figure']:.3f}")
     lines.append(f"check_correction_ok = {int(check['correction_ok'])}")
     lines.append(f"check_ring_fit_error_pct = {results['ring_error'] * 100:.3f}")
     logic = results["logic"]
@@ -886,7 +932,7 @@ def main():
     parser.add_argument("--full", action="store_true",
                         help="the whole loop on transistors alone, in place of the two runs")
     parser.add_argument("--stop-us", type=float,
-                        help="settling run after the logic's release (1.4), or the whole run with --full (1.5)")
+                        help=f"settling run after the logic's release ({SETTLE_AFTER_US}), or the whole run with --full (1.5)")
     parser.add_argument("--record", type=pathlib.Path, help="also write the figures to this file")
     parser.add_argument("--cells", type=pathlib.Path,
                         help="with --full, a cell file in place of analog/ (the behavioural stand-ins)")
@@ -911,7 +957,7 @@ def main():
     lines.append(f"choose_cpu_s = {choose_cpu:.1f}")
     total = children_cpu()
     if not args.full:
-        # the fit's runs overlap the check run, so its share is what is left of the total
+        # the fit's runs overlap the check and settling runs, so its share is what is left of the total
         others = choose_cpu + results["settle_cpu"] + results["check_cpu"] + results["logic_cpu"]
         lines.append(f"model_fit_cpu_s = {total - others:.1f}")
     lines.append(f"bench_cpu_s = {total:.1f}")

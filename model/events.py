@@ -79,6 +79,17 @@ def check(params, where="parameter set"):
             or not isinstance(value, numbers.Real) or isinstance(value, bool) or not value > 0
             for code, value in table.items()):
         raise ParameterError(f"{where}: pump_charge.gain_by_code needs positive gains at codes 0 to 31")
+    if "curve_s" in charge:
+        curve, code = charge["curve_s"], charge.get("curve_code")
+        if (not isinstance(curve, list) or len(curve) < 3
+                or any(not isinstance(point, list) or len(point) != 2
+                       or any(not isinstance(v, numbers.Real) or isinstance(v, bool) for v in point)
+                       for point in curve)):
+            raise ParameterError(f"{where}: pump_charge.curve_s needs three or more [offset, charge/Icp] pairs")
+        if any(b[0] <= a[0] or b[1] <= a[1] for a, b in zip(curve, curve[1:])):
+            raise ParameterError(f"{where}: pump_charge.curve_s must rise in offset and in charge")
+        if not isinstance(code, int) or isinstance(code, bool) or str(code) not in table:
+            raise ParameterError(f"{where}: pump_charge.curve_code must be a code of gain_by_code")
     return params
 
 

@@ -658,7 +658,8 @@ def timing_figures(time, waves, vdd, vdd25, icp):
             "gain_ratio": curve["gain_a"] / icp, "offset_s": curve["offset_s"],
             "dead_zone_s": curve["dead_zone_s"], "charge_delay_s": float(numpy.mean(delays)),
             "lkd_window_s": float(min(edges)), "lkd_lag_s": float(edges[0]), "lkd_lead_s": float(edges[1]),
-            "stage_gains": stages, "excess_s": excess}
+            "stage_gains": stages, "excess_s": excess,
+            "curve": [[float(offset), float(charges[offset] / icp)] for offset in sorted(charges)]}
 
 
 # RING SENSITIVITIES
@@ -702,9 +703,10 @@ def ring_static(ctx, held, band, vd, frequency):
 RING_NODES = ("op0", "on0", "op1", "on1", "op2", "on2")
 BIAS_POINTS = 12
 # The operating point with every output held is marginal: at slow it fails at most bias points
-# with rshunt = 1e12, and at tt with 1e8, where the other value finds every point. A point whose
-# operating point fails is run again with the next value. The two values give spectra within
-# 0.05 % where both converge.
+# with rshunt = 1e12, and at tt with 1e8, where the other value finds every point. The two values
+# give spectra within 0.05 % where both converge. A point that converges takes about 4 s and one
+# that fails about 50 s (ngspice's gmin, source and transient stepping all run out), so each point
+# is its own deck and starts with the value that served the point before it.
 RING_NOISE_SHUNTS = (1e12, 1e8, 1e10)
 
 
@@ -745,25 +747,29 @@ def ring_noise_deck(ctx, band, vd, bias, points, weights, only=None, shunt=RING_
 
 def ring_noise(ctx, band, vd, bias, points, weights):
     """Spectrum (1/Hz) of the ISF-weighted noise at each bias point."""
-    missing = list(range(len(points)))
-    for attempt, shunt in enumerate(RING_NOISE_SHUNTS):
-        for point in missing:
-            (ctx.folder / f"ring_noise_{point}.txt").unlink(missing_ok=True)
-        lines = ring_noise_deck(ctx, band, vd, bias, points, weights, only=missing, shunt=shunt)
-        deck_name = "ring_noise" if attempt == 0 else f"ring_noise_retry{attempt}"
-        try:
-            ngspice.run("\n".join(lines) + "\n", ctx.folder, name=deck_name)
-        except ngspice.SimulationError:
-            reason = seed.convergence_failure((ctx.folder / f"{deck_name}.log").read_text())
-            if reason is None:
-                raise
-        missing = [point for point in missing if not (ctx.folder / f"ring_noise_{point}.txt").is_file()]
-        if not missing:
-            break
-        print(f"ring noise: no operating point at bias points {missing} with rshunt = {shunt:g}",
-              file=sys.stderr)
-    if missing:
-        raise FitError(f"the ring's noise deck found no operating point at bias points {missing}")
+    order = list(RING_NOISE_SHUNTS)
+    for point in range(len(points)):
+        output = ctx.folder / f"ring_noise_{point}.txt"
+        output.unlink(missing_ok=True)
+        for shunt in list(order):
+            lines = ring_noise_deck(ctx, band, vd, bias, points, weights, only=[point], shunt=shunt)
+            deck_name = f"ring_noise_{point}_{shunt:g}"
+            try:
+                ngspice.run("\n".join(lines) + "\n", ctx.folder, name=deck_name)
+            except ngspice.SimulationError:
+                reason = seed.convergence_failure((ctx.folder / f"{deck_name}.log").read_text())
+                if reason is None:
+                    raise
+            if output.is_file():
+                if shunt != order[0]:
+                    order.remove(shunt)
+                    order.insert(0, shunt)
+                break
+            print(f"ring noise: no operating point at bias point {point} with rshunt = {shunt:g}",
+                  file=sys.stderr)
+        else:
+            raise FitError(f"the ring's noise deck found no operating point at bias point {point} "
+                           f"with any of rshunt = {', '.join(f'{s:g}' for s in RING_NOISE_SHUNTS)}")
     spectra = []
     for point in range(len(points)):
         hz, (spectrum,) = read_real(ctx.folder / f"ring_noise_{point}.txt", 1)
@@ -1060,11 +1066,16 @@ def fit(ctx, trim_code, log=print, loop_only=False):
 
     def sweep_top():
         # From the fastest band down to the first one below 3.2 GHz at vd = 0, which brackets it.
+        # Each band below the first takes its windows and step from the one above it, as the full
+        # sweep does from the one below: neighbouring bands lie 8 to 12 % apart at every corner
+        # (osc), so 0.8 of the band above at -dV stays below the next band's lowest frequency and
+        # the band above's top stays above its highest.
         table, low, high = {}, FIRST_BAND_LOW_HZ, 2 * FIRST_BAND_HIGH_HZ
         for band in range(7, -1, -1):
             table[band] = ring_sweep(ctx, held, band, low, high)
             if table[band][0.0] < top_hz and len(table) > 1:
                 break
+            low, high = 0.8 * table[band][VD_POINTS[0]], table[band][VD_POINTS[-1]]
         return table
 
     table = stage("ring bands", sweep_top if loop_only else sweep)
@@ -1112,8 +1123,12 @@ def fit(ctx, trim_code, log=print, loop_only=False):
     params["model"] = {"pump_gain_ratio": timing["gain_ratio"], "pump_delay_s": timing["charge_delay_s"],
                        "pump_offset_s": timing["offset_s"],
                        "pump_stage_gains": timing["stage_gains"], "cpu_s": stages}
+    # The measured charge per cycle over Icp at each offset of the timing deck, at its code: the
+    # loop's check predicts its plates' change from it, where its offsets lie between the points
+    # from which g and excess_s are taken.
     params["pump_charge"] = {"gain_by_code": {str(code): gains[code] for code in sorted(gains)},
-                             "excess_s": timing["excess_s"]}
+                             "excess_s": timing["excess_s"],
+                             "curve_s": timing["curve"], "curve_code": trim}
     if loop_only:
         return params
 

@@ -271,3 +271,14 @@ def test_bad_charge_gain_entries_are_errors(params):
                    {"gain_by_code": {"x": 2.0}}, []):
         with pytest.raises(events.ParameterError):
             events.check(dict(params, pump_charge=charge))
+
+
+def test_a_measured_charge_curve_is_read_and_a_bad_one_is_an_error(params):
+    curve = [[-100e-12, -110e-12], [0.0, 2e-12], [100e-12, 112e-12]]
+    good = {"gain_by_code": {"16": 2.0}, "excess_s": 10e-12, "curve_s": curve, "curve_code": 16}
+    assert events.check(dict(params, pump_charge=good))["pump_charge"]["curve_code"] == 16
+    for bad in ({"curve_s": curve[:2]}, {"curve_s": [[0.0, 1.0], [1.0, 0.5], [2.0, 2.0]]},
+                {"curve_s": [[0.0, 1.0], [0.0, 2.0], [2.0, 3.0]]}, {"curve_s": [[0.0, True]] * 3},
+                {"curve_code": 3}, {"curve_code": "16"}):
+        with pytest.raises(events.ParameterError):
+            events.check(dict(params, pump_charge=dict(good, **bad)))

@@ -475,3 +475,61 @@ def test_charge_gain_comes_from_the_fit_and_needs_its_width():
     parameters["pump_charge"] = {"gain_by_code": {"0": 2.0}}
     with pytest.raises(loop.LoopError):
         loop.charge_gain({"trim": 0}, (parameters, trim_code, linear))
+
+
+def curve_set(curve, code="0", gains=None):
+    parameters, trim_code, linear = model_set()
+    parameters["pump_charge"] = {"gain_by_code": gains or {"0": 2.0, "31": 1.5}, "excess_s": 30e-12,
+                                 "curve_s": curve, "curve_code": int(code)}
+    return parameters, trim_code, linear
+
+
+# a pump that carries 2 Icp up to 20 ps either side of its zero at +5 ps, and Icp beyond
+MEASURED = [[-100e-12, -125e-12], [-10e-12, -30e-12], [5e-12, 0.0], [20e-12, 30e-12],
+            [100e-12, 110e-12]]
+
+
+def test_charge_curve_is_taken_about_its_zero_and_is_straight_between_its_points():
+    effective = loop.charge_curve({"trim": 0}, curve_set(MEASURED))
+    assert effective(numpy.array([0.0]))[0] == pytest.approx(0.0, abs=1e-18)
+    assert effective(numpy.array([15e-12]))[0] == pytest.approx(30e-12)
+    assert effective(numpy.array([-15e-12]))[0] == pytest.approx(-30e-12)
+    # halfway from -10 to -100 ps of offset, that is -60 ps about the zero
+    assert effective(numpy.array([-60e-12]))[0] == pytest.approx(-77.5e-12)
+    # beyond the outermost point the slope is Icp's
+    assert effective(numpy.array([195e-12]))[0] == pytest.approx(110e-12 + 100e-12)
+    assert effective(numpy.array([-205e-12]))[0] == pytest.approx(-125e-12 - 100e-12)
+
+
+def test_charge_curve_scales_the_extra_charge_to_the_bench_code():
+    # g is 2.0 at the deck's code 0 and 1.5 at code 31, so code 31 carries half the extra charge
+    effective = loop.charge_curve({"trim": 31}, curve_set(MEASURED))
+    assert effective(numpy.array([15e-12]))[0] == pytest.approx(15e-12 + 0.5 * 15e-12)
+
+
+def test_check_prediction_follows_the_measured_curve():
+    icp, edges = 36e-6, numpy.array([0.0, 10e-9])
+    offsets = numpy.array([-55e-12, 20e-12])
+    effective = loop.charge_curve({"trim": 0}, curve_set(MEASURED))
+    curved = loop.predicted_c1_step(edges, offsets, 5e-12, icp, 1e-6, effective=effective)
+    by_hand = loop.predicted_c1_step(edges, 5e-12 + effective(offsets - 5e-12), 5e-12, icp, 1e-6)
+    assert curved == pytest.approx(by_hand)
+
+
+@pytest.mark.parametrize("curve, code", [
+    (None, "0"),
+    ([[-10e-12, -20e-12], [10e-12, 20e-12]], "0"),
+    ([[-10e-12, -20e-12], [0.0, 5e-12], [10e-12, 3e-12]], "0"),
+    ([[-10e-12, 5e-12], [0.0, 10e-12], [10e-12, 20e-12]], "0"),
+])
+def test_a_charge_curve_that_cannot_be_right_is_an_error(curve, code):
+    parameters = curve_set(curve, code)
+    if curve is None:
+        del parameters[0]["pump_charge"]["curve_s"]
+    with pytest.raises(loop.LoopError):
+        loop.charge_curve({"trim": 0}, parameters)
+
+
+def test_a_charge_curve_at_a_code_without_gain_is_an_error():
+    with pytest.raises(loop.LoopError):
+        loop.charge_curve({"trim": 0}, curve_set(MEASURED, gains={"0": 1.0}))

@@ -492,20 +492,22 @@ def ring_noise_with(monkeypatch, tmp_path, failing_rounds, error_text):
     return fit.ring_noise(NoiseContext(tmp_path), 7, 0.1, {}, points, weights), calls
 
 
-def test_ring_noise_retries_only_the_points_without_an_operating_point(monkeypatch, tmp_path):
-    (hz, spectra), calls = ring_noise_with(monkeypatch, tmp_path, [{0, 2}],
+def test_ring_noise_runs_each_point_and_starts_with_the_shunt_that_served_the_last(monkeypatch, tmp_path):
+    # point 0 fails with 1e12 and then converges with 1e8, so points 1 and 2 start with 1e8
+    (hz, spectra), calls = ring_noise_with(monkeypatch, tmp_path, [{0}],
                                            "Error: Transient op failed, timestep too small")
-    assert len(calls) == 2
-    assert "rshunt=1e+08" in calls[1][1]
-    assert "ring_noise_1.txt" not in calls[1][1]
+    assert [name for name, _ in calls] == ["ring_noise_0_1e+12", "ring_noise_0_1e+08",
+                                           "ring_noise_1_1e+08", "ring_noise_2_1e+08"]
+    assert all(deck.count("wrdata ring_noise_") == 1 for _, deck in calls)
     assert spectra.shape == (3, 2)
 
 
 def test_ring_noise_fails_when_every_shunt_leaves_a_point(monkeypatch, tmp_path):
-    with pytest.raises(fit.FitError, match=r"\[1\]"):
-        ring_noise_with(monkeypatch, tmp_path, [{1}, {1}, {1}], "Warning: source stepping failed")
+    # point 0 converges at the first try; point 1 fails with each of the three shunts
+    with pytest.raises(fit.FitError, match=r"bias point 1 "):
+        ring_noise_with(monkeypatch, tmp_path, [set(), {1}, {1}, {1}], "Warning: source stepping failed")
 
 
 def test_ring_noise_does_not_retry_other_errors(monkeypatch, tmp_path):
     with pytest.raises(fit.ngspice.SimulationError):
-        ring_noise_with(monkeypatch, tmp_path, [{1}], "Error: unknown subckt: ring")
+        ring_noise_with(monkeypatch, tmp_path, [set(), {1}], "Error: unknown subckt: ring")

@@ -123,16 +123,22 @@ the last 32 cycles and drift less than 5 ps over the last 20. The check run stop
 edge after the divider's release and starts the reference 60 ps later, so fb leads by about 130 ps
 from the settled offset. It must then count eight ÷4 clocks in each of ten fb periods, keep the
 mean fb period within 0.2 % of 10 ns, and move the C1 plates within ±50 % of the change that the
-pump predicts: 2 Icp Σ (x + (g − 1) clip(x, w)) (1 − exp(−(t_end − t)/τ)) / (C1 + C2), with Icp the
-settling run's measured pump current (its charge per cycle against its phase offset), x = e − s
-each cycle's offset from the settled one, g and w the pump's charge gain near lock and the width over
-which it holds, from the model's PFD and pump deck at the corner, and τ = R C1 C2 / (C1 + C2) for the
-loaded lines at the passive corner. The logic
+pump predicts: 2 Icp Σ E(x) (1 − exp(−(t_end − t)/τ)) / (C1 + C2), with Icp the settling run's
+measured pump current (its charge per cycle against its phase offset), x = e − s each cycle's
+offset from the settled one, E the pump's measured charge per cycle over Icp against the offset
+from its zero, and τ = R C1 C2 / (C1 + C2) for the
+loaded lines at the passive corner. E comes from the model's PFD and pump deck at the corner
+(its twelve offsets from −450 to +450 ps), straight between them and with slope 1 beyond, and its
+extra charge E(x) − x is scaled by (g − 1) at the bench's code over (g − 1) at the deck's. The
+check's offsets run from about −130 to −10 ps, between the deck's ±10 and ±100 ps points, where
+the two-figure charge model (g Icp over a width w, Icp beyond) that the model's trajectory uses
+reads the charge short at fast; the bench prints the ratio with that model as well
+(check_c1_ratio_two_figure). The logic
 must also hold locked at the end of the settling run, with valid set and cal_err clear.
 
 The row model_agreement compares the settling run with the model. The bench runs benches/model.py's
 loop-only fit at the corner (ring bands near 3.2 GHz, pump current, loaded lines, PFD and pump)
-after the settling run and beside the check run, and takes nothing from the loop's runs for it.
+beside the settling and check runs, and takes nothing from the loop's runs for it.
 The model's sampled loop (model/linear.py) then runs at the bench's trim code with the pump's
 charge gain, from the measured step and from the preset level less the model's own lock point.
 Both trajectories are taken about their settled offset and start on the first reference edge after

@@ -130,6 +130,16 @@ block notes in doc/blocks carry the figures of each.
   model's trajectory took g at every offset and read step_error_pct 66 %; with g over the fitted
   width and Icp beyond it read 6.6 % on the same run.
 
+- **The loop's check missed at fast.** CI's run of 2026-12-21 (commit c8e0b2d) locked at fast in
+  the settling run, with the logic declaring lock, but the check run moved the C1 plates 1.56 times
+  the predicted change against ±50 %. Its offsets run from −127 to −12 ps, between the PFD and pump
+  deck's ±10 and ±100 ps points, and the two-figure charge model (g = 2.88 over a width of 5.1 ps,
+  the width taken from the charge at 250 ps and beyond) reads the charge there short. The model's
+  fit now hands on the deck's measured charge per cycle at all twelve offsets, and the check
+  predicts from that curve, straight between its points and scaled to the bench's code by g − 1.
+  `signoff sim signoff/sporl.toml loop --corner fast` (2026-12-21) read 1.081 on the curve against
+  1.564 with the two-figure model from the same waves, and lock = 1.
+
 ## CI
 
 - **CI failed on a new machine.** .ci/run installed apt packages without apt-get update, pinned

@@ -83,7 +83,7 @@ error at each reference edge after a step. trajectory takes the event model's wh
 provides one, and until then the sampled linear loop's. The latter carries g at every offset, so
 its first cycles after a 1 ns step run faster than a pump whose slope is Icp beyond 250 ps.
 
-The loop bench runs fit_for_loop at its corner beside the transistor check run and calls
+The loop bench runs fit_for_loop at its corner beside the settling and check runs and calls
 linear.trajectory itself, because its settling run differs from a plain phase step in two ways:
 
 - The loop runs at the bench's own trim code. The model takes that code's current from its own
