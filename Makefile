@@ -7,7 +7,7 @@ DECKS := $(wildcard benches/*.sp)
 RTL := rtl/sporl_pkg.sv rtl/sporl_trim.sv rtl/sporl_ctrl.sv
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: all venv test unit signoff loop loop-record loop-full loop-behavioural osc drift fbreg-loop model params \
+.PHONY: all venv test unit signoff records loop loop-record loop-full loop-behavioural osc drift fbreg-loop model params \
 	noise-plot benches crossings plots clean
 .PHONY: rtl logic cosim timing
 
@@ -95,6 +95,13 @@ benches: venv
 # CROSSINGS OF THE CORNERS
 crossings: venv
 	$(PYTHON) benches/crossings.py --jobs $(JOBS)
+
+# RECORDS OF A SIGNOFF RUN
+# make records CHECKOUT=/path/to/clone DATE=YYYY-MM-DD, after .ci/run there
+records: venv
+	test -n "$(CHECKOUT)" && test -n "$(DATE)" || { echo "records: set CHECKOUT and DATE"; exit 1; }
+	for corner in tt slow fast; do for bench in loop osc model pump; do \
+		$(PYTHON) benches/record_run.py $(CHECKOUT) $$bench $$corner --date $(DATE) || exit 1; done; done
 
 # PLOTS
 plots: venv build/osc/$(CORNER)/osc_main/osc.txt build/loop/$(CORNER)/settle.txt

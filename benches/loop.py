@@ -700,6 +700,57 @@ def logic_figures(time, waves, vdd, choice):
     return status
 
 
+def committed_model(ctx):
+    """The model's set committed for this corner (tests/cases/params_CORNER.json, written by
+    benches/model.py --write-params), or None where there is none for these conditions and models.
+    A set for these conditions that was fitted on other cells or with another fit is an error, so
+    that a stale set is regenerated rather than compared against."""
+    path = kit.ROOT / "tests" / "cases" / f"params_{ctx.corner}.json"
+    if not path.is_file():
+        return None
+    # benches/model.py puts the project's root ahead of benches/, where model/ is a package
+    spec = importlib.util.spec_from_file_location("model_bench", HERE / "model.py")
+    model_bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(model_bench)
+    parameters = importlib.import_module("model.params")
+    try:
+        params = parameters.load(path)
+    except parameters.ParamsError as error:
+        raise LoopError(f"{path.name}: {error}") from error
+    conditions = ctx.params()
+    same = (all(abs(params[key] - conditions[name]) < 1e-9
+                for key, name in (("vdd", "vdd"), ("vdd25", "vdd25"), ("temp_c", "temp")))
+            and params.get("libraries") == parameters.model_libraries(ctx.header.read_text()))
+    if not same:
+        return None
+    if params.get("sources_sha256") != parameters.sources_digest(kit.ROOT):
+        raise LoopError(f"{path.name} was fitted on other cells or with another fit; "
+                        f"run make params CORNER={ctx.corner}")
+    if not (params.get("pump_charge") or {}).get("curve_s"):
+        raise LoopError(f"{path.name} has no pump charge curve; run make params CORNER={ctx.corner}")
+    return params, model_bench.trim_function(), importlib.import_module("model.linear")
+
+
+def choose_from_model(params, held):
+    """Band, Kvco, trim and preset from the ring of the model's set, as choose() takes them from
+    the ring measured here."""
+    vd_points = [round(value, 9) for value in params["ring"]["vd_v"]]
+    low_at, mid_at, high_at = (vd_points.index(value) for value in (-DELTA_V, 0.0, DELTA_V))
+    curves = {band: row for band, row in enumerate(params["ring"]["f_hz"]) if row}
+    found = {band: row[mid_at] for band, row in curves.items()}
+    band = pick_band(found, TARGET_HZ)
+    low, mid, high = curves[band][low_at], curves[band][mid_at], curves[band][high_at]
+    kvco = (high - low) / (2 * DELTA_V)
+    if kvco <= 0:
+        raise LoopError(f"band {band}: Kvco {kvco / 1e6:.0f} MHz/V is not positive")
+    icp = ICP_DESIGN * KVCO_DESIGN / kvco * RATIO / 32
+    vd = lock_vd(low, mid, high, TARGET_HZ)
+    preset = min(SEL_FOR_PRESET, key=lambda level: abs(level - vd)) if vd is not None else 0.0
+    curve = [(-DELTA_V, low), (0.0, mid), (DELTA_V, high)]
+    return {"band": band, "bands": found, "kvco": kvco, "trim": trim_code(icp),
+            "lock_vd": vd, "preset": preset, "curve": curve, "held": held}
+
+
 def model_job(ctx):
     """The model's loop-only fit at this corner, which takes nothing from the loop's runs."""
     spec = importlib.util.spec_from_file_location("model_bench", HERE / "model.py")
@@ -799,21 +850,21 @@ def check_job(ctx, choice):
     return time, waves, cpu + seed_cpu, retried
 
 
-def two_run(ctx, choice, params, args):
+def two_run(ctx, choice, params, args, committed=None):
     vdd = params["vdd"]
     writes = register_writes(choice)
     before = children_cpu()
     release, stimulus_file = logic_release(ctx, writes, choice)
     logic_cpu = children_cpu() - before
-    # The three runs side by side: the check, the settling run and the model's fit, which takes
-    # nothing from the other two.
+    # The runs side by side: the check, the settling run and, without a committed set, the
+    # model's fit, which takes nothing from the other two.
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         checking = pool.submit(check_job, ctx, choice)
         settling = pool.submit(settle_job, ctx, choice, args, release, stimulus_file)
-        fitting = pool.submit(model_job, ctx)
+        fitting = pool.submit(model_job, ctx) if committed is None else None
         time, waves, _, settle_cpu = settling.result()
         check_time, check_waves, check_cpu, retried = checking.result()
-        fitted_model = fitting.result()
+        fitted_model = fitting.result() if fitting else committed
 
     logic = logic_figures(time, waves, vdd, choice)
     settle = settling_figures(time, waves, vdd, logic["release"])
@@ -948,13 +999,21 @@ def main():
         ctx = bench.context(name, args.corner, args.cells)
         params = ctx.params()
         before = ngspice.CPU.total()
-        choice = choose(ctx, seed.bgr(ctx))
+        committed = None if args.full else committed_model(ctx)
+        held = seed.bgr(ctx)
+        choice = choose(ctx, held) if committed is None else choose_from_model(committed[0], held)
         choose_cpu = ngspice.CPU.total() - before
-        results = (full_run if args.full else two_run)(ctx, choice, params, args)
+        if args.full:
+            results = full_run(ctx, choice, params, args)
+        else:
+            results = two_run(ctx, choice, params, args, committed)
+            results["committed"] = committed is not None
     except (kit.KitError, ngspice.SimulationError, measure.MeasureError, LoopError, ValueError) as error:
         sys.exit(f"loop: {error}")
     lines = report(choice, results, args)
     lines.append(f"choose_cpu_s = {choose_cpu:.1f}")
+    if not args.full:
+        lines.append(f"model_committed = {int(results['committed'])}")
     total = children_cpu()
     if not args.full:
         # the fit's runs overlap the check and settling runs, so its share is what is left of the total

@@ -201,6 +201,8 @@ def main():
         if args.write_params:
             generator = f"benches/model.py --corner {ctx.corner} --write-params"
             public = {key: value for key, value in params.items() if key != "model"}
+            public["sources_sha256"] = parameters.sources_digest(ROOT)
+            public["libraries"] = parameters.model_libraries(ctx.header.read_text())
             parameters.write(public, CASES / f"params_{ctx.corner}.json", generator)
         if args.plot:
             noise_plot(PLOTS / f"noise_{ctx.corner}.png", f_hz, sources, loop, ctx.corner)

@@ -102,3 +102,30 @@ def write(params, path, generator):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(text, indent=1) + "\n")
     return path
+
+
+# SOURCES OF A FIT
+# A committed set is used in place of a fresh fit only where it was fitted on the same cells, with
+# the same fit and under the same models and conditions.
+FIT_SOURCES = ("analog/*.spice", "model/fit.py", "model/decks.py", "model/instances.py",
+               "benches/model.py", "benches/sporlsim/*.py")
+
+
+def sources_digest(root):
+    """sha256 over the cells and the fitting code, file by file in name order."""
+    import hashlib
+
+    root = pathlib.Path(root)
+    digest = hashlib.sha256()
+    files = sorted({path for pattern in FIT_SOURCES for path in root.glob(pattern) if path.is_file()})
+    if not files:
+        raise ParamsError(f"no fit source under {root}")
+    for path in files:
+        digest.update(str(path.relative_to(root)).encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+def model_libraries(header_text):
+    """The .lib lines of a simulation header: the kit's models and their corners."""
+    return sorted(" ".join(line.split()) for line in header_text.splitlines()
+                  if line.strip().lower().startswith(".lib"))

@@ -533,3 +533,69 @@ def test_a_charge_curve_that_cannot_be_right_is_an_error(curve, code):
 def test_a_charge_curve_at_a_code_without_gain_is_an_error():
     with pytest.raises(loop.LoopError):
         loop.charge_curve({"trim": 0}, curve_set(MEASURED, gains={"0": 1.0}))
+
+
+# THE MODEL'S COMMITTED SET
+class SetContext:
+    def __init__(self, root, corner="tt", temp=27.0):
+        self.corner = corner
+        self.header = root / "header.spice"
+        self.header.write_text("* tt\n.lib /kit/cornerMOSlv.lib mos_tt\n.temp 27\n")
+        self.conditions = {"vdd": 1.2, "vdd25": 2.5, "temp": temp}
+
+    def params(self):
+        return dict(self.conditions)
+
+
+def committed_tree(tmp_path, monkeypatch, digest=None, curve=True):
+    """A project tree with one cell and one fit file, and a set for tt fitted on it."""
+    import json
+    parameters = model_set()[0]
+    from model import params as sets
+    (tmp_path / "analog").mkdir()
+    (tmp_path / "analog" / "ring.spice").write_text(".subckt ring a b\n.ends\n")
+    (tmp_path / "model").mkdir()
+    (tmp_path / "model" / "fit.py").write_text("FIT = 1\n")
+    (tmp_path / "tests" / "cases").mkdir(parents=True)
+    ctx = SetContext(tmp_path)
+    parameters.pop("model")
+    parameters["sources_sha256"] = digest or sets.sources_digest(tmp_path)
+    parameters["libraries"] = sets.model_libraries(ctx.header.read_text())
+    parameters["pump_charge"] = {"gain_by_code": {"10": 2.0}, "excess_s": 30e-12}
+    if curve:
+        parameters["pump_charge"].update(curve_s=[[-100e-12, -120e-12], [0.0, 1e-12], [100e-12, 122e-12]],
+                                         curve_code=10)
+    (tmp_path / "tests" / "cases" / "params_tt.json").write_text(json.dumps(parameters))
+    monkeypatch.setattr(loop.kit, "ROOT", tmp_path)
+    return ctx
+
+
+def test_the_committed_set_serves_where_cells_fit_and_conditions_match(tmp_path, monkeypatch):
+    ctx = committed_tree(tmp_path, monkeypatch)
+    params, _, linear = loop.committed_model(ctx)
+    assert params["corner"] == "tt" and hasattr(linear, "trajectory")
+    choice = loop.choose_from_model(params, {"vcm": 1.5})
+    assert choice["band"] == loop.pick_band({band: row[1] for band, row in enumerate(params["ring"]["f_hz"])},
+                                            loop.TARGET_HZ)
+    assert choice["curve"][1][1] == params["ring"]["f_hz"][choice["band"]][1]
+
+
+def test_other_conditions_or_no_set_fall_back_to_a_fit(tmp_path, monkeypatch):
+    ctx = committed_tree(tmp_path, monkeypatch)
+    ctx.conditions["temp"] = 125.0
+    assert loop.committed_model(ctx) is None
+    ctx = SetContext(tmp_path, corner="nokit_corner")
+    assert loop.committed_model(ctx) is None
+
+
+def test_a_set_fitted_on_other_cells_or_without_a_curve_is_an_error(tmp_path, monkeypatch):
+    ctx = committed_tree(tmp_path, monkeypatch)
+    (tmp_path / "analog" / "ring.spice").write_text(".subckt ring a b c\n.ends\n")
+    with pytest.raises(loop.LoopError, match="make params CORNER=tt"):
+        loop.committed_model(ctx)
+
+
+def test_a_set_without_its_charge_curve_is_an_error(tmp_path, monkeypatch):
+    ctx = committed_tree(tmp_path, monkeypatch, curve=False)
+    with pytest.raises(loop.LoopError, match="charge curve"):
+        loop.committed_model(ctx)

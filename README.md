@@ -136,9 +136,15 @@ reads the charge short at fast; the bench prints the ratio with that model as we
 (check_c1_ratio_two_figure). The logic
 must also hold locked at the end of the settling run, with valid set and cal_err clear.
 
-The row model_agreement compares the settling run with the model. The bench runs benches/model.py's
-loop-only fit at the corner (ring bands near 3.2 GHz, pump current, loaded lines, PFD and pump)
-beside the settling and check runs, and takes nothing from the loop's runs for it.
+The row model_agreement compares the settling run with the model. The bench takes the model's set
+for its corner from tests/cases/params_CORNER.json, which `make params CORNER=CORNER`
+(benches/model.py --write-params) writes with a sha256 of the cells and the fitting code and the
+kit's model libraries of its run. The loop uses that set only where the digest, the libraries, vdd,
+vdd25 and the temperature all match; a set for the same conditions with another digest stops the
+bench with a request to regenerate it, and at any other corner (a crossing, say) the bench runs
+benches/model.py's loop-only fit itself, beside the settling and check runs. Either way the model
+takes nothing from the loop's runs. The bench's codes (band, Kvco, trim, preset) come from the
+same set's ring, so the committed set spares the ring's band runs as well (model_committed = 1).
 The model's sampled loop (model/linear.py) then runs at the bench's trim code with the pump's
 charge gain, from the measured step and from the preset level less the model's own lock point.
 Both trajectories are taken about their settled offset and start on the first reference edge after

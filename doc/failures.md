@@ -204,7 +204,10 @@ block notes in doc/blocks carry the figures of each.
   stand-in for the bias did not hold at every point. rshunt = 1e8 finds all twelve at slow but
   fails at tt, where 1e12 finds them all; where both converge the spectra agree within 0.05 %. The
   deck now runs every point at 1e12 and reruns the points without an operating point at 1e8,
-  then 1e10, and says so. At slow the failed attempts cost about 300 s of CPU.
+  then 1e10, and says so. At slow the failed attempts cost about 300 s of CPU. A point that
+  converges takes about 4 s and one that fails about 50 s, so each point is now a deck of its own
+  that starts with the shunt that served the point before it; the stage took 104, 26 and 34 s at
+  slow, tt and fast (`signoff sim signoff/sporl.toml model`, 2026-12-21) against 532 s at slow.
 - **The model's wake run stopped at tt after the merge of the new ring.** Plain trap hit "The
   temperature limiting function received NaN" in a divider npn at 11.4 ns and then a time step
   too small. The wake run takes trap with xmu = 0.49 and runs through in 19 s.
