@@ -302,6 +302,16 @@ block notes in doc/blocks carry the figures of each.
 - **ugb phase margin 19°.** Long devices put the first-stage poles low and the output stage ran at
   40 µA. Short devices, 240 µA in the output stage and a smaller Miller capacitor.
 - **CM amplifier 55.6° with the pump on.** 20/1 µm output mirrors. 10/0.5 µm mirrors give 62°.
+- **Static phase 53.3 ps in mismatch sample 7.** The pump bench's ten samples at tt read 2.0 to
+  53.3 ps against 40 ps (CI run of 2026-12-21 on c8e0b2d), and in sample 7 the buffers held dmp
+  and dmn +7.1 and −7.3 mV off the lines against the plan's 3 mV. The ugb's input pairs (0.45 µm)
+  and the nmos mirror of its folded cascode (8/0.5 µm) were short, and the mirror carried the
+  largest share of the offset. The nmos pair is now 30/1 µm on 35 µA tails and the mirror 7/2 µm,
+  and the Miller capacitor went from 0.15 to 0.29 pF with 2.8 kΩ for the mirror's lower pole. The
+  same samples now read 0.9 to 33.0 ps, with the buffers within 2.8 mV (dmp) and 4.2 mV (dmn) of
+  the lines (`signoff sim signoff/sporl.toml pump --corner tt` on 2026-12-21, schematic). Sample 7
+  still reads 33.0 ps with buffer offsets of +0.4 and −1.8 mV, so most of its 0.72 fC at zero
+  offset is the pump's own mismatch.
 
 - **Near lock the PFD and pump deliver 1.8 to 2.8 times Icp per unit of offset.** The model
   bench's PFD and pump deck reads the net charge per cycle at fb offsets of 0, ±10, ±100 and ±250
