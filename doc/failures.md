@@ -384,6 +384,14 @@ block notes in doc/blocks carry the figures of each.
   it, and moved the zero-charge offset by 0.3 ps at tt. The offsets and the ripple come from one
   run.
 
+- **The relock at fast passed 2 µs when the buffers improved.** With the buffers' longer nmos pair
+  and mirror (analog/ugb.spice, 2026-12-21), `make params` read the pump's charge gain near lock
+  at fast as 2.59 to 2.70 (2.88 to 3.02 before) over 9.2 ps (5.1 ps), so bw_max_mhz fell from
+  5.34 to 4.72 MHz and met its row, the mismatch samples' static phase fell to 33.0 ps and met
+  its row, and two of the logic's five misses at fast went. The relock at fast rose from 1.99 to
+  2.11 µs, because its last settling is the loop's and the bandwidth at fast is now lower. The
+  buffers are kept; the relock row stands on signoff/pending with what is left to shorten.
+
 ## Filter, preset and bias
 
 - **lpf R 0.4 % low.** The segment length came from a hand fit. Each segment is 0.05 µm longer.

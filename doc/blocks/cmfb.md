@@ -57,6 +57,10 @@ operating point without carrying common mode. The table comes from `make bench-c
 | input capacitance per line at 10 MHz | 15.4 fF | 15.3 fF | 15.5 fF | |
 | power | 198 µW | 187 µW | 209 µW | |
 
+After the pump's reference and the buffers changed on 2026-12-21, `make bench-cmfb` read a CM
+phase margin of 52.8°, 53.9° and 50.4° at tt, slow and fast, below the 60° target. The rest of the
+table was not rerun then.
+
 The preset joined the deck in place of part of its 0.3 pF stand-in. Its release dummies put about
 0.45 pF on each C1 plate, and in common mode the filter's resistor and that capacitance form a
 branch that adds phase near the crossover, which took the margin from 62.0° to 71.9° at tt. The
