@@ -71,47 +71,45 @@ starts in lock from the settling run's state and makes no register write.
 | fbreg_rejection (own row) | fbreg.bgr_reg_psrr_min_db (dB) | ≥ 14 | 34.0 | 33.9 | 33.3 | schematic |
 | fbreg_start, fbreg_phase_margin (own rows) | µs, ° | ≤ 1, ≥ 60 | 0.033, 82.1 | 0.201, 78.9 | 0.028, 86.3 | schematic |
 | pfd_reset_pulse (own row) | pfd.reset_pulse_ps (ps) | 150 to 400 | 237 | 330 | 177 | schematic |
-| lock_typical, lock | loop.locked | 1 | 1 | 1 | 0, missed | schematic, ring and dividers fitted in the settling run |
-| static_phase_loop | loop.static_phase_ps (ps) | ≤ 40 | 4.34 | 1.56 | 1.42 | schematic, settling run |
-| power | loop.power_mw (mW) | ≤ 40 at tt | 23.6 | 21.7 | 26.0 | schematic, check run |
-| model_agreement | loop.step_error_pct (%) | ≤ 20 | 5.91 | 13.92 | 6.10 | model against schematic |
-| bandwidth_low | model.bw_min_mhz (MHz) | ≥ 3 | 3.58 | 4.16 | 5.24 | model |
-| bandwidth_high | model.bw_max_mhz (MHz) | ≤ 5 | 3.60 | 4.25 | 5.34, missed | model |
-| phase_margin | model.pm_min_deg (°) | ≥ 55 | 60.5 | 59.5 | 58.4 | model |
-| jitter | model.jitter_rms_ps (ps) | ≤ 8 (stretch 6) | 5.20 | 4.68 | 4.70 | model, an estimate |
-| supply_jitter | model.supply_jitter_pp_ps (ps) | ≤ 15 (stretch 8) | 14.2 | 15.3, missed | 13.3 | model |
-| relock | model.relock_us (µs) | ≤ 2 | 1.93 | 1.66 | 1.99 | model, the RTL against the event model |
-| cold_start | model.coldstart_us (µs) | ≤ 10 | 8.31 | 8.23 | 8.53 | model, the RTL against the event model |
-| logic_bench | logic.failures | ≤ 0 | 5, missed (fast set) | | | RTL against the model's sets |
+| lock_typical, lock | loop.locked | 1 | 1 | 1 | 1 | schematic, ring and dividers fitted in the settling run |
+| static_phase_loop | loop.static_phase_ps (ps) | ≤ 40 | 4.67 | 1.49 | 1.79 | schematic, settling run |
+| power | loop.power_mw (mW) | ≤ 40 at tt | 23.7 | 21.8 | 26.0 | schematic, check run |
+| model_agreement | loop.step_error_pct (%) | ≤ 20 | 3.93 | 5.05 | 4.10 | model against schematic |
+| bandwidth_low | model.bw_min_mhz (MHz) | ≥ 3 | 3.44 | 4.16 | 4.65 | model |
+| bandwidth_high | model.bw_max_mhz (MHz) | ≤ 5 | 3.46 | 4.24 | 4.72 | model |
+| phase_margin | model.pm_min_deg (°) | ≥ 55 | 60.4 | 59.2 | 58.9 | model |
+| jitter | model.jitter_rms_ps (ps) | ≤ 8 (stretch 6) | 5.31 | 4.65 | 4.95 | model, an estimate |
+| supply_jitter | model.supply_jitter_pp_ps (ps) | ≤ 15 (stretch 8) | 14.8 | 15.4, missed | 14.4 | model |
+| relock | model.relock_us (µs) | ≤ 2 | 1.80 | 1.70 | 2.11, missed | model, the RTL against the event model |
+| cold_start | model.coldstart_us (µs) | ≤ 10 | 8.29 | 8.22 | 8.53 | model, the RTL against the event model |
+| logic_bench | logic.failures | ≤ 0 | 3, missed (fast set) | | | RTL against the model's sets |
 | logic_design (own row) | logic.failures_design | ≤ 0 | 0 | | | RTL against the design-point set |
 | logic_reset | logic.reset_unknown | ≤ 0 | 0 | | | RTL |
 | flow rows | | | pending | | | flow (not built) |
-| ref_spur | pump.spur_dbc (dBc) | ≤ −35 | −79.1 | −81.1 | −98.0 | schematic |
-| static_phase_mismatch | pump.static_phase_ps (ps), 10 samples at tt | ≤ 40 | 53.3 (worst), missed | | | schematic |
-| pump_static_phase (own row) | pump.static_phase_ps (ps) | ≤ 40 | 2.0 | 2.0 | 0.19 | schematic |
+| ref_spur | pump.spur_dbc (dBc) | ≤ −35 | −79.1 | −81.8 | −98.2 | schematic |
+| static_phase_mismatch | pump.static_phase_ps (ps), 10 samples at tt | ≤ 40 | 33.0 (worst) | | | schematic |
+| pump_static_phase (own row) | pump.static_phase_ps (ps) | ≤ 40 | 2.1 | 1.9 | 0.20 | schematic |
 
 Every figure in the table comes from one clean clone's CI run (`.ci/run`, 2026-12-21, commit
-c8e0b2d, `signoff run signoff/sporl.toml`). The missed rows stand on signoff/pending with their
-reasons. At fast the loop's settling run locks and the logic declares lock, but the check run
-moves the C1 plates 1.56 times the charge predicted from the pump's measured current and the
-model's two-figure charge gain near lock (g = 2.88 over 5.1 ps), outside ±50 %. The loop picks band
-5, 7 and 3 (Kvco 1050, 763 and 1404 MHz/V, trim 10, 17 and 3) at tt, slow and fast.
+00f4d39, `signoff run signoff/sporl.toml`), which ended SIGNOFF OPEN. The missed rows stand on
+signoff/pending with their reasons. The loop picks band 5, 7 and 3 (Kvco 1046, 759 and
+1397 MHz/V, trim 10, 17 and 3) at tt, slow and fast, from the ring of the model's committed set.
 
-In that run the settling run at tt comes within 50 ps of its settled offset 0.73 µs after the
-release and the logic declares lock 0.93 µs after it; at slow 0.77 and 0.87 µs, at fast 0.54 and
-0.78 µs. The check run moves the C1 plates 1.17, 0.96 and 1.56 times the prediction. The loop bench
-took 2138, 2047 and 2590 s of CPU and 28, 26 and 29 minutes of wall at tt, slow and fast with the
-other benches beside it: the settling run 1107, 1011 and 1176 s, the check run beside it 713, 719
-and 988 s, and the model's fit 257, 247 and 338 s. The settling run spends 522 ns in the logic's
-writes and wake before the release and runs 1.8 µs after it at a 100 ps step, which two trial runs
-at tt showed to move no cycle's phase error by more than 15 ps after a 0.9 ns step and the
-settled offset by 0.06 ps. doc/loop_tt.md, doc/loop_slow.md and doc/loop_fast.md are records of
-the bench before the ring, bgr and pump changes of 2026-12-21 (`make loop-record`), and the plots
-doc/plots/tuning_tt.png and doc/plots/lock_tt.png were not redrawn after them.
+In that run the settling run at tt comes within 50 ps of its settled offset 0.74 µs after the
+release and the logic declares lock 0.94 µs after it; at slow 0.78 and 0.88 µs, at fast 0.77 and
+0.81 µs. The check run moves the C1 plates 1.03, 1.00 and 0.99 times the change that the pump's
+measured charge curve predicts (1.13, 0.95 and 1.33 with the two-figure charge model). The loop
+bench took 2691, 2618 and 3335 s of CPU and 35, 33 and 36 minutes of wall at tt, slow and fast
+with the other benches beside it: the settling run 1706, 1573 and 1885 s and the check run beside
+it 984, 1040 and 1449 s. The settling run spends 522 ns in the logic's writes and wake before the
+release and runs 1.8 µs after it at a 100 ps step, which two trial runs at tt showed to move no
+cycle's phase error by more than 15 ps after a 0.9 ns step and the settled offset by 0.06 ps. The
+bench's printed figures at each corner are in doc/runs/ (`make records`), and the plots
+doc/plots/tuning_tt.png and doc/plots/lock_tt.png were not redrawn after the changes of 2026-12-21.
 
 benches/pump.py runs the PFD, level shifters, pump, buffers, CM amplifier, filter and preset with
-bgr in lock, with the ring's gain from two of its own vd points in the same run, and takes 55 to
-88 s of CPU a run.
+bgr in lock, with the ring's gain from two of its own vd points in the same run, and took 89 to
+144 s of CPU a run in the CI run above, its ten mismatch samples beside the other benches.
 
 The whole loop on transistors alone at tt (`make loop-full`, doc/loop_full_tt.md, 1.5 µs simulated
 in 9553 s of CPU, with the cells before the changes above) locks as well: within 50 ps of its settled offset after 0.77 µs, a static phase of
@@ -171,7 +169,7 @@ the corners, and doc/benches/tt.md every figure of every deck at tt from `make b
 | pfd | reset pulse, lkd at ±0.2 ns and ±2 ns | 235 ps, 0 and 1 (pfd.sp) |
 | lvshift | edges, out against outb, up against dn | 42 to 80 ps, 9 ps, 0.00 ps (lvshift.sp) |
 | cp | Icp at codes 0, 16, 31, up/dn mismatch | 10.4, 20.5, 38.4 µA, 0.21 % (cp.sp) |
-| ugb, cmfb | offset, CM phase margin, lines' CM in the first 300 ns of lock | −0.035 mV, 64.4°, −2.0 mV (ugb.sp, cmfb.sp, cm_release.sp) |
+| ugb, cmfb | offset, CM phase margin, lines' CM in the first 300 ns of lock | −0.13 mV, 52.8° (below its 60° target, cm-margin on signoff/pending), −2.0 mV from before the buffers changed (ugb.sp, cmfb.sp on 2026-12-21, cm_release.sp) |
 | lpf | R, C1, C2 per half circuit | 6.501 kΩ, 47.01 pF, 1.80 pF (lpf.sp) |
 | lpf with its loads | R, C1, C2 per loaded line | 6.511 kΩ, 47.55 pF, 2.44 pF against 2.25 (lines_ac.sp) |
 | preset | settling from ±2 V on C1 to 1 mV, common-mode step at release | 29 ns, −1.6 mV (preset.sp) |
@@ -209,10 +207,15 @@ runs its sign-off bench (testbench, reset test and the count on the transistor f
 `make timing` prints cold start and relock of the RTL against the event model on the design-point
 set. `python3 tests/logic/run.py` runs the testbench alone.
 
-The model figures come from `signoff sim signoff/sporl.toml model --corner CORNER` on 2026-12-21,
-and doc/model.md explains them. Near lock the PFD, level shifters and pump deliver 2.1 to 2.8 times
-Icp per unit of phase error, so the pump's current is 0.43 of the plan's and the model reads 3.56
-to 5.02 MHz and at least 58.9°. The bandwidth is over 5 MHz by 0.02 MHz at fast.
+The model figures come from the CI run above, and doc/model.md explains them. Near lock the PFD,
+level shifters and pump deliver 2.0 to 2.7 times Icp per unit of phase error, so the pump's
+current is 0.43 of the plan's and the model reads 3.44 to 4.72 MHz and at least 58.9°.
+
+After a change to a cell or to the model's fit, `make params CORNER=tt` (slow, fast) rewrites the
+model's set for that corner in tests/cases/, which the logic's testbench and the loop bench read;
+the loop bench stops when a set no longer matches the cells. `make records CHECKOUT=DIR
+DATE=YYYY-MM-DD` writes what loop, osc, model and pump printed in a signoff run in that checkout to
+doc/runs/.
 
 Other targets: `make bench-NAME CORNER=tt` runs one block bench (benches/NAME.sp), `make loop-full`
 runs the whole loop on transistors alone for 1.5 µs, `make drift` reads the ring's drift over

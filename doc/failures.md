@@ -96,7 +96,7 @@ block notes in doc/blocks carry the figures of each.
   (benches/sporlsim/bands.py) had dropped the run length that loop.py and pump.py pass. sweep takes
   it again and does not use it, because every point is held for one window.
 - **The logic lost lock in the settling run.** In a trial settling run at tt with the logic through
-  d_cosim (2026-12-21, the run alone, with the codes of doc/loop_tt.md), q was held at 0. The logic
+  d_cosim (2026-12-21, the run alone, with the codes the bench picked at tt that day), q was held at 0. The logic
   declared lock from lkd 0.91 µs after the release and set lol at its first 32-cycle count, which
   read 0 against 256. The settling run has no fcount, so q now holds 256 from the stimulus, and the
   count check after lock is proven by the logic's own benches only.

@@ -97,25 +97,21 @@ the logic's release, whose measured offset is the step. loop.step_error_pct is t
 difference over every cycle to the end of the settling run, as a share of the step. The bench also
 prints step_error_icp_only_pct, the same comparison with g = 1.
 
-The table holds the comparison against the schematic's settling run. tt comes from
-`signoff sim signoff/sporl.toml loop --corner tt`, slow and fast from `make loop-record
-CORNER=CORNER` (doc/loop_slow.md, doc/loop_fast.md), all on 2026-12-21.
+The table holds the comparison against the schematic's settling run, from the CI run of commit
+00f4d39 on 2026-12-21 (doc/runs/loop_CORNER.md), with the model's committed set at each corner.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| step_error_pct | ≤ 20 % | 65.9 | 27.2 | 84.6 |
-| step_error_icp_only_pct | | 3.9 | 15.9 | 4.4 |
-| measured step (ps) | | +1098 | −824 | −937 |
-| start_vd, preset less the model's lock point (V) | | −0.071 | +0.004 | +0.057 |
-| cycle of the largest difference | | 11 | 5 | 9 |
+| step_error_pct | ≤ 20 % | 3.93 | 5.05 | 4.10 |
+| step_error_icp_only_pct | | 3.93 | 16.67 | 5.95 |
+| measured step (ps) | | +1104 | −841 | +1075 |
+| start_vd, preset less the model's lock point (V) | | −0.040 | +0.041 | −0.021 |
+| cycle of the largest difference | | 56 | 27 | 89 |
 
-The comparison misses at every corner because g holds only near lock. At tt and fast the preset starts
-the ring 2.3 % slow and 2.2 % fast, and the phase error stays beyond 250 ps for the first 50 and
-40 cycles, where the pump's slope is Icp, so the model with g corrects about twice as fast as the
-run. At slow the step is
-nearly a pure phase step and leaves 250 ps after 6 cycles, and even Icp alone reads 15.9 %. The
-trajectory needs the pump's charge against its offset (the fit measures it from −450 to +450 ps),
-in place of one slope.
+The trajectory takes the pump's charge as g Icp over the fitted width and Icp beyond it. A
+trajectory that took g at every offset read 65.9, 27.2 and 84.6 % on the cells of the morning of
+2026-12-21, because the phase error stays beyond 250 ps for the first 40 to 50 cycles at tt and
+fast, where the pump's slope is Icp.
 
 ## Noise
 
