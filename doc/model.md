@@ -79,12 +79,14 @@ which the pump bench measures in its own run.
 
 For the loop bench, benches/model.py gives fit_for_loop, the part of the fit that the comparison
 needs (the bands next to 3.2 GHz, Icp, the filter and the PFD), and trajectory, the model's phase
-error at each reference edge after a step. trajectory takes the event model's when model/timing.py
-provides one, and until then the sampled linear loop's. The latter carries g at every offset, so
-its first cycles after a 1 ns step run faster than a pump whose slope is Icp beyond 250 ps.
+error at each reference edge after a step, from the sampled linear loop with g Icp over the fitted
+width and Icp beyond it.
 
-The loop bench runs fit_for_loop at its corner beside the settling and check runs and calls
-linear.trajectory itself, because its settling run differs from a plain phase step in two ways:
+At a corner whose set in tests/cases/ was written by `make params` on the same cells, fit code,
+kit libraries and conditions (a sha256 of the sources and the .lib lines are kept in the set), the
+loop bench takes that set and no fit of its own. Elsewhere it runs fit_for_loop at its corner
+beside the settling and check runs. It calls linear.trajectory itself, because its settling run
+differs from a plain phase step in two ways:
 
 - The loop runs at the bench's own trim code. The model takes that code's current from its own
   pump table and multiplies it by g.
