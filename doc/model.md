@@ -79,8 +79,8 @@ which the pump bench measures in its own run.
 
 For the loop bench, benches/model.py gives fit_for_loop, the part of the fit that the comparison
 needs (the bands next to 3.2 GHz, Icp, the filter and the PFD), and trajectory, the model's phase
-error at each reference edge after a step, from the sampled linear loop with g Icp over the fitted
-width and Icp beyond it.
+error at each reference edge after a step: the event model's when model/timing.py provides one,
+and otherwise the sampled linear loop's, with g Icp over the fitted width and Icp beyond it.
 
 At a corner whose set in tests/cases/ was written by `make params` on the same cells, fit code,
 kit libraries and conditions (a sha256 of the sources and the .lib lines are kept in the set), the
