@@ -141,13 +141,8 @@ def sweep_in_halves(ctx, points, held, name):
     return found
 
 
-def choose(ctx, held):
-    """Band, Kvco, trim and preset from the ring measured at this corner."""
-    at_zero = sweep_in_halves(ctx, [(band, 0.0) for band in range(8)], held, "bands")
-    found = {band: frequency for (band, _), frequency in at_zero.items()}
-    band = pick_band(found, TARGET_HZ)
-    edges = sweep_in_halves(ctx, [(band, -DELTA_V), (band, DELTA_V)], held, "kvco")
-    low, high = edges[(band, -DELTA_V)], edges[(band, DELTA_V)]
+def choice_from(found, band, low, high, held):
+    """Kvco, trim and preset for band from its frequencies at -dV and +dV and every band's at 0."""
     kvco = (high - low) / (2 * DELTA_V)
     if kvco <= 0:
         raise LoopError(f"band {band}: Kvco {kvco / 1e6:.0f} MHz/V is not positive")
@@ -157,6 +152,15 @@ def choose(ctx, held):
     curve = [(-DELTA_V, low), (0.0, found[band]), (DELTA_V, high)]
     return {"band": band, "bands": found, "kvco": kvco, "trim": trim_code(icp),
             "lock_vd": vd, "preset": preset, "curve": curve, "held": held}
+
+
+def choose(ctx, held):
+    """Band, Kvco, trim and preset from the ring measured at this corner."""
+    at_zero = sweep_in_halves(ctx, [(band, 0.0) for band in range(8)], held, "bands")
+    found = {band: frequency for (band, _), frequency in at_zero.items()}
+    band = pick_band(found, TARGET_HZ)
+    edges = sweep_in_halves(ctx, [(band, -DELTA_V), (band, DELTA_V)], held, "kvco")
+    return choice_from(found, band, edges[(band, -DELTA_V)], edges[(band, DELTA_V)], held)
 
 
 # LOGIC
@@ -708,10 +712,7 @@ def committed_model(ctx):
     path = kit.ROOT / "tests" / "cases" / f"params_{ctx.corner}.json"
     if not path.is_file():
         return None
-    # benches/model.py puts the project's root ahead of benches/, where model/ is a package
-    spec = importlib.util.spec_from_file_location("model_bench", HERE / "model.py")
-    model_bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(model_bench)
+    model_bench = model_bench_module()
     parameters = importlib.import_module("model.params")
     try:
         params = parameters.load(path)
@@ -739,23 +740,21 @@ def choose_from_model(params, held):
     curves = {band: row for band, row in enumerate(params["ring"]["f_hz"]) if row}
     found = {band: row[mid_at] for band, row in curves.items()}
     band = pick_band(found, TARGET_HZ)
-    low, mid, high = curves[band][low_at], curves[band][mid_at], curves[band][high_at]
-    kvco = (high - low) / (2 * DELTA_V)
-    if kvco <= 0:
-        raise LoopError(f"band {band}: Kvco {kvco / 1e6:.0f} MHz/V is not positive")
-    icp = ICP_DESIGN * KVCO_DESIGN / kvco * RATIO / 32
-    vd = lock_vd(low, mid, high, TARGET_HZ)
-    preset = min(SEL_FOR_PRESET, key=lambda level: abs(level - vd)) if vd is not None else 0.0
-    curve = [(-DELTA_V, low), (0.0, mid), (DELTA_V, high)]
-    return {"band": band, "bands": found, "kvco": kvco, "trim": trim_code(icp),
-            "lock_vd": vd, "preset": preset, "curve": curve, "held": held}
+    return choice_from(found, band, curves[band][low_at], curves[band][high_at], held)
+
+
+def model_bench_module():
+    """benches/model.py as a module; loading it puts the project's root ahead of benches/, where
+    model/ is a package."""
+    spec = importlib.util.spec_from_file_location("model_bench", HERE / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def model_job(ctx):
     """The model's loop-only fit at this corner, which takes nothing from the loop's runs."""
-    spec = importlib.util.spec_from_file_location("model_bench", HERE / "model.py")
-    model_bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(model_bench)
+    model_bench = model_bench_module()
     trim_function = model_bench.trim_function()
     try:
         params = model_bench.fit_for_loop(ctx, trim_function,
