@@ -392,6 +392,12 @@ block notes in doc/blocks carry the figures of each.
   2.11 µs, because its last settling is the loop's and the bandwidth at fast is now lower. The
   buffers are kept; the relock row stands on signoff/pending with what is left to shorten.
 
+- **The CM loop's margin fell below 60°.** `make bench-cmfb` on 2026-12-21 read 52.6°, 53.7° and
+  50.3° at tt, slow and fast with the buffers of that morning, and 52.8°, 53.9° and 50.4° with the
+  lower-offset buffers, against 64.4°, 65.2° and 62.1° on 2026-12-20. The pump's reference and
+  trim changed between the two days; which change moved it is not yet traced, and no fix is made
+  (signoff/pending, cm-margin).
+
 ## Filter, preset and bias
 
 - **lpf R 0.4 % low.** The segment length came from a hand fit. Each segment is 0.05 µm longer.
