@@ -26,12 +26,12 @@ T = 10 ns, Kvco in Hz per volt of vd, and the exponential standing for the pump'
 
 | quantity | value |
 |---|---|
-| Icp per side | 47 µA of charge gain at mid trim near lock: the PFD, shifters and switches deliver g = 2.1 to 3.0 times the pump's DC current there, so the DC current is 20.5 µA at trim 16 and about 10 to 38 µA over the range, in exponent and mantissa steps of at most 6 % |
-| Kvco | at least 800 MHz/V at 3.2 GHz and 600 MHz/V at 2.4 GHz, at most 1300 MHz/V |
+| Icp per side | 47 µA at trim 16, about 22 to 88 µA over the range in exponent and mantissa steps of at most 6 %; the charge per cycle is Icp times the offset within 20 % from ±5 to ±300 ps, with the PFD and shifters |
+| Kvco | the loop is designed for 1050 MHz/V at 3.2 GHz (the ring's 1054 MHz/V at typical in band 5); the ring gives at least 800 MHz/V at 3.2 GHz and 600 MHz/V at 2.4 GHz, at most 1300 MHz/V |
 | band | spans at least 20 % of its frequency over vd = ±0.4 V, slope within ±12 % of its secant over ±0.3 V |
-| R, C1, C2 (half circuit) | 6.5 kΩ, 47 pF, 2.25 pF, so fc = 2.3 MHz and C1/C2 = 21 |
-| realised filter | 6.5 kΩ from each line to its C1 plate (c1p, c1n), 23.5 pF between the plates, 1.8 pF from each line to vss, no capacitor across the lines |
-| line parasitics | everything on a line but the filter's own capacitor counts in C2, so the filter's capacitor to vss is trimmed to what the loaded-line fit leaves of 2.25 pF; the ring's steering gates alone are 0.39 pF |
+| R, C1, C2 (half circuit) | 4.95 kΩ, 61.7 pF, 2.95 pF, so fc = 2.3 MHz and C1/C2 = 21 |
+| realised filter | 4.95 kΩ from each line to its C1 plate (c1p, c1n), 30.85 pF between the plates, about 2.3 pF from each line to vss, no capacitor across the lines |
+| line parasitics | everything on a line but the filter's own capacitor counts in C2, so the filter's capacitor to vss is trimmed to what the loaded-line fit leaves of 2.95 pF; the ring's steering gates alone are 0.39 pF |
 | closed loop | −3 dB at 4.0 MHz, PM 58.8° with the sampling delay and a pole at 47 MHz |
 | VCM | 1.5 V, set by the ring's steering-pair headroom; lines swing ±0.2 V around it |
 
@@ -88,7 +88,7 @@ Estimated wire loads stay inside each cell as marked capacitors until the cell i
 | pfd | ref fb up upb dn dnb lkd rst vdd12 vss | tri-state PFD of kit flip-flops, reset pulse ≥ 150 ps at fast and ≤ 400 ps at slow, equal delays from ref and fb, lkd is up sampled about 0.44 ns after up rises or dn as long after dn rises, through matched delays, rst high holds up, dn and lkd low |
 | lvshift | in inb out outb vdd12 vdd25 vss | 1.2 V to 2.5 V with complementary outputs, up and dn paths matched within 5 ps, out and outb crossing within 30 ps of each other and their pulse widths within 30 ps (a longer skew opens both sink switches and pulls the lines' common mode), passes the PFD's reset pulse at every corner, edges ≤ 80 ps |
 | cp | up upb dn dnb vcp vcn dmp dmn trim4..trim0 pd ibias cmc vdd12 vdd25 vss | UP sources into vcp and sinks from vcn, DN the reverse, idle current steered to dmp and dmn, cmc sets the sinks, mismatch ≤ 3 %, output resistance ≥ 1 MΩ from 0.6 to 1.9 V, leakage ≤ 100 pA, Icp = 47 µA at trim 16 |
-| ugb (two) | in out ibias pd vdd25 vss | offset ≤ 3 mV, holds dmp at vcp (dmn at vcn) within 1 ns of a switch |
+| ugb (two) | in out ibias pd vdd25 vss | offset ≤ 3 mV, holds dmp at vcp (dmn at vcn) within 1 ns of a switch and within a few mV through the edge itself, through about 1 pF on the dummy behind about 1 kΩ |
 | cmfb | vcp vcn vcm cmc hold ibias pd vdd25 vss | senses at gates with no DC load, CM error ≤ 20 mV, PM ≥ 60° with the filter, hold high (1.2 V logic, tied to div_rst) stops it so that cmc sits on the pump's own replica of the sink bias |
 | lpf | vcp vcn c1p c1n vss | rppd and cap_cmim, values within 1 % |
 | preset | vcp vcn c1p c1n vcm vcmp vcmn sel1 sel0 vdd12 vdd25 vss | sel = 0 off, 1 vd = 0, 2 vd = +ΔV, 3 vd = −ΔV, on the lines and the C1 plates together, settles the filter from ±2 V to 1 mV in ≤ 150 ns, leakage ≤ 100 pA at 125 °C, release step in the lines' common mode ≤ 5 mV, held at its stored level through standby |
@@ -230,13 +230,9 @@ Pump side:
 - The pump's sinks and their cmc diode run at 0.9 µm, twice the hv minimum length, against
   flicker. The CM amplifier's degeneration rises from 13 to 18.7 kΩ, so that the CM loop keeps
   60° with the larger gate on cmc.
-- Near lock the PFD, the level shifters and the switches deliver 2.1 to 3.0 times Icp per unit of
-  phase error (the model's charge gain g), and beyond about 250 ps only Icp. The loop is designed
-  for g·Icp: cp's PMOS reference is 187.9 µm in place of 81.7 µm, so Icp is 20.5 µA at trim 16
-  and 10.4 to 38.4 µA over the trim range at typical. The trim law and its codes do not change,
-  so the design's charge gain is 47/20.5 = 2.29. The model measures g at each corner at the
-  codes the trim picks (2.10 at tt, 2.48 to 2.50 at slow, 2.88 to 3.02 at fast), and the trim
-  cannot see it, so the corner spread of g alone takes most of the loop gain's window.
+- Near lock the PFD, the level shifters and the switches delivered 2.1 to 3.0 times Icp per unit of
+  phase error, and the loop was designed for that gain with Icp at 0.43 of the plan's. The
+  changes after the logic and the model (below) make the charge linear and replace this.
 
 Logic:
 
@@ -247,3 +243,46 @@ Logic:
   divider, and waits for lock. The loop bench uses this path through d_cosim: it writes the codes
   while the logic is in standby and then wakes it.
 - The valid bit is cleared when a calibration starts and set only when one succeeds.
+
+## Changes after the logic and the model
+
+The review after the logic and the model (doc/design_review.rst) showed that the loop's gain rested
+on a parasitic: the extra charge that the dummy nodes, the steering pairs and the PFD and shifters
+deliver within tens of picoseconds of lock. We make the charge linear and return the pump to the
+plan's current.
+
+Pump chain:
+
+- The charge per reference cycle is Icp times the fb offset within 20 % between the zero-charge
+  offset and ±5, ±20, ±100 and ±300 ps beyond it, with the PFD and shifters in the path, at every
+  corner, at the lowest and the highest code that any corner's trim picks. One measurement of the
+  charge curve serves the pump bench and the model.
+- Each dummy node (dmp, dmn) carries about 1 pF to vss behind about 1 kΩ from its ugb's output,
+  and the ugb takes its feedback before the resistor. 47 µA for 300 ps then moves a dummy by about
+  14 mV, and the buffer restores it with a 1 ns time constant, well inside the cycle.
+- Each steering pair makes before it breaks, so the shared source node of a pair never jumps, and
+  the pump's cascode and bias nodes (pcasc, ncasc, pgate) are decoupled to their rails.
+- The PFD and the level shifters pass the difference of the up and dn widths with a transfer of 1
+  within 5 % at every corner, and the shifters pass the PFD's reset pulse at slow.
+- Icp is 47 µA at trim 16 at typical, about 22 to 88 µA over the range: cp's PMOS reference goes
+  back to the first plan's ratio. The output resistance of at least 1 MΩ holds at every code that a
+  corner picks.
+- The CM loop keeps at least 60° of phase margin at the lowest and the highest code that each
+  corner picks, at bgr's VCM. The cmc pole falls with Icp, so the cmfb's transconductance must
+  follow the trim, or the pole must be made independent of it.
+
+Loop design point:
+
+- The ring's Kvco at 3.2 GHz is 1054 MHz/V at typical (band 5), 757 MHz/V at slow (band 7) and
+  1404 MHz/V at fast (band 3). With the loop designed for 800 MHz/V and a charge gain of 1, the
+  trim would pick code 10 at typical and code 3 at fast. We design the loop for 1050 MHz/V and
+  scale the filter so that the open-loop gain is unchanged: R by 800/1050, C1 and C2 by 1050/800.
+  Z(s) then scales by 800/1050 at every frequency, so bandwidth (4.0 MHz) and phase margin (58.8°)
+  stay where the first plan put them.
+- The trim picks the code whose (20 + m)/width is nearest 36·M/Δ on a log scale, with Δ = c₊ − c₋
+  over 128 cycles. At 1050 MHz/V and N = 32, Δ = 201.6 and the code is 16. On the ring of the
+  present parameter sets this gives codes 15 to 16 at typical, 22 to 24 at slow and 7 to 10 at fast
+  over every ratio and count error, so no corner picks a code in the bottom or top eighth (0 to 3,
+  28 to 31).
+- C1 grows by 31 %, so a ±ΔV preset moves 31 % more charge through bgr's level buffers. The preset's
+  settling before a Kvco count and at release is measured again on the new filter.
