@@ -1,30 +1,39 @@
 .subckt lvshift in inb out outb vdd12 vdd25 vss
 
+* CASCODE BIAS
+* The pull-downs are thin-oxide nmos under hv cascodes, 2.5 times stronger per width than an hv
+* nmos with 1.2 V on its gate. casc sits one lv pmos gate voltage above vdd12, so a foot node
+* left floating by its off input device rises no higher than about vdd12.
+XMcasc_src casc vdd12 vdd25 vdd25 sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMcasc_diode vdd12 vdd12 casc casc sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XCcasc casc vss cap_cmim w=35u l=35u  $ the cascodes' gate charge at each edge moves casc by under 0.1 V
+
 * OUT PATH
-* The pull-up of gate_out has its gate on in, so it is strong while in is low and only weakly on
-* (1.3 V of gate drive) while in is high. No latch has to flip.
-* The weak pull-ups here and in the outb stage draw about 0.35 mA from vdd25 while in is high.
-XMn_gate_out gate_out in vss vss sg13_hv_nmos w=28u l=0.45u ng=7 as=6.72p ad=5.52p ps=40.4u pd=31.8u  $ only 1.2 V of gate drive, so wide
-XMp_gate_out gate_out in vdd25 vdd25 sg13_hv_pmos w=9u l=0.45u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u  $ restores gate_out at the pulse end
-XMp_out out gate_out vdd25 vdd25 sg13_hv_pmos w=12u l=0.45u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u  $ rising edge under 80 ps at slow
-XMn_out out gate_out vss vss sg13_hv_nmos w=4.5u l=0.45u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+* gate_out's pull-up has its gate on in, so it is weakly on, and draws current, only while in is
+* high.
+XMn_foot_out foot_out in vss vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+XMc_gate_out gate_out casc foot_out vss sg13_hv_nmos w=28u l=0.45u ng=7 as=5.92p ad=5.92p ps=34.96u pd=34.96u
+XMp_gate_out gate_out in vdd25 vdd25 sg13_hv_pmos w=14u l=0.45u ng=3 as=3.36p ad=3.36p ps=20.11u pd=20.11u
+XMp_out out gate_out vdd25 vdd25 sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  $ edges under 80 ps at slow into the pump
+XMn_out out gate_out vss vss sg13_hv_nmos w=6u l=0.45u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
 * OUTB PATH
-* The low-voltage inverter takes the place of the hv stage in the out path, and the pass gate in
-* front of it delays outb by about 40 ps at slow and 10 ps at tt, so that out and outb cross
-* near mid-rail. It tracks the hv stage over the corners better than a pair of inverters, which
-* delayed outb by twice that at slow.
-XMn_pass pass vdd12 inb vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=6.68u pd=6.68u
+* The same pull-down stage drives outb from inb through an lv inverter, so that both stages draw
+* their static current only while in is high. The pass gate and the inverter together stand in
+* for the out inverter's delay.
+XMn_pass pass vdd12 inb vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XMp_pass pass vss inb vdd12 sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMp_gate_outb gate_outb pass vdd12 vdd12 sg13_lv_pmos w=9u l=0.13u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u
-XMn_gate_outb gate_outb pass vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-XMn_outb outb gate_outb vss vss sg13_hv_nmos w=48u l=0.45u ng=12 as=9.6p ad=9.6p ps=58.4u pd=58.4u  $ 1.2 V gate against the weak pull-up
-XMp_outb outb gate_outb vdd25 vdd25 sg13_hv_pmos w=9u l=0.45u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u  $ light, so the pulse keeps its width at slow
+XMp_in_late in_late pass vdd12 vdd12 sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+XMn_in_late in_late pass vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XMn_foot_outb foot_outb in_late vss vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+XMc_outb outb casc foot_outb vss sg13_hv_nmos w=28u l=0.45u ng=7 as=5.92p ad=5.92p ps=34.96u pd=34.96u
+XMp_outb outb in_late vdd25 vdd25 sg13_hv_pmos w=18u l=0.45u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
 
 * WIRE LOADS
+Cwire_casc casc vss 2f
 Cwire_gate_out gate_out vss 3f
 Cwire_pass pass vss 2f
-Cwire_gate_outb gate_outb vss 4f
+Cwire_in_late in_late vss 2f
 Cwire_out out vss 5f
 Cwire_outb outb vss 5f
 .ends lvshift

@@ -112,6 +112,21 @@ let cin_inb_ff = q_inb/v12*1e15
 echo "cin_in_ff = $&cin_in_ff"
 echo "cin_inb_ff = $&cin_inb_ff"
 
+* cascode bias, and the highest voltage on a thin-oxide pull-down's drain
+meas tran casc_min min v(xup.casc) from=1n to=32n
+meas tran casc_max max v(xup.casc) from=1n to=32n
+meas tran foot_out_max max v(xup.foot_out) from=0 to=32n
+meas tran foot_outb_max max v(xup.foot_outb) from=0 to=32n
+let casc_v = casc_max
+let casc_swing_mv = (casc_max - casc_min)*1e3
+let foot_max_v = foot_out_max
+if foot_outb_max gt foot_out_max
+  let foot_max_v = foot_outb_max
+end
+echo "casc_v = $&casc_v"
+echo "casc_swing_mv = $&casc_swing_mv"
+echo "foot_max_v = $&foot_max_v"
+
 * power of one shifter, square wave
 meas tran i25 avg i(Vdd25) from=12n to=32n
 let power_square_uw = -i25*v25*1e6/2
