@@ -597,3 +597,53 @@ against the budgets in doc/blocks and are open.
 - **vq12 peaks at 1.47 V during the start at fast transistors with slow passives (open).** Seen in
   benches/fbreg.sp at that crossing only, 0.27 V above the final value. At the other crossings
   and corners the peak is 1.15 to 1.23 V. Not yet traced.
+
+## PFD and level shifters
+
+- **The PFD and shifters stretched the width difference.** benches/pfd_transfer.sp on the cells
+  of 2026-12-20 read the difference of the up_h and dn_h widths at 1.35, 1.61 and 1.26 times a
+  5 ps offset at tt, slow and fast, falling to 1.04 to 1.12 at 300 ps. A pulse's end is a
+  transition that starts from whatever level each node reached while the pulse lasted, and few
+  nodes had settled within a 235 ps lock pulse. The kit nor2 pulled up through two 2.24 µm pmos in
+  series, the inverter behind it drove about five times its own input, and up was still 80 mV
+  below the rail 20 ps before the mask at tt. In the shifter the 1.2 V-gated hv stages were still
+  mid-swing when a 250 ps pulse ended at slow. A wider pulse ended from a more settled level, and
+  later. Every stage now drives about three times its own input, the mask gate is a nand behind
+  a small inverter on Q_N, and the shifter pulls down through cascoded thin-oxide nmos. The
+  transfer is within 3.0 % of 1 at every corner (doc/blocks/pfd.md).
+- **A shared mask line coupled up and dn.** With one inverter driving both gates' mask inputs,
+  the edge of one gate's output kicked the line and moved the other gate's start by ±0.035 ps at
+  5 ps of offset, a slope that appears only near zero offset. Each gate then got its own kit
+  inv_1, whose fall followed its own gate's state and put 0.09 ps of the end into the difference
+  at slow. The two mask inverters are now lv devices of 4/2 µm, above twice their gate's input.
+- **upb's first inverter drove six times its input.** A 2/1 µm inverter into the pass gate and a
+  12 fF inverter gave upb 8 % more width difference than up at tt. It is 6/3 µm now.
+- **Reset pulse 326 ps at tt with four mask inverters.** The nand's 2 µm mask pmos and the
+  inverters' own loads made the end path slow, which would have put slow near 450 ps against
+  400 ps. Two inverters and a 4 µm mask pmos give 245, 343 and 181 ps at tt, slow and fast.
+- **Lock window edge below 0.25 ns at fast.** The new gate delays the sampled pulse by one stage,
+  and with the 21 µm resistor lkd read high at 0.25 ns at fast (pfd_lkd.sp). The resistor is
+  22 µm now.
+- **Cross-coupled shifter with cascoded pull-downs did not flip.** Its 2 µm pmos could not lift
+  the other side against the 12/5 µm output inverter within a 250 ps pulse at slow, and with casc
+  at 2.1 V a floating foot node rose to 1.67 V, above what a thin-oxide device may see. casc now
+  comes from an lv pmos diode on vdd12, and the stage has no latch.
+- **Two equal shifter paths drew current outside the pulse.** Driving outb's stage from inb
+  directly leaves its pmos weakly on whenever inb is high, 97 % of the time in lock, and the
+  shifter took 457 µW at slow. outb's stage takes the complement of inb through an lv inverter,
+  so both stages draw current only while in is high.
+- **Plain 1.2 V-gated hv pull-downs were too slow at slow.** With 40 and 48 µm hv nmos the
+  shifter's delay was 220 ps at slow, a 150 ps pulse was lost, and the transfer at 250 ps was
+  1.30. The cascoded thin-oxide pull-downs give 183 ps and pass 150 ps.
+- **PFD and shifters 547 µW at tt against 0.5 mW.** The first cascoded shifter (36 µm cascodes,
+  22 and 20 µm pmos) took 175 µW each (pfd_timing.sp). The cascodes are 28 µm, the pmos 14 and
+  18 µm, and the PFD's final drivers 16/8 µm, for 491 µW. The transfer at slow went from 1.0 %
+  to 3.0 % off.
+- **out and outb crossed 31 ps apart at slow.** With a 4 µm pull-down in the out inverter, out
+  fell late at the end of the pulse, and the pass gate of 3/6 µm in outb's path set outb early.
+  The inverter's nmos is 6 µm and the pass gate 2.5/5 µm, for −21 to +27 ps at the corners and
+  crossings.
+- **Transfer bench: measures failed at slow.** At fb +300 ps the up_h pulse ended after the
+  13.5 ns stop. The runs stop at 14.5 ns. The first version also indexed a vector by an element of
+  another in a let (diff_out[state[2]]), which ngspice does not parse, so the index goes through a
+  vector of its own.
