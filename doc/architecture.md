@@ -88,7 +88,7 @@ Estimated wire loads stay inside each cell as marked capacitors until the cell i
 | pfd | ref fb up upb dn dnb lkd rst vdd12 vss | tri-state PFD of kit flip-flops, reset pulse ≥ 150 ps at fast and ≤ 400 ps at slow, equal delays from ref and fb, lkd is up sampled about 0.44 ns after up rises or dn as long after dn rises, through matched delays, rst high holds up, dn and lkd low |
 | lvshift | in inb out outb vdd12 vdd25 vss | 1.2 V to 2.5 V with complementary outputs, up and dn paths matched within 5 ps, out and outb crossing within 30 ps of each other and their pulse widths within 30 ps (a longer skew opens both sink switches and pulls the lines' common mode), passes the PFD's reset pulse at every corner, edges ≤ 80 ps |
 | cp | up upb dn dnb vcp vcn dmp dmn trim4..trim0 pd ibias cmc vdd12 vdd25 vss | UP sources into vcp and sinks from vcn, DN the reverse, idle current steered to dmp and dmn, cmc sets the sinks, mismatch ≤ 3 %, output resistance ≥ 1 MΩ from 0.6 to 1.9 V, leakage ≤ 100 pA, Icp = 47 µA at trim 16 |
-| ugb (two) | in out ibias pd vdd25 vss | offset ≤ 3 mV, holds dmp at vcp (dmn at vcn) within 1 ns of a switch and within a few mV through the edge itself, through about 1 pF on the dummy behind about 1 kΩ |
+| ugb (two) | in out ibias pd vdd25 vss | offset ≤ 3 mV, holds dmp at vcp (dmn at vcn) within a few mV through the edge itself and within 0.1 mV before the next reference edge, through about 1 pF on the dummy behind about 1 kΩ |
 | cmfb | vcp vcn vcm cmc hold ibias pd vdd25 vss | senses at gates with no DC load, CM error ≤ 20 mV, PM ≥ 60° with the filter, hold high (1.2 V logic, tied to div_rst) stops it so that cmc sits on the pump's own replica of the sink bias |
 | lpf | vcp vcn c1p c1n vss | rppd and cap_cmim, values within 1 % |
 | preset | vcp vcn c1p c1n vcm vcmp vcmn sel1 sel0 vdd12 vdd25 vss | sel = 0 off, 1 vd = 0, 2 vd = +ΔV, 3 vd = −ΔV, on the lines and the C1 plates together, settles the filter from ±2 V to 1 mV in ≤ 150 ns, leakage ≤ 100 pA at 125 °C, release step in the lines' common mode ≤ 5 mV, held at its stored level through standby |
@@ -261,15 +261,26 @@ Pump chain:
   and the ugb takes its feedback before the resistor. 47 µA for 300 ps then moves a dummy by about
   14 mV, and the buffer restores it with a 1 ns time constant, well inside the cycle.
 - Each steering pair makes before it breaks, so the shared source node of a pair never jumps, and
-  the pump's cascode and bias nodes (pcasc, ncasc, pgate) are decoupled to their rails.
+  the pump's cascode and bias nodes (pcasc, ncasc, pgate) are decoupled to their rails. One
+  complementary pair cannot do it for both kinds of switch: a PMOS pair needs its gates to cross
+  low and an NMOS pair needs them to cross high, and Vtn + |Vtp| is far above the 0.4 V between the
+  lines. The crossing is therefore shaped inside cp, for each pair on its own.
 - The PFD and the level shifters pass the difference of the up and dn widths with a transfer of 1
   within 5 % at every corner, and the shifters pass the PFD's reset pulse at slow.
+- The loop's gain budget after trim (±17 %) leaves +4.5 % and −6.3 % for the pump chain before
+  the bandwidth reaches 3 or 5 MHz, so near lock (±5 and ±20 ps) the charge slope is designed
+  within +4 % and −6 % of Icp, and the 20 % of the rows holds out to ±300 ps. The model takes the
+  measured slope near lock at its code as the loop's current, so its bandwidth rows see whatever
+  error is left.
 - Icp is 47 µA at trim 16 at typical, about 22 to 88 µA over the range: cp's PMOS reference goes
   back to the first plan's ratio. The output resistance of at least 1 MΩ holds at every code that a
   corner picks.
 - The CM loop keeps at least 60° of phase margin at the lowest and the highest code that each
-  corner picks, at bgr's VCM. The cmc pole falls with Icp, so the cmfb's transconductance must
-  follow the trim, or the pole must be made independent of it.
+  corner picks, at bgr's VCM. The loop corrects the lines only while a switch steers a sink onto
+  them, so its gain follows the pump's duty: the reset pulse near lock, longer pulses in a relock.
+  Its margin is measured with up and dn held on, the largest gain it can have, because a lower
+  duty only lowers the crossover. The cmc pole falls with Icp, so the margin must hold at the
+  lowest code with that full gain.
 
 Loop design point:
 
@@ -284,5 +295,13 @@ Loop design point:
   present parameter sets this gives codes 15 to 16 at typical, 22 to 24 at slow and 7 to 10 at fast
   over every ratio and count error, so no corner picks a code in the bottom or top eighth (0 to 3,
   28 to 31).
-- C1 grows by 31 %, so a ±ΔV preset moves 31 % more charge through bgr's level buffers. The preset's
-  settling before a Kvco count and at release is measured again on the new filter.
+- C1 grows by 31 %, so a ±ΔV preset moves 31 % more charge through bgr's level buffers, and the
+  waits before a Kvco count and at release are set again from the preset's settling on the new
+  filter at every corner.
+- The bias wait after reset covers fbreg as well as bgr, because the ÷4 clock that the search
+  counts comes through cml2cmos on vq12. bgr reaches 1 % in 1.18 µs at slow and fbreg follows
+  within 0.2 µs, so the wait is set from both, with margin, and the cold start stays within 10 µs.
+- The ring misses the plan's Kvco window at the 3.2 GHz lock point (757 MHz/V at slow, 1404 MHz/V
+  at fast), and at 757 MHz/V the 150 ppm/K drift budget needs 0.105 V of room where 0.1 V is left.
+  The drift rows run at typical only; the band plan's drift at slow waits for the ring's drawn
+  layout, which moves its range anyway.
