@@ -18,15 +18,38 @@ import icarus  # noqa: E402
 import run as logic_run  # noqa: E402
 
 RATIOS = (6, 7, 8)
+# relock is the wake to the phase within 50 ps, coldstart the reset release to lock, the later
+# of that and the logic's lock flag; each has its flag's time and coldstart its phase's beside it
+KINDS = ("coldstart", "coldstart_flag", "coldstart_phase", "relock", "relock_flag")
 
 
 class TimingError(RuntimeError):
     pass
 
 
+def lock_times(errors, flag_ps, since_ps, band=50e-12, cycles=32):
+    """Times in ps from since_ps to the start of the last run of cycles phase errors within band,
+    and to the lock flag, from (ref time in s, error in s) pairs in time order."""
+    run_start, length = None, 0
+    for when, error in errors:
+        if abs(error) < band:
+            if length == 0:
+                run_start = when
+            length += 1
+        else:
+            length = 0
+    if run_start is None or length < cycles:
+        raise TimingError(f"the phase error never stayed within {band * 1e12:.0f} ps for {cycles} cycles")
+    phase_ps = round(run_start * 1e12) - since_ps
+    if phase_ps < 0 or flag_ps < since_ps:
+        raise TimingError(f"the phase settled {phase_ps} ps and the flag rose {flag_ps - since_ps} ps "
+                          "after the start, before it")
+    return phase_ps, flag_ps - since_ps
+
+
 def timing(params_path, build=None):
     """Cold start and relock from standby of the RTL against the event model, each the worst of
-    the three ratios, in us: reset release (or wake) to the lock flag with the phase in 50 ps."""
+    the three ratios, in us, with the lock flag's time beside each."""
     params_path = pathlib.Path(params_path).resolve()
     events.load(params_path)
     if build:
@@ -43,7 +66,7 @@ def timing(params_path, build=None):
         raise TimingError(f"no timing results in {out}")
     found = json.loads(out.read_text())
     figures = {}
-    for kind in ("coldstart", "relock"):
+    for kind in KINDS:
         values = [found.get(f"{kind}_m{ratio}_us") for ratio in RATIOS]
         if any(value is None for value in values):
             raise TimingError(f"{kind} is missing for a ratio in {out}")

@@ -4,6 +4,7 @@ import os
 import cocotb
 
 import events
+import timing
 from closed_loop import ADDR_CTRL, ClosedLoop
 
 PARAMS = events.load(os.environ["SPORL_PARAMS"])
@@ -28,10 +29,18 @@ async def cold_start_and_relock(dut, msel):
     if msel != 2:
         await bench.write(ADDR_CTRL, msel)
     cold = await bench.lock_time(bench.release_ps, COLD_LIMIT_PS)
+    phase, flag = timing.lock_times(bench.loop.errors, bench.lock_edges[-1], bench.release_ps)
+    if abs(max(phase, flag) - cold) > 1:
+        raise AssertionError(f"cold start of {cold} ps is not the later of {phase} and {flag} ps")
     record(f"coldstart_m{6 + msel}_us", cold / 1e6)
+    record(f"coldstart_phase_m{6 + msel}_us", phase / 1e6)
+    record(f"coldstart_flag_m{6 + msel}_us", flag / 1e6)
 
     await bench.write(ADDR_CTRL, msel | 4)
     await bench.run(STANDBY_CYCLES)
     await bench.write(ADDR_CTRL, msel)
-    relock = await bench.lock_time(bench.time_ps, RELOCK_LIMIT_PS)
-    record(f"relock_m{6 + msel}_us", relock / 1e6)
+    wake = bench.time_ps
+    await bench.lock_time(wake, RELOCK_LIMIT_PS)
+    phase, flag = timing.lock_times(bench.loop.errors, bench.lock_edges[-1], wake)
+    record(f"relock_m{6 + msel}_us", phase / 1e6)
+    record(f"relock_flag_m{6 + msel}_us", flag / 1e6)
