@@ -209,8 +209,8 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (LogicBenchError, logic_run.RunError, icarus.IcarusError, cosim.CosimError,
-            events.ParameterError, kit.KitError, ngspice.SimulationError,
-            subprocess.TimeoutExpired) as error:
+    except (LogicBenchError, logic_run.RunError, logic_run.parameter_file.ParamsError,
+            icarus.IcarusError, cosim.CosimError, events.ParameterError, kit.KitError,
+            ngspice.SimulationError, subprocess.TimeoutExpired) as error:
         print(f"logic: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,4 +1,6 @@
+import json
 import pathlib
+import shutil
 import sys
 
 import pytest
@@ -28,6 +30,69 @@ def test_reset_test_counts_an_output_left_out_of_reset(tmp_path, monkeypatch):
 def test_reset_test_of_the_product_runs(tmp_path, monkeypatch):
     monkeypatch.setattr(icarus, "BUILD", tmp_path)
     assert logic.reset_unknown() >= 0
+
+
+# PARAMETER SETS
+def set_tree(tmp_path):
+    """A tree with one cell and one fit file, and the four sets, the corners' fitted on it."""
+    (tmp_path / "analog").mkdir()
+    (tmp_path / "analog" / "ring.spice").write_text(".subckt ring a b\n.ends\n")
+    (tmp_path / "model").mkdir()
+    (tmp_path / "model" / "fit.py").write_text("FIT = 1\n")
+    cases = tmp_path / "tests" / "cases"
+    cases.mkdir(parents=True)
+    shutil.copy(ROOT / "tests" / "cases" / "params_design.json", cases)
+    digest = logic_run.parameter_file.sources_digest(tmp_path)
+    for corner in logic_run.CORNERS:
+        made = json.loads((ROOT / "tests" / "cases" / f"params_{corner}.json").read_text())
+        made["sources_sha256"] = digest
+        (cases / f"params_{corner}.json").write_text(json.dumps(made))
+    return cases
+
+
+def test_the_four_sets_are_taken_in_order(tmp_path):
+    cases = set_tree(tmp_path)
+    found = logic_run.parameter_sets(cases, tmp_path)
+    assert [path.name for path in found] == ["params_design.json", "params_tt.json", "params_slow.json",
+                                             "params_fast.json"]
+
+
+@pytest.mark.parametrize("name", ["params_design.json", "params_tt.json", "params_slow.json",
+                                  "params_fast.json"])
+def test_a_missing_set_stops_the_bench(tmp_path, name):
+    cases = set_tree(tmp_path)
+    (cases / name).unlink()
+    with pytest.raises(logic_run.RunError, match=f"no {name}"):
+        logic_run.parameter_sets(cases, tmp_path)
+
+
+def test_a_set_fitted_on_other_cells_stops_the_bench(tmp_path):
+    cases = set_tree(tmp_path)
+    (tmp_path / "analog" / "ring.spice").write_text(".subckt ring a b c\n.ends\n")
+    with pytest.raises(logic_run.RunError, match="make params CORNER=tt"):
+        logic_run.parameter_sets(cases, tmp_path)
+
+
+@pytest.mark.parametrize("corner", logic_run.CORNERS)
+def test_one_stale_or_unsigned_set_stops_the_bench(tmp_path, corner):
+    cases = set_tree(tmp_path)
+    path = cases / f"params_{corner}.json"
+    made = json.loads(path.read_text())
+    made["sources_sha256"] = "0" * 64
+    path.write_text(json.dumps(made))
+    with pytest.raises(logic_run.RunError, match=f"make params CORNER={corner}"):
+        logic_run.parameter_sets(cases, tmp_path)
+    del made["sources_sha256"]
+    path.write_text(json.dumps(made))
+    with pytest.raises(logic_run.RunError, match="missing"):
+        logic_run.parameter_sets(cases, tmp_path)
+
+
+def test_a_garbled_set_stops_the_bench(tmp_path):
+    cases = set_tree(tmp_path)
+    (cases / "params_slow.json").write_text('{"corner": "slow", ')
+    with pytest.raises(logic_run.RunError, match="params_slow.json"):
+        logic_run.parameter_sets(cases, tmp_path)
 
 
 # RESULTS OF THE COCOTB CASES

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import pathlib
 import sys
 import xml.etree.ElementTree
@@ -12,9 +13,10 @@ for folder in (HERE, ROOT / "model"):
 
 import events  # noqa: E402
 import icarus  # noqa: E402
+import params as parameter_file  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-CORNER_SETS = ["params_tt.json", "params_slow.json", "params_fast.json"]
+CORNERS = ("tt", "slow", "fast")
 BUILD = ROOT / "build" / "logic" / "cocotb"
 
 
@@ -22,10 +24,25 @@ class RunError(RuntimeError):
     pass
 
 
-def parameter_sets():
-    """The design-point set, and the corner sets once the model bench has written them."""
-    found = [CASES / "params_design.json"]
-    found += [CASES / name for name in CORNER_SETS if (CASES / name).is_file()]
+def parameter_sets(cases=None, root=ROOT):
+    """The design-point set and each corner's. The bench stops on a set that is missing, and on a
+    corner's set that was fitted on other cells or with another fit than the tree's."""
+    cases = pathlib.Path(cases or CASES)
+    found = [cases / "params_design.json"] + [cases / f"params_{corner}.json" for corner in CORNERS]
+    missing = [path.name for path in found if not path.is_file()]
+    if missing:
+        raise RunError(f"no {', '.join(missing)} in {cases}; the design set is typed by hand, and "
+                       f"make params CORNER=CORNER writes a corner's")
+    digest = parameter_file.sources_digest(root)
+    for corner, path in zip(CORNERS, found[1:]):
+        try:
+            made = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise RunError(f"{path}: {error}") from error
+        made = made.get("sources_sha256") if isinstance(made, dict) else None
+        if made != digest:
+            raise RunError(f"{path.name} was fitted on other cells or with another fit than these "
+                           f"(sources_sha256 {made or 'missing'}); run make params CORNER={corner}")
     return found
 
 
@@ -108,6 +125,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RunError, events.ParameterError, icarus.IcarusError) as error:
+    except (RunError, events.ParameterError, icarus.IcarusError, parameter_file.ParamsError) as error:
         print(f"logic: {error}", file=sys.stderr)
         sys.exit(1)
