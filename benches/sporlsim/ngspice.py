@@ -25,6 +25,8 @@ FATAL = (
     re.compile(r"simulation\(s\) aborted", re.I),
     re.compile(r"Timestep too small", re.I),
     re.compile(r"doAnalyses: iteration limit", re.I),
+    # Newton's report of a failed solve, which ngspice may hold back until the next stop of the run
+    re.compile(r"Too many iterations without convergence", re.I),
     re.compile(r"no such function|unknown subckt|could not find a valid modelname", re.I),
 )
 

@@ -140,6 +140,18 @@ block notes in doc/blocks carry the figures of each.
   `signoff sim signoff/sporl.toml loop --corner fast` (2026-12-21) read 1.081 on the curve against
   1.564 with the two-figure model from the same waves, and lock = 1.
 
+- **The check run at slow logged a failed Newton solve.** Its log read "doAnalyses: Too many
+  iterations without convergence" at the first stop of the transient, which no error pattern of
+  benches/sporlsim/ngspice.py caught. The report is ngspice's own from the operating point: Newton
+  from the seed's .nodeset stops on a singular matrix at the internal base of div2a's reference
+  npn, dynamic gmin stepping fails a step (with "the temperature limiting function received NaN")
+  and then completes, and ngspice holds the failed step's message back until the transient first
+  stops. The same operating point alone (the check deck to 3 ps, 39 s of CPU) showed it every time
+  on 2026-12-21, and none of these removed it: itl1 = 1000, a .nodeset of the deck's own hot
+  solution with the thermal nodes, the default sparse solver in place of KLU, noopiter,
+  gminfactor = 2 and optran. The pattern is now fatal in every run, so the check at slow fails
+  until its operating point converges without a failed step.
+
 ## CI
 
 - **CI failed on a new machine.** .ci/run installed apt packages without apt-get update, pinned
