@@ -55,6 +55,7 @@ DRIFT_LIMIT = 5e-12
 PERIOD_TOLERANCE = 0.002
 CHARGE_TOLERANCE = 0.5
 LEAST_STEP = 100e-12
+LEAST_VD_SPREAD = 0.5e-3
 POWER_WINDOW = 50e-9
 
 # Loaded lines at tt, half circuit (benches/lines_ac.sp), and the filter's R and C at the slow and
@@ -592,26 +593,16 @@ def pump_current(time, waves, ref_edges, offsets):
     return measure.line(offsets[inside], charges, least_spread=LEAST_STEP)[0]
 
 
-def predicted_c1_step(ref_edges, offsets, settled, icp, end, passives=None, gain=1.0, width=0.0,
-                      effective=None):
+def predicted_c1_step(ref_edges, offsets, settled, icp, end, passives=None):
     """Change of c1p - c1n that the pump's charge predicts by the time end.
 
-    Each cycle's charge Icp (x + (g - 1) clip(x, width)), with x = e - s the cycle's offset from
-    the settled one and g the pump's charge gain over its first width, or Icp effective(x) where a
-    measured charge curve is given, enters each line of the
-    half circuit and is shared between C2 and C1 through R with the time constant
+    Each cycle's charge Icp x, with x = e - s the cycle's offset from the settled one, enters each
+    line of the half circuit and is shared between C2 and C1 through R with the time constant
     tau = R C1 C2 / (C1 + C2), so the plates' difference moves by
-        2 Q / (C1 + C2) * (1 - exp(-(end - t) / tau)),
+        2 Icp x / (C1 + C2) * (1 - exp(-(end - t) / tau)),
     t being the cycle's later edge; a cycle that ends after end adds nothing. R and C are the
     loaded lines' at tt, scaled to the passive corner."""
-    if gain < 1.0 or width < 0.0:
-        raise LoopError(f"a pump charge gain of {gain} over {width} s cannot be right")
     offsets = numpy.asarray(offsets, dtype=float)
-    excess = offsets - settled
-    if effective is not None:
-        offsets = settled + effective(excess)
-    else:
-        offsets = settled + excess + (gain - 1.0) * numpy.clip(excess, -width, width)
     passives = passives or {}
     resistance = R_ZERO * R_SCALE[passives.get("res", "typ")]
     c1 = C1_HALF * C_SCALE[passives.get("cap", "typ")]
@@ -622,11 +613,9 @@ def predicted_c1_step(ref_edges, offsets, settled, icp, end, passives=None, gain
     return 2 * icp * float(numpy.sum((offsets - settled) * shared)) / (c1 + c2)
 
 
-def check_figures(time, waves, vdd, release, settled, icp, passives=None, gain=1.0, width=0.0,
-                  effective=None):
-    """Count, mean fb period and C1 change of the check run, against the charge the pump's measured
-    current and the run's own phase offsets predict, through the pump's charge curve from the
-    model's PFD and pump deck at the corner (effective), or its charge gain g over a width."""
+def check_figures(time, waves, vdd, release, settled, icp, passives=None):
+    """Count, mean fb period and C1 change of the check run, against the charge that the pump's
+    measured current and the run's own phase offsets predict."""
     fb_all = edges(time, waves["fb"], vdd, release)
     if fb_all.size < CHECK_CYCLES + 1:
         raise LoopError(f"only {fb_all.size} fb edges in the transistor check")
@@ -643,7 +632,7 @@ def check_figures(time, waves, vdd, release, settled, icp, passives=None, gain=1
     period = (end - start) / CHECK_CYCLES
     c1 = waves["c1p"] - waves["c1n"]
     step = float(numpy.interp(end, time, c1) - numpy.interp(start, time, c1))
-    predicted = predicted_c1_step(ref_edges, offsets, settled, icp, end, passives, gain, width, effective)
+    predicted = predicted_c1_step(ref_edges, offsets, settled, icp, end, passives)
     weighted = predicted_c1_step(ref_edges, offsets, settled, 1.0, end) * (C1_HALF + C2_LINE) / 2
     judged = abs(weighted) >= LEAST_STEP
     ratio = step / predicted if predicted else float("nan")
@@ -660,6 +649,44 @@ def check_figures(time, waves, vdd, release, settled, icp, passives=None, gain=1
         "offsets": offsets,
         "vd": float((waves["vcp"] - waves["vcn"])[window].mean()),
     }
+
+
+def check_kvco(time, waves, vdd, release):
+    """The ring's gain in the check run, the vd it was taken at and the ring's drift: N over each fb
+    period, which is the ring's mean frequency over it, fitted by least squares to vd averaged over
+    the same period and to the period's middle in time, and the mean of those vd averages.
+
+    The ring still drifts in the check run (14 MHz/us in a trial at slow), and without the time
+    term that drift reads as gain (629 in place of 747 MHz/V there). The windows lie between fb
+    edges, not shifted back by the 0.3 to 0.4 ns from the ring to fb, which moves the gain by
+    about 1 %."""
+    fb_edges = edges(time, waves["fb"], vdd, release)[:CHECK_CYCLES + 1]
+    if fb_edges.size < 5:
+        raise LoopError(f"only {fb_edges.size} fb edges to take the check run's Kvco from")
+    periods = numpy.diff(fb_edges)
+    middles = (fb_edges[:-1] + fb_edges[1:]) / 2
+    try:
+        averages = measure.window_charges(time, waves["vcp"] - waves["vcn"], fb_edges[:-1],
+                                          fb_edges[1:]) / periods
+    except measure.MeasureError as error:
+        raise LoopError(f"the check run's Kvco: {error}") from error
+    if numpy.ptp(averages) < LEAST_VD_SPREAD:
+        raise LoopError(f"the check run's vd spreads over {numpy.ptp(averages) * 1e3:.2f} mV, too "
+                        f"little to take Kvco from")
+    terms = numpy.column_stack([averages, middles - middles.mean(), numpy.ones_like(averages)])
+    (kvco, drift, _), *_ = numpy.linalg.lstsq(terms, RATIO / periods, rcond=None)
+    if not kvco > 0:
+        raise LoopError(f"the check run's Kvco reads {kvco / 1e6:.0f} MHz/V, not positive")
+    return float(kvco), float(averages.mean()), float(drift)
+
+
+def model_kvco(fitted_model, band, vd):
+    """The fitted model's Kvco in band at vd, the slope of its quadratic there."""
+    params, _, linear = fitted_model
+    rows = params["ring"]["f_hz"]
+    if not 0 <= band < len(rows) or rows[band] is None:
+        raise LoopError(f"the model's fit has no ring curve for band {band}")
+    return float(linear.quadratic_at(*linear.ring_curve(params, band), vd)[1])
 
 
 def ring_error(choice, check):
@@ -704,45 +731,6 @@ def logic_figures(time, waves, vdd, choice):
     return status
 
 
-def committed_model(ctx):
-    """The model's set committed for this corner (tests/cases/params_CORNER.json, written by
-    benches/model.py --write-params), or None where there is none for these conditions and models.
-    A set for these conditions that was fitted on other cells or with another fit is an error, so
-    that a stale set is regenerated rather than compared against."""
-    path = kit.ROOT / "tests" / "cases" / f"params_{ctx.corner}.json"
-    if not path.is_file():
-        return None
-    model_bench = model_bench_module()
-    parameters = importlib.import_module("model.params")
-    try:
-        params = parameters.load(path)
-    except parameters.ParamsError as error:
-        raise LoopError(f"{path.name}: {error}") from error
-    conditions = ctx.params()
-    same = (all(abs(params[key] - conditions[name]) < 1e-9
-                for key, name in (("vdd", "vdd"), ("vdd25", "vdd25"), ("temp_c", "temp")))
-            and params.get("libraries") == parameters.model_libraries(ctx.header.read_text()))
-    if not same:
-        return None
-    if params.get("sources_sha256") != parameters.sources_digest(kit.ROOT):
-        raise LoopError(f"{path.name} was fitted on other cells or with another fit; "
-                        f"run make params CORNER={ctx.corner}")
-    if not (params.get("pump_charge") or {}).get("curve_s"):
-        raise LoopError(f"{path.name} has no pump charge curve; run make params CORNER={ctx.corner}")
-    return params, model_bench.trim_function(), importlib.import_module("model.linear")
-
-
-def choose_from_model(params, held):
-    """Band, Kvco, trim and preset from the ring of the model's set, as choose() takes them from
-    the ring measured here."""
-    vd_points = [round(value, 9) for value in params["ring"]["vd_v"]]
-    low_at, mid_at, high_at = (vd_points.index(value) for value in (-DELTA_V, 0.0, DELTA_V))
-    curves = {band: row for band, row in enumerate(params["ring"]["f_hz"]) if row}
-    found = {band: row[mid_at] for band, row in curves.items()}
-    band = pick_band(found, TARGET_HZ)
-    return choice_from(found, band, curves[band][low_at], curves[band][high_at], held)
-
-
 def model_bench_module():
     """benches/model.py as a module; loading it puts the project's root ahead of benches/, where
     model/ is a package."""
@@ -764,71 +752,41 @@ def model_job(ctx):
     return params, trim_function, importlib.import_module("model.linear")
 
 
-def charge_gain(choice, fitted_model):
-    """The pump's charge gain near lock at the bench's trim code and the width over which it holds,
-    from the model's PFD and pump deck at the corner."""
+def model_loop(choice, fitted_model, gain=1.0):
+    """The model's loop at ratio MSEL and at the bench's own trim code, its pump current and charge
+    law the model's, with the loop gain scaled by gain."""
     params, _, linear = fitted_model
-    width = (params.get("pump_charge") or {}).get("excess_s")
-    if width is None:
-        raise LoopError("the model's fit gave no width for the pump's charge gain")
-    return linear.pump_gain(params, choice["trim"]), width
 
+    def bench_code(count_plus, count_minus, msel):
+        return choice["trim"]
 
-def charge_curve(choice, fitted_model):
-    """The pump's charge per cycle over Icp as a function of x, the offset from its zero-charge
-    point, from the model's PFD and pump deck at the corner: E(x0 + x) with E the measured curve
-    and x0 where it crosses zero, straight between the deck's offsets and with slope 1 (Icp alone)
-    beyond the outermost. The deck runs at its own code; the extra charge E(x0 + x) - x is scaled
-    by (g - 1) at the bench's code over (g - 1) at the deck's, the way the switches' fixed extra
-    charge scales with 1/Icp."""
-    params, _, linear = fitted_model
-    charge = params.get("pump_charge") or {}
-    curve, code = charge.get("curve_s"), charge.get("curve_code")
-    if not curve or code is None:
-        raise LoopError("the model's fit gave no charge curve for the pump")
-    offsets, values = numpy.array(curve, dtype=float).T
-    if offsets.size < 3 or numpy.any(numpy.diff(offsets) <= 0) or numpy.any(numpy.diff(values) <= 0):
-        raise LoopError("the pump's charge curve does not rise with the offset at every point")
-    if not values[0] < 0 < values[-1]:
-        raise LoopError("the pump's charge curve does not cross zero between its offsets")
-    zero = float(numpy.interp(0.0, values, offsets))
-    deck_gain = linear.pump_gain(params, int(code))
-    if deck_gain <= 1.0:
-        raise LoopError(f"the pump's charge gain at the deck's code {code} is {deck_gain}, not above 1")
-    scale = (linear.pump_gain(params, choice["trim"]) - 1.0) / (deck_gain - 1.0)
-
-    def effective(x):
-        at = zero + numpy.asarray(x, dtype=float)
-        inside = numpy.interp(at, offsets, values)
-        measured = numpy.where(at < offsets[0], values[0] + at - offsets[0],
-                               numpy.where(at > offsets[-1], values[-1] + at - offsets[-1], inside))
-        x = at - zero
-        return x + scale * (measured - x)
-
-    return effective
+    try:
+        return linear.loop_at(params, MSEL, bench_code, gain=gain)
+    except linear.LinearError as error:
+        raise LoopError(f"the model's loop: {error}") from error
 
 
 def model_comparison(choice, fitted_model, offsets, settled):
     """The model's phase error after the measured step against the settling run's, cycle by cycle
     from the first reference edge after the release, both taken about the settled offset. The model
-    runs at the bench's trim code, whose current it takes from its own fit with the pump's charge
-    gain over the fitted excess width and Icp beyond, and starts from the preset level less its own
-    lock point, so that it carries the same frequency error as the run."""
+    runs at the bench's trim code and starts from the preset level less its own lock point, so that
+    it carries the same frequency error as the run. The same comparison with the model's loop gain
+    halved and doubled shows whether the figure can tell a wrong gain."""
     params, trim_function, linear = fitted_model
-    loop = linear.loop_at(params, MSEL, trim_function)
-    model_trim = loop["code"]
-    loop["pump_gain"], loop["excess_s"] = charge_gain(choice, fitted_model)
-    loop["icp_a"] = params["icp_a"][choice["trim"]] * loop["pump_gain"]
+    model_trim = linear.loop_at(params, MSEL, trim_function)["code"]
+    loop = model_loop(choice, fitted_model)
     level = {0.0: 0.0, DELTA_V: params["preset"]["delta_v"], -DELTA_V: -params["preset"]["delta_v"]}
     start_vd = level[choice["preset"]] - loop["vd_v"]
     measured = numpy.asarray(offsets, dtype=float) - settled
-    modelled = linear.trajectory(loop, float(measured[0]), measured.size, start_vd)
-    # the same with the pump's DC current alone, the slope of its charge beyond 250 ps of offset
-    bare = dict(loop, icp_a=params["icp_a"][choice["trim"]], pump_gain=1.0, excess_s=None)
-    bare_error = measure.trajectory_error(measured, linear.trajectory(bare, float(measured[0]),
-                                                                      measured.size, start_vd))
-    return {"step_error": measure.trajectory_error(measured, modelled), "model_trim": model_trim,
-            "step_error_icp_only": bare_error,
+
+    def error(gain):
+        modelled = linear.trajectory(model_loop(choice, fitted_model, gain), float(measured[0]),
+                                     measured.size, start_vd)
+        return measure.trajectory_error(measured, modelled), modelled
+
+    step_error, modelled = error(1.0)
+    return {"step_error": step_error, "step_error_half": error(0.5)[0],
+            "step_error_double": error(2.0)[0], "model_trim": model_trim,
             "model_kvco": loop["kvco_hz_v"], "model_icp": loop["icp_a"], "model_band": loop["band"],
             "model_start_vd": start_vd, "worst_cycle": int(numpy.argmax(numpy.abs(measured - modelled))),
             "measured": measured, "modelled": modelled}
@@ -849,36 +807,34 @@ def check_job(ctx, choice):
     return time, waves, cpu + seed_cpu, retried
 
 
-def two_run(ctx, choice, params, args, committed=None):
+def two_run(ctx, choice, params, args):
     vdd = params["vdd"]
     writes = register_writes(choice)
     before = children_cpu()
     release, stimulus_file = logic_release(ctx, writes, choice)
     logic_cpu = children_cpu() - before
-    # The runs side by side: the check, the settling run and, without a committed set, the
-    # model's fit, which takes nothing from the other two.
+    # The check, the settling run and the model's fit side by side. The fit measures the blocks
+    # again in its own decks and takes nothing from the other two.
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         checking = pool.submit(check_job, ctx, choice)
         settling = pool.submit(settle_job, ctx, choice, args, release, stimulus_file)
-        fitting = pool.submit(model_job, ctx) if committed is None else None
+        fitting = pool.submit(model_job, ctx)
         time, waves, _, settle_cpu = settling.result()
         check_time, check_waves, check_cpu, retried = checking.result()
-        fitted_model = fitting.result() if fitting else committed
+        fitted_model = fitting.result()
 
     logic = logic_figures(time, waves, vdd, choice)
     settle = settling_figures(time, waves, vdd, logic["release"])
+    # The check's prediction takes the pump current that the settling run measured on transistors
+    # at this code and corner, not the model's, so that the check leans on nothing fitted.
     icp = pump_current(time, waves, settle["ref_edges"], settle["offsets"])
-    gain, width = charge_gain(choice, fitted_model)
-    effective = charge_curve(choice, fitted_model)
     check = check_figures(check_time, check_waves, vdd, CHECK_RELEASE, settle["settled"], icp,
-                          ctx.passives, effective=effective)
-    # the same prediction with the two-figure charge gain, printed beside it
-    two_figure = check_figures(check_time, check_waves, vdd, CHECK_RELEASE, settle["settled"], icp,
-                               ctx.passives, gain, width)
-    check["c1_ratio_two_figure"] = two_figure["c1_ratio"]
+                          ctx.passives)
+    kvco, kvco_vd, drift = check_kvco(check_time, check_waves, vdd, CHECK_RELEASE)
     return {"settle": settle, "settle_cpu": settle_cpu, "icp": icp, "check": check, "logic": logic,
-            "charge_gain": gain, "charge_width": width,
             "check_cpu": check_cpu, "logic_cpu": logic_cpu, "seed_retry": retried, "ring_error": ring_error(choice, check),
+            "check_kvco": kvco, "check_kvco_vd": kvco_vd, "check_drift": drift,
+            "model_kvco": model_kvco(fitted_model, choice["band"], kvco_vd),
             "latency": first_fb(check_time, check_waves, vdd, CHECK_RELEASE) - CHECK_RELEASE,
             "power": power(check_time, check_waves, params),
             "model": model_comparison(choice, fitted_model, settle["offsets"], settle["settled"])}
@@ -942,12 +898,14 @@ def report(choice, results, args):
     lines.append(f"check_first_offset_ps = {check['offsets'][0] * 1e12:.1f}")
     lines.append(f"check_c1_step_mv = {check['c1_step'] * 1e3:.4f}")
     lines.append(f"check_c1_predicted_mv = {check['c1_predicted'] * 1e3:.4f}")
-    lines.append(f"check_charge_gain = {results['charge_gain']:.4f}")
-    lines.append(f"check_charge_width_ps = {results['charge_width'] * 1e12:.2f}")
     lines.append(f"check_c1_ratio = {check['c1_ratio']:.3f}")
-    lines.append(f"check_c1_ratio_two_figure = {check['c1_ratio_two_figure']:.3f}")
     lines.append(f"check_correction_ok = {int(check['correction_ok'])}")
     lines.append(f"check_ring_fit_error_pct = {results['ring_error'] * 100:.3f}")
+    lines.append(f"check_vd_v = {results['check_kvco_vd']:.4f}")
+    lines.append(f"check_kvco_mhz_v = {results['check_kvco'] / 1e6:.1f}")
+    lines.append(f"check_ring_drift_mhz_us = {results['check_drift'] / 1e12:.2f}")
+    lines.append(f"model_kvco_mhz_v = {results['model_kvco'] / 1e6:.1f}")
+    lines.append(f"kvco_error_pct = {(results['check_kvco'] / results['model_kvco'] - 1) * 100:.2f}")
     logic = results["logic"]
     lines.append(f"logic_release_ns = {logic['release'] * 1e9:.3f}")
     lines.append(f"logic_locked = {logic['locked']}")
@@ -962,13 +920,14 @@ def report(choice, results, args):
     model = results["model"]
     lines.append(f"model_band = {model['model_band']}")
     lines.append(f"model_trim = {model['model_trim']}")
-    lines.append(f"model_kvco_mhz_v = {model['model_kvco'] / 1e6:.1f}")
+    lines.append(f"model_loop_kvco_mhz_v = {model['model_kvco'] / 1e6:.1f}")
     lines.append(f"model_icp_ua = {model['model_icp'] * 1e6:.2f}")
     lines.append(f"step_ps = {model['measured'][0] * 1e12:.1f}")
     lines.append(f"model_start_vd_v = {model['model_start_vd']:.4f}")
     lines.append(f"step_error_cycle = {model['worst_cycle']}")
-    lines.append(f"step_error_icp_only_pct = {model['step_error_icp_only'] * 100:.2f}")
     lines.append(f"step_error_pct = {model['step_error'] * 100:.2f}")
+    lines.append(f"step_error_half_pct = {model['step_error_half'] * 100:.2f}")
+    lines.append(f"step_error_double_pct = {model['step_error_double'] * 100:.2f}")
     lines.append(f"settle_sim_us = {args.stop_us:g}")
     lines.append(f"settle_cpu_s = {results['settle_cpu']:.1f}")
     lines.append(f"check_cpu_s = {results['check_cpu']:.1f}")
@@ -998,21 +957,19 @@ def main():
         ctx = bench.context(name, args.corner, args.cells)
         params = ctx.params()
         before = ngspice.CPU.total()
-        committed = None if args.full else committed_model(ctx)
         held = seed.bgr(ctx)
-        choice = choose(ctx, held) if committed is None else choose_from_model(committed[0], held)
+        choice = choose(ctx, held)
         choose_cpu = ngspice.CPU.total() - before
+        choose_wall = clock.monotonic() - started
         if args.full:
             results = full_run(ctx, choice, params, args)
         else:
-            results = two_run(ctx, choice, params, args, committed)
-            results["committed"] = committed is not None
+            results = two_run(ctx, choice, params, args)
     except (kit.KitError, ngspice.SimulationError, measure.MeasureError, LoopError, ValueError) as error:
         sys.exit(f"loop: {error}")
     lines = report(choice, results, args)
     lines.append(f"choose_cpu_s = {choose_cpu:.1f}")
-    if not args.full:
-        lines.append(f"model_committed = {int(results['committed'])}")
+    lines.append(f"choose_wall_s = {choose_wall:.0f}")
     total = children_cpu()
     if not args.full:
         # the fit's runs overlap the check and settling runs, so its share is what is left of the total

@@ -212,30 +212,6 @@ def test_predicted_step_of_one_shared_cycle():
     assert predicted * 1e3 == pytest.approx(0.291, abs=0.002)
 
 
-def test_predicted_step_with_the_pump_charge_gain_inside_and_beyond_its_width():
-    icp, edges = 36e-6, numpy.array([0.0, 10e-9])
-    offsets = numpy.array([-40e-12, 30e-12])
-    plain = loop.predicted_c1_step(edges, offsets, 5e-12, icp, 1e-6)
-    # every offset inside the width carries g times the charge
-    assert loop.predicted_c1_step(edges, offsets, 5e-12, icp, 1e-6, gain=2.0, width=100e-12) == \
-        pytest.approx(2 * plain)
-    # with no width the gain does nothing
-    assert loop.predicted_c1_step(edges, offsets, 5e-12, icp, 1e-6, gain=2.0, width=0.0) == \
-        pytest.approx(plain)
-    # beyond the width only (g - 1) times the width is added, with the offset's sign
-    far = loop.predicted_c1_step(numpy.array([0.0]), numpy.array([-300e-12]), 0.0, icp, 1e-6,
-                                 gain=3.0, width=10e-12)
-    assert far == pytest.approx(loop.predicted_c1_step(numpy.array([0.0]), numpy.array([-320e-12]),
-                                                       0.0, icp, 1e-6))
-
-
-@pytest.mark.parametrize("gain, width", [(0.5, 10e-12), (2.0, -1e-12)])
-def test_predicted_step_refuses_an_impossible_charge_gain(gain, width):
-    with pytest.raises(loop.LoopError):
-        loop.predicted_c1_step(numpy.array([0.0]), numpy.array([1e-10]), 0.0, 36e-6, 1e-6, gain=gain,
-                               width=width)
-
-
 def test_predicted_step_counts_from_the_settled_offset_and_shares_over_tau():
     icp = 36e-6
     tau = loop.R_ZERO * loop.C1_HALF * loop.C2_LINE / (loop.C1_HALF + loop.C2_LINE)
@@ -434,19 +410,20 @@ def model_set():
     return loaded, trim_code, linear
 
 
+def model_trajectory(fitted_model, choice, step, cycles, gain=1.0):
+    parameters, _, linear = fitted_model
+    model = linear.loop_at(parameters, loop.MSEL, lambda plus, minus, msel: choice["trim"], gain=gain)
+    level = {0.0: 0.0, -loop.DELTA_V: -parameters["preset"]["delta_v"]}[choice["preset"]]
+    return linear.trajectory(model, step, cycles, level - model["vd_v"])
+
+
 def test_model_comparison_of_its_own_trajectory_is_zero_and_sees_a_factor_of_two():
     fitted_model = model_set()
-    parameters, trim_code, linear = fitted_model
     choice = {"band": 5, "trim": 10, "preset": 0.0}
-    same = loop.model_comparison(choice, fitted_model, numpy.zeros(3) + 1e-9, 0.0)
-    model = linear.loop_at(parameters, loop.MSEL, trim_code)
-    model["pump_gain"] = linear.pump_gain(parameters, 10)
-    model["icp_a"] = parameters["icp_a"][10] * model["pump_gain"]
-    expected = linear.trajectory(model, 1.1e-9, 120, same["model_start_vd"])
+    expected = model_trajectory(fitted_model, choice, 1.1e-9, 120)
     settled = 3e-12
     found = loop.model_comparison(choice, fitted_model, expected + settled, settled)
     assert found["step_error"] == pytest.approx(0.0, abs=1e-9)
-    assert found["model_start_vd"] == pytest.approx(-model["vd_v"])
     tail = numpy.max(numpy.abs(expected[1:])) / expected[0]
     doubled = numpy.concatenate([expected[:1], 2 * expected[1:]])
     flipped = numpy.concatenate([expected[:1], -expected[1:]])
@@ -454,7 +431,31 @@ def test_model_comparison_of_its_own_trajectory_is_zero_and_sees_a_factor_of_two
         == pytest.approx(tail)
     assert loop.model_comparison(choice, fitted_model, flipped + settled, settled)["step_error"] \
         == pytest.approx(2 * tail)
-    assert found["step_error_icp_only"] > 0
+
+
+def test_model_comparison_runs_at_the_bench_code_with_the_model_current():
+    fitted_model = model_set()
+    parameters, _, linear = fitted_model
+    found = loop.model_comparison({"band": 5, "trim": 20, "preset": 0.0}, fitted_model,
+                                  numpy.linspace(1e-9, 0.0, 50), 0.0)
+    assert found["model_icp"] == pytest.approx(parameters["icp_a"][20] * linear.pump_gain(parameters, 20))
+    assert found["model_trim"] != 20
+
+
+@pytest.mark.parametrize("gain, name", [(0.5, "step_error_half"), (2.0, "step_error_double")])
+def test_model_comparison_with_the_gain_halved_and_doubled(gain, name):
+    fitted_model = model_set()
+    choice = {"band": 5, "trim": 10, "preset": -loop.DELTA_V}
+    right = model_trajectory(fitted_model, choice, 1.1e-9, 150)
+    wrong = model_trajectory(fitted_model, choice, 1.1e-9, 150, gain)
+    # a run that follows the model's own gain: the other gains read their distance from it
+    found = loop.model_comparison(choice, fitted_model, right, 0.0)
+    assert found[name] == pytest.approx(numpy.max(numpy.abs(wrong - right)) / 1.1e-9)
+    assert found[name] > 0.2
+    # a run at the wrong gain reads zero there and the distance on the main figure
+    found = loop.model_comparison(choice, fitted_model, wrong, 0.0)
+    assert found[name] == pytest.approx(0.0, abs=1e-9)
+    assert found["step_error"] == pytest.approx(numpy.max(numpy.abs(wrong - right)) / 1.1e-9)
 
 
 def test_model_comparison_starts_from_the_preset_level_less_the_lock_point():
@@ -467,135 +468,62 @@ def test_model_comparison_starts_from_the_preset_level_less_the_lock_point():
     assert low["model_start_vd"] - zero["model_start_vd"] == pytest.approx(-parameters["preset"]["delta_v"])
 
 
-def test_charge_gain_comes_from_the_fit_and_needs_its_width():
+# RING GAIN IN THE CHECK RUN
+def kvco_waves(vd_levels, kvco, f0=3.2e9, vdd=1.2, step=1e-12, drift=0.0):
+    """fb edges of a ring at f0 + kvco vd, vd held at each level for one fb period, moving by drift
+    in Hz/s from one period to the next."""
+    periods = loop.RATIO / (f0 + kvco * numpy.asarray(vd_levels)
+                            + drift * loop.PERIOD * numpy.arange(len(vd_levels)))
+    fb_edges = loop.CHECK_RELEASE + 4e-9 + numpy.concatenate(([0.0], numpy.cumsum(periods)))
+    time = numpy.arange(0.0, fb_edges[-1] + 0.6 * loop.PERIOD, step)
+    # straight 40 ps edges, whose crossings read exactly between samples
+    corners = [(edge + shift, level) for edge in fb_edges
+               for shift, level in ((-20e-12, 0.0), (20e-12, vdd), (4.98e-9, vdd), (5.02e-9, 0.0))]
+    fb = numpy.interp(time, *zip(*corners), left=0.0, right=0.0)
+    index = numpy.clip(numpy.searchsorted(fb_edges, time, side="right") - 1, 0, len(vd_levels) - 1)
+    vd = numpy.asarray(vd_levels)[index]
+    return time, {"fb": fb, "vcp": 1.5 + vd / 2, "vcn": 1.5 - vd / 2}
+
+
+LEVELS = [0.046, 0.044, 0.043, 0.0415, 0.0408, 0.0405, 0.0403, 0.0402, 0.0401, 0.040]
+
+
+def test_check_kvco_reads_the_slope_and_the_mean_vd():
+    time, waves = kvco_waves(LEVELS, 760e6)
+    kvco, vd, drift = loop.check_kvco(time, waves, 1.2, loop.CHECK_RELEASE)
+    assert kvco == pytest.approx(760e6, rel=0.01)
+    assert vd == pytest.approx(numpy.mean(LEVELS), abs=2e-5)
+    assert abs(drift) < 0.05e12
+    time, waves = kvco_waves(LEVELS, 1520e6)
+    assert loop.check_kvco(time, waves, 1.2, loop.CHECK_RELEASE)[0] == pytest.approx(1520e6, rel=0.01)
+
+
+@pytest.mark.parametrize("drift", [14e12, -14e12])
+def test_check_kvco_keeps_a_drift_of_the_ring_out_of_the_gain(drift):
+    # 14 MHz/us moves the ring 0.14 MHz a cycle, as much as 0.2 mV of vd at 760 MHz/V
+    time, waves = kvco_waves(LEVELS, 760e6, drift=drift)
+    kvco, _, found = loop.check_kvco(time, waves, 1.2, loop.CHECK_RELEASE)
+    assert kvco == pytest.approx(760e6, rel=0.02)
+    assert found == pytest.approx(drift, rel=0.05)
+
+
+def test_check_kvco_refuses_a_falling_ring_a_flat_vd_and_too_few_edges():
+    time, waves = kvco_waves(LEVELS, -760e6)
+    with pytest.raises(loop.LoopError, match="not positive"):
+        loop.check_kvco(time, waves, 1.2, loop.CHECK_RELEASE)
+    time, waves = kvco_waves([0.04] * 10, 760e6)
+    with pytest.raises(loop.LoopError, match="spreads"):
+        loop.check_kvco(time, waves, 1.2, loop.CHECK_RELEASE)
+    time, waves = kvco_waves(LEVELS[:2], 760e6)
+    with pytest.raises(loop.LoopError, match="fb edges"):
+        loop.check_kvco(time, waves, 1.2, loop.CHECK_RELEASE)
+
+
+def test_model_kvco_is_the_slope_of_the_band_at_the_vd():
     parameters, trim_code, linear = model_set()
-    parameters["pump_charge"] = {"gain_by_code": {"0": 2.0, "31": 1.5}, "excess_s": 30e-12}
-    gain, width = loop.charge_gain({"trim": 0}, (parameters, trim_code, linear))
-    assert gain == pytest.approx(2.0) and width == pytest.approx(30e-12)
-    parameters["pump_charge"] = {"gain_by_code": {"0": 2.0}}
-    with pytest.raises(loop.LoopError):
-        loop.charge_gain({"trim": 0}, (parameters, trim_code, linear))
-
-
-def curve_set(curve, code="0", gains=None):
-    parameters, trim_code, linear = model_set()
-    parameters["pump_charge"] = {"gain_by_code": gains or {"0": 2.0, "31": 1.5}, "excess_s": 30e-12,
-                                 "curve_s": curve, "curve_code": int(code)}
-    return parameters, trim_code, linear
-
-
-# a pump that carries 2 Icp up to 20 ps either side of its zero at +5 ps, and Icp beyond
-MEASURED = [[-100e-12, -125e-12], [-10e-12, -30e-12], [5e-12, 0.0], [20e-12, 30e-12],
-            [100e-12, 110e-12]]
-
-
-def test_charge_curve_is_taken_about_its_zero_and_is_straight_between_its_points():
-    effective = loop.charge_curve({"trim": 0}, curve_set(MEASURED))
-    assert effective(numpy.array([0.0]))[0] == pytest.approx(0.0, abs=1e-18)
-    assert effective(numpy.array([15e-12]))[0] == pytest.approx(30e-12)
-    assert effective(numpy.array([-15e-12]))[0] == pytest.approx(-30e-12)
-    # halfway from -10 to -100 ps of offset, that is -60 ps about the zero
-    assert effective(numpy.array([-60e-12]))[0] == pytest.approx(-77.5e-12)
-    # beyond the outermost point the slope is Icp's
-    assert effective(numpy.array([195e-12]))[0] == pytest.approx(110e-12 + 100e-12)
-    assert effective(numpy.array([-205e-12]))[0] == pytest.approx(-125e-12 - 100e-12)
-
-
-def test_charge_curve_scales_the_extra_charge_to_the_bench_code():
-    # g is 2.0 at the deck's code 0 and 1.5 at code 31, so code 31 carries half the extra charge
-    effective = loop.charge_curve({"trim": 31}, curve_set(MEASURED))
-    assert effective(numpy.array([15e-12]))[0] == pytest.approx(15e-12 + 0.5 * 15e-12)
-
-
-def test_check_prediction_follows_the_measured_curve():
-    icp, edges = 36e-6, numpy.array([0.0, 10e-9])
-    offsets = numpy.array([-55e-12, 20e-12])
-    effective = loop.charge_curve({"trim": 0}, curve_set(MEASURED))
-    curved = loop.predicted_c1_step(edges, offsets, 5e-12, icp, 1e-6, effective=effective)
-    by_hand = loop.predicted_c1_step(edges, 5e-12 + effective(offsets - 5e-12), 5e-12, icp, 1e-6)
-    assert curved == pytest.approx(by_hand)
-
-
-@pytest.mark.parametrize("curve, code", [
-    (None, "0"),
-    ([[-10e-12, -20e-12], [10e-12, 20e-12]], "0"),
-    ([[-10e-12, -20e-12], [0.0, 5e-12], [10e-12, 3e-12]], "0"),
-    ([[-10e-12, 5e-12], [0.0, 10e-12], [10e-12, 20e-12]], "0"),
-])
-def test_a_charge_curve_that_cannot_be_right_is_an_error(curve, code):
-    parameters = curve_set(curve, code)
-    if curve is None:
-        del parameters[0]["pump_charge"]["curve_s"]
-    with pytest.raises(loop.LoopError):
-        loop.charge_curve({"trim": 0}, parameters)
-
-
-def test_a_charge_curve_at_a_code_without_gain_is_an_error():
-    with pytest.raises(loop.LoopError):
-        loop.charge_curve({"trim": 0}, curve_set(MEASURED, gains={"0": 1.0}))
-
-
-# THE MODEL'S COMMITTED SET
-class SetContext:
-    def __init__(self, root, corner="tt", temp=27.0):
-        self.corner = corner
-        self.header = root / "header.spice"
-        self.header.write_text("* tt\n.lib /kit/cornerMOSlv.lib mos_tt\n.temp 27\n")
-        self.conditions = {"vdd": 1.2, "vdd25": 2.5, "temp": temp}
-
-    def params(self):
-        return dict(self.conditions)
-
-
-def committed_tree(tmp_path, monkeypatch, digest=None, curve=True):
-    """A project tree with one cell and one fit file, and a set for tt fitted on it."""
-    import json
-    parameters = model_set()[0]
-    from model import params as sets
-    (tmp_path / "analog").mkdir()
-    (tmp_path / "analog" / "ring.spice").write_text(".subckt ring a b\n.ends\n")
-    (tmp_path / "model").mkdir()
-    (tmp_path / "model" / "fit.py").write_text("FIT = 1\n")
-    (tmp_path / "tests" / "cases").mkdir(parents=True)
-    ctx = SetContext(tmp_path)
-    parameters.pop("model")
-    parameters["sources_sha256"] = digest or sets.sources_digest(tmp_path)
-    parameters["libraries"] = sets.model_libraries(ctx.header.read_text())
-    parameters["pump_charge"] = {"gain_by_code": {"10": 2.0}, "excess_s": 30e-12}
-    if curve:
-        parameters["pump_charge"].update(curve_s=[[-100e-12, -120e-12], [0.0, 1e-12], [100e-12, 122e-12]],
-                                         curve_code=10)
-    (tmp_path / "tests" / "cases" / "params_tt.json").write_text(json.dumps(parameters))
-    monkeypatch.setattr(loop.kit, "ROOT", tmp_path)
-    return ctx
-
-
-def test_the_committed_set_serves_where_cells_fit_and_conditions_match(tmp_path, monkeypatch):
-    ctx = committed_tree(tmp_path, monkeypatch)
-    params, _, linear = loop.committed_model(ctx)
-    assert params["corner"] == "tt" and hasattr(linear, "trajectory")
-    choice = loop.choose_from_model(params, {"vcm": 1.5})
-    assert choice["band"] == loop.pick_band({band: row[1] for band, row in enumerate(params["ring"]["f_hz"])},
-                                            loop.TARGET_HZ)
-    assert choice["curve"][1][1] == params["ring"]["f_hz"][choice["band"]][1]
-
-
-def test_other_conditions_or_no_set_fall_back_to_a_fit(tmp_path, monkeypatch):
-    ctx = committed_tree(tmp_path, monkeypatch)
-    ctx.conditions["temp"] = 125.0
-    assert loop.committed_model(ctx) is None
-    ctx = SetContext(tmp_path, corner="nokit_corner")
-    assert loop.committed_model(ctx) is None
-
-
-def test_a_set_fitted_on_other_cells_or_without_a_curve_is_an_error(tmp_path, monkeypatch):
-    ctx = committed_tree(tmp_path, monkeypatch)
-    (tmp_path / "analog" / "ring.spice").write_text(".subckt ring a b c\n.ends\n")
-    with pytest.raises(loop.LoopError, match="make params CORNER=tt"):
-        loop.committed_model(ctx)
-
-
-def test_a_set_without_its_charge_curve_is_an_error(tmp_path, monkeypatch):
-    ctx = committed_tree(tmp_path, monkeypatch, curve=False)
-    with pytest.raises(loop.LoopError, match="charge curve"):
-        loop.committed_model(ctx)
+    parameters["ring"] = {"vd_v": [-0.3, 0.0, 0.3], "f_hz": [None] * 5 + [[2.9e9, 3.2e9, 3.44e9]] + [None] * 2}
+    # f = 3.2e9 + 0.9e9 vd - 0.333e9 vd^2: the slope is 900 MHz/V at 0 and 880 MHz/V at 0.03 V
+    assert loop.model_kvco((parameters, trim_code, linear), 5, 0.0) == pytest.approx(900e6)
+    assert loop.model_kvco((parameters, trim_code, linear), 5, 0.03) == pytest.approx(880e6)
+    with pytest.raises(loop.LoopError, match="band 4"):
+        loop.model_kvco((parameters, trim_code, linear), 4, 0.0)

@@ -121,33 +121,36 @@ the last 32 cycles and drift less than 5 ps over the last 20. The check run stop
 edge after the divider's release and starts the reference 60 ps later, so fb leads by about 130 ps
 from the settled offset. It must then count eight ÷4 clocks in each of ten fb periods, keep the
 mean fb period within 0.2 % of 10 ns, and move the C1 plates within ±50 % of the change that the
-pump predicts: 2 Icp Σ E(x) (1 − exp(−(t_end − t)/τ)) / (C1 + C2), with Icp the settling run's
-measured pump current (its charge per cycle against its phase offset), x = e − s each cycle's
-offset from the settled one, E the pump's measured charge per cycle over Icp against the offset
-from its zero, and τ = R C1 C2 / (C1 + C2) for the
-loaded lines at the passive corner. E comes from the model's PFD and pump deck at the corner
-(its twelve offsets from −450 to +450 ps), straight between them and with slope 1 beyond, and its
-extra charge E(x) − x is scaled by (g − 1) at the bench's code over (g − 1) at the deck's. The
-check's offsets run from about −130 to −10 ps, between the deck's ±10 and ±100 ps points, where
-the two-figure charge model (g Icp over a width w, Icp beyond) that the model's trajectory uses
-reads the charge short at fast; the bench prints the ratio with that model as well
-(check_c1_ratio_two_figure). The logic
-must also hold locked at the end of the settling run, with valid set and cal_err clear.
+pump predicts: 2 Icp Σ x (1 − exp(−(t_end − t)/τ)) / (C1 + C2), with x = e − s each cycle's offset
+from the settled one and τ = R C1 C2 / (C1 + C2) for the loaded lines at the passive corner. Icp is
+the settling run's measured pump current (its charge per cycle against its phase offset), which is
+the transistor pump's at the bench's code and corner, so the check leans on nothing fitted. The
+prediction takes the charge as linear in the offset, as a pump with a charge gain of 1 gives it.
+The present pump delivers 2.0 to 2.8 times Icp per unit of offset near lock (doc/model.md), so its
+ratio reads high: 1.74 in a check run at slow outside CI on 2026-12-21, where check_correction_ok
+fails. The logic must also hold locked at the end of the settling run, with valid set and cal_err
+clear.
 
-The row model_agreement compares the settling run with the model. The bench takes the model's set
-for its corner from tests/cases/params_CORNER.json, which `make params CORNER=CORNER`
-(benches/model.py --write-params) writes with a sha256 of the cells and the fitting code and the
-kit's model libraries of its run. The loop uses that set only where the digest, the libraries, vdd,
-vdd25 and the temperature all match; a set for the same conditions with another digest stops the
-bench with a request to regenerate it, and at any other corner (a crossing, say) the bench runs
-benches/model.py's loop-only fit itself, beside the settling and check runs. Either way the model
-takes nothing from the loop's runs. The bench's codes (band, Kvco, trim, preset) come from the
-same set's ring, so the committed set spares the ring's band runs as well (model_committed = 1).
-The model's sampled loop (model/linear.py) then runs at the bench's trim code with the pump's
-charge gain, from the measured step and from the preset level less the model's own lock point.
-Both trajectories are taken about their settled offset and start on the first reference edge after
-the release. step_error_pct is their largest difference over the whole settling run as a share of
-the step (doc/model.md).
+The check run also measures the ring's gain on transistors. N over each fb period is the ring's
+mean frequency over it, and a least-squares fit against vd averaged over the same period, with a
+term for the ring's steady drift, gives check_kvco_mhz_v. The bench prints it against the fitted
+model's Kvco in the same band at the same vd (model_kvco_mhz_v, kvco_error_pct). In the check run
+at slow above they read 747 and 757 MHz/V (−1.3 %), the second from the committed set for slow.
+
+The row model_agreement compares the settling run with the model, and everything in it comes
+from the bench's own run. The bench first measures the ring: all eight bands at vd = 0, then the
+band nearest 3.2 GHz at ±0.3 V, each step as two ngspice runs side by side. Its band, Kvco, trim
+and preset come from those runs. At slow the four runs took 85 s of CPU (about 43 s of wall side
+by side), and the settling and check runs start after them. benches/model.py's loop-only fit then
+runs beside the settling and check runs, and the model takes nothing from the loop's runs. The
+sets in tests/cases/ serve the logic's testbench alone. The model's sampled loop (model/linear.py)
+runs at the bench's trim code with the model's own pump current and charge law, from the measured
+step and from the preset level less the model's own lock point. Both trajectories are taken about
+their settled offset and start on the first reference edge after the release. step_error_pct is
+their largest difference over the whole settling run as a share of the step (doc/model.md). The
+bench prints the same comparison against the model with its loop gain halved and doubled
+(step_error_half_pct, step_error_double_pct). Rows of the project's own hold both at 20 % or more,
+so that model_agreement is shown to tell a loop gain that is wrong by a factor of 2.
 
 doc/crossings.md holds each block's bench at the crossings of the corners (slow and cold, fast and
 hot at low supply, and passives against transistors), from `make crossings`.
@@ -212,8 +215,9 @@ level shifters and pump deliver 2.0 to 2.7 times Icp per unit of phase error, so
 current is 0.43 of the plan's and the model reads 3.44 to 4.72 MHz and at least 58.9°.
 
 After a change to a cell or to the model's fit, `make params CORNER=tt` (slow, fast) rewrites the
-model's set for that corner in tests/cases/, which the logic's testbench and the loop bench read;
-the loop bench stops when a set no longer matches the cells. `make records CHECKOUT=DIR
+model's set for that corner in tests/cases/, which the logic's testbench reads. The logic's bench
+stops when one of the four sets is missing or a corner's set no longer matches the cells and the
+fitting code. `make records CHECKOUT=DIR
 DATE=YYYY-MM-DD` writes what loop, osc, model and pump printed in a signoff run in that checkout to
 doc/runs/.
 

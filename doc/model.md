@@ -80,16 +80,14 @@ which the pump bench measures in its own run.
 For the loop bench, benches/model.py gives fit_for_loop, the part of the fit that the comparison
 needs (the bands next to 3.2 GHz, Icp, the filter and the PFD), and trajectory, the model's phase
 error at each reference edge after a step: the event model's when model/timing.py provides one,
-and otherwise the sampled linear loop's, with g Icp over the fitted width and Icp beyond it.
+and otherwise the sampled linear loop's.
 
-At a corner whose set in tests/cases/ was written by `make params` on the same cells, fit code,
-kit libraries and conditions (a sha256 of the sources and the .lib lines are kept in the set), the
-loop bench takes that set and no fit of its own. Elsewhere it runs fit_for_loop at its corner
-beside the settling and check runs. It calls linear.trajectory itself, because its settling run
-differs from a plain phase step in two ways:
+The loop bench runs fit_for_loop at its own corner beside its settling and check runs, at every
+corner, and takes no set from tests/cases/. It calls linear.trajectory itself, because its
+settling run differs from a plain phase step in two ways:
 
-- The loop runs at the bench's own trim code. The model takes that code's current from its own
-  pump table and multiplies it by g.
+- The loop runs at the bench's own trim code. linear.loop_at is given that code, so the pump
+  current and the charge law are the model's at it.
 - The preset leaves vd at its level (0 or ±ΔV from bgr) and not at the lock point, so the ring
   also starts with a frequency error. trajectory takes start_vd, the preset level less the
   model's own lock point, as the lines' and plates' starting difference.
@@ -97,7 +95,8 @@ differs from a plain phase step in two ways:
 Both trajectories are taken about their settled value and start on the first reference edge after
 the logic's release, whose measured offset is the step. loop.step_error_pct is the largest
 difference over every cycle to the end of the settling run, as a share of the step. The bench also
-prints step_error_icp_only_pct, the same comparison with g = 1.
+prints step_error_half_pct and step_error_double_pct, the same comparison with the model's loop
+gain halved and doubled (loop_at's gain), which rows of the project's own hold at 20 % or more.
 
 The table holds the comparison against the schematic's settling run, from the CI run of commit
 00f4d39 on 2026-12-21 (doc/runs/loop_CORNER.md), with the model's committed set at each corner.
@@ -187,10 +186,15 @@ jitter by source and the plot doc/plots/noise_tt.png come from earlier runs (202
 not redrawn.
 
 relock_us and coldstart_us come from model/timing.py, the RTL against the event model on the
-fitted set (doc/logic.md), with the logic's 70-cycle wait before each Kvco count and the pump's
-charge gain over its fitted width. The relock at tt and fast has little room left. It rose from
-1.52 and 1.36 µs with the first pump current, because the loop acquires at the lower Icp beyond
-the width where g holds and the pump's sink now wakes in 177 to 183 ns instead of 101 to 115 ns.
+fitted set (doc/logic.md). relock_us runs from the wake to the start of 32 cycles within 50 ps of
+phase, and relock_flag_us to the logic's lock flag. coldstart_us runs from the reset's release to
+the later of the two, with coldstart_phase_us and coldstart_flag_us beside it. model/timing.py
+prints all five, and the model bench passes relock_us and coldstart_us on. In the table above,
+relock_us is still the later of the two. The figures come with the logic's 70-cycle wait before
+each Kvco count and the pump's charge gain over its fitted width. The relock at tt and fast has
+little room left. It rose from 1.52 and 1.36 µs with the first pump current, because the loop
+acquires at the lower Icp beyond the width where g holds and the pump's sink now wakes in 177 to
+183 ns instead of 101 to 115 ns.
 
 The fitted parameters:
 
