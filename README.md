@@ -127,30 +127,34 @@ the settling run's measured pump current (its charge per cycle against its phase
 the transistor pump's at the bench's code and corner, so the check leans on nothing fitted. The
 prediction takes the charge as linear in the offset, as a pump with a charge gain of 1 gives it.
 The present pump delivers 2.0 to 2.8 times Icp per unit of offset near lock (doc/model.md), so its
-ratio reads high: 1.74 in a check run at slow outside CI on 2026-12-21, where check_correction_ok
-fails. The logic must also hold locked at the end of the settling run, with valid set and cal_err
-clear.
+ratio reads high, and check_correction_ok and locked read 0: 1.67 at tt in `make loop CORNER=tt`
+and 1.74 at slow in a check run alone, both on 2026-12-21. The logic must also hold locked at the
+end of the settling run, with valid set and cal_err clear.
 
 The check run also measures the ring's gain on transistors. N over each fb period is the ring's
 mean frequency over it, and a least-squares fit against vd averaged over the same period, with a
 term for the ring's steady drift, gives check_kvco_mhz_v. The bench prints it against the fitted
-model's Kvco in the same band at the same vd (model_kvco_mhz_v, kvco_error_pct). In the check run
-at slow above they read 747 and 757 MHz/V (−1.3 %), the second from the committed set for slow.
+model's Kvco in the same band at the same vd (model_kvco_mhz_v, kvco_error_pct). They read 1040 and
+1053 MHz/V (−1.2 %) at tt in `make loop CORNER=tt`, and 747 and 757 MHz/V (−1.3 %) at slow in the
+check run alone, there against the committed set for slow.
 
 The row model_agreement compares the settling run with the model, and everything in it comes
 from the bench's own run. The bench first measures the ring: all eight bands at vd = 0, then the
 band nearest 3.2 GHz at ±0.3 V, each step as two ngspice runs side by side. Its band, Kvco, trim
-and preset come from those runs. At slow the four runs took 85 s of CPU (about 43 s of wall side
-by side), and the settling and check runs start after them. benches/model.py's loop-only fit then
-runs beside the settling and check runs, and the model takes nothing from the loop's runs. The
-sets in tests/cases/ serve the logic's testbench alone. The model's sampled loop (model/linear.py)
+and preset come from those runs. In `make loop CORNER=tt` on 2026-12-21 (the schematic) they took
+72 s of CPU and 38 s of wall, and the settling and check runs start after them. benches/model.py's
+loop-only fit then runs beside the settling and check runs, and the model takes nothing from the
+loop's runs. The sets in tests/cases/ serve the logic's testbench alone. The model's sampled loop (model/linear.py)
 runs at the bench's trim code with the model's own pump current and charge law, from the measured
 step and from the preset level less the model's own lock point. Both trajectories are taken about
 their settled offset and start on the first reference edge after the release. step_error_pct is
 their largest difference over the whole settling run as a share of the step (doc/model.md). The
 bench prints the same comparison against the model with its loop gain halved and doubled
 (step_error_half_pct, step_error_double_pct). Rows of the project's own hold both at 20 % or more,
-so that model_agreement is shown to tell a loop gain that is wrong by a factor of 2.
+so that model_agreement is shown to tell a loop gain that is wrong by a factor of 2. In the same
+run at tt they read 129.0 and 72.6 %, against 6.13 % for step_error_pct. That run took 2192 s of
+CPU and 21 minutes of wall on a machine shared with other simulations, the settling run 1137 s,
+the check run 777 s and the model's fit 209 s.
 
 doc/crossings.md holds each block's bench at the crossings of the corners (slow and cold, fast and
 hot at low supply, and passives against transistors), from `make crossings`.
