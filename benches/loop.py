@@ -371,9 +371,9 @@ def finish(stop, max_step, output, probes, initial="", options=OPTIONS):
     ]
 
 
-def finish_on_fb(stop, max_step, output, probes, initial, vdd, lead, length=None):
+def finish_on_fb(stop, max_step, output, probes, initial, vdd, lead, length=None, first=()):
     """Control lines that run until the first fb edge, start the reference lead after it, and run
-    on to stop, or for length after that edge.
+    on to stop, or for length after that edge, with the lines first before the run.
 
     The reference stays off until then, so the released PFD sees fb first whatever the divider's
     restart latency, and no separate run is needed to find it."""
@@ -382,6 +382,7 @@ def finish_on_fb(stop, max_step, output, probes, initial, vdd, lead, length=None
         TRANSISTOR_OPTIONS,
         ".control",
         "save " + " ".join(probes),
+        *first,
         f"stop when v(fb) > {vdd / 2:.4f}",
         f"tran 1p {stop:.6e} 0 {max_step:.3e}",
         "let fb_stop = time[length(time) - 1]",
@@ -437,7 +438,13 @@ def full_deck(ctx, choice, stop, output, release, lead, preset_on=True, lines_at
         lines_at = line_levels(choice["held"]["vcm"], choice["preset"])
     if lines_at:
         initial += [f".ic v(xdut.{node})={value:.6f}" for node, value in lines_at.items()]
-    control = finish_on_fb(stop, max_step, output, FULL_PROBES, "\n".join(initial), vdd, lead, length)
+    # Above 27 C every HBT starts off in the operating point, without which Newton fails at 125 C
+    # (seed.off_lines).
+    hbts = seed.hbt_devices([ctx.netlist.read_text(), top.read_text(), "\n".join(lines)])
+    if not hbts:
+        raise LoopError("the whole loop's netlist places no npn13G2")
+    control = finish_on_fb(stop, max_step, output, FULL_PROBES, "\n".join(initial), vdd, lead, length,
+                           seed.off_lines(hbts, ctx.params()["temp"]))
     return "\n".join(lines + control) + "\n"
 
 

@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 
 import loop  # noqa: E402
-from sporlsim import fitted, measure, seed  # noqa: E402
+from sporlsim import bench, cells, fitted, measure, seed  # noqa: E402
 
 
 # CALIBRATION
@@ -331,8 +331,46 @@ def test_the_check_deck_starts_the_reference_after_the_first_fb_edge():
     assert text.index("delete all") < text.index("resume") < text.index("wrdata")
 
 
+def test_the_check_deck_starts_its_hbts_off_before_the_run():
+    first = ["alter @q.xdut.xq1.qnpn13g2[off]=1", "alter @q.xq2.qnpn13g2[off]=1"]
+    lines = loop.finish_on_fb(1.2e-7, 1e-11, "check.txt", ["v(fb)"], "", 1.2, 200e-12, first=first)
+    text = "\n".join(lines)
+    assert text.index(".control") < text.index(first[0]) < text.index(first[1]) < text.index("tran 1p")
+
+
+def whole_loop_deck(folder, temperature):
+    netlist = cells.netlist(folder)
+    ctx = bench.Context("slow", folder, folder / "header.spice", netlist, False,
+                        {"vdd": 1.14, "temp": temperature, "vdd25": 2.375})
+    choice = {"band": 7, "trim": 17, "preset": 0.0,
+              "held": {node: 1.0 for node in seed.NODES + seed.LEVELS}}
+    deck = loop.full_deck(ctx, choice, 1.2e-7, "check.txt", loop.CHECK_RELEASE, loop.CHECK_LEAD,
+                          preset_on=False, lines_at={"vcp": 1.48, "vcn": 1.52})
+    return deck, netlist
+
+
+def test_the_whole_loop_deck_starts_every_hbt_off_at_125_c(tmp_path):
+    deck, netlist = whole_loop_deck(tmp_path, 125.0)
+    control = deck[deck.index("\n.control"):]
+    altered = [line.split("@")[1].split("[")[0] for line in control.splitlines() if "[off]=1" in line]
+    for device in ("q.xdut.xdiv2a.xref.qnpn13g2", "q.xdut.xdiv2b.xref.qnpn13g2",
+                   "q.xdut.xbgr.xq1.qnpn13g2", "q.xdut.xring.xqref.qnpn13g2", "q.xload.xqref.qnpn13g2"):
+        assert device in altered
+    assert len(altered) == len(set(altered))
+    assert control.index("[off]=1") < control.index("tran 1p")
+    cool = seed.cool_deck(deck, str(netlist), str(tmp_path / "cool.spice"))
+    assert "[off]" not in cool
+
+
+def test_the_whole_loop_deck_starts_its_hbts_as_ngspice_does_at_27_c_and_below(tmp_path):
+    for temperature in (27.0, -40.0):
+        deck, _ = whole_loop_deck(tmp_path, temperature)
+        assert "[off]" not in deck
+
+
 def test_the_seed_deck_keeps_nothing_of_the_control_block():
-    lines = loop.finish_on_fb(1.2e-7, 1e-11, "check.txt", ["v(fb)"], "", 1.2, 200e-12)
+    lines = loop.finish_on_fb(1.2e-7, 1e-11, "check.txt", ["v(fb)"], "", 1.2, 200e-12,
+                              first=["alter @q.xq1.qnpn13g2[off]=1"])
     deck = "* loop\n.include cells.spice\n" + "\n".join(lines) + "\n"
     cool = seed.cool_deck(deck, "cells.spice", "cool.spice")
     assert ".include cool.spice" in cool

@@ -114,3 +114,58 @@ def test_seed_that_converges_is_not_retried(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "run_timed", runs)
     _, retried, cpu = seed.whole(context(tmp_path), *deck_and_cells(tmp_path), "whole_seed")
     assert not retried and cpu == 3.0 and len(runs.decks) == 1
+
+
+# HBTS STARTED OFF
+NETLIST = """* two cells
+.subckt pair a b e vss
+XQ1 a b e vss npn13G2 Nx=1  ; inline comment npn13G2
+XQ2 b a e vss
++ NPN13G2 Nx=2
+XR1 a vss vss rppd w=1u l=2u
+* XQ9 a b e vss npn13G2 Nx=1
+.ends pair
+.subckt top a b vss
+Xleft a b el vss pair
+Xright b a er vss pair
+XQref a a e0 vss npn13G2 Nx=1
+.ends top
+.subckt pair a b e vss
+XQ3 a b e vss npn13G2 Nx=1
+.ends pair
+"""
+DECK_LINES = """* bench
+Xdut n1 n2 0 top
+Xspare n3 n4 0 0 npn13G2 Nx=1
+.control
+xq7 is not an instance here
+.endc
+"""
+
+
+def test_every_hbt_is_named_down_the_hierarchy_once():
+    devices = seed.hbt_devices([NETLIST, DECK_LINES])
+    assert devices == ["q.xdut.xleft.xq1.qnpn13g2", "q.xdut.xleft.xq2.qnpn13g2",
+                       "q.xdut.xright.xq1.qnpn13g2", "q.xdut.xright.xq2.qnpn13g2",
+                       "q.xdut.xqref.qnpn13g2", "q.xspare.qnpn13g2"]
+
+
+def test_a_netlist_without_hbts_names_none_and_an_unplaced_cell_counts_nothing():
+    assert seed.hbt_devices(["XM1 d g s b sg13_hv_nmos w=1u\n"]) == []
+    assert seed.hbt_devices([NETLIST]) == []
+
+
+def test_a_garbled_or_endless_netlist_fails():
+    with pytest.raises(ngspice.SimulationError):
+        seed.hbt_devices(["+ NPN13G2 Nx=2\n"])
+    with pytest.raises(ngspice.SimulationError):
+        seed.hbt_devices([".subckt loop a\nXin a loop\n.ends loop\nXtop n loop\n"])
+
+
+def test_hbts_start_off_above_tnom_only():
+    devices = ["q.xdut.xq1.qnpn13g2", "q.xq2.qnpn13g2"]
+    assert seed.off_lines(devices, 125.0) == [
+        "alter @q.xdut.xq1.qnpn13g2[off]=1", "alter @q.xq2.qnpn13g2[off]=1"]
+    assert seed.off_lines(devices, 27.5) == seed.off_lines(devices, 125.0)
+    assert seed.off_lines(devices, 27.0) == []
+    assert seed.off_lines(devices, -40.0) == []

@@ -174,3 +174,83 @@ def whole(ctx, deck, netlist, name):
     if not held:
         raise ngspice.SimulationError(f"the seed run {name} gave no node voltage")
     return ".nodeset " + " ".join(held), retried, cpu
+
+
+# HBTS STARTED OFF
+# ngspice starts every VBIC junction of an operating point at vcrit, which it takes from the kit's
+# saturation current at tnom (27 C) but with the thermal voltage of the deck's temperature. At 125 C
+# that puts each npn13G2 near 475 A, and Newton fails from there whatever the .nodeset, because
+# the devices' internal nodes take none. An HBT marked off starts with its junctions at 0 V and its
+# internal nodes beside its terminals, and the flag acts only while the operating point is found.
+# Below tnom vcrit lies under the working point and Newton climbs to it, while a start at 0 V ends
+# in a NaN of the thermal limiter at -40 C, so HBTs start off only above tnom.
+HBT = "npn13g2"
+HBT_DEVICE = "qnpn13g2"  # the VBIC instance inside the kit's npn13G2
+HBT_TNOM = 27.0
+DEEPEST = 20
+
+
+def statements(text):
+    """Netlist lines as word lists, continuation lines joined and comments dropped."""
+    joined = []
+    for line in text.splitlines():
+        line = re.split(r"[;$]", line, maxsplit=1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise ngspice.SimulationError(f"continuation line with nothing before it: {line}")
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return [line.split() for line in joined]
+
+
+def instances(texts):
+    """(name, master) of the top-level X lines, and of the X lines of every subcircuit by its name.
+
+    A subcircuit's first definition counts, as in ngspice."""
+    top, bodies = [], {}
+    body, control = top, False
+    for text in texts:
+        for words in statements(text):
+            keyword = words[0].lower()
+            if keyword in (".control", ".endc"):
+                control = keyword == ".control"
+            elif control:
+                continue
+            elif keyword == ".subckt":
+                name = words[1].lower()
+                body = [] if name in bodies else bodies.setdefault(name, [])
+            elif keyword == ".ends":
+                body = top
+            elif keyword.startswith("x"):
+                plain = [word for word in words[1:] if "=" not in word]
+                if plain:
+                    body.append((keyword, plain[-1].lower()))
+    return top, bodies
+
+
+def hbt_devices(texts):
+    """ngspice names of the VBIC devices of every npn13G2 that the netlist texts place."""
+    top, bodies = instances(texts)
+    found = []
+
+    def walk(placed, path):
+        if len(path) > DEEPEST:
+            raise ngspice.SimulationError(f"subcircuits nest deeper than {DEEPEST} at {'.'.join(path)}")
+        for name, master in placed:
+            if master == HBT:
+                found.append("q." + ".".join(path + [name, HBT_DEVICE]))
+            elif master in bodies:
+                walk(bodies[master], path + [name])
+
+    walk(top, [])
+    return found
+
+
+def off_lines(devices, temperature):
+    """Control lines that start each device off in the operating point, above the models' tnom."""
+    if temperature <= HBT_TNOM:
+        return []
+    return [f"alter @{device}[off]=1" for device in devices]

@@ -141,16 +141,36 @@ block notes in doc/blocks carry the figures of each.
   1.564 with the two-figure model from the same waves, and lock = 1.
 
 - **The check run at slow logged a failed Newton solve.** Its log read "doAnalyses: Too many
-  iterations without convergence" at the first stop of the transient, which no error pattern of
-  benches/sporlsim/ngspice.py caught. The report is ngspice's own from the operating point: Newton
-  from the seed's .nodeset stops on a singular matrix at the internal base of div2a's reference
-  npn, dynamic gmin stepping fails a step (with "the temperature limiting function received NaN")
-  and then completes, and ngspice holds the failed step's message back until the transient first
-  stops. The same operating point alone (the check deck to 3 ps, 39 s of CPU) showed it every time
-  on 2026-12-21, and none of these removed it: itl1 = 1000, a .nodeset of the deck's own hot
-  solution with the thermal nodes, the default sparse solver in place of KLU, noopiter,
-  gminfactor = 2 and optran. The pattern is now fatal in every run, so the check at slow fails
-  until its operating point converges without a failed step.
+  iterations without convergence" at the first stop of the transient, which ngspice held back from
+  its operating point. Newton from the seed's .nodeset stopped on a singular matrix at the internal
+  base of div2a's reference npn, and dynamic gmin stepping then failed 19 of its steps (one on a NaN
+  in the thermal limiter, seen with `set ngdebug`) before it completed. itl1 = 1000, a .nodeset of
+  the deck's own hot solution with the thermal nodes, the default sparse solver in place of KLU,
+  noopiter, gminfactor = 2 and optran did not remove it.
+  The cause is where ngspice 45 starts a VBIC device. In the first iteration every junction sits
+  at vcrit, which ngspice takes from the model's saturation current at tnom (27 °C) but with the
+  thermal voltage of the deck's temperature. For an npn13G2 of Nx = 1 at slow that is 1.22 V and
+  about 475 A at 125 °C, against 0.91 V and 10 mA at 27 °C and 0.70 V and 43 nA at −40 °C.
+  Newton does not come back from there, whatever the .nodeset, because a .nodeset reaches none of
+  a device's internal nodes ("Nodeset on non-existent node"). One diode-connected npn13G2 at the
+  slow models needed gmin stepping at 125 °C at every bias tried from 0.6 to 0.75 V, and at 85 °C
+  and above, while it converged in Newton at 80 °C and below. A copy of the model without the
+  temperature terms of its saturation currents converged in Newton at 125 °C. Every deck of the
+  loop bench at slow went through gmin stepping, and only the check run, which stops and resumes,
+  printed the held-back message.
+  The check deck now marks every npn13G2 off before its run (`alter @q...[off]=1`, 92 devices,
+  seed.off_lines), which starts its junctions at 0 V and its internal nodes beside its terminals.
+  The flag acts only while the operating point is found. The check's operating point at slow then
+  converges in Newton with no stepping and a clean log, in 7.5 s of CPU against 44 s. The HBTs
+  start off only above 27 °C, because at fast (−40 °C) the same start ended in a NaN of the thermal
+  limiter and gmin stepping. At tt and fast the deck is unchanged and its log stays clean. Against
+  the operating point that gmin stepping found, the new one differs by at most 80 µV, and the
+  output load's thermal nodes by 1.4 mK. Only the flip-flops of the disabled fcount differ, which
+  now keep the seed's states.
+  The check run alone at slow (check_job in benches/loop.py with the codes that the bench picked,
+  transistor level, 2026-12-21) read a C1 step of −1.198813 mV before and −1.198806 mV after, a mean fb period of
+  10.0122008 ns both times, and Kvco 747.2675 and 747.2657 MHz/V at vd = −46.085 mV. It took
+  713 s of CPU before and 654 s after, seed included.
 
 ## CI
 
