@@ -47,6 +47,14 @@ Xring vcp vcn op0 op1 op2 on0 on1 on2 band2 band1 band0 vbg ib_ring pd vdd25 0 r
 Ip 0 vcp dc 0 ac 1
 In vcn 0 dc 0 ac 1
 
+* DC HOLD AT VCM
+* The idle pump leaves the lines floating, and the 1 TOhm shunts alone would settle them near 0 V,
+* where every load on them reads wrong. An inductor of 1 MH holds each line at VCM at DC and is
+* removed exactly from the admittance, being lossless. With the lines held the operating point
+* needs no nodeset at any corner.
+Lhold_p vcp vcm 1e6
+Lhold_n vcn vcm 1e6
+
 * FILTER ALONE
 * The 1 TOhm resistors only set the operating point at VCM.
 Xlpf_alone fp fn f1p f1n 0 lpf
@@ -55,20 +63,15 @@ Rbias_n fn vcm 1T
 Ifp 0 fp dc 0 ac 1
 Ifn fn 0 dc 0 ac 1
 
-* The ring's operating point, from the whole loop at tt, keeps gmin stepping off the HBTs'
-* thermal nodes, which otherwise turn to NaN.
-.nodeset v(xring.vbt)=0.88 v(xring.eref)=0.130 v(op0)=2.306 v(on0)=2.306 v(op1)=2.304
-+ v(on1)=2.304 v(op2)=2.303 v(on2)=2.304
-+ v(xring.ef0)=1.470 v(xring.es0)=1.503 v(xring.ef1)=1.473 v(xring.es1)=1.502
-+ v(xring.ef2)=1.471 v(xring.es2)=1.502 v(xring.sf0)=0.597 v(xring.ss0)=0.551
-+ v(xring.sf1)=0.596 v(xring.ss1)=0.551 v(xring.sf2)=0.596 v(xring.ss2)=0.551
-+ v(xring.vfilt)=1.197 v(vcp)=1.5 v(vcn)=1.5 v(c1p)=1.5 v(c1n)=1.5 v(dmp)=1.5 v(dmn)=1.5
 .option rshunt=1e12
 
 .control
+let lhold = 1e6
+
 * OUTPUT RESISTANCE
 ac lin 1 100 100
-let lines_rout_mohm = 1e-6/real(2/(v(vcp)-v(vcn)))
+let w = 2*pi*frequency
+let lines_rout_mohm = 1e-6/real(2/(v(vcp)-v(vcn)) - 1/(j(w)*lhold))
 set gout = "$&lines_rout_mohm"
 echo "lines_rout_mohm = $&lines_rout_mohm"
 
@@ -76,7 +79,7 @@ echo "lines_rout_mohm = $&lines_rout_mohm"
 * C1 is a short there, and the filter alone gives the loads' share
 ac lin 1 200meg 200meg
 let w = 2*pi*frequency
-let c2 = imag(2/(v(vcp)-v(vcn)))/w
+let c2 = imag(2/(v(vcp)-v(vcn)) - 1/(j(w)*lhold))/w
 let c2f = imag(2/(v(fp)-v(fn)))/w
 set c2val = "$&c2"
 let lines_c2_pf = c2*1e12
@@ -90,7 +93,7 @@ echo "lines_load_pf = $&lines_load_pf"
 * the series branch left once C2 and the output conductance are taken out
 ac lin 1 3meg 3meg
 let w = 2*pi*frequency
-let zb = 1/(2/(v(vcp)-v(vcn)) - 1e-6/$gout - j(w)*$c2val)
+let zb = 1/(2/(v(vcp)-v(vcn)) - 1/(j(w)*lhold) - 1e-6/$gout - j(w)*$c2val)
 let r = real(zb)
 set rval = "$&r"
 let lines_r_kohm = r/1e3
@@ -99,7 +102,7 @@ echo "lines_r_kohm = $&lines_r_kohm"
 * C1 AT 10 KHZ
 ac lin 1 10k 10k
 let w = 2*pi*frequency
-let zb = 1/(2/(v(vcp)-v(vcn)) - 1e-6/$gout - j(w)*$c2val)
+let zb = 1/(2/(v(vcp)-v(vcn)) - 1/(j(w)*lhold) - 1e-6/$gout - j(w)*$c2val)
 let lines_c1_pf = -1e12/(w*imag(zb))
 set c1val = "$&lines_c1_pf"
 echo "lines_c1_pf = $&lines_c1_pf"
@@ -108,7 +111,7 @@ echo "lines_c1_pf = $&lines_c1_pf"
 * the three-element model with the output conductance against the simulated lines
 ac dec 20 100k 30meg
 let w = 2*pi*frequency
-let y = 2/(v(vcp)-v(vcn))
+let y = 2/(v(vcp)-v(vcn)) - 1/(j(w)*lhold)
 let ym = 1e-6/$gout + j(w)*$c2val + 1/($rval + 1/(j(w)*$c1val*1e-12))
 let err = 100*mag((ym-y)/y)
 let lines_fit_error_pct = vecmax(err)

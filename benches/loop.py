@@ -27,7 +27,7 @@ RATIO = 4 * (6 + MSEL)
 TARGET_HZ = RATIO * REFERENCE_HZ
 DELTA_V = 0.3
 ICP_DESIGN = 47e-6
-KVCO_DESIGN = 800e6
+KVCO_DESIGN = 1050e6
 PHASE_STEP = 1e-9
 RELEASE = 12e-9
 REFERENCE_START = 1e-9
@@ -44,7 +44,8 @@ CHECK_TAIL = 1e-9
 CHECK_RELEASE = 4e-9
 
 # cp's trim law: trim4..3 pick the reference width and trim2..0 add units to 20, so that
-# Icp = ICP_UNIT * (20 + mantissa) / width, 46.98 uA at code 16 (benches/cp.sp at tt)
+# Icp = ICP_UNIT * (20 + mantissa) / width, 46.98 uA at code 16 (benches/cp.sp at tt with the
+# first plan's reference ratio, to which the linear pump returns)
 TRIM_WIDTHS = (28, 20, 14, 10)
 ICP_UNIT = 46.98e-6 * 14 / 20
 
@@ -59,11 +60,11 @@ POWER_WINDOW = 50e-9
 
 # Loaded lines at tt, half circuit (benches/lines_ac.sp), and the filter's R and C at the slow and
 # fast passive corners against tt (benches/lpf.sp)
-R_ZERO = 6.511e3
-C1_HALF = 47.12e-12
-C2_LINE = 2.388e-12
-R_SCALE = {"typ": 1.0, "wcs": 7.264 / 6.501, "bcs": 5.820 / 6.501}
-C_SCALE = {"typ": 1.0, "wcs": 51.70 / 47.01, "bcs": 42.33 / 47.01}
+R_ZERO = 4.960e3
+C1_HALF = 62.25e-12
+C2_LINE = 2.950e-12
+R_SCALE = {"typ": 1.0, "wcs": 5.526 / 4.951, "bcs": 4.439 / 4.951}
+C_SCALE = {"typ": 1.0, "wcs": 68.03 / 61.85, "bcs": 55.68 / 61.85}
 
 CONTROLS = ["msel1", "msel0", "band2", "band1", "band0", "trim4", "trim3", "trim2", "trim1",
             "trim0", "pd", "sel1", "sel0", "div_rst", "cnt_en", "cnt_clr"]

@@ -19,18 +19,21 @@ Rcmp lcmp vcmp 500
 Rcmn lcmn vcmn 500
 
 * DIFFERENTIAL DRIVE
-* The 1 TOhm resistors only set the operating point at VCM.
+* A 1 MH inductor holds each line at VCM at DC and is taken out of the admittance exactly. With
+* 1 TOhm resistors in their place the operating point behind the open switches failed.
 Vcm cm 0 1.2
-Rbias_p vcp cm 1T
-Rbias_n vcn cm 1T
+Lhold_p vcp cm 1e6
+Lhold_n vcn cm 1e6
 Ip 0 vcp dc 0 ac 1
 In vcn 0 dc 0 ac 1
 
 .control
+let lhold = 1e6
+
 * C2 and R from the high-frequency admittance, where C1 is a short
 ac lin 1 200meg 200meg
 let w = 2*pi*frequency
-let y = 2/(v(vcp)-v(vcn))
+let y = 2/(v(vcp)-v(vcn)) - 1/(j(w)*lhold)
 let g = real(y)
 let c2 = imag(y)/w
 let r = 1/g
@@ -44,7 +47,7 @@ echo "lpf_preset_c2_pf = $&lpf_preset_c2_pf"
 * C1 from the low-frequency admittance, with C2 removed
 ac lin 1 10k 10k
 let w = 2*pi*frequency
-let y = 2/(v(vcp)-v(vcn))
+let y = 2/(v(vcp)-v(vcn)) - 1/(j(w)*lhold)
 let g = real(y)
 let b = imag(y)-w*$c2val
 let lpf_preset_c1_pf = 1e12*(g*g+b*b)/(w*b)

@@ -209,7 +209,7 @@ def test_predicted_step_of_one_shared_cycle():
     icp = 36e-6
     predicted = loop.predicted_c1_step(numpy.array([0.0]), numpy.array([200e-12]), 0.0, icp, 1e-6)
     assert predicted == pytest.approx(2 * icp * 200e-12 / (loop.C1_HALF + loop.C2_LINE), rel=1e-6)
-    assert predicted * 1e3 == pytest.approx(0.291, abs=0.002)
+    assert predicted * 1e3 == pytest.approx(0.221, abs=0.002)
 
 
 def test_predicted_step_with_the_pump_charge_gain_inside_and_beyond_its_width():
