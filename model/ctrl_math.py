@@ -53,11 +53,11 @@ def _check_count(value, name):
 
 # TRIM
 def trim_code(delta, msel):
-    """Code whose (20 + m) / width is nearest 192 M / (7 delta) on a log scale, lower on a tie."""
+    """Code whose (20 + m) / width is nearest 36 M / delta on a log scale, lower on a tie."""
     if not isinstance(delta, int) or not 0 < delta < COUNT_LIMIT:
         raise CalibrationInputError(f"count difference {delta!r} is not in 1..4095")
-    measured = 7 * delta
-    wanted = 192 * ratio(msel)
+    measured = delta
+    wanted = 36 * ratio(msel)
     for code in range(32):
         if measured * trim_units(code) >= wanted * trim_width(code):
             break

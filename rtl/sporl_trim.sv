@@ -11,43 +11,43 @@ module sporl_trim
   output logic [4:0]  code
 );
 
-  // The design point (47 uA at code 16, Kvco 800 MHz/V at N = 32, a count difference of 153.6)
-  // gives (20 + m) / width = 192 M / (7 delta) for Icp * Kvco / N held constant.
+  // The design point (47 uA at code 16, Kvco 1050 MHz/V at N = 32, a count difference of 201.6)
+  // gives (20 + m) / width = 36 M / delta for Icp * Kvco / N held constant.
   typedef enum logic [1:0] {IDLE, SCAN, SQUARE, PICK} step_t;
 
   step_t       step;
   logic [4:0]  index;
-  logic [14:0] measured;  // 7 delta
-  logic [10:0] wanted;    // 192 M
-  logic [29:0] measured_sq;
-  logic [21:0] wanted_sq;
+  logic [11:0] measured;     // delta, up to 4095
+  logic [8:0]  wanted;       // 36 M, up to 288
+  logic [23:0] measured_sq;  // up to 16 769 025
+  logic [16:0] wanted_sq;    // up to 82 944
 
-  logic [19:0] have;
-  logic [15:0] need;
+  logic [16:0] have;         // delta (20 + m), up to 110 565
+  logic [12:0] need;         // 36 M width, up to 8 064
   logic [4:0]  lower;
-  logic [9:0]  units_pair;
-  logic [9:0]  width_pair;
-  logic [39:0] left;
-  logic [39:0] right;
+  logic [9:0]  units_pair;   // up to 27 * 27
+  logic [9:0]  width_pair;   // up to 28 * 28
+  logic [33:0] left;         // up to 65 028 096
+  logic [33:0] right;        // up to 12 224 619 225
 
   always_comb begin
-    have       = 20'(measured) * 20'(trim_units(index));
-    need       = 16'(wanted) * 16'(trim_width(index));
+    have       = 17'(measured) * 17'(trim_units(index));
+    need       = 13'(wanted) * 13'(trim_width(index));
     lower      = index - 5'd1;
     units_pair = 10'(trim_units(lower)) * 10'(trim_units(index));
     width_pair = 10'(trim_width(lower)) * 10'(trim_width(index));
-    left       = 40'(wanted_sq) * 40'(width_pair);
-    right      = 40'(measured_sq) * 40'(units_pair);
+    left       = 34'(wanted_sq) * 34'(width_pair);
+    right      = 34'(measured_sq) * 34'(units_pair);
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       step        <= IDLE;
       index       <= 5'd0;
-      measured    <= 15'd0;
-      wanted      <= 11'd0;
-      measured_sq <= 30'd0;
-      wanted_sq   <= 22'd0;
+      measured    <= 12'd0;
+      wanted      <= 9'd0;
+      measured_sq <= 24'd0;
+      wanted_sq   <= 17'd0;
       done        <= 1'b0;
       code        <= 5'd16;
     end else begin
@@ -55,15 +55,15 @@ module sporl_trim
       case (step)
         IDLE:
           if (start) begin
-            measured <= 15'(delta) * 15'd7;
-            wanted   <= 11'd192 * (11'd6 + {9'd0, msel});
+            measured <= delta;
+            wanted   <= 9'd36 * (9'd6 + {7'd0, msel});
             index    <= 5'd0;
             step     <= SCAN;
           end
 
         // first code whose current reaches the target
         SCAN:
-          if (have >= 20'(need)) begin
+          if (have >= 17'(need)) begin
             if (index == 5'd0) begin
               code <= 5'd0;
               done <= 1'b1;
@@ -80,8 +80,8 @@ module sporl_trim
           end
 
         SQUARE: begin
-          measured_sq <= 30'(measured) * 30'(measured);
-          wanted_sq   <= 22'(wanted) * 22'(wanted);
+          measured_sq <= 24'(measured) * 24'(measured);
+          wanted_sq   <= 17'(wanted) * 17'(wanted);
           step        <= PICK;
         end
 

@@ -19,17 +19,25 @@ def icp_ratio(code):
 
 # TRIM ARITHMETIC
 def test_design_point_gives_code_16():
-    # 800 MHz/V at N = 32 is a count difference of 153.6, so 153 and 154 sit either side
-    assert ctrl_math.kvco_hz_per_v(153.6) == pytest.approx(800e6)
-    assert ctrl_math.trim_code(153, 2) == 16
-    assert ctrl_math.trim_code(154, 2) == 16
+    # 1050 MHz/V at N = 32 is a count difference of 201.6, so 201 and 202 sit either side
+    assert ctrl_math.kvco_hz_per_v(201.6) == pytest.approx(1050e6)
+    assert ctrl_math.trim_code(201, 2) == 16
+    assert ctrl_math.trim_code(202, 2) == 16
+
+
+def test_trim_lands_on_exact_ratios():
+    # 36 M / delta equal to a code's (20 + m) / width, at either end and at M = 6
+    assert ctrl_math.trim_code(288, 2) == 8    # 1.0 is 20/20
+    assert ctrl_math.trim_code(144, 2) == 24   # 2.0 is 20/10
+    assert ctrl_math.trim_code(403, 2) == 0    # 0.715 is nearest 20/28
+    assert ctrl_math.trim_code(151, 0) == 16   # 216/151 is nearest 20/14
 
 
 def test_trim_holds_icp_kvco_over_n_within_quantisation():
     for msel in (0, 1, 2):
         n = 4 * ctrl_math.ratio(msel)
         for delta in range(60, 320):
-            wanted = (20 / 14) * (153.6 / delta) * (n / 32)
+            wanted = (20 / 14) * (201.6 / delta) * (n / 32)
             if not icp_ratio(0) <= wanted <= icp_ratio(31):
                 continue
             error = icp_ratio(ctrl_math.trim_code(delta, msel)) / wanted - 1
@@ -44,7 +52,7 @@ def test_trim_rises_with_ratio_and_falls_with_kvco():
 def test_trim_picks_the_log_nearest_in_either_order_of_the_neighbours():
     # code 10 is 22/20, code 11 is 23/20; their geometric mean is 1.12472
     for delta in range(60, 320):
-        wanted = 192 * 8 / (7 * delta)
+        wanted = 36 * 8 / delta
         code = ctrl_math.trim_code(delta, 2)
         if 0 < code < 31:
             here = abs(math.log(icp_ratio(code) / wanted))

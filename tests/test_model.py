@@ -421,8 +421,8 @@ def test_trim_function_takes_both_counts_in_order():
     model_bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(model_bench)
     trim_code = model_bench.trim_function()
-    # a difference of 153.6 counts is the design point, code 16 at M = 8
-    assert trim_code(1100, 946, 2) == 16
+    # a difference of 201.6 counts is the design point, code 16 at M = 8
+    assert trim_code(1100, 898, 2) == 16
     assert trim_code(1100, 900, 2) < trim_code(1100, 960, 2)
     with pytest.raises(ValueError):
         trim_code(900, 1100, 2)
