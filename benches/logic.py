@@ -20,19 +20,19 @@ import icarus  # noqa: E402
 import run as logic_run  # noqa: E402
 
 # FCOUNT RUN
-# The first search trial holds cnt_en from the ref edge at 1040 ns to the one at 1360 ns, and en
+# The first search trial holds cnt_en from the ref edge at 1540 ns to the one at 1860 ns, and en
 # follows 1.07 ns later (d_cosim's 1 ns output delay, then the bridge and buffer). The /4 clock of
 # a 2.4 GHz ring runs in two bursts, one across each edge of that window, so the gate opens and
 # closes on a running clock while the idle middle costs little. Every ck rise is kept 0.7 ns or
 # more from the edges of the window, so the count is exact.
 CK_PERIOD_NS = 5 / 3
 CK_HIGH_NS = 0.79
-CK_BURSTS = ((1031.8, 20), (1341.8, 20))  # start (ns) and pulses of each burst
-WINDOW_NS = (1041.0, 1361.0)
+CK_BURSTS = ((1531.8, 20), (1841.8, 20))  # start (ns) and pulses of each burst
+WINDOW_NS = (1541.0, 1861.0)
 EN_SLACK_NS = 0.3  # how far a measured en edge may lie after its nominal time
 COUNT_LO, COUNT_HI = 6, 7
-READ_LO_CYCLE, READ_HI_CYCLE = 141, 145
-FCOUNT_CYCLES = 150
+READ_LO_CYCLE, READ_HI_CYCLE = 191, 195
+FCOUNT_CYCLES = 200
 FCOUNT_INPUTS = ["ref_clk", "rst_n", "lkd"] + [f"addr{bit}" for bit in range(3)] + \
                 [f"wdata{bit}" for bit in range(8)] + ["we"]
 

@@ -47,6 +47,7 @@ module sporl_ctrl
   logic [11:0] count_minus;
   logic [11:0] count_last;  // last count read, for COUNT
   logic [1:0]  level;       // preset level used on release and held in standby
+  logic        plus_last;   // the +dV count comes second, on the lock point's side of vd = 0
   logic        bias_done;
   logic        with_bias;
   logic        relock;      // acquisition after a wake or a short loss
@@ -155,11 +156,28 @@ module sporl_ctrl
     open_window(settle, 8'(SEARCH_WINDOW));
   endtask
 
+  // The count on the lock point's side of vd = 0 comes last, so the preset ends on that side and
+  // the release moves it to vd = 0 at most, through the preset's own shorts and not bgr's buffers.
   task automatic begin_kvco(input logic [11:0] zero);
     count_zero <= zero;
-    state      <= ST_KVCO_UP;
-    sel        <= SEL_PLUS;
+    if ({2'd0, kvco_target(msel)} >= {zero, 2'b00}) begin
+      plus_last <= 1'b1;
+      state     <= ST_KVCO_DN;
+      sel       <= SEL_MINUS;
+    end else begin
+      plus_last <= 1'b0;
+      state     <= ST_KVCO_UP;
+      sel       <= SEL_PLUS;
+    end
     open_window(10'(KVCO_SETTLE), 8'(KVCO_WINDOW));
+  endtask
+
+  task automatic rest_between_counts();
+    sel     <= SEL_ZERO;
+    state   <= ST_KVCO_MID;
+    phase   <= PH_SETTLE;
+    timer   <= 10'(MID_CYCLES - 1);
+    cnt_clr <= 1'b1;
   endtask
 
   task automatic release_loop();
@@ -213,6 +231,7 @@ module sporl_ctrl
       count_minus   <= 12'd0;
       count_last    <= 12'd0;
       level         <= SEL_ZERO;
+      plus_last     <= 1'b0;
       bias_done     <= 1'b0;
       with_bias     <= 1'b0;
       relock        <= 1'b0;
@@ -334,17 +353,19 @@ module sporl_ctrl
         ST_KVCO_UP:
           if (window_done) begin
             count_plus <= q;
-            sel        <= SEL_ZERO;
-            state      <= ST_KVCO_MID;
-            phase      <= PH_SETTLE;
-            timer      <= 10'(MID_CYCLES - 1);
-            cnt_clr    <= 1'b1;
+            if (plus_last) state <= ST_CHECK;
+            else rest_between_counts();
           end
 
         ST_KVCO_MID:
           if (timer == 10'd0) begin
-            state <= ST_KVCO_DN;
-            sel   <= SEL_MINUS;
+            if (plus_last) begin
+              state <= ST_KVCO_UP;
+              sel   <= SEL_PLUS;
+            end else begin
+              state <= ST_KVCO_DN;
+              sel   <= SEL_MINUS;
+            end
             open_window(10'(KVCO_SETTLE), 8'(KVCO_WINDOW));
           end else begin
             timer <= timer - 10'd1;
@@ -353,7 +374,8 @@ module sporl_ctrl
         ST_KVCO_DN:
           if (window_done) begin
             count_minus <= q;
-            state       <= ST_CHECK;
+            if (plus_last) rest_between_counts();
+            else state <= ST_CHECK;
           end
 
         // a target outside the +-dV counts leaves the band selected and parks the preset nearest it
@@ -362,24 +384,25 @@ module sporl_ctrl
             fail_calibration(target128 > count_plus ? SEL_PLUS : SEL_MINUS);
           end else begin
             level <= landing;
+            sel   <= landing;
+            timer <= 10'(RELEASE_SETTLE - 1);
             if (trim_ovr) begin
               trim  <= trim_set;
-              sel   <= landing;
               state <= ST_PRESET;
-              timer <= 10'(RELEASE_SETTLE - 1);
             end else begin
               trim_start <= 1'b1;
               state      <= ST_TRIM;
             end
           end
 
-        ST_TRIM:
+        // the preset moves to the release level while the trim is worked out
+        ST_TRIM: begin
+          if (timer != 10'd0) timer <= timer - 10'd1;
           if (trim_done) begin
             trim  <= trim_code;
-            sel   <= level;
             state <= ST_PRESET;
-            timer <= 10'(RELEASE_SETTLE - 1);
           end
+        end
 
         ST_PRESET:
           if (timer == 10'd0) begin

@@ -2,12 +2,12 @@
 package sporl_pkg;
 
   // SEQUENCE LENGTHS IN REFERENCE CYCLES
-  localparam int BIAS_CYCLES    = 100;  // 1 us for bgr after reset
+  localparam int BIAS_CYCLES    = 150;  // bgr's outputs and fbreg's vq12, 1.16 us at slow
   localparam int BAND_SETTLE    = 2;    // band switches settle in nanoseconds
   localparam int PRESET_SETTLE  = 50;   // first trial after the preset moved from another level
-  localparam int KVCO_SETTLE    = 70;   // +-dV through bgr's level buffers, 0.68 us to 1 mV at slow
+  localparam int KVCO_SETTLE    = 100;  // +-dV through bgr's levels, 1 mV in 0.98 us at slow
   localparam int MID_CYCLES     = 15;   // vd = 0 between the +dV and -dV counts
-  localparam int RELEASE_SETTLE = 15;
+  localparam int RELEASE_SETTLE = 46;   // from the last count to vd = 0 at most, 0.43 us at slow
   localparam int WAKE_CYCLES    = 45;   // pd-switched blocks, then the preset
   localparam int RELOCK_CYCLES  = 400;  // 4 us from wake or release to lock
   localparam int SEARCH_WINDOW  = 32;

@@ -81,25 +81,25 @@ def test_expected_count_takes_the_rises_inside_the_window_only():
 
 
 def test_expected_count_follows_the_bursts(monkeypatch):
-    monkeypatch.setattr(logic, "CK_BURSTS", ((1041.8, 5), (1100.0, 3)))
+    monkeypatch.setattr(logic, "CK_BURSTS", ((1541.8, 5), (1600.0, 3)))
     assert logic.fcount_expected() == 8
-    monkeypatch.setattr(logic, "CK_BURSTS", ((1350.13, 10),))
+    monkeypatch.setattr(logic, "CK_BURSTS", ((1850.13, 10),))
     assert logic.fcount_expected() == 7
 
 
 def test_a_rise_near_either_window_edge_is_refused(monkeypatch):
-    for start in (1040.7, 1360.9):
+    for start in (1540.7, 1860.9):
         monkeypatch.setattr(logic, "CK_BURSTS", ((start, 3),))
         with pytest.raises(logic.LogicBenchError, match="too near"):
             logic.fcount_expected()
 
 
 def test_enable_edges_must_be_measured_and_on_time():
-    good = {"en_rise": 1041.07e-9, "en_fall": 1361.08e-9}
+    good = {"en_rise": 1541.07e-9, "en_fall": 1861.08e-9}
     logic.check_enable(good)
     for key in good:
         with pytest.raises(logic.LogicBenchError, match=key):
             logic.check_enable({name: value for name, value in good.items() if name != key})
-    for late in ({"en_rise": 1042.1e-9}, {"en_fall": 1360.9e-9}, {"en_rise": 1361.07e-9}):
+    for late in ({"en_rise": 1542.1e-9}, {"en_fall": 1860.9e-9}, {"en_rise": 1861.07e-9}):
         with pytest.raises(logic.LogicBenchError):
             logic.check_enable({**good, **late})
