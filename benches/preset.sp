@@ -16,9 +16,9 @@ Xbuf0 sel0 sel0_src vdd12 vss sg13g2_buf_1
 * COPY A, C1 STARTS AT +2 V
 Xlpf_a vcp_a vcn_a c1p_a c1n_a vss lpf
 Xpre_a vcp_a vcn_a c1p_a c1n_a vcm_a vcmp_a vcmn_a sel1 sel0 vdd12 vdd25 vss preset
-* stand-in for the other blocks on the lines (pump, buffers, cmfb, ring)
-Cload_vcp_a vcp_a vss 0.35p
-Cload_vcn_a vcn_a vss 0.35p
+* stand-in for the pump, buffers, cmfb and ring on the lines (lines_ac.sp less the preset)
+Cload_vcp_a vcp_a vss 0.56p
+Cload_vcn_a vcn_a vss 0.56p
 * stand-in for bgr's level buffers
 Vcm_a cm_a 0 {vcmval}
 Vcmp_a cmp_a 0 {vcmval+0.15}
@@ -30,9 +30,9 @@ Rcmn_a cmn_a vcmn_a 500
 * COPY B, C1 STARTS AT -2 V
 Xlpf_b vcp_b vcn_b c1p_b c1n_b vss lpf
 Xpre_b vcp_b vcn_b c1p_b c1n_b vcm_b vcmp_b vcmn_b sel1 sel0 vdd12 vdd25 vss preset
-* stand-in for the other blocks on the lines (pump, buffers, cmfb, ring)
-Cload_vcp_b vcp_b vss 0.35p
-Cload_vcn_b vcn_b vss 0.35p
+* stand-in for the pump, buffers, cmfb and ring on the lines (lines_ac.sp less the preset)
+Cload_vcp_b vcp_b vss 0.56p
+Cload_vcn_b vcn_b vss 0.56p
 * stand-in for bgr's level buffers
 Vcm_b cm_b 0 {vcmval}
 Vcmp_b cmp_b 0 {vcmval+0.15}

@@ -120,7 +120,8 @@ the bandgap, 7 for the output buffer and 0.5 for the logic: 31.5 mW of the 40 al
 
 ## Sequencing
 
-The logic runs on ref. After reset it waits 1 µs for bias, then searches the
+The logic runs on ref. After reset it waits 1.5 µs for bias (bgr's outputs and fbreg's vq12
+reach 1 % within 1.16 µs at the slowest corner), then searches the
 bands in binary order, each trial presetting vd = 0 and counting the ÷4 clock over 32 reference
 cycles against 32·N/4. The neighbour of the last trial is counted too, and the band whose count
 is nearer the target is kept, so the lock point stays within about 0.2 V of vd = 0. In the chosen
@@ -131,9 +132,14 @@ and releases div_rst on a ref edge, which restarts the divider and lets the PFD 
 
 - div_rst is high whenever sel is not 0, so the pump never pulls on the preset levels while Kvco
   is counted.
-- A Kvco count starts 0.5 µs after its ±ΔV preset is applied, because the 7 to 14 pC that a ±ΔV
-  step moves through bgr's level buffers takes about 0.4 µs to settle to 1 mV. The move from +ΔV
-  to −ΔV passes through vd = 0 for at least 0.15 µs, which halves that charge.
+- A Kvco count starts 1.01 µs after its ±ΔV preset is applied, because the 9.3 to 18.5 pC that a
+  ±ΔV step moves through bgr's level buffers takes up to 0.91 µs at slow (0.98 µs at slow
+  transistors and −40 °C) to settle to 1 mV. The move from one ±ΔV level to the other passes
+  through vd = 0 for 0.15 µs, which halves that charge.
+- The count on the lock point's side of vd = 0 comes last, so the move to the release level goes
+  at most to vd = 0, through the preset's own shorts, in 0.37 µs to 1 mV at slow (0.43 µs at slow
+  transistors and −40 °C). The release comes 0.46 µs after that move starts. A move from −ΔV to
+  +ΔV through bgr would take 1.08 µs.
 - In standby the preset holds the level that calibration ended on, so that a wake does not move
   the filter's charge through bgr before the loop is released.
 - A band change settles within a few nanoseconds; the drivers run from VBG with no filter of
@@ -145,7 +151,7 @@ and releases div_rst on a ref edge, which restarts the divider and lets the PFD 
 - The lock counter is held clear while div_rst is high, because the PFD's reset also silences lkd.
 - On wake the preset holds the level that calibration ended on (stored with the codes), not vd = 0.
 - An msel write, and a loss of lock that lasts 8 reference cycles, rerun the search and the Kvco
-  count without the 1 µs bias wait.
+  count without the 1.5 µs bias wait.
 - A target outside the counts at −ΔV and +ΔV of the best band sets cal_err and leaves that band
   selected.
 - The band-switch drivers and their local supply stay powered in standby.

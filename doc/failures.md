@@ -407,10 +407,23 @@ block notes in doc/blocks carry the figures of each.
   0.54 pF (lines_ac.sp, with the ring balanced at vd = 0, read 0.59 pF). lpf's C2 units are now
   23.72 µm, 1.715 pF per line (lpf.sp), and the loaded C2 is 2.251 pF. The model's phase margin at
   tt rose from 53.9 to 54.4° (60.2 to 60.6° with Icp alone).
-- **Loaded lines' C2 2.44 pF against 2.25 pF (open).** The ring's steering gates (0.39 pF) and the
+- **Loaded lines' C2 2.44 pF against 2.25 pF.** The ring's steering gates (0.39 pF) and the
   pump, buffers, CM amplifier and preset (0.25 pF, the preset's release dummies included) load each
-  line with 0.64 pF, past the 0.45 pF allowance. lpf's own C2 is to come down from 1.80 to
-  1.61 pF once the model can confirm the phase margin.
+  line with 0.64 pF, past the 0.45 pF allowance. The filter for 1050 MHz/V drops the allowance and
+  trims its own C2 to what the loaded line leaves of 2.95 pF (below).
+- **Loaded lines fitted near 0 V.** lines_ac.sp left the lines to the idle pump, so they floated
+  and the 1 TΩ shunts held them at 0.04 V at tt. The loads read 0.684 pF there against 0.634 pF
+  at VCM, and with the filter for 1050 MHz/V the operating point failed at slow after 330 s of CPU
+  (the ring's reference HBT). lpf_preset.sp lost its operating point at tt with the new cell for
+  the same reason (a singular matrix behind the open switches). Both decks now hold the lines at
+  VCM through 1 MH inductors, which the admittance leaves out exactly, and converge at every
+  corner without a nodeset. lpf's C2 units were trimmed on the corrected figure (27.62 µm, loaded
+  C2 2.950 pF at tt).
+- **preset_bgr.sp stopped at slow on the 61.7 pF filter.** The settle from 2 V took longer than the
+  deck's 300 ns window, so its measure failed. The windows are 0.5 µs and 1.5 µs now.
+- **Preset settle from 2 V at 402 ns at slow with bgr (open).** On the 61.7 pF filter, against
+  150 ns (234 ns on 47 pF). The zero group's nmos switches have little drive at VCM = 1.5 V at slow.
+  The logic's 50-cycle wait before the first trial after a move still covers it (doc/logic.md).
 - **690 µA through vcm during a preset.** Bare transmission gates conduct unevenly at 0.2 and 2.2 V.
   5 kΩ ties in series, with the switch on the vcm side, bring the peak to 125 µA.
 - **Plates read 80 and 84 fF off.** One four-finger short put its drain diffusion on one plate. Two
@@ -506,6 +519,23 @@ block notes in doc/blocks carry the figures of each.
   with band 7's lock point at 0.29999 V. The same slow set with the first pump current and no
   charge gain passes every case, so the lower loop gain leaves vd just above the lock point when
   the flag rises. The check first read Icp alone (−55 % everywhere) and now reads g·Icp.
+- **The bias wait missed bgr at slow and fbreg's allowance.** The logic waited 1 µs after reset.
+  bgr's ibias0 reaches 1 % in 1.16 µs at slow and its levels in 1.14 µs (bgr_start.sp), and fbreg's
+  row lets vq12 come up to 1 µs after VBG, so the first trial could count a ÷4 clock whose bias or
+  rail was still moving. The wait is 150 cycles now, with vq12 measured at 0.64 to 0.80 µs.
+- **The 70-cycle Kvco wait was short for the larger C1.** On 30.85 pF between the plates a step to
+  ±ΔV through bgr reaches 1 mV in 0.91 µs at slow and 0.98 µs at slow and −40 °C, and with 70
+  cycles the count difference read up to 0.22 % low of the 0.26 % left in its budget. The wait is
+  100 cycles, which leaves 0.04 %.
+- **A release at 1 mV put cold start past 10 µs.** After the −ΔV count the release level could be
+  +ΔV, a 2ΔV move through bgr that takes 1.08 µs to 1 mV at slow and 1.29 µs at slow and −40 °C,
+  and the lines' common mode swings by up to 190 mV on the way. Waiting for it gave 10.39 µs of
+  cold start on the design set. The count on the lock point's side of vd = 0 now comes last, so the
+  release moves the preset at most to vd = 0 through its own shorts (0.43 µs at worst), the move
+  starts at the check with the trim worked out during it, and cold start is 9.23 µs.
+- **make logic's fcount run found no en edge after the bias wait changed.** The run placed the
+  clock bursts around the first trial at 1040 to 1360 ns, and the longer wait moved it to 1540 to
+  1860 ns. The bench's window, bursts and read cycles follow it now.
 
 ## Crossings of the corners
 

@@ -9,62 +9,94 @@ is a flip-flop except busy, which is decoded from the state.
 
 ## Calibration
 
-After reset we hold the preset at vd = 0 and div_rst high for 100 cycles (1 µs) while bgr starts.
-Every count uses the same window: fcount is held clear, cleared for one idle cycle, enabled
-for the window, and read two cycles after cnt_en falls, when the ripple has settled.
+After reset we hold the preset at vd = 0 and div_rst high for 150 cycles (1.5 µs) while bgr and
+fbreg start (below). Every count uses the same window: fcount is held clear, cleared for one idle
+cycle, enabled for the window, and read two cycles after cnt_en falls, when the ripple has settled.
 
 - The search counts 32 cycles at vd = 0 against 32·M (192, 224 or 256). It starts at band 4 and
   keeps each trial's bit when the count is low, so three trials settle the bracket. The neighbour of
   the last trial, on the side the count points to, is counted too, and the band whose count is
   nearer the target is kept (a tie keeps the last trial). Band 7 with a low count has no neighbour.
 - A trial waits 2 cycles after a band change. The first trial after the preset was at another level
-  waits 50 cycles, which also covers the wake of the pd-switched blocks.
-- In the kept band the preset moves to +ΔV, waits 70 cycles and counts 128 (c₊), rests 15 cycles at
-  vd = 0, moves to −ΔV, waits 70 cycles and counts 128 (c₋). The wait covers the step through bgr's
-  level buffers, which takes 0.68 µs to settle within 1 mV at slow (below).
+  waits 50 cycles, which also covers the wake of the pd-switched blocks and the settle from 2 V on
+  C1 to vd = 0 (0.40 µs at slow with bgr's levels).
+- In the kept band the preset moves to one ±ΔV level, waits 100 cycles and counts 128, rests 15
+  cycles at vd = 0, moves to the other level, waits 100 cycles and counts 128 again (c₊ at +ΔV, c₋
+  at −ΔV). The count on the side of vd = 0 where the lock point lies comes last: +ΔV last when
+  128·M ≥ 4·c₀ (c₀ is the kept band's 32-cycle count), −ΔV last otherwise. The wait covers the step
+  through bgr's level buffers, 0.98 µs to 1 mV at the slowest (below).
 - A target 128·M outside c₋ to c₊, or c₊ ≤ c₋, sets cal_err. The band stays selected, the preset
   parks at the end level nearer the target, div_rst stays high, and the logic waits for a write.
-- The trim code is the one whose (20 + code[2:0]) / width is nearest 192·M / (7·(c₊ − c₋)) on a log
-  scale. That ratio holds Icp·Kvco/N at the design point (47 µA at code 16, 800 MHz/V at N = 32,
-  a count difference of 153.6). The unit scans the 32 codes upward to the first that reaches the
+- The trim code is the one whose (20 + code[2:0]) / width is nearest 36·M / (c₊ − c₋) on a log
+  scale. That ratio holds Icp·Kvco/N at the design point (47 µA at code 16, 1050 MHz/V at N = 32,
+  a count difference of 201.6). The unit scans the 32 codes upward to the first that reaches the
   target and compares the squared target with the product of the two neighbours, all in integers.
+  The widest product is 34 bits (c₊ − c₋ up to 4095, squared, times 27·27).
 - The release level is the one of vd = 0, +ΔV and −ΔV nearest the lock point, interpolated on the
-  straight lines through c₋, 4·c₀ and c₊ (c₀ is the kept band's 32-cycle count). A tie goes to
-  vd = 0.
-- The preset moves to the release level for 15 cycles. Then sel goes to 0 and div_rst falls on the
-  same ref edge, and valid is set.
+  straight lines through c₋, 4·c₀ and c₊. A tie goes to vd = 0. It is always vd = 0 or the level of
+  the last count, because both lie on the lock point's side.
+- The preset moves to the release level as soon as the counts are checked, and the trim is worked
+  out during the move (5 to 36 cycles). 46 cycles after the move starts, sel goes to 0 and div_rst
+  falls on the same ref edge, and valid is set. The move is at most from ±ΔV to vd = 0 through the
+  preset's own shorts, 0.43 µs to 1 mV at the slowest. A move from −ΔV to +ΔV through bgr would
+  take 1.29 µs there.
 
-On the design-point parameter set at M = 8 the loop is released 6.95 µs after reset: 1.0 µs of
-bias, 1.48 µs of search, 4.17 µs of Kvco counts, 0.15 µs of trim (0.35 µs at most) and 0.15 µs of
-preset.
+On the design-point parameter set at M = 8 the loop is released 8.23 µs after reset: 1.5 µs of
+bias, 1.48 µs of search, 4.77 µs of Kvco counts and 0.47 µs from the check to the release, of
+which the trim takes 0.22 µs.
+
+## Bias wait
+
+The first search trial counts the ÷4 clock, which needs the ring's and the dividers' bias from bgr
+and vq12 from fbreg for cml2cmos. We measure each from the start of a 100 ns vdd25 ramp to the
+last time it is more than 1 % from its final value, with `make bench-bgr_start` and `make
+bench-fbreg` at CORNER=tt, slow and fast, and at slow transistors and −40 °C with `signoff sim` on
+a scratch configuration of that crossing, on 2026-12-21 (schematic).
+
+| figure (µs from the ramp) | tt | slow | fast | slow, −40 °C | deck |
+|---|---|---|---|---|---|
+| VBG | 0.64 | 0.64 | 0.56 | 0.65 | bgr_start.sp |
+| icp_ref | 0.66 | 0.81 | 0.57 | 0.67 | bgr_start.sp |
+| ibias0 (ring) | 0.86 | 1.16 | 0.71 | 1.11 | bgr_start.sp |
+| vcm, vcmp, vcmn | 0.81 | 1.14 | 0.64 | 0.98 | bgr_start.sp |
+| vq12 behind bgr | 0.73 | 0.80 | 0.64 | 0.75 | fbreg.sp |
+| vq12 after VBG | 0.033 | 0.201 | 0.028 | 0.037 | fbreg.sp |
+
+The slowest is ibias0 at slow, 1.16 µs. The wait was 1 µs, which covered VBG but neither bgr's
+bias currents at slow nor, by fbreg's own row (vq12 up to 1 µs after VBG), the regulator. It is now
+150 cycles, 1.5 µs, 29 % over the slowest measured figure. fbreg has no ready flag to wait on. A
+reset released while vdd25 is still ramping is not covered: in bgr_start.sp's 10 µs ramp at
+−40 °C, VBG settles 2.6 µs after the ramp's end at fast.
 
 ## Preset settling before a Kvco count
 
-A ±ΔV step reaches the lines through bgr's level buffers, and the model bench measures it from
-vd = 0 to within 1 mV of +ΔV: 349, 680 and 151 ns at tt, slow and fast (step_s in the fitted sets).
-What is left of the step when cnt_en rises is missing from c₊ and added to c₋, so the count
+A ±ΔV step reaches the lines through bgr's level buffers. With C1 at 30.85 pF between the plates a
+step from vd = 0 moves 9.3 pC, and benches/preset_bgr.sp (doc/blocks/preset.md) reads it within
+1 mV of the level after 452, 886 and 193 ns at tt, slow and fast, and 931 ns at slow transistors
+and −40 °C. The step to the second level, after 15 cycles at vd = 0, takes 453, 905, 193 and
+983 ns. What is left of the step when cnt_en rises is missing from c₊ and added to c₋, so the count
 difference, and with it Kvco, reads low. The trim then picks a code for a lower Kvco, and the loop
 gain comes out high by the same fraction. The budget for the count is ±2 %, and the ±1 count of
-each window already takes 1.74 % of it at the lowest Kvco (115 counts apart).
+each window already takes 1.74 % of it at the lowest Kvco (115 counts apart), which leaves
+0.26 %.
 
 The table gives the shortfall of c₊ − c₋ against fully settled counts, from
-`model/preset_count.py --params tests/cases/params_CORNER.json --wave build/model/CORNER/preset.txt`
-on 2026-12-21. It runs the two counts through the event model, which takes the step as one
-exponential through the measured 1 mV point, and it integrates the preset deck's own vd waveform
-over the window, both from the schematic runs of `benches/model.py --corner CORNER
---write-params` on the same day.
+`model/preset_count.py --params tests/cases/params_CORNER.json --step-s STEP --wait 70 100` with
+STEP the time of the step to the second level above (the event model takes the step as one
+exponential through the 1 mV point), and of one window from preset_bgr.sp's own vd waveform
+through preset_count's waveform_shortfall, on 2026-12-21. The count starts one cycle after the
+wait.
 
-| wait before the count | tt | slow | fast | from |
-|---|---|---|---|---|
-| 50 cycles (0.51 µs) | 0.001 % | 0.131 % (0.19 count) | 0.000 % | event model |
-| 50 cycles (0.51 µs) | 0.001 % | 0.098 % | 0.000 % | preset deck waveform |
-| 70 cycles (0.71 µs) | 0.000 % | 0.024 % | 0.000 % | event model |
-| 70 cycles (0.71 µs) | 0.000 % | 0.015 % | 0.000 % | preset deck waveform |
+| wait before the count | tt | slow | fast | slow, −40 °C | from |
+|---|---|---|---|---|---|
+| 70 cycles (0.71 µs) | 0.001 % | 0.144 % | 0.000 % | 0.222 % | event model |
+| 70 cycles (0.71 µs) | 0.001 % | 0.114 % | 0.000 % | 0.202 % | preset_bgr.sp waveform |
+| 100 cycles (1.01 µs) | 0.000 % | 0.022 % | 0.000 % | 0.039 % | event model |
+| 100 cycles (1.01 µs) | 0.000 % | 0.014 % | 0.000 % | 0.021 % | preset_bgr.sp waveform |
 
-With 50 cycles the slow corner took 0.13 % of the 0.26 % left in the count budget, and a step of
-0.78 µs at slow would have used up the rest (0.26 % with `--step-s 0.78e-6`). We lengthened the
-wait to 70 cycles, which costs 0.4 µs of cold start and leaves 0.02 %. With 70 cycles the step at
-slow may grow to 1.0 µs before the shortfall reaches 0.24 %.
+With 70 cycles the larger C1 would have taken 0.14 to 0.22 % of the 0.26 %. The wait is now 100
+cycles, past the 1 mV point at every corner and at slow and cold, which leaves at most 0.04 % and
+costs 0.6 µs of cold start.
 
 ## Lock and loss of lock
 
@@ -89,8 +121,10 @@ Otherwise it waits for lock again under the 4 µs timeout.
   wake. A wake without valid runs the calibration.
 - trim_ovr alone replaces the computed trim code, and the counts are still made. band_ovr alone
   replaces the search by one trial in the override band. With both set a calibration makes no count.
-  It presets the override codes and the level in BAND for 15 cycles (45 after a wake), releases the
-  loop and waits for lock. The loop bench uses this path: it writes the codes in standby and wakes.
+  It presets the override codes and the level in BAND for 46 cycles (45 after a wake), releases the
+  loop and waits for lock. The lines may start anywhere on this path, so at slow a move through
+  bgr's buffers (up to 1.29 µs from −ΔV to +ΔV) can still be under way at the release, and the loop
+  takes the rest. The loop bench uses this path: it writes the codes in standby and wakes.
   In its settling run q is held at 32·M from the stimulus, because that run has no fcount, so the
   count check after lock passes by construction there.
 - valid is cleared by reset, restart, an msel change, a change of override (either enable, or an
@@ -212,8 +246,9 @@ logic's own lock flag: a time is the later of the flag and the start of 32 cycle
 the PFD. Every lock also checks that the last phase error was inside the lkd window when the flag
 rose.
 
-The loop gain after trim is g·Icp·R·Kvco/N at the settled vd, against 47 µA·6.5 kΩ·800 MHz/V/32,
-with g the pump's charge gain at the trim code (1 in a set without pump_charge). R
+The loop gain after trim is g·Icp·R·Kvco/N at the settled vd, against 47 µA·4.95 kΩ·1050 MHz/V/32,
+with g the pump's charge gain at the trim code (1 in a set without pump_charge). The check holds
+the first plan's 47 µA·6.5 kΩ·800 MHz/V/32, which is the same product within 0.05 %. R
 belongs in it because Icp follows VBG over an rppd resistor, so Icp and the filter's R move
 against each other over the corners, and their product sets the bandwidth.
 
@@ -224,7 +259,7 @@ against each other over the corners, and their product sets the bandwidth.
 | msel_change_in_standby | valid cleared by the write, the wake searches, lock at the new ratio within 10 µs |
 | msel_change_while_locked | valid and locked cleared, lock at the new ratio within 10 µs |
 | msel_3_refused | msel kept, lock kept, msel_err set and cleared by a write of 1 |
-| standby_during_search (counts 0 to 3) | standby written in each of the first four calibration counts (the fourth is the +ΔV count where the search ends after three trials): the count finishes, pd follows, no new count, valid clear, lock within 10 µs of the wake |
+| standby_during_search (counts 0 to 3) | standby written in each of the first four calibration counts (the fourth is the first Kvco count where the search ends after three trials): the count finishes, pd follows, no new count, valid clear, lock within 10 µs of the wake |
 | relock_from_standby | ring 1.5 % fast after standby, no calibration count, relock within 2 µs |
 | wake_band_lost | at M = 7 the ring drifts in standby until the old band misses 2.8 GHz by 3 % at its outer point, flat beyond it: it slows and a higher band must be found, or, when the old band is 7, it speeds up and a lower band must be found. The relock times out after 4 µs, and the search locks in the new band within 14 µs of the wake |
 | ref_phase_jump (±3 ns) | lol within 20 cycles, locked cleared, lock again within 10 µs, lol sticky and cleared by a write of 1 |
@@ -259,60 +294,50 @@ and prints failures = 8.
 
 ## Results
 
-With the sets of 2026-12-21 that carry the pump's charge gain and the pump reference at 187.9 µm
-(`benches/model.py --corner CORNER --write-params`), `tests/logic/run.py` prints failures = 11.
-The design set and tt pass. At fast, cold_start (three ratios) and count_error_lowest_kvco (both
-signs) read the loop gain g·Icp·R·Kvco/N at +18 to +27 % of the design point, against ±17 %,
-because the charge gain is 2.7 to 2.8 there (doc/model.md). At slow, cold_start at M = 8,
-standby_during_search (four cases) and restart_during_search settle at vd = 0.300 V, just past
-0.3 V, where band 7's lock point lies at 0.29999 V. model/timing.py on the same sets gives:
+The figures below come from the RTL in Icarus against the event model, from `tests/logic/run.py`
+(the cases), `model/timing.py --params tests/cases/params_SET.json` (cold start and relock; `make
+timing` on the design set) and `make logic`, on 2026-12-21, with the trim law 36·M/Δ, the 150,
+100 and 46 cycle waits and the last Kvco count on the lock point's side. The design set carries the
+loaded lines of the filter for 1050 MHz/V (4.96 kΩ, 62.25 pF, 2.95 pF, lines_ac.sp).
 
-| figure | tt | slow | fast |
+| figure, design set | M = 6 | M = 7 | M = 8 |
 |---|---|---|---|
-| cold start, M = 6, 7, 8 (µs) | 8.37, 7.74, 8.11 | 8.13, 8.20, 7.88 | 8.54, 8.19, 8.44 |
-| relock from standby, M = 6, 7, 8 (µs) | 1.86, 1.95, 1.63 | 1.59, 1.71, 0.92 | 1.95, 1.72, 1.98 |
-| loop gain after trim in cold_start, M = 6, 7, 8 (%) | −4.3, −6.8, −6.4 | +12.1, +12.6, not reached | +26.9, +25.4, +21.8 |
+| cold start (µs) | 9.23 | 8.99 | 9.06 |
+| release after reset (µs) | 8.25 | 8.25 | 8.23 |
+| band, trim | 2, 15 | 4, 15 | 5, 16 |
+| settled vd (V) | 0.121 | −0.011 | 0.071 |
+| loop gain after trim (%) | +0.5 | −0.3 | +0.1 |
+| relock from standby (µs) | 1.47 | 1.23 | 1.31 |
 
-The table below is the earlier run with the first pump current and the pump at Icp alone.
+On the design set every case passes (failures_design = 0). The relock with the ring 1.5 % fast
+takes 0.97 µs, both_overrides_from_standby 1.31 µs, and wake_band_lost moves from band 4 to 5 and
+locks 12.34 µs after the wake. In count_error_lowest_kvco the differences read 113 and 117 against
+115.20 exact, trim 23 and 22 are picked, and the loop gain reads +3.0 and −0.8 %.
 
-The figures below come from the RTL in Icarus against the event model, on the hand-typed design
-point and on the sets fitted to the schematic by `benches/model.py --corner CORNER --write-params`,
-except the fcount run, which is the schematic. They were run on 2026-12-21 with
-`tests/logic/run.py` (the cases) and `model/timing.py --params tests/cases/params_SET.json` (cold
-start and relock).
+The corner sets (params_tt, params_slow, params_fast) were fitted on 2026-12-21 to the pump at 0.43
+of the plan's current and to the 47 pF filter, so they do not describe the loop that the new trim
+law is for. On them the trim picks codes 15 to 16 at tt, 22 to 24 at slow and 7 to 9 at fast, as
+the plan expects, but the loop gain g·Icp·R·Kvco/N reads +13 to +19 % at tt, +38 to +41 % at slow
+and +47 to +55 % at fast, because their pump delivers 2.0 to 2.8 times its Icp near lock and their
+R is 6.5 kΩ. `tests/logic/run.py` therefore prints failures = 11 (cold_start at tt M = 8 and at
+every ratio at slow and fast, count_error_lowest_kvco at slow and fast), all on the loop-gain check.
+Their cold starts are 9.08, 9.44 and 9.11 µs at tt, 8.68, 9.36 and 9.05 µs at slow and 9.45, 9.16
+and 9.30 µs at fast (M = 6, 7, 8), and relock 1.51, 1.61 and 1.80 µs at worst. The sets are to be
+written again with `make params` once the linear pump is in.
 
-| figure | design | tt | slow | fast |
-|---|---|---|---|---|
-| cold start, M = 6, 7, 8 (µs) | 7.96, 7.75, 7.75 | 8.00, 7.49, 7.84 | 8.17, 8.31, 7.98 | 7.92, 7.69, 7.89 |
-| relock from standby, M = 6, 7, 8 (µs) | 1.47, 1.22, 1.30 | 1.52, 1.01, 1.35 | 1.65, 1.78, 0.92 | 1.36, 1.23, 1.22 |
-| bands, M = 6, 7, 8 | 2, 4, 5 | 2, 4, 5 | 5, 7, 7 | 0, 1, 3 |
-| trim codes, M = 6, 7, 8 | 9, 9, 10 | 8, 8, 10 | 10, 11, 14 | 4, 6, 6 |
-| settled vd, M = 6, 7, 8 (V) | 0.121, −0.011, 0.071 | 0.118, −0.009, 0.072 | 0.078, −0.161, 0.300 | −0.126, 0.059, −0.057 |
-| loop gain after trim, M = 6, 7, 8 (%) | +2.6, +1.8, +1.2 | +1.8, −0.9, +1.8 | −0.8, +0.7, −1.7 | +2.5, +5.5, +2.5 |
-| relock with the ring 1.5 % fast (µs) | 0.97 | 1.10 | 1.47 | 1.45 |
-| wake_band_lost: bands, lock after the wake (µs) | 4 to 5, 11.58 | 4 to 5, 11.36 | 7 to 6, 10.95 | 1 to 3, 11.42 |
-| both_overrides_from_standby, lock after the wake (µs) | 1.30 | 1.35 | 1.98 | 1.22 |
-| count_error_lowest_kvco, loop gain with counts low and high (%) | +0.1, +0.1 | +1.7, +1.7 | 0.0, 0.0 | −0.4, −0.4 |
-| failures | 0 | 0 | 0 | 0 |
+`make logic` printed failures = 11, failures_design = 0, reset_unknown = 0 and fcount_count = 26,
+in 93 s of wall and 92 s of CPU. Its fcount run now follows the first search trial at 1540 to
+1860 ns. The 21 cases take 10 to 12 s of CPU on one parameter set. On a copy with
+tests/faults/logic_valid_msel.patch the design set misses msel_change_in_standby and
+msel_change_while_locked (failures = 2).
 
-In count_error_lowest_kvco the differences read 113 and 117 against 115.20 exact (114 and 118 at
-slow), and trim 16 is picked in every case. At M = 6 on the design set the trim is 9, where it was
-8 with the 50-cycle wait: the ring's phase at the start of the window moved, c₋ reads 656 instead
-of 655, and the difference of 161 lies above the decision point.
-
-Two figures sit close to their limits. The relock at slow, M = 7, takes 1.78 µs of 2 µs, because
-the release level (−ΔV) is 0.14 V from the lock point. both_overrides_from_standby at slow takes
-1.98 µs of 2 µs, because the case writes the release level vd = 0 with the lock point at +0.30 V.
-
-`signoff sim signoff/sporl.toml logic --corner tt` (2026-12-21) printed failures = 0,
-reset_unknown = 0 and fcount_count = 26, in 70 s of wall time and 70 s of CPU, of which the fcount
-run is 63 s. Before the clock bursts the bench took 4 min 32 s and 273 s of CPU. The 21 cases take
-6 to 8 s of CPU on one parameter set.
+The earlier figures with the 192·M/(7Δ) law and the 100, 70 and 15 cycle waits are in this file's
+history; cold start on the design set was then 7.96, 7.75 and 7.75 µs.
 
 ## Not covered
 
 - The event model holds the pump matched and the lines leak-free, so it reads no static phase.
-- The preset step to −ΔV is taken equal to the step to +ΔV, which is the only one the model bench
-  measures.
+- The event model takes the preset step to −ΔV equal to the step to +ΔV, which is the only one the
+  model bench measures (preset_bgr.sp reads them equal within 0.1 ns).
 - The fcount run is at tt only, and no case drives a metastable q or lkd.
 - The logic has not been through the OpenROAD flow.
