@@ -146,7 +146,7 @@ def test_rtl_calibration_equals_the_mirror(tmp_path):
     rows = icarus.lines_of(icarus.run_bench(compiled, f"+cases={path}"), "calibration")
     assert len(rows) == len(cases)
     errors = 0
-    for (msel, zero, minus, plus), (ratio, band, trim, level, cal_err) in zip(cases, rows):
+    for (msel, zero, minus, plus), (ratio, band, trim, level, cal_err, last) in zip(cases, rows):
         expected = ctrl_math.calibrate(lambda code: zero[code],
                                        lambda code: (minus[code], plus[code]), msel)
         errors += expected.cal_err
@@ -154,5 +154,9 @@ def test_rtl_calibration_equals_the_mirror(tmp_path):
         assert (band, bool(cal_err), level) == (expected.band, expected.cal_err, expected.level)
         if not expected.cal_err:
             assert trim == expected.trim
+            # the last count lies on the lock point's side, so the release never crosses vd = 0
+            above = ctrl_math.kvco_target(msel) >= 4 * expected.count_zero
+            assert last == (ctrl_math.SEL_PLUS if above else ctrl_math.SEL_MINUS)
+            assert level in (ctrl_math.SEL_ZERO, last)
     # the scale reaches past both ends of the range in some cases, so cal_err is exercised
     assert 0 < errors < len(cases)

@@ -24,12 +24,16 @@ module calibrate_tb;
   // COUNTER STAND-IN
   int zero_count[8], minus_count[8], plus_count[8];
 
-  always @(negedge cnt_en)
+  logic [1:0] last_sel;  // level of the last count before the release
+
+  always @(negedge cnt_en) begin
+    last_sel <= sel;
     case (sel)
       SEL_PLUS:  q <= 12'(plus_count[band]);
       SEL_MINUS: q <= 12'(minus_count[band]);
       default:   q <= 12'(zero_count[band]);
     endcase
+  end
 
   always @(posedge cnt_clr) q <= 12'd0;
 
@@ -67,7 +71,7 @@ module calibrate_tb;
         @(posedge ref_clk);
         cycles++;
       end
-      $display("calibration %0d %0d %0d %0d %0d", ratio, band, trim, dut.level, cal_err);
+      $display("calibration %0d %0d %0d %0d %0d %0d", ratio, band, trim, dut.level, cal_err, last_sel);
     end
     $finish;
   end
