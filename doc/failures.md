@@ -562,6 +562,10 @@ against the budgets in doc/blocks and are open.
   6 ns after pd falls as final, which there is 0.24 µA against 5.4 µA at tt, so 90 % of it is
   reached at once. The figure is not a wake time at that crossing, and the bench needs a longer
   window or a check that the cell has woken.
+- **fbreg sags to 0.864 V at twice the path's load at slow and cold (open).** fbreg.sp at slow
+  transistors and −40 °C (`signoff sim` on a scratch configuration of that crossing, 2026-12-21)
+  reads vq12 1.179 V at the path's current but 0.864 V at twice it, an output resistance of 641 Ω
+  against 66 to 110 Ω at tt, slow and fast. Its start is unaffected (0.75 µs). Not yet traced.
 
 ## Feedback path and its regulator
 
