@@ -15,7 +15,7 @@ sys.path = [str(ROOT)] + [entry for entry in sys.path if pathlib.Path(entry or "
 sys.path.append(str(ROOT / "benches"))
 
 from model import ctrl_math, fit, linear, noise, params as parameters, supply  # noqa: E402
-from sporlsim import bench, kit, measure, ngspice  # noqa: E402
+from sporlsim import bench, charge, kit, measure, ngspice  # noqa: E402
 
 TIMING = ROOT / "model" / "timing.py"
 CASES = ROOT / "tests" / "cases"
@@ -38,8 +38,9 @@ def trim_function():
 # FIGURES
 def loop_figures(params, trim_code):
     found = linear.dynamics(params, trim_code)
+    codes = [row["code"] for row in found["rows"]]
     out = {"bw_min_mhz": found["bw_min_mhz"], "bw_max_mhz": found["bw_max_mhz"],
-           "pm_min_deg": found["pm_min_deg"]}
+           "pm_min_deg": found["pm_min_deg"], "trim_code_min": min(codes), "trim_code_max": max(codes)}
     for row in found["rows"]:
         if row["error"] == (0, 0):
             tag = f"m{row['ratio'] // 4}"
@@ -47,18 +48,29 @@ def loop_figures(params, trim_code):
             out[f"pm_{tag}_deg"] = row["pm_deg"]
             out[f"trim_{tag}"] = row["code"]
             out[f"band_{tag}"] = row["band"]
-            out[f"pump_gain_{tag}"] = row["pump_gain"]
             out[f"vd_lock_{tag}_v"] = row["vd_v"]
             out[f"kvco_{tag}_mhz_v"] = row["kvco_hz_v"] / 1e6
     return out
 
 
-def icp_only_figures(params, trim_code):
-    """The same spread with the pump's DC current alone, without its measured charge gain."""
-    bare = dict(params, model=dict(params["model"], pump_gain_ratio=1.0), pump_charge={})
-    found = linear.dynamics(bare, trim_code)
-    return {"bw_min_icp_only_mhz": found["bw_min_mhz"], "bw_max_icp_only_mhz": found["bw_max_mhz"],
-            "pm_min_icp_only_deg": found["pm_min_deg"]}
+def charge_figures(params):
+    """The pump's measured charge curve at the fit's code, and the model's loop current there (Icp
+    from the pump current deck) against each measured slope times the charge deck's Icp, in %."""
+    entry = params.get("pump_charge")
+    if not entry:
+        raise ModelError("the set carries no measured charge curve of the pump")
+    code = entry["code"]
+    model_icp = params["icp_a"][code]
+    out = {"charge_code": code, "charge_icp_ua": entry["icp_a"] * 1e6, "charge_zero_ps": entry["zero_s"] * 1e12}
+    errors = []
+    for step, slope in entry["slopes"]:
+        out[f"charge_slope_{charge.slope_name(step)}"] = slope
+        errors.append(100 * (model_icp / (slope * entry["icp_a"]) - 1))
+    out["charge_slope_min"] = min(slope for _, slope in entry["slopes"])
+    out["charge_slope_max"] = max(slope for _, slope in entry["slopes"])
+    out["loop_current_ua"] = model_icp * 1e6
+    out["loop_current_error_pct"] = max(abs(error) for error in errors)
+    return out
 
 
 LABELS = {"ring": "ring", "bgr (ring bias)": "bgr", "pump and filter": "pump_filter", "reference": "reference"}
@@ -178,17 +190,12 @@ def main():
         params_path.write_text(json.dumps(params, indent=1) + "\n")
 
         figures = loop_figures(params, trim_code)
-        figures.update(icp_only_figures(params, trim_code))
         found, f_hz, sources, loop = noise_figures(params, trim_code)
         figures.update(found)
         figures.update(supply_figures(params, trim_code))
-        figures["pump_gain_ratio"] = params["model"]["pump_gain_ratio"]
-        by_code = params.get("pump_charge", {}).get("gain_by_code") or {"": figures["pump_gain_ratio"]}
-        figures["pump_gain_min"] = min(by_code.values())
-        figures["pump_gain_max"] = max(by_code.values())
+        figures.update(charge_figures(params))
         for stage_name, value in params["model"].get("pump_stage_gains", {}).items():
             figures[f"pump_stage_{stage_name}"] = value
-        figures["pump_excess_ps"] = params.get("pump_charge", {}).get("excess_s", 0.0) * 1e12
         figures["pump_offset_ps"] = params["model"]["pump_offset_s"] * 1e12
         figures["filter_r_kohm"] = params["filter"]["r_ohm"] / 1e3
         figures["filter_c1_pf"] = params["filter"]["c1_f"] * 1e12
@@ -207,7 +214,8 @@ def main():
         if args.plot:
             noise_plot(PLOTS / f"noise_{ctx.corner}.png", f_hz, sources, loop, ctx.corner)
     except (kit.KitError, ngspice.SimulationError, measure.MeasureError, fit.FitError, linear.LinearError,
-            noise.NoiseError, supply.SupplyError, parameters.ParamsError, ModelError, ValueError) as error:
+            noise.NoiseError, supply.SupplyError, parameters.ParamsError, charge.ChargeError, ModelError,
+            ValueError) as error:
         sys.exit(f"model: {error}")
 
     print("# an estimate: jitter and phase noise come from .noise and impulse sensitivity, not from a "

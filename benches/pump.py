@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import os
 import pathlib
 import resource
 import sys
@@ -7,12 +8,9 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import loop  # noqa: E402
-from sporlsim import bands, bench, kit, measure, ngspice, ripple, seed  # noqa: E402
+from sporlsim import bands, bench, charge, kit, measure, ngspice, ripple, seed  # noqa: E402
 
-PERIOD = 10e-9
-REFERENCE_HZ = 1 / PERIOD
-FIRST_EDGE = 5e-9
-EDGE = 40e-12
+REFERENCE_HZ = 1 / charge.PERIOD
 TARGET_HZ = 3.2e9
 DELTA_V = 0.3
 
@@ -21,23 +19,11 @@ BAND_GUESS = {"tt": 5, "slow": 7, "fast": 3}
 BAND_TRIES = 4
 RING_STOP = 6.5e-9
 
-# Cycles of one run: two to settle, two at zero offset for the ripple, then one each at -STEP and
-# +STEP. The charge of the last three gives the zero-charge offset.
-WARMUP = 2
+# The edges of the window of codes that the trim may pick, the bottom and top eighth left out
+CURVE_CODES = (4, 27)
+# At the loop's own code the bench reads the zero and the ripple, so +-5 ps is enough there.
+LOCK_POINTS = (5e-12,)
 RIPPLE_CYCLES = 2
-STEP = 25e-12
-OFFSETS = (0.0, -STEP, STEP)
-BEFORE = 2e-9
-
-# The ring's steering gates on each line, 385 fF at tt (benches/ring_cin.sp), stand in for the
-# ring itself, whose 3.2 GHz transient would cost about ten times the rest of this bench.
-RING_LINE_LOAD = 385e-15
-
-# Nothing moves between the pulses, and the edges get their own steps; a 100 ps limit cost twice
-# the CPU and moved the zero-charge offset by 0.3 ps.
-OPTIONS = ".option method=trap rshunt=1e12"
-MAX_STEP = 500e-12
-PROBES = ["i(vqp)", "i(vqn)", "v(vcp)", "v(vcn)", "v(dmp)", "v(dmn)"]
 
 
 class PumpError(RuntimeError):
@@ -78,220 +64,100 @@ def ring_gain(ctx, held, corner):
     return band, kvco, vd
 
 
-# DECKS
-def common(ctx, title):
-    params = ctx.params()
-    netlist = ctx.netlist.read_text()
-    extra = "" if "sg13g2_buf_1" in kit.defined_subckts(netlist) else kit.stdcells(["sg13g2_buf_1"])
-    return [
-        title,
-        f".include {ctx.header}",
-        f".include {ctx.netlist}",
-        extra,
-        f".param vdd25={params['vdd25']}",
-        "",
-        "* SUPPLIES",
-        "V25 vdd25 0 {vdd25}",
-        "V12 vdd12 0 {vdd}",
-        "",
-        "* BIAS",
-        "Xbgr vbg icp_ref ib_ring ib_div2a ib_div2b ib_outbuf ib_ugbp ib_ugbn ib_cmfb vcm vcmp vcmn"
-        " vdd25 0 bgr",
-        "* loads of the bias outputs that this bench does not use",
-        "Rload_ring ib_ring 0 22k",
-        "Rload_div2a ib_div2a 0 36k",
-        "Rload_div2b ib_div2b 0 36k",
-        "Rload_outbuf ib_outbuf 0 36k",
-    ]
-
-
-def code_sources(trim, vdd):
-    lines = ["", "* CODES"]
-    for bit in range(5):
-        lines.append(f"Vtrim{bit} trim{bit} 0 {vdd if (trim >> bit) & 1 else 0.0}")
-    lines += ["Vpd pd 0 0", "Vsel1 sel1 0 0", "Vsel0 sel0 0 0", "Vrst div_rst 0 0"]
-    return lines
-
-
-def pump_dc(lines_at):
-    return [
-        "",
-        "* PUMP",
-        "Vup up 0 {vdd25}",
-        "Vupb upb 0 0",
-        "Vdn dn 0 0",
-        "Vdnb dnb 0 {vdd25}",
-        f"Vline_p vcp 0 {lines_at:.6f}",
-        f"Vline_n vcn 0 {lines_at:.6f}",
-        f"Vdummy_p dmp 0 {lines_at:.6f}",
-        f"Vdummy_n dmn 0 {lines_at:.6f}",
-        "Xcp up upb dn dnb vcp vcn dmp dmn trim4 trim3 trim2 trim1 trim0 pd ibias cmc vdd12 vdd25 0 cp",
-    ]
-
-
-def reference_deck(ctx, held):
-    """bgr's icp_ref into the pump at trim 16."""
+# PUMP CURRENT AT EVERY CODE
+def icp_deck(ctx, standing, lines_at):
+    """Icp at every trim code from bgr's measured icp_ref, up closed, lines and dummies held by
+    bench sources."""
     vdd = ctx.params()["vdd"]
-    lines = common(ctx, "* bgr's pump reference")
-    lines += code_sources(16, vdd)
-    lines += pump_dc(held["vcm"])
-    lines += [
-        "Vsense icp_ref ibias 0",
-        "Rload_ugbp ib_ugbp 0 36k",
-        "Rload_ugbn ib_ugbn 0 36k",
-        "Rload_cmfb ib_cmfb 0 36k",
-        seed.ic_line(held, "xbgr", {"vcm": "vcm", "vcmp": "vcmp", "vcmn": "vcmn"}).replace(".ic", ".nodeset", 1),
-        ".option rshunt=1e12",
-        ".control",
-        "op",
-        "let icp_ref_ua = i(vsense) * 1e6",
-        'echo "icp_ref_ua = $&icp_ref_ua"',
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def icp_deck(ctx, reference, lines_at):
-    """Icp at every trim code from bgr's reference current, up closed, lines and dummies held by
-    bench sources. bgr itself is left out because its operating point needs the transient
-    fallback at every code, 4 s each."""
-    params = ctx.params()
-    vdd = params["vdd"]
-    lines = ["* pump current at every trim code", f".include {ctx.header}", f".include {ctx.netlist}",
-             f".param vdd25={params['vdd25']}", "V25 vdd25 0 {vdd25}", "V12 vdd12 0 {vdd}",
-             f"Iref vdd25 ibias {reference:.6e}"]
-    lines += code_sources(0, vdd)
-    lines += pump_dc(lines_at)
-    lines.append(".control")
+    lines = charge.preamble(ctx, "* pump current at every trim code", 0)
+    lines += ["", *charge.stand_in(standing), "", "* PUMP",
+              f"Vup up 0 {ctx.params()['vdd25']}", "Vupb upb 0 0", "Vdn dn 0 0",
+              f"Vdnb dnb 0 {ctx.params()['vdd25']}"]
+    for node in ("vcp", "vcn", "dmp", "dmn"):
+        lines.append(f"Vhold_{node} {node} 0 {lines_at:.6f}")
+    lines += ["Xcp up upb dn dnb vcp vcn dmp dmn trim4 trim3 trim2 trim1 trim0 pd icp_ref cmc vdd12 vdd25 0 cp",
+              ".option rshunt=1e12", ".control"]
     for code in range(32):
         for bit in range(5):
             lines.append(f"alter vtrim{bit} = {vdd if (code >> bit) & 1 else 0.0}")
-        lines += ["op", "let icp = i(vline_p) * 1e6", f'echo "icp_code{code}_ua = $&icp"']
+        lines += ["op", "let icp = i(vhold_vcp) * 1e6", f'echo "icp_code{code}_ua = $&icp"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def fb_source(offsets, vdd):
-    """PWL of fb: one rising edge a cycle at the reference edge plus its offset, falling half a
-    period later, 40 ps edges."""
-    points = [(0.0, 0.0)]
-    for cycle, offset in enumerate(offsets):
-        rise = FIRST_EDGE + cycle * PERIOD + offset
-        fall = rise + PERIOD / 2
-        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
-    return "PWL(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
+def icp_table(ctx, standing):
+    figures, _ = ngspice.run(icp_deck(ctx, standing, standing["vcm"]), ctx.folder, name="icp")
+    names = [f"icp_code{code}_ua" for code in range(32)]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise PumpError(f"the Icp deck printed no {', '.join(missing[:3])}")
+    return {name: figures[name] for name in names}
 
 
-def lock_deck(ctx, held, trim, offsets, vd, output):
-    """PFD, shifters, pump, buffers, CM amplifier, filter and preset with bgr, pulsing as in lock."""
-    vdd = ctx.params()["vdd"]
-    stop = FIRST_EDGE + len(offsets) * PERIOD - BEFORE + 0.1e-9
-    lines = common(ctx, "* pump pulsing in lock")
-    lines += code_sources(trim, vdd)
-    lines += [
-        "",
-        "* REFERENCE AND FEEDBACK THROUGH KIT BUFFERS",
-        f"Vref ref_source 0 PULSE(0 {vdd} {FIRST_EDGE - EDGE / 2:.6e} {EDGE:g} {EDGE:g} "
-        f"{PERIOD / 2 - EDGE:.6e} {PERIOD:g})",
-        f"Vfb fb_source 0 {fb_source(offsets, vdd)}",
-        "Xbuf_ref ref ref_source vdd12 0 sg13g2_buf_1",
-        "Xbuf_fb fb fb_source vdd12 0 sg13g2_buf_1",
-        "",
-        "* PHASE DETECTOR AND SHIFTERS",
-        "Xpfd ref fb up upb dn dnb lkd div_rst vdd12 0 pfd",
-        "Clkd lkd 0 5f",
-        "Xshift_up up upb up_h upb_h vdd12 vdd25 0 lvshift",
-        "Xshift_dn dn dnb dn_h dnb_h vdd12 vdd25 0 lvshift",
-        "",
-        "* PUMP, BUFFERS, CM AMPLIFIER, FILTER AND PRESET",
-        "* zero-volt sources between the pump and the lines read its charge",
-        "Xcp up_h upb_h dn_h dnb_h cp_p cp_n dmp dmn trim4 trim3 trim2 trim1 trim0 pd icp_ref cmc"
-        " vdd12 vdd25 0 cp",
-        "Vqp cp_p vcp 0",
-        "Vqn cp_n vcn 0",
-        "Xugbp vcp dmp ib_ugbp pd vdd25 0 ugb",
-        "Xugbn vcn dmn ib_ugbn pd vdd25 0 ugb",
-        "Xcmfb vcp vcn vcm cmc div_rst ib_cmfb pd vdd25 0 cmfb",
-        "Xlpf vcp vcn c1p c1n 0 lpf",
-        "Xpreset vcp vcn c1p c1n vcm vcmp vcmn sel1 sel0 vdd12 vdd25 0 preset",
-        f"Cring_p vcp 0 {RING_LINE_LOAD:g}",
-        f"Cring_n vcn 0 {RING_LINE_LOAD:g}",
-        "",
-        seed.ic_line(held, "xbgr", {"vcm": "vcm", "vcmp": "vcmp", "vcmn": "vcmn"}),
-    ]
-    vcm = held["vcm"]
-    lines += [f".ic v({node})={vcm + sign * vd / 2:.6f}" for node, sign in
-              (("vcp", 1), ("c1p", 1), ("dmp", 1), ("vcn", -1), ("c1n", -1), ("dmn", -1))]
-    lines += [
-        OPTIONS,
-        ".control",
-        "save " + " ".join(PROBES),
-        f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e}",
-        f"wrdata {output} " + " ".join(PROBES),
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+# FIGURES
+def curve_lines(found):
+    """charge_slope_code4_p5 and so on for one code."""
+    code = found["trim"]
+    lines = [f"charge_icp_code{code}_ua = {found['icp_a'] * 1e6:.4f}",
+             f"charge_zero_code{code}_ps = {found['zero_s'] * 1e12:.3f}"]
+    for step, slope in sorted(found["slopes"].items()):
+        lines.append(f"charge_slope_code{code}_{charge.slope_name(step)} = {slope:.4f}")
+    return lines
 
 
-# RUNS
-def run_lock(ctx, held, trim, offsets, vd, name):
-    ngspice.run(lock_deck(ctx, held, trim, offsets, vd, f"{name}.txt"), ctx.folder, name=name)
-    time, waves = ngspice.read_wrdata(ctx.folder / f"{name}.txt", len(PROBES))
-    return time, dict(zip(("iqp", "iqn", "vcp", "vcn", "dmp", "dmn"), waves))
+def settling_pct(found):
+    """The charge of the last cycle before the measured ones less the first measured one's, both at
+    the centre, as a share of the charge that the nearest point adds."""
+    nearest = min(abs(step) for step in found["slopes"])
+    return 100 * abs(found["settling_c"] - found["charge_centre_c"]) / (found["icp_a"] * nearest)
 
 
-def cycle_start(cycle):
-    return FIRST_EDGE + cycle * PERIOD - BEFORE
-
-
-def lock_figures(ctx, held, trim, vd, kvco):
-    """Zero-charge offset, ripple and spur from one run in lock."""
-    offsets = [0.0] * (WARMUP + RIPPLE_CYCLES) + list(OFFSETS[1:])
-    time, waves = run_lock(ctx, held, trim, offsets, vd, "lock")
-    current = (waves["iqp"] - waves["iqn"]) / 2
-    measured = range(len(offsets) - len(OFFSETS), len(offsets))
-    charges = [ripple.window_charge(time, current, cycle_start(cycle), cycle_start(cycle) + PERIOD)
-               for cycle in measured]
-    zero, slope = ripple.zero_offset(OFFSETS, charges)
-    start = cycle_start(WARMUP)
-    amplitude = ripple.fundamental(time, waves["vcp"] - waves["vcn"], start, PERIOD, RIPPLE_CYCLES)
-    last = time >= start + (RIPPLE_CYCLES - 1) * PERIOD
-    last &= time <= start + RIPPLE_CYCLES * PERIOD
-    return {
-        "offset": zero,
-        "slope": slope,
-        "charge_zero": charges[0],
-        "ripple": amplitude,
-        "spur": ripple.spur_dbc(kvco, amplitude, REFERENCE_HZ),
-        "dmp": float((waves["dmp"] - waves["vcp"])[last].mean()),
-        "dmn": float((waves["dmn"] - waves["vcn"])[last].mean()),
-    }
+def lock_figures(found, kvco):
+    """Ripple, spur and the buffers' offsets over the last cycles at the centre, which end with the
+    first measured one; the first cycle after the operating point is left out."""
+    time, waves = found["time"], found["waves"]
+    first = charge.SETTLE_CYCLES + 1 - RIPPLE_CYCLES
+    if first < 1:
+        raise PumpError("the charge deck settles too few cycles at its centre for the ripple")
+    start = charge.cycle_start(first)
+    amplitude = ripple.fundamental(time, waves["vcp"] - waves["vcn"], start, charge.PERIOD, RIPPLE_CYCLES)
+    last = (time >= start + (RIPPLE_CYCLES - 1) * charge.PERIOD) & (time <= start + RIPPLE_CYCLES * charge.PERIOD)
+    return {"ripple": amplitude, "spur": ripple.spur_dbc(kvco, amplitude, REFERENCE_HZ),
+            "dmp": float((waves["dmp"] - waves["vcp"])[last].mean()),
+            "dmn": float((waves["dmn"] - waves["vcn"])[last].mean())}
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Pump bench: spur, static phase and Icp at one corner.")
+    parser = argparse.ArgumentParser(description="Pump bench: charge curve, spur, static phase and Icp at one corner.")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--max-step-ps", type=float, default=charge.MAX_STEP * 1e12,
+                        help="the charge runs' largest time step, to check the slopes against a finer one")
     args = parser.parse_args()
+    max_step = args.max_step_ps * 1e-12
 
     before = children_cpu()
     try:
         ctx = bench.context("pump", args.corner)
+        # A mismatch sample feeds only the static phase's row, so it runs what that needs.
+        sample = ctx.signoff and bool(os.environ.get("SIGNOFF_SEED"))
         held = seed.bgr(ctx)
         band, kvco, vd = ring_gain(ctx, held, ctx.corner)
         trim = loop.trim_code(loop.ICP_DESIGN * loop.KVCO_DESIGN / kvco * loop.RATIO / 32)
-        reference, _ = ngspice.run(reference_deck(ctx, held), ctx.folder, name="reference")
-        if "icp_ref_ua" not in reference:
-            raise PumpError("the reference deck printed no icp_ref_ua")
-        figures, _ = ngspice.run(icp_deck(ctx, reference["icp_ref_ua"] * 1e-6, held["vcm"]),
-                                 ctx.folder, name="icp")
-        codes = [f"icp_code{code}_ua" for code in range(32)]
-        missing = [name for name in codes if name not in figures]
-        if missing:
-            raise PumpError(f"the Icp deck printed no {', '.join(missing[:3])}")
-        phase = lock_figures(ctx, held, trim, vd, kvco)
-    except (kit.KitError, ngspice.SimulationError, measure.MeasureError, PumpError, ValueError) as error:
+        standing = charge.bias(ctx, held)
+        curves, cpu, table = [], {}, {}
+        if not sample:
+            table = icp_table(ctx, standing)
+            for code in CURVE_CODES:
+                start = children_cpu()
+                curves.append(charge.measure_curve(ctx, standing, code, vd, name=f"charge_code{code}",
+                                                   max_step=max_step))
+                cpu[code] = children_cpu() - start
+        start = children_cpu()
+        locked = charge.measure_curve(ctx, standing, trim, vd, LOCK_POINTS, name="lock", max_step=max_step)
+        cpu["lock"] = children_cpu() - start
+        phase = lock_figures(locked, kvco)
+    except (kit.KitError, ngspice.SimulationError, measure.MeasureError, charge.ChargeError, PumpError,
+            ValueError) as error:
         sys.exit(f"pump: {error}")
 
     lines = [
@@ -299,18 +165,26 @@ def main():
         f"kvco_mhz_v = {kvco / 1e6:.1f}",
         f"vd_lock_v = {vd:.4f}",
         f"trim = {trim}",
-        f"ring_line_load_ff = {RING_LINE_LOAD * 1e15:.0f}",
-        f"icp_ref_ua = {reference['icp_ref_ua']:.3f}",
-        f"static_phase_ps = {abs(phase['offset']) * 1e12:.3f}",
-        f"static_offset_ps = {phase['offset'] * 1e12:.3f}",
+        f"ring_line_load_ff = {charge.RING_LINE_LOAD * 1e15:.0f}",
+        f"charge_max_step_ps = {max_step * 1e12:g}",
+        f"icp_ref_ua = {standing['icp_ref'] * 1e6:.3f}",
+        f"static_phase_ps = {abs(locked['zero_s']) * 1e12:.3f}",
+        f"static_offset_ps = {locked['zero_s'] * 1e12:.3f}",
+        f"icp_trim_ua = {locked['icp_a'] * 1e6:.4f}",
         f"dmp_vcp_mv = {phase['dmp'] * 1e3:.4f}",
         f"dmn_vcn_mv = {phase['dmn'] * 1e3:.4f}",
-        f"icp_slope_ua = {phase['slope'] * 1e6:.2f}",
-        f"charge_at_zero_fc = {phase['charge_zero'] * 1e15:.4f}",
         f"ripple_v1_uv = {phase['ripple'] * 1e6:.3f}",
         f"spur_dbc = {phase['spur']:.2f}",
     ]
-    lines += [f"{name} = {figures[name]:.4f}" for name in codes]
+    for found in curves:
+        lines += curve_lines(found)
+    if curves:
+        slopes = [slope for found in curves for slope in found["slopes"].values()]
+        lines += [f"charge_slope_min = {min(slopes):.4f}", f"charge_slope_max = {max(slopes):.4f}"]
+    lines.append(f"charge_settling_pct = {max(settling_pct(found) for found in curves + [locked]):.3f}")
+    lines += [f"{name} = {value:.4f}" for name, value in table.items()]
+    lines += [f"cpu_charge_code{code}_s = {seconds:.1f}" for code, seconds in cpu.items() if code != "lock"]
+    lines.append(f"cpu_lock_s = {cpu['lock']:.1f}")
     lines.append(f"cpu_s = {children_cpu() - before:.1f}")
     print("\n".join(lines))
 

@@ -243,10 +243,9 @@ class ClosedLoop:
                                    msel, band_override, trim_override)
 
     def loop_gain_error(self):
-        """g Icp R Kvco / N at the settled vd against the design point, as a fraction, with g the
-        pump's charge gain at the trim code."""
+        """Icp R Kvco / N at the settled vd against the design point, as a fraction."""
         now = self.now
-        icp = self.params["icp_a"][now.trim] * events.pump_gain(self.params, now.trim)
+        icp = self.params["icp_a"][now.trim]
         resistance = self.params["filter"]["r_ohm"]
         slope = self.loop.ring.slope(now.band, self.loop.vd())
         ratio = 4 * (6 + now.msel)

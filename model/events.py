@@ -67,29 +67,7 @@ def check(params, where="parameter set"):
         raise ParameterError(f"{where}: fref_hz, preset.settle_s and preset.step_s must be positive")
     if not preset["delta_v"] > PRESET_BAND:
         raise ParameterError(f"{where}: preset.delta_v must exceed 1 mV")
-    charge = params.get("pump_charge", {})
-    if not isinstance(charge, dict):
-        raise ParameterError(f"{where}: 'pump_charge' has the wrong type")
-    excess = charge.get("excess_s", 0.0)
-    if not isinstance(excess, numbers.Real) or isinstance(excess, bool) or not 0 <= excess < 1e-9:
-        raise ParameterError(f"{where}: pump_charge.excess_s must lie in 0 to 1 ns")
-    table = charge.get("gain_by_code") or {}
-    if not isinstance(table, dict) or any(
-            not str(code).isdigit() or not 0 <= int(code) < TRIM_CODES
-            or not isinstance(value, numbers.Real) or isinstance(value, bool) or not value > 0
-            for code, value in table.items()):
-        raise ParameterError(f"{where}: pump_charge.gain_by_code needs positive gains at codes 0 to 31")
-    if "curve_s" in charge:
-        curve, code = charge["curve_s"], charge.get("curve_code")
-        if (not isinstance(curve, list) or len(curve) < 3
-                or any(not isinstance(point, list) or len(point) != 2
-                       or any(not isinstance(v, numbers.Real) or isinstance(v, bool) for v in point)
-                       for point in curve)):
-            raise ParameterError(f"{where}: pump_charge.curve_s needs three or more [offset, charge/Icp] pairs")
-        if any(b[0] <= a[0] or b[1] <= a[1] for a, b in zip(curve, curve[1:])):
-            raise ParameterError(f"{where}: pump_charge.curve_s must rise in offset and in charge")
-        if not isinstance(code, int) or isinstance(code, bool) or str(code) not in table:
-            raise ParameterError(f"{where}: pump_charge.curve_code must be a code of gain_by_code")
+    check_charge(params.get("pump_charge"), where)
     return params
 
 
@@ -104,21 +82,44 @@ def load(path):
     return check(params, str(path))
 
 
-# PUMP CHARGE GAIN
-def pump_gain(params, code):
-    """The pump's charge gain over Icp at code: measured there, else interpolated in log Icp between
-    the measured codes and held at the nearer end outside them."""
-    table = (params.get("pump_charge") or {}).get("gain_by_code")
-    if not table:
-        return float((params.get("model") or {}).get("pump_gain_ratio", 1.0))
-    points = sorted((math.log(params["icp_a"][int(measured)]), value) for measured, value in table.items())
-    x = math.log(params["icp_a"][code])
-    if x <= points[0][0]:
-        return float(points[0][1])
-    for (x0, y0), (x1, y1) in zip(points, points[1:]):
-        if x <= x1:
-            return float(y0 + (y1 - y0) * (x - x0) / (x1 - x0)) if x1 > x0 else float(y1)
-    return float(points[-1][1])
+# PUMP CHARGE
+# The charge per cycle over Icp against the fb offset, measured at one code by the pump's charge
+# deck (benches/sporlsim/charge.py). The model is linear in the charge and takes Icp alone, so
+# the curve is evidence, carried in the set beside the current that it checks.
+CHARGE_KEYS = ("code", "icp_a", "zero_s", "slopes")
+# a set made before the model became linear carries these, and reads wrongly in it
+OLD_CHARGE_KEYS = ("gain_by_code", "excess_s", "curve_s", "curve_code")
+
+
+def check_charge(charge, where="parameter set"):
+    """The measured charge curve of a set, or None; a curve of the old two-figure form is an error
+    that names its remedy."""
+    if charge is None:
+        return None
+    if not isinstance(charge, dict):
+        raise ParameterError(f"{where}: 'pump_charge' has the wrong type")
+    old = [key for key in OLD_CHARGE_KEYS if key in charge]
+    if old:
+        raise ParameterError(f"{where}: pump_charge holds {', '.join(old)}, the two-figure charge of a set "
+                             f"made before the model took the pump as linear; regenerate it with make params")
+    missing = [key for key in CHARGE_KEYS if key not in charge]
+    if missing:
+        raise ParameterError(f"{where}: pump_charge lacks {', '.join(missing)}")
+    code, icp, zero, slopes = (charge[key] for key in CHARGE_KEYS)
+    if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code < TRIM_CODES:
+        raise ParameterError(f"{where}: pump_charge.code must be a code from 0 to 31")
+    if not _real(icp) or not icp > 0 or not _real(zero) or not abs(zero) < 1e-9:
+        raise ParameterError(f"{where}: pump_charge needs a positive icp_a and a zero_s within 1 ns")
+    if (not isinstance(slopes, list) or not slopes
+            or any(not isinstance(pair, list) or len(pair) != 2 or not all(_real(value) for value in pair)
+                   or pair[0] == 0 or not pair[1] > 0 for pair in slopes)):
+        raise ParameterError(f"{where}: pump_charge.slopes needs [offset_s, slope] pairs, each offset off "
+                             f"zero and each slope positive")
+    return charge
+
+
+def _real(value):
+    return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
 
 
 # RING
@@ -200,7 +201,6 @@ class Loop:
         self.ref_delay = pfd["ref_delay_s"]
         self.fb_delay = pfd["fb_delay_s"] + params["fb_path_delay_s"]
         self.window = pfd["lkd_window_s"]
-        self.excess = (params.get("pump_charge") or {}).get("excess_s", 0.0)
         self.vcm = params["preset"]["vcm_v"]
         self.delta_v = params["preset"]["delta_v"]
         # vd = 0 is set by the preset's own shorts and ties to vcm, while +-dV comes through bgr's
@@ -283,10 +283,6 @@ class Loop:
         icp = self.params["icp_a"][self.controls.trim]
         up = self.up and self.t >= self.up_at + self.dead_zone
         dn = self.dn and self.t >= self.dn_at + self.dead_zone
-        # The first excess_s of a lone pulse carries the measured charge gain, so a small
-        # phase error sees g Icp and a large one Icp plus a fixed extra charge.
-        if up != dn and self.t < (self.up_at if up else self.dn_at) + self.excess:
-            icp *= pump_gain(self.params, self.controls.trim)
         return icp * (up - dn)
 
     def _preset_levels(self):
@@ -403,8 +399,6 @@ class Loop:
         self.schedule(self.t + self.window, "sample", "ref")
         if self.dead_zone > 0:
             self.schedule(self.t + self.dead_zone, "switch")
-        if self.excess > 0:
-            self.schedule(self.t + self.excess, "switch")
         if self.dn:
             self.errors.append((self.t, self.dn_at - self.t))
             self._begin_clear()
@@ -416,8 +410,6 @@ class Loop:
         self.schedule(self.t + self.window, "sample", "fb")
         if self.dead_zone > 0:
             self.schedule(self.t + self.dead_zone, "switch")
-        if self.excess > 0:
-            self.schedule(self.t + self.excess, "switch")
         if self.up:
             self.errors.append((self.up_at, self.t - self.up_at))
             self._begin_clear()

@@ -6,7 +6,7 @@ import numpy
 
 from . import decks, linear, noise
 from .instances import instance, name, nets
-from sporlsim import measure, ngspice, seed  # noqa: E402
+from sporlsim import charge, measure, ngspice, seed  # noqa: E402
 
 REFERENCE_HZ = 100e6
 RATIOS = (24, 28, 32)
@@ -416,12 +416,11 @@ def loaded_lines(ctx, bgr, band, vd, trim, ring_load):
 
 # PFD AND PUMP TIMING
 # Offsets of fb against ref, one per cycle (positive: fb lags, so up is the wider pulse). A quiet
-# cycle starts the deck, then come the gain and dead-zone points and the lock detector's. The PFD
-# and pump forget a cycle within a few ns, so the deck runs at 200 MHz to halve its cost.
+# cycle starts the deck, then come the points of the dead zone and the stage gains, and the lock
+# detector's. The PFD and pump forget a cycle within a few ns, so the deck runs at 200 MHz to halve
+# its cost. The charge against the offset is measured apart (charge_entry).
 OFFSETS = (0.0, 0.0, 100e-12, -100e-12, 10e-12, -10e-12,
            250e-12, -250e-12, 350e-12, -350e-12, 450e-12, -450e-12)
-# the gain points alone, for the other trim codes that the logic picks at this corner
-GAIN_OFFSETS = OFFSETS[:6]
 STAGE_OFFSET = 10e-12
 TIMING_PERIOD = 5e-9
 FIRST_EDGE = 2e-9
@@ -485,8 +484,9 @@ def pump_timing_deck(ctx, bgr, vd, trim, ring_load, offsets=OFFSETS, name_="pump
     lines.append(".ic " + " ".join(f"v({node})={held[line]:.6f}" for node, line in
                                    (("vcp", "vcp"), ("c1p", "vcp"), ("dmp", "vcp"),
                                     ("vcn", "vcn"), ("c1n", "vcn"), ("dmn", "vcn"))))
-    # Against a 2 ps step, a 20 ps step read the charge gain 19 % high at fast and 7 % low at slow,
-    # because the widths at +-10 ps come from too few points on each edge. 10 ps agrees within 1.5 %.
+    # Against a 2 ps step, a 20 ps step read the charge per unit offset at +-10 ps 19 % high at fast
+    # and 7 % low at slow, because the widths come from too few points on each edge. 10 ps agrees
+    # within 1.5 %.
     lines += [PUMP_OPTIONS, ".control", f"tran 1p {stop:.6e} 0 {PUMP_STEP:.0e}",
               f"wrdata {name_}.txt " + " ".join(PUMP_PROBES), ".endc", ".end"]
     return lines
@@ -549,21 +549,6 @@ def near_charges(charges):
     return {offset: value for offset, value in charges.items() if abs(offset) <= 100e-12}
 
 
-def charge_excess(charges, icp, gain_ratio):
-    """The width over which the pump delivers gain_ratio times Icp before its slope falls to Icp,
-    from the offsets of 250 ps and beyond: the extra charge there over Icp, less each offset,
-    divided by gain_ratio - 1. Each offset is paired with its opposite, so the zero-charge offset
-    drops out."""
-    far = sorted(offset for offset in charges if offset >= 250e-12 and -offset in charges)
-    if not far:
-        raise FitError("no pair of offsets at 250 ps or beyond for the pump's charge excess")
-    extra = [(charges[offset] - charges[-offset]) / (2 * icp) - offset for offset in far]
-    mean = float(numpy.mean(extra))
-    if gain_ratio <= 1.0 or mean <= 0.0:
-        return 0.0
-    return mean / (gain_ratio - 1.0)
-
-
 def pulse_width(time, wave, level, start, stop):
     """Width at level of the first pulse that rises inside [start, stop]."""
     rises = measure.crossings(time, wave, level, "rise")
@@ -597,17 +582,9 @@ def stage_gains(time, waves, ref, offsets, charges, vdd, vdd25, icp):
     return {"pfd": pfd / (2 * STAGE_OFFSET), "shifter": shifter / pfd, "switches": pump / shifter}
 
 
-def gain_figures(time, waves, vdd, icp, offsets=GAIN_OFFSETS):
-    """The charge gain over Icp and the zero-charge offset of a run of the gain points alone."""
-    ref, _ = reference_edges(time, waves, vdd, offsets)
-    charges, _ = cycle_charges(time, waves["iq"], ref, offsets)
-    curve = charge_curve(near_charges(charges))
-    return {"gain_ratio": curve["gain_a"] / icp, "offset_s": curve["offset_s"]}
-
-
 def timing_figures(time, waves, vdd, vdd25, icp):
-    """Delays, reset pulse, gain, dead zone, charge delay and lock-detector window of the PFD and
-    pump, and the gain of each stage."""
+    """Delays, reset pulse, dead zone, charge delay and lock-detector window of the PFD and pump,
+    and the gain of each stage."""
     half = vdd / 2
     ref, fb = reference_edges(time, waves, vdd, OFFSETS)
     up_rise = measure.crossings(time, waves["up_h"], vdd25 / 2, "rise")
@@ -633,7 +610,6 @@ def timing_figures(time, waves, vdd, vdd25, icp):
     charges, waves_by_offset = cycle_charges(time, waves["iq"], ref, OFFSETS)
     curve = charge_curve(near_charges(charges))
     stages = stage_gains(time, waves, ref, list(OFFSETS), charges, vdd, vdd25, icp)
-    excess = charge_excess(charges, icp, curve["gain_a"] / icp)
 
     delays = []
     reference_t, reference_i = waves_by_offset[0.0]
@@ -654,12 +630,18 @@ def timing_figures(time, waves, vdd, vdd25, icp):
         low = max([o for o in quiet_offsets if o < min(loud_offsets)], default=200e-12)
         edges.append((low + min(loud_offsets)) / 2)
     return {"ref_delay_s": float(ref_delay), "fb_delay_s": float(fb_delay),
-            "reset_s": float(numpy.mean(resets)), "gain_a": curve["gain_a"],
-            "gain_ratio": curve["gain_a"] / icp, "offset_s": curve["offset_s"],
+            "reset_s": float(numpy.mean(resets)), "offset_s": curve["offset_s"],
             "dead_zone_s": curve["dead_zone_s"], "charge_delay_s": float(numpy.mean(delays)),
             "lkd_window_s": float(min(edges)), "lkd_lag_s": float(edges[0]), "lkd_lead_s": float(edges[1]),
-            "stage_gains": stages, "excess_s": excess,
-            "curve": [[float(offset), float(charges[offset] / icp)] for offset in sorted(charges)]}
+            "stage_gains": stages}
+
+
+# PUMP CHARGE
+def charge_entry(curve):
+    """The set's record of the pump's measured charge curve: its code, the DC Icp there, the
+    zero-charge offset, and [offset from the zero, slope over Icp] at each point."""
+    return {"code": int(curve["trim"]), "icp_a": float(curve["icp_a"]), "zero_s": float(curve["zero_s"]),
+            "slopes": [[float(step), float(value)] for step, value in sorted(curve["slopes"].items())]}
 
 
 # RING SENSITIVITIES
@@ -1111,24 +1093,14 @@ def fit(ctx, trim_code, log=print, loop_only=False):
     timing = timing_figures(time, waves, vdd, params_corner["vdd25"], icp[trim])
     params["pfd"] = {key: timing[key] for key in ("reset_s", "dead_zone_s", "ref_delay_s", "fb_delay_s",
                                                   "lkd_window_s")}
-
-    # The gain falls as Icp rises, so it is also taken at the least and the largest code that the
-    # trim picks here, count errors included, and the loop reads it at its own code.
-    gains = {trim: timing["gain_ratio"]}
-    codes = trim_codes(params, targets, trim_code)
-    for code in sorted({min(codes), max(codes)} - set(gains)):
-        time, waves = stage(f"pump gain, code {code}", pump_timing, ctx, bias, top["vd"], code,
-                            ring_in["line_f"], GAIN_OFFSETS, f"pump_{code}")
-        gains[code] = gain_figures(time, waves, vdd, icp[code])["gain_ratio"]
-    params["model"] = {"pump_gain_ratio": timing["gain_ratio"], "pump_delay_s": timing["charge_delay_s"],
-                       "pump_offset_s": timing["offset_s"],
+    params["model"] = {"pump_delay_s": timing["charge_delay_s"], "pump_offset_s": timing["offset_s"],
                        "pump_stage_gains": timing["stage_gains"], "cpu_s": stages}
-    # The measured charge per cycle over Icp at each offset of the timing deck, at its code: the
-    # loop's check predicts its plates' change from it, where its offsets lie between the points
-    # from which g and excess_s are taken.
-    params["pump_charge"] = {"gain_by_code": {str(code): gains[code] for code in sorted(gains)},
-                             "excess_s": timing["excess_s"],
-                             "curve_s": timing["curve"], "curve_code": trim}
+
+    # The pump's charge curve at the trim code, from the same measurement as the pump bench. The
+    # model takes the pump as linear at icp_a, and the curve is the evidence for it.
+    standing = stage("pump charge bias", charge.bias, ctx, held)
+    curve = stage("pump charge", charge.measure_curve, ctx, standing, trim, top["vd"])
+    params["pump_charge"] = charge_entry(curve)
     if loop_only:
         return params
 
@@ -1184,19 +1156,6 @@ def fit(ctx, trim_code, log=print, loop_only=False):
         "supply": supply,
     })
     return params
-
-
-def trim_codes(params, targets, trim_code):
-    """Every code that the trim picks at the targets' ratios, with each count error of the loop's
-    spread."""
-    codes = set()
-    for msel, entry in targets.items():
-        for error in linear.COUNT_ERRORS:
-            counts = linear.counts(params, entry["band"], msel, error)
-            codes.add(trim_code(*counts, msel))
-    if not codes or not all(0 <= code < len(params["icp_a"]) for code in codes):
-        raise FitError(f"the trim picks codes {sorted(codes)} outside the pump's table")
-    return sorted(codes)
 
 
 def fit_filter(f_hz, admittance):

@@ -2,8 +2,6 @@ import math
 
 import numpy
 
-from .events import pump_gain
-
 RATIOS = {0: 24, 1: 28, 2: 32}
 COUNT_CYCLES = 128
 COUNT_ERRORS = ((0, 0), (1, -1), (-1, 1))
@@ -134,11 +132,10 @@ def loop_at(params, msel, trim_code, error=(0, 0), gain=1.0):
     model = params.get("model", {})
     return {"ratio": ratio, "band": band, "vd_v": settled, "kvco_hz_v": kvco, "code": code,
             "counts": (plus, minus), "f0_hz": target,
-            "icp_a": gain * params["icp_a"][code] * pump_gain(params, code), "pump_gain": pump_gain(params, code),
+            "icp_a": gain * params["icp_a"][code],
             "r_ohm": params["filter"]["r_ohm"], "c1_f": params["filter"]["c1_f"],
             "c2_f": params["filter"]["c2_f"], "period_s": 1 / params["fref_hz"],
-            "pump_delay_s": model.get("pump_delay_s", 0.0), "fb_delay_s": params.get("fb_path_delay_s", 0.0),
-            "excess_s": (params.get("pump_charge") or {}).get("excess_s")}
+            "pump_delay_s": model.get("pump_delay_s", 0.0), "fb_delay_s": params.get("fb_path_delay_s", 0.0)}
 
 
 def dynamics(params, trim_code):
@@ -158,13 +155,10 @@ def dynamics(params, trim_code):
 # TRAJECTORY
 def trajectory(loop, start_s, cycles, start_vd=0.0):
     """Phase error t(fb) - t(ref) at each reference edge after a step of start_s, from the sampled
-    loop: each edge's error turns into charge on the half circuit, and the ring integrates vd over
-    the following period. Delays and the pump's pole are left out. start_vd is the lines' and
-    plates' difference from the lock point at the first edge, as a preset leaves them.
-
-    Where the loop carries the pump's excess width, the charge is Icp (e + (g - 1) clip(e, x)), the
-    pump's charge gain g over the first x of a pulse and Icp beyond, as the fit measures it;
-    otherwise it is the small-signal icp_a·e."""
+    loop: each edge's error turns into the charge icp_a·e on the half circuit, and the ring
+    integrates vd over the following period. Delays and the pump's pole are left out. start_vd is
+    the lines' and plates' difference from the lock point at the first edge, as a preset leaves
+    them."""
     period = loop["period_s"]
     r, c1, c2 = loop["r_ohm"], loop["c1_f"], loop["c2_f"]
     # state (v_c1, v_c2) of the half circuit, vd = 2·v_c2
@@ -175,19 +169,12 @@ def trajectory(loop, start_s, cycles, start_vd=0.0):
                                       for v in values]) @ numpy.linalg.inv(vectors)).real
     gain = loop["kvco_hz_v"] / (loop["f0_hz"])
     state = numpy.full(2, start_vd / 2)
-    excess = loop.get("excess_s")
-    ratio = loop.get("pump_gain", 1.0)
-
-    def charge(error):
-        if excess is None:
-            return loop["icp_a"] * error
-        return loop["icp_a"] / ratio * (error + (ratio - 1) * min(max(error, -excess), excess))
 
     error = start_s
     found = []
     for _ in range(cycles):
         found.append(error)
-        state = state + numpy.array([0.0, charge(error) / c2])
+        state = state + numpy.array([0.0, loop["icp_a"] * error / c2])
         # vd advances the ring, which brings fb earlier: d(error)/dt = -Kvco·vd/f0
         error -= gain * 2 * (integral @ state)[1]
         state = step @ state

@@ -2,6 +2,8 @@ import json
 import math
 import pathlib
 
+from .events import ParameterError, check_charge
+
 BANDS = 8
 TRIM_CODES = 32
 REQUIRED_VD = (-0.3, 0.0, 0.3)
@@ -80,6 +82,10 @@ def validate(params):
         raise ParamsError("the filter's R, C1 and C2 must be positive")
     if params["preset"]["settle_s"] <= 0 or params["preset"]["step_s"] <= 0:
         raise ParamsError("the preset's settle_s and step_s must be positive")
+    try:
+        check_charge(params.get("pump_charge"), "the set")
+    except ParameterError as error:
+        raise ParamsError(str(error)) from error
     return params
 
 

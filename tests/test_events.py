@@ -233,7 +233,7 @@ def test_design_set_is_valid_json_with_every_key():
     assert math.isclose(data["icp_a"][16], 46.98e-6, rel_tol=1e-3)
 
 
-# PUMP CHARGE GAIN
+# PUMP CHARGE
 def pulse_charge(params, offset, trim=16):
     """Charge onto vcp from one ref edge at 1 ns and an fb edge offset after it."""
     loop = events.Loop(params, volts=1.2, controls=events.Controls(trim=trim, sel=0, div_rst=0))
@@ -245,40 +245,44 @@ def pulse_charge(params, offset, trim=16):
     return line.c2 * line.volts + line.c1 * line.plate - before
 
 
-def test_charge_gain_covers_the_excess_width_and_then_falls_to_icp(params):
-    icp = params["icp_a"][16]
-    plain = dict(params, pump_charge={})
-    assert pulse_charge(plain, 10e-12) == pytest.approx(icp * 10e-12, rel=1e-6)
-    gained = dict(params, pump_charge={"gain_by_code": {"16": 2.0}, "excess_s": 30e-12})
-    assert pulse_charge(gained, 10e-12) == pytest.approx(icp * 20e-12, rel=1e-6)
-    assert pulse_charge(gained, -10e-12) == pytest.approx(-icp * 20e-12, rel=1e-6)
-    assert pulse_charge(gained, 100e-12) == pytest.approx(icp * 130e-12, rel=1e-6)
-    assert pulse_charge(gained, -100e-12) == pytest.approx(-icp * 130e-12, rel=1e-6)
+MEASURED = {"code": 16, "icp_a": 47e-6, "zero_s": -2e-12,
+            "slopes": [[-300e-12, 1.01], [-5e-12, 1.08], [5e-12, 1.06], [300e-12, 0.99]]}
 
 
-def test_charge_gain_is_read_at_the_trim_code(params):
-    table = {"4": 2.0, "12": 1.5}
-    gained = dict(params, pump_charge={"gain_by_code": table, "excess_s": 50e-12})
-    for code, gain in ((4, 2.0), (12, 1.5), (0, 2.0), (31, 1.5)):
-        assert events.pump_gain(gained, code) == pytest.approx(gain)
-        icp = params["icp_a"][code]
-        assert pulse_charge(gained, 20e-12, trim=code) == pytest.approx(gain * icp * 20e-12, rel=1e-6)
+def test_the_charge_is_icp_times_the_offset_at_every_offset_and_code(params):
+    measured = dict(params, pump_charge=MEASURED)
+    for code, offset in ((16, 10e-12), (16, -10e-12), (16, 300e-12), (4, -100e-12), (27, 20e-12)):
+        expected = params["icp_a"][code] * offset
+        assert pulse_charge(measured, offset, trim=code) == pytest.approx(expected, rel=1e-6)
+    assert pulse_charge(params, 300e-12) == pytest.approx(2 * pulse_charge(params, 150e-12), rel=1e-6)
 
 
-def test_bad_charge_gain_entries_are_errors(params):
-    for charge in ({"excess_s": -1e-12}, {"excess_s": 2e-9}, {"excess_s": True},
-                   {"gain_by_code": {"32": 2.0}}, {"gain_by_code": {"4": 0.0}},
-                   {"gain_by_code": {"x": 2.0}}, []):
-        with pytest.raises(events.ParameterError):
-            events.check(dict(params, pump_charge=charge))
+def test_a_measured_charge_curve_is_read(params):
+    assert events.check(dict(params, pump_charge=MEASURED))["pump_charge"]["code"] == 16
 
 
-def test_a_measured_charge_curve_is_read_and_a_bad_one_is_an_error(params):
-    curve = [[-100e-12, -110e-12], [0.0, 2e-12], [100e-12, 112e-12]]
-    good = {"gain_by_code": {"16": 2.0}, "excess_s": 10e-12, "curve_s": curve, "curve_code": 16}
-    assert events.check(dict(params, pump_charge=good))["pump_charge"]["curve_code"] == 16
-    for bad in ({"curve_s": curve[:2]}, {"curve_s": [[0.0, 1.0], [1.0, 0.5], [2.0, 2.0]]},
-                {"curve_s": [[0.0, 1.0], [0.0, 2.0], [2.0, 3.0]]}, {"curve_s": [[0.0, True]] * 3},
-                {"curve_code": 3}, {"curve_code": "16"}):
-        with pytest.raises(events.ParameterError):
-            events.check(dict(params, pump_charge=dict(good, **bad)))
+def test_a_set_with_the_two_figure_charge_is_an_error_that_names_its_remedy(params):
+    old = {"gain_by_code": {"16": 2.0}, "excess_s": 30e-12}
+    with pytest.raises(events.ParameterError, match="make params"):
+        events.check(dict(params, pump_charge=old))
+    with pytest.raises(events.ParameterError, match="curve_s"):
+        events.check(dict(params, pump_charge=dict(MEASURED, curve_s=[[0.0, 0.0]] * 3)))
+
+
+@pytest.mark.parametrize("damage", [
+    {"code": 32}, {"code": True}, {"code": "16"}, {"icp_a": 0.0}, {"icp_a": float("nan")},
+    {"zero_s": 2e-9}, {"slopes": []}, {"slopes": [[0.0, 1.0]]}, {"slopes": [[5e-12, -1.0]]},
+    {"slopes": [[5e-12]]}, {"slopes": [[5e-12, True]]},
+])
+def test_a_garbled_charge_curve_is_an_error(params, damage):
+    with pytest.raises(events.ParameterError):
+        events.check(dict(params, pump_charge=dict(MEASURED, **damage)))
+
+
+def test_a_charge_curve_without_a_key_or_of_another_type_is_an_error(params):
+    for key in events.CHARGE_KEYS:
+        partial = {name: value for name, value in MEASURED.items() if name != key}
+        with pytest.raises(events.ParameterError, match=key):
+            events.check(dict(params, pump_charge=partial))
+    with pytest.raises(events.ParameterError):
+        events.check(dict(params, pump_charge=[]))

@@ -96,21 +96,14 @@ def test_trajectory_from_a_preset_below_the_lock_point_starts_with_a_slow_ring()
     assert numpy.allclose(linear.trajectory(loop, 0.0, 400, start_vd=-0.1), 2 * found)
 
 
-def test_trajectory_with_the_pump_excess_takes_the_gain_only_near_lock():
+def test_trajectory_takes_the_charge_as_icp_times_the_error_at_any_step():
     loop, _ = second_order(0.9)
-    loop.update(period_s=10e-9)
-    bare = dict(loop)
-    boosted = dict(loop, icp_a=2 * loop["icp_a"], pump_gain=2.0)
-    # inside the excess width the whole step sees twice the current
-    small = linear.trajectory(dict(boosted, excess_s=50e-12), 20e-12, 3)
-    assert numpy.allclose(small, linear.trajectory(boosted, 20e-12, 3))
-    # far beyond it the first edge adds only g - 1 times the width to Icp alone
-    large = linear.trajectory(dict(boosted, excess_s=10e-12), 1e-9, 2)
-    plain = linear.trajectory(bare, 1e-9, 2)
-    doubled = linear.trajectory(boosted, 1e-9, 2)
-    assert abs(large[1] - plain[1]) < 0.02 * abs(doubled[1] - plain[1])
-    assert large[1] < plain[1]
-    assert numpy.allclose(linear.trajectory(dict(boosted, excess_s=10e-12), -1e-9, 2), -large)
+    loop.update(period_s=10e-9, c2_f=2e-12)
+    small = linear.trajectory(loop, 20e-12, 3)
+    large = linear.trajectory(loop, 1e-9, 3)
+    assert numpy.allclose(large, 50 * small, rtol=1e-9)
+    doubled = linear.trajectory(dict(loop, icp_a=2 * loop["icp_a"]), 1e-9, 2)
+    assert large[0] - doubled[1] == pytest.approx(2 * (large[0] - large[1]), rel=1e-9)
 
 
 # NOISE
@@ -251,53 +244,14 @@ def test_stage_gains_refuse_a_swapped_stage_and_a_lost_pulse():
         fit.stage_gains(time, waves, ref, offsets, charges, 1.2, 2.5, 40e-6)
 
 
-def test_gain_figures_read_twice_icp_and_a_missing_edge_fails():
-    offsets = list(fit.GAIN_OFFSETS)
-    time, waves = chain_waves(offsets, switches=2.0)
-    found = fit.gain_figures(time, waves, 1.2, 40e-6)
-    assert found["gain_ratio"] == pytest.approx(2.0, rel=0.01)
-    assert found["offset_s"] == pytest.approx(0.0, abs=0.5e-12)
-    with pytest.raises(fit.FitError):
-        fit.gain_figures(time, waves, 1.2, 40e-6, offsets=offsets + [0.0])
-
-
-def gain_set(table):
-    return {"icp_a": [20e-6 * 1.05 ** code for code in range(32)],
-            "model": {"pump_gain_ratio": 1.8}, "pump_charge": {"gain_by_code": table}}
-
-
-def test_pump_gain_is_read_at_its_code_and_between_codes():
-    params = gain_set({"4": 2.0, "12": 1.6})
-    assert linear.pump_gain(params, 4) == pytest.approx(2.0)
-    assert linear.pump_gain(params, 12) == pytest.approx(1.6)
-    # Icp rises by the same factor each code, so log Icp is linear in the code
-    assert linear.pump_gain(params, 8) == pytest.approx(1.8)
-    assert linear.pump_gain(params, 2) == pytest.approx(2.0)
-    assert linear.pump_gain(params, 20) == pytest.approx(1.6)
-    assert linear.pump_gain(gain_set({"12": 1.6, "4": 2.0}), 6) == pytest.approx(1.9)
-
-
-def test_pump_gain_without_a_table_is_the_single_ratio_or_one():
-    assert linear.pump_gain(gain_set({}), 7) == pytest.approx(1.8)
-    assert linear.pump_gain({"icp_a": [1e-6] * 32}, 7) == pytest.approx(1.0)
-
-
-def test_trim_codes_cover_every_ratio_and_count_error():
-    params = {"fref_hz": 100e6, "preset": {"delta_v": 0.3},
-              "ring": {"vd_v": [-0.3, 0.0, 0.3], "f_hz": [[2.2e9, 2.4e9, 2.6e9], [3.0e9, 3.2e9, 3.4e9]]},
-              "icp_a": [1e-6] * 32}
-    targets = {0: {"band": 0}, 2: {"band": 1}}
-    seen = []
-
-    def trim_code(plus, minus, msel):
-        seen.append((plus - minus, msel))
-        return 5 + msel + (plus - minus) % 2
-
-    codes = fit.trim_codes(params, targets, trim_code)
-    assert len(seen) == 6 and {msel for _, msel in seen} == {0, 2}
-    assert codes == sorted({5 + msel + delta % 2 for delta, msel in seen})
-    with pytest.raises(fit.FitError):
-        fit.trim_codes(params, targets, lambda plus, minus, msel: 32)
+def test_charge_entry_keeps_the_measured_curve_in_offset_order():
+    curve = {"trim": 16, "icp_a": 47e-6, "zero_s": -2e-12,
+             "slopes": {5e-12: 1.05, -300e-12: 0.98, -5e-12: 1.07, 300e-12: 1.01}}
+    entry = fit.charge_entry(curve)
+    assert entry["code"] == 16 and entry["icp_a"] == pytest.approx(47e-6)
+    assert [step for step, _ in entry["slopes"]] == [-300e-12, -5e-12, 5e-12, 300e-12]
+    assert dict(map(tuple, entry["slopes"]))[-5e-12] == pytest.approx(1.07)
+    assert parameters.validate(dict(design_set(), pump_charge=entry))["pump_charge"] is entry
 
 
 def test_filter_fit_of_a_known_half_circuit():
@@ -382,6 +336,26 @@ def test_a_garbled_set_fails(damage):
         parameters.validate(params)
 
 
+def test_a_set_with_the_two_figure_charge_fails_and_names_its_remedy():
+    old = dict(design_set(), pump_charge={"gain_by_code": {"10": 2.02}, "excess_s": 39.5e-12,
+                                         "curve_s": [[-1e-11, -2e-11], [0.0, 0.0], [1e-11, 2e-11]],
+                                         "curve_code": 10})
+    with pytest.raises(parameters.ParamsError, match="make params"):
+        parameters.validate(old)
+    with pytest.raises(parameters.ParamsError, match="slopes"):
+        parameters.validate(dict(design_set(), pump_charge={"code": 10, "icp_a": 47e-6, "zero_s": 0.0,
+                                                            "slopes": [[5e-12, -1.0]]}))
+
+
+def test_the_loop_takes_icp_at_its_code_whatever_the_measured_slope():
+    params = dict(design_set(), pump_charge={"code": 10, "icp_a": 44e-6, "zero_s": 0.0,
+                                             "slopes": [[-5e-12, 2.0], [5e-12, 2.0]]})
+    loop = linear.loop_at(params, 2, lambda plus, minus, msel: 10)
+    assert loop["icp_a"] == pytest.approx(params["icp_a"][10])
+    assert linear.loop_at(params, 2, lambda plus, minus, msel: 10, gain=0.83)["icp_a"] == \
+        pytest.approx(0.83 * params["icp_a"][10])
+
+
 def test_a_missing_or_unreadable_file_fails(tmp_path):
     with pytest.raises(parameters.ParamsError):
         parameters.load(tmp_path / "params_tt.json")
@@ -426,29 +400,6 @@ def test_trim_function_takes_both_counts_in_order():
     assert trim_code(1100, 900, 2) < trim_code(1100, 960, 2)
     with pytest.raises(ValueError):
         trim_code(900, 1100, 2)
-
-
-def knee_charges(gain, excess, icp=30e-6, zero=-4e-12):
-    def charge(offset):
-        error = offset - zero
-        return icp * (error + (gain - 1) * max(-excess, min(error, excess)))
-    return {offset: charge(offset) for offset in fit.OFFSETS[1:]}
-
-
-def test_charge_excess_of_a_known_knee_in_both_orders():
-    charges = knee_charges(2.0, 30e-12)
-    assert fit.charge_excess(charges, 30e-6, 2.0) == pytest.approx(30e-12, rel=1e-6)
-    reordered = dict(reversed(list(charges.items())))
-    assert fit.charge_excess(reordered, 30e-6, 2.0) == pytest.approx(30e-12, rel=1e-6)
-    assert fit.charge_excess(knee_charges(1.5, 80e-12), 30e-6, 1.5) == pytest.approx(80e-12, rel=1e-6)
-    # a gain of 1 leaves no excess to spread
-    assert fit.charge_excess(knee_charges(1.0, 30e-12), 30e-6, 1.0) == 0.0
-
-
-def test_charge_excess_needs_far_pairs():
-    charges = {offset: value for offset, value in knee_charges(2.0, 30e-12).items() if offset < 250e-12}
-    with pytest.raises(fit.FitError):
-        fit.charge_excess(charges, 30e-6, 2.0)
 
 
 class NoiseContext:
@@ -511,3 +462,58 @@ def test_ring_noise_fails_when_every_shunt_leaves_a_point(monkeypatch, tmp_path)
 def test_ring_noise_does_not_retry_other_errors(monkeypatch, tmp_path):
     with pytest.raises(fit.ngspice.SimulationError):
         ring_noise_with(monkeypatch, tmp_path, [set(), {1}], "Error: unknown subckt: ring")
+
+
+# THE MODEL BENCH'S CHARGE FIGURES
+def model_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def charge_set(slopes, icp=None):
+    params = design_set()
+    return dict(params, pump_charge={"code": 16, "icp_a": icp or params["icp_a"][16], "zero_s": -1.5e-12,
+                                     "slopes": slopes})
+
+
+def test_loop_current_error_is_the_worst_point_in_either_order():
+    bench = model_bench()
+    slopes = [[-5e-12, 1.25], [5e-12, 0.8], [300e-12, 1.0]]
+    found = bench.charge_figures(charge_set(slopes))
+    assert found["loop_current_error_pct"] == pytest.approx(25.0)
+    assert bench.charge_figures(charge_set(slopes[::-1]))["loop_current_error_pct"] == pytest.approx(25.0)
+    assert found["charge_slope_m5"] == pytest.approx(1.25) and found["charge_slope_p300"] == pytest.approx(1.0)
+    assert (found["charge_slope_min"], found["charge_slope_max"]) == (0.8, 1.25)
+    assert found["charge_code"] == 16
+
+
+def test_loop_current_error_reads_a_pump_at_twice_its_dc_current():
+    bench = model_bench()
+    params = design_set()
+    halved = bench.charge_figures(charge_set([[5e-12, 1.0]], icp=2 * params["icp_a"][16]))
+    assert halved["loop_current_error_pct"] == pytest.approx(50.0)
+    doubled = bench.charge_figures(charge_set([[5e-12, 2.0]]))
+    assert doubled["loop_current_error_pct"] == pytest.approx(50.0)
+    assert bench.charge_figures(charge_set([[5e-12, 1.0]]))["loop_current_error_pct"] == pytest.approx(0.0)
+
+
+def test_a_set_without_its_charge_curve_gives_no_loop_current_error():
+    bench = model_bench()
+    with pytest.raises(bench.ModelError):
+        bench.charge_figures(design_set())
+
+
+def test_trim_codes_are_read_over_every_ratio_and_count_error():
+    bench = model_bench()
+    seen = []
+
+    def trim_code(plus, minus, msel):
+        seen.append((plus - minus, msel))
+        return 8 + 4 * msel + (plus - minus) % 3
+
+    found = bench.loop_figures(design_set(), trim_code)
+    assert len(seen) == 9
+    codes = [8 + 4 * msel + delta % 3 for delta, msel in seen]
+    assert (found["trim_code_min"], found["trim_code_max"]) == (min(codes), max(codes))

@@ -7,8 +7,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 
-import pump  # noqa: E402
-from sporlsim import measure, ripple  # noqa: E402
+from sporlsim import charge, measure, ripple  # noqa: E402
 
 PERIOD = 10e-9
 
@@ -114,7 +113,7 @@ def test_spur_rejects_a_dead_ripple_or_gain():
 
 # FEEDBACK EDGES
 def test_fb_edges_sit_at_their_offsets():
-    source = pump.fb_source([0.0, 25e-12, -25e-12], 1.2)
+    source = charge.fb_source([0.0, 25e-12, -25e-12], 1.2)
     values = [float(word) for word in source[4:-1].split()]
     times, levels = numpy.array(values[0::2]), numpy.array(values[1::2])
     edges = measure.crossings(times, levels, 0.6, "rise")
