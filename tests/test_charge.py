@@ -140,10 +140,10 @@ def test_a_log_without_a_solution_fails():
 
 
 # DECKS
-def test_deck_starts_the_lines_at_the_lock_point_and_places_each_fb_edge(tmp_path):
+def test_deck_starts_the_lines_at_the_lock_point_leaves_the_dummies_and_places_each_fb_edge(tmp_path):
     ctx = Context(tmp_path)
     text = charge.deck(ctx, BIAS, 27, 0.1, [0.0, 5e-12, -5e-12], "out.txt", ".nodeset v(cmc)=0.7")
-    assert ".ic v(vcp)=1.550000 v(c1p)=1.550000 v(dmp)=1.550000 v(vcn)=1.450000" in text
+    assert ".ic v(vcp)=1.550000 v(c1p)=1.550000 v(vcn)=1.450000 v(c1n)=1.450000\n" in text
     assert "Vtrim0 trim0 0 1.2" in text and "Vtrim2 trim2 0 0.0" in text and "Vtrim4 trim4 0 1.2" in text
     assert "Iicp_ref vdd25 icp_ref 2.000000e-05" in text and "Vvcm vcm 0 1.500000" in text
     assert f"{charge.MAX_STEP:.3e}" in text and ".nodeset v(cmc)=0.7" in text

@@ -115,7 +115,10 @@ def fb_source(offsets, vdd):
 
 def deck(ctx, bias_values, trim, vd, offsets, output, nodeset="", max_step=MAX_STEP):
     """PFD, shifters, pump, buffers, CM amplifier, filter and preset (off), pulsing as in lock with
-    one fb offset a cycle, the lines started at VCM +- vd/2."""
+    one fb offset a cycle, the lines and plates started at VCM +- vd/2.
+
+    The dummies are left to their buffers: held to the lines by .ic, a buffer with a few mV of
+    mismatch offset saturated against the hold and took several cycles to recover."""
     vdd = ctx.params()["vdd"]
     stop = cycle_start(len(offsets))
     lines = preamble(ctx, "* pump charge against the fb offset", trim)
@@ -149,7 +152,7 @@ def deck(ctx, bias_values, trim, vd, offsets, output, nodeset="", max_step=MAX_S
               ""]
     vcm = bias_values["vcm"]
     lines.append(".ic " + " ".join(f"v({node})={vcm + sign * vd / 2:.6f}" for node, sign in
-                                   (("vcp", 1), ("c1p", 1), ("dmp", 1), ("vcn", -1), ("c1n", -1), ("dmn", -1))))
+                                   (("vcp", 1), ("c1p", 1), ("vcn", -1), ("c1n", -1))))
     if nodeset:
         lines.append(nodeset)
     lines += [OPTIONS, ".control", "save " + " ".join(PROBES),

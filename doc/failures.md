@@ -384,6 +384,42 @@ block notes in doc/blocks carry the figures of each.
   it, and moved the zero-charge offset by 0.3 ps at tt. The offsets and the ripple come from one
   run.
 
+- **The pump bench and the model read different gains of one pump.** The model's PFD and pump
+  deck (5 ns cycles, bgr's outputs as sources, 10 ps step limit, slope of a cubic through ±10 and
+  ±100 ps) read 2.02, 2.47 and 2.59 times Icp at tt, slow and fast, and the pump bench (bgr in the
+  deck, 500 ps step limit, a line through ±25 ps) 1.79, 2.87 and 3.03. The two decks measured
+  different points of a curved charge with different steps. One measurement now serves both
+  (benches/sporlsim/charge.py, doc/blocks/cp.md), and on the same cells it reads 2.02 and 2.04 at
+  ±5 ps at tt, trim 10.
+- **Charge slopes at ±5 ps scattered by a factor of two at coarse steps.** At tt, trim 10, the
+  slope from the zero-charge offset to −5 and +5 ps read 1.56 and 3.47 at a 500 ps step limit,
+  1.58 and 3.44 at 100 ps, 3.78 and 1.98 at 40 ps and 1.82 and 2.37 at 20 ps, against 2.02 and
+  2.04 at 10 ps and 2.04 and 2.03 at 5 ps. The charge of repeated cycles at one offset agreed
+  within 0.0002 fC at every step, so each step limit moved each offset's charge by its own bias
+  against the 0.16 fC that 5 ps adds. trtol = 1 or reltol = 1e-4 at 500 ps did not cure it. The
+  measured cycles now run at 10 ps, which a 5 ps run confirms within 2 %, and only the search
+  that places them runs at 200 ps.
+- **bgr in the pump's lock deck spent two thirds of its CPU on the operating point.** Dynamic and
+  true gmin stepping failed and source stepping found the point after 24 of the deck's 35 s at tt,
+  even with bgr's core held by .ic. With bgr's measured outputs as sources the point took about
+  3 s with gmin stepping that completes, and the transient after it 8 s against 10 s. The charge
+  deck takes bgr that way now.
+- **Held by .ic, the dummies took cycles to settle in mismatch samples.** The charge deck first
+  started dmp and dmn at the lines' levels by .ic, as the lock deck before it did. In mismatch
+  samples at tt a buffer holds its dummy a few mV off its line, so it saturated against the hold:
+  the dummy swung 75 to 260 mV in the first cycle after the operating point, that cycle carried
+  3 to 8 fC, and the last settling cycle and the first measured one still differed by up to 27 %
+  of the charge that 5 ps adds (sample 8: 26.5 %, zero-charge offset −12.27 ps). With the dummies
+  left to their buffers, sample 8 reads 0.18 % and −12.70 ps. Only the lines and plates are started
+  by .ic now.
+- **bgr's output deck needed gmin stepping with the 1 TΩ shunts.** From the seed's .nodeset,
+  Newton finds bgr's point at once without shunts (0.6 s) and fails into true gmin stepping with
+  them (3.4 s). The deck has no shunts.
+- **A seed from another trim code slowed the charge deck's operating point.** At tt the search at
+  code 27 took 4.0 s with the .nodeset of the code 4 run against 2.7 s without, while the
+  measurement seeded from its own search took 1.6 s against 3.4 s. Each code starts afresh and
+  seeds its later decks from its first.
+
 - **The relock at fast passed 2 µs when the buffers improved.** With the buffers' longer nmos pair
   and mirror (analog/ugb.spice, 2026-12-21), `make params` read the pump's charge gain near lock
   at fast as 2.59 to 2.70 (2.88 to 3.02 before) over 9.2 ps (5.1 ps), so bw_max_mhz fell from

@@ -23,7 +23,8 @@ cell. A port change of a cell (the ring's vsw, cmfb's hold, the new fbreg) is an
 | bgr | bgr with its loads | its outputs, their response to vdd25, and the noise current into the ring's bias |
 | pump current | bgr, cp | Icp at all 32 codes, the code stepped in a transient |
 | loaded lines | lvshift, cp, ugb, ugb, cmfb, lpf, preset | R, C1 and C2 of the half circuit, the noise on vd, and vd and the common mode against each rail, the pump idle and closed |
-| PFD and pump | pfd, lvshift, cp, ugb, cmfb, lpf, preset | delays, reset pulse, the charge against the fb offset, and the lock detector's window |
+| PFD and pump | pfd, lvshift, cp, ugb, cmfb, lpf, preset | delays, reset pulse, dead zone, the width transfer of each stage, and the lock detector's window |
+| pump charge | pfd, lvshift, cp, ugb, ugb, cmfb, lpf, preset | the charge per cycle against the fb offset at the trim code, from benches/sporlsim/charge.py |
 | pump wake | bgr, lvshift, cp, ugb, cmfb | the source, the sink and both buffers after pd falls |
 | preset | bgr, lvshift, cp, ugb, cmfb, lpf, preset | settling to 1 mV from C1 2 V off after a standby, and from vd = 0 to +ΔV |
 | feedback path | cml2cmos, divm | delay from the divided clock to fb, and its change per volt of each rail |
@@ -35,6 +36,8 @@ Some decks place marked stand-ins, for reasons that the decks state:
   measured outputs as fixed sources, and bgr's share is added from the bgr deck: its vcm into the
   lines, its ring bias into the ring, and its noise into the ring's bias. bgr's noise into the
   pump and the buffers moves both lines alike or scales up and down together, so it is left out.
+- The pump charge deck takes bgr's outputs as sources too, measured by a deck of bgr alone at the
+  same corner, as the pump bench does (doc/blocks/cp.md).
 - An oscillator has no operating point to take an AC run about, so the lines decks carry the
   ring's measured line load as a capacitor.
 - Until benches/pump_rails.sp and benches/fbpath.sp are in the tree, the loaded lines deck and
@@ -45,42 +48,47 @@ Some decks place marked stand-ins, for reasons that the decks state:
 
 The open-loop gain is the plan's, with the delays the fit measures:
 
-    G(s) = 2·g·Icp·Z(s)·Kvco / (s·N) · exp(−sT/2) / (1 + s·τp) · exp(−s·τfb)
+    G(s) = 2·Icp·Z(s)·Kvco / (s·N) · exp(−sT/2) / (1 + s·τp) · exp(−s·τfb)
 
 Z is the half circuit of the fitted R, C1 and C2, and Kvco is the slope at the settled vd of the
 band that the search picks (the band nearest the target at vd = 0). Icp is the pump current at the
 code that the logic's arithmetic (model/ctrl_math.py, trim_code) picks from the counts at ±ΔV, with
 ΔV taken from bgr. The counts are also taken one up and one down in both orders, so the spread of
-bw_min_mhz, bw_max_mhz and pm_min_deg covers the ±1 count error. τp is the delay from the ref edge
-to the centroid of the charge that an offset adds, less half the offset, and τfb the delay from
-the ring to fb through both div2, cml2cmos and divm.
+bw_min_mhz, bw_max_mhz and pm_min_deg covers the ±1 count error. The bench prints the least and
+the largest code over that spread (trim_code_min and trim_code_max), which rows of the project's
+own hold within 4 to 27, clear of the bottom and top eighth of the range. τp is the delay from the
+ref edge to the centroid of the charge that an offset adds, less half the offset, and τfb the delay
+from the ring to fb through both div2, cml2cmos and divm.
 
-g is the pump's charge gain: the slope of the net charge per cycle against the fb offset, at the
-offset where the charge is zero, over the DC Icp. Near lock the PFD, the level shifters and the
-pump deliver 2.0 to 2.8 times Icp per unit of offset, and beyond 250 ps the slope is Icp again. The
-fit reads g at the corner's trim code from the full deck, and at the least and the largest code
-that the trim picks over the three ratios and the ±1 count error from a deck of the six points
-within ±100 ps. The loop takes g at its own code, interpolated in log Icp between those, and the
-bench prints g at each ratio (pump_gain_m6 and so on). g falls as Icp rises, so the spread over
-the codes is small (2.48 to 2.58 at slow, codes 10 to 14).
+The model takes the pump as linear: the charge per reference cycle is Icp times the phase error
+at every offset, in the linear loop, in the trajectory and in the event model alike. Icp is the DC
+current at the code from the pump current deck. That the pump holds to it is measured, not
+assumed. The fit runs the pump's charge measurement (benches/sporlsim/charge.py, the same one
+that the pump bench runs at codes 4 and 27) at its own trim code. It finds the zero-charge offset
+and reads the slope of the charge against the fb offset over Icp, from that zero to ±5, ±20, ±100
+and ±300 ps beyond it. The set keeps the curve as pump_charge (code, icp_a, zero_s, and an
+[offset, slope] pair for each point). The bench prints each slope (charge_slope_p5 to
+charge_slope_m300) and loop_current_error_pct, the largest difference over the eight points of the
+model's loop current (icp_a at that code) from the slope times the charge deck's Icp. A row of the
+project's own holds it within 10 %. The two currents differ only in bgr (held in the pump current
+deck, its measured outputs as sources in the charge deck) and in the lines' levels (VCM against
+VCM ± vd/2), so the figure is the slope's departure from 1 to within a fraction of a percent.
 
-The fit also splits g into its stages at ±10 ps (pump_stage_pfd, pump_stage_shifter and
-pump_stage_switches): the PFD's width difference over the offset, the shifters' over the PFD's, and
-the pump's charge over Icp against the shifters' width difference. Their product is g. The width
-over which g holds (pump_excess_ps) is the extra charge at 250 to 450 ps, over Icp and g − 1.
+Sets written before the model became linear carry the pump's charge as two figures (gain_by_code
+and excess_s, with curve_s and curve_code). model/events.py and model/params.py refuse such a set
+with a message that asks for `make params`, because the linear model would drop the charge gain
+that such a set's loop was fitted with.
 
-The loop is designed for g·Icp. cp's reference sets Icp at 0.43 of the plan's, so that g·Icp at the
-codes the trim picks comes near the plan's loop gain (doc/blocks/cp.md). The same figures with
-g = 1 (bw_min_icp_only_mhz and so on) show the loop as a pump of the DC Icp alone would give it.
-
-A period of 10 ns in place of the deck's 5 ns gave the same g within 2 % (1.72 against 1.74 at tt,
-first pump current, 20 ps step). The zero of the charge curve also predicts the static phase,
-which the pump bench measures in its own run.
+The fit also splits the width difference of up and dn into its stages at ±10 ps
+(pump_stage_pfd, pump_stage_shifter and pump_stage_switches): the PFD's width difference over the
+offset, the shifters' over the PFD's, and the pump's charge over Icp against the shifters' width
+difference. They show where a slope away from 1 comes from.
 
 For the loop bench, benches/model.py gives fit_for_loop, the part of the fit that the comparison
-needs (the bands next to 3.2 GHz, Icp, the filter and the PFD), and trajectory, the model's phase
-error at each reference edge after a step: the event model's when model/timing.py provides one,
-and otherwise the sampled linear loop's, with g Icp over the fitted width and Icp beyond it.
+needs (the bands next to 3.2 GHz, Icp, the filter, the PFD and the pump's charge curve), and
+trajectory, the model's phase error at each reference edge after a step: the event model's when
+model/timing.py provides one, and otherwise the sampled linear loop's, which takes the charge of
+each edge as icp_a times its error.
 
 At a corner whose set in tests/cases/ was written by `make params` on the same cells, fit code,
 kit libraries and conditions (a sha256 of the sources and the .lib lines are kept in the set), the
@@ -88,19 +96,20 @@ loop bench takes that set and no fit of its own. Elsewhere it runs fit_for_loop 
 beside the settling and check runs. It calls linear.trajectory itself, because its settling run
 differs from a plain phase step in two ways:
 
-- The loop runs at the bench's own trim code. The model takes that code's current from its own
-  pump table and multiplies it by g.
+- The loop runs at the bench's own trim code, whose current the model takes from its own pump
+  table.
 - The preset leaves vd at its level (0 or ±ΔV from bgr) and not at the lock point, so the ring
   also starts with a frequency error. trajectory takes start_vd, the preset level less the
   model's own lock point, as the lines' and plates' starting difference.
 
 Both trajectories are taken about their settled value and start on the first reference edge after
 the logic's release, whose measured offset is the step. loop.step_error_pct is the largest
-difference over every cycle to the end of the settling run, as a share of the step. The bench also
-prints step_error_icp_only_pct, the same comparison with g = 1.
+difference over every cycle to the end of the settling run, as a share of the step.
 
 The table holds the comparison against the schematic's settling run, from the CI run of commit
 00f4d39 on 2026-12-21 (doc/runs/loop_CORNER.md), with the model's committed set at each corner.
+That model still took the pump's charge as g·Icp over a fitted width and Icp beyond it, so the
+figures are a record of the cells and the model before the pump was made linear.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -109,11 +118,6 @@ The table holds the comparison against the schematic's settling run, from the CI
 | measured step (ps) | | +1104 | −841 | +1075 |
 | start_vd, preset less the model's lock point (V) | | −0.040 | +0.041 | −0.021 |
 | cycle of the largest difference | | 56 | 27 | 89 |
-
-The trajectory takes the pump's charge as g Icp over the fitted width and Icp beyond it. A
-trajectory that took g at every offset read 65.9, 27.2 and 84.6 % on the cells of the morning of
-2026-12-21, because the phase error stays beyond 250 ps for the first 40 to 50 cycles at tt and
-fast, where the pump's slope is Icp.
 
 ## Noise
 
@@ -154,110 +158,109 @@ Each path is taken through its own transfer and summed in magnitude, for 10 mV p
 
 ## Results
 
-Every figure comes from the model fitted to the schematic at that corner, from
-`benches/model.py --corner CORNER --write-params` run on 2026-12-21 with the final ring, bgr
-(icp_ref VBG/R, ibias0 PTAT), fbreg and cp's reference at 187.9 µm. The rows' limits are the
-specification's.
+Every figure comes from the model fitted to the schematic at that corner, from `signoff sim
+signoff/sporl.toml model --corner CORNER -j 1` on 2026-12-21, on the cells before the pump was made
+linear (cp's reference at 187.9 µm, Icp 20.6 µA at trim 16 at tt). The model now takes the charge as
+Icp alone, so these figures show the loop that the present pump's DC current would give. The
+rows' limits are the specification's, and those of the project's own are marked as such.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| bw_min_mhz | ≥ 3 MHz | 3.58 | 4.16 | 5.24 |
-| bw_max_mhz | ≤ 5 MHz | 3.60 | 4.25 | 5.34 |
-| pm_min_deg | ≥ 55° | 60.5 | 59.5 | 58.4 |
-| bandwidth at M = 6, 7, 8 (MHz) |  | 3.60, 3.58, 3.59 | 4.25, 4.22, 4.16 | 5.34, 5.27, 5.24 |
+| bw_min_mhz, bw_max_mhz | ≥ 3 MHz, ≤ 5 MHz | 1.70, 1.72 | 1.62, 1.63 | 1.78, 1.84 |
+| pm_min_deg | ≥ 55° | 56.9 | 59.2 | 53.6 |
+| bandwidth at M = 6, 7, 8 (MHz) |  | 1.71, 1.70, 1.72 | 1.63, 1.62, 1.62 | 1.78, 1.84, 1.83 |
 | trim at M = 6, 7, 8 |  | 9, 9, 10 | 16, 16, 17 | 1, 3, 3 |
-| g at M = 6, 7, 8 |  | 2.12, 2.12, 2.10 | 2.50, 2.50, 2.48 | 3.02, 2.88, 2.88 |
-| g's stages: PFD, shifters, switches |  | 1.18, 1.17, 1.52 | 1.12, 1.43, 1.55 | 1.20, 1.05, 2.26 |
-| width over which g holds (ps) |  | 34.0 | 59.5 | 5.1 |
-| jitter_rms_ps | ≤ 8 ps, stretch 6 | 5.20 | 4.68 | 4.70 |
-| jitter_no_ref_rms_ps |  | 5.20 | 4.67 | 4.70 |
-| supply_jitter_pp_ps | ≤ 15 ps, stretch 8 | 14.2 | 15.3 | 13.3 |
-| supply: ring from vdd25, ps pp |  | 12.5 | 14.0 | 12.4 |
-| supply: feedback path from vdd12, ps pp |  | 0.78 | 0.88 | 0.09 |
-| supply: control pair from vdd25, ps pp |  | 0.86 | 0.33 | 0.75 |
-| supply: worst at MHz, M, gain |  | 1, 7, 0.83 | 1, 7, 0.83 | 2, 6, 0.83 |
-| bw_min_icp_only_mhz, bw_max_icp_only_mhz (g = 1) |  | 1.70, 1.72 | 1.61, 1.63 | 1.78, 1.84 |
-| pm_min_icp_only_deg (g = 1) |  | 57.0 | 59.4 | 53.7 |
-| relock_us | ≤ 2 µs | 1.93 | 1.66 | 1.99 |
-| coldstart_us | ≤ 10 µs | 8.31 | 8.23 | 8.53 |
+| trim_code_min, trim_code_max | ≥ 4, ≤ 27 (own) | 9, 10 | 16, 17 | 1, 3 |
+| code and Icp of the charge curve |  | 10, 15.97 µA | 17, 19.13 µA | 3, 13.68 µA |
+| zero-charge offset there (ps) |  | −2.96 | +1.95 | −1.19 |
+| charge slope at −5, +5 ps |  | 2.057, 2.028 | 2.503, 2.464 | 3.051, 2.598 |
+| charge slope at −20, +20 ps |  | 2.032, 2.005 | 2.502, 2.356 | 2.637, 2.533 |
+| charge slope at −100, +100 ps |  | 1.591, 1.552 | 1.907, 1.773 | 1.631, 1.607 |
+| charge slope at −300, +300 ps |  | 1.152, 1.147 | 1.346, 1.279 | 1.067, 1.060 |
+| loop_current_error_pct | ≤ 10 % (own) | 51.3 | 60.0 | 67.2 |
+| stages at ±10 ps: PFD, shifters, switches |  | 1.18, 1.17, 1.46 | 1.12, 1.43, 1.55 | 1.20, 1.05, 2.03 |
+| jitter_rms_ps | ≤ 8 ps, stretch 6 | 7.60 | 7.69 | 7.78 |
+| jitter by source: ring, bgr, pump and filter, reference (ps) |  | 5.64, 4.99, 1.00, 0.12 | 5.25, 5.54, 0.91, 0.11 | 6.13, 4.65, 1.09, 0.12 |
+| supply_jitter_pp_ps | ≤ 15 ps, stretch 8 | 25.3 | 30.4 | 30.4 |
+| supply: ring from vdd25, ps pp |  | 23.0 | 28.9 | 28.1 |
+| supply: feedback path from vdd12, ps pp |  | 0.67 | 0.73 | 0.09 |
+| supply: control pair from vdd25, ps pp |  | 1.60 | 0.71 | 2.08 |
+| supply: worst at MHz, M, gain |  | 1, 7, 0.83 | 1, 7, 0.83 | 1, 6, 0.83 |
+| relock_us | ≤ 2 µs | 2.00 | 2.15 | 2.13 |
+| coldstart_us | ≤ 10 µs | 8.49 | 8.66 | 8.55 |
 
-At fast the ring's Kvco at 3.2 GHz is 1405 MHz/V, so the trim picks codes 1 to 3, where the
-switches' extra charge is largest against Icp, and the bandwidth passes 5 MHz. The split of the
-jitter by source and the plot doc/plots/noise_tt.png come from earlier runs (2026-12-20) and were
-not redrawn.
+The pump delivers 2.0 to 3.1 times its DC current per unit of offset within 20 ps of its zero, so
+the model's loop current is 51 to 67 % below the measured charge slope and loop_current_error_pct
+misses its row at every corner. With Icp alone the loop runs at 1.6 to 1.8 MHz, below the 3 MHz of
+bandwidth_low, and the lower bandwidth passes more of the ring's supply response (supply_jitter)
+and lengthens the relock. These rows wait for the linear pump at the plan's current. At fast the
+trim picks codes 1 to 3, below trim_code_low's 4, with the present trim law.
 
 relock_us and coldstart_us come from model/timing.py, the RTL against the event model on the
-fitted set (doc/logic.md), with the logic's 70-cycle wait before each Kvco count and the pump's
-charge gain over its fitted width. The relock at tt and fast has little room left. It rose from
-1.52 and 1.36 µs with the first pump current, because the loop acquires at the lower Icp beyond
-the width where g holds and the pump's sink now wakes in 177 to 183 ns instead of 101 to 115 ns.
+fitted set (doc/logic.md), with the logic's 70-cycle wait before each Kvco count.
 
 The fitted parameters:
 
 | parameter | tt | slow | fast |
 |---|---|---|---|
-| R, loaded half circuit (kΩ) | 6.511 | 7.278 | 5.828 |
-| C1 (pF) | 47.55 | 52.07 | 42.86 |
-| C2 (pF) | 2.302 | 2.435 | 2.153 |
+| R, loaded half circuit (kΩ) | 6.511 | 7.285 | 5.828 |
+| C1 (pF) | 47.54 | 51.90 | 42.86 |
+| C2 (pF) | 2.370 | 2.515 | 2.211 |
 | Icp at codes 0, 16, 31 (µA) | 10.47, 20.60, 38.47 | 9.25, 18.29, 34.15 | 11.91, 23.31, 43.50 |
-| bands at M = 6, 7, 8 | 2, 4, 5 | 5, 7, 7 | 0, 1, 3 |
+| bands at M = 6, 7, 8 | 2, 4, 5 | 4, 6, 7 | 0, 1, 3 |
+| Kvco at 3.2 GHz (MHz/V) | 1054 | 757 | 1404 |
 | PFD reset pulse (ps) | 235 | 329 | 173 |
-| τp, charge delay (ps) | 979 | 1278 | 792 |
-| preset from 2 V off (settle_s), to +ΔV (step_s) (ns) | 96, 350 | 334, 681 | 30, 152 |
-| slowest wake: pump sink (ns) | 179 | 183 | 177 |
-
-| ref and fb to the pump switches (ps) | 634, 633 | 920, 913 | 447, 448 |
+| τp, charge delay (ps) | 982 | 1231 | 821 |
+| preset from 2 V off (settle_s), to +ΔV (step_s) (ns) | 96, 350 | 334, 682 | 30, 152 |
+| slowest wake: pump sink (ns) | 180 | 167 | 194 |
+| ref and fb to the pump switches (ps) | 633, 633 | 916, 917 | 447, 447 |
 | lock detector window (ps) | 300 | 400 | 300 |
 | dead zone (ps) | 0.0 | 0.0 | 0.0 |
-| τfb, ring to fb (ps) | 299 | 405 | 228 |
+| τfb, ring to fb (ps) | 385 | 487 | 310 |
 | VCM, ΔV (V) | 1.4975, 0.2999 | 1.5020, 0.3006 | 1.4957, 0.2996 |
-| band step settling (ns) | 0.52 | 0.39 | 0.29 |
+| band step settling (ns) | 0.90 | 0.96 | 0.55 |
 
 ## Cost
 
 CPU seconds of each stage, from the bench's own log of the runs above, on a machine that other
-simulations kept loaded (load average 2 to 6 of 8). The PFD and pump deck now runs at a 10 ps step,
-and the second pump gain deck (the other end of the trim codes) adds 36 to 44 s, so a run at slow
-(418 s) lies above the 400 s budget and one at fast (401 s) on it.
+simulations kept loaded. The pump charge stage measures the
+curve at one code (its search and 11 cycles at a 10 ps step) and replaces the former gain deck at
+the other end of the trim codes (36 to 44 s).
 
 | stage | tt | slow | fast |
 |---|---|---|---|
-| bgr seed | 1 | 4 | 2 |
-| ring bands | 63 | 79 | 78 |
-| ring input | 1 | 3 | 1 |
-| bgr | 2 | 8 | 5 |
-| pump current | 6 | 6 | 5 |
-| loaded lines | 12 | 45 | 17 |
-| pfd and pump | 52 | 78 | 65 |
-| pump gain at the other end of the trim codes | 44 | 39 | 36 |
-| ring sensitivities (each band a ratio uses) | 56 | 42 | 62 |
-| impulse sensitivity | 35 | 41 | 46 |
-| ring noise | 8 | 17 | 11 |
-| ring wake and band step | 17 | 18 | 24 |
-| pump wake | 6 | 5 | 8 |
-| preset | 19 | 13 | 18 |
-| feedback path | 19 | 20 | 22 |
-| whole bench (User time) | 342 | 418 | 401 |
-| whole bench (wall) | 5 min 45 s | 7 min 1 s | 6 min 44 s |
+| bgr seed | 1 | 2 | 1 |
+| ring bands | 115 | 107 | 134 |
+| ring input | 1 | 2 | 1 |
+| bgr | 9 | 10 | 11 |
+| pump current | 6 | 6 | 8 |
+| loaded lines | 24 | 24 | 18 |
+| pfd and pump | 79 | 83 | 75 |
+| pump charge, bgr's outputs and the curve | 132 | 132 | 130 |
+| ring sensitivities (each band a ratio uses) | 60 | 81 | 57 |
+| impulse sensitivity | 51 | 52 | 54 |
+| ring noise | 16 | 51 | 18 |
+| ring wake and band step | 24 | 20 | 30 |
+| pump wake | 7 | 6 | 8 |
+| preset | 17 | 17 | 20 |
+| feedback path | 26 | 31 | 28 |
+| whole fit | 568 | 624 | 592 |
+| whole bench (User time, with the event model's timing) | 570 | 626 | 594 |
+| whole bench (wall) | 9 min 34 s | 10 min 29 s | 9 min 57 s |
 
 ## Open points
 
-- bandwidth_high misses at fast by 0.02 MHz (5.02 MHz at M = 6, trim 4), where g is 2.83.
-  phase_margin is met at every corner. A lower Icp would cost the relock row, which has 0.02 µs
-  left at fast. The cure is to make each stage's timing independent of the other path's edge, so
-  that g comes near 1, most of all in the switches at fast (2.14).
-- jitter misses at slow (8.51 ps), where it passed with the loop at 7.8 to 8.2 MHz. bgr's noise on
-  the ring's bias gives 7.1 ps of it and waits for bgr's rework.
-- supply_jitter misses at every corner. The feedback path's vdd12 sensitivity (finding L2) gives
-  17 to 39 ps pp and waits for the quiet feedback rail (fbreg). The ring's own vdd25 response at
-  slow (46 MHz/V in band 7, finding L11) gives 36 ps pp.
-- The fault that halves the filter resistor (tests/faults/filter_resistor_half.patch) was
-  checked by hand at tt only, with `signoff sim signoff/sporl.toml model --corner tt` on a patched
-  copy (2026-12-21). It gives 2.10 to 2.16 MHz and 46.4°, so bandwidth_low fails as the fault
-  expects (and phase_margin and relock, 3.32 µs, with it). Slow and fast were not run with it.
-- The preset needs 349 to 680 ns for the step to +ΔV with bgr's levels, against the 150 ns of the
-  plan. The logic now waits 0.71 µs before a Kvco count, which leaves the count difference 0.02 %
-  low at slow (doc/logic.md).
+- The rows that rest on the loop gain (bandwidth_low, relock, supply_jitter, and phase_margin at
+  fast) and loop_current_error_pct miss on the present pump, whose charge is not linear. They wait
+  for the linear pump at 47 µA at trim 16.
+- trim_code_low misses at fast (codes 1 to 3) with the present trim law, whose constant is
+  192·M/(7Δ).
+- The model bench costs 570 to 626 s of CPU on a loaded machine, over the 400 s budget. The PFD
+  and pump deck (75 to 83 s) now serves only the delays, reset, dead zone, stage gains and lock
+  window, and could share the charge deck's run.
+- jitter_stretch misses at every corner (7.6 to 7.8 ps against 6 ps). bgr's noise on the ring's
+  bias (4.7 to 5.5 ps) is nearly as large as the ring's own (5.3 to 6.1 ps).
+- The fault that halves the filter resistor (tests/faults/filter_resistor_half.patch) was not run
+  with the linear model.
 - The trim arithmetic is read from model/ctrl_math.py, which comes with the logic and takes the
   count difference. The bench stops with an error without it.
-- A run at slow costs 418 s of CPU against a 400 s budget (Cost).

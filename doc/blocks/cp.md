@@ -85,53 +85,121 @@ symmetry and only the line voltages separate them.
 
 ## Pump bench
 
-benches/pump.py is the sign-off's bench pump. It runs the PFD, both level shifters, the pump,
-both ugb, the cmfb, the lpf and the preset (off), fed by bgr, with ref and fb from kit buffers on
-vdd12 with 40 ps edges. The ring's steering gates are 385 fF per line (ring_cin.sp at tt) at every
-corner, in place of the ring itself. Each run at a corner does the following.
+benches/pump.py is the sign-off's bench pump. Its charge measurement is benches/sporlsim/charge.py,
+and the model's fit runs the same code at its own trim code, so the bench and the model read one
+curve of one deck.
+
+The charge deck holds the PFD, both level shifters, the pump, both ugb, the cmfb, the lpf and the
+preset (off). ref and fb come from kit buffers (sg13g2_buf_1) with 40 ps edges, 10 ns apart, with
+one fb offset a cycle. The ring's steering gates are 385 fF per line (ring_cin.sp at tt) at every
+corner, in place of the ring itself. The lines and plates start at VCM ± vd/2 at the loop's lock
+vd, and the dummies are left to their buffers. Zero-volt sources between the pump and the lines
+read each cycle's net differential charge, from 2 ns before its ref edge for one period.
+
+bgr's outputs are marked sources at the values that a deck of bgr alone, with a diode on each
+output, finds at the same corner and in the same mismatch sample. We chose this over bgr in the
+deck for two reasons. With bgr in the deck, gmin and source stepping failed before the operating
+point was found, which took 24 of the old lock deck's 35 s of CPU at tt. And within a 10 ns cycle
+the pump sees only bgr's DC outputs, because the preset is off and vcm drives only gates. The
+model's AC and noise decks take bgr the same way.
+
+At one code the measurement runs three decks.
+
+1. Icp: an operating point with up closed, the lines and dummies held at VCM ± vd/2 and the sinks
+   set by the pump's own reference. Icp is the mean of source and sink.
+2. The search: a transient at a 200 ps step limit with two cycles at a guess (first 0), then one
+   cycle each at the guess and 20 ps either side. The zero is taken straight between the pair of
+   offsets that brackets it. Without such a pair the guess moves to the zero of the fitted line, at
+   most three times and within 1 ns.
+3. The measurement: a transient at a 10 ps step limit with two cycles at the search's zero (the
+   centre), then one cycle at the centre and one each at 5, 20, 100 and 300 ps late and early of
+   it, the smallest first. Each slope is the charge at the point less the charge at the centre,
+   over the offset and Icp. The zero-charge offset is the centre less the centre's charge over the
+   slope through ±5 ps.
+
+The last settling cycle and the first measured one are both at the centre. Their charges differ
+by charge_settling_pct of the charge that 5 ps adds, which shows that the dummies and the lines'
+common mode have settled (0.03 to 0.51 % at the corners, 1.95 % at most in the ten samples at
+tt).
+
+The step limit was checked by halving it. `build/venv/bin/python benches/pump.py --corner tt
+--max-step-ps 5` against the tt run below moved the 16 slopes at codes 4 and 27 by 1.74 % at most
+and those at ±5 ps by 1.14 to 1.38 %, and the zero-charge offset by 0.04 ps (2026-12-21,
+schematic). The measured cycles cost about 10 s of CPU each at 10 ps. Coarser limits moved the
+slopes at ±5 ps by up to a factor of two (doc/failures.md).
+
+Each deck after the first at a code is seeded with a .nodeset from the initial solution of the one
+before it, and needs no gmin stepping (1.6 s against 3.4 s at tt). A seed from another code slowed
+the operating point, so each code starts afresh.
+
+A run at a corner does the following.
 
 - Two vd points (±0.3 V) of the ring with bgr and its loads (sporlsim/bands.py) in the band that
   the loop picks for 3.2 GHz give Kvco and the vd at which 3.2 GHz is met. The band search starts
   from the loop's band at the corner and steps at most four times.
 - The trim code follows from Kvco by the loop's own law (benches/loop.py).
-- bgr's icp_ref into the pump at trim 16, then Icp at all 32 codes from a source of that current,
-  with the lines and dummies held at VCM and up closed.
-- One transient with the lines at the lock vd: two reference cycles to settle, two at zero offset
-  whose vd gives the ripple's 100 MHz component V1 (the straight line through the window's ends
-  taken out), then one cycle each with fb 25 ps early and 25 ps late. The charge that the pump puts
-  on the lines in the last three cycles gives, from a fitted line, the offset t(fb) − t(ref) at
-  which it is zero. dmp − vcp and dmn − vcn are the means over the last ripple cycle.
-- spur_dbc = 20·log10(Kvco·V1/(2·fref)).
+- bgr's outputs, then Icp at all 32 codes from a source of bgr's icp_ref, with the lines and
+  dummies held at VCM and up closed.
+- The charge curve at codes 4 and 27, the edges of the window of codes that the trim may pick
+  (the bottom and top eighth left out). Each slope is printed (charge_slope_code4_p5 to
+  charge_slope_code27_m300), with the least and the largest over both codes (charge_slope_min,
+  charge_slope_max). Rows of the project's own hold them within 0.8 to 1.2.
+- The measurement at the loop's trim code, with ±5 ps alone. Its zero-charge offset is the static
+  phase (static_phase_ps). The ripple's 100 MHz component V1 is read on vd over the last settling
+  cycle and the first measured one, both at the centre, with the straight line through the
+  window's ends taken out. dmp − vcp and dmn − vcn are the means over the second of them, and
+  spur_dbc = 20·log10(Kvco·V1/(2·fref)).
 
-The ripple is read at zero offset, not at the zero-charge offset. The leftover charge there adds
-a steady drift, which the straight line takes out, and a small sawtooth, so the figure is on the
-high side by a little.
+In a mismatch sample (SIGNOFF_SEED set) the bench runs the ring, bgr's outputs and the measurement
+at the trim code, which is all that the static phase's row reads, and prints only their figures.
 
-The table comes from `signoff sim signoff/sporl.toml pump --corner tt -j 1` (slow and fast with
-`--samples 0`) on 2026-12-21 with the reference at 187.9 µm, on the schematic.
+The table comes from `signoff sim signoff/sporl.toml pump --corner tt --samples 10 -j 1` (slow and
+fast with `--samples 0`) on 2026-12-21, on the schematic of the pump with its reference at 187.9
+µm, before the pump was made linear.
 
 | figure | tt | slow | fast | row |
 |---|---|---|---|---|
-| band, Kvco | 5, 1050 MHz/V | 7, 872 MHz/V | 3, 1231 MHz/V | |
-| vd at 3.2 GHz, trim code | 0.071 V, 10 | 0.297 V, 14 | −0.060 V, 6 | |
-| bgr's icp_ref | 20.1 µA | 18.1 µA | 22.5 µA | |
-| Icp at codes 0, 16, 31 from that reference | 10.5, 20.6, 38.7 µA | 9.3, 18.3, 34.4 µA | 11.9, 23.3, 43.7 µA | |
-| zero-charge offset t(fb) − t(ref) | −4.4 ps | −13.1 ps | +1.3 ps | pump_static_phase ≤ 40 ps |
-| net charge per cycle at zero offset | 0.13 fC | 0.65 fC | −0.04 fC | |
-| charge against offset (±25 ps) | 29 µA | 51 µA | 48 µA | |
-| dmp − vcp, dmn − vcn | −0.27, −0.27 mV | −0.16, −0.13 mV | −0.34, −0.30 mV | |
-| ripple V1 on vd at 100 MHz | 49 µV | 172 µV | 12 µV | |
-| spur_dbc | −71.8 dBc | −62.5 dBc | −83.0 dBc | ref_spur ≤ −35 dBc |
-| CPU of the whole bench, no samples | 73 s (reference 163.4 µm) | 76 s | 68 s | |
+| band, Kvco | 5, 1050.5 MHz/V | 7, 762.9 MHz/V | 3, 1403.9 MHz/V | |
+| vd at 3.2 GHz, trim code | 0.031 V, 10 | −0.046 V, 17 | 0.009 V, 3 | |
+| bgr's icp_ref | 20.00 µA | 17.90 µA | 22.36 µA | |
+| Icp at codes 0, 16, 31 from that reference | 10.40, 20.47, 38.38 µA | 9.20, 18.16, 34.08 µA | 11.83, 23.18, 43.38 µA | |
+| Icp at codes 4, trim, 27 (charge deck, lines at the lock vd) | 12.55, 15.97, 32.80 µA | 11.09, 19.13, 29.11 µA | 14.27, 13.68, 37.09 µA | |
+| zero-charge offset at the trim code | −2.23 ps | +2.18 ps | −0.38 ps | pump_static_phase ≤ 40 ps |
+| zero-charge offset at codes 4, 27 | −2.46, −1.66 ps | +2.47, +1.90 ps | −0.37, −0.35 ps | |
+| dmp − vcp, dmn − vcn | −0.12, −0.12 mV | −0.22, −0.20 mV | −0.09, −0.09 mV | |
+| ripple V1 on vd at 100 MHz | 5.9 µV | 14.7 µV | 2.7 µV | |
+| spur_dbc | −90.2 dBc | −85.0 dBc | −94.4 dBc | ref_spur ≤ −35 dBc |
+| charge_slope_min, charge_slope_max | 1.065, 2.184 | 1.206, 2.921 | 0.983, 2.914 | 0.8 to 1.2 |
+| charge_settling_pct | 0.10 % | 0.51 % | 0.03 % | |
+| CPU: code 4, code 27, trim code | 132, 125, 61 s | 116, 133, 60 s | 97, 123, 69 s | |
+| CPU of the whole bench, no samples | 344 s | 335 s | 318 s | |
 
-The charge against offset is g·Icp over ±25 ps, so it carries the charge gain of the PFD, the
-shifters and the switches (doc/model.md).
+The slope of the charge over Icp from the zero-charge offset to each point:
+
+| offset from the zero | tt, code 4 | tt, code 27 | slow, code 4 | slow, code 27 | fast, code 4 | fast, code 27 |
+|---|---|---|---|---|---|---|
+| −300 ps | 1.196 | 1.072 | 1.497 | 1.264 | 1.061 | 0.990 |
+| −100 ps | 1.693 | 1.386 | 2.190 | 1.753 | 1.603 | 1.254 |
+| −20 ps | 2.152 | 1.778 | 2.920 | 2.266 | 2.543 | 1.803 |
+| −5 ps | 2.137 | 1.821 | 2.921 | 2.266 | 2.914 | 2.025 |
+| +5 ps | 2.184 | 1.768 | 2.798 | 2.241 | 2.836 | 1.986 |
+| +20 ps | 2.128 | 1.756 | 2.722 | 2.143 | 2.523 | 1.757 |
+| +100 ps | 1.651 | 1.361 | 2.005 | 1.636 | 1.585 | 1.232 |
+| +300 ps | 1.188 | 1.065 | 1.406 | 1.206 | 1.055 | 0.983 |
+
+On these cells the pump delivers 1.8 to 2.9 times Icp per unit of offset within 20 ps of its zero
+and falls toward Icp beyond 100 ps, more at the lower code and at slow, so charge_slope_max misses
+its row at every corner. The extra charge is set by overlap and node capacitance rather than by
+Icp (doc/failures.md).
 
 With ten mismatch samples at tt (row static_phase_mismatch, the same run) the zero-charge offset
-lies between −20.0 and +23.4 ps, so the largest magnitude is 23.4 ps against 40 ps (19.8 ps with
-the first reference). The buffers' offsets dmp − vcp and dmn − vcn reach −16.1 and −9.4 mV
-there, against the 3 mV budget of ugb (its systematic offset is −0.035 mV). The spur lies between
-−81.3 and −52.6 dBc. The whole run took 676 s of CPU and 11 min 22 s of wall time.
+lies between −14.28 and +10.40 ps, so the largest magnitude is 14.28 ps against 40 ps, at trim
+codes 9 to 11. The earlier bench read 0.9 to 33.0 ps on the same cells. Its lock deck held bgr, so
+the pump's devices most likely drew other mismatch values there (an inference from the order in
+which the deck places its devices, not checked), and ten samples cannot tell a narrower spread from
+another draw of the same one. The buffers' offsets dmp − vcp and dmn − vcn reach −4.74 and −3.23
+mV, and the spur lies between −91.2 and −76.3 dBc. The samples took 77 to 99 s of CPU each, 891 s
+in all, and the whole run 1235 s of CPU and 20 min 43 s of wall time.
 
 benches/pump_rails.sp is the deck for the model's supply part. It runs the same cells at trim 16
 with ref and fb together and the lines started at VCM, with the ref and fb buffers on a quiet bench
