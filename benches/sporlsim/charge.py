@@ -37,7 +37,8 @@ BGR_OUTPUTS = ("icp_ref", "ib_ring", "ib_div2a", "ib_div2b", "ib_outbuf", "ib_ug
 PROBES = ["i(vqp)", "i(vqn)", "v(vcp)", "v(vcn)", "v(dmp)", "v(dmn)"]
 WAVES = ["iqp", "iqn", "vcp", "vcn", "dmp", "dmn"]
 
-# Nodes that the deck drives or holds itself; a seed from another deck leaves them alone.
+# Nodes that the deck drives or starts by .ic, and the dummies, which follow their buffers; a seed
+# from another deck leaves them alone.
 DRIVEN = {"vdd25", "vdd12", "vbench", "vcm", "vcmp", "vcmn", "pd", "sel1", "sel0", "div_rst",
           "ref_source", "fb_source", "vcp", "vcn", "c1p", "c1n", "dmp", "dmn", "cp_p", "cp_n",
           *(f"trim{bit}" for bit in range(5))}
