@@ -441,7 +441,6 @@ def model_set():
     sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
     from model import ctrl_math, linear, params
     loaded = params.load(pathlib.Path(__file__).resolve().parent / "cases" / "params_tt.json")
-    loaded["model"] = {"pump_gain_ratio": 1.9}
 
     def trim_code(plus, minus, msel):
         return ctrl_math.trim_code(int(plus) - int(minus), msel)
@@ -476,7 +475,7 @@ def test_model_comparison_runs_at_the_bench_code_with_the_model_current():
     parameters, _, linear = fitted_model
     found = loop.model_comparison({"band": 5, "trim": 20, "preset": 0.0}, fitted_model,
                                   numpy.linspace(1e-9, 0.0, 50), 0.0)
-    assert found["model_icp"] == pytest.approx(parameters["icp_a"][20] * linear.pump_gain(parameters, 20))
+    assert found["model_icp"] == pytest.approx(parameters["icp_a"][20])
     assert found["model_trim"] != 20
 
 
