@@ -7,8 +7,8 @@ DECKS := $(wildcard benches/*.sp)
 RTL := rtl/sporl_pkg.sv rtl/sporl_trim.sv rtl/sporl_ctrl.sv
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: all venv test unit signoff records loop loop-record loop-full loop-behavioural osc drift fbreg-loop model params \
-	noise-plot benches crossings plots clean
+.PHONY: all venv test unit signoff records loop loop-record loop-full loop-behavioural osc osc-sensitivities \
+	drift fbreg-loop model params noise-plot benches crossings plots clean
 .PHONY: rtl logic cosim timing
 
 all: venv cosim
@@ -45,6 +45,10 @@ loop-behavioural: venv
 
 osc: venv
 	$(PYTHON) benches/osc.py --corner $(CORNER)
+
+# the ring's response to the control pair's common mode and to vdd12, which no row reads
+osc-sensitivities: venv
+	$(PYTHON) benches/osc.py --corner $(CORNER) --sensitivities
 
 drift: venv
 	$(PYTHON) benches/ring_drift.py --corner $(CORNER) --record doc/ring_drift_$(CORNER).md

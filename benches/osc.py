@@ -108,10 +108,12 @@ def sensitivity(plus, minus, step, reference):
 
 
 # PLAN
-def main_plan(band):
+def main_plan(band, sensitivities=False):
     """(band, vd, common-mode offset) of each window of a band's run in the nominal deck."""
-    return ([(band, vd, 0.0) for vd in VD_LEVELS]
-            + [(band, 0.0, STEP), (band, 0.0, -STEP)])
+    plan = [(band, vd, 0.0) for vd in VD_LEVELS]
+    if sensitivities:
+        plan += [(band, 0.0, STEP), (band, 0.0, -STEP)]
+    return plan
 
 
 def supply_plan():
@@ -227,15 +229,18 @@ def read_windows(path, plan, vdd25):
     return list(zip(found, powers))
 
 
-def simulate(ctx, chosen, held, ideal_bias=False):
-    """{band: {run: value}} from the nominal deck and the four supply decks.
+def simulate(ctx, chosen, held, ideal_bias=False, sensitivities=False):
+    """{band: {run: value}} from the nominal deck and the two vdd25 decks, and with sensitivities
+    the common-mode windows and the two vdd12 decks.
 
     held maps each vdd25 of supplies() to bgr's seed, or is None with ideal bias."""
     params = ctx.params()
     results = {band: {} for band in chosen}
 
-    plan = [window for band in chosen for window in main_plan(band)]
-    name = "osc_main"
+    # The common-mode windows follow each band's sweep in its own run, as they always have, so
+    # that run has a folder of its own and the tuning-curve plot reads only the plain one.
+    plan = [window for band in chosen for window in main_plan(band, sensitivities)]
+    name = "osc_main_sensitivities" if sensitivities else "osc_main"
     ngspice.run(deck(ctx, plan, held and held[0], ideal_bias), ctx.folder / name, name=name)
     values = read_windows(ctx.folder / name / "osc.txt", plan, params["vdd25"])
     for (band, vd, offset), (frequency, power) in zip(plan, values):
@@ -254,9 +259,9 @@ def simulate(ctx, chosen, held, ideal_bias=False):
     cases = [
         ("vdd25_plus", dict(vdd25=plus25, each_band=True), 1),
         ("vdd25_minus", dict(vdd25=minus25, each_band=True), 2),
-        ("vdd12_plus", dict(vdd12_step=STEP), 0),
-        ("vdd12_minus", dict(vdd12_step=-STEP), 0),
     ]
+    if sensitivities:
+        cases += [("vdd12_plus", dict(vdd12_step=STEP), 0), ("vdd12_minus", dict(vdd12_step=-STEP), 0)]
     for run, change, seed_index in cases:
         name = f"osc_{run}"
         text = deck(ctx, plan, held and held[seed_index], ideal_bias, **change)
@@ -284,7 +289,7 @@ def run_value(found, band, run):
     return found[run]
 
 
-def band_figures(band, found):
+def band_figures(band, found, sensitivities=False):
     """Sweep, secant, power and sensitivities of one band from its runs."""
     sweep = run_value(found, band, "vd")
     missing = [vd for vd in VD_LEVELS if vd not in sweep]
@@ -293,22 +298,26 @@ def band_figures(band, found):
     freqs = [sweep[vd][0] for vd in VD_LEVELS]
     slope, deviation = secant(VD_LEVELS, freqs)
     reference = sweep[0.0][0]
-    return {
+    found_figures = {
         "sweep": (list(VD_LEVELS), freqs),
         "kvco": slope,
         "linearity": deviation,
         "power": max(sweep[vd][1] for vd in VD_LEVELS),
         "vdd25": sensitivity(run_value(found, band, "vdd25_plus"), run_value(found, band, "vdd25_minus"),
                              STEP, reference),
-        "vdd12": sensitivity(run_value(found, band, "vdd12_plus"), run_value(found, band, "vdd12_minus"),
-                             STEP, reference),
-        "vcm": (run_value(found, band, "vcm_plus") - run_value(found, band, "vcm_minus")) / (2 * STEP),
     }
+    if sensitivities:
+        found_figures["vdd12"] = sensitivity(run_value(found, band, "vdd12_plus"),
+                                             run_value(found, band, "vdd12_minus"), STEP, reference)
+        found_figures["vcm"] = (run_value(found, band, "vcm_plus")
+                                - run_value(found, band, "vcm_minus")) / (2 * STEP)
+    return found_figures
 
 
-def figures(results, whole=True):
-    """The printed figures from {band: runs}; whole needs bands 0 to 7."""
-    per_band = {band: band_figures(band, found) for band, found in results.items()}
+def figures(results, whole=True, sensitivities=False):
+    """The printed figures from {band: runs}; whole needs bands 0 to 7, and sensitivities the
+    common-mode and vdd12 runs."""
+    per_band = {band: band_figures(band, found, sensitivities) for band, found in results.items()}
     sweeps = {band: values["sweep"] for band, values in per_band.items()}
     out = {}
     if whole:
@@ -341,10 +350,12 @@ def figures(results, whole=True):
     out["power_mw"] = 1e3 * max(value["power"] for value in values)
     for band in sorted(per_band):
         out[f"ring_vdd25_b{band}_ppm_v"] = 1e6 * per_band[band]["vdd25"]
-        out[f"ring_vdd12_b{band}_ppm_v"] = 1e6 * per_band[band]["vdd12"]
+        if sensitivities:
+            out[f"ring_vdd12_b{band}_ppm_v"] = 1e6 * per_band[band]["vdd12"]
     out["ring_vdd25_ppm_v_max"] = 1e6 * max(abs(value["vdd25"]) for value in values)
-    out["ring_vdd12_ppm_v_max"] = 1e6 * max(abs(value["vdd12"]) for value in values)
-    out["ring_vcm_mhz_v_max"] = measure.worst(value["vcm"] for value in values) / 1e6
+    if sensitivities:
+        out["ring_vdd12_ppm_v_max"] = 1e6 * max(abs(value["vdd12"]) for value in values)
+        out["ring_vcm_mhz_v_max"] = measure.worst(value["vcm"] for value in values) / 1e6
     return out
 
 
@@ -354,6 +365,9 @@ def main():
     parser.add_argument("--bands", default=None, help="comma list of bands, for a quick look only")
     parser.add_argument("--ideal-bias", action="store_true",
                         help="ideal bias, VCM and VBG in place of bgr, by hand only")
+    parser.add_argument("--sensitivities", action="store_true",
+                        help="also the response to the control pair's common mode and to vdd12, which "
+                             "no row reads (make osc-sensitivities)")
     args = parser.parse_args()
 
     try:
@@ -369,8 +383,8 @@ def main():
         if not chosen or any(band not in BANDS for band in chosen):
             raise OscError(f"bands {args.bands} are not a list of codes 0 to 7")
         held = None if args.ideal_bias else [seed.bgr(ctx, vdd25) for vdd25 in supplies(ctx.params())]
-        results = simulate(ctx, chosen, held, args.ideal_bias)
-        out = figures(results, whole=args.bands is None)
+        results = simulate(ctx, chosen, held, args.ideal_bias, args.sensitivities)
+        out = figures(results, whole=args.bands is None, sensitivities=args.sensitivities)
     except (kit.KitError, ngspice.SimulationError, measure.MeasureError, OscError) as error:
         sys.exit(f"osc: {error}")
 

@@ -89,7 +89,8 @@ First review of the plan
      - The band switches carried the 1.2 V rail into the frequency, 27 to 54 ps pp.
      - supply_jitter
      - Band-switch gates driven from a level filtered below 30 kHz, at most 2×10⁻⁴ per volt of vdd12.
-     - benches/osc.py prints ring_vdd12_ppm_v_max over every band. The model's supply part takes
+     - benches/osc.py --sensitivities (make osc-sensitivities, outside CI) prints
+       ring_vdd12_ppm_v_max over every band. The model's supply part takes
        the ring's static vdd12 response through the band-switch filter: under 0.3 ps pp.
    * - 8
      - The supply budget was taken at 3.2 GHz and nominal gain. At 2.4 GHz and the low gain edge the
@@ -143,7 +144,8 @@ Second review of the plan
      - supply_jitter
      - The ring's response to common mode is measured, and the lines' response to each rail is
        measured with the pump pulsing.
-     - benches/osc.py prints ring_vcm_mhz_v_max. The model's supply part takes the lines' response to
+     - benches/osc.py --sensitivities (make osc-sensitivities, outside CI) prints
+       ring_vcm_mhz_v_max. The model's supply part takes the lines' response to
        each rail with the pump pulsing, from its own lines deck.
    * - 3
      - A band picked at −40 °C has about 2.5 % of range left, which a 150 ppm/K drift to 125 °C uses
@@ -461,7 +463,7 @@ models, and ran none of the project's cells or benches.
        of its current at ss 125 °C and turns the lines' common mode into frequency.
      - supply_jitter, range
      - Every tail, the steered one included, runs at the reference's emitter density.
-     - analog/ring.spice; osc prints ring_vcm_mhz_v_max, and the ring_drift rows hold the
+     - analog/ring.spice; make osc-sensitivities prints ring_vcm_mhz_v_max, and the ring_drift rows hold the
        temperature behaviour at tt.
    * - 3
      - The PTAT tail widens the steering pair's overdrive when hot, so a band's span at 125 °C is

@@ -150,7 +150,7 @@ def whole_set(**worst):
 
 
 def test_figures_of_a_known_set():
-    out = osc.figures(whole_set())
+    out = osc.figures(whole_set(), sensitivities=True)
     assert out["f_min_ghz"] == pytest.approx(2.0 * (1 - 0.3 * 0.4))
     assert out["f_max_ghz"] == pytest.approx(2.0 * 1.1 ** 7 * (1 + 0.3 * 0.4))
     assert out["kvco_b0_mhz_v"] == pytest.approx(600.0)
@@ -165,7 +165,8 @@ def test_figures_of_a_known_set():
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_figures_keep_the_worst_sensitivity_as_a_magnitude(sign):
-    out = osc.figures(whole_set(b5={"vdd25": sign * 4e-3, "vdd12": -sign * 3e-4, "vcm": 2e7}))
+    out = osc.figures(whole_set(b5={"vdd25": sign * 4e-3, "vdd12": -sign * 3e-4, "vcm": 2e7}),
+                      sensitivities=True)
     assert out["ring_vdd25_ppm_v_max"] == pytest.approx(4000.0)
     assert out["ring_vdd12_ppm_v_max"] == pytest.approx(300.0)
     assert out["ring_vdd25_b5_ppm_v"] == pytest.approx(sign * 4000.0)
@@ -175,7 +176,7 @@ def test_figures_keep_the_worst_sensitivity_as_a_magnitude(sign):
 
 @pytest.mark.parametrize("worst", ["b2", "b6"])
 def test_figures_pick_the_worst_band_wherever_it_lies(worst):
-    out = osc.figures(whole_set(**{worst: {"vdd25": -3e-3, "vdd12": 1e-4}}))
+    out = osc.figures(whole_set(**{worst: {"vdd25": -3e-3, "vdd12": 1e-4}}), sensitivities=True)
     assert out["ring_vdd25_ppm_v_max"] == pytest.approx(3000.0)
     assert out["ring_vdd12_ppm_v_max"] == pytest.approx(100.0)
 
@@ -194,9 +195,33 @@ def test_figures_fail_when_no_target_is_in_its_band():
 
 def test_figures_fail_on_a_missing_run():
     results = whole_set()
-    del results[4]["vdd12_plus"]
+    del results[4]["vdd25_minus"]
     with pytest.raises(measure.MeasureError):
         osc.figures(results)
+
+
+def test_sensitivities_fail_on_a_missing_vdd12_run():
+    results = whole_set()
+    del results[4]["vdd12_plus"]
+    with pytest.raises(measure.MeasureError):
+        osc.figures(results, sensitivities=True)
+
+
+def test_plain_run_needs_and_prints_no_sensitivity_beyond_vdd25():
+    results = whole_set()
+    for runs in results.values():
+        for name in ("vdd12_plus", "vdd12_minus", "vcm_plus", "vcm_minus"):
+            del runs[name]
+    out = osc.figures(results)
+    assert out["ring_vdd25_ppm_v_max"] == pytest.approx(1000.0)
+    assert out["vd_lock_max"] == osc.figures(whole_set(), sensitivities=True)["vd_lock_max"]
+    assert not [name for name in out if "vdd12" in name or "vcm" in name]
+
+
+def test_common_mode_windows_only_with_sensitivities():
+    assert [offset for _, _, offset in osc.main_plan(3)] == [0.0] * len(osc.VD_LEVELS)
+    assert [vd for _, vd, _ in osc.main_plan(3)] == list(osc.VD_LEVELS)
+    assert [offset for _, _, offset in osc.main_plan(3, sensitivities=True)][-2:] == [osc.STEP, -osc.STEP]
 
 
 def test_figures_fail_on_a_missing_vd_level():
@@ -225,3 +250,4 @@ def test_garbled_sweep_fails():
     results[2]["vd"][0.3] = (numpy.nan, 8e-3)
     with pytest.raises(measure.MeasureError):
         osc.figures(results)
+

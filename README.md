@@ -159,7 +159,7 @@ the corners, and doc/benches/tt.md every figure of every deck at tt from `make b
 | block | figure | tt |
 |---|---|---|
 | ring | Kvco by band, power | 726 to 1259 MHz/V, 8.57 mW (osc) |
-| ring | response to control common mode, to vdd12 | −6.4 MHz/V, 2.6 ppm/V (osc) |
+| ring | response to control common mode, to vdd12 | −6.4 MHz/V, 2.6 ppm/V (make osc-sensitivities) |
 | ring | band step 3 to 4, within 0.1 % | 1.8 ns (ring_band.sp) |
 | ring | drift at a fixed code, −40 to 125 °C | −60 to −171 ppm/K by band, budget 150 (ring_drift.py) |
 | div2, outbuf | power, output swing | 2.20 mW each, 394 mV per side into its load (div2.sp, outbuf.sp) |
@@ -218,9 +218,10 @@ DATE=YYYY-MM-DD` writes what loop, osc, model and pump printed in a signoff run 
 doc/runs/.
 
 Other targets: `make bench-NAME CORNER=tt` runs one block bench (benches/NAME.sp), `make loop-full`
-runs the whole loop on transistors alone for 1.5 µs, `make drift` reads the ring's drift over
-temperature at a fixed code, `make fbreg-loop` reads fbreg's loop gain with the loop opened,
-`make loop-behavioural` runs the loop on the behavioural stand-ins of tests/behavioural, `make plots`
-draws the tuning curves and the lock transient into doc/plots, `make params` writes
-tests/cases/params_CORNER.json for the logic's testbench, and `make noise-plot` draws the model's
-phase noise by source.
+runs the whole loop on transistors alone for 1.5 µs, `make osc-sensitivities` adds the ring's
+response to the control pair's common mode and to vdd12 to osc's figures (no row reads them, so CI
+does not run them), `make drift` reads the ring's drift over temperature at a fixed code,
+`make fbreg-loop` reads fbreg's loop gain with the loop opened, `make loop-behavioural` runs the
+loop on the behavioural stand-ins of tests/behavioural, `make plots` draws the tuning curves and the
+lock transient into doc/plots, `make params` writes tests/cases/params_CORNER.json for the logic's
+testbench, and `make noise-plot` draws the model's phase noise by source.

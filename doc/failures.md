@@ -148,6 +148,17 @@ block notes in doc/blocks carry the figures of each.
   needs HOME). It now updates first, installs make, python3.13 and python3.13-venv unpinned, and
   the Makefile builds the venv with /usr/bin/python3.13 and pip without its cache.
 
+## CI cost
+
+- **osc ran windows and runs that no row reads.** Two common-mode windows in every band's sweep
+  and the two vdd12 runs fed only ring_vcm_mhz_v_max and ring_vdd12_ppm_v_max, which no row reads.
+  They now run only under `make osc-sensitivities`. With the old and new bench side by side
+  (2026-12-21), osc took 305 s of CPU against 430 s at tt and 363 s against 516 s at fast. The
+  rows' figures moved a little, because each window reads the band changes before it in its run
+  (the charge they draw from vswf returns over microseconds): f_max by −104 ppm at tt and −215 ppm
+  at fast, the least overlap by −0.15 points, and vd_lock_max by +0.2 mV at tt and not at all at
+  fast. Kvco of band 7 moved −0.4 % at fast, so osc's figures hold to about 0.1 %.
+
 ## Model and its benches
 
 - **bgr's operating point needs the transient fallback at slow and fast.** Newton fails there even
