@@ -183,10 +183,10 @@ def deck(ctx, plan, held, ideal_bias=False, vdd25=None, vdd12_step=0.0, each_ban
     for bit in range(3):
         if each_band:
             lines.append(f"Vband{bit} band{bit}_source 0 0")
-            continue
-        bits = [(band >> bit) & 1 for band, _, _ in plan]
-        step = windows.offset(bits, vdd12_step, windows.SETTLE / 3) if vdd12_step else "0"
-        lines.append(f"Bband{bit} band{bit}_source 0 {windows.level(bits, vdd)} + {step}")
+        else:
+            bits = [(band >> bit) & 1 for band, _, _ in plan]
+            step = windows.offset(bits, vdd12_step, windows.SETTLE / 3) if vdd12_step else "0"
+            lines.append(f"Bband{bit} band{bit}_source 0 {windows.level(bits, vdd)} + {step}")
         lines.append(f"Rband{bit} band{bit}_source band{bit} 1k")
     lines += [
         "Vpd pd 0 0",

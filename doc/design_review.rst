@@ -510,7 +510,8 @@ models, and ran none of the project's cells or benches.
        sensitivity to its bias (S_I) was not printed.
      - supply_jitter
      - osc runs the ring from bgr, so the ring_vdd25 row holds both paths.
-     - benches/osc.py row ring_vdd25 (2433 to 3193 ppm/V). bgr's PTAT outputs reject 22 to 27 dB
+     - benches/osc.py row ring_vdd25: 3264, 3997 and 4035 ppm/V at tt, slow and fast, over the row
+       at slow and fast (on signoff/pending). bgr's PTAT outputs reject 22 to 27 dB
        near 1 MHz against 30 dB (bgr-ptat-psrr), and S_I is not printed (ring-bias-sensitivity),
        both on signoff/pending.
 

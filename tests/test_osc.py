@@ -251,3 +251,23 @@ def test_garbled_sweep_fails():
     with pytest.raises(measure.MeasureError):
         osc.figures(results)
 
+
+# DECK
+class DeckContext:
+    header, netlist = "header.spice", "cells.spice"
+
+    def params(self):
+        return {"vdd": 1.2, "vdd25": 2.5}
+
+
+@pytest.mark.parametrize("each_band", [False, True])
+def test_every_band_input_of_the_ring_is_driven(each_band):
+    text = osc.deck(DeckContext(), [(5, 0.0, 0.0)], None, ideal_bias=True, vdd25=2.55, each_band=each_band)
+    ring = next(line for line in text.splitlines() if line.startswith("Xring "))
+    for pin in ("band0", "band1", "band2"):
+        assert pin in ring.split()
+        driven = [line for line in text.splitlines()
+                  if not line.startswith(("Xring", "*")) and pin in line.split()[1:3]]
+        assert driven, f"{pin} is left floating"
+    if each_band:
+        assert "alter vband0 = 1.2" in text and "alter vband1 = 0.0" in text and "alter vband2 = 1.2" in text

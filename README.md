@@ -64,7 +64,7 @@ starts in lock from the settling run's state and makes no register write.
 | range_high | osc.f_max_ghz (GHz) | ≥ 3.2 | 4.418 | 3.541 | 5.537 | schematic |
 | band_overlap | osc.overlap_min_pct (%) | ≥ 30 | 55.2 | 41.8 | 65.3 | schematic |
 | vd_lock (own row and goal) | osc.vd_lock_max (V) | ≤ 0.3 | 0.083 | 0.139 | 0.133 | schematic |
-| ring_vdd25 (own row) | osc.ring_vdd25_ppm_v_max (ppm/V) | ≤ 3500 | 2389 | 3183 | 3259 | schematic |
+| ring_vdd25 (own row) | osc.ring_vdd25_ppm_v_max (ppm/V) | ≤ 3500 | 3264 | 3997, missed | 4035, missed | schematic, see below |
 | ring_vdd12_static, ring_vdd12_1mhz (own rows) | ring_band (ppm/V) | ≤ 200 | 0.0, 4.3 | 8.7, 15.3 | 0.0, 3.7 | schematic |
 | ring_drift_vd, ring_drift_kvco (own rows) | ring_drift (V, MHz/V) | ≤ 0.35, ≥ 600 | 0.109, 625 | | | schematic, −40 to 125 °C |
 | fb_path_vdd12 (own row) | fbpath.path_vdd12_ps_v (ps/V) | ≤ 35 | 14.1 | 16.1 | 18.9 | schematic |
@@ -91,7 +91,10 @@ starts in lock from the settling run's state and makes no register write.
 | pump_static_phase (own row) | pump.static_phase_ps (ps) | ≤ 40 | 2.1 | 1.9 | 0.20 | schematic |
 
 Every figure in the table comes from one clean clone's CI run (`.ci/run`, 2026-12-21, commit
-00f4d39, `signoff run signoff/sporl.toml`), which ended SIGNOFF OPEN. The missed rows stand on
+00f4d39, `signoff run signoff/sporl.toml`), which ended SIGNOFF OPEN, except ring_vdd25. In that
+run osc's vdd25 runs left the ring's band inputs unconnected, so its 2389, 3183 and 3259 ppm/V came
+from one ring state in every band. The figures above are from `python3 benches/osc.py --corner
+CORNER` on 2026-12-21 with the inputs connected (doc/failures.md). The missed rows stand on
 signoff/pending with their reasons. The loop picks band 5, 7 and 3 (Kvco 1046, 759 and
 1397 MHz/V, trim 10, 17 and 3) at tt, slow and fast, from the ring of the model's committed set.
 

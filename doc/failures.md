@@ -302,6 +302,14 @@ block notes in doc/blocks carry the figures of each.
 - **vdd25 read 2400 ppm/V high in band 4 at slow.** osc first read vdd25 in a run stepping through
   the bands, and the charge a band change draws from vswf follows the outputs' level. vdd25 is now
   read band by band, each run from its own operating point.
+- **Every band's vdd25 run measured one band.** The band-by-band vdd25 runs set the code on their
+  sources but had no resistor from the sources to the ring's band inputs, which floated. Every run
+  read the same ring (2.117 GHz at tt, near band 0), and each band's figure was that ring's change
+  divided by the band's own frequency, so the row ring_vdd25 read 2389, 3183 and 3259 ppm/V at tt,
+  slow and fast. With the inputs driven (`python3 benches/osc.py --corner CORNER`, 2026-12-21) it
+  reads 3264, 3997 and 4035 ppm/V, over 3500 in bands 3 to 7 at slow and 2 to 7 at fast (on
+  signoff/pending). Band 5 at tt now agrees with the model's ring deck (3188 ppm/V) within 2.4 %,
+  where osc read 1581. A unit test checks that every band input is driven in both kinds of run.
 
 ## Phase detector and pump
 

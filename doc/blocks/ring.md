@@ -71,8 +71,10 @@ are from `python3 benches/osc.py --corner CORNER`, repeated after the merge of m
 outbuf on op1/on1. The lines are fed into the filter's 1.8 pF through 50 Ω, and each setting is held
 for 3 ns and read over its last 2 ns, which agrees with an 11 ns run at the same setting within
 0.01 %. The band changes earlier in the same run still move a window by up to 0.1 % (doc/failures.md).
-vdd25 is read band by band from each band's own operating point at ±50 mV. No row reads the vdd12
-and common-mode figures, so CI leaves them out and `make osc-sensitivities` prints them. The
+vdd25 is read band by band from each band's own operating point at ±50 mV. The vdd25 rows are from
+`python3 benches/osc.py --corner CORNER` on 2026-12-21, after those runs were given their band
+inputs (doc/failures.md). Slow and fast are over the 3500 ppm/V row. No row reads the vdd12 and
+common-mode figures, so CI leaves them out and `make osc-sensitivities` prints them. The
 ring_drift figures are from `python3 benches/ring_drift.py --corner tt --record
 doc/ring_drift_tt.md` and its signoff run, ring_band's from its signoff runs, and the others from
 `make bench-NAME CORNER=CORNER`. The decks hold a PTAT 75 µA stand-in for bgr.
@@ -87,8 +89,8 @@ doc/ring_drift_tt.md` and its signoff run, ring_band's from its signoff runs, an
 | least Kvco at a lock point | 808 MHz/V | 611 MHz/V | 1115 MHz/V | osc.py |
 | largest slope deviation from the secant | 2.3 % | 1.5 % | 3.2 % | osc.py |
 | power, largest over the settings | 8.57 mW | 9.44 mW | 7.84 mW | osc.py |
-| vdd25, static, worst band (band 0) | 2433 ppm/V | 3186 ppm/V | 3193 ppm/V | osc.py |
-| vdd25, static, band 7 | 1303 ppm/V | 1708 ppm/V | 1727 ppm/V | osc.py |
+| vdd25, static, worst band | 3264 ppm/V (band 5) | 3997 ppm/V (band 6) | 4035 ppm/V (band 5) | osc.py |
+| vdd25, static, band 0 and band 7 | 2316, 3176 ppm/V | 2976, 3898 ppm/V | 3165, 3751 ppm/V | osc.py |
 | vdd12 on the band inputs, worst band | 2.6 ppm/V | 3.4 ppm/V | 3.3 ppm/V | osc.py --sensitivities |
 | control common mode, worst band | −6.4 MHz/V | −6.7 MHz/V | −8.2 MHz/V | osc.py --sensitivities |
 | vdd12, static, band by band, worst | 0.0 ppm/V | 8.7 ppm/V | 0.0 ppm/V | ring_band.sp |
