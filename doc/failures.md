@@ -158,6 +158,11 @@ block notes in doc/blocks carry the figures of each.
   (the charge they draw from vswf returns over microseconds): f_max by −104 ppm at tt and −215 ppm
   at fast, the least overlap by −0.15 points, and vd_lock_max by +0.2 mV at tt and not at all at
   fast. Kvco of band 7 moved −0.4 % at fast, so osc's figures hold to about 0.1 %.
+- **ring_drift ran ±0.3 V in every band.** Only the bands picked at either temperature need them.
+  The bench now reads every band's centre in one run at each temperature, then −0.3, 0 and +0.3 V
+  in the picked bands (2, 4 and 5 at tt) in a second: 191 s of CPU against 233 s side by side at
+  tt. The second run's history differs from the single run's, so vd_other_max moved from 0.1092 to
+  0.1109 V and kvco_other_min from 625.1 to 625.7 MHz/V.
 
 ## Model and its benches
 
