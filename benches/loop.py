@@ -677,6 +677,29 @@ def settle_job(ctx, choice, args, release, stimulus_file, max_step=SETTLE_STEP, 
     return run(ctx, deck, name, SETTLE_WAVES + LOGIC_WAVES)
 
 
+def settle_alone(ctx, choice, params, args):
+    """The settling run without the check run or the model, for timing it by hand; each reference
+    cycle's phase offset goes to settle_offsets.txt so that two runs can be compared cycle by cycle."""
+    vdd = params["vdd"]
+    release, stimulus_file = logic_release(ctx, register_writes(choice), choice)
+    time, waves, _, cpu = settle_job(ctx, choice, args, release, stimulus_file)
+    logic = logic_figures(time, waves, vdd, choice)
+    settle = settling_figures(time, waves, vdd, logic["release"])
+    numpy.savetxt(ctx.folder / "settle_offsets.txt",
+                  numpy.column_stack([settle["ref_edges"], settle["offsets"]]),
+                  header="reference edge (s), fb - ref (s)")
+    return [f"settle_locked = {int(settle['locked'])}",
+            f"settled_offset_ps = {settle['settled'] * 1e12:.3f}",
+            f"settle_drift_ps = {settle['drift'] * 1e12:.3f}",
+            f"first_offset_ps = {settle['first'] * 1e12:.1f}",
+            f"lock_time_us = {settle['lock_time'] * 1e6:.4f}",
+            f"vd_settled_v = {settle['vd']:.4f}",
+            f"logic_release_ns = {logic['release'] * 1e9:.3f}",
+            f"logic_locked = {logic['locked']}",
+            f"settle_sim_us = {args.stop_us:g}",
+            f"settle_cpu_s = {cpu:.1f}"]
+
+
 def logic_figures(time, waves, vdd, choice):
     """The release that div_rst shows, the codes on the buffered lines after it, and the logic's
     status at the end of the settling run."""
@@ -986,9 +1009,13 @@ def main():
     parser.add_argument("--record", type=pathlib.Path, help="also write the figures to this file")
     parser.add_argument("--cells", type=pathlib.Path,
                         help="with --full, a cell file in place of analog/ (the behavioural stand-ins)")
+    parser.add_argument("--settle-only", action="store_true",
+                        help="the settling run alone, by hand, for timing it")
     args = parser.parse_args()
     if args.cells and not args.full:
         parser.error("--cells goes with --full")
+    if args.settle_only and (args.full or args.record):
+        parser.error("--settle-only goes with neither --full nor --record")
     if args.stop_us is None:
         args.stop_us = 1.5 if args.full else SETTLE_AFTER_US
 
@@ -1002,6 +1029,11 @@ def main():
         held = seed.bgr(ctx)
         choice = choose(ctx, held) if committed is None else choose_from_model(committed[0], held)
         choose_cpu = ngspice.CPU.total() - before
+        if args.settle_only:
+            if ctx.signoff:
+                raise LoopError("--settle-only is for runs by hand, not under signoff")
+            print("\n".join(settle_alone(ctx, choice, params, args)))
+            return
         if args.full:
             results = full_run(ctx, choice, params, args)
         else:

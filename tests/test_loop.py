@@ -599,3 +599,25 @@ def test_a_set_without_its_charge_curve_is_an_error(tmp_path, monkeypatch):
     ctx = committed_tree(tmp_path, monkeypatch, curve=False)
     with pytest.raises(loop.LoopError, match="charge curve"):
         loop.committed_model(ctx)
+
+
+# SETTLING RUN ALONE
+def test_settling_run_alone_writes_each_cycles_offset_and_its_figures(monkeypatch, tmp_path):
+    class Context:
+        folder = tmp_path
+
+    edges = loop.reference_edge(numpy.arange(60, 100))
+    offsets = 1e-9 * numpy.exp(-numpy.arange(40) / 8.0) - 4e-12
+    monkeypatch.setattr(loop, "logic_release", lambda ctx, writes, choice: (52, tmp_path / "stimulus.txt"))
+    monkeypatch.setattr(loop, "register_writes", lambda choice: [])
+    monkeypatch.setattr(loop, "settle_job", lambda ctx, choice, args, release, stimulus: (None, None, {}, 123.4))
+    monkeypatch.setattr(loop, "logic_figures", lambda time, waves, vdd, choice: {"release": 522e-9, "locked": 1})
+    monkeypatch.setattr(loop, "settling_figures", lambda time, waves, vdd, release: {
+        "locked": True, "settled": -4e-12, "drift": 1e-13, "first": offsets[0], "lock_time": 0.5e-6,
+        "vd": 0.041, "ref_edges": edges, "offsets": offsets})
+    args = type("Args", (), {"stop_us": 1.8})()
+    lines = loop.settle_alone(Context(), {}, {"vdd": 1.2}, args)
+    written = numpy.loadtxt(tmp_path / "settle_offsets.txt")
+    assert written.shape == (40, 2)
+    assert written[:, 0] == pytest.approx(edges) and written[:, 1] == pytest.approx(offsets)
+    assert "settled_offset_ps = -4.000" in lines and "settle_cpu_s = 123.4" in lines

@@ -163,6 +163,19 @@ block notes in doc/blocks carry the figures of each.
   in the picked bands (2, 4 and 5 at tt) in a second: 191 s of CPU against 233 s side by side at
   tt. The second run's history differs from the single run's, so vd_other_max moved from 0.1092 to
   0.1109 V and kvco_other_min from 625.1 to 625.7 MHz/V.
+- **The settling run's time-step trials moved its phase errors.** With XSPICE devices in the
+  deck ngspice sets trtol = 1 for the whole run. At tt (2026-12-21) the run at trtol = 1 took
+  48464 time points and 877 s of CPU. xtrtol = 7, 3 and 2 took 30450, 36146 and 39734 points
+  (572, 855 and 963 s, on a machine whose load changed between runs) but moved one cycle's phase
+  error by up to 62, 53 and 32 ps and the settled offset by −0.6, −3.7 and −2.0 ps, against the
+  15 ps and 0.06 ps that the step limit's cut was held to. trtol = 7 before the release alone (a
+  stop 5 ns before it, xtrtol unset, resume) saved 4 % of the points. A run that only stops and
+  resumes at 100, 516, 1021 and 1521 ns, with nothing else changed, moved one cycle by 12.6 ps and
+  the settled offset by 0.16 ps, as much as that trial, so the 0.06 ps bound lies below what a
+  restart of the step sequence alone moves. The step limit cannot change inside a run, because a
+  resume takes it again from the tran line. None of these is adopted. The same stops show where
+  the CPU goes: 17 % before the release, 31 % in the first 0.5 µs after it and 52 % in the last
+  1.3 µs, with 11359 rejected time points against 48476 accepted.
 
 ## Model and its benches
 
