@@ -1,4 +1,5 @@
 import math
+import re
 import resource
 import sys
 
@@ -33,12 +34,73 @@ def cpu_seconds():
 
 # RING DECKS
 RING_OPTIONS = ".option method=trap rshunt=1e12"
+SOLUTION_HEADING = "Initial Transient Solution"
+
+
+def logged_solution(text):
+    """Node voltages of the first initial transient solution that an ngspice log lists."""
+    start = text.find(SOLUTION_HEADING)
+    if start < 0:
+        raise FitError("the log lists no initial transient solution")
+    found = {}
+    for line in text[start:].splitlines()[1:]:
+        words = line.split()
+        if not words:
+            if found:
+                break
+            continue
+        if len(words) != 2 or words[0] in ("Node", "----") or "#" in words[0]:
+            continue
+        try:
+            found[words[0].lower()] = float(words[1])
+        except ValueError as error:
+            raise FitError(f"the initial transient solution holds '{line.strip()}'") from error
+    if not found:
+        raise FitError("the initial transient solution lists no node")
+    return found
+
+
+class Starts:
+    """Operating points of the ring decks run so far, handed on as Newton's start to the next deck
+    while that lets Newton converge at once. At tt and fast it does, and saves the gmin stepping of
+    a cold start (about 2 of 15 s a band run at tt). At slow a deck still steps from any start, even
+    its own solution, and then takes twice as long, so one such deck ends the handing on."""
+
+    STEPPING = re.compile(r"gmin stepping|source stepping", re.I)
+
+    def __init__(self):
+        self.solutions = {}
+        self.helps = True
+
+    def guess(self, band):
+        return self.solutions.get(band) if self.helps else None
+
+    def note(self, text, guessed, band=None):
+        """Takes a finished deck's log; band, when given, keeps its solution for later decks."""
+        if guessed and self.STEPPING.search(text):
+            self.helps = False
+        if band is not None:
+            self.solutions[band] = logged_solution(text)
+
+
+def guess_lines(solution, held_nets=()):
+    """.nodeset from another run's solution, leaving out the nets that an .ic holds."""
+    held = {net.lower() for net in held_nets}
+    items = [f"v({node})={value:.6g}" for node, value in solution.items() if node not in held]
+    lines, line = [], ".nodeset"
+    for item in items:
+        if len(line) + len(item) > 200:
+            lines.append(line)
+            line = "+"
+        line += " " + item
+    return lines + [line] if items else []
 
 
 def ring_deck(ctx, held, band, vd, ibias_step=None, pd="0", band_code=None, extra=(), ring_vdd12=False,
-              options=RING_OPTIONS):
+              options=RING_OPTIONS, guess=None):
     """Ring with bgr's bias and its loads (div2, div2, cml2cmos, outbuf), vd and codes from bench
-    sources; vd, pd and the band bits may be PWL strings."""
+    sources; vd, pd and the band bits may be PWL strings. guess is a solution of another ring deck,
+    from which Newton starts its operating point."""
     params = ctx.params()
     vdd = params["vdd"]
     lines = decks.preamble(ctx, f"* ring, band {band}")
@@ -69,8 +131,11 @@ def ring_deck(ctx, held, band, vd, ibias_step=None, pd="0", band_code=None, extr
               "Cload_ck4 ck4 0 60f", "Cload_ck4b ck4b 0 20f",
               "Cload_p clk_p 0 100f", "Cload_n clk_n 0 100f",
               "Bdiff diff 0 V = V(op0) - V(on0)",
-              *extra,
-              options]
+              *extra]
+    if guess:
+        bgr_nets = [f"{name('bgr')}.{node}" for node in seed.NODES] + list(decks.LEVELS)
+        lines += guess_lines(guess, bgr_nets)
+    lines.append(options)
     return lines
 
 
@@ -82,17 +147,21 @@ def window_frequency(edges, start, stop):
     return (inside.size - 1) / (inside[-1] - inside[0])
 
 
-def ring_sweep(ctx, held, band, low_hz, high_hz):
-    """f(vd) of one band at VD_POINTS, each level held in turn in one transient."""
+def ring_sweep(ctx, held, band, low_hz, high_hz, starts=None, start_from=None):
+    """f(vd) of one band at VD_POINTS, each level held in turn in one transient; with starts, Newton
+    starts from the solution of band start_from, and this band's own is kept."""
     start = START_CYCLES / low_hz
     dwell = (SETTLE_CYCLES + MEASURE_CYCLES) / low_hz
     stop = start + len(VD_POINTS) * dwell
     max_step = 1 / (STEPS_PER_CYCLE * high_hz)
     vd = decks.pwl(decks.steps(start, list(VD_POINTS), dwell))
-    lines = ring_deck(ctx, held, band, vd, extra=[KICK])
+    guess = starts.guess(start_from) if starts else None
+    lines = ring_deck(ctx, held, band, vd, extra=[KICK], guess=guess)
     lines += [".control", f"tran 1p {stop:.6e} 0 {max_step:.3e}",
               f"wrdata ring_b{band}.txt v(diff)", ".endc", ".end"]
-    ngspice.run("\n".join(lines) + "\n", ctx.folder, name=f"ring_b{band}")
+    _, text = ngspice.run("\n".join(lines) + "\n", ctx.folder, name=f"ring_b{band}")
+    if starts:
+        starts.note(text, guess is not None, band)
     time, (diff,) = ngspice.read_wrdata(ctx.folder / f"ring_b{band}.txt", 1)
     edges = measure.crossings(time, diff, 0.0, "rise")
     found = {}
@@ -103,6 +172,32 @@ def ring_sweep(ctx, held, band, low_hz, high_hz):
         except FitError as error:
             raise FitError(f"band {band} at vd = {level} V: {error}") from error
     return found
+
+
+def ring_bands(ctx, held, starts):
+    """f(vd) of every band from the slowest up, each band's windows and step from the one below,
+    and its operating point from there too."""
+    table = {0: ring_sweep(ctx, held, 0, FIRST_BAND_LOW_HZ, FIRST_BAND_HIGH_HZ, starts)}
+    for band in range(1, 8):
+        low, high = 0.98 * table[band - 1][VD_POINTS[0]], 1.15 * table[band - 1][VD_POINTS[-1]]
+        table[band] = ring_sweep(ctx, held, band, low, high, starts, band - 1)
+    return table
+
+
+def ring_bands_top(ctx, held, top_hz, starts):
+    """f(vd) from the fastest band down to the first one below top_hz at vd = 0, which brackets it,
+    and at least the two fastest.
+
+    Each band below the first takes its windows and step from the one above it: neighbouring bands
+    lie 8 to 12 % apart at every corner (osc), so 0.8 of the band above at -dV stays below the next
+    band's lowest frequency and the band above's top stays above its highest."""
+    table = {7: ring_sweep(ctx, held, 7, FIRST_BAND_LOW_HZ, 2 * FIRST_BAND_HIGH_HZ, starts)}
+    for band in range(6, -1, -1):
+        low, high = 0.8 * table[band + 1][VD_POINTS[0]], table[band + 1][VD_POINTS[-1]]
+        table[band] = ring_sweep(ctx, held, band, low, high, starts, band + 1)
+        if table[band][0.0] < top_hz:
+            break
+    return table
 
 
 # IMPULSE SENSITIVITY, WAKE AND BAND STEP
@@ -142,15 +237,19 @@ def read_lock(ctx, name_):
     return time, dict(zip(WAVES_LOCK, vectors))
 
 
-def isf_run(ctx, held, band, vd, frequency):
+def isf_run(ctx, held, band, vd, frequency, starts=None):
     """Charge kicks into op0 at the lock point, the ring started from its operating point."""
     period = 1 / frequency
     times, signs = noise.kick_schedule(KICKS_AFTER * period, period, ISF_PHASES, ISF_SPACING)
     stop = times[-1] + (ISF_SPACING + 0.5) * period
-    lines = ring_deck(ctx, held, band, f"{vd:.6f}", extra=[KICK, kick_source(times, signs, ISF_CHARGE)])
+    guess = starts.guess(band) if starts else None
+    lines = ring_deck(ctx, held, band, f"{vd:.6f}", extra=[KICK, kick_source(times, signs, ISF_CHARGE)],
+                      guess=guess)
     lines += [".control", f"tran 1p {stop:.6e} 0 {period / ISF_STEPS_PER_CYCLE:.3e}",
               *lock_waves("isf"), ".endc", ".end"]
-    ngspice.run("\n".join(lines) + "\n", ctx.folder, name="isf")
+    _, text = ngspice.run("\n".join(lines) + "\n", ctx.folder, name="isf")
+    if starts:
+        starts.note(text, guess is not None)
     time, waves = read_lock(ctx, "isf")
     return {"time": time, "waves": waves, "kicks": times, "signs": signs, "period": period}
 
@@ -670,13 +769,15 @@ STATIC_FROM_CYCLES = 2.5
 STATIC_STEPS = {"vdd25": 0.05, "vcm": 0.05, "ibias": 2.5e-6, "vdd12": 0.06}
 
 
-def ring_static(ctx, held, band, vd, frequency):
+def ring_static(ctx, held, band, vd, frequency, starts=None):
     """The ring's frequency at the lock point and its change per unit of each perturbation."""
     params = ctx.params()
     period = 1 / frequency
     stop = STATIC_STOP_CYCLES * period
     extra = [KICK]
-    lines = ring_deck(ctx, held, band, f"{vd:.6f}", ibias_step="0", extra=extra, ring_vdd12=True)
+    guess = starts.guess(band) if starts else None
+    lines = ring_deck(ctx, held, band, f"{vd:.6f}", ibias_step="0", extra=extra, ring_vdd12=True,
+                      guess=guess)
     runs = {"base": [], "vdd25": [f"alter v25ring = {params['vdd25'] + STATIC_STEPS['vdd25']}"],
             "vcm": [f"alter vdcm = {STATIC_STEPS['vcm']}"], "ibias": [f"alter istep = {STATIC_STEPS['ibias']}"]}
     restore = {"base": [], "vdd25": [f"alter v25ring = {params['vdd25']}"], "vcm": ["alter vdcm = 0"],
@@ -689,7 +790,9 @@ def ring_static(ctx, held, band, vd, frequency):
         lines += alterations + [f"tran 1p {stop:.6e} 0 {period / STEPS_PER_CYCLE:.3e}",
                                 f"wrdata static_b{band}_{run}.txt v(diff)"] + restore[run]
     lines += [".endc", ".end"]
-    ngspice.run("\n".join(lines) + "\n", ctx.folder, name=f"static_b{band}")
+    _, text = ngspice.run("\n".join(lines) + "\n", ctx.folder, name=f"static_b{band}")
+    if starts:
+        starts.note(text, guess is not None)
     found = {}
     for run in runs:
         time, (diff,) = ngspice.read_wrdata(ctx.folder / f"static_b{band}_{run}.txt", 1)
@@ -745,28 +848,46 @@ def ring_noise_deck(ctx, band, vd, bias, points, weights, only=None, shunt=RING_
     return lines
 
 
+def noise_deck(ctx, band, vd, bias, points, weights, only, shunt, deck_name):
+    """Runs the noise deck for the points in only; an operating point that fails leaves its point
+    without a spectrum, any other error stops the fit."""
+    lines = ring_noise_deck(ctx, band, vd, bias, points, weights, only=only, shunt=shunt)
+    try:
+        ngspice.run("\n".join(lines) + "\n", ctx.folder, name=deck_name)
+    except ngspice.SimulationError:
+        if seed.convergence_failure((ctx.folder / f"{deck_name}.log").read_text()) is None:
+            raise
+    for point in only:
+        if not (ctx.folder / f"ring_noise_{point}.txt").is_file():
+            print(f"ring noise: no operating point at bias point {point} with rshunt = {shunt:g}",
+                  file=sys.stderr)
+
+
 def ring_noise(ctx, band, vd, bias, points, weights):
     """Spectrum (1/Hz) of the ISF-weighted noise at each bias point."""
     order = list(RING_NOISE_SHUNTS)
     for point in range(len(points)):
+        (ctx.folder / f"ring_noise_{point}.txt").unlink(missing_ok=True)
+
+    # The first point finds the shunt that serves, and the others share one deck with it, which
+    # spares a load of the kit's libraries for each. A point left without a spectrum there is run
+    # alone with the other shunts.
+    tried = {}
+    rest = list(range(1, len(points)))
+    for index, point in enumerate([0] + rest):
         output = ctx.folder / f"ring_noise_{point}.txt"
-        output.unlink(missing_ok=True)
-        for shunt in list(order):
-            lines = ring_noise_deck(ctx, band, vd, bias, points, weights, only=[point], shunt=shunt)
-            deck_name = f"ring_noise_{point}_{shunt:g}"
-            try:
-                ngspice.run("\n".join(lines) + "\n", ctx.folder, name=deck_name)
-            except ngspice.SimulationError:
-                reason = seed.convergence_failure((ctx.folder / f"{deck_name}.log").read_text())
-                if reason is None:
-                    raise
+        if index == 1:
+            shunt = order[0]
+            noise_deck(ctx, band, vd, bias, points, weights, rest, shunt, f"ring_noise_rest_{shunt:g}")
+            tried = {other: shunt for other in rest}
+        if output.is_file():
+            continue
+        for shunt in [value for value in order if value != tried.get(point)]:
+            noise_deck(ctx, band, vd, bias, points, weights, [point], shunt, f"ring_noise_{point}_{shunt:g}")
             if output.is_file():
-                if shunt != order[0]:
-                    order.remove(shunt)
-                    order.insert(0, shunt)
+                order.remove(shunt)
+                order.insert(0, shunt)
                 break
-            print(f"ring noise: no operating point at bias point {point} with rshunt = {shunt:g}",
-                  file=sys.stderr)
         else:
             raise FitError(f"the ring's noise deck found no operating point at bias point {point} "
                            f"with any of rshunt = {', '.join(f'{s:g}' for s in RING_NOISE_SHUNTS)}")
@@ -1057,28 +1178,11 @@ def fit(ctx, trim_code, log=print, loop_only=False):
     held = stage("bgr seed", seed.bgr, ctx)
     top_hz = max(linear.RATIOS.values()) * REFERENCE_HZ
 
-    def sweep():
-        table, low, high = {}, FIRST_BAND_LOW_HZ, FIRST_BAND_HIGH_HZ
-        for band in range(8):
-            table[band] = ring_sweep(ctx, held, band, low, high)
-            low, high = 0.98 * table[band][VD_POINTS[0]], 1.15 * table[band][VD_POINTS[-1]]
-        return table
-
-    def sweep_top():
-        # From the fastest band down to the first one below 3.2 GHz at vd = 0, which brackets it.
-        # Each band below the first takes its windows and step from the one above it, as the full
-        # sweep does from the one below: neighbouring bands lie 8 to 12 % apart at every corner
-        # (osc), so 0.8 of the band above at -dV stays below the next band's lowest frequency and
-        # the band above's top stays above its highest.
-        table, low, high = {}, FIRST_BAND_LOW_HZ, 2 * FIRST_BAND_HIGH_HZ
-        for band in range(7, -1, -1):
-            table[band] = ring_sweep(ctx, held, band, low, high)
-            if table[band][0.0] < top_hz and len(table) > 1:
-                break
-            low, high = 0.8 * table[band][VD_POINTS[0]], table[band][VD_POINTS[-1]]
-        return table
-
-    table = stage("ring bands", sweep_top if loop_only else sweep)
+    starts = Starts()
+    if loop_only:
+        table = stage("ring bands", ring_bands_top, ctx, held, top_hz, starts)
+    else:
+        table = stage("ring bands", ring_bands, ctx, held, starts)
     params = {"corner": ctx.corner, "temp_c": params_corner["temp"], "vdd": vdd,
               "vdd25": params_corner["vdd25"], "fref_hz": REFERENCE_HZ,
               "ring": {"vd_v": list(VD_POINTS),
@@ -1136,9 +1240,9 @@ def fit(ctx, trim_code, log=print, loop_only=False):
     for msel, entry in targets.items():
         if entry["band"] not in statics:
             statics[entry["band"]] = stage(f"ring sensitivities, band {entry['band']}", ring_static, ctx,
-                                           held, entry["band"], entry["vd"], entry["f_hz"])
+                                           held, entry["band"], entry["vd"], entry["f_hz"], starts)
 
-    kicks = stage("impulse sensitivity", isf_run, ctx, held, top["band"], top["vd"], top["f_hz"])
+    kicks = stage("impulse sensitivity", isf_run, ctx, held, top["band"], top["vd"], top["f_hz"], starts)
     isf = noise.ring_isf(kicks["time"], kicks["waves"], kicks["kicks"], kicks["signs"], ISF_CHARGE,
                          kicks["period"], ISF_SETTLE)
     points, weights = noise.bias_points(kicks["time"], kicks["waves"], isf, BIAS_POINTS, RING_NODES)

@@ -492,18 +492,28 @@ def ring_noise_with(monkeypatch, tmp_path, failing_rounds, error_text):
     return fit.ring_noise(NoiseContext(tmp_path), 7, 0.1, {}, points, weights), calls
 
 
-def test_ring_noise_runs_each_point_and_starts_with_the_shunt_that_served_the_last(monkeypatch, tmp_path):
-    # point 0 fails with 1e12 and then converges with 1e8, so points 1 and 2 start with 1e8
+def test_ring_noise_shares_one_deck_after_the_first_point_with_the_shunt_that_served(monkeypatch, tmp_path):
+    # point 0 fails with 1e12 and then converges with 1e8, so points 1 and 2 run together with 1e8
     (hz, spectra), calls = ring_noise_with(monkeypatch, tmp_path, [{0}],
                                            "Error: Transient op failed, timestep too small")
     assert [name for name, _ in calls] == ["ring_noise_0_1e+12", "ring_noise_0_1e+08",
-                                           "ring_noise_1_1e+08", "ring_noise_2_1e+08"]
-    assert all(deck.count("wrdata ring_noise_") == 1 for _, deck in calls)
+                                           "ring_noise_rest_1e+08"]
+    assert [deck.count("wrdata ring_noise_") for _, deck in calls] == [1, 1, 2]
+    assert ".option rshunt=1e+08" in calls[-1][1]
+    assert spectra.shape == (3, 2)
+
+
+def test_ring_noise_runs_a_point_left_by_the_shared_deck_alone_with_the_other_shunts(monkeypatch, tmp_path):
+    # the shared deck leaves point 2, which then converges alone with 1e8
+    (hz, spectra), calls = ring_noise_with(monkeypatch, tmp_path, [set(), {2}],
+                                           "Warning: source stepping failed")
+    assert [name for name, _ in calls] == ["ring_noise_0_1e+12", "ring_noise_rest_1e+12",
+                                           "ring_noise_2_1e+08"]
     assert spectra.shape == (3, 2)
 
 
 def test_ring_noise_fails_when_every_shunt_leaves_a_point(monkeypatch, tmp_path):
-    # point 0 converges at the first try; point 1 fails with each of the three shunts
+    # point 0 converges at the first try; point 1 fails in the shared deck and alone with the others
     with pytest.raises(fit.FitError, match=r"bias point 1 "):
         ring_noise_with(monkeypatch, tmp_path, [set(), {1}, {1}, {1}], "Warning: source stepping failed")
 
@@ -511,3 +521,99 @@ def test_ring_noise_fails_when_every_shunt_leaves_a_point(monkeypatch, tmp_path)
 def test_ring_noise_does_not_retry_other_errors(monkeypatch, tmp_path):
     with pytest.raises(fit.ngspice.SimulationError):
         ring_noise_with(monkeypatch, tmp_path, [set(), {1}], "Error: unknown subckt: ring")
+
+
+# OPERATING-POINT GUESSES
+SOLUTION_LOG = """Note: Compatibility modes selected: hs a
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd25                                      2.5
+xring.op0                              1.72512
+XBGR.vref                              1.19988
+v25#branch                         -0.00711565
+
+Reference value :  0.00000e+00
+"""
+
+
+def test_logged_solution_reads_every_node_and_no_branch():
+    assert fit.logged_solution(SOLUTION_LOG) == {"vdd25": 2.5, "xring.op0": 1.72512, "xbgr.vref": 1.19988}
+
+
+@pytest.mark.parametrize("text", ["Note: nothing here\n",
+                                  SOLUTION_LOG.replace("1.72512", "nan?"),
+                                  "Initial Transient Solution\n----\n\n\n"])
+def test_logged_solution_fails_on_a_missing_or_garbled_list(text):
+    with pytest.raises(fit.FitError):
+        fit.logged_solution(text)
+
+
+def test_guess_lines_leave_out_held_nets_and_wrap():
+    solution = {f"xring.n{index}": 0.5 + index / 100 for index in range(40)}
+    solution["xbgr.vref"] = 1.2
+    lines = fit.guess_lines(solution, ["XBGR.vref"])
+    assert lines[0].startswith(".nodeset ") and all(line.startswith("+ ") for line in lines[1:])
+    assert all(len(line) <= 200 for line in lines)
+    text = " ".join(lines)
+    assert "xbgr.vref" not in text
+    assert "v(xring.n7)=0.57" in text and text.count("v(") == 40
+    assert fit.guess_lines({}) == []
+
+
+# BAND SWEEPS
+def fake_bands(monkeypatch, centres, gain=1e9):
+    """ring_sweep on a table of band centres, recording each call's band, windows and start."""
+    calls = []
+
+    def sweep(ctx, held, band, low_hz, high_hz, starts=None, start_from=None):
+        calls.append((band, low_hz, high_hz, start_from))
+        return {vd: centres[band] + gain * vd for vd in fit.VD_POINTS}
+    monkeypatch.setattr(fit, "ring_sweep", sweep)
+    return calls
+
+
+def test_full_sweep_sizes_each_band_from_the_one_below_and_starts_from_it(monkeypatch):
+    centres = {band: 2e9 * 1.1 ** band for band in range(8)}
+    calls = fake_bands(monkeypatch, centres)
+    table = fit.ring_bands(None, None, fit.Starts())
+    assert sorted(table) == list(range(8))
+    assert calls[0] == (0, fit.FIRST_BAND_LOW_HZ, fit.FIRST_BAND_HIGH_HZ, None)
+    band, low, high, start_from = calls[3]
+    assert band == 3 and start_from == 2
+    assert low == pytest.approx(0.98 * (centres[2] - 0.3e9))
+    assert high == pytest.approx(1.15 * (centres[2] + 0.3e9))
+
+
+@pytest.mark.parametrize("centre_7, measured", [(3.6e9, [7, 6, 5]), (3.1e9, [7, 6])])
+def test_top_sweep_stops_below_the_target_after_two_bands_at_least(monkeypatch, centre_7, measured):
+    centres = {band: centre_7 / 1.1 ** (7 - band) for band in range(8)}
+    calls = fake_bands(monkeypatch, centres)
+    table = fit.ring_bands_top(None, None, 3.2e9, fit.Starts())
+    assert [call[0] for call in calls] == measured
+    assert sorted(table) == sorted(measured)
+    assert calls[0][1:] == (fit.FIRST_BAND_LOW_HZ, 2 * fit.FIRST_BAND_HIGH_HZ, None)
+    assert calls[1][1] == pytest.approx(0.8 * (centres[7] - 0.3e9)) and calls[1][3] == 7
+
+
+STEPPED_LOG = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n" + SOLUTION_LOG
+
+
+def test_starts_hand_on_a_solution_while_newton_converges_from_it():
+    starts = fit.Starts()
+    assert starts.guess(3) is None
+    starts.note(STEPPED_LOG, guessed=False, band=3)
+    assert starts.guess(3)["xring.op0"] == pytest.approx(1.72512)
+    starts.note(SOLUTION_LOG, guessed=True, band=4)
+    assert starts.helps and starts.guess(4) is not None
+
+
+def test_starts_stop_after_a_started_deck_still_steps():
+    starts = fit.Starts()
+    starts.note(STEPPED_LOG, guessed=False, band=3)
+    starts.note(STEPPED_LOG, guessed=True, band=4)
+    assert not starts.helps
+    assert starts.guess(3) is None and starts.guess(4) is None

@@ -176,6 +176,24 @@ block notes in doc/blocks carry the figures of each.
   resume takes it again from the tran line. None of these is adopted. The same stops show where
   the CPU goes: 17 % before the release, 31 % in the first 0.5 µs after it and 52 % in the last
   1.3 µs, with 11359 rejected time points against 48476 accepted.
+- **The model's ring decks each found their operating point from nothing.** A ring deck's
+  operating point took 1.45 s of gmin stepping at tt, and ring_static pays it for each of its five
+  runs. The band runs now start Newton from the band before them, and the sensitivity and impulse
+  runs from their band's run, which converges at once at tt and fast. At slow a deck steps from any
+  start, even its own solution, and then takes twice as long (5.8 against 12.2 s for a short run),
+  so the first such deck ends the handing on. The noise points after the first share one deck.
+  Side by side at tt (2026-12-21) the ring's part of the fit took 180 s of CPU against 204 s (band
+  runs 94 against 101 s, sensitivities 38 against 49, impulse run 37 and 37, noise 11 against 17).
+  The ring table moved by 3·10⁻⁹, the sensitivities by 2·10⁻⁴ at most (vdd25), the impulse
+  sensitivity by 1·10⁻⁵ and the noise by 8·10⁻⁶; supply_jitter_pp_ps read 14.7752 against
+  14.7763 and jitter_rms_ps 5.30800 against 5.30787.
+- **Shorter first windows moved the ring's curve.** Sizing the first band's windows from 1.5 GHz
+  (band 0) or 2.5 GHz (band 7 in the loop's own fit) in place of 1 GHz saved 5 and 17 s, but band
+  7 at +0.3 V read 946 ppm lower and band 0 up to 36 ppm. After a step of vd the ring's frequency
+  keeps settling for nanoseconds (self-heating; two periods after a step differ by 650 ppm in band
+  3), so a shorter window reads it earlier. The first windows stay at 1 GHz. The other bands'
+  windows settle for about one cycle, so their readings likely carry up to 0.1 % of the same
+  error. That was not measured.
 
 ## Model and its benches
 
