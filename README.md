@@ -64,7 +64,7 @@ starts in lock from the settling run's state and makes no register write.
 | range_high | osc.f_max_ghz (GHz) | ≥ 3.2 | 4.418 | 3.541 | 5.537 | schematic |
 | band_overlap | osc.overlap_min_pct (%) | ≥ 30 | 55.2 | 41.8 | 65.3 | schematic |
 | vd_lock (own row and goal) | osc.vd_lock_max (V) | ≤ 0.3 | 0.083 | 0.139 | 0.133 | schematic |
-| ring_vdd25 (own row) | osc.ring_vdd25_ppm_v_max (ppm/V) | ≤ 3500 | 2389 | 3183 | 3259 | schematic |
+| ring_vdd25 (own row) | osc.ring_vdd25_ppm_v_max (ppm/V) | ≤ 3500 | 3264 | 3997, missed | 4035, missed | schematic, see below |
 | ring_vdd12_static, ring_vdd12_1mhz (own rows) | ring_band (ppm/V) | ≤ 200 | 0.0, 4.3 | 8.7, 15.3 | 0.0, 3.7 | schematic |
 | ring_drift_vd, ring_drift_kvco (own rows) | ring_drift (V, MHz/V) | ≤ 0.35, ≥ 600 | 0.109, 625 | | | schematic, −40 to 125 °C |
 | fb_path_vdd12 (own row) | fbpath.path_vdd12_ps_v (ps/V) | ≤ 35 | 14.1 | 16.1 | 18.9 | schematic |
@@ -91,7 +91,10 @@ starts in lock from the settling run's state and makes no register write.
 | pump_static_phase (own row) | pump.static_phase_ps (ps) | ≤ 40 | 2.1 | 1.9 | 0.20 | schematic |
 
 Every figure in the table comes from one clean clone's CI run (`.ci/run`, 2026-12-21, commit
-00f4d39, `signoff run signoff/sporl.toml`), which ended SIGNOFF OPEN. The missed rows stand on
+00f4d39, `signoff run signoff/sporl.toml`), which ended SIGNOFF OPEN, except ring_vdd25. In that
+run osc's vdd25 runs left the ring's band inputs unconnected, so its 2389, 3183 and 3259 ppm/V came
+from one ring state in every band. The figures above are from `python3 benches/osc.py --corner
+CORNER` on 2026-12-21 with the inputs connected (doc/failures.md). The missed rows stand on
 signoff/pending with their reasons. The loop picks band 5, 7 and 3 (Kvco 1046, 759 and
 1397 MHz/V, trim 10, 17 and 3) at tt, slow and fast, from the ring of the model's committed set.
 
@@ -166,7 +169,7 @@ the corners, and doc/benches/tt.md every figure of every deck at tt from `make b
 | block | figure | tt |
 |---|---|---|
 | ring | Kvco by band, power | 726 to 1259 MHz/V, 8.57 mW (osc) |
-| ring | response to control common mode, to vdd12 | −6.4 MHz/V, 2.6 ppm/V (osc) |
+| ring | response to control common mode, to vdd12 | −6.4 MHz/V, 2.6 ppm/V (make osc-sensitivities) |
 | ring | band step 3 to 4, within 0.1 % | 1.8 ns (ring_band.sp) |
 | ring | drift at a fixed code, −40 to 125 °C | −60 to −171 ppm/K by band, budget 150 (ring_drift.py) |
 | div2, outbuf | power, output swing | 2.20 mW each, 394 mV per side into its load (div2.sp, outbuf.sp) |
@@ -226,9 +229,10 @@ DATE=YYYY-MM-DD` writes what loop, osc, model and pump printed in a signoff run 
 doc/runs/.
 
 Other targets: `make bench-NAME CORNER=tt` runs one block bench (benches/NAME.sp), `make loop-full`
-runs the whole loop on transistors alone for 1.5 µs, `make drift` reads the ring's drift over
-temperature at a fixed code, `make fbreg-loop` reads fbreg's loop gain with the loop opened,
-`make loop-behavioural` runs the loop on the behavioural stand-ins of tests/behavioural, `make plots`
-draws the tuning curves and the lock transient into doc/plots, `make params` writes
-tests/cases/params_CORNER.json for the logic's testbench, and `make noise-plot` draws the model's
-phase noise by source.
+runs the whole loop on transistors alone for 1.5 µs, `make osc-sensitivities` adds the ring's
+response to the control pair's common mode and to vdd12 to osc's figures (no row reads them, so CI
+does not run them), `make drift` reads the ring's drift over temperature at a fixed code,
+`make fbreg-loop` reads fbreg's loop gain with the loop opened, `make loop-behavioural` runs the
+loop on the behavioural stand-ins of tests/behavioural, `make plots` draws the tuning curves and the
+lock transient into doc/plots, `make params` writes tests/cases/params_CORNER.json for the logic's
+testbench, and `make noise-plot` draws the model's phase noise by source.

@@ -180,6 +180,53 @@ block notes in doc/blocks carry the figures of each.
   needs HOME). It now updates first, installs make, python3.13 and python3.13-venv unpinned, and
   the Makefile builds the venv with /usr/bin/python3.13 and pip without its cache.
 
+## CI cost
+
+- **osc ran windows and runs that no row reads.** Two common-mode windows in every band's sweep
+  and the two vdd12 runs fed only ring_vcm_mhz_v_max and ring_vdd12_ppm_v_max, which no row reads.
+  They now run only under `make osc-sensitivities`. With the old and new bench side by side
+  (2026-12-21), osc took 305 s of CPU against 430 s at tt and 363 s against 516 s at fast. The
+  rows' figures moved a little, because each window reads the band changes before it in its run
+  (the charge they draw from vswf returns over microseconds): f_max by −104 ppm at tt and −215 ppm
+  at fast, the least overlap by −0.15 points, and vd_lock_max by +0.2 mV at tt and not at all at
+  fast. Kvco of band 7 moved −0.4 % at fast, so osc's figures hold to about 0.1 %.
+- **ring_drift ran ±0.3 V in every band.** Only the bands picked at either temperature need them.
+  The bench now reads every band's centre in one run at each temperature, then −0.3, 0 and +0.3 V
+  in the picked bands (2, 4 and 5 at tt) in a second: 191 s of CPU against 233 s side by side at
+  tt. The second run's history differs from the single run's, so vd_other_max moved from 0.1092 to
+  0.1109 V and kvco_other_min from 625.1 to 625.7 MHz/V.
+- **The settling run's time-step trials moved its phase errors.** With XSPICE devices in the
+  deck ngspice sets trtol = 1 for the whole run. At tt (2026-12-21) the run at trtol = 1 took
+  48464 time points and 877 s of CPU. xtrtol = 7, 3 and 2 took 30450, 36146 and 39734 points
+  (572, 855 and 963 s, on a machine whose load changed between runs) but moved one cycle's phase
+  error by up to 62, 53 and 32 ps and the settled offset by −0.6, −3.7 and −2.0 ps, against the
+  15 ps and 0.06 ps that the step limit's cut was held to. trtol = 7 before the release alone (a
+  stop 5 ns before it, xtrtol unset, resume) saved 4 % of the points. A run that only stops and
+  resumes at 100, 516, 1021 and 1521 ns, with nothing else changed, moved one cycle by 12.6 ps and
+  the settled offset by 0.16 ps, as much as that trial, so the 0.06 ps bound lies below what a
+  restart of the step sequence alone moves. The step limit cannot change inside a run, because a
+  resume takes it again from the tran line. None of these is adopted. The same stops show where
+  the CPU goes: 17 % before the release, 31 % in the first 0.5 µs after it and 52 % in the last
+  1.3 µs, with 11359 rejected time points against 48476 accepted.
+- **The model's ring decks each found their operating point from nothing.** A ring deck's
+  operating point took 1.45 s of gmin stepping at tt, and ring_static pays it for each of its five
+  runs. The band runs now start Newton from the band before them, and the sensitivity and impulse
+  runs from their band's run, which converges at once at tt and fast. At slow a deck steps from any
+  start, even its own solution, and then takes twice as long (5.8 against 12.2 s for a short run),
+  so the first such deck ends the handing on. The noise points after the first share one deck.
+  Side by side at tt (2026-12-21) the ring's part of the fit took 180 s of CPU against 204 s (band
+  runs 94 against 101 s, sensitivities 38 against 49, impulse run 37 and 37, noise 11 against 17).
+  The ring table moved by 3·10⁻⁹, the sensitivities by 2·10⁻⁴ at most (vdd25), the impulse
+  sensitivity by 1·10⁻⁵ and the noise by 8·10⁻⁶; supply_jitter_pp_ps read 14.7752 against
+  14.7763 and jitter_rms_ps 5.30800 against 5.30787.
+- **Shorter first windows moved the ring's curve.** Sizing the first band's windows from 1.5 GHz
+  (band 0) or 2.5 GHz (band 7 in the loop's own fit) in place of 1 GHz saved 5 and 17 s, but band
+  7 at +0.3 V read 946 ppm lower and band 0 up to 36 ppm. After a step of vd the ring's frequency
+  keeps settling for nanoseconds (self-heating; two periods after a step differ by 650 ppm in band
+  3), so a shorter window reads it earlier. The first windows stay at 1 GHz. The other bands'
+  windows settle for about one cycle, so their readings likely carry up to 0.1 % of the same
+  error. That was not measured.
+
 ## Model and its benches
 
 - **bgr's operating point needs the transient fallback at slow and fast.** Newton fails there even
@@ -323,6 +370,14 @@ block notes in doc/blocks carry the figures of each.
 - **vdd25 read 2400 ppm/V high in band 4 at slow.** osc first read vdd25 in a run stepping through
   the bands, and the charge a band change draws from vswf follows the outputs' level. vdd25 is now
   read band by band, each run from its own operating point.
+- **Every band's vdd25 run measured one band.** The band-by-band vdd25 runs set the code on their
+  sources but had no resistor from the sources to the ring's band inputs, which floated. Every run
+  read the same ring (2.117 GHz at tt, near band 0), and each band's figure was that ring's change
+  divided by the band's own frequency, so the row ring_vdd25 read 2389, 3183 and 3259 ppm/V at tt,
+  slow and fast. With the inputs driven (`python3 benches/osc.py --corner CORNER`, 2026-12-21) it
+  reads 3264, 3997 and 4035 ppm/V, over 3500 in bands 3 to 7 at slow and 2 to 7 at fast (on
+  signoff/pending). Band 5 at tt now agrees with the model's ring deck (3188 ppm/V) within 2.4 %,
+  where osc read 1581. A unit test checks that every band input is driven in both kinds of run.
 
 ## Phase detector and pump
 
