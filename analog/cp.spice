@@ -30,57 +30,71 @@ XSo2 osrc2 trim1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps
 XSo1 osrc1 trim0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * PMOS REFERENCE
-* wide-swing stack, so the reference drain sits where the source drains sit. It is 1.47 times
-* one source, so Icp is 0.68 of the mirror current. The low ratio is deliberate: near lock the
-* PFD, shifters and switches deliver 2.1 to 2.8 times Icp per unit of phase error, and the loop is
-* designed for that charge.
-XMpr pref_mid pgate vdd25 vdd25 sg13_hv_pmos w=187.9u l=1u ng=23 as=36.93p ad=36.93p ps=205.1u pd=205.1u
-XMprc pgate pcasc pref_mid vdd25 sg13_hv_pmos w=187.9u l=0.5u ng=23 as=36.93p ad=36.93p ps=205.1u pd=205.1u
+* wide-swing stack, so the reference drain sits where the source drains sit. 0.64 of one source,
+* the first plan's ratio, so Icp is 1.57 times the mirror current, 47 uA at trim 16
+XMpr pref_mid pgate vdd25 vdd25 sg13_hv_pmos w=122.6u l=1u ng=15 as=23.37p ad=25.66p ps=136.4u pd=136.9u
+XMprc pgate pcasc pref_mid vdd25 sg13_hv_pmos w=122.6u l=0.5u ng=15 as=23.37p ad=25.66p ps=136.4u pd=136.9u
 
 * CASCODE BIAS
-* pcasc follows the exponent only, which keeps 0.23 to 0.32 V across the sources at typical
+* pcasc follows the exponent only. The 20 um diode splits the 0.48 V left above a 1.9 V line at
+* slow between source and cascode so that both stay saturated up to trim 27.
 XMbp_load pcasc ibias bsrc vss sg13_hv_nmos w=2u l=2u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSbp bsrc vdd12 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMbp pcasc pcasc vdd25 vdd25 sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* one eighth of Icp
-XMbn_feed bn_mid pgate vdd25 vdd25 sg13_hv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XMbn_feedc ncasc pcasc bn_mid vdd25 sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XMbn ncasc ncasc vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbp pcasc pcasc vdd25 vdd25 sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* a quarter of Icp, so that ncasc and its decoupling wake within the pump's budget
+XMbn_feed bn_mid pgate vdd25 vdd25 sg13_hv_pmos w=48u l=1u ng=6 as=13.12p ad=9.12p ps=66.8u pd=50.3u
+XMbn_feedc ncasc pcasc bn_mid vdd25 sg13_hv_pmos w=48u l=0.5u ng=6 as=13.12p ad=9.12p ps=66.8u pd=50.3u
+XMbn ncasc ncasc vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * SINK REFERENCE
 * a quarter of Icp into the cmc diode; the cmfb adds or removes its correction here
-XMcf cf_mid pgate vdd25 vdd25 sg13_hv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-XMcfc cmc pcasc cf_mid vdd25 sg13_hv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-XMnrc cmc ncasc nr_mid vss sg13_hv_nmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-XMnr nr_mid cmc vss vss sg13_hv_nmos w=12u l=0.9u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMcf cf_mid pgate vdd25 vdd25 sg13_hv_pmos w=48u l=1u ng=6 as=13.12p ad=9.12p ps=66.8u pd=50.3u
+XMcfc cmc pcasc cf_mid vdd25 sg13_hv_pmos w=48u l=0.5u ng=6 as=13.12p ad=9.12p ps=66.8u pd=50.3u
+XMnrc cmc ncasc nr_mid vss sg13_hv_nmos w=18u l=1u ng=3 as=4.92p ad=5.16p ps=25.4u pd=25.5u
+XMnr nr_mid cmc vss vss sg13_hv_nmos w=18u l=0.9u ng=3 as=4.92p ad=5.16p ps=25.4u pd=25.5u
 
 * SOURCES
 * 8 um fingers like the reference; wide for the 0.48 V of headroom at the slow corner
-XMsp sp_mid pgate vdd25 vdd25 sg13_hv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
-XMspc src_p pcasc sp_mid vdd25 sg13_hv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
-XMsn sn_mid pgate vdd25 vdd25 sg13_hv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
-XMsnc src_n pcasc sn_mid vdd25 sg13_hv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
+XMsp sp_mid pgate vdd25 vdd25 sg13_hv_pmos w=192u l=1u ng=24 as=37.6p ad=36.48p ps=217.1u pd=201.1u
+XMspc src_p pcasc sp_mid vdd25 sg13_hv_pmos w=192u l=0.5u ng=24 as=37.6p ad=36.48p ps=217.1u pd=201.1u
+XMsn sn_mid pgate vdd25 vdd25 sg13_hv_pmos w=192u l=1u ng=24 as=37.6p ad=36.48p ps=217.1u pd=201.1u
+XMsnc src_n pcasc sn_mid vdd25 sg13_hv_pmos w=192u l=0.5u ng=24 as=37.6p ad=36.48p ps=217.1u pd=201.1u
 
 * SINKS
-* 6 um fingers as in the cmc diode, wide for 0.6 V of headroom at 88 uA. The sinks are twice the
-* hv minimum length against flicker; the larger gate on cmc cost the CM loop about 13 degrees,
-* which the cmfb's degeneration buys back. The cascodes are long for output resistance.
-XMkp kp_mid cmc vss vss sg13_hv_nmos w=48u l=0.9u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
-XMkpc snk_p ncasc kp_mid vss sg13_hv_nmos w=48u l=1u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
-XMkn kn_mid cmc vss vss sg13_hv_nmos w=48u l=0.9u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
-XMknc snk_n ncasc kn_mid vss sg13_hv_nmos w=48u l=1u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+* 6 um fingers as in the cmc diode, wide for 0.6 V of headroom at 76 uA. The sinks are twice the
+* hv minimum length against flicker. The cascodes are long for output resistance.
+XMkp kp_mid cmc vss vss sg13_hv_nmos w=72u l=0.9u ng=12 as=15.96p ad=13.68p ps=88.9u pd=76.6u
+XMkpc snk_p ncasc kp_mid vss sg13_hv_nmos w=72u l=1u ng=12 as=15.96p ad=13.68p ps=88.9u pd=76.6u
+XMkn kn_mid cmc vss vss sg13_hv_nmos w=72u l=0.9u ng=12 as=15.96p ad=13.68p ps=88.9u pd=76.6u
+XMknc snk_n ncasc kn_mid vss sg13_hv_nmos w=72u l=1u ng=12 as=15.96p ad=13.68p ps=88.9u pd=76.6u
 
 * SWITCHES
 * up sources into vcp and sinks from vcn, dn the reverse; the idle half of each pair
-* steers into the dummy
-XWup_p vcp upb src_p vdd25 sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XWup_pd dmp up src_p vdd25 sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XWdn_n vcn dnb src_n vdd25 sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XWdn_nd dmn dn src_n vdd25 sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* steers into the dummy. The pmos are 16 um so that they drop about 60 mV at trim 27 at slow.
+XWup_p vcp upb src_p vdd25 sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XWup_pd dum_p up src_p vdd25 sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XWdn_n vcn dnb src_n vdd25 sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XWdn_nd dum_n dn src_n vdd25 sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 XWdn_p vcp dn snk_p vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XWdn_pd dmp dnb snk_p vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XWdn_pd dum_p dnb snk_p vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XWup_n vcn up snk_n vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XWup_nd dmn upb snk_n vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XWup_nd dum_n upb snk_n vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* DUMMY NODES
+* The dummies carry the steered current at switching speed on 1 pF, and the ugb on dmp and dmn
+* restores them through 1 kOhm with a 1 ns time constant. The RC sits here, at the switches, so
+* that the buffer's output stays its own feedback point and its ports do not change.
+XRdum_p dmp dum_p vss rppd w=2u l=7.4u
+XRdum_n dmn dum_n vss rppd w=2u l=7.4u
+XCdum_p dum_p vss cap_cmim w=25.8u l=25.8u
+XCdum_n dum_n vss cap_cmim w=25.8u l=25.8u
+
+* BIAS DECOUPLING
+* Every switch edge kicks the cascode gates and the source gate through the devices' overlap
+* capacitance, and the kick moves the current of the other pair.
+XCpgate vdd25 pgate cap_cmim w=25.8u l=25.8u
+XCpcasc vdd25 pcasc cap_cmim w=18.2u l=18.2u
+XCncasc ncasc vss cap_cmim w=18.2u l=18.2u
 
 * POWER DOWN
 * the bgr current keeps flowing, into the shorted diode
@@ -93,6 +107,8 @@ Cwire_vcp vcp vss 10f
 Cwire_vcn vcn vss 10f
 Cwire_dmp dmp vss 5f
 Cwire_dmn dmn vss 5f
+Cwire_dum_p dum_p vss 5f
+Cwire_dum_n dum_n vss 5f
 Cwire_src_p src_p vss 3f
 Cwire_src_n src_n vss 3f
 Cwire_snk_p snk_p vss 3f

@@ -41,8 +41,9 @@ XMo out stage1 vss vss sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u
 XMq out pbias vdd25 vdd25 sg13_hv_pmos w=90u l=0.5u ng=9 as=18.6p ad=18.6p ps=103.7u pd=103.7u
 
 * COMPENSATION
-* 0.29 pF Miller with a 2.8 kOhm zero resistor, for the lower poles of the longer mirror
-XCc comp out cap_cmim w=13.75u l=13.75u
+* 0.33 pF Miller with a 2.8 kOhm zero resistor, for the lower poles of the longer mirror and the
+* pump's 1 kOhm and 1 pF on the output
+XCc comp out cap_cmim w=14.7u l=14.7u
 XRz stage1 comp vss rppd w=1u l=10.5u
 
 * POWER DOWN

@@ -123,13 +123,8 @@ while code < 32
 end
 
 * UP/DN BALANCE
-* code 16; differential current with up alone against dn alone, lines at vd = 0 and +-0.4 V
-alter vt4 dc = $&vh
-alter vt3 dc = 0
-alter vt2 dc = 0
-alter vt1 dc = 0
-alter vt0 dc = 0
-let mis_max = 0
+* codes 4, 16 and 27; differential current with up alone against dn alone, lines at vd = 0 and
+* +-0.4 V
 let lines_p = vector(5)
 let lines_n = vector(5)
 let lines_p[0] = 1.2
@@ -142,91 +137,192 @@ let lines_p[3] = 1.7
 let lines_n[3] = 1.3
 let lines_p[4] = 0.9
 let lines_n[4] = 1.3
-let idx = 0
-while idx < 5
-  let lp = lines_p[idx]
-  let ln = lines_n[idx]
-  alter vcp dc = $&lp
-  alter vcn dc = $&ln
-  alter vdmp dc = $&lp
-  alter vdmn dc = $&ln
+let mis_max = 0
+foreach code 4 16 27
+  let bit = floor($code / 16) * vh
+  alter vt4 dc = $&bit
+  let bit = (floor($code / 8) - 2 * floor($code / 16)) * vh
+  alter vt3 dc = $&bit
+  let bit = (floor($code / 4) - 2 * floor($code / 8)) * vh
+  alter vt2 dc = $&bit
+  let bit = (floor($code / 2) - 2 * floor($code / 4)) * vh
+  alter vt1 dc = $&bit
+  let bit = ($code - 2 * floor($code / 2)) * vh
+  alter vt0 dc = $&bit
+  let mis_code = 0
+  let idx = 0
+  while idx < 5
+    let lp = lines_p[idx]
+    let ln = lines_n[idx]
+    alter vcp dc = $&lp
+    alter vcn dc = $&ln
+    alter vdmp dc = $&lp
+    alter vdmn dc = $&ln
+    alter vup dc = $&vhv
+    alter vupb dc = 0
+    alter vdn dc = 0
+    alter vdnb dc = $&vhv
+    op
+    let got1 = (i(vcp) - i(vcn)) / 2
+    set got1 = "$&got1"
+    setplot $store
+    alter vup dc = 0
+    alter vupb dc = $&vhv
+    alter vdn dc = $&vhv
+    alter vdnb dc = 0
+    op
+    let got2 = (i(vcn) - i(vcp)) / 2
+    set got2 = "$&got2"
+    setplot $store
+    let iup = $got1
+    let idn = $got2
+    let mis = abs(iup / idn - 1)
+    if mis > mis_code
+      let mis_code = mis
+    end
+    let idx = idx + 1
+  end
+  let pct = mis_code * 100
+  echo "code $code: up/dn mismatch $&pct %"
+  if mis_code > mis_max
+    let mis_max = mis_code
+  end
+end
+let updn_mismatch_pct = mis_max * 100
+echo "updn_mismatch_pct = $&updn_mismatch_pct"
+alter vdn dc = 0
+alter vdnb dc = $&vhv
+
+* OUTPUT RESISTANCE
+* one path at a time on each line from 0.6 to 1.9 V, the other line at 1.2 V, codes 4 to 27
+let rsrc_min = 1e12
+let rsnk_min = 1e12
+let rsrc_code = 0
+let rsnk_code = 0
+let code = 4
+while code < 28
+  let bit = floor(code / 16) * vh
+  alter vt4 dc = $&bit
+  let bit = (floor(code / 8) - 2 * floor(code / 16)) * vh
+  alter vt3 dc = $&bit
+  let bit = (floor(code / 4) - 2 * floor(code / 8)) * vh
+  alter vt2 dc = $&bit
+  let bit = (floor(code / 2) - 2 * floor(code / 4)) * vh
+  alter vt1 dc = $&bit
+  let bit = (code - 2 * floor(code / 2)) * vh
+  alter vt0 dc = $&bit
+  alter vcp dc = 1.2
+  alter vcn dc = 1.2
+  alter vdmp dc = 1.2
+  alter vdmn dc = 1.2
+
+  * up closed: source into vcp, sink from vcn
   alter vup dc = $&vhv
   alter vupb dc = 0
   alter vdn dc = 0
   alter vdnb dc = $&vhv
-  op
-  let got1 = (i(vcp) - i(vcn)) / 2
-  set got1 = "$&got1"
+  dc vcp 0.6 1.9 0.01
+  let got = 1 / vecmax(abs(deriv(i(vcp))))
+  set got1 = "$&got"
   setplot $store
+  dc vcn 0.6 1.9 0.01
+  let got = 1 / vecmax(abs(deriv(i(vcn))))
+  set got2 = "$&got"
+  setplot $store
+
+  * dn closed: source into vcn, sink from vcp
   alter vup dc = 0
   alter vupb dc = $&vhv
   alter vdn dc = $&vhv
   alter vdnb dc = 0
-  op
-  let got2 = (i(vcn) - i(vcp)) / 2
-  set got2 = "$&got2"
+  dc vcn 0.6 1.9 0.01
+  let got = 1 / vecmax(abs(deriv(i(vcn))))
+  set got3 = "$&got"
   setplot $store
-  let iup = $got1
-  let idn = $got2
-  let mis = abs(iup / idn - 1)
-  if mis > mis_max
-    let mis_max = mis
-  end
-  let idx = idx + 1
-end
-let updn_mismatch_pct = mis_max * 100
-echo "updn_mismatch_pct = $&updn_mismatch_pct"
+  dc vcp 0.6 1.9 0.01
+  let got = 1 / vecmax(abs(deriv(i(vcp))))
+  set got4 = "$&got"
+  setplot $store
+  alter vdn dc = 0
+  alter vdnb dc = $&vhv
 
-* OUTPUT RESISTANCE
-* one path at a time on vcp from 0.6 to 1.9 V, trim 16
-alter vcn dc = 1.2
-alter vdmn dc = 1.2
-alter vup dc = $&vhv
-alter vupb dc = 0
-alter vdn dc = 0
-alter vdnb dc = $&vhv
-dc vcp 0.6 1.9 0.01
-let gsrc = abs(deriv(i(vcp)))
-let rsrc = 1 / vecmax(gsrc)
-set got1 = "$&rsrc"
-setplot $store
-alter vup dc = 0
-alter vupb dc = $&vhv
-alter vdn dc = $&vhv
-alter vdnb dc = 0
-dc vcp 0.6 1.9 0.01
-let gsnk = abs(deriv(i(vcp)))
-let rsnk = 1 / vecmax(gsnk)
-set got2 = "$&rsnk"
-setplot $store
-let rout_source_mohm = $got1 / 1e6
-let rout_sink_mohm = $got2 / 1e6
+  let rsrc = min($got1, $got3)
+  let rsnk = min($got2, $got4)
+  let rsrc_mohm = rsrc / 1e6
+  let rsnk_mohm = rsnk / 1e6
+  echo "code $&code: rout source $&rsrc_mohm MOhm, sink $&rsnk_mohm MOhm"
+  if code = 16
+    let rout_source_mohm = rsrc_mohm
+    let rout_sink_mohm = rsnk_mohm
+  end
+  if rsrc < rsrc_min
+    let rsrc_min = rsrc
+    let rsrc_code = code
+  end
+  if rsnk < rsnk_min
+    let rsnk_min = rsnk
+    let rsnk_code = code
+  end
+  let code = code + 1
+end
+let rout_source_min_mohm = rsrc_min / 1e6
+let rout_sink_min_mohm = rsnk_min / 1e6
 echo "rout_source_mohm = $&rout_source_mohm"
 echo "rout_sink_mohm = $&rout_sink_mohm"
+echo "rout_source_min_mohm = $&rout_source_min_mohm"
+echo "rout_source_min_code = $&rsrc_code"
+echo "rout_sink_min_mohm = $&rout_sink_min_mohm"
+echo "rout_sink_min_code = $&rsnk_code"
+
+* back to code 16
+alter vt4 dc = $&vh
+alter vt3 dc = 0
+alter vt2 dc = 0
+alter vt1 dc = 0
+alter vt0 dc = 0
+alter vcp dc = 1.2
+alter vcn dc = 1.2
 
 * LEAKAGE
-* both switches off, dummies at the line voltage
+* both switches off, dummies at the line voltage, codes 4, 16 and 27
 alter vup dc = 0
 alter vupb dc = $&vhv
 alter vdn dc = 0
 alter vdnb dc = $&vhv
 let leak_max = 0
-foreach level 0.6 1.2 1.9
-  alter vcp dc = $level
-  alter vcn dc = $level
-  alter vdmp dc = $level
-  alter vdmn dc = $level
-  op
-  let got1 = max(abs(i(vcp)), abs(i(vcn)))
-  set got1 = "$&got1"
-  setplot $store
-  let leak = $got1
-  if leak > leak_max
-    let leak_max = leak
+foreach code 4 16 27
+  let bit = floor($code / 16) * vh
+  alter vt4 dc = $&bit
+  let bit = (floor($code / 8) - 2 * floor($code / 16)) * vh
+  alter vt3 dc = $&bit
+  let bit = (floor($code / 4) - 2 * floor($code / 8)) * vh
+  alter vt2 dc = $&bit
+  let bit = (floor($code / 2) - 2 * floor($code / 4)) * vh
+  alter vt1 dc = $&bit
+  let bit = ($code - 2 * floor($code / 2)) * vh
+  alter vt0 dc = $&bit
+  foreach level 0.6 1.2 1.9
+    alter vcp dc = $level
+    alter vcn dc = $level
+    alter vdmp dc = $level
+    alter vdmn dc = $level
+    op
+    let got1 = max(abs(i(vcp)), abs(i(vcn)))
+    set got1 = "$&got1"
+    setplot $store
+    let leak = $got1
+    if leak > leak_max
+      let leak_max = leak
+    end
   end
 end
 let leak_pa = leak_max * 1e12
 echo "leak_pa = $&leak_pa"
+alter vt4 dc = $&vh
+alter vt3 dc = 0
+alter vt2 dc = 0
+alter vt1 dc = 0
+alter vt0 dc = 0
 
 * LINE CAPACITANCE
 * the pump's own load on vcp at 10 MHz, switches open and then up closed
@@ -268,29 +364,6 @@ set got1 = "$&got1"
 setplot $store
 let power31_uw = $got1 * 1e6
 
-* OUTPUT RESISTANCE AT TRIM 31
-alter vup dc = $&vhv
-alter vupb dc = 0
-dc vcp 0.6 1.9 0.01
-let gsrc = abs(deriv(i(vcp)))
-let rsrc = 1 / vecmax(gsrc)
-set got1 = "$&rsrc"
-setplot $store
-alter vup dc = 0
-alter vupb dc = $&vhv
-alter vdn dc = $&vhv
-alter vdnb dc = 0
-dc vcp 0.6 1.9 0.01
-let gsnk = abs(deriv(i(vcp)))
-let rsnk = 1 / vecmax(gsnk)
-set got2 = "$&rsnk"
-setplot $store
-alter vdn dc = 0
-alter vdnb dc = $&vhv
-let rout31_source_mohm = $got1 / 1e6
-let rout31_sink_mohm = $got2 / 1e6
-echo "rout31_source_mohm = $&rout31_source_mohm"
-echo "rout31_sink_mohm = $&rout31_sink_mohm"
 alter vpd dc = $&vh
 op
 let got1 = -i(vdd25)

@@ -164,22 +164,31 @@ echo "ugb_pm_min_deg = $&ugb_pm_min_deg"
 echo "ugb_ugf_max_hz = $&ugb_ugf_max_hz"
 
 * LOAD STEPS
-* 88 uA at 5 ns (up on), 176 uA at 20 ns (up off, dn on), 88 uA at 35 ns (dn off)
+* 88 uA at 5 ns (up on), 176 uA at 20 ns (up off, dn on), 88 uA at 35 ns (dn off). The pump's
+* dummy capacitor takes the edge, so the buffer sees the step spread over about 1 ns and its
+* error may stay inside 3 mV; the settling figures are the last time outside 3 mV in each window.
 tran 2p 50n 0 10p
 let err = (v(dmp) - v(vin)) * 1000
-meas tran step88_peak_mv max err from=5n to=10n
+let first = (time gt 5n) * (time lt 20n)
+let second = (time gt 20n) * (time lt 35n)
+let step88_peak_mv = vecmax(abs(err) * first)
+let step176_peak_mv = vecmax(abs(err) * second)
+echo "step88_peak_mv = $&step88_peak_mv"
+echo "step176_peak_mv = $&step176_peak_mv"
 meas tran step88_1ns_mv find err at=6n
-meas tran step176_peak_mv min err from=20n to=25n
 meas tran step176_1ns_mv find err at=21n
 meas tran step176_2ns_mv find err at=22n
-meas tran settle_hi when err=3 fall=last from=20n to=35n
-meas tran settle_lo when err=-3 rise=last from=20n to=35n
-meas tran settle88_hi when err=3 fall=last from=5n to=20n
-meas tran settle88_lo when err=-3 rise=last from=5n to=20n
-let step88_settle_ns = max(settle88_hi, settle88_lo) * 1e9 - 5
+let step88_settle_ns = vecmax((abs(err) gt 3) * first * time) * 1e9 - 5
+let step176_settle_ns = vecmax((abs(err) gt 3) * second * time) * 1e9 - 20
 echo "step88_settle_ns = $&step88_settle_ns"
-meas tran step88_end_mv find err at=50n
-let step176_settle_ns = max(settle_hi, settle_lo) * 1e9 - 20
 echo "step176_settle_ns = $&step176_settle_ns"
+meas tran step88_end_mv find err at=50n
+
+* DUMMY NODE
+* behind the pump's 1 kOhm, so a long one-sided pulse leaves Icp times 1 kOhm on it
+let dummy = (v(xcp.dum_p) - v(vin)) * 1000
+meas tran dummy88_300ps_mv find dummy at=5.33n
+meas tran dummy88_1ns_mv find dummy at=6n
+meas tran dummy88_end_mv find dummy at=19.9n
 .endc
 .end
