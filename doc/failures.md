@@ -597,3 +597,41 @@ against the budgets in doc/blocks and are open.
 - **vq12 peaks at 1.47 V during the start at fast transistors with slow passives (open).** Seen in
   benches/fbreg.sp at that crossing only, 0.27 V above the final value. At the other crossings
   and corners the peak is 1.15 to 1.23 V. Not yet traced.
+
+## Pump
+
+- **The charge bench's first runs stopped with "timestep too small".** Two causes. When the
+  zero-charge offset came out as −0.01 ps, the up and dn edges were breakpoints 0.01 ps apart; the
+  offset is now rounded to 0.1 ps. With abstol = 1e-15 the Newton iteration on the zero-volt line
+  probes did not converge at some pulse edges (trouble at vqn#branch); benches/cp_charge.sp runs at
+  reltol = 1e-5 with the default abstol.
+- **The charge bench read a stand-in pump 3 to 50 % off at ±5 to ±20 ps.** An ideal pump of
+  behavioural sources switches within about 2 ps and read 1.45 at ±5 ps with a 50 ps step limit.
+  On the transistor pump the ±5 ps figures moved by up to 3 % between 20, 10 and 5 ps of step and
+  by 1.0 % between 5 and 2.5 ps, so the bench runs at 5 ps and its unit test runs the stand-in at
+  1 ps.
+- **Cross-coupled gates for make-before-break tripled the charge near lock.** A NOR pair on each
+  pmos pair and a NAND pair on each nmos pair made each switch wait for its partner, but hv gates
+  driving a switch and the partner's input did not finish within the 250 ps overlap (the pmos dummy
+  gate reached 0.9 V), so the current split between line and dummy for most of the pulse and the
+  charge rose 3.0 Icp per unit of offset at ±5 ps, code 4, tt (50 ps step limit). Skewed
+  inverters on each gate (1.11 against 1.05 for the direct drive at the same step) and two-stage
+  buffers with a skewed first stage (1.16 and 1.25 against 1.04 at a 20 to 25 ps step) were worse
+  as well. The switches stay on the shifters' outputs (doc/blocks/cp.md).
+- **Output resistance 0.26 MΩ at slow, trim 27.** With 128 µm sources and 10 µm pmos switches the
+  source cascode had 41 mV at a 1.9 V line and 74 µA, and the 48 µm sinks had 0.24 V at 0.6 V. The
+  sources and the reference grew by 1.5 times, the pcasc diode from 8 to 20 µm, the pmos switches
+  to 16 µm and the sinks to 72 µm, which gives 1.42 MΩ (source) and 1.21 MΩ (sink) there. A 28 µm
+  pcasc diode left the sources too little and read 0.68 MΩ.
+- **Line leakage 125 pA at slow with half-size dummies on the lines.** Dummies of half the switch
+  width, driven in the opposite phase, added their source and drain junctions to each line. They
+  moved the charge curve by about −2 % at every offset without narrowing it (tt, code 4: 0.941 to
+  1.033 with them, 0.961 to 1.051 without), so they were taken out, and the leakage is 62 pA.
+- **Pump wake 334 ns at slow.** The 1 pF decoupling on ncasc charged from Icp/8 and the one on
+  pcasc from the exponent's 8 units. The cascode capacitors are 0.5 pF and ncasc is now fed with
+  Icp/4, which gives 176 ns.
+- **The ugb bench failed on its settling measures.** Behind the pump's 1 kΩ and 1 pF, the buffer's
+  error after the 88 µA step stayed below +3 mV, so the measure of the last crossing of +3 mV
+  failed. The settling time is now the last time outside ±3 mV in each window.
+- **ugb margin 60.6° at slow with the dummy RC.** The 1 kΩ in series with 1 pF loads the output
+  below the crossover. The Miller capacitor went from 0.29 to 0.33 pF, which gives 64.5°.

@@ -3,10 +3,13 @@
 The pump is a differential current-steering pump on vdd25. It has four current sources that are
 never switched off: a PMOS source and an NMOS sink for each control line. Up steers the vcp source
 into vcp and the vcn sink out of vcn. Dn steers the vcn source into vcn and the vcp sink out of
-vcp. The idle half of every switch pair carries the current into the line's dummy node (dmp or
-dmn), which a ugb holds at the line voltage, so a cascode drain does not move when its switch
-changes and no charge is shared with the line. The sinks are set by cmc, where the cmfb adds a
-correction to the pump's own nominal sink reference.
+vcp. The idle half of every switch pair carries the current into the line's dummy node, a 1 pF
+capacitor that a ugb holds at the line voltage through 1 kΩ, so a cascode drain does not move
+when its switch changes and no charge is shared with the line. The sinks are set by cmc, where the
+cmfb adds a correction to the pump's own nominal sink reference.
+
+The charge the pump delivers per reference cycle is Icp times the up/dn width difference, times
+0.93 to 1.08 from ±5 to ±300 ps, at trim 4 and 27 and at every corner (benches/cp_charge.sp).
 
 ## Design
 
@@ -16,23 +19,29 @@ correction to the pump's own nominal sink reference.
   (20 + m)/W, so steps inside a segment are 1/20 to 1/27 and the segments are 1.4 or 1.43 apart.
   Every unit has its own lv source switch, the fixed groups included, so every unit sees the same
   drop.
-- The mirror output (14 to 54 µA) loads a wide-swing cascoded PMOS reference of 163.4 µm. This sets
-  the two 128/1 µm sources with 128/0.5 µm cascodes at 0.78 of the mirror current and sends a
-  quarter of Icp into the sink reference. The ratio is low on purpose. Near lock the PFD, the
-  level shifters and the switches deliver about twice Icp per unit of phase error (doc/model.md),
-  so the pump's DC current is half the plan's and the loop gain g·Icp lands on the plan's value.
-  The sources are wide because only 0.48 V is left between a 1.9 V line and vdd25 at the
-  slow corner. The cascode gate pcasc comes from a diode fed by a fixed share of the exponent
-  current, which leaves 0.23 to 0.32 V across the sources over the trim range at typical.
-- Sinks. The sinks are 48/0.9 µm, twice the hv minimum length, against flicker, with 48/1 µm
-  cascodes. Their gate is cmc, the drain of a 12/0.9 µm diode-connected copy fed with Icp/4, so
+- Reference and sources. The mirror output (14 to 54 µA) loads a wide-swing cascoded PMOS
+  reference of 122.6 µm, 0.64 of one 192/1 µm source with its 192/0.5 µm cascode. This is the
+  first plan's ratio, so Icp is 1.57 times the mirror current, 47 µA at trim 16 and 24 to 88 µA
+  over the codes. The sources are wide because only 0.48 V is left between a 1.9 V line and
+  vdd25 at the slow corner. The cascode gate pcasc comes from a 20/2 µm diode fed by a fixed share
+  of the exponent current. Its width splits that headroom so that source and cascode both stay
+  saturated up to trim 27 at slow.
+- Sinks. The sinks are 72/0.9 µm, twice the hv minimum length, against flicker, with 72/1 µm
+  cascodes. Their gate is cmc, the drain of an 18/0.9 µm diode-connected copy fed with Icp/4, so
   the sinks carry Icp with the cmfb at balance and the CM loop only corrects the remaining error
-  and the switching charge. The longer sinks nearly double the gate capacitance on cmc, whose pole
-  then took the CM loop's margin with the pump held on from 71.9° to 58.3° at tt (cmfb.sp). The
-  cmfb's degeneration went from 13 to 18.7 kΩ to buy it back. Twice the length at 96 µm, which
-  keeps the sinks' overdrive, gave 51.8°, so the width stayed. The flicker noise of the sinks
-  was not simulated.
-- Switches are hv PMOS 10/0.45 µm and hv NMOS 4/0.45 µm, driven rail to rail from vdd25.
+  and the switching charge. ncasc is a 4/2 µm diode fed with Icp/4.
+- Switches are hv PMOS 16/0.45 µm and hv NMOS 4/0.45 µm, driven rail to rail from vdd25 by the
+  level shifters. The PMOS are wide so that they drop about 60 mV at 74 µA (trim 27) at slow.
+- Dummy nodes. Each dummy (dum_p, dum_n) is a 1 pF cap_cmim to vss, fed from the ugb's output
+  (port dmp or dmn) through 1 kΩ of rppd. A pulse of 47 µA for 300 ps moves it by 14 mV, and the
+  buffer restores it with a 1 ns time constant. The RC sits in cp, beside the switches, because the
+  capacitor must be at the switch drains, and so the ugb keeps its ports and its output stays its
+  own feedback point.
+- Bias decoupling. pgate carries 1 pF to vdd25, pcasc 0.5 pF to vdd25 and ncasc 0.5 pF to vss
+  (cap_cmim). Each switch edge kicks these gates through the devices' overlap capacitance, and a
+  kick moves the current of the other switch pair too. The cascode capacitors are 0.5 pF so that
+  the pump wakes within its budget. cmc has no added capacitor, because it is the CM loop's second
+  pole.
 - pd shorts ibias, cmc and the sink cascode gate with lv NMOS. The 20 µA from bgr keeps flowing
   into the short and every branch of the pump stops.
 
@@ -43,7 +52,7 @@ correction to the pump's own nominal sink reference.
 | up, upb | 2.5 V complementary drive, high closes the vcp source and vcn sink switches |
 | dn, dnb | 2.5 V complementary drive, high closes the vcn source and vcp sink switches |
 | vcp, vcn | control lines |
-| dmp, dmn | dummy nodes, held at vcp and vcn by the two ugb |
+| dmp, dmn | drive of the dummy nodes from the two ugb, held at vcp and vcn; the dummies sit 1 kΩ inside |
 | trim4..trim0 | 1.2 V pump current code, 16 is nominal |
 | pd | 1.2 V power-down, high stops every current |
 | ibias | icp_ref, 20 µA sourced by bgr, sits at 0.66 to 0.79 V |
@@ -55,33 +64,156 @@ correction to the pump's own nominal sink reference.
 ## Results
 
 The figures come from the schematic with the estimated wire loads, from `make bench-cp
-CORNER=tt` (slow, fast) and `make bench-cp_wake` at the same corners on 2026-12-21 with the
-reference at 187.9 µm. benches/cp.sp holds both lines
-and both dummies at 1.2 V with ideal sources and leaves cmc to the pump's own reference, so the
-sinks carry their nominal current. Output resistance is the least value of dV/dI on vcp from 0.6 to
-1.9 V, with one path closed at a time. Leakage is the line current with both switch pairs idle and
-the dummies at the line voltage, at 0.6, 1.2 and 1.9 V. Power excludes the icp_ref current, which
-belongs to bgr.
+CORNER=tt` (slow, fast) and `make bench-cp_wake` at the same corners on 2026-12-21.
+benches/cp.sp feeds the pump from an ideal 20 µA at every corner, holds both lines and both dummy
+ports at 1.2 V with ideal sources and leaves cmc to the pump's own reference, so the sinks carry
+their nominal current. Output resistance is the least value of dV/dI from 0.6 to 1.9 V on each
+line with one path closed at a time, the other line at 1.2 V, at every code from 4 to 27 (the codes
+the trim may pick). The up/dn mismatch is taken at codes 4, 16 and 27 with the lines at 0.9 to
+1.7 V and vd up to ±0.4 V. Leakage is the line current with both switch pairs idle and the
+dummies at the line voltage, at 0.6, 1.2 and 1.9 V and codes 4, 16 and 27. Power excludes the
+icp_ref current, which belongs to bgr.
 
-| figure (typical) | value | target | deck |
+| figure | tt | slow | fast | target |
+|---|---|---|---|---|
+| Icp at trim 16 | 47.03 µA | 46.50 µA | 47.77 µA | 47 µA ± 2 % at tt |
+| Icp at trim 0 and 31 | 23.89, 88.14 µA | 23.56, 87.25 µA | 24.38, 89.36 µA | about 22 to 88 µA |
+| largest and smallest step | 5.04 %, 2.98 % | 5.19 %, 3.13 % | 4.99 %, 2.74 % | ≤ 6 % |
+| nominal sink over source, trim 16 | +0.22 % | +0.20 % | +0.26 % | |
+| up/dn mismatch, codes 4, 16, 27 | 0.10 % | 0.08 % | 0.11 % | ≤ 3 % |
+| output resistance, source, codes 4 to 27 | 9.32 MΩ (code 23) | 1.42 MΩ (code 27) | 16.9 MΩ (code 23) | ≥ 1 MΩ |
+| output resistance, sink, codes 4 to 27 | 2.06 MΩ (code 27) | 1.21 MΩ (code 27) | 2.07 MΩ (code 27) | ≥ 1 MΩ |
+| output resistance at trim 16, source and sink | 23.5, 3.41 MΩ | 5.50, 3.23 MΩ | 39.5, 3.11 MΩ | |
+| line leakage, switches idle | 0.013 pA | 61.8 pA | 0.25 pA | ≤ 100 pA |
+| load on vcp, switches idle and up closed | 17.3, 58.8 fF | 17.6, 68.3 fF | 17.1, 59.3 fF | |
+| power at trim 16 and trim 31 | 399, 733 µW | 375, 689 µW | 425, 780 µW | |
+| supply current in power-down | 9 pA | 4.3 nA | 12 pA | |
+| wake from pd, source, sink and dummies | 118, 157, 147 ns | 155, 176, 164 ns | 91, 133, 124 ns | ≤ 0.3 µs at slow |
+
+Each deck took 40 to 48 s of CPU (cp.sp) and 8 to 9 s (cp_wake.sp) per corner. The up/dn
+figure is systematic only, because the benches run no mismatch samples.
+
+With both buffers (980 µW each at tt, ugb.md) and the cmfb (198 µW, cmfb.sp), the pump's chain
+draws 2.56 mW at tt and 2.82 mW at fast in these benches' idle operating points, within 3 mW.
+The switch edges add no pump power, because the shifters supply the gate charge.
+
+## Charge per cycle
+
+benches/cp_charge.sp is the switch stage's linearity bench. It runs cp with both ugb, the cmfb, the
+lpf and the preset (off), the lines loaded by the ring's 385 fF each, and the bias currents at
+bgr's values for the corner (icp_ref 20.15, 18.08 and 22.51 µA at tt, slow and fast from the
+pump bench; 24.99, 22.38 and 27.95 µA for the buffers and the cmfb; VCM 1.5 V). The four 2.5 V
+switch drives are PWL sources with 50 ps edges through 200 Ω. Once per 10 ns cycle up and dn rise,
+the later one 5 ns into the cycle, and both fall 250 ps after it, as after the PFD's reset, so the
+two widths differ by the offset x. Zero-volt sources between the pump and the lines give each
+cycle's net differential charge Q.
+
+For each of trim 4 and 27 the deck reads Icp from an operating point with up closed and the
+lines held at VCM, then runs two transients. The first runs cycles at 0 and ±10 ps and finds the
+zero-charge offset x0 (0 here, because the bench and the cells are symmetric). The second runs one
+cycle at x0, then x0 ± 5, 20, 100 and 300 ps, then x0 again. It prints
+gain_cCODE_p5 = (Q(x0 + 5 ps) − Q(x0))/(Icp · 5 ps) and so on, the least and largest of each code,
+and gain_min and gain_max over both codes. The step limit is 5 ps. Halving it to 2.5 ps at tt
+moved the figures by at most 1.0 % (gain_c4_p5, 1.043 to 1.053) and every other one by under
+0.2 %. A 50 ps limit was 1.5 % off and a 20 ps limit 2.6 % off at ±5 ps. The repeat of x0 after
+the −300 ps cycle reads −0.03 to −0.09 fC, 0.3 % of that cycle's charge.
+
+Before the change the same deck read, on the cells of commit 178e054 (cp with the 187.9 µm
+reference, the dummies on 5 fF, no decoupling), from `build/venv/bin/python benches/block.py`
+on a copy of the deck naming those cells, at 5 ps:
+
+| Icp·x gain before | tt, code 4 | tt, code 27 | slow, code 4 | slow, code 27 | fast, code 4 | fast, code 27 |
+|---|---|---|---|---|---|---|
+| Icp | 13.96 µA | 33.82 µA | 12.66 µA | 30.38 µA | 15.54 µA | 37.88 µA |
+| +5, −5 ps | 1.338, 1.326 | 1.173, 1.169 | 1.229, 1.221 | 1.130, 1.127 | 1.791, 1.781 | 1.316, 1.304 |
+| +20, −20 ps | 1.341, 1.333 | 1.153, 1.147 | 1.235, 1.229 | 1.126, 1.122 | 1.791, 1.785 | 1.304, 1.301 |
+| +100, −100 ps | 1.199, 1.192 | 1.053, 1.050 | 1.143, 1.140 | 1.053, 1.049 | 1.316, 1.310 | 1.066, 1.063 |
+| +300, −300 ps | 0.955, 0.948 | 0.940, 0.937 | 0.987, 0.981 | 0.964, 0.961 | 0.891, 0.886 | 0.906, 0.903 |
+
+With the present cells, from `make bench-cp_charge CORNER=tt` (slow, fast) on 2026-12-21:
+
+| Icp·x gain | tt, code 4 | tt, code 27 | slow, code 4 | slow, code 27 | fast, code 4 | fast, code 27 |
+|---|---|---|---|---|---|---|
+| Icp | 30.08 µA | 76.25 µA | 26.98 µA | 68.14 µA | 33.84 µA | 85.78 µA |
+| +5, −5 ps | 1.054, 1.047 | 1.024, 1.021 | 1.063, 1.056 | 1.037, 1.027 | 1.064, 1.044 | 1.015, 1.006 |
+| +20, −20 ps | 1.058, 1.052 | 1.026, 1.022 | 1.059, 1.053 | 1.035, 1.030 | 1.079, 1.071 | 1.019, 1.014 |
+| +100, −100 ps | 1.018, 1.012 | 0.992, 0.987 | 1.022, 1.015 | 1.004, 0.998 | 1.019, 1.012 | 0.976, 0.971 |
+| +300, −300 ps | 0.967, 0.961 | 0.958, 0.954 | 0.980, 0.974 | 0.972, 0.967 | 0.946, 0.940 | 0.939, 0.934 |
+| CPU | 208 s | | 206 s | | 264 s | |
+
+Every figure lies within 0.9 to 1.1. The PFD and the shifters are not in this bench.
+
+### What is left
+
+Two effects remain, an excess of up to 8 % within about 50 ps of x0 and a deficit of up to 6.5 %
+at 300 ps. We separated them on copies of cp_charge.sp at tt in which one group of nodes is held at
+its operating point by a 1 µF capacitor to ground (for example `Chold1 xcp.src_p 0 1u` and the
+same on src_n, snk_p and snk_n), so the node cannot move during a cycle, and on a copy in which
+the eight switch gates have their own ideal drives and each switch opens 30 ps after its partner
+has closed (make-before-break with ideal timing). The copies are scratch decks, never cells.
+
+All at tt, on the present cells, 5 ps step limit, 210 to 265 s of CPU each (1989 s with the lines
+held):
+
+| scratch copy of cp_charge.sp | code 4: ±5, ±20, ±100, ±300 ps | code 27: ±5, ±20, ±100, ±300 ps |
+|---|---|---|
+| as it stands | 1.05, 1.05 to 1.06, 1.01 to 1.02, 0.96 to 0.97 | 1.02, 1.02 to 1.03, 0.99, 0.95 to 0.96 |
+| dummies held (dum_p, dum_n) | 1.04 to 1.06, 1.04 to 1.05, 1.00 to 1.01, 0.97 to 0.99 | 1.02 to 1.03, 1.02 to 1.03, 0.99 to 1.00, 0.98 to 0.99 |
+| bias held (pgate, pcasc, ncasc) | 1.02 to 1.03, 1.02 to 1.03, 1.01, 0.96 to 0.97 | 1.00 to 1.01, 1.00 to 1.01, 0.98 to 0.99, 0.95 to 0.96 |
+| lines held (vcp, vcn) | 1.10 to 1.11, 1.10, 1.06, 1.01 | 1.06, 1.06, 1.03, 1.00 |
+| steering nodes held (src_p, src_n, snk_p, snk_n) | 0.95 / 0.97 to 0.99 at every offset | 0.92 to 0.94 / 0.96 to 0.97 at every offset |
+| eight ideal gate drives, switches together | 1.04 to 1.06, 1.05, 1.01, 0.96 | 1.02, 1.02, 0.98 to 0.99, 0.95 to 0.96 |
+| eight ideal gate drives, make-before-break by 30 ps | 1.00, 1.00 to 1.01, 1.00, 0.95 to 0.96 | 0.98 to 0.99, 0.98, 0.97, 0.94 to 0.95 |
+
+Where two figures are given they are the +x and −x cycles. With the steering nodes held the +x
+cycles read about 3 % below the −x ones, because a held node makes the switch current follow the
+line, which each cycle leaves a little higher or lower; the curve is flat in x.
+
+The deficit at large offsets is charge that the steering nodes keep. While a pulse runs, src_p and
+snk_p follow the line, which the pulse itself moves, so their capacitance (the cascode drains and
+the switch junctions; a closed switch adds 41 fF to the line in cp.sp) takes part of the charge and
+gives it to the dummy when the switch opens. Holding the lines lifts the whole curve by about 5 %.
+The dummy adds a smaller part that grows with x, because it moves by Icp·x/1 pF during the pulse
+(1.5 % at 300 ps, code 4). The first part shrinks as the filter's C2 grows, which is planned.
+
+The excess near x0 comes from the steering pairs themselves. The gates cross at mid-rail, where
+neither switch of a pair conducts at a line of 1.5 V (the pmos need less than about 0.85 V and the
+nmos more than about 2.2 V), so each pair breaks before it makes and its shared node jumps. With
+both pairs switching within the same tens of picoseconds, part of those jumps reaches the other
+pair, about half of it through the bias nodes, which the decoupling does not hold completely.
+Holding the steering nodes, or make-before-break with ideal gate timing, takes the excess out, and
+the curve then lies within 0.94 and 1.01.
+
+### Make-before-break and cancelling the overlap charge
+
+Make-before-break could not be built inside cp with a benefit. Three gate drives were tried on the
+cell with the 128 µm sources, 10 µm pmos switches and 1 pF on each bias node, all at tt (the
+overlaps are the pmos pair's at the start and end of a pulse):
+
+| drive of the switch gates | gain at ±5 ps, code 4 | at ±300 ps | step limit |
 |---|---|---|---|
-| Icp at trim 16 | 20.48 µA | 20.5 µA | cp.sp |
-| Icp at trim 0, 8, 24, 31 | 10.40, 14.45, 28.46, 38.39 µA | about 10 to 40 µA | cp.sp |
-| trim range, trim 31 over trim 0 | 3.69 | ≥ 3.5 | cp.sp |
-| largest and smallest step | 5.05 %, 3.00 % | ≤ 6 % | cp.sp |
-| nominal sink over source, trim 16 | +0.58 % | | cp.sp |
-| up/dn mismatch, lines 0.9 to 1.7 V, vd up to ±0.4 V | 0.21 % | ≤ 3 % | cp.sp |
-| output resistance, source and sink, trim 16 | 186 MΩ, 3.23 MΩ | ≥ 1 MΩ | cp.sp |
-| output resistance, source and sink, trim 31 | 49.5 MΩ, 2.19 MΩ | ≥ 1 MΩ | cp.sp |
-| line leakage, switches idle | 0.008 pA | ≤ 100 pA | cp.sp |
-| load on vcp, switches idle and up closed | 15.5 fF, 47.0 fF | | cp.sp |
-| power at trim 16 and trim 31 | 226 µW, 410 µW | | cp.sp |
-| supply current in power-down | 5 pA | | cp.sp |
-| wake from pd to 1 % of Icp, source and sink | 67 ns, 150 ns | ≤ 0.3 µs at slow | cp_wake.sp |
+| the shifters' outputs directly (kept) | 1.050, 1.045 | 0.972, 0.967 | 50 ps |
+| a cross-coupled NOR pair per pmos pair, NAND pair per nmos pair | 2.99, 3.01 | 1.45, 1.44 | 50 ps |
+| a skewed inverter per gate | 1.109, 1.100 | 0.981, 0.976 | 50 ps |
+| the shifters' outputs directly (kept) | 1.036, 1.029 | 0.972, 0.967 | 25 ps |
+| two inverters per gate, the first skewed, overlap 28 and 12 ps | 1.160, 1.157 | 0.991, 0.986 | 20 ps |
+| two inverters per gate, the first skewed, overlap 49 and 39 ps | 1.252, 1.244 | 1.009, 1.005 | 20 ps |
 
-The up/dn figure is systematic only, because the benches run no mismatch samples. Up and dn each
-use one source and one sink of the same sizes, so their differential currents are equal by
-symmetry and only the line voltages separate them.
+hv gates cannot drive a switch gate and a partner's input fast enough. The cross-coupled pair's
+pmos dummy gate reached only 0.9 V within the 250 ps overlap, so the current split between line and
+dummy for most of the pulse. The buffered gates switch their pairs with an overlap of 30 to 50 ps,
+but their slow edges and the weaker drive of the gates made the excess larger. The drive's own
+impedance matters in the same way: 1 kΩ in place of the bench's 200 Ω gives 1.13, 1.12, 1.07 and
+0.99 at code 4 (tt, present cells, 206 s of CPU), above 1.1 near x0. The level shifters' output
+stages are in this range (a 4.5 µm hv nmos and a 12 µm hv pmos on out), so the pump relies on
+stiff, fast shifter edges. A crossing shifted toward the switches' thresholds belongs in the
+shifter's output stage, where the edges are fast.
+
+Half-size dummy switches on the lines, driven in the opposite phase, were tried as well. They moved
+the whole curve by about −2 % without narrowing it (tt, code 4: 0.941 to 1.033 with them, 0.961 to
+1.051 without, before the cascode capacitors went to 0.5 pF) and added their junctions to the
+lines, which put the line leakage at slow at 125 pA.
+They are not in the cell.
 
 ## Pump bench
 
@@ -103,100 +235,31 @@ corner, in place of the ring itself. Each run at a corner does the following.
   which it is zero. dmp − vcp and dmn − vcn are the means over the last ripple cycle.
 - spur_dbc = 20·log10(Kvco·V1/(2·fref)).
 
-The ripple is read at zero offset, not at the zero-charge offset. The leftover charge there adds
-a steady drift, which the straight line takes out, and a small sawtooth, so the figure is on the
-high side by a little.
-
-The table comes from `signoff sim signoff/sporl.toml pump --corner tt -j 1` (slow and fast with
-`--samples 0`) on 2026-12-21 with the reference at 187.9 µm, on the schematic.
-
-| figure | tt | slow | fast | row |
-|---|---|---|---|---|
-| band, Kvco | 5, 1050 MHz/V | 7, 872 MHz/V | 3, 1231 MHz/V | |
-| vd at 3.2 GHz, trim code | 0.071 V, 10 | 0.297 V, 14 | −0.060 V, 6 | |
-| bgr's icp_ref | 20.1 µA | 18.1 µA | 22.5 µA | |
-| Icp at codes 0, 16, 31 from that reference | 10.5, 20.6, 38.7 µA | 9.3, 18.3, 34.4 µA | 11.9, 23.3, 43.7 µA | |
-| zero-charge offset t(fb) − t(ref) | −4.4 ps | −13.1 ps | +1.3 ps | pump_static_phase ≤ 40 ps |
-| net charge per cycle at zero offset | 0.13 fC | 0.65 fC | −0.04 fC | |
-| charge against offset (±25 ps) | 29 µA | 51 µA | 48 µA | |
-| dmp − vcp, dmn − vcn | −0.27, −0.27 mV | −0.16, −0.13 mV | −0.34, −0.30 mV | |
-| ripple V1 on vd at 100 MHz | 49 µV | 172 µV | 12 µV | |
-| spur_dbc | −71.8 dBc | −62.5 dBc | −83.0 dBc | ref_spur ≤ −35 dBc |
-| CPU of the whole bench, no samples | 73 s (reference 163.4 µm) | 76 s | 68 s | |
-
-The charge against offset is g·Icp over ±25 ps, so it carries the charge gain of the PFD, the
-shifters and the switches (doc/model.md).
-
-With ten mismatch samples at tt (row static_phase_mismatch, the same run) the zero-charge offset
-lies between −20.0 and +23.4 ps, so the largest magnitude is 23.4 ps against 40 ps (19.8 ps with
-the first reference). The buffers' offsets dmp − vcp and dmn − vcn reach −16.1 and −9.4 mV
-there, against the 3 mV budget of ugb (its systematic offset is −0.035 mV). The spur lies between
-−81.3 and −52.6 dBc. The whole run took 676 s of CPU and 11 min 22 s of wall time.
+The pump bench was not run on the present cells. Its last figures (CI run of 00f4d39,
+doc/runs/pump_*.md) belong to the 187.9 µm reference and the dummies on 5 fF.
 
 benches/pump_rails.sp is the deck for the model's supply part. It runs the same cells at trim 16
 with ref and fb together and the lines started at VCM, with the ref and fb buffers on a quiet bench
 supply. A run without tones is followed by one with three tones (1, 4 and 20 MHz, 10 mV each) on
-vdd25 and one with them on vdd12. Each run is read over exactly 1 µs from 20 ns, and the
-components of the run without tones are taken from the others, so that the lines' own settling
-after the start adds nothing. The deck prints the amplitude of vd and of the lines' common mode
-(their mean, not its difference from vcm) at each tone per volt of rail (vd_per_v25_f1 and so
-on). The pump bench does not run it, because the three runs cost about 13 minutes of CPU.
-
-From `make bench-pump_rails CORNER=tt` on 2026-12-20 (730 s of CPU), on the schematic, per volt of
-rail amplitude:
-
-| rail, tone | vd | lines' common mode |
-|---|---|---|
-| vdd25, 1 MHz | 0.77 µV/V | 0.145 V/V |
-| vdd25, 4 MHz | 0.84 µV/V | 0.129 V/V |
-| vdd25, 20 MHz | 0.61 µV/V | 0.117 V/V |
-| vdd12, 1 MHz | 18.0 µV/V | 0.105 V/V |
-| vdd12, 4 MHz | 13.8 µV/V | 0.020 V/V |
-| vdd12, 20 MHz | 7.3 µV/V | 0.005 V/V |
-
-The differential response is five orders below the common mode, as the symmetric pump intends.
-The deck was not run at slow or fast. A first version that took out only a straight line, with
-no run without tones, read 0.42 and 0.32 V/V at 1 MHz, because the lines' common mode was still
-settling from the start over the window.
+vdd25 and one with them on vdd12, each read over exactly 1 µs from 20 ns, and the components of the
+run without tones are taken from the others. Its figures (doc/model.md) predate the present cells,
+and it was not rerun.
 
 benches/cp_lock_ideal.sp and benches/cp_lock.sp run the pump with both ugb, the cmfb, the real lpf
 and 0.3 pF per line standing in for the ring and preset, for 2 µs at trim 16, from ideal 2.5 V
-drives and through two lvshift cells. Their figures below come from the earlier level shifter,
-sinks of 0.5 µm and 13 kΩ in the cmfb, and were not rerun.
-
-| figure (typical) | ideal drives | lvshift drives | target | deck |
-|---|---|---|---|---|
-| CM error, mean of the last 0.5 µs | −6.6 mV | −26.7 mV | ≤ 20 mV | cp_lock_ideal.sp, cp_lock.sp |
-| net differential charge per cycle | 0.294 fC | 0.224 fC | | cp_lock_ideal.sp, cp_lock.sp |
-| power of pump, two ugb and cmfb | 2.49 mW | 2.49 mW | 3 mW | cp_lock_ideal.sp, cp_lock.sp |
-
-Each line carries 15.5 fF from the pump (37.9 fF while its switch is closed), 24.5 fF from its ugb
-and 15 fF from the cmfb.
-
-### Corners
-
-| figure | slow | fast | deck |
-|---|---|---|---|
-| Icp at trim 0, 16, 31 | 10.25, 20.25, 38.00 µA | 10.62, 20.80, 38.91 µA | cp.sp |
-| largest step | 5.22 % | 4.99 % | cp.sp |
-| up/dn mismatch | 0.16 % | 0.23 % | cp.sp |
-| output resistance, source and sink, trim 16 | 7.46 MΩ, 3.63 MΩ | 311 MΩ, 2.95 MΩ | cp.sp |
-| output resistance, source and sink, trim 31 | 1.26 MΩ, 2.22 MΩ | 146 MΩ, 2.02 MΩ | cp.sp |
-| line leakage | 38.6 pA | 0.16 pA | cp.sp |
-| power at trim 16 | 213 µW | 241 µW | cp.sp |
-| wake, slowest branch | 156 ns | 137 ns | cp_wake.sp |
+drives and through two lvshift cells. They were not rerun on the present cells; their last figures
+(CM error −6.6 and −26.7 mV) came from an earlier shifter and pump.
 
 ## Misses
 
-- With the first reference (Icp 88 µA at trim 31) the output resistance at trim 31 was 0.92 MΩ
-  (sink) at typical and 0.15 MΩ (source, at 1.9 V) at slow. At 38 µA it is met at every corner.
-- The sink wakes in 137 to 156 ns (cp_wake.sp), against 84 to 102 ns with the first reference,
-  because cmc and the sink gates now charge from 0.43 of the current. It is within the 0.3 µs
-  target, and the relock time carries it.
-- With mismatch the buffers' offsets (dmp − vcp, dmn − vcn) reach 16 mV in the pump bench's ten
-  samples at tt, against the 3 mV budget of ugb. The zero-charge offset stays within 20 ps there.
-- The CM error in lock over microseconds is not measured with the present shifter and sinks, since
-  cp_lock.sp was not rerun (cmfb.md).
+- The charge curve still rises 5 to 8 % above Icp within about 50 ps of x0 and falls 3 to 6.5 %
+  below it at 300 ps (see What is left). The loop sees a charge gain near 1.05 in lock.
+- The CM loop's margin at trim 4 is 57.8°, 58.4° and 55.8° at tt, slow and fast at VCM 1.2 V, and
+  56.0°, 54.8° and 55.1° at VCM 1.5 V (copies of cmfb.sp with the trim sources changed), against
+  60° (cmfb.md).
+- The output resistance at slow is 1.42 MΩ (source) and 1.21 MΩ (sink) at trim 27, close to 1 MΩ.
+  Codes 28 to 31 fall below it there and are outside the window the trim may pick.
+- Line leakage at slow is 62 pA against 100 pA, from the wider switches' junctions at 125 °C.
 
 ## Failures
 
@@ -222,9 +285,12 @@ and 15 fF from the cmfb.
   into its line, and the line load grew to 69 fF. We went back to the switches above the
   cascodes.
 - The loop's bandwidth was 7.4 to 8.5 MHz against 3 to 5 MHz, because near lock the PFD, the
-  shifters and the switches deliver about twice Icp per unit of phase error. The reference went
-  from 81.7 µm to 163.4 and then to 187.9 µm, which lowers Icp to 0.43 of the plan's
-  (doc/failures.md).
-- A pass gate in the shifter's outb path now holds out and outb within 9 ps of each other
-  (lvshift.md). Before it, upb fell 89 ps before up rose at tt, both sink switches of a pair were
-  open for that time, and the CM error in lock was −26.7 mV (cp_lock.sp).
+  shifters and the switches delivered about twice Icp per unit of phase error. The reference went
+  from 81.7 µm to 187.9 µm at the time. With the dummies on 1 pF and the bias nodes decoupled the
+  pump is near 1, and the reference is back at the first plan's ratio.
+- With 128 µm sources, 10 µm pmos switches and 48 µm sinks at 47 µA, the output resistance at
+  slow and trim 27 was 0.26 MΩ (source) and 0.70 MΩ (sink). The sources, reference and sinks grew by
+  1.5 times, the pcasc diode from 8 to 20 µm and the pmos switches to 16 µm.
+- With 1 pF on both cascode gates and ncasc fed from Icp/8, the pump woke in 334 ns at slow. The
+  cascode capacitors are 0.5 pF and ncasc is fed from Icp/4.
+- Make-before-break drives and half-size line dummies (see above).

@@ -1,9 +1,11 @@
 # ugb
 
-The unity-gain buffer holds a pump dummy node (dmp or dmn) at its control line. The line sees only
-MOS gates, and the dummy must absorb the steered current of the pump: about zero while the pump
-idles, up to Icp in either direction while one switch pair is closed, and a step of 2·Icp when the
-pump goes from up alone to dn alone. Two instances are used, vcp to dmp and vcn to dmn.
+The unity-gain buffer holds a pump dummy node at its control line. The line sees only MOS gates.
+The buffer drives the pump's dmp or dmn port, behind which the pump keeps each dummy on 1 pF
+through 1 kΩ, so the capacitor takes the steered current at switching speed and the buffer
+supplies its average: about zero while the pump idles, up to Icp in either direction while one
+switch pair is closed, and 2·Icp when the pump goes from up alone to dn alone. Two instances are
+used, vcp to dmp and vcn to dmn.
 
 ## Design
 
@@ -22,10 +24,12 @@ The buffer is a two-stage amplifier with its output tied to its inverting inputs
   voltage, and this costs −0.13 mV of systematic offset at tt (−0.25 mV at slow).
 - Output. An NMOS common-source device against a PMOS current source of about 240 µA (class A).
   The pump draws at most 88 µA, so the output device never drops under about 150 µA.
-- Compensation. 0.29 pF Miller capacitor (13.75 µm square) with a 2.8 kΩ zero resistor. The
+- Compensation. 0.33 pF Miller capacitor (14.7 µm square) with a 2.8 kΩ zero resistor. The
   long mirror puts a pole-zero pair of the first stage near the crossover, so the crossover was
-  moved down and the zero resistor up. A capacitor on the output slowed the recovery more than it
-  reduced the first excursion, so none is used.
+  moved down and the zero resistor up. The pump's 1 kΩ and 1 pF load the output below the
+  crossover and took the margin to 60.6° at slow with 0.29 pF, so the capacitor grew.
+- The feedback is the output itself. The pump's RC sits beyond it, in cp, so the buffer holds dmp
+  at the line and the dummy departs from it only by the current through 1 kΩ.
 - pd shorts the bias diode. Every branch stops and the output floats with the pump's dummy, which
   is also off.
 
@@ -34,7 +38,7 @@ The buffer is a two-stage amplifier with its output tied to its inverting inputs
 | port | function |
 |---|---|
 | in | control line, gates only |
-| out | dummy node of the pump |
+| out | the pump's dmp or dmn port, which feeds a dummy node through 1 kΩ |
 | ibias | 25 µA sourced by bgr |
 | pd | 1.2 V power-down, high stops every current |
 | vdd25 | supply |
@@ -43,38 +47,43 @@ The buffer is a two-stage amplifier with its output tied to its inverting inputs
 ## Results
 
 The figures come from the schematic with the estimated wire loads, from `make bench-ugb
-CORNER=tt` (slow, fast) and `make bench-cp_lock_ideal CORNER=tt` on 2026-12-21. benches/ugb.sp
-loads the buffer with the real pump at trim 31 (88 µA), with the line pins held at 1.2 V. The
-input range is the span of in over which out stays within 3 mV of in, with the pump idle. The loop
-gain is H/(1 − H) of the closed-loop response H, which is exact here because the feedback is the
-output itself. The load steps come from the pump switching with 60 ps edges through 200 Ω: up
-alone at 5 ns (88 µA), dn alone at 20 ns (176 µA), both idle at 35 ns.
+CORNER=tt` (slow, fast) on 2026-12-21, 10 to 14 s of CPU each. benches/ugb.sp loads the buffer
+with the real pump at trim 31 (88 µA), with the line pins held at 1.2 V. The input range is the
+span of in over which out stays within 3 mV of in, with the pump idle. The loop gain is H/(1 − H)
+of the closed-loop response H, which is exact here because the feedback is the output itself. The
+load steps come from the pump switching with 60 ps edges through 200 Ω: up alone at 5 ns (88 µA),
+dn alone at 20 ns (176 µA), both idle at 35 ns. The step figures are the buffer's own error (out
+− in). The pump's 1 pF takes the edge, so the buffer sees the current ramp in over about 1 ns and
+its error peaks near 1 ns. The dummy node sits a further 88 µA × 1 kΩ below it once the step has
+settled.
 
-| figure (typical) | value | target | deck |
-|---|---|---|---|
-| offset, pump idle | −0.133 mV | ≤ 3 mV | ugb.sp |
-| input range within 3 mV | 0.02 to 2.48 V | 0.6 to 1.9 V | ugb.sp |
-| input capacitance at 10 MHz | 53.9 fF | | ugb.sp |
-| closed-loop bandwidth, peaking | 432 MHz, none | | ugb.sp |
-| phase margin, least of five cases | 70.6° (in at 1.9 V) | ≥ 60° | ugb.sp |
-| phase margin, other cases | 72.3° to 83.3° | | ugb.sp |
-| crossover, highest of five cases | 251 MHz | | ugb.sp |
-| 88 µA step: peak, at 1 ns, within 3 mV after | 18.9 mV, −5.6 mV, 1.11 ns | few mV at 1 ns | ugb.sp |
-| 176 µA step: peak, at 1 ns, at 2 ns | −53.7 mV, 7.1 mV, 1.6 mV | few mV at 1 ns | ugb.sp |
-| 176 µA step: within 3 mV after | 1.27 ns | | ugb.sp |
-| power | 980 µW | | ugb.sp |
-| dmp − vcp in lock, mean of the last 0.5 µs | −0.133 mV | | cp_lock_ideal.sp |
-| dmp − vcp in lock, during a pulse | +9.0 to −6.6 mV | | cp_lock_ideal.sp |
-| dmp − vcp in lock, just before a pulse | −0.129 mV | | cp_lock_ideal.sp |
+| figure | tt | slow | fast | target |
+|---|---|---|---|---|
+| offset, pump idle | −0.133 mV | −0.247 mV | −0.089 mV | ≤ 3 mV |
+| input range within 3 mV | 0.02 to 2.48 V | 0.03 to 2.35 V | 0.01 to 2.50 V | 0.6 to 1.9 V |
+| input capacitance at 10 MHz | 53.8 fF | 54.9 fF | 53.3 fF | |
+| closed-loop bandwidth, peaking | 223 MHz, 0.07 dB | 154 MHz, 0.13 dB | 312 MHz, 0.09 dB | |
+| phase margin, least of five cases | 67.1° | 64.5° | 65.5° | ≥ 60° |
+| crossover, highest of five cases | 174 MHz | 123 MHz | 224 MHz | |
+| 88 µA step: largest error, at 1 ns | 18.1 mV, −17.4 mV | 24.3 mV, −20.2 mV | 15.7 mV, −15.7 mV | |
+| 88 µA step: last outside 3 mV | 4.37 ns | 6.00 ns | 3.26 ns | |
+| 176 µA step: largest error, at 1 and 2 ns | 37.9, 37.9, 25.2 mV | 48.7, 45.3, 43.8 mV | 33.6, 32.4, 14.4 mV | |
+| 176 µA step: last outside 3 mV | 4.58 ns | 6.09 ns | 3.42 ns | |
+| dummy node at 0.3 ns, 1 ns and settled, 88 µA | −16.4, −56.6, −87.7 mV | −15.2, −54.8, −96.9 mV | −17.6, −58.7, −79.8 mV | |
+| power | 980 µW | 882 µW | 1093 µW | |
 
-In lock, up and dn are closed together, so the dummy sees the pump current only during the 5 ps
-skew and the switching edges. The excursion during a pulse has gone by the next edge.
+The least margin is with the pump sinking 88 µA from the dummy (up closed, case 3) at every
+corner. In lock up and dn are closed together, so the dummies carry current only during the
+up/dn width difference, and at 300 ps the dummy moves by about 16 mV (pump at 88 µA). The buffer
+restores it before the next cycle.
 
 ### Mismatch
 
 The pump bench holds both buffers in the locked pump with bgr's bias. Its ten mismatch samples at
 tt, from `signoff sim signoff/sporl.toml pump --corner tt` on 2026-12-21 (schematic), give the
-buffers' offsets as the mean over one locked cycle at zero offset.
+buffers' offsets as the mean over one locked cycle at zero offset. They predate the 0.33 pF
+capacitor and the pump's dummy RC and were not rerun. The offset is a DC figure, which neither
+changes.
 
 | sample | dmp − vcp | dmn − vcn | static phase |
 |---|---|---|---|
@@ -100,26 +109,12 @@ The same command at slow and fast (`--corner slow`, `--corner fast`) holds the n
 and sample 10 at fast gave no value, because bgr's operating point fails in them, with the
 earlier buffer sizes as well.
 
-### Corners
-
-| figure | slow | fast | deck |
-|---|---|---|---|
-| offset | −0.247 mV | −0.089 mV | ugb.sp |
-| input range within 3 mV | 0.03 to 2.35 V | 0.01 to 2.50 V | ugb.sp |
-| closed-loop bandwidth | 256 MHz | 614 MHz | ugb.sp |
-| least phase margin | 70.4° (in at 1.9 V) | 61.5° (in at 1.9 V) | ugb.sp |
-| crossover, highest of five cases | 178 MHz | 316 MHz | ugb.sp |
-| 88 µA step at 1 ns, within 3 mV after | −16.5 mV, 1.77 ns | −0.4 mV, 0.90 ns | ugb.sp |
-| 176 µA step at 1 ns, within 3 mV after | 24.3 mV, 2.18 ns | 1.0 mV, 0.90 ns | ugb.sp |
-| power | 882 µW | 1093 µW | ugb.sp |
-
 ## Misses
 
-- The error 1 ns after a load step is 6 to 7 mV at typical and 17 to 24 mV at slow, more than a
-  few mV. The loop crosses over at about 250 MHz (180 MHz at slow), so it needs 1.1 to 1.3 ns
-  (1.8 to 2.2 ns at slow) to come within 3 mV. A faster loop would need the mirror's pole higher,
-  which the long mirror devices do not allow, or a larger output current than the 3 mW budget
-  leaves. In lock the dummy steps last only the up-dn skew.
+- After a one-sided load step the buffer's error peaks near 1 ns at 18 mV (tt) to 24 mV (slow) for
+  88 µA and stays outside 3 mV for 3.3 to 6.1 ns. The pump's dummy RC spreads the step over 1 ns
+  and the buffer's loop (123 to 224 MHz crossover) follows it. Such steps come only far from
+  lock; in lock the dummies carry current for the up/dn width difference alone.
 - With mismatch, sample 3 holds dmn 4.2 mV below vcn against the plan's 3 mV.
 
 ## Failures
@@ -136,3 +131,8 @@ earlier buffer sizes as well.
   +7.1 and −7.3 mV in sample 7 of the pump bench at tt, and its static phase read 53.3 ps against
   40 ps. The longer devices and the larger Miller capacitor above fixed it (see
   doc/failures.md).
+- With the pump's 1 kΩ and 1 pF on its output and 0.29 pF of Miller capacitance the least margin
+  was 62.8°, 60.6° and 60.7° at tt, slow and fast. 0.33 pF gives 67.1°, 64.5° and 65.5°.
+- The load-step settling measures looked for the last crossing of +3 and −3 mV. Behind the RC the
+  error after the 88 µA step stayed under +3 mV, the measure failed and the run gave no figure.
+  The deck now takes the last time outside ±3 mV in each window.
