@@ -95,7 +95,10 @@ figure is systematic only, because the benches run no mismatch samples.
 
 With both buffers (980 µW each at tt, ugb.md) and the cmfb (198 µW, cmfb.sp), the pump's chain
 draws 2.56 mW at tt and 2.82 mW at fast in these benches' idle operating points, within 3 mW.
-The switch edges add no pump power, because the shifters supply the gate charge.
+A copy of cp_lock_ideal.sp cut to 0.6 µs (trim 16, up 5 ps ahead of dn every 10 ns) read
+2.557 mW over its last 0.2 µs at tt, 96 s of CPU. The switch edges add no pump power, because the
+drives supply the gate charge. The same run read the buffers at −0.12 mV from the lines on
+average and +3.6 to −2.3 mV during a pulse (+9.0 to −6.6 mV with the dummies on 5 fF).
 
 ## Charge per cycle
 
@@ -235,8 +238,14 @@ corner, in place of the ring itself. Each run at a corner does the following.
   which it is zero. dmp − vcp and dmn − vcn are the means over the last ripple cycle.
 - spur_dbc = 20·log10(Kvco·V1/(2·fref)).
 
-The pump bench was not run on the present cells. Its last figures (CI run of 00f4d39,
-doc/runs/pump_*.md) belong to the 187.9 µm reference and the dummies on 5 fF.
+`signoff sim signoff/sporl.toml pump --corner tt -j 1` on the present cells on 2026-12-21
+(schematic, 754 s of CPU with ten mismatch samples, 88 s without) picked band 5 (1050.5 MHz/V) and
+trim 10 by the loop's present law, and read Icp 36.8 µA at that code from bgr's 20.16 µA, a static
+phase of 1.85 ps and a reference spur of −74.3 dBc. Its charge against offset over ±25 ps is
+56.2 µA, 1.53 Icp, with the PFD and the shifters in the path, where the switch stage alone reads
+1.02 to 1.06 at ±20 ps (above). The ten samples read a static phase of 0.29 to 29.0 ps (row
+static_phase_mismatch, at most 40 ps; 33.0 ps before), a spur of −77.5 to −49.9 dBc and a charge
+against offset of 27.9 to 77.7 µA. The bench was not run at slow or fast.
 
 benches/pump_rails.sp is the deck for the model's supply part. It runs the same cells at trim 16
 with ref and fb together and the lines started at VCM, with the ref and fb buffers on a quiet bench

@@ -81,9 +81,8 @@ restores it before the next cycle.
 
 The pump bench holds both buffers in the locked pump with bgr's bias. Its ten mismatch samples at
 tt, from `signoff sim signoff/sporl.toml pump --corner tt` on 2026-12-21 (schematic), give the
-buffers' offsets as the mean over one locked cycle at zero offset. They predate the 0.33 pF
-capacitor and the pump's dummy RC and were not rerun. The offset is a DC figure, which neither
-changes.
+buffers' offsets as the mean over one locked cycle at zero offset. The table below predates the
+0.33 pF capacitor and the pump's dummy RC.
 
 | sample | dmp − vcp | dmn − vcn | static phase |
 |---|---|---|---|
@@ -103,11 +102,18 @@ The spread is 1.5 mV rms for dmp and 1.8 mV for dmn, against +7.1 and −7.3 mV 
 the earlier sizes. Sample 7 keeps its static phase with small buffer offsets, so the rest of
 it is the pump's own mismatch.
 
-The same command at slow and fast (`--corner slow`, `--corner fast`) holds the nominal rows at
-1.9 and 0.2 ps of static phase and −81.8 and −98.2 dBc of reference spur. Its samples there read
-1.5 to 7.6 ps (slow) and 1.8 to 10.5 ps (fast), with the buffers within 4.3 mV. Sample 6 at slow
-and sample 10 at fast gave no value, because bgr's operating point fails in them, with the
-earlier buffer sizes as well.
+The same command on the present cells (2026-12-21, 754 s of CPU) reads the nominal buffers at
++0.45 mV (dmp − vcp) and +0.41 mV (dmn − vcn) and the ten samples at −2.2 to +6.0 mV and −0.7 to
++4.1 mV. Three samples are beyond 3 mV. The mean over a locked cycle now also holds the buffer's
+own error while it feeds the dummy's capacitor through 1 kΩ, which puts the nominal rows 0.4 mV
+above the static offset of ugb.sp. The input stage is unchanged; the netlist around it is not, so
+the samples need not be the same draws as the table's. Their static phase lies within 29.0 ps.
+
+With the earlier cells the same command at slow and fast (`--corner slow`, `--corner fast`) held
+the nominal rows at 1.9 and 0.2 ps of static phase and −81.8 and −98.2 dBc of reference spur. Its
+samples there read 1.5 to 7.6 ps (slow) and 1.8 to 10.5 ps (fast), with the buffers within
+4.3 mV. Sample 6 at slow and sample 10 at fast gave no value, because bgr's operating point fails
+in them, with the earlier buffer sizes as well. It was not rerun at slow or fast.
 
 ## Misses
 
@@ -115,7 +121,8 @@ earlier buffer sizes as well.
   88 µA and stays outside 3 mV for 3.3 to 6.1 ns. The pump's dummy RC spreads the step over 1 ns
   and the buffer's loop (123 to 224 MHz crossover) follows it. Such steps come only far from
   lock; in lock the dummies carry current for the up/dn width difference alone.
-- With mismatch, sample 3 holds dmn 4.2 mV below vcn against the plan's 3 mV.
+- With mismatch, the locked buffers sit up to 6.0 mV (dmp, sample 3) and 4.1 mV (dmn, sample 4)
+  from their lines in the pump bench at tt, against the plan's 3 mV.
 
 ## Failures
 
