@@ -1,4 +1,5 @@
 import math
+import re
 import resource
 import sys
 
@@ -6,7 +7,7 @@ import numpy
 
 from . import decks, linear, noise
 from .instances import instance, name, nets
-from sporlsim import measure, ngspice, seed  # noqa: E402
+from sporlsim import charge, measure, ngspice, seed  # noqa: E402
 
 REFERENCE_HZ = 100e6
 RATIOS = (24, 28, 32)
@@ -33,12 +34,73 @@ def cpu_seconds():
 
 # RING DECKS
 RING_OPTIONS = ".option method=trap rshunt=1e12"
+SOLUTION_HEADING = "Initial Transient Solution"
+
+
+def logged_solution(text):
+    """Node voltages of the first initial transient solution that an ngspice log lists."""
+    start = text.find(SOLUTION_HEADING)
+    if start < 0:
+        raise FitError("the log lists no initial transient solution")
+    found = {}
+    for line in text[start:].splitlines()[1:]:
+        words = line.split()
+        if not words:
+            if found:
+                break
+            continue
+        if len(words) != 2 or words[0] in ("Node", "----") or "#" in words[0]:
+            continue
+        try:
+            found[words[0].lower()] = float(words[1])
+        except ValueError as error:
+            raise FitError(f"the initial transient solution holds '{line.strip()}'") from error
+    if not found:
+        raise FitError("the initial transient solution lists no node")
+    return found
+
+
+class Starts:
+    """Operating points of the ring decks run so far, handed on as Newton's start to the next deck
+    while that lets Newton converge at once. At tt and fast it does, and saves the gmin stepping of
+    a cold start (about 2 of 15 s a band run at tt). At slow a deck still steps from any start, even
+    its own solution, and then takes twice as long, so one such deck ends the handing on."""
+
+    STEPPING = re.compile(r"gmin stepping|source stepping", re.I)
+
+    def __init__(self):
+        self.solutions = {}
+        self.helps = True
+
+    def guess(self, band):
+        return self.solutions.get(band) if self.helps else None
+
+    def note(self, text, guessed, band=None):
+        """Takes a finished deck's log; band, when given, keeps its solution for later decks."""
+        if guessed and self.STEPPING.search(text):
+            self.helps = False
+        if band is not None:
+            self.solutions[band] = logged_solution(text)
+
+
+def guess_lines(solution, held_nets=()):
+    """.nodeset from another run's solution, leaving out the nets that an .ic holds."""
+    held = {net.lower() for net in held_nets}
+    items = [f"v({node})={value:.6g}" for node, value in solution.items() if node not in held]
+    lines, line = [], ".nodeset"
+    for item in items:
+        if len(line) + len(item) > 200:
+            lines.append(line)
+            line = "+"
+        line += " " + item
+    return lines + [line] if items else []
 
 
 def ring_deck(ctx, held, band, vd, ibias_step=None, pd="0", band_code=None, extra=(), ring_vdd12=False,
-              options=RING_OPTIONS):
+              options=RING_OPTIONS, guess=None):
     """Ring with bgr's bias and its loads (div2, div2, cml2cmos, outbuf), vd and codes from bench
-    sources; vd, pd and the band bits may be PWL strings."""
+    sources; vd, pd and the band bits may be PWL strings. guess is a solution of another ring deck,
+    from which Newton starts its operating point."""
     params = ctx.params()
     vdd = params["vdd"]
     lines = decks.preamble(ctx, f"* ring, band {band}")
@@ -69,8 +131,11 @@ def ring_deck(ctx, held, band, vd, ibias_step=None, pd="0", band_code=None, extr
               "Cload_ck4 ck4 0 60f", "Cload_ck4b ck4b 0 20f",
               "Cload_p clk_p 0 100f", "Cload_n clk_n 0 100f",
               "Bdiff diff 0 V = V(op0) - V(on0)",
-              *extra,
-              options]
+              *extra]
+    if guess:
+        bgr_nets = [f"{name('bgr')}.{node}" for node in seed.NODES] + list(decks.LEVELS)
+        lines += guess_lines(guess, bgr_nets)
+    lines.append(options)
     return lines
 
 
@@ -82,17 +147,21 @@ def window_frequency(edges, start, stop):
     return (inside.size - 1) / (inside[-1] - inside[0])
 
 
-def ring_sweep(ctx, held, band, low_hz, high_hz):
-    """f(vd) of one band at VD_POINTS, each level held in turn in one transient."""
+def ring_sweep(ctx, held, band, low_hz, high_hz, starts=None, start_from=None):
+    """f(vd) of one band at VD_POINTS, each level held in turn in one transient; with starts, Newton
+    starts from the solution of band start_from, and this band's own is kept."""
     start = START_CYCLES / low_hz
     dwell = (SETTLE_CYCLES + MEASURE_CYCLES) / low_hz
     stop = start + len(VD_POINTS) * dwell
     max_step = 1 / (STEPS_PER_CYCLE * high_hz)
     vd = decks.pwl(decks.steps(start, list(VD_POINTS), dwell))
-    lines = ring_deck(ctx, held, band, vd, extra=[KICK])
+    guess = starts.guess(start_from) if starts else None
+    lines = ring_deck(ctx, held, band, vd, extra=[KICK], guess=guess)
     lines += [".control", f"tran 1p {stop:.6e} 0 {max_step:.3e}",
               f"wrdata ring_b{band}.txt v(diff)", ".endc", ".end"]
-    ngspice.run("\n".join(lines) + "\n", ctx.folder, name=f"ring_b{band}")
+    _, text = ngspice.run("\n".join(lines) + "\n", ctx.folder, name=f"ring_b{band}")
+    if starts:
+        starts.note(text, guess is not None, band)
     time, (diff,) = ngspice.read_wrdata(ctx.folder / f"ring_b{band}.txt", 1)
     edges = measure.crossings(time, diff, 0.0, "rise")
     found = {}
@@ -103,6 +172,32 @@ def ring_sweep(ctx, held, band, low_hz, high_hz):
         except FitError as error:
             raise FitError(f"band {band} at vd = {level} V: {error}") from error
     return found
+
+
+def ring_bands(ctx, held, starts):
+    """f(vd) of every band from the slowest up, each band's windows and step from the one below,
+    and its operating point from there too."""
+    table = {0: ring_sweep(ctx, held, 0, FIRST_BAND_LOW_HZ, FIRST_BAND_HIGH_HZ, starts)}
+    for band in range(1, 8):
+        low, high = 0.98 * table[band - 1][VD_POINTS[0]], 1.15 * table[band - 1][VD_POINTS[-1]]
+        table[band] = ring_sweep(ctx, held, band, low, high, starts, band - 1)
+    return table
+
+
+def ring_bands_top(ctx, held, top_hz, starts):
+    """f(vd) from the fastest band down to the first one below top_hz at vd = 0, which brackets it,
+    and at least the two fastest.
+
+    Each band below the first takes its windows and step from the one above it: neighbouring bands
+    lie 8 to 12 % apart at every corner (osc), so 0.8 of the band above at -dV stays below the next
+    band's lowest frequency and the band above's top stays above its highest."""
+    table = {7: ring_sweep(ctx, held, 7, FIRST_BAND_LOW_HZ, 2 * FIRST_BAND_HIGH_HZ, starts)}
+    for band in range(6, -1, -1):
+        low, high = 0.8 * table[band + 1][VD_POINTS[0]], table[band + 1][VD_POINTS[-1]]
+        table[band] = ring_sweep(ctx, held, band, low, high, starts, band + 1)
+        if table[band][0.0] < top_hz:
+            break
+    return table
 
 
 # IMPULSE SENSITIVITY, WAKE AND BAND STEP
@@ -142,15 +237,19 @@ def read_lock(ctx, name_):
     return time, dict(zip(WAVES_LOCK, vectors))
 
 
-def isf_run(ctx, held, band, vd, frequency):
+def isf_run(ctx, held, band, vd, frequency, starts=None):
     """Charge kicks into op0 at the lock point, the ring started from its operating point."""
     period = 1 / frequency
     times, signs = noise.kick_schedule(KICKS_AFTER * period, period, ISF_PHASES, ISF_SPACING)
     stop = times[-1] + (ISF_SPACING + 0.5) * period
-    lines = ring_deck(ctx, held, band, f"{vd:.6f}", extra=[KICK, kick_source(times, signs, ISF_CHARGE)])
+    guess = starts.guess(band) if starts else None
+    lines = ring_deck(ctx, held, band, f"{vd:.6f}", extra=[KICK, kick_source(times, signs, ISF_CHARGE)],
+                      guess=guess)
     lines += [".control", f"tran 1p {stop:.6e} 0 {period / ISF_STEPS_PER_CYCLE:.3e}",
               *lock_waves("isf"), ".endc", ".end"]
-    ngspice.run("\n".join(lines) + "\n", ctx.folder, name="isf")
+    _, text = ngspice.run("\n".join(lines) + "\n", ctx.folder, name="isf")
+    if starts:
+        starts.note(text, guess is not None)
     time, waves = read_lock(ctx, "isf")
     return {"time": time, "waves": waves, "kicks": times, "signs": signs, "period": period}
 
@@ -416,12 +515,11 @@ def loaded_lines(ctx, bgr, band, vd, trim, ring_load):
 
 # PFD AND PUMP TIMING
 # Offsets of fb against ref, one per cycle (positive: fb lags, so up is the wider pulse). A quiet
-# cycle starts the deck, then come the gain and dead-zone points and the lock detector's. The PFD
-# and pump forget a cycle within a few ns, so the deck runs at 200 MHz to halve its cost.
+# cycle starts the deck, then come the points of the dead zone and the stage gains, and the lock
+# detector's. The PFD and pump forget a cycle within a few ns, so the deck runs at 200 MHz to halve
+# its cost. The charge against the offset is measured apart (charge_entry).
 OFFSETS = (0.0, 0.0, 100e-12, -100e-12, 10e-12, -10e-12,
            250e-12, -250e-12, 350e-12, -350e-12, 450e-12, -450e-12)
-# the gain points alone, for the other trim codes that the logic picks at this corner
-GAIN_OFFSETS = OFFSETS[:6]
 STAGE_OFFSET = 10e-12
 TIMING_PERIOD = 5e-9
 FIRST_EDGE = 2e-9
@@ -485,8 +583,9 @@ def pump_timing_deck(ctx, bgr, vd, trim, ring_load, offsets=OFFSETS, name_="pump
     lines.append(".ic " + " ".join(f"v({node})={held[line]:.6f}" for node, line in
                                    (("vcp", "vcp"), ("c1p", "vcp"), ("dmp", "vcp"),
                                     ("vcn", "vcn"), ("c1n", "vcn"), ("dmn", "vcn"))))
-    # Against a 2 ps step, a 20 ps step read the charge gain 19 % high at fast and 7 % low at slow,
-    # because the widths at +-10 ps come from too few points on each edge. 10 ps agrees within 1.5 %.
+    # Against a 2 ps step, a 20 ps step read the charge per unit offset at +-10 ps 19 % high at fast
+    # and 7 % low at slow, because the widths come from too few points on each edge. 10 ps agrees
+    # within 1.5 %.
     lines += [PUMP_OPTIONS, ".control", f"tran 1p {stop:.6e} 0 {PUMP_STEP:.0e}",
               f"wrdata {name_}.txt " + " ".join(PUMP_PROBES), ".endc", ".end"]
     return lines
@@ -549,21 +648,6 @@ def near_charges(charges):
     return {offset: value for offset, value in charges.items() if abs(offset) <= 100e-12}
 
 
-def charge_excess(charges, icp, gain_ratio):
-    """The width over which the pump delivers gain_ratio times Icp before its slope falls to Icp,
-    from the offsets of 250 ps and beyond: the extra charge there over Icp, less each offset,
-    divided by gain_ratio - 1. Each offset is paired with its opposite, so the zero-charge offset
-    drops out."""
-    far = sorted(offset for offset in charges if offset >= 250e-12 and -offset in charges)
-    if not far:
-        raise FitError("no pair of offsets at 250 ps or beyond for the pump's charge excess")
-    extra = [(charges[offset] - charges[-offset]) / (2 * icp) - offset for offset in far]
-    mean = float(numpy.mean(extra))
-    if gain_ratio <= 1.0 or mean <= 0.0:
-        return 0.0
-    return mean / (gain_ratio - 1.0)
-
-
 def pulse_width(time, wave, level, start, stop):
     """Width at level of the first pulse that rises inside [start, stop]."""
     rises = measure.crossings(time, wave, level, "rise")
@@ -597,17 +681,9 @@ def stage_gains(time, waves, ref, offsets, charges, vdd, vdd25, icp):
     return {"pfd": pfd / (2 * STAGE_OFFSET), "shifter": shifter / pfd, "switches": pump / shifter}
 
 
-def gain_figures(time, waves, vdd, icp, offsets=GAIN_OFFSETS):
-    """The charge gain over Icp and the zero-charge offset of a run of the gain points alone."""
-    ref, _ = reference_edges(time, waves, vdd, offsets)
-    charges, _ = cycle_charges(time, waves["iq"], ref, offsets)
-    curve = charge_curve(near_charges(charges))
-    return {"gain_ratio": curve["gain_a"] / icp, "offset_s": curve["offset_s"]}
-
-
 def timing_figures(time, waves, vdd, vdd25, icp):
-    """Delays, reset pulse, gain, dead zone, charge delay and lock-detector window of the PFD and
-    pump, and the gain of each stage."""
+    """Delays, reset pulse, dead zone, charge delay and lock-detector window of the PFD and pump,
+    and the gain of each stage."""
     half = vdd / 2
     ref, fb = reference_edges(time, waves, vdd, OFFSETS)
     up_rise = measure.crossings(time, waves["up_h"], vdd25 / 2, "rise")
@@ -633,7 +709,6 @@ def timing_figures(time, waves, vdd, vdd25, icp):
     charges, waves_by_offset = cycle_charges(time, waves["iq"], ref, OFFSETS)
     curve = charge_curve(near_charges(charges))
     stages = stage_gains(time, waves, ref, list(OFFSETS), charges, vdd, vdd25, icp)
-    excess = charge_excess(charges, icp, curve["gain_a"] / icp)
 
     delays = []
     reference_t, reference_i = waves_by_offset[0.0]
@@ -654,12 +729,18 @@ def timing_figures(time, waves, vdd, vdd25, icp):
         low = max([o for o in quiet_offsets if o < min(loud_offsets)], default=200e-12)
         edges.append((low + min(loud_offsets)) / 2)
     return {"ref_delay_s": float(ref_delay), "fb_delay_s": float(fb_delay),
-            "reset_s": float(numpy.mean(resets)), "gain_a": curve["gain_a"],
-            "gain_ratio": curve["gain_a"] / icp, "offset_s": curve["offset_s"],
+            "reset_s": float(numpy.mean(resets)), "offset_s": curve["offset_s"],
             "dead_zone_s": curve["dead_zone_s"], "charge_delay_s": float(numpy.mean(delays)),
             "lkd_window_s": float(min(edges)), "lkd_lag_s": float(edges[0]), "lkd_lead_s": float(edges[1]),
-            "stage_gains": stages, "excess_s": excess,
-            "curve": [[float(offset), float(charges[offset] / icp)] for offset in sorted(charges)]}
+            "stage_gains": stages}
+
+
+# PUMP CHARGE
+def charge_entry(curve):
+    """The set's record of the pump's measured charge curve: its code, the DC Icp there, the
+    zero-charge offset, and [offset from the zero, slope over Icp] at each point."""
+    return {"code": int(curve["trim"]), "icp_a": float(curve["icp_a"]), "zero_s": float(curve["zero_s"]),
+            "slopes": [[float(step), float(value)] for step, value in sorted(curve["slopes"].items())]}
 
 
 # RING SENSITIVITIES
@@ -670,13 +751,15 @@ STATIC_FROM_CYCLES = 2.5
 STATIC_STEPS = {"vdd25": 0.05, "vcm": 0.05, "ibias": 2.5e-6, "vdd12": 0.06}
 
 
-def ring_static(ctx, held, band, vd, frequency):
+def ring_static(ctx, held, band, vd, frequency, starts=None):
     """The ring's frequency at the lock point and its change per unit of each perturbation."""
     params = ctx.params()
     period = 1 / frequency
     stop = STATIC_STOP_CYCLES * period
     extra = [KICK]
-    lines = ring_deck(ctx, held, band, f"{vd:.6f}", ibias_step="0", extra=extra, ring_vdd12=True)
+    guess = starts.guess(band) if starts else None
+    lines = ring_deck(ctx, held, band, f"{vd:.6f}", ibias_step="0", extra=extra, ring_vdd12=True,
+                      guess=guess)
     runs = {"base": [], "vdd25": [f"alter v25ring = {params['vdd25'] + STATIC_STEPS['vdd25']}"],
             "vcm": [f"alter vdcm = {STATIC_STEPS['vcm']}"], "ibias": [f"alter istep = {STATIC_STEPS['ibias']}"]}
     restore = {"base": [], "vdd25": [f"alter v25ring = {params['vdd25']}"], "vcm": ["alter vdcm = 0"],
@@ -689,7 +772,9 @@ def ring_static(ctx, held, band, vd, frequency):
         lines += alterations + [f"tran 1p {stop:.6e} 0 {period / STEPS_PER_CYCLE:.3e}",
                                 f"wrdata static_b{band}_{run}.txt v(diff)"] + restore[run]
     lines += [".endc", ".end"]
-    ngspice.run("\n".join(lines) + "\n", ctx.folder, name=f"static_b{band}")
+    _, text = ngspice.run("\n".join(lines) + "\n", ctx.folder, name=f"static_b{band}")
+    if starts:
+        starts.note(text, guess is not None)
     found = {}
     for run in runs:
         time, (diff,) = ngspice.read_wrdata(ctx.folder / f"static_b{band}_{run}.txt", 1)
@@ -745,28 +830,46 @@ def ring_noise_deck(ctx, band, vd, bias, points, weights, only=None, shunt=RING_
     return lines
 
 
+def noise_deck(ctx, band, vd, bias, points, weights, only, shunt, deck_name):
+    """Runs the noise deck for the points in only; an operating point that fails leaves its point
+    without a spectrum, any other error stops the fit."""
+    lines = ring_noise_deck(ctx, band, vd, bias, points, weights, only=only, shunt=shunt)
+    try:
+        ngspice.run("\n".join(lines) + "\n", ctx.folder, name=deck_name)
+    except ngspice.SimulationError:
+        if seed.convergence_failure((ctx.folder / f"{deck_name}.log").read_text()) is None:
+            raise
+    for point in only:
+        if not (ctx.folder / f"ring_noise_{point}.txt").is_file():
+            print(f"ring noise: no operating point at bias point {point} with rshunt = {shunt:g}",
+                  file=sys.stderr)
+
+
 def ring_noise(ctx, band, vd, bias, points, weights):
     """Spectrum (1/Hz) of the ISF-weighted noise at each bias point."""
     order = list(RING_NOISE_SHUNTS)
     for point in range(len(points)):
+        (ctx.folder / f"ring_noise_{point}.txt").unlink(missing_ok=True)
+
+    # The first point finds the shunt that serves, and the others share one deck with it, which
+    # spares a load of the kit's libraries for each. A point left without a spectrum there is run
+    # alone with the other shunts.
+    tried = {}
+    rest = list(range(1, len(points)))
+    for index, point in enumerate([0] + rest):
         output = ctx.folder / f"ring_noise_{point}.txt"
-        output.unlink(missing_ok=True)
-        for shunt in list(order):
-            lines = ring_noise_deck(ctx, band, vd, bias, points, weights, only=[point], shunt=shunt)
-            deck_name = f"ring_noise_{point}_{shunt:g}"
-            try:
-                ngspice.run("\n".join(lines) + "\n", ctx.folder, name=deck_name)
-            except ngspice.SimulationError:
-                reason = seed.convergence_failure((ctx.folder / f"{deck_name}.log").read_text())
-                if reason is None:
-                    raise
+        if index == 1:
+            shunt = order[0]
+            noise_deck(ctx, band, vd, bias, points, weights, rest, shunt, f"ring_noise_rest_{shunt:g}")
+            tried = {other: shunt for other in rest}
+        if output.is_file():
+            continue
+        for shunt in [value for value in order if value != tried.get(point)]:
+            noise_deck(ctx, band, vd, bias, points, weights, [point], shunt, f"ring_noise_{point}_{shunt:g}")
             if output.is_file():
-                if shunt != order[0]:
-                    order.remove(shunt)
-                    order.insert(0, shunt)
+                order.remove(shunt)
+                order.insert(0, shunt)
                 break
-            print(f"ring noise: no operating point at bias point {point} with rshunt = {shunt:g}",
-                  file=sys.stderr)
         else:
             raise FitError(f"the ring's noise deck found no operating point at bias point {point} "
                            f"with any of rshunt = {', '.join(f'{s:g}' for s in RING_NOISE_SHUNTS)}")
@@ -1057,28 +1160,11 @@ def fit(ctx, trim_code, log=print, loop_only=False):
     held = stage("bgr seed", seed.bgr, ctx)
     top_hz = max(linear.RATIOS.values()) * REFERENCE_HZ
 
-    def sweep():
-        table, low, high = {}, FIRST_BAND_LOW_HZ, FIRST_BAND_HIGH_HZ
-        for band in range(8):
-            table[band] = ring_sweep(ctx, held, band, low, high)
-            low, high = 0.98 * table[band][VD_POINTS[0]], 1.15 * table[band][VD_POINTS[-1]]
-        return table
-
-    def sweep_top():
-        # From the fastest band down to the first one below 3.2 GHz at vd = 0, which brackets it.
-        # Each band below the first takes its windows and step from the one above it, as the full
-        # sweep does from the one below: neighbouring bands lie 8 to 12 % apart at every corner
-        # (osc), so 0.8 of the band above at -dV stays below the next band's lowest frequency and
-        # the band above's top stays above its highest.
-        table, low, high = {}, FIRST_BAND_LOW_HZ, 2 * FIRST_BAND_HIGH_HZ
-        for band in range(7, -1, -1):
-            table[band] = ring_sweep(ctx, held, band, low, high)
-            if table[band][0.0] < top_hz and len(table) > 1:
-                break
-            low, high = 0.8 * table[band][VD_POINTS[0]], table[band][VD_POINTS[-1]]
-        return table
-
-    table = stage("ring bands", sweep_top if loop_only else sweep)
+    starts = Starts()
+    if loop_only:
+        table = stage("ring bands", ring_bands_top, ctx, held, top_hz, starts)
+    else:
+        table = stage("ring bands", ring_bands, ctx, held, starts)
     params = {"corner": ctx.corner, "temp_c": params_corner["temp"], "vdd": vdd,
               "vdd25": params_corner["vdd25"], "fref_hz": REFERENCE_HZ,
               "ring": {"vd_v": list(VD_POINTS),
@@ -1111,24 +1197,14 @@ def fit(ctx, trim_code, log=print, loop_only=False):
     timing = timing_figures(time, waves, vdd, params_corner["vdd25"], icp[trim])
     params["pfd"] = {key: timing[key] for key in ("reset_s", "dead_zone_s", "ref_delay_s", "fb_delay_s",
                                                   "lkd_window_s")}
-
-    # The gain falls as Icp rises, so it is also taken at the least and the largest code that the
-    # trim picks here, count errors included, and the loop reads it at its own code.
-    gains = {trim: timing["gain_ratio"]}
-    codes = trim_codes(params, targets, trim_code)
-    for code in sorted({min(codes), max(codes)} - set(gains)):
-        time, waves = stage(f"pump gain, code {code}", pump_timing, ctx, bias, top["vd"], code,
-                            ring_in["line_f"], GAIN_OFFSETS, f"pump_{code}")
-        gains[code] = gain_figures(time, waves, vdd, icp[code])["gain_ratio"]
-    params["model"] = {"pump_gain_ratio": timing["gain_ratio"], "pump_delay_s": timing["charge_delay_s"],
-                       "pump_offset_s": timing["offset_s"],
+    params["model"] = {"pump_delay_s": timing["charge_delay_s"], "pump_offset_s": timing["offset_s"],
                        "pump_stage_gains": timing["stage_gains"], "cpu_s": stages}
-    # The measured charge per cycle over Icp at each offset of the timing deck, at its code: the
-    # loop's check predicts its plates' change from it, where its offsets lie between the points
-    # from which g and excess_s are taken.
-    params["pump_charge"] = {"gain_by_code": {str(code): gains[code] for code in sorted(gains)},
-                             "excess_s": timing["excess_s"],
-                             "curve_s": timing["curve"], "curve_code": trim}
+
+    # The pump's charge curve at the trim code, from the same measurement as the pump bench. The
+    # model takes the pump as linear at icp_a, and the curve is the evidence for it.
+    standing = stage("pump charge bias", charge.bias, ctx, held)
+    curve = stage("pump charge", charge.measure_curve, ctx, standing, trim, top["vd"])
+    params["pump_charge"] = charge_entry(curve)
     if loop_only:
         return params
 
@@ -1136,9 +1212,9 @@ def fit(ctx, trim_code, log=print, loop_only=False):
     for msel, entry in targets.items():
         if entry["band"] not in statics:
             statics[entry["band"]] = stage(f"ring sensitivities, band {entry['band']}", ring_static, ctx,
-                                           held, entry["band"], entry["vd"], entry["f_hz"])
+                                           held, entry["band"], entry["vd"], entry["f_hz"], starts)
 
-    kicks = stage("impulse sensitivity", isf_run, ctx, held, top["band"], top["vd"], top["f_hz"])
+    kicks = stage("impulse sensitivity", isf_run, ctx, held, top["band"], top["vd"], top["f_hz"], starts)
     isf = noise.ring_isf(kicks["time"], kicks["waves"], kicks["kicks"], kicks["signs"], ISF_CHARGE,
                          kicks["period"], ISF_SETTLE)
     points, weights = noise.bias_points(kicks["time"], kicks["waves"], isf, BIAS_POINTS, RING_NODES)
@@ -1184,19 +1260,6 @@ def fit(ctx, trim_code, log=print, loop_only=False):
         "supply": supply,
     })
     return params
-
-
-def trim_codes(params, targets, trim_code):
-    """Every code that the trim picks at the targets' ratios, with each count error of the loop's
-    spread."""
-    codes = set()
-    for msel, entry in targets.items():
-        for error in linear.COUNT_ERRORS:
-            counts = linear.counts(params, entry["band"], msel, error)
-            codes.add(trim_code(*counts, msel))
-    if not codes or not all(0 <= code < len(params["icp_a"]) for code in codes):
-        raise FitError(f"the trim picks codes {sorted(codes)} outside the pump's table")
-    return sorted(codes)
 
 
 def fit_filter(f_hz, admittance):

@@ -64,7 +64,7 @@ starts in lock from the settling run's state and makes no register write.
 | range_high | osc.f_max_ghz (GHz) | ≥ 3.2 | 4.418 | 3.541 | 5.537 | schematic |
 | band_overlap | osc.overlap_min_pct (%) | ≥ 30 | 55.2 | 41.8 | 65.3 | schematic |
 | vd_lock (own row and goal) | osc.vd_lock_max (V) | ≤ 0.3 | 0.083 | 0.139 | 0.133 | schematic |
-| ring_vdd25 (own row) | osc.ring_vdd25_ppm_v_max (ppm/V) | ≤ 3500 | 2389 | 3183 | 3259 | schematic |
+| ring_vdd25 (own row) | osc.ring_vdd25_ppm_v_max (ppm/V) | ≤ 3500 | 3264 | 3997, missed | 4035, missed | schematic, see below |
 | ring_vdd12_static, ring_vdd12_1mhz (own rows) | ring_band (ppm/V) | ≤ 200 | 0.0, 4.3 | 8.7, 15.3 | 0.0, 3.7 | schematic |
 | ring_drift_vd, ring_drift_kvco (own rows) | ring_drift (V, MHz/V) | ≤ 0.35, ≥ 600 | 0.109, 625 | | | schematic, −40 to 125 °C |
 | fb_path_vdd12 (own row) | fbpath.path_vdd12_ps_v (ps/V) | ≤ 35 | 14.1 | 16.1 | 18.9 | schematic |
@@ -91,7 +91,10 @@ starts in lock from the settling run's state and makes no register write.
 | pump_static_phase (own row) | pump.static_phase_ps (ps) | ≤ 40 | 2.1 | 1.9 | 0.20 | schematic |
 
 Every figure in the table comes from one clean clone's CI run (`.ci/run`, 2026-12-21, commit
-00f4d39, `signoff run signoff/sporl.toml`), which ended SIGNOFF OPEN. The missed rows stand on
+00f4d39, `signoff run signoff/sporl.toml`), which ended SIGNOFF OPEN, except ring_vdd25. In that
+run osc's vdd25 runs left the ring's band inputs unconnected, so its 2389, 3183 and 3259 ppm/V came
+from one ring state in every band. The figures above are from `python3 benches/osc.py --corner
+CORNER` on 2026-12-21 with the inputs connected (doc/failures.md). The missed rows stand on
 signoff/pending with their reasons. The loop picks band 5, 7 and 3 (Kvco 1046, 759 and
 1397 MHz/V, trim 10, 17 and 3) at tt, slow and fast, from the ring of the model's committed set.
 
@@ -121,33 +124,40 @@ the last 32 cycles and drift less than 5 ps over the last 20. The check run stop
 edge after the divider's release and starts the reference 60 ps later, so fb leads by about 130 ps
 from the settled offset. It must then count eight ÷4 clocks in each of ten fb periods, keep the
 mean fb period within 0.2 % of 10 ns, and move the C1 plates within ±50 % of the change that the
-pump predicts: 2 Icp Σ E(x) (1 − exp(−(t_end − t)/τ)) / (C1 + C2), with Icp the settling run's
-measured pump current (its charge per cycle against its phase offset), x = e − s each cycle's
-offset from the settled one, E the pump's measured charge per cycle over Icp against the offset
-from its zero, and τ = R C1 C2 / (C1 + C2) for the
-loaded lines at the passive corner. E comes from the model's PFD and pump deck at the corner
-(its twelve offsets from −450 to +450 ps), straight between them and with slope 1 beyond, and its
-extra charge E(x) − x is scaled by (g − 1) at the bench's code over (g − 1) at the deck's. The
-check's offsets run from about −130 to −10 ps, between the deck's ±10 and ±100 ps points, where
-the two-figure charge model (g Icp over a width w, Icp beyond) that the model's trajectory uses
-reads the charge short at fast; the bench prints the ratio with that model as well
-(check_c1_ratio_two_figure). The logic
-must also hold locked at the end of the settling run, with valid set and cal_err clear.
+pump predicts: 2 Icp Σ x (1 − exp(−(t_end − t)/τ)) / (C1 + C2), with x = e − s each cycle's offset
+from the settled one and τ = R C1 C2 / (C1 + C2) for the loaded lines at the passive corner. Icp is
+the settling run's measured pump current (its charge per cycle against its phase offset), which is
+the transistor pump's at the bench's code and corner, so the check leans on nothing fitted. The
+prediction takes the charge as linear in the offset, as a pump with a charge gain of 1 gives it.
+The present pump delivers 2.0 to 2.8 times Icp per unit of offset near lock (doc/model.md), so its
+ratio reads high, and check_correction_ok and locked read 0: 1.67 at tt in `make loop CORNER=tt`
+and 1.74 at slow in a check run alone, both on 2026-12-21. The logic must also hold locked at the
+end of the settling run, with valid set and cal_err clear.
 
-The row model_agreement compares the settling run with the model. The bench takes the model's set
-for its corner from tests/cases/params_CORNER.json, which `make params CORNER=CORNER`
-(benches/model.py --write-params) writes with a sha256 of the cells and the fitting code and the
-kit's model libraries of its run. The loop uses that set only where the digest, the libraries, vdd,
-vdd25 and the temperature all match; a set for the same conditions with another digest stops the
-bench with a request to regenerate it, and at any other corner (a crossing, say) the bench runs
-benches/model.py's loop-only fit itself, beside the settling and check runs. Either way the model
-takes nothing from the loop's runs. The bench's codes (band, Kvco, trim, preset) come from the
-same set's ring, so the committed set spares the ring's band runs as well (model_committed = 1).
-The model's sampled loop (model/linear.py) then runs at the bench's trim code with the pump's
-charge gain, from the measured step and from the preset level less the model's own lock point.
-Both trajectories are taken about their settled offset and start on the first reference edge after
-the release. step_error_pct is their largest difference over the whole settling run as a share of
-the step (doc/model.md).
+The check run also measures the ring's gain on transistors. N over each fb period is the ring's
+mean frequency over it, and a least-squares fit against vd averaged over the same period, with a
+term for the ring's steady drift, gives check_kvco_mhz_v. The bench prints it against the fitted
+model's Kvco in the same band at the same vd (model_kvco_mhz_v, kvco_error_pct). They read 1040 and
+1053 MHz/V (−1.2 %) at tt in `make loop CORNER=tt`, and 747 and 757 MHz/V (−1.3 %) at slow in the
+check run alone, there against the committed set for slow.
+
+The row model_agreement compares the settling run with the model, and everything in it comes
+from the bench's own run. The bench first measures the ring: all eight bands at vd = 0, then the
+band nearest 3.2 GHz at ±0.3 V, each step as two ngspice runs side by side. Its band, Kvco, trim
+and preset come from those runs. In `make loop CORNER=tt` on 2026-12-21 (the schematic) they took
+72 s of CPU and 38 s of wall, and the settling and check runs start after them. benches/model.py's
+loop-only fit then runs beside the settling and check runs, and the model takes nothing from the
+loop's runs. The sets in tests/cases/ serve the logic's testbench alone. The model's sampled loop (model/linear.py)
+runs at the bench's trim code with the model's own pump current and charge law, from the measured
+step and from the preset level less the model's own lock point. Both trajectories are taken about
+their settled offset and start on the first reference edge after the release. step_error_pct is
+their largest difference over the whole settling run as a share of the step (doc/model.md). The
+bench prints the same comparison against the model with its loop gain halved and doubled
+(step_error_half_pct, step_error_double_pct). Rows of the project's own hold both at 20 % or more,
+so that model_agreement is shown to tell a loop gain that is wrong by a factor of 2. In the same
+run at tt they read 129.0 and 72.6 %, against 6.13 % for step_error_pct. That run took 2192 s of
+CPU and 21 minutes of wall on a machine shared with other simulations, the settling run 1137 s,
+the check run 777 s and the model's fit 209 s.
 
 doc/crossings.md holds each block's bench at the crossings of the corners (slow and cold, fast and
 hot at low supply, and passives against transistors), from `make crossings`.
@@ -159,7 +169,7 @@ the corners, and doc/benches/tt.md every figure of every deck at tt from `make b
 | block | figure | tt |
 |---|---|---|
 | ring | Kvco by band, power | 726 to 1259 MHz/V, 8.57 mW (osc) |
-| ring | response to control common mode, to vdd12 | −6.4 MHz/V, 2.6 ppm/V (osc) |
+| ring | response to control common mode, to vdd12 | −6.4 MHz/V, 2.6 ppm/V (make osc-sensitivities) |
 | ring | band step 3 to 4, within 0.1 % | 1.8 ns (ring_band.sp) |
 | ring | drift at a fixed code, −40 to 125 °C | −60 to −171 ppm/K by band, budget 150 (ring_drift.py) |
 | div2, outbuf | power, output swing | 2.20 mW each, 394 mV per side into its load (div2.sp, outbuf.sp) |
@@ -212,15 +222,17 @@ level shifters and pump deliver 2.0 to 2.7 times Icp per unit of phase error, so
 current is 0.43 of the plan's and the model reads 3.44 to 4.72 MHz and at least 58.9°.
 
 After a change to a cell or to the model's fit, `make params CORNER=tt` (slow, fast) rewrites the
-model's set for that corner in tests/cases/, which the logic's testbench and the loop bench read;
-the loop bench stops when a set no longer matches the cells. `make records CHECKOUT=DIR
+model's set for that corner in tests/cases/, which the logic's testbench reads. The logic's bench
+stops when one of the four sets is missing or a corner's set no longer matches the cells and the
+fitting code. `make records CHECKOUT=DIR
 DATE=YYYY-MM-DD` writes what loop, osc, model and pump printed in a signoff run in that checkout to
 doc/runs/.
 
 Other targets: `make bench-NAME CORNER=tt` runs one block bench (benches/NAME.sp), `make loop-full`
-runs the whole loop on transistors alone for 1.5 µs, `make drift` reads the ring's drift over
-temperature at a fixed code, `make fbreg-loop` reads fbreg's loop gain with the loop opened,
-`make loop-behavioural` runs the loop on the behavioural stand-ins of tests/behavioural, `make plots`
-draws the tuning curves and the lock transient into doc/plots, `make params` writes
-tests/cases/params_CORNER.json for the logic's testbench, and `make noise-plot` draws the model's
-phase noise by source.
+runs the whole loop on transistors alone for 1.5 µs, `make osc-sensitivities` adds the ring's
+response to the control pair's common mode and to vdd12 to osc's figures (no row reads them, so CI
+does not run them), `make drift` reads the ring's drift over temperature at a fixed code,
+`make fbreg-loop` reads fbreg's loop gain with the loop opened, `make loop-behavioural` runs the
+loop on the behavioural stand-ins of tests/behavioural, `make plots` draws the tuning curves and the
+lock transient into doc/plots, `make params` writes tests/cases/params_CORNER.json for the logic's
+testbench, and `make noise-plot` draws the model's phase noise by source.

@@ -140,6 +140,38 @@ block notes in doc/blocks carry the figures of each.
   `signoff sim signoff/sporl.toml loop --corner fast` (2026-12-21) read 1.081 on the curve against
   1.564 with the two-figure model from the same waves, and lock = 1.
 
+- **The check run at slow logged a failed Newton solve.** Its log read "doAnalyses: Too many
+  iterations without convergence" at the first stop of the transient, which ngspice held back from
+  its operating point. Newton from the seed's .nodeset stopped on a singular matrix at the internal
+  base of div2a's reference npn, and dynamic gmin stepping then failed 19 of its steps (one on a NaN
+  in the thermal limiter, seen with `set ngdebug`) before it completed. itl1 = 1000, a .nodeset of
+  the deck's own hot solution with the thermal nodes, the default sparse solver in place of KLU,
+  noopiter, gminfactor = 2 and optran did not remove it.
+  The cause is where ngspice 45 starts a VBIC device. In the first iteration every junction sits
+  at vcrit, which ngspice takes from the model's saturation current at tnom (27 °C) but with the
+  thermal voltage of the deck's temperature. For an npn13G2 of Nx = 1 at slow that is 1.22 V and
+  about 475 A at 125 °C, against 0.91 V and 10 mA at 27 °C and 0.70 V and 43 nA at −40 °C.
+  Newton does not come back from there, whatever the .nodeset, because a .nodeset reaches none of
+  a device's internal nodes ("Nodeset on non-existent node"). One diode-connected npn13G2 at the
+  slow models needed gmin stepping at 125 °C at every bias tried from 0.6 to 0.75 V, and at 85 °C
+  and above, while it converged in Newton at 80 °C and below. A copy of the model without the
+  temperature terms of its saturation currents converged in Newton at 125 °C. Every deck of the
+  loop bench at slow went through gmin stepping, and only the check run, which stops and resumes,
+  printed the held-back message.
+  The check deck now marks every npn13G2 off before its run (`alter @q...[off]=1`, 92 devices,
+  seed.off_lines), which starts its junctions at 0 V and its internal nodes beside its terminals.
+  The flag acts only while the operating point is found. The check's operating point at slow then
+  converges in Newton with no stepping and a clean log, in 7.5 s of CPU against 44 s. The HBTs
+  start off only above 27 °C, because at fast (−40 °C) the same start ended in a NaN of the thermal
+  limiter and gmin stepping. At tt and fast the deck is unchanged and its log stays clean. Against
+  the operating point that gmin stepping found, the new one differs by at most 80 µV, and the
+  output load's thermal nodes by 1.4 mK. Only the flip-flops of the disabled fcount differ, which
+  now keep the seed's states.
+  The check run alone at slow (check_job in benches/loop.py with the codes that the bench picked,
+  transistor level, 2026-12-21) read a C1 step of −1.198813 mV before and −1.198806 mV after, a mean fb period of
+  10.0122008 ns both times, and Kvco 747.2675 and 747.2657 MHz/V at vd = −46.085 mV. It took
+  713 s of CPU before and 654 s after, seed included.
+
 ## CI
 
 - **CI failed on a new machine.** .ci/run installed apt packages without apt-get update, pinned
@@ -147,6 +179,53 @@ block notes in doc/blocks carry the figures of each.
   while the Makefile built its venv with whatever python3 came first on PATH (a pyenv shim that
   needs HOME). It now updates first, installs make, python3.13 and python3.13-venv unpinned, and
   the Makefile builds the venv with /usr/bin/python3.13 and pip without its cache.
+
+## CI cost
+
+- **osc ran windows and runs that no row reads.** Two common-mode windows in every band's sweep
+  and the two vdd12 runs fed only ring_vcm_mhz_v_max and ring_vdd12_ppm_v_max, which no row reads.
+  They now run only under `make osc-sensitivities`. With the old and new bench side by side
+  (2026-12-21), osc took 305 s of CPU against 430 s at tt and 363 s against 516 s at fast. The
+  rows' figures moved a little, because each window reads the band changes before it in its run
+  (the charge they draw from vswf returns over microseconds): f_max by −104 ppm at tt and −215 ppm
+  at fast, the least overlap by −0.15 points, and vd_lock_max by +0.2 mV at tt and not at all at
+  fast. Kvco of band 7 moved −0.4 % at fast, so osc's figures hold to about 0.1 %.
+- **ring_drift ran ±0.3 V in every band.** Only the bands picked at either temperature need them.
+  The bench now reads every band's centre in one run at each temperature, then −0.3, 0 and +0.3 V
+  in the picked bands (2, 4 and 5 at tt) in a second: 191 s of CPU against 233 s side by side at
+  tt. The second run's history differs from the single run's, so vd_other_max moved from 0.1092 to
+  0.1109 V and kvco_other_min from 625.1 to 625.7 MHz/V.
+- **The settling run's time-step trials moved its phase errors.** With XSPICE devices in the
+  deck ngspice sets trtol = 1 for the whole run. At tt (2026-12-21) the run at trtol = 1 took
+  48464 time points and 877 s of CPU. xtrtol = 7, 3 and 2 took 30450, 36146 and 39734 points
+  (572, 855 and 963 s, on a machine whose load changed between runs) but moved one cycle's phase
+  error by up to 62, 53 and 32 ps and the settled offset by −0.6, −3.7 and −2.0 ps, against the
+  15 ps and 0.06 ps that the step limit's cut was held to. trtol = 7 before the release alone (a
+  stop 5 ns before it, xtrtol unset, resume) saved 4 % of the points. A run that only stops and
+  resumes at 100, 516, 1021 and 1521 ns, with nothing else changed, moved one cycle by 12.6 ps and
+  the settled offset by 0.16 ps, as much as that trial, so the 0.06 ps bound lies below what a
+  restart of the step sequence alone moves. The step limit cannot change inside a run, because a
+  resume takes it again from the tran line. None of these is adopted. The same stops show where
+  the CPU goes: 17 % before the release, 31 % in the first 0.5 µs after it and 52 % in the last
+  1.3 µs, with 11359 rejected time points against 48476 accepted.
+- **The model's ring decks each found their operating point from nothing.** A ring deck's
+  operating point took 1.45 s of gmin stepping at tt, and ring_static pays it for each of its five
+  runs. The band runs now start Newton from the band before them, and the sensitivity and impulse
+  runs from their band's run, which converges at once at tt and fast. At slow a deck steps from any
+  start, even its own solution, and then takes twice as long (5.8 against 12.2 s for a short run),
+  so the first such deck ends the handing on. The noise points after the first share one deck.
+  Side by side at tt (2026-12-21) the ring's part of the fit took 180 s of CPU against 204 s (band
+  runs 94 against 101 s, sensitivities 38 against 49, impulse run 37 and 37, noise 11 against 17).
+  The ring table moved by 3·10⁻⁹, the sensitivities by 2·10⁻⁴ at most (vdd25), the impulse
+  sensitivity by 1·10⁻⁵ and the noise by 8·10⁻⁶; supply_jitter_pp_ps read 14.7752 against
+  14.7763 and jitter_rms_ps 5.30800 against 5.30787.
+- **Shorter first windows moved the ring's curve.** Sizing the first band's windows from 1.5 GHz
+  (band 0) or 2.5 GHz (band 7 in the loop's own fit) in place of 1 GHz saved 5 and 17 s, but band
+  7 at +0.3 V read 946 ppm lower and band 0 up to 36 ppm. After a step of vd the ring's frequency
+  keeps settling for nanoseconds (self-heating; two periods after a step differ by 650 ppm in band
+  3), so a shorter window reads it earlier. The first windows stay at 1 GHz. The other bands'
+  windows settle for about one cycle, so their readings likely carry up to 0.1 % of the same
+  error. That was not measured.
 
 ## Model and its benches
 
@@ -291,6 +370,14 @@ block notes in doc/blocks carry the figures of each.
 - **vdd25 read 2400 ppm/V high in band 4 at slow.** osc first read vdd25 in a run stepping through
   the bands, and the charge a band change draws from vswf follows the outputs' level. vdd25 is now
   read band by band, each run from its own operating point.
+- **Every band's vdd25 run measured one band.** The band-by-band vdd25 runs set the code on their
+  sources but had no resistor from the sources to the ring's band inputs, which floated. Every run
+  read the same ring (2.117 GHz at tt, near band 0), and each band's figure was that ring's change
+  divided by the band's own frequency, so the row ring_vdd25 read 2389, 3183 and 3259 ppm/V at tt,
+  slow and fast. With the inputs driven (`python3 benches/osc.py --corner CORNER`, 2026-12-21) it
+  reads 3264, 3997 and 4035 ppm/V, over 3500 in bands 3 to 7 at slow and 2 to 7 at fast (on
+  signoff/pending). Band 5 at tt now agrees with the model's ring deck (3188 ppm/V) within 2.4 %,
+  where osc read 1581. A unit test checks that every band input is driven in both kinds of run.
 
 ## Phase detector and pump
 
@@ -384,6 +471,42 @@ block notes in doc/blocks carry the figures of each.
   it, and moved the zero-charge offset by 0.3 ps at tt. The offsets and the ripple come from one
   run.
 
+- **The pump bench and the model read different gains of one pump.** The model's PFD and pump
+  deck (5 ns cycles, bgr's outputs as sources, 10 ps step limit, slope of a cubic through ±10 and
+  ±100 ps) read 2.02, 2.47 and 2.59 times Icp at tt, slow and fast, and the pump bench (bgr in the
+  deck, 500 ps step limit, a line through ±25 ps) 1.79, 2.87 and 3.03. The two decks measured
+  different points of a curved charge with different steps. One measurement now serves both
+  (benches/sporlsim/charge.py, doc/blocks/cp.md), and on the same cells it reads 2.02 and 2.04 at
+  ±5 ps at tt, trim 10.
+- **Charge slopes at ±5 ps scattered by a factor of two at coarse steps.** At tt, trim 10, the
+  slope from the zero-charge offset to −5 and +5 ps read 1.56 and 3.47 at a 500 ps step limit,
+  1.58 and 3.44 at 100 ps, 3.78 and 1.98 at 40 ps and 1.82 and 2.37 at 20 ps, against 2.02 and
+  2.04 at 10 ps and 2.04 and 2.03 at 5 ps. The charge of repeated cycles at one offset agreed
+  within 0.0002 fC at every step, so each step limit moved each offset's charge by its own bias
+  against the 0.16 fC that 5 ps adds. trtol = 1 or reltol = 1e-4 at 500 ps did not cure it. The
+  measured cycles now run at 10 ps, which a 5 ps run confirms within 2 %, and only the search
+  that places them runs at 200 ps.
+- **bgr in the pump's lock deck spent two thirds of its CPU on the operating point.** Dynamic and
+  true gmin stepping failed and source stepping found the point after 24 of the deck's 35 s at tt,
+  even with bgr's core held by .ic. With bgr's measured outputs as sources the point took about
+  3 s with gmin stepping that completes, and the transient after it 8 s against 10 s. The charge
+  deck takes bgr that way now.
+- **Held by .ic, the dummies took cycles to settle in mismatch samples.** The charge deck first
+  started dmp and dmn at the lines' levels by .ic, as the lock deck before it did. In mismatch
+  samples at tt a buffer holds its dummy a few mV off its line, so it saturated against the hold:
+  the dummy swung 75 to 260 mV in the first cycle after the operating point, that cycle carried
+  3 to 8 fC, and the last settling cycle and the first measured one still differed by up to 27 %
+  of the charge that 5 ps adds (sample 8: 26.5 %, zero-charge offset −12.27 ps). With the dummies
+  left to their buffers, sample 8 reads 0.18 % and −12.70 ps. Only the lines and plates are started
+  by .ic now.
+- **bgr's output deck needed gmin stepping with the 1 TΩ shunts.** From the seed's .nodeset,
+  Newton finds bgr's point at once without shunts (0.6 s) and fails into true gmin stepping with
+  them (3.4 s). The deck has no shunts.
+- **A seed from another trim code slowed the charge deck's operating point.** At tt the search at
+  code 27 took 4.0 s with the .nodeset of the code 4 run against 2.7 s without, while the
+  measurement seeded from its own search took 1.6 s against 3.4 s. Each code starts afresh and
+  seeds its later decks from its first.
+
 - **The relock at fast passed 2 µs when the buffers improved.** With the buffers' longer nmos pair
   and mirror (analog/ugb.spice, 2026-12-21), `make params` read the pump's charge gain near lock
   at fast as 2.59 to 2.70 (2.88 to 3.02 before) over 9.2 ps (5.1 ps), so bw_max_mhz fell from
@@ -407,10 +530,23 @@ block notes in doc/blocks carry the figures of each.
   0.54 pF (lines_ac.sp, with the ring balanced at vd = 0, read 0.59 pF). lpf's C2 units are now
   23.72 µm, 1.715 pF per line (lpf.sp), and the loaded C2 is 2.251 pF. The model's phase margin at
   tt rose from 53.9 to 54.4° (60.2 to 60.6° with Icp alone).
-- **Loaded lines' C2 2.44 pF against 2.25 pF (open).** The ring's steering gates (0.39 pF) and the
+- **Loaded lines' C2 2.44 pF against 2.25 pF.** The ring's steering gates (0.39 pF) and the
   pump, buffers, CM amplifier and preset (0.25 pF, the preset's release dummies included) load each
-  line with 0.64 pF, past the 0.45 pF allowance. lpf's own C2 is to come down from 1.80 to
-  1.61 pF once the model can confirm the phase margin.
+  line with 0.64 pF, past the 0.45 pF allowance. The filter for 1050 MHz/V drops the allowance and
+  trims its own C2 to what the loaded line leaves of 2.95 pF (below).
+- **Loaded lines fitted near 0 V.** lines_ac.sp left the lines to the idle pump, so they floated
+  and the 1 TΩ shunts held them at 0.04 V at tt. The loads read 0.684 pF there against 0.634 pF
+  at VCM, and with the filter for 1050 MHz/V the operating point failed at slow after 330 s of CPU
+  (the ring's reference HBT). lpf_preset.sp lost its operating point at tt with the new cell for
+  the same reason (a singular matrix behind the open switches). Both decks now hold the lines at
+  VCM through 1 MH inductors, which the admittance leaves out exactly, and converge at every
+  corner without a nodeset. lpf's C2 units were trimmed on the corrected figure (27.62 µm, loaded
+  C2 2.950 pF at tt).
+- **preset_bgr.sp stopped at slow on the 61.7 pF filter.** The settle from 2 V took longer than the
+  deck's 300 ns window, so its measure failed. The windows are 0.5 µs and 1.5 µs now.
+- **Preset settle from 2 V at 402 ns at slow with bgr (open).** On the 61.7 pF filter, against
+  150 ns (234 ns on 47 pF). The zero group's nmos switches have little drive at VCM = 1.5 V at slow.
+  The logic's 50-cycle wait before the first trial after a move still covers it (doc/logic.md).
 - **690 µA through vcm during a preset.** Bare transmission gates conduct unevenly at 0.2 and 2.2 V.
   5 kΩ ties in series, with the switch on the vcm side, bring the peak to 125 µA.
 - **Plates read 80 and 84 fF off.** One four-finger short put its drain diffusion on one plate. Two
@@ -506,6 +642,23 @@ block notes in doc/blocks carry the figures of each.
   with band 7's lock point at 0.29999 V. The same slow set with the first pump current and no
   charge gain passes every case, so the lower loop gain leaves vd just above the lock point when
   the flag rises. The check first read Icp alone (−55 % everywhere) and now reads g·Icp.
+- **The bias wait missed bgr at slow and fbreg's allowance.** The logic waited 1 µs after reset.
+  bgr's ibias0 reaches 1 % in 1.16 µs at slow and its levels in 1.14 µs (bgr_start.sp), and fbreg's
+  row lets vq12 come up to 1 µs after VBG, so the first trial could count a ÷4 clock whose bias or
+  rail was still moving. The wait is 150 cycles now, with vq12 measured at 0.64 to 0.80 µs.
+- **The 70-cycle Kvco wait was short for the larger C1.** On 30.85 pF between the plates a step to
+  ±ΔV through bgr reaches 1 mV in 0.91 µs at slow and 0.98 µs at slow and −40 °C, and with 70
+  cycles the count difference read up to 0.22 % low of the 0.26 % left in its budget. The wait is
+  100 cycles, which leaves 0.04 %.
+- **A release at 1 mV put cold start past 10 µs.** After the −ΔV count the release level could be
+  +ΔV, a 2ΔV move through bgr that takes 1.08 µs to 1 mV at slow and 1.29 µs at slow and −40 °C,
+  and the lines' common mode swings by up to 190 mV on the way. Waiting for it gave 10.39 µs of
+  cold start on the design set. The count on the lock point's side of vd = 0 now comes last, so the
+  release moves the preset at most to vd = 0 through its own shorts (0.43 µs at worst), the move
+  starts at the check with the trim worked out during it, and cold start is 9.23 µs.
+- **make logic's fcount run found no en edge after the bias wait changed.** The run placed the
+  clock bursts around the first trial at 1040 to 1360 ns, and the longer wait moved it to 1540 to
+  1860 ns. The bench's window, bursts and read cycles follow it now.
 
 ## Crossings of the corners
 
@@ -532,6 +685,10 @@ against the budgets in doc/blocks and are open.
   6 ns after pd falls as final, which there is 0.24 µA against 5.4 µA at tt, so 90 % of it is
   reached at once. The figure is not a wake time at that crossing, and the bench needs a longer
   window or a check that the cell has woken.
+- **fbreg sags to 0.864 V at twice the path's load at slow and cold (open).** fbreg.sp at slow
+  transistors and −40 °C (`signoff sim` on a scratch configuration of that crossing, 2026-12-21)
+  reads vq12 1.179 V at the path's current but 0.864 V at twice it, an output resistance of 641 Ω
+  against 66 to 110 Ω at tt, slow and fast. Its start is unaffected (0.75 µs). Not yet traced.
 
 ## Feedback path and its regulator
 
@@ -647,3 +804,41 @@ against the budgets in doc/blocks and are open.
   13.5 ns stop. The runs stop at 14.5 ns. The first version also indexed a vector by an element of
   another in a let (diff_out[state[2]]), which ngspice does not parse, so the index goes through a
   vector of its own.
+
+## Pump
+
+- **The charge bench's first runs stopped with "timestep too small".** Two causes. When the
+  zero-charge offset came out as −0.01 ps, the up and dn edges were breakpoints 0.01 ps apart; the
+  offset is now rounded to 0.1 ps. With abstol = 1e-15 the Newton iteration on the zero-volt line
+  probes did not converge at some pulse edges (trouble at vqn#branch); benches/cp_charge.sp runs at
+  reltol = 1e-5 with the default abstol.
+- **The charge bench read a stand-in pump 3 to 50 % off at ±5 to ±20 ps.** An ideal pump of
+  behavioural sources switches within about 2 ps and read 1.45 at ±5 ps with a 50 ps step limit.
+  On the transistor pump the ±5 ps figures moved by up to 3 % between 20, 10 and 5 ps of step and
+  by 1.0 % between 5 and 2.5 ps, so the bench runs at 5 ps and its unit test runs the stand-in at
+  1 ps.
+- **Cross-coupled gates for make-before-break tripled the charge near lock.** A NOR pair on each
+  pmos pair and a NAND pair on each nmos pair made each switch wait for its partner, but hv gates
+  driving a switch and the partner's input did not finish within the 250 ps overlap (the pmos dummy
+  gate reached 0.9 V), so the current split between line and dummy for most of the pulse and the
+  charge rose 3.0 Icp per unit of offset at ±5 ps, code 4, tt (50 ps step limit). Skewed
+  inverters on each gate (1.11 against 1.05 for the direct drive at the same step) and two-stage
+  buffers with a skewed first stage (1.16 and 1.25 against 1.04 at a 20 to 25 ps step) were worse
+  as well. The switches stay on the shifters' outputs (doc/blocks/cp.md).
+- **Output resistance 0.26 MΩ at slow, trim 27.** With 128 µm sources and 10 µm pmos switches the
+  source cascode had 41 mV at a 1.9 V line and 74 µA, and the 48 µm sinks had 0.24 V at 0.6 V. The
+  sources and the reference grew by 1.5 times, the pcasc diode from 8 to 20 µm, the pmos switches
+  to 16 µm and the sinks to 72 µm, which gives 1.42 MΩ (source) and 1.21 MΩ (sink) there. A 28 µm
+  pcasc diode left the sources too little and read 0.68 MΩ.
+- **Line leakage 125 pA at slow with half-size dummies on the lines.** Dummies of half the switch
+  width, driven in the opposite phase, added their source and drain junctions to each line. They
+  moved the charge curve by about −2 % at every offset without narrowing it (tt, code 4: 0.941 to
+  1.033 with them, 0.961 to 1.051 without), so they were taken out, and the leakage is 62 pA.
+- **Pump wake 334 ns at slow.** The 1 pF decoupling on ncasc charged from Icp/8 and the one on
+  pcasc from the exponent's 8 units. The cascode capacitors are 0.5 pF and ncasc is now fed with
+  Icp/4, which gives 176 ns.
+- **The ugb bench failed on its settling measures.** Behind the pump's 1 kΩ and 1 pF, the buffer's
+  error after the 88 µA step stayed below +3 mV, so the measure of the last crossing of +3 mV
+  failed. The settling time is now the last time outside ±3 mV in each window.
+- **ugb margin 60.6° at slow with the dummy RC.** The 1 kΩ in series with 1 pF loads the output
+  below the crossover. The Miller capacitor went from 0.29 to 0.33 pF, which gives 64.5°.
