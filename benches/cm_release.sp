@@ -8,14 +8,18 @@ Vdd25 vdd25 0 {vdd25}
 Vdd12 vdd12 0 {vdd}
 
 * STAND-INS FOR BGR
-* bias currents and the three levels behind 500 ohm, as in preset.sp
-Iref vdd25 icp_ref 20u
-Iugp vdd25 ib_ugbp 25u
-Iugn vdd25 ib_ugbn 25u
-Icm vdd25 ib_cmfb 25u
-Vcm_src cm_src 0 1.5
-Vcmp_src cmp_src 0 1.65
-Vcmn_src cmn_src 0 1.35
+* bgr's currents and vcm for the corner as in cmfb.sp, the three levels behind 500 ohm as in
+* preset.sp
+.param icp_ref={vdd < 1.17 ? 18.08u : (vdd > 1.23 ? 22.51u : 20.15u)}
+.param ib_bgr={vdd < 1.17 ? 22.38u : (vdd > 1.23 ? 27.95u : 24.99u)}
+.param vcm_bgr={vdd < 1.17 ? 1.502 : (vdd > 1.23 ? 1.496 : 1.498)}
+Iref vdd25 icp_ref {icp_ref}
+Iugp vdd25 ib_ugbp {ib_bgr}
+Iugn vdd25 ib_ugbn {ib_bgr}
+Icm vdd25 ib_cmfb {ib_bgr}
+Vcm_src cm_src 0 {vcm_bgr}
+Vcmp_src cmp_src 0 {vcm_bgr + 0.15}
+Vcmn_src cmn_src 0 {vcm_bgr - 0.15}
 Rcm cm_src vcm 500
 Rcmp cmp_src vcmp 500
 Rcmn cmn_src vcmn 500
@@ -30,11 +34,12 @@ Xbuf_fb fb fb_src vdd12 0 sg13g2_buf_1
 Xbuf_rst div_rst hold_src vdd12 0 sg13g2_buf_1
 Xbuf_sel sel0 hold_src vdd12 0 sg13g2_buf_1
 Vsel1 sel1 0 0
-Vt4 trim4 0 {vdd}
-Vt3 trim3 0 0
-Vt2 trim2 0 0
-Vt1 trim1 0 0
-Vt0 trim0 0 0
+.param code=16
+Vt4 trim4 0 {vdd * floor(code / 16)}
+Vt3 trim3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+Vt2 trim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+Vt1 trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+Vt0 trim0 0 {vdd * (code - 2 * floor(code / 2))}
 Vpd pd 0 0
 
 * PHASE DETECTOR AND SHIFTERS
@@ -54,8 +59,9 @@ Xpreset vcp vcn c1p c1n vcm vcmp vcmn sel1 sel0 vdd12 vdd25 0 preset
 Cring_p vcp 0 385f
 Cring_n vcn 0 385f
 
-.ic v(vcp)=1.5 v(vcn)=1.5 v(c1p)=1.5 v(c1n)=1.5 v(dmp)=1.5 v(dmn)=1.5
-.tran 5p 360n 0 50p
+.ic v(vcp)={vcm_bgr} v(vcn)={vcm_bgr} v(c1p)={vcm_bgr} v(c1n)={vcm_bgr} v(dmp)={vcm_bgr} v(dmn)={vcm_bgr}
+* about five time constants of the CM loop in lock, which acts only during the reset pulse
+.tran 5p 1.56u 0 50p
 
 .control
 run
@@ -74,7 +80,7 @@ echo "cm_step_mv = $&cm_step_mv"
 * CYCLES IN LOCK
 let worst = 0
 let start = 65n
-while start < 355n
+while start < 1.55u
   let stop = start + 10n
   meas tran cycle avg cm from=$&start to=$&stop
   if abs(cycle) > abs(worst)
@@ -84,9 +90,12 @@ while start < 355n
 end
 let cm_cycle_worst_mv = worst
 echo "cm_cycle_worst_mv = $&cm_cycle_worst_mv"
-meas tran cm_end_mv avg cm from=345n to=355n
+meas tran cm_end_mv avg cm from=1.455u to=1.555u
+meas tran cm_before_end_mv avg cm from=1.355u to=1.455u
+let cm_drift_mv = cm_end_mv - cm_before_end_mv
+echo "cm_drift_mv = $&cm_drift_mv"
 meas tran cmc_hold_v avg v(cmc) from=35n to=55n
-meas tran cmc_end_v avg v(cmc) from=345n to=355n
+meas tran cmc_end_v avg v(cmc) from=1.455u to=1.555u
 wrdata cm_release.txt cm v(cmc)
 .endc
 .end

@@ -521,6 +521,13 @@ block notes in doc/blocks carry the figures of each.
   trim changed between the two days; which change moved it is not yet traced, and no fix is made
   (signoff/pending, cm-margin).
 
+- **CM loop margin below 60° at the low codes.** With the pump back at 47 µA and its buffers'
+  RC dummies, benches/cmfb.sp read 52.8°, 53.9° and 50.4° at tt, slow and fast with the pump held
+  on at trim 16. The pole at cmc falls with the code because the cmc diode and the sinks scale
+  with the trim, so trim 4 was lower still. 0.3 pF across each pair's degeneration puts a zero
+  near 29 MHz, and the deck now runs at codes 4 and 27 with bgr's currents and vcm: 73.4° or more
+  at every corner (doc/blocks/cmfb.md).
+
 ## Filter, preset and bias
 
 - **lpf R 0.4 % low.** The segment length came from a hand fit. Each segment is 0.05 µm longer.

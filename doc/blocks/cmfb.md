@@ -11,6 +11,11 @@ sources and sinks already balance, and it only corrects what is left.
   tail, and the two sources are joined by 18.7 kΩ of rppd. The degeneration keeps each pair close
   to linear over the ±0.2 V that a line moves in lock, and because the two pairs see equal and
   opposite differential inputs, their differential terms cancel at any vd.
+- 0.3 pF of cap_cmim across each degeneration resistor puts a zero near 29 MHz in the pairs'
+  transconductance. It gives back the phase that the pole at cmc takes near the CM crossover. That
+  pole falls with the pump's code, because the cmc diode and the sinks scale with the trim, so
+  the margin is least at the lowest code. More degeneration would lower the crossover instead, but
+  the CM error in lock grows as the loop's DC gain falls.
 - NMOS inputs work with lines down to 0.8 V (VCM = 1.0 V with the lines 0.2 V below) and up to
   the top of the VCM range.
 - Output. The sense drains feed a PMOS mirror that sources into cmc. The reference drains feed a
@@ -41,25 +46,29 @@ sources and sinks already balance, and it only corrects what is left.
 ## Results
 
 The figures come from the schematic with the estimated wire loads. benches/cmfb.sp connects the
-real pump at trim 16 with both switch pairs held closed, both ugb, the real lpf, the real preset
-(off) and 385 fF per line for the ring's steering gates (ring_cin.sp at tt). This is the highest
-gain the CM loop can have. The loop is broken with equal series sources at the two cmfb inputs,
-which inject pure common mode. A 10 MΩ resistor in series with a bench source sets vd for the
-operating point without carrying common mode. The table comes from `make bench-cmfb CORNER=tt`
-(slow, fast) on 2026-12-20.
+real pump with both switch pairs held closed, both ugb, the real lpf, the real preset (off) and
+385 fF per line for the ring's steering gates (ring_cin.sp at tt). Held on is the highest gain the
+CM loop can have. The deck runs at trim codes 4 and 27, the ends of the window that the trim may
+pick, with bgr's currents and vcm for the corner (bgr.sp), and the row cm_margin holds its least
+margin at 60° or more. The loop is broken with equal series sources at the two cmfb inputs, which
+inject pure common mode. A 10 MΩ resistor in series with a bench source sets vd for the operating
+point without carrying common mode. The table comes from `make bench-cmfb CORNER=tt` (slow, fast)
+on 2026-12-21.
 
 | figure | tt | slow | fast | target |
 |---|---|---|---|---|
-| static CM error, VCM 1.0 to 1.5 V and vd −0.4 to +0.4 V | 3.2 mV | 5.5 mV | 1.5 mV | ≤ 20 mV |
-| CM loop crossover, pump held on | 23.4 MHz | 18.6 MHz | 28.6 MHz | |
-| CM phase margin, pump held on | 64.4° | 65.2° | 62.1° | ≥ 60° |
-| CM loop gain at 1 kHz | 64.2 dB | 66.6 dB | 63.7 dB | |
-| input capacitance per line at 10 MHz | 15.4 fF | 15.3 fF | 15.5 fF | |
-| power | 198 µW | 187 µW | 209 µW | |
+| CM phase margin, pump held on, code 4 | 76.5° | 73.4° | 77.2° | ≥ 60° |
+| CM phase margin, pump held on, code 27 | 88.6° | 85.5° | 89.2° | ≥ 60° |
+| CM loop crossover, code 4 and 27 | 21.1, 24.7 MHz | 16.3, 18.9 MHz | 26.3, 31.0 MHz | |
+| CM loop gain at 1 kHz, code 4 and 27 | 74.2, 72.5 dB | 75.0, 72.3 dB | 71.1, 68.1 dB | |
+| static CM error, VCM 1.0 to 1.5 V and vd −0.4 to +0.4 V, code 4 and 27 | 6.1, 3.0 mV | 8.7, 4.9 mV | 4.3, 1.5 mV | ≤ 20 mV |
+| CM error at bgr's VCM, code 4 and 27 | −5.5, −2.6 mV | −7.8, −4.3 mV | −4.0, −1.3 mV | |
+| cmc at bgr's VCM, code 4 and 27 | 0.680, 0.747 V | 0.636, 0.718 V | 0.681, 0.741 V | |
+| input capacitance per line at 10 MHz | 15.3 fF | 15.3 fF | 15.4 fF | |
+| power | 201 µW | 171 µW | 238 µW | |
 
-After the pump's reference and the buffers changed on 2026-12-21, `make bench-cmfb` read a CM
-phase margin of 52.8°, 53.9° and 50.4° at tt, slow and fast, below the 60° target. The rest of the
-table was not rerun then.
+Before the zero (the same deck at trim 16 and VCM 1.2 V, after the pump's reference and the
+buffers changed on 2026-12-21) the margin read 52.8°, 53.9° and 50.4° at tt, slow and fast.
 
 The preset joined the deck in place of part of its 0.3 pF stand-in. Its release dummies put about
 0.45 pF on each C1 plate, and in common mode the filter's resistor and that capacitance form a
@@ -107,3 +116,7 @@ rail. The spike comes from the switches' own gate edges and lasts under 1 ns.
 - With the pump's sinks at 0.9 µm the margin with the pump held on fell to 58.3° at tt with
   13 kΩ of degeneration, and 16 kΩ left 59.3° at fast. 18.7 kΩ gives 62.1° at fast, and the
   static CM error stays within 5.5 mV.
+- With the pump back at 47 µA and its buffers' RC dummies, the margin with the pump held on fell
+  to 52.8°, 53.9° and 50.4° at tt, slow and fast at trim 16, and lower at trim 4, where the cmc
+  diode and the sinks are smallest and the pole at cmc lowest. A 0.3 pF zero across each
+  degeneration resistor gives 73.4° or more at codes 4 and 27.
