@@ -78,22 +78,24 @@ pump's sinks at twice the hv minimum length then took it to 58.3°, and the dege
 
 benches/cm_release.sp holds the pump with div_rst and the preset at sel = 1 for 55 ns, then
 releases both, with ref and fb together at 100 MHz through the real PFD and shifters, bgr's
-levels from stand-ins behind 500 Ω and 385 fF per line for the ring. It reads the lines' common
-mode against vcm.
+currents and vcm for the corner (the three levels behind 500 Ω) and 385 fF per line for the ring.
+It reads the lines' common mode against vcm for 1.5 µs after the release, about five time
+constants of the CM loop in lock, where it acts only during the reset pulse.
 
-The figures below come from `make bench-cm_release CORNER=tt` (slow, fast) on 2026-12-20, with
-the preset's release dummies, the sinks at 0.9 µm and this cell at 18.7 kΩ. The step is read after
-the gates have opened and before the first pump pulse, the lock figures as means over whole
-reference cycles up to 300 ns after the release.
+The figures below come from `make bench-cm_release CORNER=tt` (slow, fast) on 2026-12-21, at
+trim 16. The step is read after the gates have opened and before the first pump pulse, the lock
+figures as means over whole reference cycles, and the drift as the change between the last two
+100 ns windows.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | lines' common mode held, against vcm | 0.0 mV | 0.0 mV | 0.0 mV |
-| step at release, before the first pulse | +1.8 mV | +4.4 mV | +1.3 mV |
-| worst cycle in lock | −2.0 mV | +3.0 mV | −1.1 mV |
-| last cycle | −1.8 mV | +3.0 mV | −1.1 mV |
-| spike within 1 ns of the release edge | −11.1 mV | −4.0 mV | −20.8 mV |
-| cmc held, in lock | 0.745, 0.746 V | 0.726, 0.732 V | 0.732, 0.732 V |
+| step at release, before the first pulse | +1.8 mV | +3.9 mV | +0.9 mV |
+| worst cycle in lock | +5.4 mV | +19.4 mV | +1.3 mV |
+| last 100 ns, 1.5 µs after the release | +5.4 mV | +19.4 mV | +1.3 mV |
+| drift over the last 100 ns | 0.02 mV | 0.07 mV | 0.01 mV |
+| spike within 1 ns of the release edge | −11.2 mV | −4.1 mV | −20.8 mV |
+| cmc held, in lock | 0.712, 0.719 V | 0.675, 0.694 V | 0.710, 0.712 V |
 
 Before the dummies (the same deck with the release at 60 ns, at tt) the common mode fell by 21 mV
 within 5 ns of the release and was still −19.3 mV after 300 ns, with hold or without it
@@ -102,10 +104,10 @@ rail. The spike comes from the switches' own gate edges and lasts under 1 ns.
 
 ## Misses
 
-- The CM error in lock through the shifters was −26.7 mV at typical and −32.1 mV at slow
-  (cp_lock.sp) with the earlier shifter, sinks and degeneration. cp_lock.sp was not rerun. In
-  cm_release.sp the lines' common mode stays within 3 mV over the first 300 ns in lock at every
-  corner, but that run is too short to show where it settles.
+- In lock the lines' common mode settles 19.4 mV above vcm at slow (5.4 mV at tt), against
+  8.7 mV with the pump held on. The CM loop acts only while the switches conduct, so the charge
+  that the switch edges put on the lines each cycle leaves a larger error than the static one. It
+  is inside the 20 mV budget with 0.6 mV to spare at slow.
 
 ## Failures
 
