@@ -54,13 +54,14 @@ def loop_figures(params, trim_code):
 
 
 def charge_figures(params):
-    """The pump's measured charge curve at the fit's code, and the model's loop current there (Icp
-    from the pump current deck) against each measured slope times the charge deck's Icp, in %."""
+    """The pump's measured charge curve at the fit's code, and the model's small-signal loop current
+    there (Icp from the pump current deck times the charge gain near lock) against each measured
+    slope times the charge deck's Icp, in %."""
     entry = params.get("pump_charge")
     if not entry:
         raise ModelError("the set carries no measured charge curve of the pump")
     code = entry["code"]
-    model_icp = params["icp_a"][code]
+    model_icp = params["icp_a"][code] * linear.charge_gain(params)
     out = {"charge_code": code, "charge_icp_ua": entry["icp_a"] * 1e6, "charge_zero_ps": entry["zero_s"] * 1e12}
     errors = []
     for step, slope in entry["slopes"]:
@@ -68,6 +69,7 @@ def charge_figures(params):
         errors.append(100 * (model_icp / (slope * entry["icp_a"]) - 1))
     out["charge_slope_min"] = min(slope for _, slope in entry["slopes"])
     out["charge_slope_max"] = max(slope for _, slope in entry["slopes"])
+    out["charge_gain_near_lock"] = linear.charge_gain(params)
     out["loop_current_ua"] = model_icp * 1e6
     out["loop_current_error_pct"] = max(abs(error) for error in errors)
     return out
@@ -78,7 +80,7 @@ LABELS = {"ring": "ring", "bgr (ring bias)": "bgr", "pump and filter": "pump_fil
 
 def noise_figures(params, trim_code):
     data = params["model"]["noise"]
-    loop = linear.loop_at(params, max(linear.RATIOS), trim_code)
+    loop = linear.loop_at(params, max(linear.RATIOS), trim_code, gain=linear.charge_gain(params))
     f_hz = numpy.array(data["f_hz"])
     with_reference = noise.sources(f_hz, loop, data, reference=True)
     out = {f"{LABELS[name]}_rms_ps": 1e12 * noise.integrate(f_hz, psd) for name, psd in with_reference.items()}

@@ -6,6 +6,7 @@ RATIOS = {0: 24, 1: 28, 2: 32}
 COUNT_CYCLES = 128
 COUNT_ERRORS = ((0, 0), (1, -1), (-1, 1))
 GAIN_EDGES = (0.83, 1.17)
+NEAR_LOCK_S = 20.5e-12
 
 
 class LinearError(ValueError):
@@ -112,6 +113,20 @@ def phase_margin(loop, low=1e3, high=1e9, points=2000):
     return 180.0 + phase, crossing
 
 
+def charge_gain(params):
+    """The pump chain's charge per unit of offset near lock over Icp, the mean of the measured
+    slopes within 20 ps of the zero-charge offset; 1 for a set without a measured curve. The loop's
+    small-signal gain takes it, while the trajectories, whose errors run to hundreds of ps, take
+    Icp alone."""
+    charge = params.get("pump_charge")
+    if not charge:
+        return 1.0
+    near = [slope for offset, slope in charge["slopes"] if abs(offset) <= NEAR_LOCK_S]
+    if not near:
+        raise LinearError("the set's charge curve has no slope within 20 ps of lock")
+    return sum(near) / len(near)
+
+
 def loop_at(params, msel, trim_code, error=(0, 0), gain=1.0):
     """The loop at ratio msel: the band the search picks, Kvco as the slope at the settled vd, the
     trim code that trim_code(count_plus, count_minus, msel) gives for the counts."""
@@ -143,7 +158,7 @@ def dynamics(params, trim_code):
     rows = []
     for msel in RATIOS:
         for error in COUNT_ERRORS:
-            loop = loop_at(params, msel, trim_code, error)
+            loop = loop_at(params, msel, trim_code, error, gain=charge_gain(params))
             margin, crossing = phase_margin(loop)
             rows.append({**loop, "error": error, "bw_hz": bandwidth(loop), "pm_deg": margin,
                          "crossing_hz": crossing})

@@ -46,7 +46,7 @@ def worst(params, trim_code, supply_by_band, f_hz):
     rows = []
     for msel in linear.RATIOS:
         for gain in linear.GAIN_EDGES:
-            loop = linear.loop_at(params, msel, trim_code, gain=gain)
+            loop = linear.loop_at(params, msel, trim_code, gain=gain * linear.charge_gain(params))
             if loop["band"] not in supply_by_band:
                 raise SupplyError(f"no supply sensitivities for band {loop['band']}")
             pp, at, share = peak_to_peak(f_hz, loop, supply_by_band[loop["band"]])

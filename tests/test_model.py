@@ -490,10 +490,12 @@ def charge_set(slopes, icp=None):
 
 def test_loop_current_error_is_the_worst_point_in_either_order():
     bench = model_bench()
+    # the model takes the mean slope within 20 ps, 1.025, as its loop current
     slopes = [[-5e-12, 1.25], [5e-12, 0.8], [300e-12, 1.0]]
     found = bench.charge_figures(charge_set(slopes))
-    assert found["loop_current_error_pct"] == pytest.approx(25.0)
-    assert bench.charge_figures(charge_set(slopes[::-1]))["loop_current_error_pct"] == pytest.approx(25.0)
+    assert found["charge_gain_near_lock"] == pytest.approx(1.025)
+    assert found["loop_current_error_pct"] == pytest.approx(28.125)
+    assert bench.charge_figures(charge_set(slopes[::-1]))["loop_current_error_pct"] == pytest.approx(28.125)
     assert found["charge_slope_m5"] == pytest.approx(1.25) and found["charge_slope_p300"] == pytest.approx(1.0)
     assert (found["charge_slope_min"], found["charge_slope_max"]) == (0.8, 1.25)
     assert found["charge_code"] == 16
@@ -504,9 +506,29 @@ def test_loop_current_error_reads_a_pump_at_twice_its_dc_current():
     params = design_set()
     halved = bench.charge_figures(charge_set([[5e-12, 1.0]], icp=2 * params["icp_a"][16]))
     assert halved["loop_current_error_pct"] == pytest.approx(50.0)
-    doubled = bench.charge_figures(charge_set([[5e-12, 2.0]]))
-    assert doubled["loop_current_error_pct"] == pytest.approx(50.0)
+    # twice Icp near lock and Icp beyond: the model takes the near-lock gain, which is wrong by 2 far out
+    near_only = bench.charge_figures(charge_set([[5e-12, 2.0], [300e-12, 1.0]]))
+    assert near_only["loop_current_ua"] == pytest.approx(2e6 * params["icp_a"][16])
+    assert near_only["loop_current_error_pct"] == pytest.approx(100.0)
+    # twice Icp everywhere: the model's loop current follows the measured curve
+    doubled = bench.charge_figures(charge_set([[5e-12, 2.0], [300e-12, 2.0]]))
+    assert doubled["loop_current_error_pct"] == pytest.approx(0.0)
+    assert doubled["loop_current_ua"] == pytest.approx(2e6 * params["icp_a"][16])
     assert bench.charge_figures(charge_set([[5e-12, 1.0]]))["loop_current_error_pct"] == pytest.approx(0.0)
+
+
+def test_the_loop_gain_takes_the_charge_slope_near_lock():
+    params = design_set()
+    plain = linear.dynamics(params, lambda plus, minus, msel: 16)
+    steep = linear.dynamics(dict(params, pump_charge={"code": 16, "icp_a": params["icp_a"][16], "zero_s": 0.0,
+                                                      "slopes": [[-20e-12, 1.5], [20e-12, 1.5], [300e-12, 1.0]]}),
+                            lambda plus, minus, msel: 16)
+    for before, after in zip(plain["rows"], steep["rows"]):
+        assert after["icp_a"] == pytest.approx(1.5 * before["icp_a"])
+    assert steep["bw_max_mhz"] > plain["bw_max_mhz"] * 1.2
+    with pytest.raises(linear.LinearError):
+        linear.charge_gain(dict(params, pump_charge={"code": 16, "icp_a": 47e-6, "zero_s": 0.0,
+                                                      "slopes": [[100e-12, 1.0]]}))
 
 
 def test_a_set_without_its_charge_curve_gives_no_loop_current_error():
