@@ -6,6 +6,7 @@ import importlib
 import importlib.util
 import math
 import pathlib
+import re
 import resource
 import sys
 import time as clock
@@ -92,6 +93,7 @@ OPTIONS = ".option method=trap rshunt=1e12 klu"
 # ring within 0.3 % of its 4 ps bench (check_ring_fit_error_pct). Keep xmu near 0.5, because 0.4
 # reads the ring 1.4 % fast.
 TRANSISTOR_OPTIONS = ".option method=trap xmu=0.49 rshunt=1e12 klu"
+TIMESTEP_COLLAPSE = re.compile(r"timestep too small", re.I)
 
 
 # CALIBRATION
@@ -834,8 +836,28 @@ def check_job(ctx, choice):
                      lines_at=line_levels(choice["held"]["vcm"], vd),
                      length=CHECK_CYCLES * PERIOD + CHECK_TAIL)
     nodeset, retried, seed_cpu = seed.whole(ctx, deck, ctx.netlist, "whole_seed")
-    time, waves, _, cpu = run(ctx, seeded(deck, nodeset), "check", WAVES + ["ck4"])
-    return time, waves, cpu + seed_cpu, retried
+    time, waves, cpu, solver_retry = run_with_solver_retry(ctx, seeded(deck, nodeset), "check",
+                                                           WAVES + ["ck4"])
+    return time, waves, cpu + seed_cpu, retried, solver_retry
+
+
+def run_with_solver_retry(ctx, deck, name, names):
+    """run, and once more with ngspice's own sparse solver in place of KLU if the time step
+    collapsed. At fast (-40 C) the check run's KLU solution gave an HBT's thermal limiter a NaN
+    90 ps in, while the same deck runs through without KLU."""
+    try:
+        time, waves, _, cpu = run(ctx, deck, name, names)
+        return time, waves, cpu, False
+    except ngspice.SimulationError as error:
+        log = ctx.folder / f"{name}.log"
+        text = log.read_text() if log.is_file() else ""
+        if not TIMESTEP_COLLAPSE.search(text) or TRANSISTOR_OPTIONS not in deck:
+            raise
+        failed_cpu = getattr(error, "cpu", 0.0)
+    print(f"loop: {name} stopped on a collapsed time step; running it again without KLU", file=sys.stderr)
+    retry = deck.replace(TRANSISTOR_OPTIONS, TRANSISTOR_OPTIONS.replace(" klu", ""))
+    time, waves, _, cpu = run(ctx, retry, f"{name}_sparse", names)
+    return time, waves, cpu + failed_cpu, True
 
 
 def two_run(ctx, choice, params, args):
@@ -851,7 +873,7 @@ def two_run(ctx, choice, params, args):
         settling = pool.submit(settle_job, ctx, choice, args, release, stimulus_file)
         fitting = pool.submit(model_job, ctx)
         time, waves, _, settle_cpu = settling.result()
-        check_time, check_waves, check_cpu, retried = checking.result()
+        check_time, check_waves, check_cpu, retried, solver_retry = checking.result()
         fitted_model = fitting.result()
 
     logic = logic_figures(time, waves, vdd, choice)
@@ -863,7 +885,7 @@ def two_run(ctx, choice, params, args):
                           ctx.passives)
     kvco, kvco_vd, drift = check_kvco(check_time, check_waves, vdd, CHECK_RELEASE)
     return {"settle": settle, "settle_cpu": settle_cpu, "icp": icp, "check": check, "logic": logic,
-            "check_cpu": check_cpu, "logic_cpu": logic_cpu, "seed_retry": retried, "ring_error": ring_error(choice, check),
+            "check_cpu": check_cpu, "logic_cpu": logic_cpu, "seed_retry": retried, "solver_retry": solver_retry, "ring_error": ring_error(choice, check),
             "check_kvco": kvco, "check_kvco_vd": kvco_vd, "check_drift": drift,
             "model_kvco": model_kvco(fitted_model, choice["band"], kvco_vd),
             "latency": first_fb(check_time, check_waves, vdd, CHECK_RELEASE) - CHECK_RELEASE,
@@ -916,6 +938,8 @@ def report(choice, results, args):
     lines.append(f"restart_latency_ns = {results['latency'] * 1e9:.3f}")
     lines.append(f"power_mw = {results['power'] * 1e3:.3f}")
     lines.append(f"seed_gmin_retry = {int(results['seed_retry'])}")
+    if "solver_retry" in results:
+        lines.append(f"check_solver_retry = {int(results['solver_retry'])}")
     if args.full:
         lines.append(f"locked = {int(settle['locked'])}")
         lines.append(f"full_sim_us = {args.stop_us:g}")

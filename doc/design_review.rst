@@ -603,3 +603,158 @@ readings, and ran no ngspice.
 Checked and found sound by the same review: the filter's process spread, the reference spur and
 the static phase at the lower current, fbreg's headroom and rejection, the crossing from vq12 to
 vdd12 at the buffer, power (31.5 of 40 mW) and the jitter's rise with the lower bandwidth.
+
+Review after the logic and the model
+------------------------------------
+
+The project after the logic, the model and the pump bench was read as at a design review: the
+pump-side leaves, the model's loop and its fitted sets, the benches' evidence, the sign-off
+configuration, the pending list and CI. The readers ran copies of the pump decks at tt and of
+cmfb.sp at fast, recomputed bandwidth and phase margin from the committed sets in their own code,
+put a supply tone into the whole transistor loop at tt, and ran a clean clone's CI once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The pump chain delivered 2.0 to 3.1 times Icp per unit of offset within 20 ps of lock and Icp
+       beyond, set by the dummy nodes' kicks, steering pairs that break before they make, the PFD
+       and shifters' width transfer and undecoupled bias nodes. The loop had been sized on that
+       excess, at 0.43 of the plan's current.
+     - bandwidth, phase margin, jitter, relock
+     - Icp back at 47 µA at trim 16; 1 pF dummies behind 1 kΩ inside cp; pcasc, ncasc and pgate
+       decoupled; PFD and shifters whose every node settles inside the reset pulse (width transfer
+       within 3 % of 1, benches/pfd_transfer.sp). Make-before-break steering was tried three ways
+       inside cp and made the charge worse (doc/blocks/cp.md).
+     - benches/pump.py under signoff, rows pump_charge_slope_low and pump_charge_slope_high at
+       codes 4 and 27. PUMP_SLOPES_HERE
+   * - M2
+     - The model's deck and the pump bench disagreed on the charge gain by up to 20 %.
+     - bandwidth rows on the wrong gain
+     - One charge measurement (benches/sporlsim/charge.py) that the model's fit and the pump bench
+       both call. The model's small-signal gain takes its measured slope near lock.
+     - benches/model.py row model_loop_current. MODEL_CURRENT_HERE
+   * - M3
+     - model_agreement could not tell a loop gain wrong by 2, and the check's Kvco agreed by
+       construction.
+     - model_agreement
+     - The loop bench compares the settling run with the model at half and at twice its loop gain,
+       and measures Kvco on transistors in the check run.
+     - benches/loop.py, rows model_agreement_half_gain and model_agreement_double_gain (at least
+       20 %). DISCRIMINATION_HERE
+   * - M4
+     - The CM loop's margin fell with the trim code (42.8° at trim 3 at fast), and the bench ran
+       trim 16 at VCM 1.2 V.
+     - CM settling
+     - A 0.3 pF zero across each sense pair's degeneration in cmfb; the bench runs codes 4 and 27
+       at bgr's VCM with the pump held on.
+     - benches/cmfb.sp under signoff, row cm_margin (at least 60°): 76.5°, 73.4° and 77.2° at tt,
+       slow and fast (make bench-cmfb, 2026-12-21, schematic).
+   * - M5
+     - The ring's vdd25 sensitivity exceeded its row at a hot crossing, and the row is static while
+       bgr's PTAT outputs reject vdd25 by 22 to 27 dB near 1 MHz.
+     - supply_jitter over the ranges
+     - A filtered or vdd25-rejecting ring bias; osc at every crossing and at tones.
+     - Not built. ring_vdd25 (3264, 3997 and 4035 ppm/V at tt, slow and fast), bgr-ptat-psrr,
+       ring-bias-sensitivity and m5-ring-vdd25-ranges on signoff/pending.
+   * - M6
+     - The logic's bench skipped a missing set silently and checked no digest.
+     - logic_bench
+     - All four sets required; a set whose digest does not match the cells stops the bench.
+     - tests/test_logic_bench.py (a set missing, a stale digest).
+   * - M7
+     - fbreg's vq12 peaks at 1.469 V at start-up at fast transistors with slow passives.
+     - thin-oxide rating
+     - A clamp, a soft start or the pass gate held off.
+     - Not built: crossings-fbreg-peak and m7-fbreg-start-peak on signoff/pending.
+   * - M8
+     - Ten mismatch samples give 33 ps of static phase against 40; σ near 20 ps is inferred, not
+       measured.
+     - static phase over production
+     - Drive the shifters hard and measure the spread.
+     - The shifters now pull down through cascoded thin-oxide devices. The 100-sample run is not
+       built: m8-static-phase-spread on signoff/pending; the locked 10-sample row runs in CI.
+   * - M9
+     - bgr's noise on the ring's bias is the largest source near the loop's bandwidth.
+     - jitter
+     - Filter the ring's bias.
+     - Not built: m9-bgr-noise on signoff/pending.
+   * - M10
+     - The loop bench took its ring, trim and model from the committed sets.
+     - model_agreement, lock
+     - The loop bench measures the ring and fits the model in its own run.
+     - benches/loop.py: its band, Kvco, trim and preset come from its own ring runs, and the model
+       from fit_for_loop beside the settling and check runs; tests/test_loop.py.
+   * - M11
+     - The whole transistor loop moves 23.4 ps pp for 10 mV at 2 MHz on vdd25 against the model's
+       9.6 ps; the ring's own response in the loop is 2.8 times the model's.
+     - supply_jitter
+     - Find and mend the path into the ring, and measure the ring's response as the model uses it.
+     - Not built: supply_jitter and m11-ring-supply-path on signoff/pending.
+
+Review of the plan for the linear pump
+--------------------------------------
+
+The plan's changes after the logic and the model (the linear pump at 47 µA, the loop designed for
+1050 MHz/V with the filter scaled, the trim law 36·M/Δ, the dummies' RC, make-before-break
+steering and the CM margin at every code) were reviewed by a reader who had only the specification
+and the changed plan. The reader worked the cases with the plan's equations, phase-domain runs and
+the kit's passive corners, and ran no circuit simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 24 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The gain budget after trim (±17 %) left out the pump chain: a trim at +17 % with a charge
+       slope at +20 % gives 5.84 MHz and 55.6°, and +5 % from the PFD and shifters alone already
+       gives 5.03 MHz.
+     - bandwidth_high, phase_margin
+     - The near-lock slope (±5 and ±20 ps) is designed within +4 % and −6 % of Icp, and the model's
+       small-signal gain takes the measured slope near lock, so the bandwidth rows see what is left.
+     - benches/model.py: linear.charge_gain scales Icp in the loop's bandwidth, margin, noise and
+       supply figures (tests/test_model.py). The chain's slope near lock is not within the budget:
+       CHARGE_BUDGET_HERE
+   * - R2
+     - The logic's 1 µs wait after reset did not cover fbreg, whose vq12 feeds the ÷4 clock that
+       the search counts.
+     - cold_start
+     - The bias wait covers bgr and fbreg.
+     - BIAS_CYCLES = 150 (1.5 µs) in rtl/sporl_pkg.sv against bgr's 1.18 µs and fbreg's 0.20 µs
+       after it at slow; coldstart_us from the model at every corner. COLDSTART_HERE
+   * - R3
+     - The CM loop's gain follows the pump's duty, which the bench's codes do not cover.
+     - CM margin
+     - The margin is measured at the largest duty.
+     - benches/cmfb.sp holds up and dn on, the largest gain the CM loop can have, at codes 4 and
+       27 (row cm_margin). The pulsed CM-step bench that the review asked for (150 ps, 400 ps and
+       5 ns pulses) is not built (r3-cm-duty-bench on signoff/pending).
+   * - R4
+     - One complementary drive cannot make before it breaks on both a PMOS and an NMOS pair.
+     - charge linearity
+     - Shape the crossing per pair inside cp.
+     - Tried three ways inside cp and each made the charge slope worse (doc/blocks/cp.md, Pump in
+       doc/failures.md); not built (r4-make-before-break on signoff/pending).
+   * - R5
+     - Kvco at 3.2 GHz falls outside the plan's window at slow and fast, and the drift budget fails
+       at slow.
+     - lock over temperature
+     - Restate the window and run the drift rows at slow and fast.
+     - Not built: ring-kvco-window and ring-drift-corners on signoff/pending.
+   * - R6
+     - The wait before a Kvco count was too short for the larger C1.
+     - minor
+     - Set the waits from the preset's settling on the new filter.
+     - KVCO_SETTLE = 100 cycles and RELEASE_SETTLE = 46 cycles (rtl/sporl_pkg.sv) against the
+       model's preset step of PRESET_STEP_HERE at tt, slow and fast.

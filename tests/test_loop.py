@@ -586,3 +586,48 @@ def test_settling_run_alone_writes_each_cycles_offset_and_its_figures(monkeypatc
     assert written.shape == (40, 2)
     assert written[:, 0] == pytest.approx(edges) and written[:, 1] == pytest.approx(offsets)
     assert "settled_offset_ps = -4.000" in lines and "settle_cpu_s = 123.4" in lines
+
+
+# CHECK RUN'S SOLVER RETRY
+class FakeContext:
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def failing_first(tmp_path, log_text, calls):
+    def fake_run(ctx, deck, name, names):
+        calls.append((deck, name))
+        if len(calls) == 1:
+            (tmp_path / f"{name}.log").write_text(log_text)
+            error = loop.ngspice.SimulationError(f"{name} aborted")
+            error.cpu = 5.0
+            raise error
+        return numpy.array([0.0, 1.0]), {"fb": numpy.zeros(2)}, {}, 7.0
+    return fake_run
+
+
+def test_a_collapsed_time_step_runs_the_check_again_without_klu(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(loop, "run", failing_first(tmp_path, "doAnalyses: TRAN:  Timestep too small; time = 9e-11", calls))
+    deck = f"* deck\n{loop.TRANSISTOR_OPTIONS}\n.control\n.endc\n"
+    _, _, cpu, retried = loop.run_with_solver_retry(FakeContext(tmp_path), deck, "check", ["fb"])
+    assert retried and cpu == pytest.approx(12.0)
+    assert [name for _, name in calls] == ["check", "check_sparse"]
+    assert " klu" in calls[0][0] and " klu" not in calls[1][0] and "method=trap xmu=0.49" in calls[1][0]
+
+
+def test_other_failures_of_the_check_are_not_retried(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(loop, "run", failing_first(tmp_path, "Error: unknown subckt: ring", calls))
+    deck = f"* deck\n{loop.TRANSISTOR_OPTIONS}\n.control\n.endc\n"
+    with pytest.raises(loop.ngspice.SimulationError):
+        loop.run_with_solver_retry(FakeContext(tmp_path), deck, "check", ["fb"])
+    assert len(calls) == 1
+
+
+def test_a_check_that_runs_is_not_retried(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(loop, "run", lambda ctx, deck, name, names: (calls.append(name) or
+                                                                       (numpy.zeros(2), {}, {}, 3.0)))
+    _, _, cpu, retried = loop.run_with_solver_retry(FakeContext(tmp_path), loop.TRANSISTOR_OPTIONS, "check", [])
+    assert not retried and cpu == 3.0 and calls == ["check"]

@@ -60,19 +60,25 @@ own hold within 4 to 27, clear of the bottom and top eighth of the range. τp is
 ref edge to the centroid of the charge that an offset adds, less half the offset, and τfb the delay
 from the ring to fb through both div2, cml2cmos and divm.
 
-The model takes the pump as linear: the charge per reference cycle is Icp times the phase error
-at every offset, in the linear loop, in the trajectory and in the event model alike. Icp is the DC
-current at the code from the pump current deck. That the pump holds to it is measured, not
-assumed. The fit runs the pump's charge measurement (benches/sporlsim/charge.py, the same one
-that the pump bench runs at codes 4 and 27) at its own trim code. It finds the zero-charge offset
-and reads the slope of the charge against the fb offset over Icp, from that zero to ±5, ±20, ±100
-and ±300 ps beyond it. The set keeps the curve as pump_charge (code, icp_a, zero_s, and an
-[offset, slope] pair for each point). The bench prints each slope (charge_slope_p5 to
+The pump chain's charge per reference cycle is measured, not assumed. The fit runs the pump's
+charge measurement (benches/sporlsim/charge.py, the same one that the pump bench runs at codes 4
+and 27) at its own trim code. It finds the zero-charge offset and reads the slope of the charge
+against the fb offset over Icp, from that zero to ±5, ±20, ±100 and ±300 ps beyond it. The set
+keeps the curve as pump_charge (code, icp_a, zero_s, and an [offset, slope] pair for each point).
+
+In lock the phase error stays within a few picoseconds, so the loop's small-signal gain takes the
+charge slope there: Icp in G(s) is the DC current at the code times the charge gain near lock,
+the mean of the four slopes within ±20 ps (linear.charge_gain, printed as
+charge_gain_near_lock). Bandwidth, phase margin, the noise transfer and the supply figures all use
+it. The trajectory and the event model, whose errors after a step or a wake run to hundreds of
+picoseconds, take the charge as Icp times the error, which is where the measured slope returns to
+within a few percent of 1 (±300 ps). The bench prints each slope (charge_slope_p5 to
 charge_slope_m300) and loop_current_error_pct, the largest difference over the eight points of the
-model's loop current (icp_a at that code) from the slope times the charge deck's Icp. A row of the
-project's own holds it within 10 %. The two currents differ only in bgr (held in the pump current
-deck, its measured outputs as sources in the charge deck) and in the lines' levels (VCM against
-VCM ± vd/2), so the figure is the slope's departure from 1 to within a fraction of a percent.
+model's small-signal loop current from the slope times the charge deck's Icp. A row of the
+project's own holds it within 10 %, so it reads how far the chain departs from one current over
+the offsets that the loop meets. The DC current and the charge deck's Icp differ only in bgr (held
+in the pump current deck, its measured outputs as sources in the charge deck) and in the lines'
+levels (VCM against VCM ± vd/2), to within a fraction of a percent.
 
 Sets written before the model became linear carry the pump's charge as two figures (gain_by_code
 and excess_s, with curve_s and curve_code). model/events.py and model/params.py refuse such a set
