@@ -172,6 +172,13 @@ block notes in doc/blocks carry the figures of each.
   10.0122008 ns both times, and Kvco 747.2675 and 747.2657 MHz/V at vd = −46.085 mV. It took
   713 s of CPU before and 654 s after, seed included.
 
+- **The check run at fast stopped 92 ps in.** On the cells of the linear pump, `make loop
+  CORNER=fast` stopped with "Timestep too small" in the output load's tail HBT, whose thermal
+  limiter received a NaN. The same deck ran through the whole check with ngspice's own sparse
+  solver in place of KLU (631 s of CPU), and with xmu = 0.3 (530 s). The check run now runs once
+  more without KLU when its time step collapses, and prints check_solver_retry; any other failure,
+  or a second one, still stops the bench.
+
 ## CI
 
 - **CI failed on a new machine.** .ci/run installed apt packages without apt-get update, pinned
