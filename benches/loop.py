@@ -856,6 +856,7 @@ def run_with_solver_retry(ctx, deck, name, names):
         failed_cpu = getattr(error, "cpu", 0.0)
     print(f"loop: {name} stopped on a collapsed time step; running it again without KLU", file=sys.stderr)
     retry = deck.replace(TRANSISTOR_OPTIONS, TRANSISTOR_OPTIONS.replace(" klu", ""))
+    retry = retry.replace(f"wrdata {name}.txt", f"wrdata {name}_sparse.txt")
     time, waves, _, cpu = run(ctx, retry, f"{name}_sparse", names)
     return time, waves, cpu + failed_cpu, True
 

@@ -609,11 +609,13 @@ def failing_first(tmp_path, log_text, calls):
 def test_a_collapsed_time_step_runs_the_check_again_without_klu(tmp_path, monkeypatch):
     calls = []
     monkeypatch.setattr(loop, "run", failing_first(tmp_path, "doAnalyses: TRAN:  Timestep too small; time = 9e-11", calls))
-    deck = f"* deck\n{loop.TRANSISTOR_OPTIONS}\n.control\n.endc\n"
+    deck = f"* deck\n{loop.TRANSISTOR_OPTIONS}\n.control\nwrdata check.txt v(fb)\n.endc\n"
     _, _, cpu, retried = loop.run_with_solver_retry(FakeContext(tmp_path), deck, "check", ["fb"])
     assert retried and cpu == pytest.approx(12.0)
     assert [name for _, name in calls] == ["check", "check_sparse"]
     assert " klu" in calls[0][0] and " klu" not in calls[1][0] and "method=trap xmu=0.49" in calls[1][0]
+    # the retry writes the file that its own name reads
+    assert "wrdata check_sparse.txt" in calls[1][0] and "wrdata check.txt" not in calls[1][0]
 
 
 def test_other_failures_of_the_check_are_not_retried(tmp_path, monkeypatch):
