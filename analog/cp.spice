@@ -70,11 +70,14 @@ XMknc snk_n ncasc kn_mid vss sg13_hv_nmos w=72u l=1u ng=12 as=15.96p ad=13.68p p
 
 * SWITCHES
 * up sources into vcp and sinks from vcn, dn the reverse; the idle half of each pair
-* steers into the dummy. The pmos are 16 um so that they drop about 60 mV at trim 27 at slow.
+* steers into the dummy. The line pmos are 16 um so that they drop about 60 mV at trim 27 at slow.
+* The dummy pmos are 10 um. Their drop costs no output resistance, and with equal widths the
+* charge that the pair's gate edges leave on src at the start of a pulse drained into the line
+* for longer than a lock pulse lasts, so the longer of two pulses carried more than Icp per ps.
 XWup_p vcp upb src_p vdd25 sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XWup_pd dum_p up src_p vdd25 sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XWup_pd dum_p up src_p vdd25 sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XWdn_n vcn dnb src_n vdd25 sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XWdn_nd dum_n dn src_n vdd25 sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XWdn_nd dum_n dn src_n vdd25 sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XWdn_p vcp dn snk_p vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XWdn_pd dum_p dnb snk_p vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XWup_n vcn up snk_n vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -12,22 +12,27 @@ XCcasc casc vss cap_cmim w=35u l=35u  $ the cascodes' gate charge at each edge m
 * gate_out's pull-up has its gate on in, so it is weakly on, and draws current, only while in is
 * high.
 XMn_foot_out foot_out in vss vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
-XMc_gate_out gate_out casc foot_out vss sg13_hv_nmos w=28u l=0.45u ng=7 as=5.92p ad=5.92p ps=34.96u pd=34.96u
-XMp_gate_out gate_out in vdd25 vdd25 sg13_hv_pmos w=14u l=0.45u ng=3 as=3.36p ad=3.36p ps=20.11u pd=20.11u
-XMp_out out gate_out vdd25 vdd25 sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  $ edges under 80 ps at slow into the pump
-XMn_out out gate_out vss vss sg13_hv_nmos w=6u l=0.45u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XMc_gate_out gate_out casc foot_out vss sg13_hv_nmos w=40u l=0.45u ng=10 as=8.4p ad=8.4p ps=49.7u pd=49.7u
+XMp_gate_out gate_out in vdd25 vdd25 sg13_hv_pmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* out's rise sets the overdrive of the pump's sink switches, whose sources follow the top of the
+* edge. With a 10/6 um inverter the last 0.25 V took about 50 ps at tt and the pump's charge per
+* pulse followed the pulse width. The 20/12 um inverter needs the 40 um cascode and the 20 um
+* pull-up on gate_out so that out still turns with outb at both ends of a pulse.
+XMp_out out gate_out vdd25 vdd25 sg13_hv_pmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XMn_out out gate_out vss vss sg13_hv_nmos w=12u l=0.45u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 
 * OUTB PATH
 * The same pull-down stage drives outb from inb through an lv inverter, so that both stages draw
 * their static current only while in is high. The pass gate and the inverter together stand in
-* for the out inverter's delay.
+* for the out inverter's delay. The inverter's pmos is small so that outb falls no earlier than
+* out rises, and the 14 um pull-up matches outb's rise to out's fall.
 XMn_pass pass vdd12 inb vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XMp_pass pass vss inb vdd12 sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMp_in_late in_late pass vdd12 vdd12 sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+XMp_in_late in_late pass vdd12 vdd12 sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 XMn_in_late in_late pass vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 XMn_foot_outb foot_outb in_late vss vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
 XMc_outb outb casc foot_outb vss sg13_hv_nmos w=28u l=0.45u ng=7 as=5.92p ad=5.92p ps=34.96u pd=34.96u
-XMp_outb outb in_late vdd25 vdd25 sg13_hv_pmos w=18u l=0.45u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+XMp_outb outb in_late vdd25 vdd25 sg13_hv_pmos w=14u l=0.45u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
 
 * WIRE LOADS
 Cwire_casc casc vss 2f

@@ -804,6 +804,19 @@ against the budgets in doc/blocks and are open.
   13.5 ns stop. The runs stop at 14.5 ns. The first version also indexed a vector by an element of
   another in a let (diff_out[state[2]]), which ngspice does not parse, so the index goes through a
   vector of its own.
+- **out's 10/6 µm inverter left the top of its edge slow.** Into the pump's gates the last 0.25 V
+  of out took about 50 ps at tt, and the pump's nmos sink switches, a few hundred mV above their
+  threshold, follow it with their sources. Through the pump that edge alone added 0.14 to 0.18 to
+  the charge slope near lock at tt and code 4 (doc/blocks/cp.md). The inverter is 20/12 µm.
+- **A 30 µm out pull-up alone stretched out against outb.** The larger inverter loaded gate_out
+  and raised its own threshold, so out fell 81 ps after outb rose and its pulse was 74 ps longer
+  than outb's at tt, against 30 ps. The pump read well with it, partly because of the longer out
+  pulse. gate_out now has a 40 µm cascode and a 20 µm pull-up, the inverter is 20/12 µm, and
+  outb's lv inverter pmos (6 µm) and pull-up (14 µm) retime outb, for 7 to 27 ps at the start and
+  16 to 22 ps at the end over the corners (scratch copy of the pump bench's deck).
+- **A 40 µm out pull-up read worse at slow than 30 µm.** The larger gate load slowed gate_out, and
+  the pump's slope near zero at slow and code 4 rose from 1.13 to 1.18 in a scratch copy of the
+  pump bench's deck.
 
 ## Pump
 
@@ -842,3 +855,31 @@ against the budgets in doc/blocks and are open.
   failed. The settling time is now the last time outside ±3 mV in each window.
 - **ugb margin 60.6° at slow with the dummy RC.** The 1 kΩ in series with 1 pF loads the output
   below the crossover. The Miller capacitor went from 0.29 to 0.33 pF, which gives 64.5°.
+- **Through the PFD and shifters the pump delivered 1.35 Icp per unit of offset near lock.** The
+  pump bench at tt read 1.09 to 1.35 at code 4 and 1.00 to 1.22 at code 27 on the cells of
+  2026-12-21, while cp_charge.sp and pfd_transfer.sp each read within a few per cent of 1. The
+  switch edges leave charge on src and snk at the start of each pulse, and it reaches the line
+  only while the switch stays closed. The nodes take 100 to 200 ps to settle, longer than a lock
+  pulse lasts after its edges, so the longer pulse of a pair carried more than Icp·x. The
+  shifter's slow out edge set most of that charge and the equal line and dummy pmos the rest. The
+  shifter's out inverter is 20/12 µm and the dummy pmos 10 µm (doc/blocks/cp.md, Through the PFD
+  and shifters).
+- **Narrower pmos switches cost output resistance.** All four pmos switches at 8 µm took the curve
+  to 1.17 near zero, but the source's output resistance at slow and code 27 fell to 0.54 MΩ
+  (cp.sp), against 1 MΩ. Only the dummies are narrower.
+- **Wider nmos switches made the curve worse.** At 12 µm the curve read 1.40 near zero and 1.28 at
+  100 ps, against 1.41 and 1.22 at 4 µm, because the larger gate load slowed out.
+- **Making the nmos pair make before it breaks made the curve worse.** With clean ramps, outb's
+  fall delayed by 39 ps or more past out's rise read 1.27 and 1.17 at ±5 and ±100 ps against 1.16
+  and 1.09, because the pmos pair then breaks for as long.
+- **12 µm dummies left slow at 1.136.** The pump bench read 0.93 to 1.14 over the corners with
+  12 µm dummy pmos. With 10 µm the slow corner comes down and fast code 4 at 300 ps comes to about
+  0.91.
+- **A hold capacitor on xcp.cmc held nothing.** In a scratch copy of the charge deck, cmc is a
+  port of cp, so xcp.cmc named a node that does not exist, and ngspice made a new floating one.
+  The copy read the same as the original. The hold goes on the outer net.
+- **The pump bench's code 4 slopes carry 3.8 % from the CM amplifier's offset.** The charge deck
+  starts the lines at VCM, where the cmfb's output is not zero: its pmos output mirror works at
+  about 1.8 V of drain voltage against 1 V at its diode. cmc sits at 0.6847 V against 0.6798 V on
+  the pump's own reference, the sinks run 7.7 % above nominal at code 4, and the CM loop does not
+  move cmc noticeably within the deck's cycles. This is open with the cmfb and the bench.

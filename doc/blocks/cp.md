@@ -9,7 +9,8 @@ when its switch changes and no charge is shared with the line. The sinks are set
 cmfb adds a correction to the pump's own nominal sink reference.
 
 The charge the pump delivers per reference cycle is Icp times the up/dn width difference, times
-0.93 to 1.08 from ±5 to ±300 ps, at trim 4 and 27 and at every corner (benches/cp_charge.sp).
+0.91 to 1.15 from ±5 to ±300 ps at trim 4 and 27 and every corner with the PFD and shifters in
+front of it (pump bench), and 0.88 to 1.03 with ideal switch drives (benches/cp_charge.sp).
 
 ## Design
 
@@ -30,8 +31,12 @@ The charge the pump delivers per reference cycle is Icp times the up/dn width di
   cascodes. Their gate is cmc, the drain of an 18/0.9 µm diode-connected copy fed with Icp/4, so
   the sinks carry Icp with the cmfb at balance and the CM loop only corrects the remaining error
   and the switching charge. ncasc is a 4/2 µm diode fed with Icp/4.
-- Switches are hv PMOS 16/0.45 µm and hv NMOS 4/0.45 µm, driven rail to rail from vdd25 by the
-  level shifters. The PMOS are wide so that they drop about 60 mV at 74 µA (trim 27) at slow.
+- Switches are hv PMOS 16/0.45 µm on the lines, hv PMOS 10/0.45 µm on the dummies and hv NMOS
+  4/0.45 µm, driven rail to rail from vdd25 by the level shifters. The line PMOS are wide so that
+  they drop about 60 mV at 74 µA (trim 27) at slow. The dummy PMOS are narrower because their
+  drop costs no output resistance, and a dummy as wide as its line switch left charge on src at
+  the start of each pulse that reached the line for longer than a lock pulse lasts (see Through
+  the PFD and shifters).
 - Dummy nodes. Each dummy (dum_p, dum_n) is a 1 pF cap_cmim to vss, fed from the ugb's output
   (port dmp or dmn) through 1 kΩ of rppd. A pulse of 47 µA for 300 ps moves it by 14 mV, and the
   buffer restores it with a 1 ns time constant. The RC sits in cp, beside the switches, because the
@@ -85,12 +90,15 @@ icp_ref current, which belongs to bgr.
 | output resistance, sink, codes 4 to 27 | 2.06 MΩ (code 27) | 1.21 MΩ (code 27) | 2.07 MΩ (code 27) | ≥ 1 MΩ |
 | output resistance at trim 16, source and sink | 23.5, 3.41 MΩ | 5.50, 3.23 MΩ | 39.5, 3.11 MΩ | |
 | line leakage, switches idle | 0.013 pA | 61.8 pA | 0.25 pA | ≤ 100 pA |
-| load on vcp, switches idle and up closed | 17.3, 58.8 fF | 17.6, 68.3 fF | 17.1, 59.3 fF | |
+| load on vcp, switches idle and up closed | 17.3, 57.9 fF | 17.6, 67.2 fF | 17.1, 58.5 fF | |
 | power at trim 16 and trim 31 | 399, 733 µW | 375, 689 µW | 425, 780 µW | |
 | supply current in power-down | 9 pA | 4.3 nA | 12 pA | |
-| wake from pd, source, sink and dummies | 118, 157, 147 ns | 155, 176, 164 ns | 91, 133, 124 ns | ≤ 0.3 µs at slow |
+| wake from pd, source, sink and dummies | 118, 157, 147 ns | 156, 176, 164 ns | 91, 133, 124 ns | ≤ 0.3 µs at slow |
 
-Each deck took 40 to 48 s of CPU (cp.sp) and 8 to 9 s (cp_wake.sp) per corner. The up/dn
+Each deck took 40 to 48 s of CPU (cp.sp) and 8 to 9 s (cp_wake.sp) per corner. Both decks were
+rerun at the three corners with the 10 µm dummy pmos (`build/venv/bin/python benches/block.py`,
+same day, 24 s and 5 s of CPU each). Only the load on vcp with up closed moved, by about 1 fF,
+and the table holds the new figures. The up/dn
 figure is systematic only, because the benches run no mismatch samples.
 
 With both buffers (980 µW each at tt, ugb.md) and the cmfb (198 µW, cmfb.sp), the pump's chain
@@ -133,7 +141,8 @@ on a copy of the deck naming those cells, at 5 ps:
 | +100, −100 ps | 1.199, 1.192 | 1.053, 1.050 | 1.143, 1.140 | 1.053, 1.049 | 1.316, 1.310 | 1.066, 1.063 |
 | +300, −300 ps | 0.955, 0.948 | 0.940, 0.937 | 0.987, 0.981 | 0.964, 0.961 | 0.891, 0.886 | 0.906, 0.903 |
 
-With the present cells, from `make bench-cp_charge CORNER=tt` (slow, fast) on 2026-12-21:
+With the cells of this morning (16 µm dummy pmos), from `make bench-cp_charge CORNER=tt` (slow, fast) on
+2026-12-21:
 
 | Icp·x gain | tt, code 4 | tt, code 27 | slow, code 4 | slow, code 27 | fast, code 4 | fast, code 27 |
 |---|---|---|---|---|---|---|
@@ -144,7 +153,24 @@ With the present cells, from `make bench-cp_charge CORNER=tt` (slow, fast) on 20
 | +300, −300 ps | 0.967, 0.961 | 0.958, 0.954 | 0.980, 0.974 | 0.972, 0.967 | 0.946, 0.940 | 0.939, 0.934 |
 | CPU | 208 s | | 206 s | | 264 s | |
 
-Every figure lies within 0.9 to 1.1. The PFD and the shifters are not in this bench.
+Every figure lay within 0.9 to 1.1. The PFD and the shifters are not in this bench.
+
+With the present cells (10 µm dummy pmos), from `build/venv/bin/python benches/block.py
+benches/cp_charge.sp --corner tt` (slow, fast) on 2026-12-21:
+
+| Icp·x gain | tt, code 4 | tt, code 27 | slow, code 4 | slow, code 27 | fast, code 4 | fast, code 27 |
+|---|---|---|---|---|---|---|
+| Icp | 30.08 µA | 76.25 µA | 26.98 µA | 68.14 µA | 33.84 µA | 85.78 µA |
+| +5, −5 ps | 0.952, 0.943 | 1.011, 1.012 | 0.967, 0.959 | 1.027, 1.020 | 0.962, 0.951 | 0.996, 0.992 |
+| +20, −20 ps | 0.954, 0.946 | 1.010, 1.008 | 0.953, 0.944 | 1.025, 1.022 | 0.966, 0.956 | 0.999, 0.995 |
+| +100, −100 ps | 0.937, 0.929 | 0.986, 0.983 | 0.939, 0.932 | 1.002, 1.000 | 0.931, 0.922 | 0.966, 0.962 |
+| +300, −300 ps | 0.913, 0.906 | 0.961, 0.959 | 0.927, 0.920 | 0.978, 0.975 | 0.888, 0.881 | 0.938, 0.935 |
+| CPU | 140 s | | 139 s | | 143 s | |
+
+The narrower dummy lowers this bench's curve by 0.05 to 0.1 at code 4, because it balances charge
+that the real drives leave on src and these ideal drives do not (Through the PFD and shifters).
+The pump bench, with the real drives, is the figure the loop sees. At fast and code 4 the ideal
+drives read below 0.9 at 300 ps.
 
 ### What is left
 
@@ -218,6 +244,102 @@ the whole curve by about −2 % without narrowing it (tt, code 4: 0.941 to 1.033
 lines, which put the line leakage at slow at 125 pA.
 They are not in the cell.
 
+## Through the PFD and shifters
+
+With the PFD and both shifters in front of it, the pump delivered up to 1.35 times Icp per unit of
+offset near lock at tt and code 4 (pump bench, 2026-12-21, before the change), while the switch
+stage alone (cp_charge.sp) and the PFD and shifters alone (pfd_transfer.sp) each read within a few
+per cent of 1. We separated the parts on scratch copies of the pump bench's charge deck (the deck
+that benches/sporlsim/charge.py writes), each changed in one respect. A copy runs two cycles at
+zero offset, then one at zero and one each at ±5, ±20, ±100 and ±300 ps, at a 10 ps step limit,
+with bgr's outputs and Icp from the bench's own decks (28.71 µA at code 4). The figure is
+(Q(+x) − Q(−x))/(2·Icp·x), which does not depend on where the zero lies. Each copy took 60 to
+110 s of CPU. All are at tt and code 4, from the schematic, on 2026-12-21.
+
+| scratch copy of the charge deck | ±5 ps | ±20 ps | ±100 ps | ±300 ps |
+|---|---|---|---|---|
+| as it stands | 1.41 | 1.34 | 1.22 | 1.09 |
+| reltol 1e-5 | 1.33 | 1.32 | 1.22 | 1.09 |
+| cmc held by 1 µF | 1.41 | 1.34 | 1.22 | 1.09 |
+| pgate, pcasc and ncasc held | 1.38 | 1.30 | 1.21 | 1.09 |
+| src_p and src_n held | 1.21 | 1.17 | 1.12 | 1.05 |
+| snk_p and snk_n held | 1.25 | 1.21 | 1.11 | 1.05 |
+| all four steering nodes held | 1.06 | 1.04 | 1.01 | 1.00 |
+| the recorded switch drives replayed from ideal sources | 1.35 | 1.34 | 1.22 | 1.09 |
+| replayed, clipped to 0 and 2.5 V | 1.29 | 1.31 | 1.22 | 1.10 |
+| out as 50 ps ramps at its recorded mid-rail times, outb as recorded | 1.17 | 1.20 | 1.12 | 1.04 |
+| out as recorded, outb as ramps | 1.31 | 1.32 | 1.19 | 1.07 |
+| all four as ramps (outb 21 ps ahead of out, as recorded) | 1.16 | 1.19 | 1.09 | 1.02 |
+| ramps, outb moved onto out | 1.25 | 1.17 | 1.08 | 1.02 |
+| ramps, outb 41 ps ahead | 1.34 | 1.21 | 1.13 | 1.03 |
+| ramps, outb falls 9 ps after out rises and rises 51 ps before out falls | 1.23 | 1.18 | 1.09 | 1.02 |
+| the same, 39 and 81 ps | 1.27 | 1.26 | 1.17 | 1.07 |
+| nmos switches 12 µm | 1.40 | 1.40 | 1.28 | 1.11 |
+| shifter's out pull-up 20 µm | 1.25 | 1.22 | 1.13 | 1.04 |
+| shifter's out pull-up 30 µm | 1.29 | 1.20 | 1.12 | 1.03 |
+| 30 µm pull-up, 50 fF more on each src | 1.25 | 1.17 | 1.11 | 1.02 |
+| 30 µm pull-up, every pmos switch 8 µm | 1.17 | 1.13 | 1.07 | 1.01 |
+| 30 µm pull-up, line pmos 8 µm, dummy pmos 16 µm | 1.41 | 1.36 | 1.26 | 1.13 |
+| 30 µm pull-up, line pmos 16 µm, dummy pmos 8 µm | 1.05 | 0.97 | 0.94 | 0.91 |
+| 30 µm pull-up, dummy pmos 12 µm | 1.10 | 1.07 | 1.02 | 0.96 |
+| 30 µm pull-up, dummy pmos 10 µm | 1.07 | 1.01 | 0.97 | 0.93 |
+| kept: 20/12 µm out inverter with its gate_out stage and outb retimed, dummy pmos 10 µm | 1.03 | 1.04 | 1.00 | 0.95 |
+
+The excess is charge held on the steering nodes. Holding src and snk at their operating points
+takes the curve to 1.00 to 1.06, while holding the bias nodes or cmc moves it by 0.03 or less.
+Each pulse starts with both nodes displaced by the switch edges, and the node gives that charge
+to the line through the closed switch, which runs in triode with a few tens of mV across it. In
+the longer pulse of a cycle at +100 ps, snk_n rose by about 40 mV over the last 100 ps before the
+pulse ended, and with the 30 µm pull-up src_p still fell by 14 mV over its last 160 ps. A lock
+pulse of about 245 ps ends before the nodes have settled, so the longer pulse of a pair carries
+more of that charge, and the extra grows with the width difference until the nodes have settled,
+100 to 200 ps later. This gives the curve its shape, highest near zero and falling toward Icp
+beyond 100 ps, and it is larger at low codes, where the same charge is a larger share of Icp·x.
+
+The drive sets how much the edges leave. The recorded drives replayed from ideal sources give
+the same curve, so neither the shifters' output impedance nor the switches' kick back into their
+gates plays a part. Replaying out alone as clean ramps takes 0.14 to 0.18 off near zero and
+0.10 at 100 ps. outb's shape, the overshoot and a shift of the out and outb crossing by ±20 ps
+move the curve at ±20 ps and beyond by 0.05 or less (the ±5 ps figures of the ramp copies scatter
+by up to 0.18). Delaying outb's fall by 39 ps or more, so that the nmos pair makes before it
+breaks, makes it worse, because the pmos pair then breaks for as long. out comes from the shifter's hv inverter,
+whose 10 µm pull-up took about 50 ps for the last 0.25 V into the pump's gates, and the nmos sink
+switches, a few hundred mV above their threshold, let their sources follow the top of that edge.
+
+With clean ramps the deck still reads 1.16 to 1.19 near zero. Part of that belongs to the switch
+pairs, as cp_charge.sp shows (1.05 near zero with its own ramps), and two parts belong to the
+deck.
+
+- The cmfb holds cmc at 0.6847 V in the deck's operating point, against 0.6798 V with the pump's
+  own reference, so the sinks run 7.7 % above nominal (30.98 against 28.77 µA at code 4) and the
+  mean of source and sink is 3.8 % above the Icp that the slopes divide by. The cmfb's pmos output
+  mirror works at about 1.8 V of drain voltage against 1 V at its diode. The deck starts the lines
+  at VCM, and the CM loop does not move cmc noticeably within its eleven cycles, so every slope at
+  code 4 carries the 3.8 %.
+- The PFD and shifters pass 1.036 times a 5 ps offset to the switch gates (pfd_transfer.sp at tt
+  before the change).
+
+The pmos switches set how much charge the edges leave on src. Every pmos switch at 8 µm took the
+curve to 1.17 near zero, but the line switches need their 16 µm for output resistance (0.54 MΩ at
+slow and code 27 with 8 µm, cp.sp). The dummy switches do not. With the line switches at 16 µm a
+narrower dummy lowers the curve and a narrower line switch raises it. In the longer pulse of a
+pair, src_p settles within about 90 ps of the start with a 12 µm dummy, where it still had the
+tail above with 16 µm. More capacitance on src lowers the curve a little, so the node's own
+capacitance is not where the charge comes from.
+
+We changed both cells. In the shifter, out's inverter went from 10/6 to 20/12 µm, and the rest of
+the shifter was retimed around it (doc/blocks/lvshift.md). A 30 µm pull-up alone had looked as
+good, but out's pulse then came out 74 ps longer than outb's at tt and turned 81 ps after outb at
+the end, against the 30 ps that the pump's common mode allows. The larger inverter loaded gate_out
+and raised its own threshold, so part of that gain was a longer out pulse. A 40 µm pull-up read
+worse at slow (1.18 near zero at code 4, with 12 µm dummies, against 1.13 with 30 µm). In the
+pump, the dummy pmos went from 16 to 10 µm. 12 µm dummies left the pump bench at 1.136 at −5 ps
+at slow, and 8 µm ones read 0.91 at 300 ps already at tt. The nmos dummies at 2 or 3 µm and the dummy capacitors
+at 2 pF moved the figures by 0.01 or less and were left as they were. The same scratch copy with
+the kept cells reads 1.13, 1.12, 1.06 and 0.99 at slow and code 27, and 1.03, 0.97, 0.94 and 0.91
+at fast and code 4, the two ends of the spread. The results of the pump bench are in Pump bench
+below.
+
 ## Pump bench
 
 benches/pump.py is the sign-off's bench pump. Its charge measurement is benches/sporlsim/charge.py,
@@ -288,6 +410,46 @@ A run at a corner does the following.
 In a mismatch sample (SIGNOFF_SEED set) the bench runs the ring, bgr's outputs and the measurement
 at the trim code, which is all that the static phase's row reads, and prints only their figures.
 
+### On the present cells
+
+The tables below come from `signoff sim signoff/sporl.toml pump --corner tt --samples 0` and
+`build/venv/bin/python benches/pump.py --corner slow` (fast) on 2026-12-21, from the schematic,
+with the 20/12 µm out inverter in the shifters and the 10 µm dummy pmos. Each run took 198 to 222 s
+of CPU and 3 min 19 s to 3 min 43 s of wall time. The column before is the same bench at tt on the
+cells of this morning (16 µm dummies, 10/6 µm out inverter). Slow and fast were not run on those
+cells. A scratch copy of the charge deck on them read 1.53, 1.30, 1.18 and 1.04 at fast and code 4
+(±5, ±20, ±100 and ±300 ps, both sides averaged).
+
+| offset from the zero | tt before, code 4 | tt before, code 27 | tt, code 4 | tt, code 27 | slow, code 4 | slow, code 27 | fast, code 4 | fast, code 27 |
+|---|---|---|---|---|---|---|---|---|
+| −300 ps | 1.091 | 0.997 | 0.953 | 0.968 | 0.995 | 0.990 | 0.906 | 0.938 |
+| −100 ps | 1.221 | 1.084 | 1.000 | 1.029 | 1.054 | 1.062 | 0.940 | 0.992 |
+| −20 ps | 1.345 | 1.173 | 1.047 | 1.101 | 1.112 | 1.127 | 0.968 | 1.057 |
+| −5 ps | 1.330 | 1.216 | 1.030 | 1.102 | 1.146 | 1.145 | 0.999 | 1.114 |
+| +5 ps | 1.309 | 1.201 | 1.028 | 1.099 | 1.135 | 1.128 | 1.066 | 1.107 |
+| +20 ps | 1.331 | 1.196 | 1.041 | 1.102 | 1.116 | 1.123 | 0.977 | 1.060 |
+| +100 ps | 1.214 | 1.088 | 0.994 | 1.026 | 1.069 | 1.063 | 0.946 | 0.993 |
+| +300 ps | 1.091 | 1.001 | 0.955 | 0.968 | 1.005 | 0.993 | 0.913 | 0.941 |
+
+| figure | tt | slow | fast | row |
+|---|---|---|---|---|
+| band, Kvco, vd at 3.2 GHz | 5, 1050.5 MHz/V, 0.031 V | 7, 762.9 MHz/V, −0.046 V | 3, 1403.9 MHz/V, 0.009 V | |
+| trim code, Icp there | 16, 47.09 µA | 24, 58.08 µA | 9, 39.61 µA | |
+| Icp at codes 4 and 27 (charge deck) | 28.71, 75.18 µA | 25.39, 66.76 µA | 32.65, 85.00 µA | |
+| zero-charge offset at the trim code | −0.41 ps | +1.39 ps | +0.01 ps | pump_static_phase ≤ 40 ps |
+| zero-charge offset at codes 4, 27 | +0.45, −0.70 ps | +0.19, +1.43 ps | +0.17, −0.16 ps | |
+| dmp − vcp, dmn − vcn | −0.025, −0.027 mV | +0.001, +0.016 mV | −0.032, −0.033 mV | |
+| ripple V1, spur | 7.8 µV, −87.8 dBc | 13.6 µV, −85.7 dBc | 1.9 µV, −97.5 dBc | ref_spur ≤ −35 dBc |
+| charge_slope_min, charge_slope_max | 0.953, 1.102 | 0.990, 1.146 | 0.906, 1.114 | 0.8 to 1.2 |
+| charge_settling_pct | 0.20 % | 0.54 % | 0.04 % | |
+
+Every slope now lies within 0.8 to 1.2 at every corner. Within 0.9 to 1.1, which the model's loop
+current needs with margin, slow misses by up to 0.046 near zero at both codes, and tt and fast at
+code 27 by up to 0.014. At code 4 the figures include the 3.8 % of the cmfb's offset described in
+Through the PFD and shifters. The mismatch samples were not rerun.
+
+### Before the pump was made linear
+
 The table comes from `signoff sim signoff/sporl.toml pump --corner tt --samples 10 -j 1` (slow and
 fast with `--samples 0`) on 2026-12-21, on the schematic of the pump with its reference at 187.9
 µm, before the pump was made linear.
@@ -350,8 +512,14 @@ drives and through two lvshift cells. They were not rerun on the present cells; 
 
 ## Misses
 
-- The charge curve still rises 5 to 8 % above Icp within about 50 ps of x0 and falls 3 to 6.5 %
-  below it at 300 ps (see What is left). The loop sees a charge gain near 1.05 in lock.
+- Through the PFD and shifters (pump bench) the charge slope reads 0.953 to 1.102 at tt, 0.990
+  to 1.146 at slow and 0.906 to 1.114 at fast. Every slope meets the rows (0.8 to 1.2), but slow
+  near zero and code 27 near zero at tt and fast lie above 1.1. Part of the code 4 figures is the
+  cmfb's offset in the bench's deck (3.8 %). Stretching out and outb together, so that the
+  shortest pulse at the switches is longer than the nodes' settling, is the next step; a longer
+  out alone helped (Through the PFD and shifters) but broke the out and outb timing.
+- With ideal switch drives (cp_charge.sp) the narrower dummies put the curve at 0.88 to 0.97 at
+  code 4 and below 0.9 at 300 ps at fast.
 - The CM loop's margin at trim 4 is 57.8°, 58.4° and 55.8° at tt, slow and fast at VCM 1.2 V, and
   56.0°, 54.8° and 55.1° at VCM 1.5 V (copies of cmfb.sp with the trim sources changed), against
   60° (cmfb.md).
@@ -392,3 +560,6 @@ drives and through two lvshift cells. They were not rerun on the present cells; 
 - With 1 pF on both cascode gates and ncasc fed from Icp/8, the pump woke in 334 ns at slow. The
   cascode capacitors are 0.5 pF and ncasc is fed from Icp/4.
 - Make-before-break drives and half-size line dummies (see above).
+- Through the PFD and shifters the pump delivered up to 1.35 Icp per unit of offset near lock at
+  tt. The dummy pmos are 10 µm and the shifters' out inverter 20/12 µm (Through the PFD and
+  shifters). Every pmos switch at 8 µm read well but left 0.54 MΩ at slow, code 27.
