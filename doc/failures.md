@@ -814,6 +814,10 @@ against the budgets in doc/blocks and are open.
   pulse. gate_out now has a 40 µm cascode and a 20 µm pull-up, the inverter is 20/12 µm, and
   outb's lv inverter pmos (6 µm) and pull-up (14 µm) retime outb, for 7 to 27 ps at the start and
   16 to 22 ps at the end over the corners (scratch copy of the pump bench's deck).
+- **The retimed shifters cost power and slow margin.** With the 20/12 µm out inverter and its
+  retimed stages, pfd_timing.sp reads 570 µW for the PFD and both shifters in lock at tt (508 µW
+  before, both over 0.5 mW), pfd_transfer.sp 6.4 % off at slow (over 5 %), and lvshift.sp loses a
+  150 ps pulse at slow and has outb rising in 95 ps there. These are open (doc/blocks/lvshift.md).
 - **A 40 µm out pull-up read worse at slow than 30 µm.** The larger gate load slowed gate_out, and
   the pump's slope near zero at slow and code 4 rose from 1.13 to 1.18 in a scratch copy of the
   pump bench's deck.

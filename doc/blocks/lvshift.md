@@ -92,7 +92,10 @@ where the widths are equal.
 | CPU | 429 s | 545 s | 422 s | |
 
 Before the change to the out stage, pfd_transfer.sp read 3.6 % at tt (1.036 on out and 1.020 on
-outb at ±5 ps, same command, same day). Slow and fast were not run on those cells.
+outb at ±5 ps, same command, same day), and lvshift.sp at slow read out rising in 82 ps and outb
+in 79 ps, pair_on +15.6 ps and pair_off +25.0 ps, a 150 ps pulse as 74 ps on out and 104 ps on
+outb, and 129 µW per shifter in lock. Slow and fast pfd_transfer.sp were not run on those cells,
+nor lvshift.sp at tt and fast.
 
 ## Misses
 
@@ -101,6 +104,8 @@ outb at ±5 ps, same command, same day). Slow and fast were not run on those cel
   settling at slow when the pulse ends (not checked). The pump bench includes this transfer in
   its slopes.
 - outb rises in 95 ps at slow, over 80 ps, with its 14 µm pull-up and the 6 µm pmos in front of
-  it, which retime outb to out.
+  it, which retime outb to out. Before the change out rose in 82 ps there.
+- The PFD and both shifters take 570 µW in lock at tt (pfd_timing.sp), over 0.5 mW. They took
+  508 µW before the change, and the shifters' share rose from 318 to 383 µW.
 - A 150 ps pulse does not pass to out at slow. The PFD's shortest pulse at slow is 343 ps
   (pfd.sp), so lock is not affected.

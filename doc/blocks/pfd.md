@@ -98,9 +98,36 @@ Pulse widths and lkd against the offset at typical (fb leading is lead):
 The lkd window edge lies between 0.25 and 0.30 ns at fast and between 0.40 and 0.45 ns at slow
 (pfd_lkd.sp), where the sample comes 345 ps and 577 ps after up rises.
 
+### With the retimed shifters
+
+The shifters' out stage and outb timing changed for the pump's linearity (doc/blocks/lvshift.md),
+which loads the PFD's up and dn drivers with a 20 µm gate_out pull-up in place of 14 µm. The
+figures below come from `build/venv/bin/python benches/block.py benches/pfd.sp --corner tt`
+(slow, fast; 26 to 27 s of CPU each), pfd_transfer.sp the same way (422 to 545 s), fbpath.sp at
+slow and fast (56 and 60 s) and pfd_timing.sp at tt (370 s), on 2026-12-21, from the schematic.
+
+| figure | tt | slow | fast | target |
+|---|---|---|---|---|
+| reset pulse in lock | 244.9 ps | 342.7 ps | 181.0 ps | 150 to 400 ps |
+| lkd low at zero and ±0.2 ns, high at ±2 ns, lead and lag | yes, yes | yes, yes | yes, yes | |
+| rst holds, then a 2 ns up pulse and lkd high | yes | yes | yes | |
+| up pulse after release | 2244 ps | 2341 ps | 2181 ps | |
+| width transfer at the switch gates, largest error | 4.4 % | 6.4 % | 4.6 % | ≤ 5 % |
+| the PFD's own outputs at ±5 ps | 1.014, 1.012 | 1.012, 1.010 | 1.010, 1.014 | |
+| feedback path against vdd12 (fbpath.sp) | | 15.6 ps/V | 18.5 ps/V | ≤ 35 ps/V |
+| power in lock, PFD and the shifters' input inverters (vdd12) | 187 µW | | | |
+| power in lock, both shifters (vdd25) | 383 µW | | | |
+
+The PFD and both shifters take 570 µW in lock at tt, over the plan's 0.5 mW. The same deck on
+the cells before the change read 190 µW and 318 µW, 508 µW in all, already over it (364 s of CPU,
+same day), so the retimed shifters add 65 µW on vdd25.
+
 ## Misses
 
-- No figure misses its budget. Note that the plan asks for the sample 0.5 ns after the ref edge.
+- With the retimed shifters, the PFD and both shifters take 570 µW in lock at tt, over 0.5 mW
+  (508 µW before the change, also over), and the width transfer at the switch gates is 6.4 % off at slow, over 5 %. Both come from the
+  shifters' out stage (doc/blocks/lvshift.md).
+- Note that the plan asks for the sample 0.5 ns after the ref edge.
   Taken from the ref pin, that would be only 40 ps after up rises (462 ps), and lkd would read
   high at zero offset. We place the sample about 0.45 ns after up rises instead (439 ps,
   pfd_lkd.sp), so the window edge sits at 0.30 to 0.35 ns, about 0.5 ns less the reset pulse as
