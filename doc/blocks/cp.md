@@ -302,9 +302,10 @@ gates plays a part. Replaying out alone as clean ramps takes 0.14 to 0.18 off ne
 0.10 at 100 ps. outb's shape, the overshoot and a shift of the out and outb crossing by ±20 ps
 move the curve at ±20 ps and beyond by 0.05 or less (the ±5 ps figures of the ramp copies scatter
 by up to 0.18). Delaying outb's fall by 39 ps or more, so that the nmos pair makes before it
-breaks, makes it worse, because the pmos pair then breaks for as long. out comes from the shifter's hv inverter,
-whose 10 µm pull-up took about 50 ps for the last 0.25 V into the pump's gates, and the nmos sink
-switches, a few hundred mV above their threshold, let their sources follow the top of that edge.
+breaks, makes it worse, because the pmos pair then breaks for as long. out comes from the
+shifter's hv inverter, whose 10 µm pull-up took about 50 ps for the last 0.25 V into the pump's
+gates, and the nmos sink switches, a few hundred mV above their threshold, let their sources
+follow the top of that edge.
 
 With clean ramps the deck still reads 1.16 to 1.19 near zero. Part of that belongs to the switch
 pairs, as cp_charge.sp shows (1.05 near zero with its own ramps), and two parts belong to the
@@ -333,9 +334,10 @@ good, but out's pulse then came out 74 ps longer than outb's at tt and turned 81
 the end, against the 30 ps that the pump's common mode allows. The larger inverter loaded gate_out
 and raised its own threshold, so part of that gain was a longer out pulse. A 40 µm pull-up read
 worse at slow (1.18 near zero at code 4, with 12 µm dummies, against 1.13 with 30 µm). In the
-pump, the dummy pmos went from 16 to 10 µm. 12 µm dummies left the pump bench at 1.136 at −5 ps
-at slow, and 8 µm ones read 0.91 at 300 ps already at tt. The nmos dummies at 2 or 3 µm and the dummy capacitors
-at 2 pF moved the figures by 0.01 or less and were left as they were. The same scratch copy with
+pump, the dummy pmos went from 16 to 10 µm. With the 30 µm pull-up, 12 µm dummies left the pump
+bench at 1.136 at −5 ps at slow, and 8 µm ones read 0.91 at 300 ps already at tt. The nmos dummies
+at 2 or 3 µm and the dummy capacitors at 2 pF moved the figures by 0.01 or less and were left as
+they were. The same scratch copy with
 the kept cells reads 1.13, 1.12, 1.06 and 0.99 at slow and code 27, and 1.03, 0.97, 0.94 and 0.91
 at fast and code 4, the two ends of the spread. The results of the pump bench are in Pump bench
 below.
