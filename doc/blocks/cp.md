@@ -97,7 +97,7 @@ icp_ref current, which belongs to bgr.
 
 Each deck took 40 to 48 s of CPU (cp.sp) and 8 to 9 s (cp_wake.sp) per corner. Both decks were
 rerun at the three corners with the 10 µm dummy pmos (`build/venv/bin/python benches/block.py`,
-same day, 24 s and 5 s of CPU each). Only the load on vcp with up closed moved, by about 1 fF,
+same day, 29 s and 5 s of CPU each). Only the load on vcp with up closed moved, by about 1 fF,
 and the table holds the new figures. The up/dn
 figure is systematic only, because the benches run no mismatch samples.
 
