@@ -441,6 +441,7 @@ def ring_input(ctx, band, vd):
 # LOADED LINES
 FIT_SWEEP = "ac dec 10 10k 300meg"
 PUMP_STATES = {"idle": (0, 1, 0, 1), "on": (1, 0, 1, 0)}
+SWITCH_GATES = ("up_h", "upb_h", "dn_h", "dnb_h")
 # bgr's icp_ref reaches vd below 1e-6 V/V of vdd25 (a common scale of up and dn), so only vcm is
 # carried from bgr to the lines.
 LINE_SOURCES = {"v25": "@v25[acmag]", "v12": "@v12[acmag]", "vcm": "@vvcm[acmag]"}
@@ -450,8 +451,8 @@ HOLD_SIEMENS = 1e-8
 
 
 def lines_deck(ctx, bgr, band, vd, trim, ring_load):
-    """Every cell on the control lines, as the top level wires them, with the pump's switches held
-    idle or closed through the level shifters."""
+    """Every cell on the control lines, as the top level wires them, with the pump's switch gates
+    held idle or closed at the level shifters' static levels."""
     params = ctx.params()
     vdd = params["vdd"]
     lines = decks.preamble(ctx, "* loaded control lines")
@@ -464,10 +465,13 @@ def lines_deck(ctx, bgr, band, vd, trim, ring_load):
               "sel1": 0.0, "sel0": 0.0, "pd": 0.0, "div_rst": 0.0}
     for net, level in levels.items():
         lines += decks.logic(net, level)
-    for net, high in zip(("up", "upb", "dn", "dnb"), PUMP_STATES["idle"]):
-        lines += decks.logic(net, high * vdd)
+    # A shifter whose input is held high pulls its output to vdd25 through its pmos and the other
+    # to ground. With the retimed shifters ngspice found no operating point with the switches
+    # closed from any start it tried, so each gate follows vdd25 by a gain of 1 or 0.
+    for net, high in zip(SWITCH_GATES, PUMP_STATES["idle"]):
+        lines.append(f"E{net} {net} 0 vdd25 0 {high}")
     lines += ["", "* CELLS ON THE LINES",
-              instance("lvshift_up"), instance("lvshift_dn"), instance("cp"), instance("ugbp"),
+              instance("cp"), instance("ugbp"),
               instance("ugbn"), instance("cmfb"), instance("lpf"), instance("preset"),
               "* STAND-IN for the ring: an oscillator has no operating point to take an AC run",
               "* about, so its measured load on each line takes its place",
@@ -480,13 +484,13 @@ def lines_deck(ctx, bgr, band, vd, trim, ring_load):
     return lines
 
 
-def lines_control(vdd):
+def lines_control():
     """Analyses of the lines deck, pump idle and then closed."""
     steps = ["* fit of the half circuit", FIT_SWEEP, "wrdata lines_fit.txt v(vcp)-v(vcn)",
              "alter @ip[acmag] = 0", "alter @in[acmag] = 0"]
     for state, highs in PUMP_STATES.items():
-        for net, high in zip(("up", "upb", "dn", "dnb"), highs):
-            steps.append(f"alter v{net} = {high * vdd}")
+        for net, high in zip(SWITCH_GATES, highs):
+            steps.append(f"alter @e{net}[gain] = {high}")
         steps += [f"noise v(vcp, vcn) ip dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}",
                   "setplot previous", f"wrdata lines_noise_{state}.txt onoise_spectrum"]
         for source, magnitude in LINE_SOURCES.items():
@@ -497,8 +501,7 @@ def lines_control(vdd):
 
 
 def loaded_lines(ctx, bgr, band, vd, trim, ring_load):
-    vdd = ctx.params()["vdd"]
-    lines = lines_deck(ctx, bgr, band, vd, trim, ring_load) + lines_control(vdd)
+    lines = lines_deck(ctx, bgr, band, vd, trim, ring_load) + lines_control()
     ngspice.run("\n".join(lines) + "\n", ctx.folder, name="lines")
     folder = ctx.folder
     frequency, (vdiff,) = read_complex(folder / "lines_fit.txt", 1)

@@ -53,3 +53,17 @@ def test_a_run_that_logs_it_fails(tmp_path):
     figures = ngspice.run(deck.replace("echo \"doAnalyses: Too many iterations without convergence\"\n", ""),
                           tmp_path, name="clean")[0]
     assert figures == {"x": 1.0}
+
+
+def test_spiceinit_is_written_whole_and_left_alone_when_current(tmp_path):
+    from sporlsim import kit
+    path = tmp_path / ".spiceinit"
+    ngspice.write_spiceinit(tmp_path)
+    assert path.read_text() == kit.spiceinit()
+    stamp = path.stat().st_mtime_ns
+    ngspice.write_spiceinit(tmp_path)
+    assert path.stat().st_mtime_ns == stamp
+    path.write_text("stale\n")
+    ngspice.write_spiceinit(tmp_path)
+    assert path.read_text() == kit.spiceinit()
+    assert sorted(item.name for item in tmp_path.iterdir()) == [".spiceinit"]

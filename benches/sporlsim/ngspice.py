@@ -108,11 +108,24 @@ def run(deck, folder, name="deck", timeout=None):
     return figures, text
 
 
+def write_spiceinit(folder):
+    """The kit's .spiceinit in folder, replaced whole. Runs side by side share a folder, and a
+    file rewritten in place was read empty by an ngspice starting beside it, which then loaded no
+    OSDI model."""
+    path = pathlib.Path(folder) / ".spiceinit"
+    text = kit.spiceinit()
+    if path.is_file() and path.read_text() == text:
+        return
+    partial = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    partial.write_text(text)
+    os.replace(partial, path)
+
+
 def run_timed(deck, folder, name="deck", timeout=None):
     """As run, and the CPU seconds of this ngspice process alone as a third value."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(kit.spiceinit())
+    write_spiceinit(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
