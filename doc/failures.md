@@ -179,6 +179,11 @@ block notes in doc/blocks carry the figures of each.
   more without KLU when its time step collapses, and prints check_solver_retry; any other failure,
   or a second one, still stops the bench.
 
+- **A run read an empty .spiceinit.** The loop bench's check seed failed at tt with "Unknown
+  model type pspnqs103va", because each run rewrote the folder's .spiceinit in place while
+  another ngspice beside it, in the same folder, was starting. .spiceinit is now written to a
+  temporary file and renamed over the old one, and left alone when it is already current.
+
 ## CI
 
 - **CI failed on a new machine.** .ci/run installed apt packages without apt-get update, pinned
@@ -297,6 +302,17 @@ block notes in doc/blocks carry the figures of each.
 - **The model's wake run stopped at tt after the merge of the new ring.** Plain trap hit "The
   temperature limiting function received NaN" in a divider npn at 11.4 ns and then a time step
   too small. The wake run takes trap with xmu = 0.49 and runs through in 19 s.
+
+- **No operating point with the switches closed in the lines deck.** With the retimed shifters
+  (20/12 µm out inverter) `make params` stopped at tt and slow in model/fit.py's lines deck:
+  gmin stepping, source stepping and the transient operating point all failed once up and dn were
+  held high, also from a fresh start, with gmin 1e-10, more steps, or rshunt down to 1 GΩ. A full
+  .nodeset from the earlier shifter's solution converged, so it was the start and not the
+  circuit. A held-high shifter pulls its output to vdd25 through its pmos and the other to ground
+  (0.045 V on gate_out at tt), so the deck now holds each switch gate at vdd25 times 1 or 0 with a
+  controlled source. Against the earlier shifters in the same deck, the noise with the switches
+  closed agrees within 0.01 % and the lines' response to vdd25 within about 10 %, on a term that
+  is small beside the ring's.
 
 ## Oscillator and dividers
 
