@@ -633,13 +633,17 @@ put a supply tone into the whole transistor loop at tt, and ran a clean clone's 
        within 3 % of 1, benches/pfd_transfer.sp). Make-before-break steering was tried three ways
        inside cp and made the charge worse (doc/blocks/cp.md).
      - benches/pump.py under signoff, rows pump_charge_slope_low and pump_charge_slope_high at
-       codes 4 and 27. PUMP_SLOPES_HERE
+       codes 4 and 27. The slopes read 0.953 to 1.102 at tt, 0.990 to 1.146
+       at slow and 0.906 to 1.114 at fast over ±5 to ±300 ps (pump bench, 2026-12-21, schematic),
+       against 1.09 to 1.35 at tt before the change. The cause of what is left is in doc/blocks/cp.md.
    * - M2
      - The model's deck and the pump bench disagreed on the charge gain by up to 20 %.
      - bandwidth rows on the wrong gain
      - One charge measurement (benches/sporlsim/charge.py) that the model's fit and the pump bench
        both call. The model's small-signal gain takes its measured slope near lock.
-     - benches/model.py row model_loop_current. MODEL_CURRENT_HERE
+     - benches/model.py row model_loop_current. It reads 12.5, 14.0 and 12.4 % at tt, slow and fast
+       against 10 % (make params, 2026-12-21, model), because the slope near lock is 3 to 13 % above
+       Icp and the far slopes 1 to 8 % below it; on signoff/pending after three attempts.
    * - M3
      - model_agreement could not tell a loop gain wrong by 2, and the check's Kvco agreed by
        construction.
@@ -647,7 +651,10 @@ put a supply tone into the whole transistor loop at tt, and ran a clean clone's 
      - The loop bench compares the settling run with the model at half and at twice its loop gain,
        and measures Kvco on transistors in the check run.
      - benches/loop.py, rows model_agreement_half_gain and model_agreement_double_gain (at least
-       20 %). DISCRIMINATION_HERE
+       20 %). At half and twice the gain the comparison reads 70.3 and
+       52.0 % at tt, 78.0 and 51.2 % at slow, 47.9 and 47.8 % at fast, against 1.73, 5.61 and 5.53 %
+       for step_error_pct; the check's Kvco is 2.3, 1.4 and 2.1 % from the model's (make loop,
+       2026-12-21, schematic against model).
    * - M4
      - The CM loop's margin fell with the trim code (42.8° at trim 3 at fast), and the bench ran
        trim 16 at VCM 1.2 V.
@@ -725,14 +732,17 @@ the kit's passive corners, and ran no circuit simulation.
        small-signal gain takes the measured slope near lock, so the bandwidth rows see what is left.
      - benches/model.py: linear.charge_gain scales Icp in the loop's bandwidth, margin, noise and
        supply figures (tests/test_model.py). The chain's slope near lock is not within the budget:
-       CHARGE_BUDGET_HERE
+       the charge gain near lock is 1.083, 1.130 and 1.029 at
+       tt, slow and fast (charge-budget on signoff/pending), and the bandwidth with it reads 3.92 to
+       4.51 MHz.
    * - R2
      - The logic's 1 µs wait after reset did not cover fbreg, whose vq12 feeds the ÷4 clock that
        the search counts.
      - cold_start
      - The bias wait covers bgr and fbreg.
      - BIAS_CYCLES = 150 (1.5 µs) in rtl/sporl_pkg.sv against bgr's 1.18 µs and fbreg's 0.20 µs
-       after it at slow; coldstart_us from the model at every corner. COLDSTART_HERE
+       after it at slow; coldstart_us from the model at every corner. 9.39, 9.71 and 9.27 µs against 10 µs (make params,
+       2026-12-21, model).
    * - R3
      - The CM loop's gain follows the pump's duty, which the bench's codes do not cover.
      - CM margin
@@ -757,4 +767,4 @@ the kit's passive corners, and ran no circuit simulation.
      - minor
      - Set the waits from the preset's settling on the new filter.
      - KVCO_SETTLE = 100 cycles and RELEASE_SETTLE = 46 cycles (rtl/sporl_pkg.sv) against the
-       model's preset step of PRESET_STEP_HERE at tt, slow and fast.
+       model's preset step of 453, 867 and 194 ns (make params, 2026-12-21, model) at tt, slow and fast.

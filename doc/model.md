@@ -112,18 +112,18 @@ difference over every cycle to the end of the settling run, as a share of the st
 prints step_error_half_pct and step_error_double_pct, the same comparison with the model's loop
 gain halved and doubled (loop_at's gain), which rows of the project's own hold at 20 % or more.
 
-The table holds the comparison against the schematic's settling run, from the CI run of commit
-00f4d39 on 2026-12-21 (doc/runs/loop_CORNER.md), with the model's committed set at each corner.
-That model still took the pump's charge as g·Icp over a fitted width and Icp beyond it, so the
-figures are a record of the cells and the model before the pump was made linear.
+The table holds the comparison against the schematic's settling run from `make loop CORNER=tt`
+(slow, fast) on 2026-12-21, each with the model fitted in the same run.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| step_error_pct | ≤ 20 % | 3.93 | 5.05 | 4.10 |
-| step_error_icp_only_pct | | 3.93 | 16.67 | 5.95 |
-| measured step (ps) | | +1104 | −841 | +1075 |
-| start_vd, preset less the model's lock point (V) | | −0.040 | +0.041 | −0.021 |
-| cycle of the largest difference | | 56 | 27 | 89 |
+| step_error_pct | ≤ 20 % | 1.73 | 5.61 | 5.53 |
+| step_error_half_pct, step_error_double_pct | ≥ 20 % (own) | 70.3, 52.0 | 78.0, 51.2 | 47.9, 47.8 |
+| measured step (ps) | | +1100 | −852 | +1063 |
+| start_vd, preset less the model's lock point (V) | | −0.040 | +0.044 | −0.019 |
+| cycle of the largest difference | | 5 | 12 | 16 |
+| pump current, settling run against the model (µA) | | 45.1, 47.2 | 56.6, 58.1 | 37.2, 39.6 |
+| Kvco, check run against the model (MHz/V) | | 1077, 1053 | 772, 762 | 1430, 1401 |
 
 ## Noise
 
@@ -164,43 +164,44 @@ Each path is taken through its own transfer and summed in magnitude, for 10 mV p
 
 ## Results
 
-Every figure comes from the model fitted to the schematic at that corner, from `signoff sim
-signoff/sporl.toml model --corner CORNER -j 1` on 2026-12-21, on the cells before the pump was made
-linear (cp's reference at 187.9 µm, Icp 20.6 µA at trim 16 at tt). The model now takes the charge as
-Icp alone, so these figures show the loop that the present pump's DC current would give. The
-rows' limits are the specification's, and those of the project's own are marked as such.
+Every figure comes from the model fitted to the schematic at that corner, from `make params
+CORNER=tt` (slow, fast) on 2026-12-21, which runs the same fit and figures as the model bench and
+writes the set. The rows' limits are the specification's, and those of the project's own are
+marked as such.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| bw_min_mhz, bw_max_mhz | ≥ 3 MHz, ≤ 5 MHz | 1.70, 1.72 | 1.62, 1.63 | 1.78, 1.84 |
-| pm_min_deg | ≥ 55° | 56.9 | 59.2 | 53.6 |
-| bandwidth at M = 6, 7, 8 (MHz) |  | 1.71, 1.70, 1.72 | 1.63, 1.62, 1.62 | 1.78, 1.84, 1.83 |
-| trim at M = 6, 7, 8 |  | 9, 9, 10 | 16, 16, 17 | 1, 3, 3 |
-| trim_code_min, trim_code_max | ≥ 4, ≤ 27 (own) | 9, 10 | 16, 17 | 1, 3 |
-| code and Icp of the charge curve |  | 10, 15.97 µA | 17, 19.13 µA | 3, 13.68 µA |
-| zero-charge offset there (ps) |  | −2.96 | +1.95 | −1.19 |
-| charge slope at −5, +5 ps |  | 2.057, 2.028 | 2.503, 2.464 | 3.051, 2.598 |
-| charge slope at −20, +20 ps |  | 2.032, 2.005 | 2.502, 2.356 | 2.637, 2.533 |
-| charge slope at −100, +100 ps |  | 1.591, 1.552 | 1.907, 1.773 | 1.631, 1.607 |
-| charge slope at −300, +300 ps |  | 1.152, 1.147 | 1.346, 1.279 | 1.067, 1.060 |
-| loop_current_error_pct | ≤ 10 % (own) | 51.3 | 60.0 | 67.2 |
-| stages at ±10 ps: PFD, shifters, switches |  | 1.18, 1.17, 1.46 | 1.12, 1.43, 1.55 | 1.20, 1.05, 2.03 |
-| jitter_rms_ps | ≤ 8 ps, stretch 6 | 7.60 | 7.69 | 7.78 |
-| jitter by source: ring, bgr, pump and filter, reference (ps) |  | 5.64, 4.99, 1.00, 0.12 | 5.25, 5.54, 0.91, 0.11 | 6.13, 4.65, 1.09, 0.12 |
-| supply_jitter_pp_ps | ≤ 15 ps, stretch 8 | 25.3 | 30.4 | 30.4 |
-| supply: ring from vdd25, ps pp |  | 23.0 | 28.9 | 28.1 |
-| supply: feedback path from vdd12, ps pp |  | 0.67 | 0.73 | 0.09 |
-| supply: control pair from vdd25, ps pp |  | 1.60 | 0.71 | 2.08 |
-| supply: worst at MHz, M, gain |  | 1, 7, 0.83 | 1, 7, 0.83 | 1, 6, 0.83 |
-| relock_us | ≤ 2 µs | 2.00 | 2.15 | 2.13 |
-| coldstart_us | ≤ 10 µs | 8.49 | 8.66 | 8.55 |
+| bw_min_mhz, bw_max_mhz | ≥ 3 MHz, ≤ 5 MHz | 4.13, 4.22 | 4.24, 4.51 | 3.92, 4.23 |
+| pm_min_deg | ≥ 55° | 60.3 | 59.3 | 59.9 |
+| bandwidth at M = 6, 7, 8 (MHz) |  | 4.16, 4.13, 4.22 | 4.33, 4.29, 4.40 | 3.92, 4.23, 4.00 |
+| trim at M = 6, 7, 8 |  | 15, 15, 16 | 22, 22, 24 | 7, 10, 9 |
+| trim_code_min, trim_code_max | ≥ 4, ≤ 27 (own) | 15, 16 | 22, 24 | 7, 10 |
+| code and Icp of the charge curve |  | 16, 47.09 µA | 24, 58.08 µA | 9, 39.60 µA |
+| zero-charge offset there (ps) |  | −0.44 | +1.25 | +0.11 |
+| charge slope at −5, +5 ps |  | 1.068, 1.093 | 1.142, 1.126 | 1.027, 1.093 |
+| charge slope at −20, +20 ps |  | 1.084, 1.088 | 1.130, 1.123 | 0.991, 1.005 |
+| charge slope at −100, +100 ps |  | 1.024, 1.018 | 1.064, 1.066 | 0.957, 0.959 |
+| charge slope at −300, +300 ps |  | 0.964, 0.964 | 0.992, 0.994 | 0.915, 0.920 |
+| charge_gain_near_lock |  | 1.083 | 1.130 | 1.029 |
+| loop_current_error_pct | ≤ 10 % (own) | 12.5 | 14.0 | 12.4 |
+| stages at ±10 ps: PFD, shifters, switches |  | 1.03, 1.03, 1.03 | 1.01, 1.05, 1.07 | 1.03, 1.03, 0.91 |
+| jitter_rms_ps | ≤ 8 ps, stretch 6 | 4.79 | 4.47 | 5.20 |
+| jitter by source: ring, bgr, pump and filter, reference (ps) |  | 3.87, 2.76, 0.60, 0.17 | 3.51, 2.71, 0.53, 0.17 | 4.30, 2.84, 0.66, 0.17 |
+| supply_jitter_pp_ps | ≤ 15 ps, stretch 8 | 12.26 | 14.93 | 15.57 |
+| supply: ring from vdd25, ps pp |  | 10.76 | 13.65 | 14.66 |
+| supply: feedback path from vdd12, ps pp |  | 0.77 | 0.88 | 0.08 |
+| supply: control pair from vdd25, ps pp |  | 0.62 | 0.27 | 0.75 |
+| supply: worst at MHz, M, gain |  | 1, 7, 0.83 | 1, 7, 0.83 | 2, 6, 0.83 |
+| relock_us | ≤ 2 µs | 1.42 | 1.75 | 1.42 |
+| coldstart_us | ≤ 10 µs | 9.39 | 9.71 | 9.27 |
+| CPU of the whole run (s) |  | 320 | 409 | 335 |
 
-The pump delivers 2.0 to 3.1 times its DC current per unit of offset within 20 ps of its zero, so
-the model's loop current is 51 to 67 % below the measured charge slope and loop_current_error_pct
-misses its row at every corner. With Icp alone the loop runs at 1.6 to 1.8 MHz, below the 3 MHz of
-bandwidth_low, and the lower bandwidth passes more of the ring's supply response (supply_jitter)
-and lengthens the relock. These rows wait for the linear pump at the plan's current. At fast the
-trim picks codes 1 to 3, below trim_code_low's 4, with the present trim law.
+The chain's slope near lock is 3 to 13 % above Icp and its slope at ±300 ps 1 to 8 % below, so no
+single current fits the curve within 10 % and loop_current_error_pct misses at every corner. The
+model's bandwidth takes the gain near lock. supply_jitter misses at fast, nearly all of it the
+ring's response to vdd25, which the whole transistor loop showed to be larger than the model's
+(M11 in doc/design_review.rst), so those figures are not yet evidence. Both stand on
+signoff/pending.
 
 relock_us and coldstart_us come from model/timing.py, the RTL against the event model on the
 fitted set (doc/logic.md). relock_us runs from the wake to the start of 32 cycles within 50 ps of
@@ -208,68 +209,31 @@ phase, and relock_flag_us to the logic's lock flag. coldstart_us runs from the r
 the later of the two, with coldstart_phase_us and coldstart_flag_us beside it. model/timing.py
 prints all five, and the model bench passes them on.
 
-The fitted parameters:
+The fitted parameters (same runs):
 
 | parameter | tt | slow | fast |
 |---|---|---|---|
-| R, loaded half circuit (kΩ) | 6.511 | 7.285 | 5.828 |
-| C1 (pF) | 47.54 | 51.90 | 42.86 |
-| C2 (pF) | 2.370 | 2.515 | 2.211 |
-| Icp at codes 0, 16, 31 (µA) | 10.47, 20.60, 38.47 | 9.25, 18.29, 34.15 | 11.91, 23.31, 43.50 |
+| R, loaded half circuit (kΩ) | 4.959 | 5.541 | 4.445 |
+| C1 (pF) | 62.38 | 68.21 | 56.21 |
+| C2 (pF) | 2.973 | 3.184 | 2.754 |
 | bands at M = 6, 7, 8 | 2, 4, 5 | 4, 6, 7 | 0, 1, 3 |
-| Kvco at 3.2 GHz (MHz/V) | 1054 | 757 | 1404 |
-| PFD reset pulse (ps) | 235 | 329 | 173 |
-| τp, charge delay (ps) | 982 | 1231 | 821 |
-| preset from 2 V off (settle_s), to +ΔV (step_s) (ns) | 96, 350 | 334, 682 | 30, 152 |
-| slowest wake: pump sink (ns) | 180 | 167 | 194 |
-| ref and fb to the pump switches (ps) | 633, 633 | 916, 917 | 447, 447 |
-| lock detector window (ps) | 300 | 400 | 300 |
-| dead zone (ps) | 0.0 | 0.0 | 0.0 |
-| τfb, ring to fb (ps) | 385 | 487 | 310 |
-| VCM, ΔV (V) | 1.4975, 0.2999 | 1.5020, 0.3006 | 1.4957, 0.2996 |
-| band step settling (ns) | 0.90 | 0.96 | 0.55 |
+| Kvco at 3.2 GHz (MHz/V) | 1054 | 757 | 1405 |
+| preset from 2 V off (settle_s), to +ΔV (step_s) (ns) | 126, 453 | 433, 867 | 39, 194 |
+| slowest wake (ns) | 159 | 157 | 150 |
 
 ## Cost
 
-CPU seconds of each stage, from the bench's own log of the runs above, on a machine that other
-simulations kept loaded. The pump charge stage measures the
-curve at one code (its search and 11 cycles at a 10 ps step) and replaces the former gain deck at
-the other end of the trim codes (36 to 44 s).
-
-| stage | tt | slow | fast |
-|---|---|---|---|
-| bgr seed | 1 | 2 | 1 |
-| ring bands | 115 | 107 | 134 |
-| ring input | 1 | 2 | 1 |
-| bgr | 9 | 10 | 11 |
-| pump current | 6 | 6 | 8 |
-| loaded lines | 24 | 24 | 18 |
-| pfd and pump | 79 | 83 | 75 |
-| pump charge, bgr's outputs and the curve | 132 | 132 | 130 |
-| ring sensitivities (each band a ratio uses) | 60 | 81 | 57 |
-| impulse sensitivity | 51 | 52 | 54 |
-| ring noise | 16 | 51 | 18 |
-| ring wake and band step | 24 | 20 | 30 |
-| pump wake | 7 | 6 | 8 |
-| preset | 17 | 17 | 20 |
-| feedback path | 26 | 31 | 28 |
-| whole fit | 568 | 624 | 592 |
-| whole bench (User time, with the event model's timing) | 570 | 626 | 594 |
-| whole bench (wall) | 9 min 34 s | 10 min 29 s | 9 min 57 s |
+The whole model bench took 320, 409 and 335 s of CPU at tt, slow and fast in the runs above, three
+corners side by side with other simulations on the machine. The stages' own times are in each
+run's log (build/model/CORNER).
 
 ## Open points
 
-- The rows that rest on the loop gain (bandwidth_low, relock, supply_jitter, and phase_margin at
-  fast) and loop_current_error_pct miss on the present pump, whose charge is not linear. They wait
-  for the linear pump at 47 µA at trim 16.
-- trim_code_low misses at fast (codes 1 to 3) with the present trim law, whose constant is
-  192·M/(7Δ).
-- The model bench costs 570 to 626 s of CPU on a loaded machine, over the 400 s budget. The PFD
-  and pump deck (75 to 83 s) now serves only the delays, reset, dead zone, stage gains and lock
-  window, and could share the charge deck's run.
-- jitter_stretch misses at every corner (7.6 to 7.8 ps against 6 ps). bgr's noise on the ring's
-  bias (4.7 to 5.5 ps) is nearly as large as the ring's own (5.3 to 6.1 ps).
-- The fault that halves the filter resistor (tests/faults/filter_resistor_half.patch) was not run
-  with the linear model.
+- loop_current_error_pct misses at every corner and supply_jitter at fast (above, and
+  signoff/pending).
+- The pump chain's gain near lock is outside the plan's +4 % and −6 % (charge-budget on
+  signoff/pending).
+- bgr's noise on the ring's bias (2.7 to 2.8 ps of the 4.5 to 5.2 ps) is not filtered
+  (bgr-ring-noise on signoff/pending).
 - The trim arithmetic is read from model/ctrl_math.py, which comes with the logic and takes the
   count difference. The bench stops with an error without it.
