@@ -46,6 +46,11 @@ def sinks(gain):
     return [(SINK_P, f"{SINK_P}*({gain})"), (SINK_N, f"{SINK_N}*({gain})")]
 
 
+def sinks_driven_by(expression):
+    """Both sinks with their gate voltage V(cmc) replaced by an expression."""
+    return [(SINK_P, SINK_P.replace("V(cmc)", expression)), (SINK_N, SINK_N.replace("V(cmc)", expression))]
+
+
 def with_pole(hertz):
     """The amplifier's output through 1 kOhm onto a capacitor, a pole at hertz."""
     farad = 1 / (2 * math.pi * 1e3 * hertz)
@@ -112,15 +117,11 @@ def test_the_least_margin_is_taken_at_either_code(tmp_path):
 
 def test_the_largest_static_error_is_taken_at_either_code(tmp_path):
     # a sink that needs cmc at 0.2 mV per code step leaves that CM error at DC
-    rising = run_deck(tmp_path / "rising", cells_with(
-        (SINK_P, SINK_P.replace("V(cmc)", "(V(cmc) - 2e-4*V(code))")),
-        (SINK_N, SINK_N.replace("V(cmc)", "(V(cmc) - 2e-4*V(code))"))))
+    rising = run_deck(tmp_path / "rising", cells_with(*sinks_driven_by("(V(cmc) - 2e-4*V(code))")))
     assert rising["cm_error_code27_max_mv"] == pytest.approx(5.4, abs=0.01)
     assert rising["cm_error_on_code27_mv"] == pytest.approx(5.4, abs=0.01)
     assert rising["cm_error_max_mv"] == pytest.approx(5.4, abs=0.01)
-    falling = run_deck(tmp_path / "falling", cells_with(
-        (SINK_P, SINK_P.replace("V(cmc)", "(V(cmc) + 2e-4*(V(code) - 31))")),
-        (SINK_N, SINK_N.replace("V(cmc)", "(V(cmc) + 2e-4*(V(code) - 31))"))))
+    falling = run_deck(tmp_path / "falling", cells_with(*sinks_driven_by("(V(cmc) + 2e-4*(V(code) - 31))")))
     assert falling["cm_error_on_code4_mv"] == pytest.approx(5.4, abs=0.01)
     assert falling["cm_error_code27_max_mv"] == pytest.approx(0.8, abs=0.01)
     assert falling["cm_error_max_mv"] == pytest.approx(5.4, abs=0.01)
