@@ -61,42 +61,44 @@ starts in lock from the settling run's state and makes no register write.
 | row | figure (unit) | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|---|
 | range_low | osc.f_min_ghz (GHz) | ≤ 2.4 | 1.809 | 1.555 | 2.109 | schematic |
-| range_high | osc.f_max_ghz (GHz) | ≥ 3.2 | 4.418 | 3.541 | 5.537 | schematic |
-| band_overlap | osc.overlap_min_pct (%) | ≥ 30 | 55.2 | 41.8 | 65.3 | schematic |
+| range_high | osc.f_max_ghz (GHz) | ≥ 3.2 | 4.418 | 3.541 | 5.536 | schematic |
+| band_overlap | osc.overlap_min_pct (%) | ≥ 30 | 55.0 | 41.7 | 65.2 | schematic |
 | vd_lock (own row and goal) | osc.vd_lock_max (V) | ≤ 0.3 | 0.083 | 0.139 | 0.133 | schematic |
-| ring_vdd25 (own row) | osc.ring_vdd25_ppm_v_max (ppm/V) | ≤ 3500 | 3264 | 3997, missed | 4035, missed | schematic, see below |
+| ring_vdd25 (own row) | osc.ring_vdd25_ppm_v_max (ppm/V) | ≤ 3500 | 3264 | 3997, missed | 4035, missed | schematic |
 | ring_vdd12_static, ring_vdd12_1mhz (own rows) | ring_band (ppm/V) | ≤ 200 | 0.0, 4.3 | 8.7, 15.3 | 0.0, 3.7 | schematic |
-| ring_drift_vd, ring_drift_kvco (own rows) | ring_drift (V, MHz/V) | ≤ 0.35, ≥ 600 | 0.109, 625 | | | schematic, −40 to 125 °C |
-| fb_path_vdd12 (own row) | fbpath.path_vdd12_ps_v (ps/V) | ≤ 35 | 14.1 | 16.1 | 18.9 | schematic |
+| ring_drift_vd, ring_drift_kvco (own rows) | ring_drift (V, MHz/V) | ≤ 0.35, ≥ 600 | 0.111, 626 | | | schematic, −40 to 125 °C |
+| fb_path_vdd12 (own row) | fbpath.path_vdd12_ps_v (ps/V) | ≤ 35 | 12.9 | 15.6 | 18.5 | schematic |
 | fbreg_rejection (own row) | fbreg.bgr_reg_psrr_min_db (dB) | ≥ 14 | 34.0 | 33.9 | 33.3 | schematic |
 | fbreg_start, fbreg_phase_margin (own rows) | µs, ° | ≤ 1, ≥ 60 | 0.033, 82.1 | 0.201, 78.9 | 0.028, 86.3 | schematic |
-| pfd_reset_pulse (own row) | pfd.reset_pulse_ps (ps) | 150 to 400 | 237 | 330 | 177 | schematic |
+| pfd_reset_pulse (own row) | pfd.reset_pulse_ps (ps) | 150 to 400 | 245 | 343 | 181 | schematic |
+| cm_margin (own row) | cmfb.cm_margin_min_deg (°), codes 4 and 27 | ≥ 60 | 76.5 | 73.4 | 77.2 | schematic |
 | lock_typical, lock | loop.locked | 1 | 1 | 1 | 1 | schematic, ring and dividers fitted in the settling run |
-| static_phase_loop | loop.static_phase_ps (ps) | ≤ 40 | 4.67 | 1.49 | 1.79 | schematic, settling run |
-| power | loop.power_mw (mW) | ≤ 40 at tt | 23.7 | 21.8 | 26.0 | schematic, check run |
-| model_agreement | loop.step_error_pct (%) | ≤ 20 | 3.93 | 5.05 | 4.10 | model against schematic |
-| bandwidth_low | model.bw_min_mhz (MHz) | ≥ 3 | 3.44 | 4.16 | 4.65 | model |
-| bandwidth_high | model.bw_max_mhz (MHz) | ≤ 5 | 3.46 | 4.24 | 4.72 | model |
-| phase_margin | model.pm_min_deg (°) | ≥ 55 | 60.4 | 59.2 | 58.9 | model |
-| jitter | model.jitter_rms_ps (ps) | ≤ 8 (stretch 6) | 5.31 | 4.65 | 4.95 | model, an estimate |
-| supply_jitter | model.supply_jitter_pp_ps (ps) | ≤ 15 (stretch 8) | 14.8 | 15.4, missed | 14.4 | model |
-| relock | model.relock_us (µs) | ≤ 2 | 1.80 | 1.70 | 2.11, missed | model, the RTL against the event model |
-| cold_start | model.coldstart_us (µs) | ≤ 10 | 8.29 | 8.22 | 8.53 | model, the RTL against the event model |
-| logic_bench | logic.failures | ≤ 0 | 3, missed (fast set) | | | RTL against the model's sets |
+| static_phase_loop | loop.static_phase_ps (ps) | ≤ 40 | 0.53 | 0.32 | 0.34 | schematic, settling run |
+| power | loop.power_mw (mW) | ≤ 40 at tt | 24.1 | 22.2 | 26.4 | schematic, check run |
+| model_agreement | loop.step_error_pct (%) | ≤ 20 | 1.73 | 5.61 | 5.53 | model against schematic |
+| model_agreement_half_gain, _double_gain (own rows) | loop (%) | ≥ 20 | 70.3, 52.0 | 78.0, 51.2 | 47.9, 47.8 | model against schematic |
+| bandwidth_low | model.bw_min_mhz (MHz) | ≥ 3 | 4.13 | 4.24 | 3.92 | model |
+| bandwidth_high | model.bw_max_mhz (MHz) | ≤ 5 | 4.22 | 4.51 | 4.23 | model |
+| phase_margin | model.pm_min_deg (°) | ≥ 55 | 60.3 | 59.3 | 59.9 | model |
+| jitter | model.jitter_rms_ps (ps) | ≤ 8 (stretch 6) | 4.79 | 4.47 | 5.20 | model, an estimate |
+| supply_jitter | model.supply_jitter_pp_ps (ps) | ≤ 15 (stretch 8) | 12.26 | 14.93 | 15.57, missed | model |
+| relock | model.relock_us (µs) | ≤ 2 | 1.42 | 1.75 | 1.42 | model, the RTL against the event model |
+| cold_start | model.coldstart_us (µs) | ≤ 10 | 9.39 | 9.71 | 9.27 | model, the RTL against the event model |
+| model_loop_current (own row) | model.loop_current_error_pct (%) | ≤ 10 | 12.5, missed | 14.0, missed | 12.4, missed | model against schematic |
+| trim_code_low, trim_code_high (own rows) | model (code) | ≥ 4, ≤ 27 | 15, 16 | 22, 24 | 7, 10 | model |
+| logic_bench | logic.failures | ≤ 0 | 0 | | | RTL against the model's sets |
 | logic_design (own row) | logic.failures_design | ≤ 0 | 0 | | | RTL against the design-point set |
 | logic_reset | logic.reset_unknown | ≤ 0 | 0 | | | RTL |
 | flow rows | | | pending | | | flow (not built) |
-| ref_spur | pump.spur_dbc (dBc) | ≤ −35 | −79.1 | −81.8 | −98.2 | schematic |
-| static_phase_mismatch | pump.static_phase_ps (ps), 10 samples at tt | ≤ 40 | 33.0 (worst) | | | schematic |
-| pump_static_phase (own row) | pump.static_phase_ps (ps) | ≤ 40 | 2.1 | 1.9 | 0.20 | schematic |
+| ref_spur | pump.spur_dbc (dBc) | ≤ −35 | −87.8 | −85.7 | −97.5 | schematic |
+| static_phase_mismatch | pump.static_phase_ps (ps), 10 samples at tt | ≤ 40 | 12.1 (worst) | | | schematic |
+| pump_static_phase (own row) | pump.static_phase_ps (ps) | ≤ 40 | 0.41 | 1.40 | 0.01 | schematic |
+| pump_charge_slope_low, _high (own rows) | pump, codes 4 and 27, ±5 to ±300 ps | ≥ 0.8, ≤ 1.2 | 0.953, 1.102 | 0.990, 1.145 | 0.906, 1.114 | schematic |
 
 Every figure in the table comes from one clean clone's CI run (`.ci/run`, 2026-12-21, commit
-00f4d39, `signoff run signoff/sporl.toml`), which ended SIGNOFF OPEN, except ring_vdd25. In that
-run osc's vdd25 runs left the ring's band inputs unconnected, so its 2389, 3183 and 3259 ppm/V came
-from one ring state in every band. The figures above are from `python3 benches/osc.py --corner
-CORNER` on 2026-12-21 with the inputs connected (doc/failures.md). The missed rows stand on
-signoff/pending with their reasons. The loop picks band 5, 7 and 3 (Kvco 1046, 759 and
-1397 MHz/V, trim 10, 17 and 3) at tt, slow and fast, from the ring of the model's committed set.
+ab417a7, `signoff run signoff/sporl.toml`), which ended CI_VERDICT. The missed rows stand on
+signoff/pending with their reasons. The loop picks band 5, 7 and 3 (Kvco 1051, 763 and
+1404 MHz/V from its own ring runs, trim 16, 24 and 9) at tt, slow and fast.
 
 In that run the settling run at tt comes within 50 ps of its settled offset 0.74 µs after the
 release and the logic declares lock 0.94 µs after it; at slow 0.78 and 0.88 µs, at fast 0.77 and
@@ -163,8 +165,8 @@ doc/crossings.md holds each block's bench at the crossings of the corners (slow 
 hot at low supply, and passives against transistors), from `make crossings`.
 
 Block figures at tt, all from the schematic, each from its own bench in benches/ (doc/blocks has
-the corners, and doc/benches/tt.md every figure of every deck at tt from `make benches` on
-2026-12-20, when the pfd.sp of that record was today's pfd_timing.sp):
+the corners and the date of each run; doc/benches/tt.md holds every figure of every deck at tt from
+`make benches` on 2026-12-20, before the pump, the CM amplifier, the PFD and the shifters changed):
 
 | block | figure | tt |
 |---|---|---|
@@ -176,23 +178,23 @@ the corners, and doc/benches/tt.md every figure of every deck at tt from `make b
 | cml2cmos | duty at 0.8 GHz, delay against vdd12 | 49.5 %, 344 ps/V (cml2cmos.sp) |
 | divm | ÷6, ÷7, ÷8 at 0.8 GHz, restart | correct, first fb M − 0.5 ck cycles after the first ck (divm.sp) |
 | fcount | count of 32 reference periods at 0.8 GHz | 256 (fcount.sp) |
-| pfd | reset pulse, lkd at ±0.2 ns and ±2 ns | 235 ps, 0 and 1 (pfd.sp) |
-| lvshift | edges, out against outb, up against dn | 42 to 80 ps, 9 ps, 0.00 ps (lvshift.sp) |
-| cp | Icp at codes 0, 16, 31, up/dn mismatch | 10.4, 20.5, 38.4 µA, 0.21 % (cp.sp) |
-| ugb, cmfb | offset, CM phase margin, lines' CM in the first 300 ns of lock | −0.13 mV, 52.8° (below its 60° target, cm-margin on signoff/pending), −2.0 mV from before the buffers changed (ugb.sp, cmfb.sp on 2026-12-21, cm_release.sp) |
-| lpf | R, C1, C2 per half circuit | 6.501 kΩ, 47.01 pF, 1.80 pF (lpf.sp) |
-| lpf with its loads | R, C1, C2 per loaded line | 6.511 kΩ, 47.55 pF, 2.44 pF against 2.25 (lines_ac.sp) |
-| preset | settling from ±2 V on C1 to 1 mV, common-mode step at release | 29 ns, −1.6 mV (preset.sp) |
+| pfd | reset pulse, lkd at ±0.2 ns and ±2 ns, width transfer at ±5 ps | 245 ps, 0 and 1 (pfd.sp), 1.04 (pfd_transfer.sp) |
+| lvshift | out and outb rise, out against outb at a pulse's start and end, up against dn | 36 and 68 ps, −5.8 and +4.3 ps, 0 ps (lvshift.sp) |
+| cp | Icp at codes 0, 16, 31, up/dn mismatch | 23.9, 47.0, 88.1 µA, 0.10 % (cp.sp) |
+| ugb, cmfb | offset, CM phase margin with the pump held on at codes 4 and 27, lines' CM 1.5 µs into lock | −0.13 mV, 76.5° and 88.6°, +5.4 mV (ugb.sp, cmfb.sp, cm_release.sp) |
+| lpf | R, C1, C2 per half circuit | 4.951 kΩ, 61.85 pF, 2.316 pF (lpf.sp) |
+| lpf with its loads | R, C1, C2 per loaded line | 4.960 kΩ, 62.25 pF, 2.950 pF (lines_ac.sp) |
+| preset | settling from ±2 V on C1 to 1 mV, common-mode step at release | 37.9 ns, −0.96 mV (preset.sp) |
 | bgr | VBG, PSRR 1 to 20 MHz (VBG/R outputs, PTAT outputs), power | 1.1999 V, 33.6 and 24.5 dB, 2.13 mW (bgr.sp, bgr_psrr.sp) |
 | fbreg | vq12 at the path's load, rejection 1 to 20 MHz, own power, least phase margin | 1.183 V, 39.4 dB, 0.27 mW, 82° (fbreg.sp, fbreg_loop.py) |
 | feedback path on fbreg | delay against vdd12, against vdd25 (static) | 14.3 ps/V, 1.40 ps/V (fbpath.sp) |
 
 Figures that miss a budget of the plan are listed on signoff/pending or in doc/blocks with their
-reason, among them the loaded lines' C2 (2.44 pF against 2.25 pF), the level shifter at slow (a
-150 ps pulse is dropped and outb's edges are 118 ps and 93 ps), the buffers' offsets with mismatch
-(16 mV against 3 mV), the ring's Kvco at the 3.2 GHz lock point at slow and fast (767 and
-1405 MHz/V against 800 to 1300) and the supply rejection of bgr's PTAT outputs near 1 MHz (22 to
-26 dB against 30 dB).
+reason, among them the pump chain's slope near lock (3 to 13 % above Icp against +4 % and −6 %),
+the level shifter at slow (outb rises in 95 ps, a 150 ps pulse is lost on out, and the width
+transfer is 6.4 % off against 5 %), the PFD and shifters' 570 µW against 0.5 mW, the ring's Kvco
+at the 3.2 GHz lock point at slow and fast (767 and 1405 MHz/V against 800 to 1300) and the supply
+rejection of bgr's PTAT outputs near 1 MHz (22 to 26 dB against 30 dB).
 
 ## Using it
 

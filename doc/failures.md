@@ -184,6 +184,14 @@ block notes in doc/blocks carry the figures of each.
   another ngspice beside it, in the same folder, was starting. .spiceinit is now written to a
   temporary file and renamed over the old one, and left alone when it is already current.
 
+- **The planted sink-gate fault stopped the pump bench instead of failing its row.** In the clean
+  clone's CI of 2026-12-21 (commit ab417a7) tests/faults/pump_sink_gate.patch made benches/pump.py
+  exit with "no zero of the charge within 3 searches" at tt and "the charge does not rise with the
+  fb offset" at slow and fast, so signoff's fault check found no value of pump_static_phase and
+  failed. With eight searches in a scratch copy, tt also ended on the second error. The charge
+  curves at codes 4 and 27 now run before the static phase, and a grossly broken pump has no
+  monotonic curve to measure. Not mended; on signoff/pending.
+
 ## CI
 
 - **CI failed on a new machine.** .ci/run installed apt packages without apt-get update, pinned
