@@ -96,25 +96,34 @@ starts in lock from the settling run's state and makes no register write.
 | pump_charge_slope_low, _high (own rows) | pump, codes 4 and 27, ±5 to ±300 ps | ≥ 0.8, ≤ 1.2 | 0.953, 1.102 | 0.990, 1.145 | 0.906, 1.114 | schematic |
 
 Every figure in the table comes from one clean clone's CI run (`.ci/run`, 2026-12-21, commit
-ab417a7, `signoff run signoff/sporl.toml`), which ended CI_VERDICT. The missed rows stand on
-signoff/pending with their reasons. The loop picks band 5, 7 and 3 (Kvco 1051, 763 and
-1404 MHz/V from its own ring runs, trim 16, 24 and 9) at tt, slow and fast.
+ab417a7, `signoff run signoff/sporl.toml`). Its spec check ended OPEN (40 of 46 items, every miss on
+signoff/pending), and the run ended SIGNOFF FAIL because the planted sink-gate fault stopped the
+pump bench with an error instead of failing its row; that item now stands on signoff/pending too
+(sporl:faults:pump_sink_gate). The run took 2052 s of wall and 10877 s of user and 58 s of system
+CPU on 8 cores (the spec runs 1247 s of wall, the faults 746 s). The loop picks band 5, 7 and 3
+(Kvco 1051, 763 and 1404 MHz/V from its own ring runs, trim 16, 24 and 9) at tt, slow and fast.
+The figures of doc/model.md come from `make params` runs of the same fit on the same day, and they
+agree with the table; the parameter sets in tests/cases/ that those runs wrote serve the logic's
+testbench alone.
 
-In that run the settling run at tt comes within 50 ps of its settled offset 0.74 µs after the
-release and the logic declares lock 0.94 µs after it; at slow 0.78 and 0.88 µs, at fast 0.77 and
-0.81 µs. The check run moves the C1 plates 1.03, 1.00 and 0.99 times the change that the pump's
-measured charge curve predicts (1.13, 0.95 and 1.33 with the two-figure charge model). The loop
-bench took 2691, 2618 and 3335 s of CPU and 35, 33 and 36 minutes of wall at tt, slow and fast
-with the other benches beside it: the settling run 1706, 1573 and 1885 s and the check run beside
-it 984, 1040 and 1449 s. The settling run spends 522 ns in the logic's writes and wake before the
-release and runs 1.8 µs after it at a 100 ps step, which two trial runs at tt showed to move no
-cycle's phase error by more than 15 ps after a 0.9 ns step and the settled offset by 0.06 ps. The
-bench's printed figures at each corner are in doc/runs/ (`make records`), and the plots
-doc/plots/tuning_tt.png and doc/plots/lock_tt.png were not redrawn after the changes of 2026-12-21.
+In that run the settling run at tt comes within 50 ps of its settled offset 0.71 µs after the
+release and the logic declares lock 0.68 µs after it; at slow 0.78 and 0.58 µs, at fast 0.42 and
+0.57 µs. The check run moves the C1 plates 1.18, 1.19 and 1.09 times the change that the settling
+run's measured pump current predicts, because the chain delivers 3 to 13 % more charge per unit of
+offset near lock than its DC current. The loop bench took 1641, 1615 and 1888 s of CPU and 20, 19
+and 21 minutes of wall at tt, slow and fast with the other benches beside it: the settling run
+865, 815 and 878 s, the check run 521, 506 and 715 s and the model's fit 209, 239 and 237 s. The
+settling run spends 522 ns in the logic's writes and wake before the release and runs 1.8 µs after
+it at a 100 ps step. doc/runs/ holds the benches' printouts of the CI run of commit 00f4d39 (`make
+records`); the run above was not recorded there, because a later partial run in the same clone
+emptied its folder. The plots doc/plots/tuning_tt.png and doc/plots/lock_tt.png were not redrawn
+after the changes of 2026-12-21.
 
 benches/pump.py runs the PFD, level shifters, pump, buffers, CM amplifier, filter and preset with
-bgr in lock, with the ring's gain from two of its own vd points in the same run, and took 89 to
-144 s of CPU a run in the CI run above, its ten mismatch samples beside the other benches.
+bgr in lock, with the ring's gain from two of its own vd points in the same run. It measures the
+charge curve at codes 4 and 27 and the static phase at the trim code, and took 267, 283 and 267 s
+of CPU at tt, slow and fast in the CI run above, and 63 to 74 s for each of its ten mismatch
+samples, which run only the static phase.
 
 The whole loop on transistors alone at tt (`make loop-full`, doc/loop_full_tt.md, 1.5 µs simulated
 in 9553 s of CPU, with the cells before the changes above) locks as well: within 50 ps of its settled offset after 0.77 µs, a static phase of
@@ -130,24 +139,23 @@ pump predicts: 2 Icp Σ x (1 − exp(−(t_end − t)/τ)) / (C1 + C2), with x =
 from the settled one and τ = R C1 C2 / (C1 + C2) for the loaded lines at the passive corner. Icp is
 the settling run's measured pump current (its charge per cycle against its phase offset), which is
 the transistor pump's at the bench's code and corner, so the check leans on nothing fitted. The
-prediction takes the charge as linear in the offset, as a pump with a charge gain of 1 gives it.
-The present pump delivers 2.0 to 2.8 times Icp per unit of offset near lock (doc/model.md), so its
-ratio reads high, and check_correction_ok and locked read 0: 1.67 at tt in `make loop CORNER=tt`
-and 1.74 at slow in a check run alone, both on 2026-12-21. The logic must also hold locked at the
-end of the settling run, with valid set and cal_err clear.
+prediction takes the charge as linear in the offset at the settling run's current, so the chain's
+extra gain near lock reads as a ratio above 1 (1.09 to 1.19 in the CI run), well inside the
+±50 %. The logic must also hold locked at the end of the settling run, with valid set and
+cal_err clear.
 
 The check run also measures the ring's gain on transistors. N over each fb period is the ring's
 mean frequency over it, and a least-squares fit against vd averaged over the same period, with a
 term for the ring's steady drift, gives check_kvco_mhz_v. The bench prints it against the fitted
-model's Kvco in the same band at the same vd (model_kvco_mhz_v, kvco_error_pct). They read 1040 and
-1053 MHz/V (−1.2 %) at tt in `make loop CORNER=tt`, and 747 and 757 MHz/V (−1.3 %) at slow in the
-check run alone, there against the committed set for slow.
+model's Kvco in the same band at the same vd (model_kvco_mhz_v, kvco_error_pct): 1077 against
+1053 MHz/V (2.3 %) at tt, 772 against 762 (1.3 %) at slow and 1430 against 1401 (2.1 %) at fast in
+the CI run.
 
 The row model_agreement compares the settling run with the model, and everything in it comes
 from the bench's own run. The bench first measures the ring: all eight bands at vd = 0, then the
 band nearest 3.2 GHz at ±0.3 V, each step as two ngspice runs side by side. Its band, Kvco, trim
-and preset come from those runs. In `make loop CORNER=tt` on 2026-12-21 (the schematic) they took
-72 s of CPU and 38 s of wall, and the settling and check runs start after them. benches/model.py's
+and preset come from those runs, which took 46, 56 and 58 s of CPU at tt, slow and fast in the CI
+run, and the settling and check runs start after them. benches/model.py's
 loop-only fit then runs beside the settling and check runs, and the model takes nothing from the
 loop's runs. The sets in tests/cases/ serve the logic's testbench alone. The model's sampled loop (model/linear.py)
 runs at the bench's trim code with the model's own pump current and charge law, from the measured
@@ -156,10 +164,11 @@ their settled offset and start on the first reference edge after the release. st
 their largest difference over the whole settling run as a share of the step (doc/model.md). The
 bench prints the same comparison against the model with its loop gain halved and doubled
 (step_error_half_pct, step_error_double_pct). Rows of the project's own hold both at 20 % or more,
-so that model_agreement is shown to tell a loop gain that is wrong by a factor of 2. In the same
-run at tt they read 129.0 and 72.6 %, against 6.13 % for step_error_pct. That run took 2192 s of
-CPU and 21 minutes of wall on a machine shared with other simulations, the settling run 1137 s,
-the check run 777 s and the model's fit 209 s.
+so that model_agreement is shown to tell a loop gain that is wrong by a factor of 2. In the CI run
+they read 70.3 and 52.0 % at tt, 78.0 and 51.2 % at slow and 47.9 and 47.8 % at fast, against
+1.73, 5.61 and 5.53 % for step_error_pct. The model's trajectory takes the pump's DC current,
+because the step (about 1 ns) runs mostly where the chain's slope is within a few percent of 1,
+while its bandwidth, margin, noise and supply figures take the measured charge gain near lock.
 
 doc/crossings.md holds each block's bench at the crossings of the corners (slow and cold, fast and
 hot at low supply, and passives against transistors), from `make crossings`.
@@ -214,14 +223,17 @@ signoff/sporl.toml`, whole, followed by signoff/pending):
 
     make test
 
+.ci/run ends by printing its wall time and the CPU time (user and system) of every process it ran.
+
 The logic: `make rtl` lints and compiles it, `make cosim` builds its d_cosim library, `make logic`
 runs its sign-off bench (testbench, reset test and the count on the transistor fcount), and
 `make timing` prints cold start and relock of the RTL against the event model on the design-point
 set. `python3 tests/logic/run.py` runs the testbench alone.
 
-The model figures come from the CI run above, and doc/model.md explains them. Near lock the PFD,
-level shifters and pump deliver 2.0 to 2.7 times Icp per unit of phase error, so the pump's
-current is 0.43 of the plan's and the model reads 3.44 to 4.72 MHz and at least 58.9°.
+The model figures come from the CI run above, and doc/model.md explains them. The PFD, level
+shifters and pump deliver 0.91 to 1.15 times Icp per unit of phase error over ±5 to ±300 ps at
+codes 4 and 27, with Icp at 47 µA at trim 16, and the model reads 3.92 to 4.51 MHz and at least
+59.3° with the measured gain near lock.
 
 After a change to a cell or to the model's fit, `make params CORNER=tt` (slow, fast) rewrites the
 model's set for that corner in tests/cases/, which the logic's testbench reads. The logic's bench

@@ -270,7 +270,11 @@ Pump chain:
   the pump's cascode and bias nodes (pcasc, ncasc, pgate) are decoupled to their rails. One
   complementary pair cannot do it for both kinds of switch: a PMOS pair needs its gates to cross
   low and an NMOS pair needs them to cross high, and Vtn + |Vtp| is far above the 0.4 V between the
-  lines. The crossing is therefore shaped inside cp, for each pair on its own.
+  lines. The crossing is therefore to be shaped inside cp, for each pair on its own. Three such
+  shapers made the charge slope worse and none is built (make-before-break on signoff/pending).
+  What is left near lock comes from charge that the switch edges leave on the steering nodes,
+  which the shifters' retimed out stage and narrower dummy switches now hold to 0.91 to 1.15 of
+  Icp (doc/blocks/cp.md).
 - The PFD and the level shifters pass the difference of the up and dn widths with a transfer of 1
   within 5 % at every corner, and the shifters pass the PFD's reset pulse at slow.
 - The loop's gain budget after trim (±17 %) leaves +4.5 % and −6.3 % for the pump chain before
