@@ -99,7 +99,8 @@ Every figure in the table comes from one clean clone's CI run (`.ci/run`, 2026-1
 ab417a7, `signoff run signoff/sporl.toml`). Its spec check ended OPEN (40 of 46 items, every miss on
 signoff/pending), and the run ended SIGNOFF FAIL because the planted sink-gate fault stopped the
 pump bench with an error instead of failing its row; that item now stands on signoff/pending too
-(sporl:faults:pump_sink_gate). The run took 2052 s of wall and 10877 s of user and 58 s of system
+(sporl:faults:pump_sink_gate), and the faults run again in the same clone (`signoff run
+--only faults`, which repeats the clean spec runs first) then read OPEN. The CI run took 2052 s of wall and 10877 s of user and 58 s of system
 CPU on 8 cores (the spec runs 1247 s of wall, the faults 746 s). The loop picks band 5, 7 and 3
 (Kvco 1051, 763 and 1404 MHz/V from its own ring runs, trim 16, 24 and 9) at tt, slow and fast.
 The figures of doc/model.md come from `make params` runs of the same fit on the same day, and they
