@@ -163,7 +163,7 @@ def fcount_count(ctx):
     folder.mkdir(parents=True, exist_ok=True)
     stimulus_file = folder / "stimulus.txt"
     stimulus_file.write_text(fcount_stimulus().text(FCOUNT_CYCLES))
-    (folder / ".spiceinit").write_text(kit.spiceinit())
+    ngspice.write_spiceinit(folder)
     figures = cosim.run_deck(fcount_deck(ctx, stimulus_file), folder, name="fcount")
     check_enable(figures)
     count = 0
