@@ -457,7 +457,8 @@ models, and ran none of the project's cells or benches.
        temperature. A PTAT Icp would need ΔV made from the same PTAT mix, which is not built.
      - benches/bgr.sp: icp_ref 19.99 µA at tt. A model run with the PTAT reference read the
        bandwidth with Icp alone 22 % low at fast (−40 °C), as the case predicts. Open as icp-ptat-trim on
-       signoff/pending.
+       signoff/pending. With the codes held, a move across −40 to 125 °C takes the bandwidth out
+       of 3 to 5 MHz, and a restart write recalibrates (kvco-drift-bound on signoff/pending).
    * - 2
      - Degeneration does not fit under the steered tail: the collector at 0.5 V costs 17 to 27 %
        of its current at ss 125 °C and turns the lines' common mode into frequency.

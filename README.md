@@ -95,6 +95,11 @@ starts in lock from the settling run's state and makes no register write.
 | pump_static_phase (own row) | pump.static_phase_ps (ps) | ≤ 40 | 0.41 | 1.40 | 0.01 | schematic |
 | pump_charge_slope_low, _high (own rows) | pump, codes 4 and 27, ±5 to ±300 ps | ≥ 0.8, ≤ 1.2 | 0.953, 1.102 | 0.990, 1.145 | 0.906, 1.114 | schematic |
 
+The bandwidth and phase-margin rows hold at the temperature of the last calibration. With the
+codes held, a move across −40 to 125 °C takes the bandwidth out of 3 to 5 MHz. It falls below
+3 MHz after warming from a cold calibration and rises above 5 MHz after cooling from a hot one. A
+restart write (CTRL[3]) recalibrates.
+
 Every figure in the table comes from one clean clone's CI run (`.ci/run`, 2026-12-21, commit
 ab417a7, `signoff run signoff/sporl.toml`). Its spec check ended OPEN (40 of 46 items, every miss on
 signoff/pending), and the run ended SIGNOFF FAIL because the planted sink-gate fault stopped the
@@ -195,7 +200,7 @@ the corners and the date of each run; doc/benches/tt.md holds every figure of ev
 | lpf | R, C1, C2 per half circuit | 4.951 kΩ, 61.85 pF, 2.316 pF (lpf.sp) |
 | lpf with its loads | R, C1, C2 per loaded line | 4.960 kΩ, 62.25 pF, 2.950 pF (lines_ac.sp) |
 | preset | settling from ±2 V on C1 to 1 mV, common-mode step at release | 37.9 ns, −0.96 mV (preset.sp) |
-| bgr | VBG, PSRR 1 to 20 MHz (VBG/R outputs, PTAT outputs), power | 1.1999 V, 33.6 and 24.5 dB, 2.13 mW (bgr.sp, bgr_psrr.sp) |
+| bgr | VBG, PSRR 1 to 20 MHz (ibias1..6, ibias0), power | 1.1999 V, 33.6 and 24.5 dB, 2.13 mW (bgr.sp, bgr_psrr.sp) |
 | fbreg | vq12 at the path's load, rejection 1 to 20 MHz, own power, least phase margin | 1.183 V, 39.4 dB, 0.27 mW, 82° (fbreg.sp, fbreg_loop.py) |
 | feedback path on fbreg | delay against vdd12, against vdd25 (static) | 14.3 ps/V, 1.40 ps/V (fbpath.sp) |
 
@@ -204,7 +209,7 @@ reason, among them the pump chain's slope near lock (3 to 13 % above Icp against
 the level shifter at slow (outb rises in 95 ps, a 150 ps pulse is lost on out, and the width
 transfer is 6.4 % off against 5 %), the PFD and shifters' 570 µW against 0.5 mW, the ring's Kvco
 at the 3.2 GHz lock point at slow and fast (767 and 1405 MHz/V against 800 to 1300) and the supply
-rejection of bgr's PTAT outputs near 1 MHz (22 to 26 dB against 30 dB).
+rejection of bgr's PTAT ring bias (ibias0) near 1 MHz (22 to 26 dB against 30 dB).
 
 ## Using it
 

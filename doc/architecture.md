@@ -43,9 +43,13 @@ is allowed ±3 % for quantisation, ±2 % for the count and ±12 % for the slope 
 
 Note that the trim sees only Kvco, so a PTAT Icp would leave the loop gain set by a calibration on
 the temperature at which it ran: Icp·R would follow absolute temperature, +33 % at 125 °C and
-−22 % at −40 °C against 27 °C, past the ±17 % above. The VBG/R reference holds the calibrated gain
-and lets it drift with Kvco after calibration. The ring's drift rows bound Kvco only from below
-(600 MHz/V at the far end), so the loop gain after a large temperature move is not bounded by a row.
+−22 % at −40 °C against 27 °C, past the ±17 % above. With the VBG/R reference, Icp·Kvco at a fixed
+code moves with Kvco, which falls about as 1/T in a fixed band. The bandwidth and phase margin
+therefore hold at the temperature of the last calibration. With the codes held, a move across
+−40 to 125 °C takes the bandwidth out of 3 to 5 MHz. It falls below 3 MHz after warming from a
+cold calibration and rises above 5 MHz after cooling from a hot one. A restart write recalibrates.
+The ring's drift rows bound Kvco only from below (600 MHz/V at the far end), and no row bounds the
+loop gain after such a move.
 
 Every target (2.4, 2.8 and 3.2 GHz) must be met with |vd| ≤ 0.3 V in the band that the search
 picks. The typical ring spans about 1.8 to 4.4 GHz so that the range holds at the slow and fast
@@ -97,7 +101,7 @@ Estimated wire loads stay inside each cell as marked capacitors until the cell i
 | cml2cmos | ip in out outb pd vdd12 vdd25 vss | CML to 1.2 V CMOS, 0.5 to 1.3 GHz, duty 45 to 55 % |
 | divm | ck msel1 msel0 rst fb vdd12 vss | TSPC ÷(6 + msel), to 1.3 GHz at slow, fb retimed on ck, synchronous restart from rst, feedback path ≤ 35 ps/V of vdd12 at slow |
 | fcount | ck en clr q11..q0 vdd12 vss | kit flip-flops, gated ripple count of ck within ±1, static while en is low, clr high clears |
-| bgr | vbg icp_ref ibias0..ibias6 vcm vcmp vcmn vdd25 vss | VBG within ±2 % over corners untrimmed, icp_ref 20 µA VBG/R, ibias0 75 µA PTAT at 27 °C for the ring, ibias1..ibias6 25 µA, buffered levels vcm, vcmp and vcmn with ΔV = vcmp − vcmn = 0.3 V derived from VBG, starts within 1 µs, PSRR ≥ 30 dB from 1 to 20 MHz, ≤ 2 mW |
+| bgr | vbg icp_ref ibias0..ibias6 vcm vcmp vcmn vdd25 vss | VBG within ±2 % over corners untrimmed, icp_ref 20 µA VBG/R, ibias0 75 µA PTAT at 27 °C for the ring, ibias1..ibias6 25 µA, buffered levels vcm, vcmp and vcmn with ΔV = vcmp − vcmn = 0.3 V derived from VBG, starts within 1 µs from a 100 ns supply ramp, PSRR ≥ 30 dB from 1 to 20 MHz, ≤ 2 mW |
 | outbuf | ip in op on ibias pd vdd25 vss | CML, ≥ 250 mV per side at 3.2 GHz into a copy of its own input and 100 fF per side, ≤ 7 mW |
 | fbreg | vbg vq12 vdd25 vss | regulator for the feedback path, vq12 = vbg (1.2 V) from vdd25, no DC current from vbg, on in standby, vq12 within 1 % no later than 1 µs after vbg, phase margin ≥ 60° from no load to twice the path's current, rejection of vdd25 ≥ 35 dB from 1 to 20 MHz, ≤ 0.5 mW of its own |
 
@@ -309,8 +313,9 @@ Loop design point:
   waits before a Kvco count and at release are set again from the preset's settling on the new
   filter at every corner.
 - The bias wait after reset covers fbreg as well as bgr, because the ÷4 clock that the search
-  counts comes through cml2cmos on vq12. bgr reaches 1 % in 1.18 µs at slow and fbreg follows
-  within 0.2 µs, so the wait is set from both, with margin, and the cold start stays within 10 µs.
+  counts comes through cml2cmos on vq12. From a 100 ns supply ramp bgr reaches 1 % in 1.18 µs at
+  slow and fbreg follows within 0.2 µs, so the wait is set from both, with margin, and the cold
+  start stays within 10 µs.
 - The ring misses the plan's Kvco window at the 3.2 GHz lock point (757 MHz/V at slow, 1404 MHz/V
   at fast), and at 757 MHz/V the 150 ppm/K drift budget needs 0.105 V of room where 0.1 V is left.
   The drift rows run at typical only; the band plan's drift at slow waits for the ring's drawn

@@ -62,11 +62,15 @@ a scratch configuration of that crossing, on 2026-12-21 (schematic).
 | vq12 behind bgr | 0.73 | 0.80 | 0.64 | 0.75 | fbreg.sp |
 | vq12 after VBG | 0.033 | 0.201 | 0.028 | 0.037 | fbreg.sp |
 
-The slowest is ibias0 at slow, 1.16 µs. The wait was 1 µs, which covered VBG but neither bgr's
-bias currents at slow nor, by fbreg's own row (vq12 up to 1 µs after VBG), the regulator. It is now
-150 cycles, 1.5 µs, 29 % over the slowest measured figure. fbreg has no ready flag to wait on. A
-reset released while vdd25 is still ramping is not covered: in bgr_start.sp's 10 µs ramp at
-−40 °C, VBG settles 2.6 µs after the ramp's end at fast.
+The slowest is ibias0 at slow, 1.16 µs, and fbreg's own row allows vq12 up to 1 µs after VBG.
+The wait is 150 cycles, 1.5 µs, 29 % over the slowest measured figure. fbreg has no ready flag to
+wait on.
+
+rst_n must be held low until VBG has settled. The 1.5 µs wait covers a 100 ns supply ramp.
+Released at the end of a 10 µs ramp at fast transistors and −40 °C, it fails, because bgr is still
+settling when the wait ends. bgr_start.sp's 10 µs ramp at −40 °C, with its stand-in loads, reads
+VBG settled 2.6 µs after the ramp's end at fast. A reset released while vdd25 is still ramping is
+not covered either.
 
 ## Preset settling before a Kvco count
 
@@ -138,7 +142,7 @@ Otherwise it waits for lock again under the 4 µs timeout.
 | port | dir | function |
 |---|---|---|
 | ref_clk | in | 100 MHz reference (ref is a SystemVerilog keyword) |
-| rst_n | in | asynchronous reset, low active |
+| rst_n | in | asynchronous reset, low active, held low until VBG has settled (Bias wait) |
 | lkd | in | PFD lock window, high when the last phase error exceeded it |
 | q[11:0] | in | fcount |
 | addr[2:0], wdata[7:0], we | in | register write, taken on the ref edge |

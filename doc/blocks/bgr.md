@@ -2,7 +2,7 @@
 
 The bias cell is a Brokaw bandgap of npn13G2 and rppd on vdd25, followed by a voltage-to-current
 converter that sets VBG across a 60 kΩ rppd resistor, cascoded PMOS mirrors that copy that current
-to the blocks, a distribution of the core's own PTAT branch current for the ring and the pump, and
+to the blocks, a distribution of the core's own PTAT branch current for the ring, and
 three level amplifiers for vcm, vcmp and vcmn. Every current is VBG/R or a PTAT current over R in
 rppd,
 and every level is a resistor ratio of VBG, so the pump current and the CML swings do not move with
@@ -42,11 +42,13 @@ the sheet resistance, and ΔV = vcmp − vcmn follows VBG.
   supply. The cell holds about 80 pF of cap_cmim, 60 pF of it in the three level capacitors.
 - Self-heating is off in the four core transistors (selft=0). At 5 µA it is negligible, and its
   thermal node made the operating point fail at −40 °C.
-- The PTAT outputs (ibias0 for the ring, icp_ref for the pump) copy M3, the core's 5 µA branch,
-  through one cascoded copy into an NMOS diode (nptat) and an NMOS mirror into a PMOS diode
-  (pptat), so c1, inside the core loop, carries a single extra gate. pptat has 10 pF to vdd25, and
-  every PTAT unit is 12/2 µm at 5 µA over a 13 kΩ source resistor. icp_ref is all PTAT because the
-  ring's Kvco falls about as 1/T, so Icp·Kvco holds at a fixed trim code.
+- The PTAT output (ibias0 for the ring) copies M3, the core's 5 µA branch, through one cascoded
+  copy into an NMOS diode (nptat) and an NMOS mirror into a PMOS diode (pptat), so c1, inside the
+  core loop, carries a single extra gate. pptat has 10 pF to vdd25, and every PTAT unit is 12/2 µm
+  at 5 µA over a 13 kΩ source resistor.
+- icp_ref is a 20 µA copy on pbias, a VBG/R current like ibias1..6. The trim sets the pump code
+  from the counted Kvco alone, so a PTAT pump current would carry the calibration's temperature
+  into the loop gain.
 - ibias0 feeds the ring's npn reference and its follower, two vbe up (1.5 to 1.8 V). Its 3/0.5 µm
   cascodes have their own gate bias pcasc0, a replica cascode unit 0.33 V below vdd25 over a 66 kΩ
   resistor at 5 µA, so the output stays out of triode at −40 °C and 2.375 V while the copies keep
@@ -60,7 +62,7 @@ the sheet resistance, and ΔV = vcmp − vcmn follows VBG.
 | port | function |
 |---|---|
 | vbg | VBG through 20 kΩ, for gates and observation only |
-| icp_ref | 20 µA at 27 °C, PTAT, sourced from vdd25 into the pump's ibias |
+| icp_ref | 20 µA, VBG/R, sourced from vdd25 into the pump's ibias |
 | ibias0 | 75 µA at 27 °C, PTAT, sourced from vdd25 into the ring's ibias |
 | ibias1..ibias6 | 25 µA each, sourced from vdd25 (div2 ×2, outbuf, ugb ×2, cmfb) |
 | vcm, vcmp, vcmn | buffered levels, vcm ± VBG/8 |
@@ -83,12 +85,16 @@ near 0.9 V, ibias0 drives a copy of the ring's npn reference and follower, and e
 0.5 pF for the gates and switches it drives. Currents in the PSRR figures are referred to VBG
 through VBG/I, the VBG ripple that would cause the same current ripple.
 
+icp_ref's current at tt and the start-up rows come from the present cell, the start-up rows from
+the runs of doc/logic.md. The other rows were measured while icp_ref was four PTAT units on pptat,
+before it became a copy on pbias, and were not run on the present cell. icp_ref's current at slow
+and fast, its drift over temperature and its supply rejection are not measured.
+
 | figure | tt | slow | fast | target | deck |
 |---|---|---|---|---|---|
 | VBG | 1.1999 V | 1.2057 V | 1.1962 V | 1.2 V ± 2 % | bgr.sp |
 | VBG at −40 / 27 / 125 °C (tt) | 1.1996 / 1.1999 / 1.1944 V | | | ± 2 % | bgr_temp.sp |
-| icp_ref | 20.01 µA | 23.58 µA | 17.33 µA | 20 µA at tt | bgr.sp |
-| icp_ref at 125 °C over −40 °C | 1.651 | 1.663 | 1.591 | PTAT 1.66 | bgr_temp.sp |
+| icp_ref | 19.99 µA | not measured | not measured | 20 µA at tt | bgr.sp |
 | ibias0 | 75.15 µA | 87.28 µA | 65.19 µA | 75 µA at tt | bgr.sp |
 | ibias0 at 125 °C over −40 °C | 1.621 | 1.637 | 1.561 | PTAT 1.66 | bgr_temp.sp |
 | ibias0 pin, the ring's reference | 1.684 V | 1.536 V | 1.777 V | | bgr.sp |
@@ -101,12 +107,12 @@ through VBG/I, the VBG ripple that would cause the same current ripple.
 | vcmp − vcmn | 0.2999 V | 0.3006 V | 0.2996 V | 0.3 V | bgr.sp |
 | power, including the sourced currents | 2.13 mW | 1.84 mW | 2.49 mW | 2 mW | bgr.sp |
 | start-up, VBG within 1 % | 0.64 µs | 0.64 µs | 0.56 µs | 1 µs | bgr_start.sp |
-| start-up, icp_ref and ibias0 within 1 % | 0.87 µs | 1.18 µs | 0.71 µs | 1 µs | bgr_start.sp |
+| start-up, icp_ref within 1 % | 0.66 µs | 0.81 µs | 0.57 µs | 1 µs | bgr_start.sp |
+| start-up, ibias0 within 1 % | 0.86 µs | 1.16 µs | 0.71 µs | 1 µs | bgr_start.sp |
 | start-up, all levels within 1 % | 0.81 µs | 1.14 µs | 0.64 µs | | bgr_start.sp |
 | 10 µs supply ramp at −40 °C, VBG | 1.1996 V | 1.2049 V | 1.1963 V | | bgr_start.sp |
 | PSRR of VBG, 1 to 20 MHz | 34.6 dB | 35.4 dB | 33.4 dB | 30 dB | bgr_psrr.sp |
 | PSRR of ibias1..6, 1 to 20 MHz | 33.6 dB | 33.6 dB | 32.5 dB | 30 dB | bgr_psrr.sp |
-| PSRR of icp_ref at 1 / 5 / 20 MHz | 25.7 / 32.5 / 33.7 dB | 27.5 / 34.7 / 35.2 dB | 24.4 / 28.6 / 31.5 dB | 30 dB | bgr_psrr.sp |
 | PSRR of ibias0, worst from 1 to 20 MHz | 24.5 dB | 25.8 dB | 21.7 dB | 30 dB | bgr_psrr.sp |
 | 10 pC recovery to 1 mV, worst level and sign | 54 ns | 82 ns | 53 ns | 100 ns | bgr_load.sp |
 | level excursion from 10 pC | 444 mV | 419 mV | 472 mV | | bgr_load.sp |
@@ -116,15 +122,16 @@ through VBG/I, the VBG ripple that would cause the same current ripple.
 
 VBG stays within −0.45 % and +0.48 % of 1.2 V over the three corners and the temperature sweep
 at typical. The VBG/R outputs follow 1/R of rppd by design, −10.5 % at slow and +11.8 % at fast.
-The PTAT outputs rise 1.56 to 1.66 times from −40 to 125 °C, against 1.66 for a PTAT current over
-rppd, and at the slow and fast corners they carry both the process and the corner's temperature.
+ibias0 rises 1.56 to 1.64 times from −40 to 125 °C, against 1.66 for a PTAT current over rppd,
+and at the slow and fast corners it carries both the process and the corner's temperature.
 In the 10 µs ramp at −40 °C, VBG and ibias0 are within 1 % before the ramp ends at tt and slow, and
 2.6 and 3.0 µs after it at fast.
 
 ## Bench cost
 
 Every deck was run again after the merge of main on 2026-12-21 with `make bench-NAME
-CORNER=CORNER`, one ngspice thread each, and gave the figures above. CPU time from /usr/bin/time:
+CORNER=CORNER`, one ngspice thread each, and gave the figures above other than icp_ref's current
+and the start-up rows. CPU time from /usr/bin/time:
 
 | deck | tt | slow | fast |
 |---|---|---|---|
@@ -141,20 +148,20 @@ CORNER=CORNER`, one ngspice thread each, and gave the figures above. CPU time fr
 - Power is 2.13 mW at typical and 2.49 mW at fast. The ring's 75 µA and the PTAT distribution
   add about 0.38 mW to the 1.74 mW of the first cut, and at fast the VBG/R currents rise 12 % with
   the low sheet resistance and the supply is 5 % higher.
-- icp_ref and ibias0 reject the supply by 22 to 27 dB near 1 MHz, against 30 dB. The Brokaw
-  core's PTAT branch current follows the core loop's own supply ripple there. A 20 pF pole near
-  0.8 MHz on nptat brought icp_ref to 32 dB, but held the PTAT outputs for 3 µs at start-up, so it
-  is not in the cell. Above 5 MHz icp_ref is at 29 to 35 dB.
-- At slow icp_ref and ibias0 reach 1 % at 1.18 µs and the levels at 1.14 µs, past the 1 µs the
-  logic waits.
+- ibias0 rejects the supply by 22 to 26 dB near 1 MHz, against 30 dB. The Brokaw core's PTAT
+  branch current follows the core loop's own supply ripple there. A 20 pF pole near 0.8 MHz on
+  nptat lifted the distribution's rejection near 1 MHz to 32 dB, but held its output for 3 µs at
+  start-up, so it is not in the cell.
+- At slow ibias0 reaches 1 % at 1.16 µs and the levels at 1.14 µs, past the 1 µs of the plan. The
+  logic's 1.5 µs bias wait covers them from a 100 ns supply ramp, not from the end of a 10 µs ramp
+  at fast (doc/logic.md).
 - The levels can deliver about 450 µA, but a steady load moves them, by 94 mV at 150 µA at
   typical and 141 mV at slow, because each level amplifier is a single stage whose closed-loop
   output resistance is about 600 Ω. The plan's loads on the levels are gates and switch charge,
   so no steady current is drawn in use. A slow integrating correction would remove the shift, but
   its integrator would need a reset at power-up to keep the levels within the start-up time, so it
   is not in this cut.
-- During start-up vref overshoots to 1.7 to 2.2 V for about 0.2 µs, and icp_ref peaks at 30 µA
-  at fast, before settling.
+- During start-up vref overshoots to 1.7 to 2.2 V for about 0.2 µs before settling.
 
 ## Failures
 

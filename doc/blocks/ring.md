@@ -22,7 +22,7 @@ temperature, and the PTAT current holds the swing over VT. pd sinks ibias throug
 starves the follower and stops every tail; the outputs then rest at vdd25.
 
 The steered current is vd over a resistor, so Kvco falls about as 1/T while the tails rise with
-it. The pump's reference is PTAT as well, so Icp·Kvco at a fixed trim code holds over temperature.
+it.
 
 ## Emitter nodes and vdd25
 
@@ -131,10 +131,11 @@ does, and reads the lock point in that band at the other extreme (tt, 2026-12-21
 | largest \|vd\| at the other extreme (vd_other_max) | 0.109 V |
 | least Kvco there (kvco_other_min_mhz_v) | 625 MHz/V |
 | drift at vd = 0, band 0 to band 7 | −60 to −171 ppm/K |
-| icp_ref·Kvco at the lock points, 125 °C over −40 °C | 0.970 to 0.978 |
+| Kvco at a target's lock point in the same band, −40 °C over 125 °C | 1.69 to 1.70 |
 
-The icp_ref·Kvco row takes the lock points' Kvco at each extreme from doc/ring_drift_tt.md and
-icp_ref from bgr_temp.sp at tt (15.60 and 25.76 µA), so it leaves out the pump's own drift.
+The Kvco row compares, for each target, the lock points of doc/ring_drift_tt.md in the band picked
+at both extremes (bands 2, 4 and 5). With the codes held the loop gain moves with it
+(doc/architecture.md).
 
 doc/ring_drift_tt.md holds every band and crossing.
 
