@@ -313,7 +313,7 @@ Loop design point:
   waits before a Kvco count and at release are set again from the preset's settling on the new
   filter at every corner.
 - The bias wait after reset covers fbreg as well as bgr, because the ÷4 clock that the search
-  counts comes through cml2cmos on vq12. From a 100 ns supply ramp bgr reaches 1 % in 1.18 µs at
+  counts comes through cml2cmos on vq12. From a 100 ns supply ramp bgr reaches 1 % in 1.16 µs at
   slow and fbreg follows within 0.2 µs, so the wait is set from both, with margin, and the cold
   start stays within 10 µs.
 - The ring misses the plan's Kvco window at the 3.2 GHz lock point (757 MHz/V at slow, 1404 MHz/V
